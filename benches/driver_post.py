@@ -1,0 +1,40 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hawserclock.deemphasis import summary, sweep  # noqa: E402
+from hawserclock.wave import read_wrdata  # noqa: E402
+
+UI = 1.25e-9
+PATTERN = [1, 1, 1, 0, 0, 0, 1, 0]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    traces = read_wrdata(Path(folder) / "driver_wave.txt", ["tx", "rx", "ck_rel", "code"])
+    if round(traces.code[-1]) != 15:
+        raise SystemExit(f"code sweep ends at {traces.code[-1]:.2f}, not 15")
+
+    # transmit pads
+    per_code, swing = sweep(traces.time, traces.tx, traces.ck_rel, traces.code, UI, PATTERN)
+    figures = summary(per_code)
+    print(f"swing_mvppd = {1000 * swing:.2f}")
+    print(f"deemphasis_least_db = {figures['least']:.3f}")
+    print(f"deemphasis_most_db = {figures['most']:.3f}")
+    print(f"deemphasis_least_step_db = {figures['least_step']:.3f}")
+    for name, parity in (("even", 0), ("odd", 1)):
+        print(f"deemphasis_code8_{name}_db = {per_code[8][parity]:.3f}")
+        print(f"deemphasis_code15_{name}_db = {per_code[15][parity]:.3f}")
+
+    # receive pads, after the wire
+    per_code, swing = sweep(traces.time, traces.rx, traces.ck_rel, traces.code, UI, PATTERN)
+    print(f"swing_rx_mvppd = {1000 * swing:.2f}")
+    print(f"deemphasis_rx_most_db = {summary(per_code)['most']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,144 @@
+* lane
+.subckt lane ck ckb d0 d1 d2 d3 clk200 ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 left_p left_n right_p right_n
++ q0 q1 q2 q3 e0 e1 e2 e3 vdd_tx vdd_rx vdd_clock vdd_pll vdd_other vss
+
+* transmit bit
+xtxdiv ckb ck clk200 clk200b vdd_tx vss tx_div2
+xser d0 d1 d2 d3 clk200 clk200b ck ckb even odd even_late odd_late vdd_tx vss tx_ser42
+xmain even odd ck ckb main vdd_tx vss tx_mux21
+xpost odd_late even_late ck ckb post vdd_tx vss tx_mux21
+xdriver main post sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ibias_replica txp txn vbp vdd_tx vss tx_driver
+
+* transmit pads
+xt_txp txp vdd_tx vss term50
+xe_txp txp vdd_tx vss pad_esd
+xt_txn txn vdd_tx vss term50
+xe_txn txn vdd_tx vss pad_esd
+xt_ctxp ctxp vdd_clock vss term50
+xe_ctxp ctxp vdd_clock vss pad_esd
+xt_ctxn ctxn vdd_clock vss term50
+xe_ctxn ctxn vdd_clock vss pad_esd
+
+* forwarded clock
+* the clock driver runs from the data replica, so both lines carry the same 8 ma
+xclkdrv ck ckb vbp ctxp ctxn vdd_clock vss clk_driver
+
+* board, neighbours at the connectors
+xchannel txp txn rxp rxn ctxp ctxn crxp crxn left_p left_n left_far_p left_far_n
++ right_p right_n right_far_p right_far_n vss channel
+
+* receive pads, neighbours end in their own pads
+xt_rxp rxp vdd_rx vss term50
+xe_rxp rxp vdd_rx vss pad_esd
+xt_rxn rxn vdd_rx vss term50
+xe_rxn rxn vdd_rx vss pad_esd
+xt_crxp crxp vdd_pll vss term50
+xe_crxp crxp vdd_pll vss pad_esd
+xt_crxn crxn vdd_pll vss term50
+xe_crxn crxn vdd_pll vss pad_esd
+xt_left_far_p left_far_p vdd_other vss term50
+xe_left_far_p left_far_p vdd_other vss pad_esd
+xt_left_far_n left_far_n vdd_other vss term50
+xe_left_far_n left_far_n vdd_other vss pad_esd
+xt_right_far_p right_far_p vdd_other vss term50
+xe_right_far_p right_far_p vdd_other vss pad_esd
+xt_right_far_n right_far_n vdd_other vss term50
+xe_right_far_n right_far_n vdd_other vss pad_esd
+
+* bias
+xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2 ibias_pd3 ibias_pump ibias_ring
++ vdd_pll vss bias
+
+* clock path
+xpll crxp crxn ibias_receiver ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_pll vss pll
+
+* receive bit
+xpre rxp rxn ibias_preamp prep pren vdd_rx vss rx_preamp
+xc0 ph0 ph4 sc0 vdd_rx vss cml2cmos
+xc4 ph4 ph0 sc4 vdd_rx vss cml2cmos
+xc2 ph2 ph6 sc2 vdd_rx vss cml2cmos
+xc6 ph6 ph2 sc6 vdd_rx vss cml2cmos
+cw_sc0 sc0 vss 20f  $ wire, cml2cmos to slicer
+cw_sc4 sc4 vss 20f  $ wire, cml2cmos to slicer
+cw_sc2 sc2 vss 20f  $ wire, cml2cmos to slicer
+cw_sc6 sc6 vss 20f  $ wire, cml2cmos to slicer
+xs0 prep pren sc0 s0 s0b vdd_rx vss rx_slicer
+xs4 prep pren sc4 s4 s4b vdd_rx vss rx_slicer
+xs2 prep pren sc2 s2 s2b vdd_rx vss rx_slicer
+xs6 prep pren sc6 s6 s6b vdd_rx vss rx_slicer
+
+* demux clock from ring phase 1
+xc1 ph1 ph5 sc1 vdd_rx vss cml2cmos
+xc1b sc1b sc1 vdd_rx vss sg13g2_inv_2
+xrxdiv sc1 sc1b rclk rclkb vdd_rx vss tx_div2
+xdata s0 s4 rclk rclkb q0 q1 q2 q3 vdd_rx vss rx_demux24
+xedge s2 s6 rclk rclkb e0 e1 e2 e3 vdd_rx vss rx_demux24
+
+* 4:8 stage inputs, an inverter each for the d pin of its flop
+xl_q0 l_q0 q0 vdd_other vss sg13g2_inv_1
+xl_q1 l_q1 q1 vdd_other vss sg13g2_inv_1
+xl_q2 l_q2 q2 vdd_other vss sg13g2_inv_1
+xl_q3 l_q3 q3 vdd_other vss sg13g2_inv_1
+xl_e0 l_e0 e0 vdd_other vss sg13g2_inv_1
+xl_e1 l_e1 e1 vdd_other vss sg13g2_inv_1
+xl_e2 l_e2 e2 vdd_other vss sg13g2_inv_1
+xl_e3 l_e3 e3 vdd_other vss sg13g2_inv_1
+
+* slicer clocks of the seven other bits, spread so that every ring phase carries eight or nine inputs
+xo0 ph0 ph4 o0 vdd_other vss cml2cmos
+co0 o0 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo1 ph0 ph4 o1 vdd_other vss cml2cmos
+co1 o1 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo2 ph0 ph4 o2 vdd_other vss cml2cmos
+co2 o2 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo3 ph4 ph0 o3 vdd_other vss cml2cmos
+co3 o3 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo4 ph4 ph0 o4 vdd_other vss cml2cmos
+co4 o4 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo5 ph4 ph0 o5 vdd_other vss cml2cmos
+co5 o5 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo6 ph2 ph6 o6 vdd_other vss cml2cmos
+co6 o6 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo7 ph2 ph6 o7 vdd_other vss cml2cmos
+co7 o7 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo8 ph2 ph6 o8 vdd_other vss cml2cmos
+co8 o8 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo9 ph6 ph2 o9 vdd_other vss cml2cmos
+co9 o9 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo10 ph6 ph2 o10 vdd_other vss cml2cmos
+co10 o10 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo11 ph6 ph2 o11 vdd_other vss cml2cmos
+co11 o11 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo12 ph1 ph5 o12 vdd_other vss cml2cmos
+co12 o12 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo13 ph1 ph5 o13 vdd_other vss cml2cmos
+co13 o13 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo14 ph1 ph5 o14 vdd_other vss cml2cmos
+co14 o14 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo15 ph1 ph5 o15 vdd_other vss cml2cmos
+co15 o15 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo16 ph5 ph1 o16 vdd_other vss cml2cmos
+co16 o16 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo17 ph5 ph1 o17 vdd_other vss cml2cmos
+co17 o17 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo18 ph5 ph1 o18 vdd_other vss cml2cmos
+co18 o18 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo19 ph3 ph7 o19 vdd_other vss cml2cmos
+co19 o19 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo20 ph3 ph7 o20 vdd_other vss cml2cmos
+co20 o20 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo21 ph3 ph7 o21 vdd_other vss cml2cmos
+co21 o21 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo22 ph3 ph7 o22 vdd_other vss cml2cmos
+co22 o22 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo23 ph3 ph7 o23 vdd_other vss cml2cmos
+co23 o23 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo24 ph7 ph3 o24 vdd_other vss cml2cmos
+co24 o24 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo25 ph7 ph3 o25 vdd_other vss cml2cmos
+co25 o25 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo26 ph7 ph3 o26 vdd_other vss cml2cmos
+co26 o26 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+xo27 ph7 ph3 o27 vdd_other vss cml2cmos
+co27 o27 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+.ends lane

@@ -1,0 +1,1 @@
+"""Measurement library of the hawserclock lane benches."""

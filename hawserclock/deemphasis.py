@@ -1,0 +1,188 @@
+"""De-emphasis of the transmit driver, from mid-UI samples of the differential pad voltage."""
+
+import math
+
+import numpy as np
+
+from hawserclock.wave import WaveError, crossings, sample
+
+
+class DeemphasisError(ValueError):
+    pass
+
+
+def _checked(values, bits, parities):
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    parities = np.asarray(parities)
+    if values.ndim != 1 or values.shape != bits.shape or values.shape != parities.shape:
+        raise DeemphasisError("values, bits and parities must be equal 1-d arrays")
+    if not np.all(np.isfinite(values)):
+        raise DeemphasisError("non-finite sample")
+    if not np.all(np.isin(bits, (0, 1))) or not np.all(np.isin(parities, (0, 1))):
+        raise DeemphasisError("bits and parities must be 0 or 1")
+    return values, bits.astype(int), parities.astype(int)
+
+
+def amplitudes(values, bits, parities):
+    """Mean signed amplitude of transition and steady UIs, as {parity: (transition, steady)}.
+
+    A UI is a transition when its bit differs from the one before and steady when it
+    repeats it. The first UI has no predecessor and is not used. Each amplitude is the
+    sample times +1 for a one and -1 for a zero, so a reversed polarity comes out negative
+    and is refused.
+    """
+    values, bits, parities = _checked(values, bits, parities)
+    if values.size < 2:
+        raise DeemphasisError("fewer than two UIs")
+    signed = values * (2 * bits - 1)
+    changed = bits[1:] != bits[:-1]
+    signed, parities = signed[1:], parities[1:]
+    result = {}
+    for parity in (0, 1):
+        levels = []
+        for kind in (changed, ~changed):
+            chosen = signed[kind & (parities == parity)]
+            if chosen.size == 0:
+                name = "transition" if kind is changed else "steady"
+                raise DeemphasisError(f"no {name} UI of parity {parity}")
+            level = float(chosen.mean())
+            if level <= 0:
+                raise DeemphasisError(f"amplitude {level:.4g} of parity {parity} is not positive")
+            levels.append(level)
+        result[parity] = tuple(levels)
+    return result
+
+
+def deemphasis_db(values, bits, parities):
+    """20 log10(transition / steady) for each UI parity, as {0: even, 1: odd}."""
+    return {parity: 20 * math.log10(transition / steady)
+            for parity, (transition, steady) in amplitudes(values, bits, parities).items()}
+
+
+def swing(values, bits):
+    """Steady peak-to-peak: mean of repeated ones less mean of repeated zeros."""
+    values, bits, _ = _checked(values, bits, np.zeros(len(bits), dtype=int))
+    repeated = np.append(False, bits[1:] == bits[:-1])
+    ones = values[repeated & (bits == 1)]
+    zeros = values[repeated & (bits == 0)]
+    if ones.size == 0 or zeros.size == 0:
+        raise DeemphasisError("no repeated ones or no repeated zeros")
+    result = float(ones.mean() - zeros.mean())
+    if result <= 0:
+        raise DeemphasisError(f"swing {result:.4g} is not positive")
+    return result
+
+
+def summary(per_code):
+    """Figures of a code sweep, per_code[k] = {0: dB, 1: dB} for codes 0, 1, 2 ...
+
+    least: the parity value of code 0 farthest from 0 dB, with its sign.
+    most: the smaller parity value of the highest code.
+    least_step: the smallest rise from one code to the next over both parities.
+    """
+    if len(per_code) < 2:
+        raise DeemphasisError("need at least two codes")
+    for code, values in enumerate(per_code):
+        if set(values) != {0, 1}:
+            raise DeemphasisError(f"code {code} lacks a parity")
+    first = per_code[0]
+    least = max((first[0], first[1]), key=abs)
+    most = min(per_code[-1][0], per_code[-1][1])
+    least_step = min(per_code[code][parity] - per_code[code - 1][parity]
+                     for code in range(1, len(per_code)) for parity in (0, 1))
+    return {"least": least, "most": most, "least_step": least_step}
+
+
+def edge_phase(time, value, ui, start, stop):
+    """Phase of the UI grid, the circular mean of zero crossings modulo ui, in [0, ui)."""
+    edges = crossings(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4:
+        raise DeemphasisError(f"only {edges.size} crossings between {start:.4g} and {stop:.4g}")
+    angle = 2 * np.pi * edges / ui
+    mean = np.mean(np.exp(1j * angle))
+    if abs(mean) < 0.9:
+        raise DeemphasisError(f"crossings spread over the UI (coherence {abs(mean):.2f})")
+    return float(np.angle(mean) % (2 * np.pi) / (2 * np.pi) * ui)
+
+
+def parities(starts, clock_time, clock_value, ui):
+    """Parity of each UI from the transmit clock, 0 when the last clock edge before it rose.
+
+    The main mux sends the even bit while the clock is high. The last clock edge must lie
+    within one UI before the UI starts, so the driver delay must be under a UI.
+    """
+    rising = crossings(clock_time, clock_value, 0.5, "rise")
+    falling = crossings(clock_time, clock_value, 0.5, "fall")
+    edges = np.concatenate([rising, falling])
+    kinds = np.concatenate([np.zeros(rising.size, dtype=int), np.ones(falling.size, dtype=int)])
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+    result = []
+    for start in np.asarray(starts, dtype=float):
+        index = np.searchsorted(edges, start) - 1
+        if index < 0 or start - edges[index] >= ui:
+            raise DeemphasisError(f"no clock edge within a UI before {start:.4g}")
+        result.append(int(kinds[index]))
+    return np.array(result, dtype=int)
+
+
+def align(values, pattern):
+    """Offset o such that UI n carries pattern[(n + o) % len(pattern)], by sign agreement.
+
+    Every UI must agree and exactly one offset may fit, otherwise the pattern was not
+    received or is ambiguous.
+    """
+    values = np.asarray(values, dtype=float)
+    pattern = np.asarray(pattern, dtype=int)
+    if values.size < pattern.size:
+        raise DeemphasisError("fewer UIs than one pattern period")
+    decided = (values > 0).astype(int)
+    fits = [offset for offset in range(pattern.size)
+            if np.array_equal(decided, pattern[(np.arange(values.size) + offset) % pattern.size])]
+    if len(fits) != 1:
+        raise DeemphasisError(f"{len(fits)} pattern offsets fit the received bits")
+    return fits[0]
+
+
+def sweep(time, differential, clock, code, ui, pattern, guard=0.3):
+    """Per-code parity figures and the code-0 swing from one stepped-code transient.
+
+    ``code`` is the de-emphasis code as a trace. A UI whose middle lies within guard * ui
+    of a code change is not used.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code, dtype=float)
+    steps = [crossings(time, code, level + 0.5, "rise") for level in range(int(round(code[-1])))]
+    if any(step.size != 1 for step in steps):
+        raise DeemphasisError("code does not step up once at each level")
+    changes = np.array([step[0] for step in steps])
+    start, stop = time[0] + ui, time[-1] - ui
+    phase = edge_phase(time, differential, ui, start, stop)
+    first = math.ceil((start - phase) / ui)
+    last = math.floor((stop - phase) / ui) - 1
+    if last - first < 2 * len(pattern):
+        raise DeemphasisError("trace too short")
+    starts = phase + ui * np.arange(first, last + 1)
+    middles = starts + ui / 2
+    values = sample(time, differential, middles)
+    offset = align(values, pattern)
+    bits = np.array(pattern)[(np.arange(values.size) + offset) % len(pattern)]
+    ui_parity = parities(starts, time, clock, ui)
+    codes = np.round(sample(time, code, middles)).astype(int)
+    clear = np.ones(values.size, dtype=bool)
+    for change in changes:
+        clear &= np.abs(middles - change) >= guard * ui
+    per_code = []
+    for level in range(int(round(code[-1])) + 1):
+        chosen = np.nonzero(clear & (codes == level))[0]
+        if chosen.size == 0:
+            raise DeemphasisError(f"no UI at code {level}")
+        if np.any(np.diff(chosen) != 1):
+            raise DeemphasisError(f"UIs of code {level} are not consecutive")
+        # the UI before the first one chosen supplies the first bit's predecessor
+        span = np.arange(chosen[0] - 1, chosen[-1] + 1) if chosen[0] > 0 else chosen
+        per_code.append((values[span], bits[span], ui_parity[span]))
+    figures = [deemphasis_db(*arrays) for arrays in per_code]
+    return figures, swing(per_code[0][0], per_code[0][1])

@@ -1,0 +1,107 @@
+"""Eye opening of a differential waveform on a UI grid with known bits."""
+
+import numpy as np
+
+from .wave import WaveError
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise WaveError("time and value must be equal 1-d arrays of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time is not increasing")
+    if not np.all(np.isfinite(value)):
+        raise WaveError("non-finite value")
+    return time, value
+
+
+def _checked_bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise WaveError("bits must be a non-empty sequence of 0 and 1")
+    return bits.astype(bool)
+
+
+def find_delay(time, value, ui, bits, start, search, step=None):
+    """Delay d in [0, search) for which bit k is best seen at start + d + (k + 0.5) ui.
+
+    The delays with the fewest sign errors form the open part of the eye, and
+    the middle of the first such run is returned.
+    """
+    time, value = _checked(time, value)
+    bits = _checked_bits(bits)
+    if ui <= 0 or search <= 0:
+        raise WaveError("ui and search must be positive")
+    step = ui / 50 if step is None else step
+    delays = np.arange(0.0, search, step)
+    errors = []
+    for delay in delays:
+        centres = start + delay + (np.arange(bits.size) + 0.5) * ui
+        if centres[0] < time[0] or centres[-1] > time[-1]:
+            raise WaveError("waveform too short for the search")
+        seen = np.interp(centres, time, value) > 0
+        errors.append(int(np.count_nonzero(seen != bits)))
+    errors = np.array(errors)
+    first = int(np.argmin(errors))
+    last = first
+    while last + 1 < errors.size and errors[last + 1] == errors[first]:
+        last += 1
+    return float((delays[first] + delays[last]) / 2)
+
+
+def eye_profile(time, value, ui, bits, origin, phases=200):
+    """Opening (lowest one minus highest zero) at each sampling phase.
+
+    Bit k occupies [origin + k ui, origin + (k + 1) ui). Phases run from -ui/2
+    to 3 ui/2 about the start of each bit, so that an eye straddling the grid
+    boundary is still seen whole. Bits whose span at any phase leaves the
+    waveform are dropped. Returns (phase in s, opening in V).
+    """
+    time, value = _checked(time, value)
+    bits = _checked_bits(bits)
+    if ui <= 0:
+        raise WaveError("ui must be positive")
+    starts = origin + np.arange(bits.size) * ui
+    inside = (starts - ui / 2 >= time[0]) & (starts + 1.5 * ui <= time[-1])
+    ones = starts[inside & bits]
+    zeros = starts[inside & ~bits]
+    if ones.size == 0 or zeros.size == 0:
+        raise WaveError("no ones or no zeros inside the waveform")
+    phase = np.linspace(-ui / 2, 1.5 * ui, 2 * phases + 1)
+    opening = np.empty_like(phase)
+    for i, offset in enumerate(phase):
+        lowest_one = np.interp(ones + offset, time, value).min()
+        highest_zero = np.interp(zeros + offset, time, value).max()
+        opening[i] = lowest_one - highest_zero
+    return phase, opening
+
+
+def eye_opening(time, value, ui, bits, origin, phases=200):
+    """Eye height in mV and eye width in UI, with the centre phase in s.
+
+    Height is the largest opening over phases. Width is the span, interpolated
+    at zero, of the contiguous open region around that phase. A closed eye has
+    a negative height and zero width.
+    """
+    phase, opening = eye_profile(time, value, ui, bits, origin, phases)
+    best = int(np.argmax(opening))
+    height_mv = float(opening[best] * 1e3)
+    if opening[best] <= 0:
+        return height_mv, 0.0, float(phase[best])
+
+    left = best
+    while left > 0 and opening[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < phase.size - 1 and opening[right + 1] > 0:
+        right += 1
+    if left == 0 or right == phase.size - 1:
+        raise WaveError("eye open across the whole phase range, grid or bits are wrong")
+
+    def zero(a, b):
+        return phase[a] + (phase[b] - phase[a]) * opening[a] / (opening[a] - opening[b])
+
+    width = zero(right, right + 1) - zero(left, left - 1)
+    return height_mv, float(width / ui), float(phase[best])

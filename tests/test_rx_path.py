@@ -1,0 +1,151 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hawserclock.prbs import PrbsError, prbs7
+from hawserclock.wave import Traces, WaveError
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+path = load("rx_path")
+source = load("rx_prbs7_source")
+
+VDD = 1.2
+STEP = 10e-12
+
+
+def square(time, start, period, high_first=True):
+    phase = ((time - start) % period) < period / 2
+    level = phase if high_first else ~phase
+    return np.where(time < start, 0.0, np.where(level, VDD, 0.0))
+
+
+def demux_traces(line_bits, skew=0.0):
+    """Ideal demux outputs that change 100 ps after each dclk rising edge, one word a 5 ns period."""
+    words = np.asarray(line_bits).reshape(-1, 4)
+    first_edge = 10.3e-9
+    end = first_edge + (len(words) + 1) * path.WORD
+    time = np.arange(0, end, STEP)
+    dclk = square(time, first_edge, path.WORD)
+    vectors = {"v(dclk)": dclk}
+    for k in range(4):
+        level = np.zeros_like(time)
+        for index, word in enumerate(words):
+            level[time >= first_edge + index * path.WORD + 100e-12 + skew] = word[k] * VDD
+        vectors[f"v(q{k})"] = level
+    vectors["v(d0)"] = square(time, 10.5e-9, 2.5e-9)
+    vectors["v(d1)"] = square(time, 11.7e-9, 2.5e-9)
+    vectors["v(padp)"] = 0.1 + 0.025 * np.sin(time * 1e9)
+    vectors["v(padn)"] = 0.1 - 0.025 * np.sin(time * 1e9)
+    return Traces(time, vectors)
+
+
+def test_words_come_out_in_line_order():
+    bits = np.array([1, 0, 0, 0, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0] * 2, dtype=np.int8)
+    traces = demux_traces(bits)
+    received, edges = path.received_words(traces, VDD)
+    assert np.array_equal(received, bits[4:4 + received.size])
+    assert received[:4].tolist() == [0, 1, 1, 0]
+    assert np.allclose(np.diff(edges), 5e-9, atol=STEP)
+
+
+def test_undecided_output_fails():
+    traces = demux_traces(np.zeros(16, dtype=np.int8))
+    traces["v(q2)"] = np.full_like(traces.time, VDD / 2)
+    with pytest.raises(path.PathError):
+        path.received_words(traces, VDD)
+
+
+def test_wrong_clock_rate_fails():
+    traces = demux_traces(np.zeros(16, dtype=np.int8))
+    traces["v(dclk)"] = square(traces.time, 10.3e-9, 2.5e-9)
+    with pytest.raises(path.PathError):
+        path.received_words(traces, VDD)
+
+
+def test_compare_counts_flipped_bits():
+    sent = prbs7(path.SENT_BITS, path.SEED)
+    received = sent[9:9 + 128].copy()
+    assert path.compare(received) == (0, 128, 9)
+    received[[3, 70]] ^= 1
+    assert path.compare(received)[0] == 2
+
+
+def test_compare_rejects_short_or_garbled_input():
+    with pytest.raises(PrbsError):
+        path.compare(np.zeros(4, dtype=np.int8))
+    with pytest.raises(PrbsError):
+        path.compare(np.full(40, 2, dtype=np.int8))
+
+
+def edge_traces(d0_first, d1_first):
+    time = np.arange(0, 40e-9, STEP)
+    clock = square(time, 10.3e-9, 5e-9)
+    late = square(time, 10.7e-9, 5e-9)
+    return Traces(time, {"v(xdd.clkr)": clock, "v(xdd.clkf)": VDD - clock,
+                         "v(xdd.clkrl)": late, "v(xdd.clkfl)": VDD - late,
+                         "v(d0)": square(time, d0_first, 5e-9),
+                         "v(d1)": square(time, d1_first, 5e-9)})
+
+
+@pytest.mark.parametrize("d0_first, d1_first, setup, hold", [
+    (10.6e-9, 11.35e-9, 100e-12, 1050e-12),
+    (10.8e-9, 12.5e-9, 300e-12, 100e-12),
+])
+def test_demux_timing_takes_the_worse_input(d0_first, d1_first, setup, hold):
+    got_setup, got_hold = path.demux_timing(edge_traces(d0_first, d1_first), VDD)
+    assert got_setup == pytest.approx(setup, abs=2 * STEP)
+    assert got_hold == pytest.approx(hold, abs=2 * STEP)
+
+
+def test_demux_timing_uses_the_late_clock_for_d0():
+    traces = edge_traces(12.75e-9, 11.55e-9)
+    assert path.demux_timing(traces, VDD)[0] == pytest.approx(450e-12, abs=2 * STEP)
+    traces["v(xdd.clkrl)"] = traces["v(xdd.clkr)"]
+    traces["v(xdd.clkfl)"] = traces["v(xdd.clkf)"]
+    assert path.demux_timing(traces, VDD)[0] == pytest.approx(50e-12, abs=2 * STEP)
+
+
+def test_pin_swing_is_peak_to_peak_difference():
+    traces = demux_traces(np.zeros(16, dtype=np.int8))
+    assert path.pin_swing(traces) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(WaveError):
+        path.measure(tmp_path / "absent.txt", VDD)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(dclk)\n0 x\n")
+    with pytest.raises(WaveError):
+        path.measure(garbled, VDD)
+
+
+def test_main_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(path.PathError):
+        path.main()
+
+
+def test_source_file_is_current():
+    text = (BENCHES / "rx_prbs7_source.spice").read_text()
+    assert text == source.deck(prbs7(source.BITS, source.SEED))
+
+
+def test_source_levels_follow_the_bits():
+    bits = prbs7(source.BITS, source.SEED)
+    pairs = source.points(bits, 1, 0)
+    for index, bit in enumerate(bits):
+        middle = source.START + (index + 0.5) * source.UNIT
+        times = [time for time, _ in pairs]
+        level = np.interp(middle, times, [value for _, value in pairs])
+        assert level == bit
