@@ -107,7 +107,7 @@ xcren crxn vdd 0 pad_esd
 xcrtp crxp vdd 0 term50
 xcrtn crxn vdd 0 term50
 
-* about 5 mm of board trace, 70 ohm and 14 ps
+* short bench wire, 70 ohm and 14 ps
 .subckt bench_wire a b
 c1 a 0 100f
 r1 a m 1

@@ -9,6 +9,7 @@ from hawserclock.wave import read_wrdata  # noqa: E402
 
 UI = 1.25e-9
 PATTERN = [1, 1, 1, 0, 0, 0, 1, 0]
+SETTLE = 8e-9
 
 
 def main():
@@ -20,7 +21,7 @@ def main():
         raise SystemExit(f"code sweep ends at {traces.code[-1]:.2f}, not 15")
 
     # transmit pads
-    per_code, swing = sweep(traces.time, traces.tx, traces.ck_rel, traces.code, UI, PATTERN)
+    per_code, swing = sweep(traces.time, traces.tx, traces.ck_rel, traces.code, UI, PATTERN, SETTLE)
     figures = summary(per_code)
     print(f"swing_mvppd = {1000 * swing:.2f}")
     print(f"deemphasis_least_db = {figures['least']:.3f}")
@@ -31,7 +32,7 @@ def main():
         print(f"deemphasis_code15_{name}_db = {per_code[15][parity]:.3f}")
 
     # receive pads, after the wire
-    per_code, swing = sweep(traces.time, traces.rx, traces.ck_rel, traces.code, UI, PATTERN)
+    per_code, swing = sweep(traces.time, traces.rx, traces.ck_rel, traces.code, UI, PATTERN, SETTLE)
     print(f"swing_rx_mvppd = {1000 * swing:.2f}")
     print(f"deemphasis_rx_most_db = {summary(per_code)['most']:.3f}")
 

@@ -1,11 +1,12 @@
-"""Transistor lane: codes from short runs, then PRBS7 through pads and channel."""
+"""Transistor lane: codes from short runs of its own, then PRBS7 through pads and channel."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -13,18 +14,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hawserclock import prbs  # noqa: E402
+from hawserclock import codes, prbs  # noqa: E402
 from hawserclock.energy import energy_per_bit_pj, supply_power  # noqa: E402
-from hawserclock.eye import eye_opening, find_delay  # noqa: E402
+from hawserclock.eye import eye_opening, eye_profile, find_delay  # noqa: E402
 from hawserclock.timing import phase_trace, settle_time, setup_hold  # noqa: E402
-from hawserclock.wave import WaveError, crossings, read_wrdata  # noqa: E402
+from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
 UI = 1250e-12
 PERIOD = 2 * UI
 WORD = 4 * UI
+TARGET_HZ = 400e6
+STEER_STEP = 2500e-12 / 64
+PROBE_CODE = 0
 LINE_SEED = 0x7F
-NEIGHBOUR_SEEDS = {"left": 0x25, "right": 0x5A}
-NEIGHBOUR_OFFSETS = {"left": 0.4 * UI, "right": 0.7 * UI}
+NEIGHBOURS = {"left": (0x25, 0.4 * UI), "right": (0x5A, 0.7 * UI)}
 DEEMPH = 6
 EDGE = 40e-12
 LEAVES = [
@@ -35,6 +38,8 @@ LEAVES = [
 PARENTS = ["tx_driver", "pll", "lane"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = ["tx", "rx", "clock", "pll", "other", "bench"]
+FAILURES = (r"^\s*error", r"timestep too small", r"singular matrix", r"aborted", r"could not find",
+            r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
 
 
 class BenchError(RuntimeError):
@@ -47,12 +52,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def defined_subckts(text):
-    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+def subckt_ports(text, name):
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*?)(?=^\s*[^+\s])", text + "\n.", re.M | re.I | re.S)
+    if not match:
+        raise BenchError(f"no .subckt {name}")
+    words = match.group(1).replace("\n+", " ").split()
+    return [word.lower() for word in words if "=" not in word and word.lower() != "params:"]
 
 
 class Netlist:
-    """Subcircuit files of one corner, checked for completeness."""
+    """The corner's cells, the project's parents and, while developing, stand-ins."""
 
     def __init__(self, standins=None):
         self.header = Path(os.environ["SIGNOFF_HEADER"])
@@ -60,24 +69,24 @@ class Netlist:
         for path in (self.header, self.cells):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
-        text = self.cells.read_text()
-        present = defined_subckts(text)
+        present = {name.lower() for name in
+                   re.findall(r"^\s*\.subckt\s+(\S+)", self.cells.read_text(), re.M | re.I)}
         self.extra = []
         self.standins = []
         for leaf in LEAVES:
             if leaf not in present:
                 self._stand_in(leaf, standins)
-        self.parents = []
+        self.parents = {}
         for parent in PARENTS:
             path = ROOT / "circuits" / f"{parent}.spice"
             if path.is_file():
-                self.parents.append(path)
+                self.parents[parent] = path
             else:
-                self._stand_in(parent, standins)
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-        if not kit.is_file():
-            raise BenchError(f"{kit} is missing")
-        self.kit = kit
+                self.parents[parent] = self._stand_in(parent, standins)
+        self.kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+        if not self.kit.is_file():
+            raise BenchError(f"{self.kit} is missing")
+        self.pll_ports = subckt_ports(self.parents["pll"].read_text(), "pll")
 
     def _stand_in(self, name, standins):
         if standins is None:
@@ -85,20 +94,23 @@ class Netlist:
         path = (ROOT / standins).resolve() / f"{name}.spice"
         if not path.is_file():
             raise BenchError(f"{name} has no stand-in at {path}")
-        self.extra.append(path)
         self.standins.append(name)
+        if name not in PARENTS:
+            self.extra.append(path)
+        return path
 
-    def includes(self):
+    def includes(self, lane=True):
         lines = [f".include {self.header}", f".include {self.cells}"]
         lines += [f".include {path}" for path in self.extra]
         lines += [f".include {self.kit}"]
         lines += [f".include {ROOT / 'benches' / name}" for name in ("reference.spice", "tx_clock.spice")]
-        lines += [f".include {path}" for path in self.parents]
+        names = PARENTS if lane else ["pll"]
+        lines += [f".include {self.parents[name]}" for name in names]
         return lines
 
 
-def pwl(times_values):
-    return " ".join(f"{t:.6g} {v}" for t, v in times_values)
+def pwl(points):
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
 def logic_pwl(bits, start, span, high="{vdd}", edge=EDGE):
@@ -111,10 +123,9 @@ def logic_pwl(bits, start, span, high="{vdd}", edge=EDGE):
 
 
 def wrap(text, width=100):
-    words = text.split()
     lines, line = [], ""
-    for word in words:
-        if len(line) + len(word) + 1 > width:
+    for word in text.split():
+        if line and len(line) + len(word) + 1 > width:
             lines.append(line)
             line = "+ " + word
         else:
@@ -123,156 +134,361 @@ def wrap(text, width=100):
     return "\n".join(lines)
 
 
-def supply_lines():
-    lines = [f"v{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def code_sources(band, steer, hold):
+    lines = [f"vb{bit} b{bit} 0 {level(band >> bit & 1)}" for bit in range(4)]
+    lines.append(f"vhold hold 0 {level(hold)}")
+    for name, bit in codes.steer_lines(steer).items():
+        lines.append(f"v{name} {name} 0 {level(bit)}")
+    for name, bit in codes.deemph_lines(DEEMPH).items():
+        lines.append(f"v{name} {name} 0 {level(bit)}")
     return lines
 
 
-def bench_sources(words, line_bits):
-    """Transmit clock, data flops on the 200 MHz clock, bias references, code lines, neighbours."""
-    lines = ["xclk ck ckb vdd_bench 0 bench_tx_clock"]
-    streams = prbs.split4(line_bits)
-    for k, stream in enumerate(streams):
-        lines.append(wrap(f"vsrc{k} src{k} 0 pwl({logic_pwl(stream, 0.2e-9, WORD)})"))
-        lines.append(f"xflop{k} d{k} d{k}b clk200 src{k} vdd_bench vdd_bench 0 sg13g2_dfrbp_1")
-    lines.append("xiref ibias 0 bench_iref")
-    for i in range(16):
-        level = "{vdd}" if i < DEEMPH else "0"
-        lines.append(f"vsel{i} sel{i} 0 {level}")
-    for side, seed in NEIGHBOUR_SEEDS.items():
-        bits = prbs.prbs7(4 * words + 8, seed=seed)
-        start = NEIGHBOUR_OFFSETS[side]
-        lines.append(wrap(f"v{side}p {side}_sp 0 pwl({logic_pwl(bits, start, UI, high=0.4)})"))
-        lines.append(wrap(f"v{side}n {side}_sn 0 pwl({logic_pwl(1 - bits, start, UI, high=0.4)})"))
+def neighbour_sources(bit_count):
+    """Neighbouring transmitters, 200 mV a side into their terminated lines through 50 ohm."""
+    lines = []
+    for side, (seed, offset) in NEIGHBOURS.items():
+        bits = prbs.prbs7(bit_count, seed=seed)
+        lines.append(wrap(f"v{side}p {side}_sp 0 pwl({logic_pwl(bits, offset, UI, high=0.6)})"))
+        lines.append(wrap(f"v{side}n {side}_sn 0 pwl({logic_pwl(1 - bits, offset, UI, high=0.6)})"))
         lines.append(f"r{side}p {side}_sp {side}_p 50")
         lines.append(f"r{side}n {side}_sn {side}_n 50")
     return lines
 
 
-def lane_instance():
-    sels = " ".join(f"sel{i}" for i in range(16))
-    return [
-        f"xlane ck ckb d0 d1 d2 d3 clk200 ibias {sels} left_p left_n right_p right_n",
-        "+ q0 q1 q2 q3 e0 e1 e2 e3 vdd_tx vdd_rx vdd_clock vdd_pll vdd_other 0 lane",
-    ]
+PLL_NETS = {
+    "refp": "crxp", "refn": "crxn", "inp": "crxp", "inn": "crxn", "hold": "hold",
+    "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3",
+    "ibias_receiver": "ibias_receiver", "clock_receiver": "ibias_receiver",
+    "ibias_pump": "ibias_pump", "charge_pump": "ibias_pump", "ibias_ring": "ibias_ring", "ring": "ibias_ring",
+    "vcp": "vcp", "vcn": "vcn", "vdd": "vdd_pll", "vss": "0",
+}
+
+
+def pll_instance(ports, prefix=""):
+    """The pll parent's instance line, its ports mapped by name."""
+    nets = []
+    for port in ports:
+        if port in PLL_NETS:
+            net = PLL_NETS[port]
+        elif re.fullmatch(r"pd[0-3]_(w[0-7]|sign)|ph[0-7]", port):
+            net = port
+        elif re.fullmatch(r"(ibias_)?(xor)?pd([0-3])", port):
+            net = "ibias_pd" + port[-1]
+        else:
+            raise BenchError(f"pll port {port} has no net in the lane bench")
+        nets.append(net if net == "0" or not prefix else prefix + net)
+    return wrap(f"xpll {' '.join(nets)} pll")
+
+
+def ring_loads():
+    """The cml2cmos inputs that the ring phases carry in the lane, with slicer-pin loads."""
+    lines = []
+    pairs = [(0, 4), (4, 0), (2, 6), (6, 2), (1, 5)]
+    spread = {(0, 4): (3, 3), (2, 6): (3, 3), (1, 5): (4, 3), (3, 7): (5, 4)}
+    for (a, b), (forward, backward) in spread.items():
+        pairs += [(a, b)] * forward + [(b, a)] * backward
+    for index, (p, n) in enumerate(pairs):
+        lines.append(f"xload{index} ph{p} ph{n} load{index} vdd_other 0 cml2cmos")
+        lines.append(f"cload{index} load{index} 0 35f")
+    return lines
+
+
+def supply_lines():
+    return [f"v{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
 
 
 def run_ngspice(folder, name, deck, expect, stop):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    started = clock.process_time()
-    wall = clock.time()
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    cpu = os.times()
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    spent = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    spent = cpu.children_user + cpu.children_system
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for pattern in (r"^\s*error", r"timestep too small", r"singular matrix", r"aborted",
-                    r"could not find", r"unknown subckt", r"no such vector"):
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {process.returncode}, see {log}")
+    for pattern in FAILURES:
         hit = re.search(pattern, text, re.I | re.M)
         if hit:
             line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
             raise BenchError(f"{name}: {line.strip()} (see {log})")
-    traces = read_wrdata(folder / expect[0], expect[1])
+    output, probes = expect
+    raw = read_wrdata(folder / output)
+    if len(raw) != len(probes):
+        raise BenchError(f"{name}: {output} holds {len(raw)} vectors, {len(probes)} were written")
+    traces = Traces(raw.time, {short: raw[column] for (short, _), column in zip(probes, raw)})
     if traces.time[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: transient ended at {traces.time[-1]:.4g} s, not {stop:.4g} s")
-    return traces, spent, clock.time() - wall
+    return traces, spent
+
+
+def control(stop, probes, output, step="20p", extra=()):
+    return [
+        ".control",
+        "set num_threads=1",
+        *extra,
+        f"tran {step} {stop:.6g}",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        wrap(f"wrdata {output} " + " ".join(vector for _, vector in probes)),
+        ".endc",
+        ".end",
+    ]
+
+
+def ring_phase(time, traces, prefix, start):
+    reference = crossings(time, traces["ck"], float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
+    ring = crossings(time, traces["ph0"] - traces["ph4"], 0.0, "rise")
+    edges, phase = phase_trace(reference, ring, PERIOD)
+    keep = edges >= start
+    return edges[keep], phase[keep]
 
 
 class Lane:
-    def __init__(self, folder, netlist, bits_wanted):
+    def __init__(self, folder, netlist, bits_wanted, lock_ns):
         self.folder = folder
         self.netlist = netlist
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         self.bits_wanted = bits_wanted
+        self.lock_time = lock_ns * 1e-9
         self.cpu = {}
-        self.cpu_mark = 0.0
 
-    def spent(self, step):
-        times = os.times()
-        total = times.children_user + times.children_system
-        self.cpu[step] = total - self.cpu_mark
-        self.cpu_mark = total
+    def clock_deck(self, title, band, steer, hold, forwarded):
+        """Clock path of the lane alone: driver, channel, pads, pll and the ring's loads."""
+        deck = [title] + self.netlist.includes(lane=False) + supply_lines()
+        deck += ["xclk ck ckb vdd_bench 0 bench_tx_clock", "xiref ibias 0 bench_iref"]
+        deck += code_sources(band, steer, hold)
+        deck += ["xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2",
+                 "+ ibias_pd3 ibias_pump ibias_ring vdd_pll 0 bias",
+                 "xrep ibias_replica vbp vdd_tx 0 tx_replica"]
+        pads = ["crxp", "crxn"]
+        if forwarded:
+            deck += ["xclkdrv ck ckb vbp ctxp ctxn vdd_clock 0 clk_driver",
+                     "xchannel txp txn rxp rxn ctxp ctxn crxp crxn lnp lnn lfp lfn rnp rnn rfp rfn 0 channel"]
+            pads += ["ctxp", "ctxn", "txp", "txn", "rxp", "rxn", "lnp", "lnn", "lfp", "lfn",
+                     "rnp", "rnn", "rfp", "rfn"]
+        for pad in pads:
+            deck += [f"xt_{pad} {pad} vdd_other 0 term50", f"xe_{pad} {pad} vdd_other 0 pad_esd"]
+        deck.append(pll_instance(self.netlist.pll_ports))
+        deck += ring_loads()
+        return deck
 
-    def full_lane(self, start_ns):
-        words = int(np.ceil((self.bits_wanted + start_ns * 1e-9 / UI + 40) / 4))
+    def band_search(self):
+        """The band whose ring frequency, with the loop filter held, is nearest 400 MHz."""
+        probes = [("ph0", "v(ph0)"), ("ph4", "v(ph4)")]
+        measured = {}
+
+        def frequency(band):
+            if band in measured:
+                return measured[band]
+            deck = self.clock_deck(f"hawserclock band {band} at {self.corner}", band, 0, 1, False)
+            deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55} " + self.mid_scale()]
+            stop = 12e-9
+            deck += control(stop, probes, f"band{band}.txt", step="10p")
+            traces, spent = run_ngspice(self.folder, f"band{band}", "\n".join(deck) + "\n",
+                                        (f"band{band}.txt", probes), stop)
+            self.cpu["band"] = self.cpu.get("band", 0.0) + spent
+            edges = crossings(traces.time, traces["ph0"] - traces["ph4"], 0.0)
+            edges = edges[edges > 4e-9]
+            if edges.size < 4:
+                raise BenchError(f"ring does not oscillate in band {band}")
+            measured[band] = (edges.size - 1) / (edges[-1] - edges[0]) / 2
+            figure(f"band{band}_mhz", measured[band] / 1e6)
+            return measured[band]
+
+        # the bank adds capacitance in equal steps, so the period is near-linear in the code
+        low, high = frequency(0), frequency(15)
+        if low == high:
+            raise BenchError("the band code does not move the ring frequency")
+        guess = int(np.clip(np.round(15 * (1 / TARGET_HZ - 1 / low) / (1 / high - 1 / low)), 0, 15))
+        best = guess
+        while True:
+            neighbours = [c for c in (best - 1, best + 1) if 0 <= c <= 15]
+            if all(abs(frequency(best) - TARGET_HZ) <= abs(frequency(c) - TARGET_HZ) for c in neighbours):
+                break
+            best = min(neighbours, key=lambda c: abs(frequency(c) - TARGET_HZ))
+        return best, frequency(best)
+
+    def lock_run(self, name, band, steer, stop, extra_ic=()):
+        """Clock path locking from a mid-scale loop filter, returning its phase trace and end state."""
+        lf = self.loop_filter_nodes()
+        probes = [("ck", "v(ck)")] + [(f"ph{k}", f"v(ph{k})") for k in range(8)]
+        probes += [("sc0", "v(load0)")] + [(node, f"v({path})") for node, path in lf.items()]
+        deck = self.clock_deck(f"hawserclock {name} at {self.corner}", band, steer, 0, True)
+        deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55} " + self.mid_scale(), *extra_ic]
+        deck += control(stop, probes, f"{name}.txt")
+        traces, spent = run_ngspice(self.folder, name, "\n".join(deck) + "\n",
+                                    (f"{name}.txt", probes), stop)
+        self.cpu[name] = spent
+        edges, phase = ring_phase(traces.time, traces, "", 0.0)
+        slicer = crossings(traces.time, traces["sc0"], self.vdd / 2, "rise")
+        return traces, edges, phase, slicer
+
+    def mid_scale(self):
+        return " ".join(f"v({path})={{vdd/2}}" for path in self.loop_filter_nodes().values())
+
+    def loop_filter_nodes(self):
+        """Capacitor nodes of the loop filter, named as in a clock deck."""
+        text = self.netlist.parents["pll"].read_text()
+        body = text[text.lower().find(".subckt pll"):]
+        match = re.search(r"^\s*(x\S+)\s+(.*?)\bpll_loopfilter\b", body, re.M | re.I)
+        if not match:
+            raise BenchError("the pll parent has no pll_loopfilter instance")
+        instance = match.group(1).lower()
+        nodes = {"vcp": "vcp", "vcn": "vcn"}
+        loop_text = (ROOT / "circuits" / "pll_loopfilter.spice").read_text()
+        for node in ("zerop", "zeron"):
+            if re.search(rf"\b{node}\b", loop_text):
+                nodes[node] = f"xpll.{instance}.{node}"
+        return nodes
+
+    def start_state(self, centre, traces, slicer):
+        """Steer code that puts the data slicer clock at the eye centre, and the lane's start state.
+
+        A higher code hands the loop to a later ring phase, so the ring locks earlier. The ring
+        starts where the probe run's locked orbit sits, moved in time by the code's nominal step.
+        """
+        sampling = np.mean(slicer[-8:] % UI)
+        shift = (centre - sampling + UI / 2) % UI - UI / 2
+        steps = int(round(shift / STEER_STEP))
+        steer = (PROBE_CODE - steps) % 64
+        at = self.lock_time - PERIOD - steps * STEER_STEP
+        state = {f"xlane.ph{k}": float(np.interp(at, traces.time, traces[f"ph{k}"])) for k in range(8)}
+        for node, path in self.loop_filter_nodes().items():
+            state[f"xlane.{path}"] = float(np.interp(at, traces.time, traces[node]))
+        return steer, state
+
+    def demux_clocks(self):
+        """Clock nets of the data demux flops, keyed by the demux input that each flop takes."""
+        text = self.netlist.cells.read_text() + self.netlist.kit.read_text()
+        body = re.search(r"^\s*\.subckt\s+rx_demux24\b(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+        if not body:
+            raise BenchError("rx_demux24 is not in the netlist")
+        clocks = {"d0": set(), "d1": set()}
+        for line in body.group(1).splitlines():
+            words = line.split()
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            cell = words[-1].lower()
+            try:
+                pins = subckt_ports(text, cell)
+            except BenchError:
+                continue
+            if "clk" in pins and "d" in pins and len(pins) == len(words) - 2:
+                data = words[1 + pins.index("d")].lower()
+                if data in clocks:
+                    clocks[data].add(words[1 + pins.index("clk")].lower())
+        if not clocks["d0"] or not clocks["d1"]:
+            raise BenchError("no demux flop takes d0 or d1")
+        return {name: sorted(nets) for name, nets in clocks.items()}
+
+    def data_centre(self, band):
+        """Eye centre of the data at the slicer inputs, as a delay after the bench clock edge."""
+        words = 10
+        line_bits = prbs.prbs7(4 * words, seed=LINE_SEED)
+        stop = words * WORD + 8e-9
+        probes = [("prep", "v(xlane.prep)"), ("pren", "v(xlane.pren)")]
+        deck = [f"hawserclock data path at {self.corner}"] + self.netlist.includes() + supply_lines()
+        deck += self.bench_sources(words, line_bits, band, 0)
+        deck += self.lane_instance()
+        deck += [".ic v(xlane.xtxdiv.sn)={vdd} v(xlane.xtxdiv.s)=0 v(xlane.xtxdiv.mn)=0 v(xlane.xtxdiv.m)={vdd}"]
+        deck += control(stop, probes, "data.txt")
+        traces, spent = run_ngspice(self.folder, "data", "\n".join(deck) + "\n",
+                                    ("data.txt", probes), stop)
+        self.cpu["data"] = spent
+        differential = traces["prep"] - traces["pren"]
+        usable = int((stop - 16 * UI) / UI) - 2
+        origin = find_delay(traces.time, differential, UI, line_bits[:usable], 0.0, 16 * UI)
+        phase, opening = eye_profile(traces.time, differential, UI, line_bits[:usable], origin)
+        centre = origin + phase[int(np.argmax(opening))]
+        return centre % UI, opening.max()
+
+    def bench_sources(self, words, line_bits, band, steer):
+        lines = ["xclk ck ckb vdd_bench 0 bench_tx_clock", "xiref ibias 0 bench_iref"]
+        for k, stream in enumerate(prbs.split4(line_bits)):
+            lines.append(wrap(f"vsrc{k} src{k} 0 pwl({logic_pwl(stream, 0.2e-9, WORD)})"))
+            lines.append(f"xflop{k} d{k} d{k}b clk200 src{k} vdd_bench vdd_bench 0 sg13g2_dfrbp_1")
+        lines += code_sources(band, steer, 0)
+        lines += neighbour_sources(4 * words + 8)
+        return lines
+
+    def lane_instance(self):
+        ports = subckt_ports(self.netlist.parents["lane"].read_text(), "lane")
+        nets = {"vss": "0"}
+        for name in SUPPLIES:
+            nets[f"vdd_{name}"] = f"vdd_{name}"
+        return [wrap("xlane " + " ".join(nets.get(port, port) for port in ports) + " lane")]
+
+    def full_lane(self, band, steer, state):
+        words = int(np.ceil((self.bits_wanted + 60) / 4))
         line_bits = prbs.prbs7(4 * words, seed=LINE_SEED)
         stop = words * WORD + 6e-9
         probes = [
             ("rxp", "v(xlane.rxp)"), ("rxn", "v(xlane.rxn)"),
             ("q0", "v(q0)"), ("q1", "v(q1)"), ("q2", "v(q2)"), ("q3", "v(q3)"),
             ("rclk", "v(xlane.rclk)"), ("s0", "v(xlane.s0)"), ("s4", "v(xlane.s4)"),
-            ("clkr", "v(xlane.xdata.clkr)"), ("clkf", "v(xlane.xdata.clkf)"),
             ("ck", "v(ck)"), ("ph0", "v(xlane.ph0)"), ("ph4", "v(xlane.ph4)"),
         ] + [(f"i_{name}", f"i(v{name})") for name in SUPPLIES]
-        deck = [f"hawserclock lane at {self.corner}"]
-        deck += self.netlist.includes()
-        deck += supply_lines()
-        deck += bench_sources(words, line_bits)
-        deck += lane_instance()
+        self.clocks = self.demux_clocks()
+        nets = sorted(set(self.clocks["d0"]) | set(self.clocks["d1"]))
+        probes += [(f"clock_{net}", f"v(xlane.xdata.{net})") for net in nets]
+        deck = [f"hawserclock lane at {self.corner}"] + self.netlist.includes() + supply_lines()
+        deck += self.bench_sources(words, line_bits, band, steer)
+        deck += self.lane_instance()
         deck += [".ic v(xlane.xtxdiv.sn)={vdd} v(xlane.xtxdiv.s)=0 v(xlane.xtxdiv.mn)=0 v(xlane.xtxdiv.m)={vdd}"]
-        deck += [
-            ".control",
-            "set num_threads=1",
-            f"tran 5p {stop:.6g} 0 5p",
-            "set wr_vecnames",
-            "set wr_singlescale",
-            wrap("wrdata lane.txt " + " ".join(vector for _, vector in probes)),
-            ".endc",
-            ".end",
-        ]
-        traces, _, wall = run_ngspice(self.folder, "lane", "\n".join(deck) + "\n",
-                                      ("lane.txt", [name for name, _ in probes]), stop)
-        self.spent("lane")
-        return traces, line_bits, stop
+        if state:
+            deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()))]
+        deck += control(stop, probes, "lane.txt")
+        traces, spent = run_ngspice(self.folder, "lane", "\n".join(deck) + "\n",
+                                    ("lane.txt", probes), stop)
+        self.cpu["lane"] = spent
+        return traces, line_bits
 
-    def analyse(self, traces, line_bits, start):
+    def analyse(self, traces, line_bits):
         time = traces.time
         half = self.vdd / 2
 
-        # lock phase of ring phase 0 against the transmit clock
-        reference = crossings(time, traces["ck"], half, "rise")
-        ring = crossings(time, traces["ph0"] - traces["ph4"], 0.0, "rise")
-        edge_times, phase = phase_trace(reference, ring, PERIOD)
-        use = edge_times >= start
-        settled = settle_time(edge_times[use], phase[use])
-        settle_ns = (settled - start) * 1e9
+        # lock phase against the transmit clock
+        edges, phase = ring_phase(time, traces, "", 0.0)
+        settled = settle_time(edges, phase)
 
-        # received words, sampled on the falling edge of the demux clock
-        rising = crossings(time, traces["rclk"], half, "rise")
+        # demux words sampled on the falling edge of their clock
         falling = crossings(time, traces["rclk"], half, "fall")
-        falling = falling[(falling > settled + 10e-9) & (falling < time[-1])]
+        falling = falling[falling > settled + 2 * WORD]
         if falling.size < 16:
-            raise BenchError("too few demux words after lock")
+            raise BenchError("too few demux words after the lock phase settled")
         words = np.stack([np.interp(falling, time, traces[f"q{k}"]) > half for k in range(4)], axis=1)
         received = words.reshape(-1).astype(np.int8)
         lag, errors = prbs.find_lag(received, line_bits)
         if errors > received.size // 4:
-            raise BenchError(f"received bits do not match the sent sequence ({errors} of {received.size})")
+            raise BenchError(f"received bits do not follow the sent sequence ({errors} of {received.size})")
 
-        # eye at the receiver pins over the same bits
+        # eye at the receiver pins over the compared bits
         differential = traces["rxp"] - traces["rxn"]
         search = 24 * UI
-        usable = int((time[-1] - search) / UI) - 2
-        delay = find_delay(time, differential, UI, line_bits[:min(200, usable)], 0.0, search)
-        origin = delay
-        first = lag
-        last = lag + received.size
-        height, width, _ = eye_opening(time, differential, UI, line_bits[first:last], origin + first * UI)
+        usable = min(200, int((time[-1] - search) / UI) - 2)
+        origin = find_delay(time, differential, UI, line_bits[:usable], 0.0, search)
+        last = min(lag + received.size, int((time[-1] - origin) / UI) - 2)
+        height, width, _ = eye_opening(time, differential, UI, line_bits[lag:last], origin + lag * UI)
+        (self.folder / "eye_window.json").write_text(json.dumps(
+            {"origin": origin + lag * UI, "count": last - lag, "ui": UI, "corner": self.corner}))
 
-        # demux setup and hold against the flop clocks that take the slicer outputs
-        window = (time >= falling[0] - WORD) & (time <= falling[-1])
-        edges = np.sort(np.concatenate((crossings(time[window], traces["clkr"][window], half, "rise"),
-                                        crossings(time[window], traces["clkf"][window], half, "rise"))))
+        # demux setup and hold at the flop clocks that take the slicer outputs
+        span = (time >= falling[0] - WORD) & (time <= falling[-1])
         setups, holds = [], []
-        for name in ("s0", "s4"):
-            changes = crossings(time[window], traces[name][window], half)
-            setup, hold = setup_hold(changes, edges)
+        for slicer, data in (("s0", "d0"), ("s4", "d1")):
+            clocks = np.unique(np.concatenate([crossings(time[span], traces[f"clock_{net}"][span], half, "rise")
+                                               for net in self.clocks[data]]))
+            setup, hold = setup_hold(crossings(time[span], traces[slicer][span], half), clocks)
             setups.append(setup)
             holds.append(hold)
 
@@ -287,26 +503,43 @@ class Lane:
         figure("eye_height_mv", height)
         figure("eye_width_ui", width)
         figure("energy_pj_per_bit", energy)
-        figure("settle_ns", settle_ns)
+        figure("settle_ns", settled * 1e9)
         figure("demux_setup_ps", min(setups) * 1e12)
         figure("demux_hold_ps", min(holds) * 1e12)
         for name, value in power.items():
             figure(f"power_{name}_mw", value * 1e3)
-        return differential, origin
+        figure("lock_phase_ps", (phase[-1] % PERIOD) * 1e12)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", help="folder of development stand-ins for missing blocks")
     parser.add_argument("--bits", type=int, default=450)
+    parser.add_argument("--lock-ns", type=float, default=300.0)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Netlist(arguments.standins)
     if netlist.standins:
         print("stand-ins: " + " ".join(netlist.standins), file=sys.stderr)
-    lane = Lane(folder, netlist, arguments.bits)
-    traces, line_bits, _ = lane.full_lane(0)
-    lane.analyse(traces, line_bits, 0.0)
+    lane = Lane(folder, netlist, arguments.bits, arguments.lock_ns)
+
+    band, hertz = lane.band_search()
+    figure("band", band)
+
+    # eye centre at the slicer and lock phase at a probe code, side by side
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        data_job = pool.submit(lane.data_centre, band)
+        lock_job = pool.submit(lane.lock_run, "lock", band, PROBE_CODE, lane.lock_time)
+        centre, _ = data_job.result()
+        traces, edges, phase, slicer = lock_job.result()
+    figure("data_centre_ps", centre * 1e12)
+    figure("clock_settle_ns", settle_time(edges, phase) * 1e9)
+    steer, state = lane.start_state(centre, traces, slicer)
+    figure("steer", steer)
+
+    traces, line_bits = lane.full_lane(band, steer, state)
+    lane.analyse(traces, line_bits)
     for step, seconds in lane.cpu.items():
         figure(f"cpu_{step}_s", seconds)
     if netlist.standins:
@@ -318,6 +551,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, WaveError, prbs.PrbsError, KeyError) as failure:
+    except (BenchError, WaveError, prbs.PrbsError, KeyError, ValueError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         sys.exit(1)

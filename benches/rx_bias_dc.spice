@@ -65,7 +65,6 @@ if vecmin(op1.lo) < bottom
   let bottom = vecmin(op1.lo)
 end
 let spread_pct = (top - bottom) / op1.iref * 100
-print v(ib) v(xbias.pgate)
 echo "bias_reference_ua = $&iref_ua"
 echo "bias_out_at_0v2_min_ua = $&low_min_ua"
 echo "bias_out_at_0v2_max_ua = $&low_max_ua"

@@ -32,29 +32,22 @@ op
 let cm_out = (v(outp) + v(outn)) / 2
 let vsd_pair = v(xpre.tail) - v(outp)
 let vsd_tail = v(vdd) - v(xpre.tail)
-let i_tail = -i(vdd)
-print cm_out vsd_pair vsd_tail v(inp) v(ib) v(xpre.pgate) @n.xpre.xm4.nsg13_lv_pmos[vdss] @n.xpre.xm4.nsg13_lv_pmos[vds] @n.xpre.xm5.nsg13_lv_pmos[vdss] @n.xpre.xm5.nsg13_lv_pmos[vds] @n.xpre.xm5.nsg13_lv_pmos[ids]
 echo "preamp_out_cm_v = $&cm_out"
 echo "preamp_vsd_pair_v = $&vsd_pair"
 echo "preamp_vsd_tail_v = $&vsd_tail"
 
 ac dec 40 1e6 20e9
 let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac g0 find gain at=1e7
 let g3 = g0 / sqrt(2)
 meas ac f3db when gain=g3 fall=1
 let yin = i(vip) / (v(inp) - v(inn)) * 2
 let cin_all = imag(yin) / (2 * pi * frequency)
 meas ac cin find cin_all at=4e8
-if f3db > 0
-  let bw_mhz = f3db / 1e6
-  let cin_ff = cin * 1e15
-  echo "preamp_gain = $&g0"
-  echo "preamp_bandwidth_mhz = $&bw_mhz"
-  echo "preamp_input_cap_ff = $&cin_ff"
-else
-  echo "preamp bandwidth not found"
-end
+let bw_mhz = f3db / 1e6
+let cin_ff = cin * 1e15
+echo "preamp_gain = $&g0"
+echo "preamp_bandwidth_mhz = $&bw_mhz"
+echo "preamp_input_cap_ff = $&cin_ff"
 .endc
 .end

@@ -56,8 +56,8 @@ if decision_b_ps > decision_ps
   let decision_ps = decision_b_ps
 end
 let clk_cap_ff = q_clk / v(vdd)[0] * 1e15
-echo "decision_rise_ps = $&decision_a_ps"
-echo "decision_fall_ps = $&decision_b_ps"
+echo "decision_q_fall_ps = $&decision_a_ps"
+echo "decision_q_rise_ps = $&decision_b_ps"
 echo "decision_ps = $&decision_ps"
 echo "slicer_clk_cap_ff = $&clk_cap_ff"
 .endc

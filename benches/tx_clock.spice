@@ -1,4 +1,3 @@
-* bench transmit clock, 400 mhz with 40 ps edges, buffered by kit inverters
 * ck and ckb come from complementary sources through equal chains, so their skew is only that of their loads
 .subckt bench_tx_clock ck ckb vdd vss params: delay=0
 vck srcp vss pulse(0 {vdd} {delay} 40p 40p 1.21n 2.5n)

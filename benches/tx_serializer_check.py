@@ -68,11 +68,14 @@ def main():
     # mux inputs against their select windows, both ui parities
     setups = []
     holds = []
+    stable = []
     for name, select, deselect in (("v(even)", rises, falls), ("v(odd)", falls, rises),
                                    ("v(odd_late)", rises, falls), ("v(even_late)", falls, rises)):
-        setup, hold = select_margins(changes(traces, name, level), select, deselect)
+        found = changes(traces, name, level)
+        setup, hold = select_margins(found, select, deselect)
         setups.append(setup.min())
         holds.append(hold.min())
+        stable.append(np.diff(found).min())
 
     faults = sum(divider_fault(time, traces[name], level) for name in ("v(clk)", "v(qlo)", "v(qhi)"))
 
@@ -86,6 +89,7 @@ def main():
     print(f"skew_edges = {pairs}")
     print(f"margin_ps = {min(setups) * 1e12:.1f}")
     print(f"hold_ps = {min(holds) * 1e12:.1f}")
+    print(f"stable_ps = {min(stable) * 1e12:.1f}")
     print(f"divider_start_faults = {faults}")
 
 

@@ -1,6 +1,9 @@
 * lane
-.subckt lane ck ckb d0 d1 d2 d3 clk200 ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 left_p left_n right_p right_n
-+ q0 q1 q2 q3 e0 e1 e2 e3 vdd_tx vdd_rx vdd_clock vdd_pll vdd_other vss
+.subckt lane ck ckb d0 d1 d2 d3 clk200 ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 b0 b1 b2 b3 hold
++ pd0_w0 pd0_w1 pd0_w2 pd0_w3 pd0_w4 pd0_w5 pd0_w6 pd0_w7 pd1_w0 pd1_w1 pd1_w2 pd1_w3
++ pd1_w4 pd1_w5 pd1_w6 pd1_w7 pd2_w0 pd2_w1 pd2_w2 pd2_w3 pd2_w4 pd2_w5 pd2_w6 pd2_w7
++ pd3_w0 pd3_w1 pd3_w2 pd3_w3 pd3_w4 pd3_w5 pd3_w6 pd3_w7 pd0_sign pd1_sign pd2_sign pd3_sign
++ left_p left_n right_p right_n q0 q1 q2 q3 e0 e1 e2 e3 vdd_tx vdd_rx vdd_clock vdd_pll vdd_other vss
 
 * transmit bit
 xtxdiv ckb ck clk200 clk200b vdd_tx vss tx_div2
@@ -27,6 +30,16 @@ xclkdrv ck ckb vbp ctxp ctxn vdd_clock vss clk_driver
 xchannel txp txn rxp rxn ctxp ctxn crxp crxn left_p left_n left_far_p left_far_n
 + right_p right_n right_far_p right_far_n vss channel
 
+* pads of the neighbouring transmitters
+xt_left_p left_p vdd_other vss term50
+xe_left_p left_p vdd_other vss pad_esd
+xt_left_n left_n vdd_other vss term50
+xe_left_n left_n vdd_other vss pad_esd
+xt_right_p right_p vdd_other vss term50
+xe_right_p right_p vdd_other vss pad_esd
+xt_right_n right_n vdd_other vss term50
+xe_right_n right_n vdd_other vss pad_esd
+
 * receive pads, neighbours end in their own pads
 xt_rxp rxp vdd_rx vss term50
 xe_rxp rxp vdd_rx vss pad_esd
@@ -50,7 +63,11 @@ xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_
 + vdd_pll vss bias
 
 * clock path
-xpll crxp crxn ibias_receiver ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_pll vss pll
+xpll crxp crxn pd0_w0 pd0_w1 pd0_w2 pd0_w3 pd0_w4 pd0_w5 pd0_w6 pd0_w7 pd1_w0 pd1_w1 pd1_w2 pd1_w3
++ pd1_w4 pd1_w5 pd1_w6 pd1_w7 pd2_w0 pd2_w1 pd2_w2 pd2_w3 pd2_w4 pd2_w5 pd2_w6 pd2_w7 pd3_w0 pd3_w1
++ pd3_w2 pd3_w3 pd3_w4 pd3_w5 pd3_w6 pd3_w7 pd0_sign pd1_sign pd2_sign pd3_sign b0 b1 b2 b3 hold
++ ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2 ibias_pd3 ibias_pump ibias_ring ph0 ph1 ph2 ph3 ph4
++ ph5 ph6 ph7 vcp vcn vdd_pll vss pll
 
 * receive bit
 xpre rxp rxn ibias_preamp prep pren vdd_rx vss rx_preamp

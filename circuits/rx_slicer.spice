@@ -3,15 +3,15 @@
 
 * local clock inverter
 xm1 clkn clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm2 clkn clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xm2 clkn clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4             $ drives the 32 um tail and four resets
 
 * strongarm, pmos input for the 0.3 v preamp common mode
-xm3 tail clkn vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
-xm4 xn inp tail vdd sg13_lv_pmos w=16u l=0.13u ng=8             $ 1 um2, 3.1 mv sigma for the pair
+xm3 tail clkn vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16           $ decision speed at ss_cold
+xm4 xn inp tail vdd sg13_lv_pmos w=16u l=0.13u ng=8             $ 2.1 um2, 2.2 mv sigma for the pair
 xm5 xp inn tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
 xm6 outn outp xn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xm7 outp outn xp vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xm8 outn outp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm8 outn outp vss vss sg13_lv_nmos w=4u l=0.13u ng=2             $ regeneration gm against the nor latch load
 xm9 outp outn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * reset low while clk is low
@@ -21,7 +21,7 @@ xm12 xn clkn vss vss sg13_lv_nmos w=1u l=0.13u
 xm13 xp clkn vss vss sg13_lv_nmos w=1u l=0.13u
 
 * nor set-reset latch, holds while both outputs are reset low
-xm14 hold outp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm14 hold outp vss vss sg13_lv_nmos w=4u l=0.13u ng=2            $ wide to flip the latch early in the regeneration
 xm15 hold holdb vss vss sg13_lv_nmos w=1u l=0.13u
 xm16 hold holdb mid1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xm17 mid1 outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2

@@ -2,7 +2,7 @@
 .subckt tx_div2 clk clkb q qb vdd vss
 
 * master, transparent while clk is low, samples the inverted output
-xm1 ma1 s vdd vdd sg13_lv_pmos w=1u l=0.13u                 $ stacked pair, sets the clk-to-q path at ss_hot
+xm1 ma1 s vdd vdd sg13_lv_pmos w=1u l=0.13u                 $ has half a 400 mhz cycle, so small
 xm2 mn clk ma1 vdd sg13_lv_pmos w=1u l=0.13u
 xm3 mn clkb ma2 vss sg13_lv_nmos w=0.5u l=0.13u
 xm4 ma2 s vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -26,7 +26,7 @@ xm19 sn clkb sk2 vss sg13_lv_nmos w=0.3u l=0.13u
 xm20 sk2 s vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * outputs
-xm21 q sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2            $ 40 ff of flops, mux selects and wire in 100 ps
+xm21 q sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2            $ up to 40 ff of 8:4 flop clocks, 200 mhz selects and wire
 xm22 q sn vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xm23 qb s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xm24 qb s vss vss sg13_lv_nmos w=2u l=0.13u ng=2

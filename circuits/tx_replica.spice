@@ -14,15 +14,15 @@ xrl1 rep mid vss rppd w=2u l=2.825u b=0
 xrl2 mid vss vss rppd w=2u l=2.825u b=0
 
 * ota, pmos input for the 0.2 v common mode
-xrtail vdd source vss rppd w=1u l=30u b=0  $ about 50 ua, tail current is not critical
-xin1 d1 rep source vdd sg13_lv_pmos w=32u l=4u ng=8  $ bulk on vdd lifts the source, leaving room for vbp
+xrtail vdd source vss rppd w=1u l=30u b=0  $ 33 to 57 ua over the corners, the loop does not depend on it closely
+xin1 d1 rep source vdd sg13_lv_pmos w=32u l=4u ng=8  $ weak inversion for gm, bulk on vdd lifts the source to leave room for vbp
 xin2 vbp ibias source vdd sg13_lv_pmos w=32u l=4u ng=8
-xld1 d1 d1 vss vss sg13_lv_nmos w=8u l=4u
-xld2 vbp d1 vss vss sg13_lv_nmos w=8u l=4u
+xld1 d1 d1 vss vss sg13_lv_nmos w=8u l=8u  $ long, for loop gain and a small systematic offset
+xld2 vbp d1 vss vss sg13_lv_nmos w=8u l=8u
 
-* loop probe, a wire except for the stability run, which sets its ac magnitude
+* loop probe, a wire except in the ac analysis of the driver deck, which sets its ac magnitude
 vloop gate vbp dc 0
 
 * decoupling, dominant pole of the loop
-xcdec vbp vdd cap_cmim w=40u l=40u  $ 2.4 pf, with about 7 pf of tail gates
+xcdec vbp vdd cap_cmim w=40u l=40u  $ 2.4 pf beside the tail gates, tied to vdd so vbp follows supply steps
 .ends tx_replica

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from hawserclock.wave import WaveError, crossings, sample
+from hawserclock.wave import crossings, sample
 
 
 class DeemphasisError(ValueError):
@@ -146,11 +146,11 @@ def align(values, pattern):
     return fits[0]
 
 
-def sweep(time, differential, clock, code, ui, pattern, guard=0.3):
+def sweep(time, differential, clock, code, ui, pattern, settle=0.0, guard=0.3):
     """Per-code parity figures and the code-0 swing from one stepped-code transient.
 
-    ``code`` is the de-emphasis code as a trace. A UI whose middle lies within guard * ui
-    of a code change is not used.
+    ``code`` is the de-emphasis code as a trace. UIs before ``settle`` (start-up of the
+    serializer) and UIs whose middle lies within guard * ui of a code change are not used.
     """
     time = np.asarray(time, dtype=float)
     code = np.asarray(code, dtype=float)
@@ -158,7 +158,7 @@ def sweep(time, differential, clock, code, ui, pattern, guard=0.3):
     if any(step.size != 1 for step in steps):
         raise DeemphasisError("code does not step up once at each level")
     changes = np.array([step[0] for step in steps])
-    start, stop = time[0] + ui, time[-1] - ui
+    start, stop = max(time[0], settle) + ui, time[-1] - ui
     phase = edge_phase(time, differential, ui, start, stop)
     first = math.ceil((start - phase) / ui)
     last = math.floor((stop - phase) / ui) - 1

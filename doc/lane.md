@@ -1,0 +1,65 @@
+# Lane
+
+The lane is one data bit and the clock path of hawserclock at transistor level, from the transmit serializer through pads and channel to the receive demux. It is the parent `lane` in circuits/lane.spice, which holds only instances of leaf blocks and of the parents `tx_driver` and `pll`. The bench benches/lane.py finds its own codes with short runs, then carries PRBS7 through the whole lane and compares the demux outputs with the bits sent.
+
+## Contents
+
+| Group | Instances |
+|---|---|
+| transmit bit | tx_div2 (on the falling edge of ck), tx_ser42, tx_mux21 main and post, tx_driver (32 segments and its replica) |
+| forwarded clock | clk_driver, biased from the data replica (`vbp`) |
+| pads | term50 and pad_esd on every transmit and receive pad of data, clock and both neighbours |
+| board | channel, with the left and right neighbours at the connectors |
+| bias | bias, fed from the bench reference |
+| clock path | pll (clk_receiver, four pll_xorpd, pll_chargepump, pll_loopfilter, pll_ring) |
+| receive bit | rx_preamp, four rx_slicer (data at ring phases 0 and 4, edges at 2 and 6) through four cml2cmos |
+| demux clock | a fifth cml2cmos on ring phase 1, a kit inverter for its complement, rx_div2 (a tx_div2) |
+| demux | rx_demux24 for data (q0 to q3) and for edges (e0 to e3), each output loaded by a kit inverter standing for the D pin of the 4:8 flop |
+| other bits | 28 cml2cmos on the ring phases, each loaded with 35 fF (slicer clock pin 15 fF and 20 fF of wire) |
+
+The seven other bits appear only as ring loads. Their 28 slicer clock buffers are spread so that every ring phase carries eight cml2cmos inputs, except ph3 and ph7, which carry nine.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ck, ckb | in | 400 MHz transmit clock, CMOS |
+| d0 to d3 | in | 200 Mb/s data from the 8:4 stage, line bit 4w + k on dk in word w |
+| clk200 | out | divided transmit clock that launches d0 to d3 |
+| ibias | in | bench reference current, 100 uA at tt |
+| sel0 to sel15 | in | de-emphasis selects |
+| b0 to b3, hold | in | ring band and loop filter hold |
+| pd0_w0 to pd3_w7, pd0_sign to pd3_sign | in | steer lines in the order of hawserclock/codes.py |
+| left_p, left_n, right_p, right_n | in | near ends of the neighbouring lines |
+| q0 to q3, e0 to e3 | out | data and edge demux outputs in line order |
+| vdd_tx, vdd_rx, vdd_clock, vdd_pll, vdd_other, vss | supply | separate supplies, all at the corner's vdd |
+
+Supplies are split so that energy per bit can be read from the bench. vdd_tx feeds the transmit bit and its pads, vdd_rx the receive bit, vdd_clock the clock driver and its pads, and vdd_pll the bias block and the pll with the clock receive pads. vdd_other feeds loads that belong to the other bits and the neighbours' pads, and is not counted.
+
+## Bench
+
+benches/lane.py runs under signoff as a command bench with every leaf block as a cell. Its decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit standard cells and the parents from circuits/, and run in `$SIGNOFF_DIR` with one ngspice thread each. The bench transmit clock is benches/tx_clock.spice (40 ps edges through kit inverters). PRBS7 (seed 0x7f) is split into d0 to d3 and launched by kit flops (sg13g2_dfrbp_1) on clk200. The neighbours are PRBS7 with seeds 0x25 and 0x5a, offset by 0.4 and 0.7 UI, from 0.6 V sources with 40 ps edges through 50 ohm into their terminated lines, which gives 200 mV a side as the driver does. De-emphasis is fixed at k = 6 (sel0 to sel5 high), 4.1 dB by 20 log10(32 / 20), for the channel's 5 dB.
+
+The bench runs these steps at each corner.
+
+1. Band. The clock deck (pll, bias, replica and the ring's loads, without the channel) runs 12 ns with the loop filter held at mid-scale, first in bands 0 and 15. The ring period is near-linear in the band code, which gives a first guess, and neighbouring bands are then run until the band nearest 400 MHz is found.
+2. Eye centre. A 58 ns run of the whole lane gives the data eye at the slicer inputs (v(prep) - v(pren)) and its centre against the transmit clock.
+3. Lock phase. A 300 ns run of the clock deck with driver and channel locks at steer code 0 from a mid-scale loop filter. The rising edges of a slicer clock copy are compared with the eye centre, and the steer code is moved by the difference at 39 ps a code. A higher code locks the ring earlier. Steps 2 and 3 run side by side.
+4. Lane. The whole lane starts from the probe run's locked orbit, moved in time by the code's nominal step (ring phases and loop filter capacitor nodes by `.ic`). Bits are compared only after the lock phase has stayed within 5 ps of its final value, starting two words later.
+
+The demux outputs are sampled on the falling edge of rclk, merged in line order and aligned with the sent sequence by the lag with the fewest mismatches.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| errors, bits | mismatches and bits compared after settling |
+| eye_height_mv | largest opening over sampling phases of v(rxp) - v(rxn) (lowest one less highest zero) over the compared bits |
+| eye_width_ui | width of the phase span around that point where the opening is above zero |
+| energy_pj_per_bit | UI times (P_tx + P_rx + (P_clock + P_pll) / 8) over the compared span |
+| settle_ns | time from the start of the run after which the lock phase stays within 5 ps |
+| demux_setup_ps, demux_hold_ps | worst over the run, slicer output changes against the rising edges at the clock pins of the demux flops that take them |
+
+The bench also prints the band frequencies, band, steer, data_centre_ps, clock_settle_ns, the power of each counted supply and the CPU time of each step.
+
+## Results

@@ -1,0 +1,130 @@
+# Ring oscillator and slicer clock converter
+
+## Ring structure
+
+`pll_ring` is a four-stage differential CML ring. Stage k drives ph(k) and ph(k+4), so the eight phases are 45 degrees apart and ph0 to ph7 are in order of lag. Every stage has NMOS pairs at l=0.2u with rppd loads of about 0.95 kohm to vdd, and two tails. The slow pair takes the previous stage, and the fast pair takes the stage before that, which leads by a further 45 degrees. Moving tail current from the slow to the fast pair raises the frequency. The ring's inversion is made where the inputs wrap past stage 0 by taking the opposite phase.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vcp, vcn | in | about vdd/2 | differential control, vcp above vcn raises the frequency |
+| b0 to b3 | in | CMOS | band, b0 is the LSB, a higher band is slower |
+| ibias | in | 100 uA into the pin at tt | bias, scales as 1/R of rppd |
+| ph0 to ph7 | out | CML | eight phases, ph(k) and ph(k+4) are one differential pair |
+| vdd, vss | supply | 1.2 V | |
+
+The stage tails are copies of two reference currents. Of ibias, 3/16 goes to the fast reference and 13/16 to the slow one when vcp equals vcn. The control voltages are not applied to a tailed pair, because a tail under a pair at vdd/2 has no headroom at ss_cold. Each of vcp and vcn drives its own source-degenerated NMOS, and a quarter of that current is added to one reference while a quarter-size replica of the opposite side subtracts from it. The two references therefore always sum to ibias. The product of stage current and load resistance does not depend on the corner, because ibias scales as 1/R. Each stage tail is eight times its reference, so a stage draws 800 uA at tt. When vcn is well above vcp the fast reference falls to zero, and the ring is then a plain four-stage ring at its lowest frequency.
+
+## Band bank
+
+Every phase carries a fixed cap_cmim of 236 fF and four switched ones of 37, 74, 148 and 296 fF for b0 to b3. The b0 step is made by two 74 fF capacitors in series, with the switch shorting the lower one. Each switch is an NMOS to vss. A weak PMOS keeper (w=0.3u, l=2u) on the same band bit holds the bottom node of an off capacitor at vdd, because a floating bottom node swings below ground and turns the off switch partly on. After power-up or a band change the keepers need about 15 ns to settle, and the phases are skewed by up to 10 ps until then.
+
+## Results
+
+All figures below come from transistor-level schematic runs of `pll_ring`, `cml2cmos` and `pll_xorpd` with the full load described under Benches, at vcp = vcn unless stated. The ss_hot, ss_cold and ff_cold columns were run only for the bands listed, with the band deck cut to those bands.
+
+| Band | tt (MHz) | ss_hot (MHz) | ss_cold (MHz) | ff_cold (MHz) |
+|---|---|---|---|---|
+| 0 | 655.9 | not run | not run | not run |
+| 1 | 618.6 | not run | not run | not run |
+| 2 | 579.8 | not run | not run | not run |
+| 3 | 548.8 | not run | not run | not run |
+| 4 | 518.7 | 430.3 | 446.9 | not run |
+| 5 | 493.2 | 409.2 | 423.8 | not run |
+| 6 | 467.3 | 387.1 | 399.9 | not run |
+| 7 | 445.9 | 369.4 | 380.7 | not run |
+| 8 | 427.5 | 352.9 | 364.6 | not run |
+| 9 | 409.3 | not run | not run | not run |
+| 10 | 390.8 | not run | not run | 472.6 |
+| 11 | 375.2 | not run | not run | 454.2 |
+| 12 | 360.7 | not run | not run | 437.2 |
+| 13 | 346.9 | not run | not run | 421.2 |
+| 14 | 333.2 | not run | not run | 405.0 |
+| 15 | 321.4 | not run | not run | 390.9 |
+
+Every corner has a band within 2.3 % of 400 MHz. Against the tuning range measured at tt (below), that is well inside the central half. At tt the band steps run from 6.7 % (band 0) down to 3.7 % (band 15) and are monotonic. At ff_cold the nearest band is 14, so only one band of margin is left above it.
+
+| Figure at the band nearest 400 MHz | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band | 10 | 5 | 6 | 14 |
+| frequency (MHz) | 390.8 | 409.2 | 399.9 | 405.0 |
+| high level (V) | 1.004 | 0.956 | 0.970 | 1.043 |
+| low level (V) | 0.521 | 0.517 | 0.540 | 0.513 |
+| common mode (V) | 0.760 | 0.733 | 0.753 | 0.775 |
+| single-ended swing (V) | 0.483 | 0.440 | 0.430 | 0.530 |
+| ring supply current (mA) | 4.51 | 3.74 | 3.60 | 5.53 |
+| cml2cmos duty, worst of three (%) | 51.2 | 51.1 | 49.5 | 51.4 |
+| cml2cmos delay, worst of three (ps) | 313 | 397 | 428 | 240 |
+
+The levels are the extremes of ph0 over the last three periods. The swing is below the 0.55 V aimed for, because the load drop had to be cut to 0.77 V to keep the tails in saturation at ss_cold. The converter figures at ss_hot, ss_cold and ff_cold come from the band runs, which end before the band keepers have settled.
+
+Tuning at tt, band 10 (ring_tune):
+
+| vcp - vcn (V) | -0.6 | -0.3 | -0.1 | 0 | 0.1 | 0.3 | 0.6 |
+|---|---|---|---|---|---|---|---|
+| frequency (MHz) | 330.8 | 351.0 | 375.4 | 390.8 | 407.6 | 443.0 | 491.6 |
+
+Kvco is 161 MHz/V at the centre. The range is -15.4 % and +25.8 % at plus or minus 0.6 V, and the curve is monotonic. The lower end approaches its limit, where the fast reference is empty. The least swing on the curve is 0.386 V, at +0.6 V. Kvco and the range were run at tt only.
+
+Phase spacing at tt, band 10, measured from 28 ns to 40 ns after the keepers have settled (ring_phase). The period is 2557 ps (391.1 MHz), so a period/8 is 319.6 ps, which becomes 312.5 ps at 400 MHz.
+
+| Spacing | ph0-ph1 | ph1-ph2 | ph2-ph3 | ph3-ph4 | ph4-ph5 | ph5-ph6 | ph6-ph7 | ph7-ph0 |
+|---|---|---|---|---|---|---|---|---|
+| ps | 319.8 | 319.2 | 319.0 | 319.7 | 319.9 | 320.0 | 320.2 | 319.5 |
+
+The worst spacing error is 0.64 ps. In the same run the worst converter duty is 50.97 % and its delay 314 ps. Before the keepers settle (the band runs, which end at 21 ns) the spacing error reaches 5 ps at tt and 7 ps at ss_cold. The phase bench was run at tt only.
+
+Start-up at tt, band 10, vcp = vcn (ring_start). Every case ends in the correct mode. The settling time is the last time at which a half cycle of ph0 - ph4 peaks below 90 % of its final amplitude.
+
+| Initial state | Settled (ns) | Worst spacing error, 12 ns to 20 ns (ps) |
+|---|---|---|
+| seeded random 1 | 3.2 | 1.3 |
+| seeded random 2 | 0.7 | 1.3 |
+| every phase at 1.14 V, ph0 1 mV lower | 5.9 | 0.2 |
+| first half high, second half 0.6 V lower | 0.4 | -2.0 |
+| every node at 0 V, ph0 at 1 mV (uic) | 13.9 | -19.9 |
+
+The last case starts the bias mirrors and the keepers from zero as well, and its phases are still settling at 20 ns. No case held a common-mode or latched state. The start-up bench was run at tt only.
+
+## Headroom
+
+The operating point of the loaded ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS.
+
+| Device | VDS (V) | VDSAT (V) | Margin (V) |
+|---|---|---|---|
+| slow tail (xmts0) | 0.232 | 0.124 | 0.108 |
+| fast tail (xmtf0) | 0.251 | 0.124 | 0.127 |
+| slow pair (xms0a) | 0.538 | 0.129 | 0.409 |
+| fast pair (xmf0a) | 0.520 | 0.120 | 0.400 |
+| control device (xmvp) | 0.416 | 0.150 | 0.266 |
+| replica (xmsubf) | 0.305 | 0.151 | 0.154 |
+| pmos copies (xmaddf, xmfixf) | 0.728 | 0.219 | 0.509 |
+
+## Slicer clock converter
+
+`cml2cmos` turns one ring phase pair into a full-swing clock for one slicer. A w=1u NMOS pair with a PMOS mirror load and an rppd tail of about 4 kohm drives an sg13g2_inv_1 and an sg13g2_inv_2. The output rises when inp - inn crosses zero going up. The block has no bias pin, so its tail current follows the ring common mode (38 uA at tt and 25 uA at ss_cold, at vcp = vcn in the operating point). At ss_cold every device of the converter has at least 0.26 V of VDS above VDSAT.
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | ring phase pair, CML |
+| out | out | CMOS clock, rises when inp - inn rises through zero |
+| vdd, vss | supply | |
+
+## Benches
+
+Every bench places the ring with its full load on every phase: 16 cml2cmos inputs (eight converters each way per phase pair, each output loaded with 35 fF for the slicer clock pin and its wire), one more cml2cmos on ph1 and ph5 for the demux clock, one pll_xorpd VCO input held at half weight, and 100 fF of estimated clock wire. The ring has its own supply source so that its current is measured apart from the converters. The decks only write waveforms, and `benches/ring_measure.py` computes every figure from them and fails on a missing, short or garbled file, a ring that does not run, or phases out of order.
+
+| Bench | Deck | Post script mode | Figures |
+|---|---|---|---|
+| band table | benches/ring_band.spice | band | freq_mhz_b0 to freq_mhz_b15, band_step_max_pct, band_step_min_pct, band_nearest, band_nearest_offset_pct (from 400 MHz), and high_v, low_v, cm_v, swing_v, ring_ma at band_nearest |
+| tuning curve | benches/ring_tune.spice | tune | freq_mhz_centre, kvco_mhz_per_v (fit over vcp - vcn from -0.1 V to 0.1 V), tune_low_pct and tune_high_pct (at -0.6 V and 0.6 V), tune_least_step_mhz, freq_mhz_vd_* |
+| phase spacing and converter | benches/ring_phase.spice | phase | spacing_ps_01 to spacing_ps_70, phase_error_ps (worst spacing error from a period/8), c2c_duty_pct (worst of three converters), c2c_delay_ps, levels |
+| start-up | benches/ring_start.spice | start | start_worst_ns, start_cases |
+
+The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (10 by default, the typical band), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
+
+    [[bench]]
+    name = "ring_band"
+    deck = "benches/ring_band.spice"
+    post = "python3 benches/ring_measure.py band"
+
+with `pll_ring`, `cml2cmos` and `pll_xorpd` among the cells. The start-up deck begins from five states: two seeded random sets of phase voltages, every phase high, the half-high pattern that a latched ring would hold, and every node at 0 V with the supply on (`uic`). Each must end in the correct mode, with every spacing error under 30 ps over the last 8 ns, and start_worst_ns is the latest time at which the ph0 - ph4 swing stays within 90 % of its final value.
