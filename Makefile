@@ -1,8 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hawserclock.toml
+CORNER ?= tt
+CORNERS := tt ss_hot ss_cold ff_cold
+BLOCK_BENCHES := term50 pad_esd serializer preamp_ac slicer_decision bias_dc rx_path ring_band ring_tune ring_start ring_phase pll_lock
 
-.PHONY: setup test lane driver channel signoff plots
+.PHONY: setup test lane lane-corners driver channel blocks block-corners signoff plots
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -13,11 +16,23 @@ test: setup
 lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
+lane-corners: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lane --corner $$corner || exit 1; done
+
 driver: setup
-	for corner in tt ss_hot ss_cold ff_cold; do $(SIGNOFF) sim $(CONFIG) driver --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) driver --corner $$corner || exit 1; done
 
 channel: setup
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+blocks: setup
+	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+block-corners: setup
+	for corner in $(CORNERS); do $(MAKE) blocks CORNER=$$corner || exit 1; done
+
+plots: setup
+	$(PYTHON) scripts/plot_channel.py
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)

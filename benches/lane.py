@@ -61,9 +61,9 @@ def subckt_ports(text, name):
 
 
 class Netlist:
-    """The corner's cells, the project's parents and, while developing, stand-ins."""
+    """The corner's cells and the project's parents."""
 
-    def __init__(self, standins=None):
+    def __init__(self):
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.cells = Path(os.environ["SIGNOFF_NETLIST"])
         for path in (self.header, self.cells):
@@ -71,37 +71,22 @@ class Netlist:
                 raise BenchError(f"{path} is missing")
         present = {name.lower() for name in
                    re.findall(r"^\s*\.subckt\s+(\S+)", self.cells.read_text(), re.M | re.I)}
-        self.extra = []
-        self.standins = []
-        for leaf in LEAVES:
-            if leaf not in present:
-                self._stand_in(leaf, standins)
+        missing = [leaf for leaf in LEAVES if leaf not in present]
+        if missing:
+            raise BenchError("not in the netlist: " + " ".join(missing))
         self.parents = {}
         for parent in PARENTS:
             path = ROOT / "circuits" / f"{parent}.spice"
-            if path.is_file():
-                self.parents[parent] = path
-            else:
-                self.parents[parent] = self._stand_in(parent, standins)
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            self.parents[parent] = path
         self.kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
         if not self.kit.is_file():
             raise BenchError(f"{self.kit} is missing")
         self.pll_ports = subckt_ports(self.parents["pll"].read_text(), "pll")
 
-    def _stand_in(self, name, standins):
-        if standins is None:
-            raise BenchError(f"{name} is neither in the netlist nor in circuits/")
-        path = (ROOT / standins).resolve() / f"{name}.spice"
-        if not path.is_file():
-            raise BenchError(f"{name} has no stand-in at {path}")
-        self.standins.append(name)
-        if name not in PARENTS:
-            self.extra.append(path)
-        return path
-
     def includes(self, lane=True):
         lines = [f".include {self.header}", f".include {self.cells}"]
-        lines += [f".include {path}" for path in self.extra]
         lines += [f".include {self.kit}"]
         lines += [f".include {ROOT / 'benches' / name}" for name in ("reference.spice", "tx_clock.spice")]
         names = PARENTS if lane else ["pll"]
@@ -169,7 +154,7 @@ PLL_NETS = {
 }
 
 
-def pll_instance(ports, prefix=""):
+def pll_instance(ports):
     """The pll parent's instance line, its ports mapped by name."""
     nets = []
     for port in ports:
@@ -181,20 +166,20 @@ def pll_instance(ports, prefix=""):
             net = "ibias_pd" + port[-1]
         else:
             raise BenchError(f"pll port {port} has no net in the lane bench")
-        nets.append(net if net == "0" or not prefix else prefix + net)
+        nets.append(net)
     return wrap(f"xpll {' '.join(nets)} pll")
 
 
 def ring_loads():
-    """The cml2cmos inputs that the ring phases carry in the lane, with slicer-pin loads."""
+    """The 64 cml2cmos inputs that the ring phases carry in the lane (eight bits and the dummies), with slicer-pin loads.
+
+    Converters on the same phase pair see the same waveforms, so each group is one instance with m.
+    """
+    counts = dict.fromkeys([(0, 4), (4, 0), (2, 6), (6, 2), (1, 5), (5, 1), (3, 7), (7, 3)], 8)
     lines = []
-    pairs = [(0, 4), (4, 0), (2, 6), (6, 2), (1, 5)]
-    spread = {(0, 4): (3, 3), (2, 6): (3, 3), (1, 5): (4, 3), (3, 7): (5, 4)}
-    for (a, b), (forward, backward) in spread.items():
-        pairs += [(a, b)] * forward + [(b, a)] * backward
-    for index, (p, n) in enumerate(pairs):
-        lines.append(f"xload{index} ph{p} ph{n} load{index} vdd_other 0 cml2cmos")
-        lines.append(f"cload{index} load{index} 0 35f")
+    for index, ((p, n), count) in enumerate(counts.items()):
+        lines.append(f"xload{index} ph{p} ph{n} load{index} vdd_other 0 cml2cmos m={count}")
+        lines.append(f"cload{index} load{index} 0 {53 * count}f")
     return lines
 
 
@@ -232,6 +217,7 @@ def run_ngspice(folder, name, deck, expect, stop):
 
 def control(stop, probes, output, step="20p", extra=()):
     return [
+        ".option klu",
         ".control",
         "set num_threads=1",
         *extra,
@@ -244,7 +230,7 @@ def control(stop, probes, output, step="20p", extra=()):
     ]
 
 
-def ring_phase(time, traces, prefix, start):
+def ring_phase(time, traces, start=0.0):
     reference = crossings(time, traces["ck"], float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
     ring = crossings(time, traces["ph0"] - traces["ph4"], 0.0, "rise")
     edges, phase = phase_trace(reference, ring, PERIOD)
@@ -253,13 +239,14 @@ def ring_phase(time, traces, prefix, start):
 
 
 class Lane:
-    def __init__(self, folder, netlist, bits_wanted, lock_ns):
+    def __init__(self, folder, netlist, bits_wanted, lock_ns, code_ns=150.0):
         self.folder = folder
         self.netlist = netlist
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         self.bits_wanted = bits_wanted
         self.lock_time = lock_ns * 1e-9
+        self.code_time = code_ns * 1e-9
         self.cpu = {}
 
     def clock_deck(self, title, band, steer, hold, forwarded):
@@ -318,18 +305,21 @@ class Lane:
             best = min(neighbours, key=lambda c: abs(frequency(c) - TARGET_HZ))
         return best, frequency(best)
 
-    def lock_run(self, name, band, steer, stop, extra_ic=()):
-        """Clock path locking from a mid-scale loop filter, returning its phase trace and end state."""
+    def lock_run(self, name, band, steer, stop, start=None):
+        """Clock path locking from a mid-scale loop filter or from a given state."""
         lf = self.loop_filter_nodes()
         probes = [("ck", "v(ck)")] + [(f"ph{k}", f"v(ph{k})") for k in range(8)]
         probes += [("sc0", "v(load0)")] + [(node, f"v({path})") for node, path in lf.items()]
         deck = self.clock_deck(f"hawserclock {name} at {self.corner}", band, steer, 0, True)
-        deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55} " + self.mid_scale(), *extra_ic]
+        if start is None:
+            deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55} " + self.mid_scale()]
+        else:
+            deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))]
         deck += control(stop, probes, f"{name}.txt")
         traces, spent = run_ngspice(self.folder, name, "\n".join(deck) + "\n",
                                     (f"{name}.txt", probes), stop)
         self.cpu[name] = spent
-        edges, phase = ring_phase(traces.time, traces, "", 0.0)
+        edges, phase = ring_phase(traces.time, traces)
         slicer = crossings(traces.time, traces["sc0"], self.vdd / 2, "rise")
         return traces, edges, phase, slicer
 
@@ -352,20 +342,23 @@ class Lane:
         return nodes
 
     def start_state(self, centre, traces, slicer):
-        """Steer code that puts the data slicer clock at the eye centre, and the lane's start state.
+        """Steer code that puts the data slicer clock at the eye centre, and a clock-deck state near it.
 
-        A higher code hands the loop to a later ring phase, so the ring locks earlier. The ring
-        starts where the probe run's locked orbit sits, moved in time by the code's nominal step.
+        A higher code hands the loop to a later ring phase, so the ring locks earlier. The state is
+        the probe run's locked orbit moved in time by the code's nominal step.
         """
         sampling = np.mean(slicer[-8:] % UI)
         shift = (centre - sampling + UI / 2) % UI - UI / 2
         steps = int(round(shift / STEER_STEP))
         steer = (PROBE_CODE - steps) % 64
-        at = self.lock_time - PERIOD - steps * STEER_STEP
-        state = {f"xlane.ph{k}": float(np.interp(at, traces.time, traces[f"ph{k}"])) for k in range(8)}
+        at = traces.time[-1] - PERIOD - steps * STEER_STEP
+        return steer, self.state_at(traces, at)
+
+    def state_at(self, traces, at):
+        state = {f"ph{k}": float(np.interp(at, traces.time, traces[f"ph{k}"])) for k in range(8)}
         for node, path in self.loop_filter_nodes().items():
-            state[f"xlane.{path}"] = float(np.interp(at, traces.time, traces[node]))
-        return steer, state
+            state[path] = float(np.interp(at, traces.time, traces[node]))
+        return state
 
     def demux_clocks(self):
         """Clock nets of the data demux flops, keyed by the demux input that each flop takes."""
@@ -458,7 +451,7 @@ class Lane:
         half = self.vdd / 2
 
         # lock phase against the transmit clock
-        edges, phase = ring_phase(time, traces, "", 0.0)
+        edges, phase = ring_phase(time, traces)
         settled = settle_time(edges, phase)
 
         # demux words sampled on the falling edge of their clock
@@ -513,19 +506,18 @@ class Lane:
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--standins", help="folder of development stand-ins for missing blocks")
-    parser.add_argument("--bits", type=int, default=450)
+    parser.add_argument("--bits", type=int, default=300)
     parser.add_argument("--lock-ns", type=float, default=300.0)
+    parser.add_argument("--code-ns", type=float, default=150.0)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Netlist(arguments.standins)
-    if netlist.standins:
-        print("stand-ins: " + " ".join(netlist.standins), file=sys.stderr)
-    lane = Lane(folder, netlist, arguments.bits, arguments.lock_ns)
+    netlist = Netlist()
+    lane = Lane(folder, netlist, arguments.bits, arguments.lock_ns, arguments.code_ns)
 
     band, hertz = lane.band_search()
     figure("band", band)
+    figure("ring_mhz", hertz / 1e6)
 
     # eye centre at the slicer and lock phase at a probe code, side by side
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -535,16 +527,20 @@ def main():
         traces, edges, phase, slicer = lock_job.result()
     figure("data_centre_ps", centre * 1e12)
     figure("clock_settle_ns", settle_time(edges, phase) * 1e9)
-    steer, state = lane.start_state(centre, traces, slicer)
+    steer, moved = lane.start_state(centre, traces, slicer)
     figure("steer", steer)
+
+    # the lane starts from the end of a short run locked at the chosen code
+    traces, edges, phase, slicer = lane.lock_run("lock_code", band, steer, lane.code_time, moved)
+    error = (np.mean(slicer[-8:]) - centre + UI / 2) % UI - UI / 2
+    figure("sampling_error_ps", error * 1e12)
+    figure("code_settle_ns", settle_time(edges, phase) * 1e9)
+    state = {f"xlane.{node}": value for node, value in lane.state_at(traces, traces.time[-1]).items()}
 
     traces, line_bits = lane.full_lane(band, steer, state)
     lane.analyse(traces, line_bits)
     for step, seconds in lane.cpu.items():
         figure(f"cpu_{step}_s", seconds)
-    if netlist.standins:
-        figure("standin_blocks", len(netlist.standins))
-        return 3
     return 0
 
 

@@ -101,61 +101,23 @@ xl_e1 l_e1 e1 vdd_other vss sg13g2_inv_1
 xl_e2 l_e2 e2 vdd_other vss sg13g2_inv_1
 xl_e3 l_e3 e3 vdd_other vss sg13g2_inv_1
 
-* slicer clocks of the seven other bits, spread so that every ring phase carries eight or nine inputs
-xo0 ph0 ph4 o0 vdd_other vss cml2cmos
-co0 o0 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo1 ph0 ph4 o1 vdd_other vss cml2cmos
-co1 o1 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo2 ph0 ph4 o2 vdd_other vss cml2cmos
-co2 o2 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo3 ph4 ph0 o3 vdd_other vss cml2cmos
-co3 o3 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo4 ph4 ph0 o4 vdd_other vss cml2cmos
-co4 o4 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo5 ph4 ph0 o5 vdd_other vss cml2cmos
-co5 o5 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo6 ph2 ph6 o6 vdd_other vss cml2cmos
-co6 o6 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo7 ph2 ph6 o7 vdd_other vss cml2cmos
-co7 o7 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo8 ph2 ph6 o8 vdd_other vss cml2cmos
-co8 o8 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo9 ph6 ph2 o9 vdd_other vss cml2cmos
-co9 o9 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo10 ph6 ph2 o10 vdd_other vss cml2cmos
-co10 o10 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo11 ph6 ph2 o11 vdd_other vss cml2cmos
-co11 o11 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo12 ph1 ph5 o12 vdd_other vss cml2cmos
-co12 o12 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo13 ph1 ph5 o13 vdd_other vss cml2cmos
-co13 o13 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo14 ph1 ph5 o14 vdd_other vss cml2cmos
-co14 o14 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo15 ph1 ph5 o15 vdd_other vss cml2cmos
-co15 o15 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo16 ph5 ph1 o16 vdd_other vss cml2cmos
-co16 o16 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo17 ph5 ph1 o17 vdd_other vss cml2cmos
-co17 o17 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo18 ph5 ph1 o18 vdd_other vss cml2cmos
-co18 o18 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo19 ph3 ph7 o19 vdd_other vss cml2cmos
-co19 o19 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo20 ph3 ph7 o20 vdd_other vss cml2cmos
-co20 o20 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo21 ph3 ph7 o21 vdd_other vss cml2cmos
-co21 o21 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo22 ph3 ph7 o22 vdd_other vss cml2cmos
-co22 o22 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo23 ph3 ph7 o23 vdd_other vss cml2cmos
-co23 o23 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo24 ph7 ph3 o24 vdd_other vss cml2cmos
-co24 o24 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo25 ph7 ph3 o25 vdd_other vss cml2cmos
-co25 o25 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo26 ph7 ph3 o26 vdd_other vss cml2cmos
-co26 o26 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
-xo27 ph7 ph3 o27 vdd_other vss cml2cmos
-co27 o27 vss 35f  $ slicer clock pin 15 ff and 20 ff of wire
+* slicer clocks of the seven other bits, one instance for each phase pair
+xo0 ph0 ph4 o0 vdd_other vss cml2cmos m=7
+co0 o0 vss 371f  $ seven slicer clock pins of 33 ff at the worst corner and 20 ff of wire each
+xo4 ph4 ph0 o4 vdd_other vss cml2cmos m=7
+co4 o4 vss 371f  $ seven slicer clock pins of 33 ff at the worst corner and 20 ff of wire each
+xo2 ph2 ph6 o2 vdd_other vss cml2cmos m=7
+co2 o2 vss 371f  $ seven slicer clock pins of 33 ff at the worst corner and 20 ff of wire each
+xo6 ph6 ph2 o6 vdd_other vss cml2cmos m=7
+co6 o6 vss 371f  $ seven slicer clock pins of 33 ff at the worst corner and 20 ff of wire each
+
+* dummy converters, so that every ring phase carries sixteen inputs
+xd1 ph1 ph5 dm1 vdd_pll vss cml2cmos m=7
+cd1 dm1 vss 371f
+xd5 ph5 ph1 dm5 vdd_pll vss cml2cmos m=8
+cd5 dm5 vss 424f
+xd3 ph3 ph7 dm3 vdd_pll vss cml2cmos m=8
+cd3 dm3 vss 424f
+xd7 ph7 ph3 dm7 vdd_pll vss cml2cmos m=8
+cd7 dm7 vss 424f
 .ends lane

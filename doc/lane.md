@@ -15,7 +15,7 @@ The lane is one data bit and the clock path of hawserclock at transistor level, 
 | receive bit | rx_preamp, four rx_slicer (data at ring phases 0 and 4, edges at 2 and 6) through four cml2cmos |
 | demux clock | a fifth cml2cmos on ring phase 1, a kit inverter for its complement, rx_div2 (a tx_div2) |
 | demux | rx_demux24 for data (q0 to q3) and for edges (e0 to e3), each output loaded by a kit inverter standing for the D pin of the 4:8 flop |
-| other bits | 28 cml2cmos on the ring phases, each loaded with 35 fF (slicer clock pin 15 fF and 20 fF of wire) |
+| other bits | 28 cml2cmos on the ring phases, each loaded with 53 fF (slicer clock pin 33 fF at its worst corner and 20 fF of wire) |
 
 The seven other bits appear only as ring loads. Their 28 slicer clock buffers are spread so that every ring phase carries eight cml2cmos inputs, except ph3 and ph7, which carry nine.
 
@@ -44,8 +44,9 @@ The bench runs these steps at each corner.
 
 1. Band. The clock deck (pll, bias, replica and the ring's loads, without the channel) runs 12 ns with the loop filter held at mid-scale, first in bands 0 and 15. The ring period is near-linear in the band code, which gives a first guess, and neighbouring bands are then run until the band nearest 400 MHz is found.
 2. Eye centre. A 58 ns run of the whole lane gives the data eye at the slicer inputs (v(prep) - v(pren)) and its centre against the transmit clock.
-3. Lock phase. A 300 ns run of the clock deck with driver and channel locks at steer code 0 from a mid-scale loop filter. The rising edges of a slicer clock copy are compared with the eye centre, and the steer code is moved by the difference at 39 ps a code. A higher code locks the ring earlier. Steps 2 and 3 run side by side.
-4. Lane. The whole lane starts from the probe run's locked orbit, moved in time by the code's nominal step (ring phases and loop filter capacitor nodes by `.ic`). Bits are compared only after the lock phase has stayed within 5 ps of its final value, starting two words later.
+3. Probe lock. A 300 ns run of the clock deck with driver and channel locks at steer code 0 from a mid-scale loop filter. The rising edges of a slicer clock copy (a cml2cmos on ph0 and ph4 with its 53 fF load) are compared with the eye centre, and the steer code is moved by the difference at a nominal 39 ps a code. A higher code locks the ring earlier. Steps 2 and 3 run side by side.
+4. Code lock. A 150 ns clock deck run at the chosen code starts from the probe run's locked orbit, moved in time by the code's nominal step (ring phases and loop filter capacitor nodes by `.ic`). It prints the remaining sampling error against the eye centre.
+5. Lane. The whole lane starts from the end of step 4. Bits are compared only after the lock phase has stayed within 5 ps of its final value, starting two words later.
 
 The demux outputs are sampled on the falling edge of rclk, merged in line order and aligned with the sent sequence by the lag with the fewest mismatches.
 
@@ -60,6 +61,35 @@ The demux outputs are sampled on the falling edge of rclk, merged in line order 
 | settle_ns | time from the start of the run after which the lock phase stays within 5 ps |
 | demux_setup_ps, demux_hold_ps | worst over the run, slicer output changes against the rising edges at the clock pins of the demux flops that take them |
 
-The bench also prints the band frequencies, band, steer, data_centre_ps, clock_settle_ns, the power of each counted supply and the CPU time of each step.
+The bench also prints the band frequencies, band, ring_mhz, data_centre_ps, clock_settle_ns, steer, sampling_error_ps, code_settle_ns, lock_phase_ps, the power of each counted supply and the CPU time of each step.
 
 ## Results
+
+The table holds the lane at tt with every block at transistor level from its schematic (the ring not yet extracted), run by `signoff sim` with `--bits 260 --jobs 1`. This run started the lane from the probe run's orbit moved by the nominal step, before step 4 was added, so its settling includes the loop's pull to the true lock point. It also loaded the other bits' slicer clocks with 35 fF, from an estimated 15 fF pin, before the receiver's measured 31 to 33 fF was taken in.
+
+| Figure | Value |
+|---|---|
+| band (ring with the loop held) | 10 (398.7 MHz) |
+| steer | 6 |
+| data_centre_ps | 912.5 |
+| errors | 0 |
+| bits | 224 |
+| eye_height_mv | 199.3 |
+| eye_width_ui | 0.972 |
+| energy_pj_per_bit | 18.4 |
+| settle_ns | 115.7 |
+| demux_setup_ps | 524.7 |
+| demux_hold_ps | 928.3 |
+| power (tx, rx, clock, pll) | 11.04, 1.50, 10.56, 6.79 mW |
+
+The compared bits fall short of the specification's 254 because the lock phase took 116 ns to settle in a 406 ns run. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`.
+
+| Step | CPU time |
+|---|---|
+| band (7 runs of 12 ns) | 246 s |
+| eye centre (58 ns of lane) | 646 s |
+| probe lock (300 ns of clock path) | 837 s |
+| lane (406 ns) | 4010 s |
+
+The lane costs about 10 s of CPU time a simulated ns, roughly ten times the run budget, so a 450-bit run takes about 110 minutes at one corner. Step 4 adds about 340 s. ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate.
+
