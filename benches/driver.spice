@@ -11,8 +11,21 @@ xclk ck ckb vdd 0 bench_tx_clock
 xdiv ckb ck clk clkb vdd 0 tx_div2
 .ic v(xdiv.mn)=0 v(xdiv.m)={vdd} v(xdiv.sn)={vdd} v(xdiv.s)=0
 
-* words of the repeated pattern 11100010, bit 4w+k on dk in word w
-vd0 src0 0 pwl(0 {vdd} 5.2n {vdd} 5.24n 0 10.2n 0 10.24n {vdd} 15.2n {vdd} 15.24n 0
+* repeated pattern 10011100, bit 4w+k on dk in word w
+* the single one and the run of three put rising and falling transitions in both ui parities
+vd0 src0 0 pwl(0 {vdd})
+vd1 src1 0 pwl(0 0 5.2n 0 5.24n {vdd} 10.2n {vdd} 10.24n 0 15.2n 0 15.24n {vdd} 20.2n {vdd} 20.24n 0
++ 25.2n 0 25.24n {vdd} 30.2n {vdd} 30.24n 0 35.2n 0 35.24n {vdd} 40.2n {vdd} 40.24n 0
++ 45.2n 0 45.24n {vdd} 50.2n {vdd} 50.24n 0 55.2n 0 55.24n {vdd} 60.2n {vdd} 60.24n 0
++ 65.2n 0 65.24n {vdd} 70.2n {vdd} 70.24n 0 75.2n 0 75.24n {vdd} 80.2n {vdd} 80.24n 0
++ 85.2n 0 85.24n {vdd} 90.2n {vdd} 90.24n 0 95.2n 0 95.24n {vdd} 100.2n {vdd} 100.24n 0
++ 105.2n 0 105.24n {vdd} 110.2n {vdd} 110.24n 0 115.2n 0 115.24n {vdd} 120.2n {vdd} 120.24n 0
++ 125.2n 0 125.24n {vdd} 130.2n {vdd} 130.24n 0 135.2n 0 135.24n {vdd} 140.2n {vdd} 140.24n 0
++ 145.2n 0 145.24n {vdd} 150.2n {vdd} 150.24n 0 155.2n 0 155.24n {vdd} 160.2n {vdd} 160.24n 0
++ 165.2n 0 165.24n {vdd} 170.2n {vdd} 170.24n 0 175.2n 0 175.24n {vdd} 180.2n {vdd} 180.24n 0
++ 185.2n 0 185.24n {vdd} 190.2n {vdd} 190.24n 0 195.2n 0 195.24n {vdd} 200.2n {vdd} 200.24n 0)
+vd2 src2 0 pwl(0 0)
+vd3 src3 0 pwl(0 {vdd} 5.2n {vdd} 5.24n 0 10.2n 0 10.24n {vdd} 15.2n {vdd} 15.24n 0
 + 20.2n 0 20.24n {vdd} 25.2n {vdd} 25.24n 0 30.2n 0 30.24n {vdd} 35.2n {vdd} 35.24n 0
 + 40.2n 0 40.24n {vdd} 45.2n {vdd} 45.24n 0 50.2n 0 50.24n {vdd} 55.2n {vdd} 55.24n 0
 + 60.2n 0 60.24n {vdd} 65.2n {vdd} 65.24n 0 70.2n 0 70.24n {vdd} 75.2n {vdd} 75.24n 0
@@ -23,19 +36,6 @@ vd0 src0 0 pwl(0 {vdd} 5.2n {vdd} 5.24n 0 10.2n 0 10.24n {vdd} 15.2n {vdd} 15.24
 + 160.2n 0 160.24n {vdd} 165.2n {vdd} 165.24n 0 170.2n 0 170.24n {vdd} 175.2n {vdd} 175.24n 0
 + 180.2n 0 180.24n {vdd} 185.2n {vdd} 185.24n 0 190.2n 0 190.24n {vdd} 195.2n {vdd} 195.24n 0
 + 200.2n 0 200.24n {vdd})
-vd1 src1 0 pwl(0 {vdd} 5.2n {vdd} 5.24n 0 10.2n 0 10.24n {vdd} 15.2n {vdd} 15.24n 0
-+ 20.2n 0 20.24n {vdd} 25.2n {vdd} 25.24n 0 30.2n 0 30.24n {vdd} 35.2n {vdd} 35.24n 0
-+ 40.2n 0 40.24n {vdd} 45.2n {vdd} 45.24n 0 50.2n 0 50.24n {vdd} 55.2n {vdd} 55.24n 0
-+ 60.2n 0 60.24n {vdd} 65.2n {vdd} 65.24n 0 70.2n 0 70.24n {vdd} 75.2n {vdd} 75.24n 0
-+ 80.2n 0 80.24n {vdd} 85.2n {vdd} 85.24n 0 90.2n 0 90.24n {vdd} 95.2n {vdd} 95.24n 0
-+ 100.2n 0 100.24n {vdd} 105.2n {vdd} 105.24n 0 110.2n 0 110.24n {vdd} 115.2n {vdd} 115.24n 0
-+ 120.2n 0 120.24n {vdd} 125.2n {vdd} 125.24n 0 130.2n 0 130.24n {vdd} 135.2n {vdd} 135.24n 0
-+ 140.2n 0 140.24n {vdd} 145.2n {vdd} 145.24n 0 150.2n 0 150.24n {vdd} 155.2n {vdd} 155.24n 0
-+ 160.2n 0 160.24n {vdd} 165.2n {vdd} 165.24n 0 170.2n 0 170.24n {vdd} 175.2n {vdd} 175.24n 0
-+ 180.2n 0 180.24n {vdd} 185.2n {vdd} 185.24n 0 190.2n 0 190.24n {vdd} 195.2n {vdd} 195.24n 0
-+ 200.2n 0 200.24n {vdd})
-vd2 src2 0 pwl(0 {vdd})
-vd3 src3 0 pwl(0 0)
 xf0 d0 d0b clk src0 vdd vdd 0 sg13g2_dfrbp_1
 xf1 d1 d1b clk src1 vdd vdd 0 sg13g2_dfrbp_1
 xf2 d2 d2b clk src2 vdd vdd 0 sg13g2_dfrbp_1
@@ -143,7 +143,7 @@ echo "replica_unity_mhz = $&unity_mhz"
 echo "replica_phase_margin_deg = $&pm"
 alter @v.xdrv.xrep.vloop[acmag] = 0
 
-tran 10p 190.3n
+tran 10p 192.5n
 let tx = v(txp) - v(txn)
 let rx = v(rxp) - v(rxn)
 let half = 0.5 * v(vdd)

@@ -4,11 +4,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hawserclock.deemphasis import summary, sweep  # noqa: E402
+from hawserclock.deemphasis import CLASSES, NAMES, summary, sweep  # noqa: E402
 from hawserclock.wave import read_wrdata  # noqa: E402
 
 UI = 1.25e-9
-PATTERN = [1, 1, 1, 0, 0, 0, 1, 0]
+PATTERN = [1, 0, 0, 1, 1, 1, 0, 0]
 SETTLE = 8e-9
 
 
@@ -27,9 +27,9 @@ def main():
     print(f"deemphasis_least_db = {figures['least']:.3f}")
     print(f"deemphasis_most_db = {figures['most']:.3f}")
     print(f"deemphasis_least_step_db = {figures['least_step']:.3f}")
-    for name, parity in (("even", 0), ("odd", 1)):
-        print(f"deemphasis_code8_{name}_db = {per_code[8][parity]:.3f}")
-        print(f"deemphasis_code15_{name}_db = {per_code[15][parity]:.3f}")
+    for code in (8, 15):
+        for key in CLASSES:
+            print(f"deemphasis_code{code}_{NAMES[key]}_db = {per_code[code][key]:.3f}")
 
     # receive pads, after the wire
     per_code, swing = sweep(traces.time, traces.rx, traces.ck_rel, traces.code, UI, PATTERN, SETTLE)

@@ -5,17 +5,24 @@
 xselbn selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u  $ static line, minimum
 xselbp selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* main inverted, post delayed by a pass gate of equal delay
-xmainn mainb main vss vss sg13_lv_nmos w=0.5u l=0.13u  $ one of 32 loads on main
+* equal input inverters
+* main and post must load their tx_mux21 alike, or the post tap leaves late
+xmainn mainb main vss vss sg13_lv_nmos w=0.5u l=0.13u  $ one of 32 equal loads on each mux
 xmainp mainb main vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpostn post vdd postd vss sg13_lv_nmos w=0.5u l=0.13u  $ matches the main inverter delay
-xpostp post vss postd vdd sg13_lv_pmos w=1u l=0.13u
+xpostn postb post vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpostp postb post vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* post inverted once more, main delayed to match
+xmaindn mainb vdd mainbd vss sg13_lv_nmos w=0.5u l=0.13u
+xmaindp mainb vss mainbd vdd sg13_lv_pmos w=1u l=0.13u
+xpostdn postd postb vss vss sg13_lv_nmos w=0.25u l=0.13u  $ half width, matches the pass gate delay within 5 ps over the corners
+xpostdp postd postb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * tri-state mux, data = sel ? not post : main
-xm1p m1p mainb vdd vdd sg13_lv_pmos w=2u l=0.13u  $ stacked pairs at twice the inverter width
+xm1p m1p mainbd vdd vdd sg13_lv_pmos w=2u l=0.13u  $ stacked pairs at twice the inverter width
 xm1pe data sel m1p vdd sg13_lv_pmos w=2u l=0.13u
 xm1ne data selb m1n vss sg13_lv_nmos w=1u l=0.13u
-xm1n m1n mainb vss vss sg13_lv_nmos w=1u l=0.13u
+xm1n m1n mainbd vss vss sg13_lv_nmos w=1u l=0.13u
 xm2p m2p postd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm2pe data selb m2p vdd sg13_lv_pmos w=2u l=0.13u
 xm2ne data sel m2n vss sg13_lv_nmos w=1u l=0.13u

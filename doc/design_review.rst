@@ -37,6 +37,14 @@ simulation, and was checked against the design as built.
      - The demux clock is taken from ring phase 1 through a fifth cml2cmos, about 310 ps from every slicer
        transition.
      - lane bench, demux_setup_ps and demux_hold_ps
+   * - R3a
+     - With the demux clock on ring phase 1, the even slicer output still changed only 119 ps (100 mVppd)
+       and 78 ps (20 mVppd) before the demux edge at tt, because the slicer decision takes longer than the
+       rx_div2 clock-to-output delay and uses up most of the 312 ps between phases 0 and 1.
+     - serious
+     - The two demux flops that take the even output are clocked through a kit delay cell (about 400 ps
+       at tt), which moves their sampling point towards the middle of the 2.5 ns window.
+     - receive path bench at four corners (worst setup 482 ps), lane bench demux_setup_ps and demux_hold_ps
    * - R4
      - 300 bits last 375 ns, and the PLL needs about 300 ns to settle from an arbitrary phase, which leaves
        about 48 settled bits, or counts the transient as errors.

@@ -24,40 +24,45 @@ def _checked(values, bits, parities):
     return values, bits.astype(int), parities.astype(int)
 
 
+CLASSES = ((0, 1), (0, 0), (1, 1), (1, 0))
+NAMES = {(0, 1): "even_rise", (0, 0): "even_fall", (1, 1): "odd_rise", (1, 0): "odd_fall"}
+
+
 def amplitudes(values, bits, parities):
-    """Mean signed amplitude of transition and steady UIs, as {parity: (transition, steady)}.
+    """Mean signed amplitude of transition and steady UIs, as {(parity, bit): (transition, steady)}.
 
     A UI is a transition when its bit differs from the one before and steady when it
-    repeats it. The first UI has no predecessor and is not used. Each amplitude is the
-    sample times +1 for a one and -1 for a zero, so a reversed polarity comes out negative
-    and is refused.
+    repeats it, and it is classed by its parity and its bit (1 for a rising transition,
+    0 for a falling one). Each class compares its transitions with the steady UIs of the
+    same parity and bit. The first UI has no predecessor and is not used. Each amplitude
+    is the sample times +1 for a one and -1 for a zero, so a reversed polarity comes out
+    negative and is refused.
     """
     values, bits, parities = _checked(values, bits, parities)
     if values.size < 2:
         raise DeemphasisError("fewer than two UIs")
     signed = values * (2 * bits - 1)
     changed = bits[1:] != bits[:-1]
-    signed, parities = signed[1:], parities[1:]
+    signed, bits, parities = signed[1:], bits[1:], parities[1:]
     result = {}
-    for parity in (0, 1):
+    for parity, bit in CLASSES:
         levels = []
-        for kind in (changed, ~changed):
-            chosen = signed[kind & (parities == parity)]
+        for kind, name in ((changed, "transition"), (~changed, "steady")):
+            chosen = signed[kind & (parities == parity) & (bits == bit)]
             if chosen.size == 0:
-                name = "transition" if kind is changed else "steady"
-                raise DeemphasisError(f"no {name} UI of parity {parity}")
+                raise DeemphasisError(f"no {name} UI in class {NAMES[parity, bit]}")
             level = float(chosen.mean())
             if level <= 0:
-                raise DeemphasisError(f"amplitude {level:.4g} of parity {parity} is not positive")
+                raise DeemphasisError(f"amplitude {level:.4g} in class {NAMES[parity, bit]} is not positive")
             levels.append(level)
-        result[parity] = tuple(levels)
+        result[parity, bit] = tuple(levels)
     return result
 
 
 def deemphasis_db(values, bits, parities):
-    """20 log10(transition / steady) for each UI parity, as {0: even, 1: odd}."""
-    return {parity: 20 * math.log10(transition / steady)
-            for parity, (transition, steady) in amplitudes(values, bits, parities).items()}
+    """20 log10(transition / steady) for each class, keyed (parity, bit)."""
+    return {key: 20 * math.log10(transition / steady)
+            for key, (transition, steady) in amplitudes(values, bits, parities).items()}
 
 
 def swing(values, bits):
@@ -75,22 +80,21 @@ def swing(values, bits):
 
 
 def summary(per_code):
-    """Figures of a code sweep, per_code[k] = {0: dB, 1: dB} for codes 0, 1, 2 ...
+    """Figures of a code sweep, per_code[k] = {(parity, bit): dB} for codes 0, 1, 2 ...
 
-    least: the parity value of code 0 farthest from 0 dB, with its sign.
-    most: the smaller parity value of the highest code.
-    least_step: the smallest rise from one code to the next over both parities.
+    least: the class value of code 0 farthest from 0 dB, with its sign.
+    most: the smallest class value of the highest code.
+    least_step: the smallest rise from one code to the next over every class.
     """
     if len(per_code) < 2:
         raise DeemphasisError("need at least two codes")
     for code, values in enumerate(per_code):
-        if set(values) != {0, 1}:
-            raise DeemphasisError(f"code {code} lacks a parity")
-    first = per_code[0]
-    least = max((first[0], first[1]), key=abs)
-    most = min(per_code[-1][0], per_code[-1][1])
-    least_step = min(per_code[code][parity] - per_code[code - 1][parity]
-                     for code in range(1, len(per_code)) for parity in (0, 1))
+        if set(values) != set(CLASSES):
+            raise DeemphasisError(f"code {code} lacks a class")
+    least = max((per_code[0][key] for key in CLASSES), key=abs)
+    most = min(per_code[-1][key] for key in CLASSES)
+    least_step = min(per_code[code][key] - per_code[code - 1][key]
+                     for code in range(1, len(per_code)) for key in CLASSES)
     return {"least": least, "most": most, "least_step": least_step}
 
 
@@ -147,7 +151,7 @@ def align(values, pattern):
 
 
 def sweep(time, differential, clock, code, ui, pattern, settle=0.0, guard=0.3):
-    """Per-code parity figures and the code-0 swing from one stepped-code transient.
+    """Per-code class figures and the code-0 swing from one stepped-code transient.
 
     ``code`` is the de-emphasis code as a trace. UIs before ``settle`` (start-up of the
     serializer) and UIs whose middle lies within guard * ui of a code change are not used.

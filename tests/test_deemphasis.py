@@ -4,55 +4,72 @@ import numpy as np
 import pytest
 
 from hawserclock.deemphasis import (
-    DeemphasisError, align, amplitudes, deemphasis_db, parities, summary, sweep, swing)
+    CLASSES, DeemphasisError, align, amplitudes, deemphasis_db, parities, summary, sweep, swing)
 from hawserclock.wave import WaveError, read_wrdata
 
 UI = 1.25e-9
-PATTERN = [1, 1, 1, 0, 0, 0, 1, 0]
+PATTERN = [1, 0, 0, 1, 1, 1, 0, 0]
 
 
 def expected_db(k):
     return 20 * math.log10(32 / (32 - 2 * k))
 
 
-def fir(bits, k_even, k_odd, amplitude=0.2):
+def fir(bits, k_even, k_odd, amplitude=0.2, offset=0.0):
     """Two-tap driver output: 32 - k segments on the bit, k on the inverted previous bit."""
     signs = 2 * np.asarray(bits) - 1
     previous = np.append(signs[0], signs[:-1])
     k = np.where(np.arange(len(bits)) % 2 == 0, k_even, k_odd)
-    return amplitude * ((32 - k) * signs - k * previous) / 32
+    return amplitude * ((32 - k) * signs - k * previous) / 32 + offset
 
 
-def repeated(count):
-    return np.array([PATTERN[n % len(PATTERN)] for n in range(count)])
+def repeated(count, pattern=PATTERN):
+    return np.array([pattern[n % len(pattern)] for n in range(count)])
 
 
 def test_known_answer_at_code_8():
     bits = repeated(32)
     result = deemphasis_db(fir(bits, 8, 8), bits, np.arange(32) % 2)
-    assert result[0] == pytest.approx(6.0206, abs=0.001)
-    assert result[1] == pytest.approx(6.0206, abs=0.001)
+    assert set(result) == set(CLASSES)
+    for key in CLASSES:
+        assert result[key] == pytest.approx(6.0206, abs=0.001)
 
 
 def test_code_0_is_flat_and_swing_is_peak_to_peak():
     bits = repeated(32)
     values = fir(bits, 0, 0)
-    assert deemphasis_db(values, bits, np.arange(32) % 2)[0] == pytest.approx(0, abs=1e-9)
+    for value in deemphasis_db(values, bits, np.arange(32) % 2).values():
+        assert value == pytest.approx(0, abs=1e-9)
     assert swing(values, bits) == pytest.approx(0.4)
 
 
 def test_parities_are_not_swapped():
     bits = repeated(32)
     result = deemphasis_db(fir(bits, 4, 11), bits, np.arange(32) % 2)
-    assert result[0] == pytest.approx(expected_db(4), abs=0.001)
-    assert result[1] == pytest.approx(expected_db(11), abs=0.001)
+    for bit in (0, 1):
+        assert result[0, bit] == pytest.approx(expected_db(4), abs=0.001)
+        assert result[1, bit] == pytest.approx(expected_db(11), abs=0.001)
+
+
+def test_rising_and_falling_are_not_swapped():
+    bits = repeated(32)
+    result = deemphasis_db(fir(bits, 8, 8, offset=0.01), bits, np.arange(32) % 2)
+    for parity in (0, 1):
+        assert result[parity, 1] == pytest.approx(20 * math.log10(0.21 / 0.11), abs=0.001)
+        assert result[parity, 0] == pytest.approx(20 * math.log10(0.19 / 0.09), abs=0.001)
 
 
 def test_transition_and_steady_are_not_swapped():
     bits = repeated(32)
-    transition, steady = amplitudes(fir(bits, 8, 8), bits, np.arange(32) % 2)[0]
+    transition, steady = amplitudes(fir(bits, 8, 8), bits, np.arange(32) % 2)[1, 0]
     assert transition == pytest.approx(0.2)
     assert steady == pytest.approx(0.1)
+
+
+def test_pattern_with_fixed_edge_parity_is_refused():
+    bits = repeated(32, [1, 1, 1, 0, 0, 0, 1, 0])
+    with pytest.raises(DeemphasisError, match="transition"):
+        deemphasis_db(fir(bits, 8, 8), bits, np.arange(32) % 2)
 
 
 def test_reversed_polarity_is_refused():
@@ -61,19 +78,30 @@ def test_reversed_polarity_is_refused():
         deemphasis_db(-fir(bits, 8, 8), bits, np.arange(32) % 2)
 
 
+def flat(value):
+    return {key: value for key in CLASSES}
+
+
 def test_summary_picks_worst_in_both_orders():
-    rising = [{0: 0.0, 1: 0.0}, {0: 0.5, 1: 0.6}, {0: 1.2, 1: 0.62}, {0: 7.0, 1: 6.5}]
-    for first, last in (({0: 0.1, 1: -0.15}, {0: 7.0, 1: 6.5}), ({0: -0.15, 1: 0.1}, {0: 6.5, 1: 7.0})):
-        figures = summary([first] + rising[1:3] + [last])
+    middle = [flat(0.5), flat(1.2)]
+    for first_class, last_class in ((CLASSES[0], CLASSES[3]), (CLASSES[3], CLASSES[1])):
+        first = flat(0.1)
+        first[first_class] = -0.15
+        last = flat(7.0)
+        last[last_class] = 6.5
+        figures = summary([first] + middle + [last])
         assert figures["least"] == pytest.approx(-0.15)
         assert figures["most"] == pytest.approx(6.5)
-    assert summary(rising)["least_step"] == pytest.approx(0.02)
-    flipped = [{0: values[1], 1: values[0]} for values in rising]
-    assert summary(flipped)["least_step"] == pytest.approx(0.02)
+    for key in (CLASSES[1], CLASSES[2]):
+        rising = [flat(0.0), flat(0.5), flat(1.2), flat(7.0)]
+        rising[2][key] = 0.52
+        assert summary(rising)["least_step"] == pytest.approx(0.02)
 
 
 def test_falling_step_is_negative():
-    figures = summary([{0: 0.0, 1: 0.0}, {0: 0.6, 1: 0.6}, {0: 0.4, 1: 1.2}])
+    last = flat(1.2)
+    last[CLASSES[2]] = 0.4
+    figures = summary([flat(0.0), flat(0.6), last])
     assert figures["least_step"] == pytest.approx(-0.2)
 
 
@@ -90,10 +118,12 @@ def test_garbled_inputs_raise():
         deemphasis_db(values, np.full(32, 2), np.arange(32) % 2)
     with pytest.raises(DeemphasisError):
         deemphasis_db(np.full(32, 0.2), np.ones(32, dtype=int), np.arange(32) % 2)
+    lacking = flat(0.5)
+    del lacking[CLASSES[2]]
     with pytest.raises(DeemphasisError):
-        summary([{0: 0.0, 1: 0.0}, {0: 0.5}])
+        summary([flat(0.0), lacking])
     with pytest.raises(DeemphasisError):
-        summary([{0: 0.0, 1: 0.0}])
+        summary([flat(0.0)])
 
 
 def test_missing_wave_file_raises(tmp_path):
@@ -116,7 +146,7 @@ def test_parity_needs_a_clock_edge_within_a_ui():
         parities([5e-9], time, clock, UI)
 
 
-def synthetic_trace(k_of_parity, delay=0.23e-9, offset=2, per_code=9):
+def synthetic_trace(k_of_parity, delay=0.23e-9, offset=2, per_code=9, level_offset=0.0):
     """A stepped-code transient: clock, code trace and a driver output with 40 ps edges."""
     count = 16 * per_code + 6
     bits = np.array([PATTERN[(n + offset) % len(PATTERN)] for n in range(count)])
@@ -126,7 +156,7 @@ def synthetic_trace(k_of_parity, delay=0.23e-9, offset=2, per_code=9):
     levels = []
     for n in range(count):
         k = k_of_parity(codes[n], n % 2)
-        levels.append(0.2 * ((32 - k) * signs[n] - k * previous[n]) / 32)
+        levels.append(0.2 * ((32 - k) * signs[n] - k * previous[n]) / 32 + level_offset)
     step = 5e-12
     time = np.arange(0, count * UI, step)
     slot = np.minimum((time - delay) // UI, count - 1).astype(int)
@@ -140,14 +170,23 @@ def synthetic_trace(k_of_parity, delay=0.23e-9, offset=2, per_code=9):
     return time, value, clock, code.astype(float)
 
 
-def test_sweep_recovers_codes_and_parities():
+def test_sweep_recovers_codes_and_classes():
     time, value, clock, code = synthetic_trace(lambda k, parity: k if parity == 0 else k // 2)
     figures, peak = sweep(time, value, clock, code, UI, PATTERN)
     assert len(figures) == 16
     assert peak == pytest.approx(0.4, rel=1e-3)
     for k in (0, 5, 8, 15):
-        assert figures[k][0] == pytest.approx(expected_db(k), abs=0.01)
-        assert figures[k][1] == pytest.approx(expected_db(k // 2), abs=0.01)
+        for bit in (0, 1):
+            assert figures[k][0, bit] == pytest.approx(expected_db(k), abs=0.01)
+            assert figures[k][1, bit] == pytest.approx(expected_db(k // 2), abs=0.01)
+
+
+def test_sweep_separates_rising_and_falling():
+    time, value, clock, code = synthetic_trace(lambda k, parity: 8, level_offset=0.01)
+    figures, _ = sweep(time, value, clock, code, UI, PATTERN)
+    for parity in (0, 1):
+        assert figures[3][parity, 1] == pytest.approx(20 * math.log10(0.21 / 0.11), abs=0.01)
+        assert figures[3][parity, 0] == pytest.approx(20 * math.log10(0.19 / 0.09), abs=0.01)
 
 
 def test_sweep_refuses_a_short_trace():
