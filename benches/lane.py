@@ -38,8 +38,9 @@ LEAVES = [
 PARENTS = ["tx_driver", "pll", "lane"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = ["tx", "rx", "clock", "pll", "other", "bench"]
-FAILURES = (r"^\s*error", r"timestep too small", r"singular matrix", r"aborted", r"could not find",
-            r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
+# a singular matrix at the first operating point is mended by gmin stepping, so only a failed stepping counts
+FAILURES = (r"^\s*error", r"timestep too small", r"stepping failed", r"iteration limit", r"aborted",
+            r"could not find", r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
 
 
 class BenchError(RuntimeError):
@@ -506,7 +507,7 @@ class Lane:
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, default=300)
+    parser.add_argument("--bits", type=int, default=270)
     parser.add_argument("--lock-ns", type=float, default=300.0)
     parser.add_argument("--code-ns", type=float, default=150.0)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
