@@ -12,8 +12,7 @@ xm7 x clkb nb vss sg13_lv_nmos w=3u l=0.13u ng=2
 xm8 nb b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * output stage
-* the predriver post pins load post with about 300 ff against 155 ff on main, and this drive keeps the
-* resulting main to post skew under 50 ps at ss_hot
+* about 155 ff of load, 32 predriver inputs and 60 ff of wire, on main and post alike
 xm9 out x vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
 xm10 out x vss vss sg13_lv_nmos w=9u l=0.13u ng=6
 .ends tx_mux21

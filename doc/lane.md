@@ -15,9 +15,10 @@ The lane is one data bit and the clock path of hawserclock at transistor level, 
 | receive bit | rx_preamp, four rx_slicer (data at ring phases 0 and 4, edges at 2 and 6) through four cml2cmos |
 | demux clock | a fifth cml2cmos on ring phase 1, a kit inverter for its complement, rx_div2 (a tx_div2) |
 | demux | rx_demux24 for data (q0 to q3) and for edges (e0 to e3), each output loaded by a kit inverter standing for the D pin of the 4:8 flop |
-| other bits | 28 cml2cmos on the ring phases, each loaded with 53 fF (slicer clock pin 33 fF at its worst corner and 20 fF of wire) |
+| other bits | seven slicer clock converters on each of (ph0, ph4), (ph4, ph0), (ph2, ph6) and (ph6, ph2), each loaded with 53 fF (slicer clock pin 33 fF at its worst corner and 20 fF of wire) |
+| ring balance | dummy cml2cmos on (ph1, ph5), (ph5, ph1), (ph3, ph7) and (ph7, ph3), on vdd_pll |
 
-The seven other bits appear only as ring loads. Their 28 slicer clock buffers are spread so that every ring phase carries eight cml2cmos inputs, except ph3 and ph7, which carry nine.
+The seven other bits appear only as ring loads. Their slicer clock converters sit on the same phase pairs as this bit's, and dummy converters on the odd pairs make every ring phase carry sixteen cml2cmos inputs. Converters on one phase pair see the same waveforms, so each group is a single instance with `m` and a load of `m` times 53 fF.
 
 ## Ports
 
@@ -38,7 +39,7 @@ Supplies are split so that energy per bit can be read from the bench. vdd_tx fee
 
 ## Bench
 
-benches/lane.py runs under signoff as a command bench with every leaf block as a cell. Its decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit standard cells and the parents from circuits/, and run in `$SIGNOFF_DIR` with one ngspice thread each. The bench transmit clock is benches/tx_clock.spice (40 ps edges through kit inverters). PRBS7 (seed 0x7f) is split into d0 to d3 and launched by kit flops (sg13g2_dfrbp_1) on clk200. The neighbours are PRBS7 with seeds 0x25 and 0x5a, offset by 0.4 and 0.7 UI, from 0.6 V sources with 40 ps edges through 50 ohm into their terminated lines, which gives 200 mV a side as the driver does. De-emphasis is fixed at k = 6 (sel0 to sel5 high), 4.1 dB by 20 log10(32 / 20), for the channel's 5 dB.
+benches/lane.py runs under signoff as a command bench with every leaf block as a cell. Its decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit standard cells and the parents from circuits/, and run in `$SIGNOFF_DIR` with one ngspice thread each and the KLU solver, which took 23% less CPU time than the default solver on the lane at tt. The bench transmit clock is benches/tx_clock.spice (40 ps edges through kit inverters). PRBS7 (seed 0x7f) is split into d0 to d3 and launched by kit flops (sg13g2_dfrbp_1) on clk200. The neighbours are PRBS7 with seeds 0x25 and 0x5a, offset by 0.4 and 0.7 UI, from 0.6 V sources with 40 ps edges through 50 ohm into their terminated lines, which gives 200 mV a side as the driver does. De-emphasis is fixed at k = 6 (sel0 to sel5 high), 4.1 dB by 20 log10(32 / 20), for the channel's 5 dB.
 
 The bench runs these steps at each corner.
 
@@ -65,31 +66,6 @@ The bench also prints the band frequencies, band, ring_mhz, data_centre_ps, cloc
 
 ## Results
 
-The table holds the lane at tt with every block at transistor level from its schematic (the ring not yet extracted), run by `signoff sim` with `--bits 260 --jobs 1`. This run started the lane from the probe run's orbit moved by the nominal step, before step 4 was added, so its settling includes the loop's pull to the true lock point. It also loaded the other bits' slicer clocks with 35 fF, from an estimated 15 fF pin, before the receiver's measured 31 to 33 fF was taken in.
+The lane of the committed configuration had not finished its runs at the four corners when this page was written. At ff_cold its clock-path run did not settle its lock phase (see doc/failures/ring-ff-cold-band.md). An earlier run at tt, before the ring loads were merged and the predriver's inputs were balanced, gave 0 errors in 224 compared bits, 199.3 mVppd, 0.972 UI and 18.4 pJ/bit, with a settle time of 116 ns.
 
-| Figure | Value |
-|---|---|
-| band (ring with the loop held) | 10 (398.7 MHz) |
-| steer | 6 |
-| data_centre_ps | 912.5 |
-| errors | 0 |
-| bits | 224 |
-| eye_height_mv | 199.3 |
-| eye_width_ui | 0.972 |
-| energy_pj_per_bit | 18.4 |
-| settle_ns | 115.7 |
-| demux_setup_ps | 524.7 |
-| demux_hold_ps | 928.3 |
-| power (tx, rx, clock, pll) | 11.04, 1.50, 10.56, 6.79 mW |
-
-The compared bits fall short of the specification's 254 because the lock phase took 116 ns to settle in a 406 ns run. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`.
-
-| Step | CPU time |
-|---|---|
-| band (7 runs of 12 ns) | 246 s |
-| eye centre (58 ns of lane) | 646 s |
-| probe lock (300 ns of clock path) | 837 s |
-| lane (406 ns) | 4010 s |
-
-The lane costs about 10 s of CPU time a simulated ns, roughly ten times the run budget, so a 450-bit run takes about 110 minutes at one corner. Step 4 adds about 340 s. ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate.
-
+ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`, from an earlier run at tt (248 bits) with the same blocks before the predriver's inputs were balanced.
