@@ -55,11 +55,16 @@ The sign-off rows, as measured by `signoff run signoff/hawserclock.toml` on a cl
 | deemphasis_range | at least 6 dB | 24.07 dB at code 15 (6.01 dB at code 8) | all four | 154 UI a corner (16 codes of 9 UI) |
 | deemphasis_monotonic | step at least 0.05 dB | 0.554 dB | all four | 154 UI a corner (16 codes of 9 UI) |
 | deemphasis_stretch | at least 9 dB (stretch) | 24.07 dB | all four | 154 UI a corner (16 codes of 9 UI) |
-| prbs_typical, prbs_bits_typical, energy, eye rows | see below | the committed lane had not finished its runs when this table was written | all four | |
+| prbs_typical | 0 errors | 0 errors | tt | 268 bits compared |
+| prbs_bits_typical | at least 254 bits | 268 bits | tt | 332 bits simulated |
+| energy | at most 70 pJ/bit | 18.9 pJ/bit | tt | 268 bits |
+| eye_height | at least 80 mVppd | 194.0 mVppd at tt, ss_hot 187.7, ss_cold 191.6, no lock at ff_cold (open) | all four | 268 bits at tt |
+| eye_width | at least 0.55 UI | 0.976 UI at tt, ss_hot 0.979, ss_cold 0.977, no lock at ff_cold (open) | all four | 268 bits at tt |
+| prbs, prbs_bits | 0 errors, 254 bits | tt 0 in 268, ss_hot 0 in 260, ss_cold 0 in 280, no lock at ff_cold (open) | all four | |
 
-An earlier run of the lane at tt (`signoff sim`, 406 ns, every block at transistor level, before the ring loads were merged and the predriver inputs balanced) gave 0 errors in 224 compared bits, an eye of 199.3 mVppd and 0.972 UI at the receiver pins, and 18.4 pJ/bit. Its lock phase took 116 ns to settle, so it compared fewer than the 254 bits the specification asks for.
+At tt the lane's lock phase settled within 5 ps after 75.7 ns, and the demux flops saw 524 ps of setup and 927 ps of hold (plain figures, no row).
 
-The driver figures are the worst of the four UI classes (rising and falling transitions in even and odd UIs). The lane's codes were found by the bench itself (band 12 at tt, steer 5 at tt, de-emphasis code 6). Rows not listed here (offset, steering, the model's rows, the logic's rows) belong to parts that are not built yet and stand in `signoff/pending` with their reasons.
+The driver figures are the worst of the four UI classes (rising and falling transitions in even and odd UIs). The lane's codes were found by the bench itself (band 12, steer 5, de-emphasis code 6). Rows not listed here (offset, steering, the model's rows, the logic's rows) belong to parts that are not built yet and stand in `signoff/pending` with their reasons.
 
 | Per-corner driver figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -104,7 +109,7 @@ CPU times of one ngspice thread, measured on this project's machine (8 cores). T
 | lane, eye centre | 1 a corner | 58 ns of lane | about 11 min |
 | lane, probe lock | 1 a corner | 300 ns of clock path | about 11 min |
 | lane, lock at the code | 1 a corner | 150 ns of clock path | about 5 min |
-| lane | 1 a corner | 415 ns (332 bits) | about 56 min (estimated from 8 s a ns) |
+| lane | 1 a corner | 415 ns (332 bits) | 57 min |
 | tests (pytest) | 1 | | about 20 s |
 
 The sign-off run takes every lane corner in parallel, so CI's wall time is set by the slowest lane corner, about 75 minutes, plus a few minutes of set-up and tests. A whole CI run with every lane corner complete has not yet been timed. The block benches outside the sign-off rows (`make blocks`, `make block-corners`) are not run by CI, and their figures are recorded in the documents of each block.

@@ -66,6 +66,25 @@ The bench also prints the band frequencies, band, ring_mhz, data_centre_ps, cloc
 
 ## Results
 
-The lane of the committed configuration had not finished its runs at the four corners when this page was written. At ff_cold its clock-path run did not settle its lock phase (see doc/failures/ring-ff-cold-band.md). An earlier run at tt, before the ring loads were merged and the predriver's inputs were balanced, gave 0 errors in 224 compared bits, 199.3 mVppd, 0.972 UI and 18.4 pJ/bit, with a settle time of 116 ns.
+Runs: `signoff sim signoff/hawserclock.toml lane --corner C --out build/signoff/check-C`, every block at transistor level from its schematic (the ring not yet extracted), 270 bits asked for (332 simulated). A corner whose run stopped shows no figure.
 
-ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`, from an earlier run at tt (248 bits) with the same blocks before the predriver's inputs were balanced.
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band | 12 | 8 | 9 | 15 |
+| ring_mhz | 404.9 | 400.0 | 394.5 | 438.0 |
+| steer | 5 | 4 | 4 | no figure |
+| data_centre_ps | 906.2 | 1168.8 | 1175.0 | 581.2 |
+| sampling_error_ps | 79.9 | 70.1 | 83.9 | no figure |
+| errors | 0 | 0 | 0 | no figure |
+| bits | 268 | 260 | 280 | no figure |
+| eye_height_mv | 194.0 | 187.7 | 191.6 | no figure |
+| eye_width_ui | 0.976 | 0.979 | 0.977 | no figure |
+| energy_pj_per_bit | 18.92 | 15.72 | 15.95 | no figure |
+| settle_ns | 75.7 | 85.8 | 60.8 | no figure |
+| demux_setup_ps | 524 | 614 | 518 | no figure |
+| demux_hold_ps | 927 | 926 | 937 | no figure |
+| cpu_lane_s | 3412 | 3093 | 3259 | no figure |
+
+At ff_cold the clock-path run did not settle its lock phase (see doc/failures/ring-ff-cold-band.md), and the bench stopped before the lane.
+
+ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`, from the tt run in the table above.
