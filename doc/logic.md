@@ -1,0 +1,238 @@
+# Logic
+
+`hawserclock_logic` is the digital part of the slice. It runs eight data lanes on the 100 MHz core clock, makes and checks PRBS7 on each of them, finds the ring's band, steers the receive clock from Alexander votes, and sequences training and tracking. The C training code reaches it only through the register block. The logic is synthesisable SystemVerilog under `rtl/`, one module a file.
+
+| Module | Contents |
+|---|---|
+| hawserclock_logic | top, lane controls, FIFO occupancy record |
+| register_block | register map, write strobes, TIMER |
+| sequencer | states, time-outs, check and tracking monitors |
+| frequency_acquisition | ring_div16 counter, band search, lock detector |
+| prbs7_generator | one lane's pattern, eight bits a core cycle |
+| stage_8to4, stage_4to8 | transmit split and receive pairing |
+| receive_fifo | 8-entry FIFO with a Gray write pointer |
+| scan_checker | self-seeded checker of one lane |
+| word_aligner | delay search and aligned checker of one lane |
+| digital_filter | Alexander votes, second-order loop, steer code |
+| steer_decoder | steer code to detector weights and signs |
+| reset_sync | reset synchroniser of one clock domain |
+
+## Clocks and resets
+
+| Clock | Rate | Source | Logic on it |
+|---|---|---|---|
+| clk_core | 100 MHz | tx_clk200 divided by 2, rising edges together | registers, generators, checkers, aligners, frequency acquisition, filter, sequencer, FIFO read side |
+| tx_clk200 | 200 MHz | transmit clock divided by 2 (tx_div2) | 8:4 stage |
+| rx_clk200 | 200 MHz | ring phase 1 divided by 2 (rx_div2) | 4:8 stage, FIFO write side |
+| ring_div16 | 25 MHz | ring divided by 16 | counted in the core domain through a two-flop synchroniser |
+
+The 8:4 stage samples every core word together with a core-domain toggle on each tx_clk200 edge. A change of the toggle marks the first sample of a new word, so the edge that coincides with the core edge only repeats the word. The core to tx_clk200 path is timed against the tx_clk200 edge 5 ns after the core edge. rx_clk200 is mesochronous to clk_core with any phase, so receive words cross through the FIFO. rst_n is asserted asynchronously and released in each domain by its own two-flop synchroniser. Every output is defined as soon as reset is asserted.
+
+## Ports
+
+| Port | Width | Direction | Description |
+|---|---|---|---|
+| clk_core | 1 | in | core clock |
+| rst_n | 1 | in | reset, low asserted |
+| reg_addr | 6 | in | word address |
+| reg_wdata | 32 | in | write data |
+| reg_write | 1 | in | write strobe, one core cycle |
+| reg_read | 1 | in | read strobe, one core cycle |
+| reg_rdata | 32 | out | read data, valid on the core cycle after reg_read and held until the next read |
+| tx_clk200 | 1 | in | transmit word clock |
+| tx_data | 32 | out | lane b in bits 4b+3..4b, bit 4b first on the line (d0 of tx_ser42) |
+| rx_clk200 | 1 | in | receive word clock |
+| rx_data | 32 | in | lane b in bits 4b+3..4b, q0 to q3 of its data demux, q0 earliest |
+| rx_edge | 32 | in | lane b in bits 4b+3..4b, e0 to e3 of its edge demux, e(k) sampled between q(k) and q(k+1), e3 between q3 and the next word's q0 |
+| ring_div16 | 1 | in | ring clock divided by 16 |
+| band | 4 | out | ring capacitor bank |
+| hold | 1 | out | loop filter hold, high shorts vcp to vcn |
+| pd_weight | 32 | out | detector j in bits 8j+7..8j, a thermometer of its units |
+| pd_sign | 4 | out | detector j in bit j, high swaps its outputs |
+| deemph | 4 | out | segment selects, bit k switches 2^k segments to the inverted previous bit |
+| data_enable | 1 | out | high in band search, lock wait, scan, check and tracking |
+
+The parameter DELAY_MIN (default 40) sets the lowest bit delay that the word aligner tries.
+
+## Codes
+
+steer (6 bits) is decoded as in the clock path: bits 5..3 give the sector s and bits 2..0 the weight f. Virtual detector s gets 8 - f units and virtual detector s + 1 (modulo 8) gets f units. Virtual detector v is detector v mod 4 with sign v div 4. Detectors outside the sector get no units and a low sign. A higher code moves the receive clock earlier against the forwarded clock, by about 39 ps a code, and code 63 plus one is code 0. Codes c and c + 32 sample the same point of neighbouring bits, because a 32-code step moves the clock by one UI. The decoded weights and signs leave from flops.
+
+deemph (4 bits) is passed to the driver as it is, because the driver's selectable segments are grouped by binary weight.
+
+## Register map
+
+Registers are 32 bits wide at word addresses. Unused bits and unmapped addresses read as zero, and writes to read-only registers are ignored.
+
+| Address | Name | Access | Bits | Description |
+|---|---|---|---|---|
+| 0x00 | ID | read | 31..0 | 0x48430001 |
+| 0x01 | COMMAND | write | 3..0 | 1 band search, 2 track, 3 idle, 4 wake, 5 fail, 6 restart |
+| 0x02 | STATUS | read | 3..0 | state: 0 reset, 1 band search, 2 lock wait, 3 scan, 4 check, 5 tracking, 6 idle, 7 fail |
+| | | | 4 | locked (lock wait passed) |
+| | | | 5 | aligned (check passed) |
+| | | | 6 | count done |
+| | | | 10..8 | fail cause, as in the table under Sequencer |
+| 0x03 | BAND | read | 3..0 | band in use |
+| 0x04 | STEER | read, write | 5..0 | steer code. A write is taken only in scan, and re-centres the FIFO |
+| 0x05 | DEEMPH | read, write | 3..0 | de-emphasis code. A write is taken only in scan |
+| 0x06 | COUNT | write | 15..0 | starts a count of N bits a lane, see Checkers |
+| 0x07 | TIMER | read | 31..0 | core cycles since reset release |
+| 0x08 | FREQUENCY | read | 15..0 | ring_div16 edges in the last 256-cycle window (64 at 400 MHz) |
+| 0x09 | FILTER | read | 15..0 | integrator of the digital filter, signed, in 1/16 of a code |
+| 0x0A | EXCURSION | read, write | 5..0 | peak-to-peak of the filter's steps since the last write, saturating at 63 (any write clears it) |
+| 0x0B | FIFO | read, write | 2..0 | FIFO level, the synchronised write pointer minus the read pointer |
+| | | | 6..4 | lowest level since the last write |
+| | | | 10..8 | highest level since the last write (any write clears both) |
+| 0x10 to 0x17 | ERRORS0 to ERRORS7 | read | 15..0 | errors of lane 0 to 7, saturating, see Checkers |
+| 0x18 to 0x1F | DELAY0 to DELAY7 | read | 7..0 | bit delay found by the word aligner for lane 0 to 7 |
+
+The lowest and highest FIFO levels leave out the four cycles after each re-centring. They read 7 and 0 until a level has been recorded.
+
+## Data path
+
+Each lane has a PRBS7 generator (x^7 + x^6 + 1, next bit b(n-6) xor b(n-7)) that gives eight bits a core cycle, bit 0 first. The seeds are the pattern's states 16 bits apart, starting from 0x7F: 0x7F, 0x0C, 0x72, 0x6A, 0x0E, 0x5A, 0x46 and 0x73 for lanes 0 to 7. Odd lanes send the complement. No 16-bit window of PRBS7 is a window of its complement, and lanes of one polarity are at least 31 bits apart, so a lane can never align to another lane's pattern at a plausible delay. A stopped generator keeps its state and sends zeros.
+
+The 8:4 stage sends bits 3..0 of each lane's word first and bits 7..4 on the next tx_clk200 cycle. On the receive side the 4:8 stage pairs two 4-bit words of data and edges into 16 bits a lane, the earlier word in the low half, and writes them into the FIFO every second rx_clk200 cycle. Which two words pair up depends on reset release, and the word aligner removes it together with the rx_div2 start state.
+
+The FIFO has 8 entries of 128 bits. Its write pointer crosses to the core domain in Gray code through two flops, and it is read every core cycle. On a STEER write, and throughout the reset state, the read pointer is set four entries behind the synchronised write pointer, which leaves five entries written and not yet read. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. The scan's five passes would move the ring 12.5 ns (1.3 entries) in all, and each steer write moves it by 2 to 4 codes, so the level stays where the last re-centring put it.
+
+## Checkers
+
+The scan checker of each lane is used in scan, where the word boundary moves with each pass. When a count starts it takes the seven newest bits of the next word as its state and then predicts every following bit, so a single error after the seed counts once. A seed of seven zeros (seven ones on an odd lane) cannot occur in the lane's pattern, and such a count reads 0xFFFF, so a lane stuck at either level never reads clean. An error among the seed bits makes the count read many errors.
+
+COUNT with N starts a count on every lane. In reset, band search, lock wait, scan and fail it reseeds the scan checkers, and count done falls until N bits after the seed word are counted, the last word masked to N. In check, tracking and idle it clears the aligned counters, which then count N bits rounded up to whole words. STATUS and ERRORS show the scan checkers in the first group of states and the aligned checkers in check, tracking and idle. Outside a count the aligned counters run from the entry to check.
+
+## Word alignment
+
+Each lane keeps the last 32 words that it sent, with a flag for each word that held pattern rather than the zeros of idle. DELAY is the number of bit times from bit 0 of a generator word to the same bit leaving the FIFO. For each candidate delay from DELAY_MIN to DELAY_MIN + 126, one a cycle, the aligner compares the last two received words with the sent bits of that age and keeps the first delay that matches. Any 16-bit window of PRBS7 occurs once a period, so exactly one delay in the window matches an error-free stream. After alignment the aligned checker compares every received word with the sent bits of age DELAY.
+
+DELAY_MIN must lie below the least latency of the lane and no lower than the greatest latency less 126, and at most 113 so that the compared words stay within the history. The logic bench found delays of 88 to 92 bits on the nominal model over both rx_div2 start states and several re-centrings, so DELAY_MIN = 40 leaves 48 bits below the least of them and 74 bits above the greatest. A latency below the window aliases to 127 bits more and still checks clean.
+
+The aligner runs in check only. It is held for 64 cycles after entry, so that the PLL settles after the last steer write, and then searches. While check lasts, an aligned lane that counts an error searches again from DELAY_MIN, so a search that started inside a settling or met a single error is repeated. In idle and tracking the delay is kept and no search runs. Errors are never counted against the zeros sent in idle, so the first words after a wake are compared exactly.
+
+## Frequency acquisition
+
+In reset and in band search, hold is high, which sets the ring to the middle of its tuning range. The band is found by successive approximation from the most significant bit. Each trial waits 32 core cycles and then counts ring_div16 edges over 256 cycles, 288 cycles in all. A higher band is slower, so a trial bit stays set while the count is at least 64. The search then also counts the band next to the result (band b + 1 after a successful last trial, band 0 when no trial passed), keeps the band whose count is nearer 64, and fails with cause 1 when that count lies outside 54 to 74. The search takes at most five trials, 1,440 cycles.
+
+After the search hold falls and the counter runs in 256-cycle windows without gaps. Lock is declared when the count over the last four windows (1,024 cycles) is 256 plus or minus 1, which rejects a ring more than 0.4% off frequency. The same sum is watched in scan, check and tracking, and a sum outside that range moves the sequencer to fail with cause 2.
+
+## Digital filter
+
+The filter runs in check and tracking and is frozen in idle. It sums Alexander votes of all eight lanes over windows of 32 core cycles and discards the votes of the first 16 cycles of each window, which fall within the loop delay of a step (PLL settling, slicers, demux, FIFO). Only transitions that follow a run vote, d(i-1) = d(i) and d(i+1) different, because crossings after other patterns sit elsewhere and would make the loop wander between them. For such a transition an edge sample equal to d(i+1) means the clock is late and votes +1, and one equal to d(i) means the clock is early and votes -1. Once a window, with V the vote sum:
+
+| Quantity | Update | Range | Unit |
+|---|---|---|---|
+| p | sign of V, or 0 when the absolute value of V is below 4 | -1 to 1 | |
+| integrator I | I + p | -8 to 8 | 1/16 code |
+| phase A | A + 16 p + I, with the updated I | -31 to 31 after the step | 1/16 code |
+| steer | plus 1 when A reaches 16 (A falls by 16), minus 1 when A reaches -16 (A rises by 16) | modulo 64 | code |
+
+steer moves by at most one code a window, so the loop slews at most 39 ps in 320 ns (122 ps/us), and the integrator's gain is 1/16 of the proportional gain. Because A saturates, a long push leaves at most one step pending when it reverses. A STEER write loads the code, clears A and restarts the window.
+
+## Sequencer
+
+| State | Entered | Left | Time-out (core cycles), cause |
+|---|---|---|---|
+| reset | reset, restart command | band search command | none |
+| band search | band search command | search done, to lock wait | 2,048, cause 1 |
+| lock wait | search done | locked, to scan | 3,000, cause 2 |
+| scan | locked | track command, to check | 12,000, cause 3 |
+| check | track command | every lane aligned and clean, to tracking | 1,000, cause 4 or 6 |
+| tracking | check passed, wake command | idle command, to idle | none |
+| idle | idle command | wake command, to tracking | none |
+| fail | any time-out or failure, fail command | restart command, to reset | none |
+
+Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median, because every lane shares the clock and the pipelines. A healthy check therefore takes at least 640 cycles.
+
+In tracking a monitor sums the aligned errors of all lanes over 32-cycle windows and moves to fail with cause 7 when four windows in a row each hold more than 64. Idle stops the generators (they send zeros) and freezes the filter. The FIFO, the 4:8 stage, the sent-word history and the aligned comparison keep running and the PLL keeps its lock, so wake goes straight into tracking with the kept alignment.
+
+| Command | reset | band search | lock wait | scan | check | tracking | idle | fail |
+|---|---|---|---|---|---|---|---|---|
+| 1 band search | band search | | | | | | | |
+| 2 track | | | | check | | | | |
+| 3 idle | | | | | | idle | | |
+| 4 wake | | | | | | | tracking | |
+| 5 fail | fail | fail | fail | fail | fail | fail | fail | |
+| 6 restart | reset | reset | reset | reset | reset | reset | reset | reset |
+
+An empty cell means the command is ignored. Restart clears the fail cause and the locked and aligned flags.
+
+| Cause | Meaning |
+|---|---|
+| 1 | band search timed out, or the chosen band's count lies outside 54 to 74 |
+| 2 | lock wait timed out, or lock was lost in scan, check or tracking |
+| 3 | scan timed out |
+| 4 | check timed out with every lane aligned |
+| 5 | fail command |
+| 6 | check timed out with a lane not aligned, or a lane's delay lies more than 8 bits from the median |
+| 7 | tracking lost, four successive windows of more than 64 aligned errors |
+
+## Training
+
+The C training code in `training/` reaches the logic only through a register read and a register write function that each harness provides. Every wait polls a register a bounded number of times.
+
+1. Write the band search command, and wait for scan (state 3) or fail.
+2. For de-emphasis 0, 2, 4, 6 and 8, write DEEMPH, then for steer 0, 2, 4 to 30 (from 30 down to 0 at the second and fourth setting, so every write is a 2-code step): write STEER, wait 50 core cycles on TIMER (500 ns), write COUNT with 128, wait for count done, and read the eight error counters. A point is good when every lane counted no error. Codes 32 to 62 are not scanned, because they sample like codes 0 to 30.
+3. For each setting, find the widest run of adjacent good points, taken around the circle of the 16 codes. A setting qualifies with at least three, and an all-good setting qualifies with width 16 and centre 0. The centre is taken modulo 64 from the run's first point. Within a setting a tie goes to the run that starts at the lowest code, and across settings the lower de-emphasis wins a tie.
+4. With no qualifying setting, write the fail command. Otherwise write DEEMPH, then walk STEER from the last scan point to whichever of the centre c and c + 32 is nearer, in steps of at most 4 codes with 50 cycles after each write, then write the track command and wait for tracking or fail.
+
+A scan point costs about 93 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 74 us, within the scan time-out of 120 us. With the logic bench's harness, which spends one to two core cycles on each access, training reached tracking 103.9 us after reset release.
+
+## Verification
+
+The unit benches under `tests/cases/rtl/` are self-checking SystemVerilog, run under Icarus by `tests/test_rtl.py`, which also runs Verilator's lint with every warning on and a Yosys synthesis through read_slang. Each bench prints its count of checks and failures.
+
+| Bench | Module group | Checks |
+|---|---|---|
+| prbs7_test | generator | first words from seeds 0x7F and 0x01, period of exactly 127 bits, zeros when stopped, complement on odd lanes |
+| checker_test | scan checker | clean at all eight boundaries, single and triple errors counted exactly, counts of 13 and 14 bits, an error in each seed bit, stuck lanes |
+| stages_test | 8:4 and 4:8 | PRBS7 order on the line, round trip at both 4-bit boundaries and both pairings |
+| fifo_test | FIFO | no drop or repeat at eight phases, re-centring through 80 moves of 156 ps, a slip without re-centring |
+| aligner_test | word aligner | DELAY at all eight rotations at both ends of the window, aliasing below it, a noisy search, retry after an error, exact aligned count, idle, a complemented lane |
+| frequency_test | frequency acquisition | bands 0, 4, 7, 11 and 15, the nearer of two bands, bands all slow or fast, lock and its loss on a synthetic ring |
+| filter_test | digital filter | sign (a late clock raises steer), one code a window, wrap from 63 to 0, discarded cycles, vote class, wind-up, hunting and drift in a closed loop |
+| steer_test | steer decoder | worked codes and all 64 codes |
+| register_test | register block, reset synchroniser | map, read timing, scan-only writes, strobes, reset assertion and release |
+| sequencer_test | sequencer | every command in every state, each time-out and cause, the check hold and settle, the median rule, the tracking monitor, a second training |
+| reset_test | top | no output unknown during and after reset in Icarus (`unknown_outputs`) |
+
+The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds under Verilator the logic, the lane model and the C training code, with a C++ harness that drives the register strobes half a core cycle away from the capturing edge. Each case starts from reset with the ring in band 0, which is the wrong band on the nominal model. It prints `failures`, `cases` and `cpu_s`, lists the cases that failed, and then runs the Icarus reset test and prints `unknown_outputs`.
+
+| Case | Passes when |
+|---|---|
+| wrong_band | training reaches tracking from band 0 within 150 us, and 131,072 aligned bits are error-free |
+| open_line | with lane 0 open, training writes fail and the logic ends in fail within 200 us |
+| idle_wake | after 1,003 cycles of idle and a wake, 2,048 bits a lane are error-free and DELAY is unchanged |
+| drift | under 10 ps/us of late drift for 40 us steer rises 6 to 14 codes with no error, and at lock EXCURSION reads 2 or less over 40 us |
+| noisy_drift | as drift, with 5 mV rms of preamp noise and 10 ps rms of sampling jitter in place of 1 mV and 2 ps |
+| start_state_0, start_state_1 | training reaches tracking at each rx_div2 start state, error-free |
+| scan_fifo | all 80 scan points are measured and the FIFO level stays within 3 to 6 from the first steer write to the track command |
+| wrap_hunt | drift brings the tracking centre to code 0, a forced hunt visits 62, 63, 0 and 1, and no error is counted |
+| track_early | a steer write in the cycle before the track command still gives an error-free tracking |
+| long_walk | with the steering table rotated by 4 codes the walk after the scan is 16 codes, and tracking is error-free |
+| bands_slow, bands_fast | every band 20% slow, or the slowest band 20% fast, ends in fail with cause 1 |
+| lane_swap | receive lanes 0 and 2 exchanged end in fail with cause 6 |
+
+The planted fault `tests/faults/vote_sign.patch` reverses the vote sign in the digital filter. Check then fails, because the loop walks off the eye centre during its 16 windows, and the logic bench counts failed cases.
+
+## Results
+
+The logic bench was run on 21 December 2026 on the RTL with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training took about 104 us of simulated time and every case simulated 12 to 200 us.
+
+| Case | Result | Figures |
+|---|---|---|
+| wrong_band | pass | band 8 found from band 0, de-emphasis 4, steer 42, DELAY 88 on every lane, tracking at 103.9 us, 131,072 aligned bits error-free |
+| open_line | pass | no setting qualified, fail (cause 5) at 95.8 us |
+| idle_wake | pass | first compared word 320 ns after the wake command, 2,048 bits a lane error-free, DELAY unchanged |
+| drift | pass | 10 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
+| noisy_drift | pass | de-emphasis 2 chosen, 10 steps, EXCURSION 1 code |
+| start_state_0, start_state_1 | pass | DELAY 88 and 92, error-free |
+| scan_fifo | pass | 80 points, FIFO level 5 throughout |
+| wrap_hunt | pass | 6 codes visited across 63 and 0, no error |
+| track_early | pass | DELAY 90, error-free |
+| long_walk | pass | walk from 30 to 14, error-free |
+| bands_slow, bands_fast | pass | fail with cause 1 at 14.6 and 11.7 us |
+| lane_swap | pass | fail with cause 6 |
+
+The bench printed failures = 0, cases = 14 and cpu_s = 46.6 for the case runs, after a Verilator build of 155 CPU seconds, and unknown_outputs = 0 from the Icarus reset test. With the vote sign reversed by the planted fault, 9 of the 13 cases then in the bench failed, each because training ended in fail with cause 6 instead of tracking. Yosys read_slang and synth map the logic to about 26,000 generic cells with about 4,500 flops.
