@@ -3,9 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hawserclock.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ss_cold ff_cold
-BLOCK_BENCHES := term50 pad_esd serializer preamp_ac slicer_decision bias_dc rx_path ring_band ring_tune ring_start ring_phase pll_lock
+BLOCK_BENCHES := term50 pad_esd serializer preamp_ac slicer_decision bias_dc rx_path ring_band ring_tune ring_start \
+	ring_phase pll_lock pump_dc detector_op driver_skew
 
-.PHONY: setup test lane lane-corners driver channel blocks block-corners signoff plots
+.PHONY: setup test lane lane-corners driver channel offset steering pll-detector model model-corners logic rtl \
+	training blocks block-corners signoff plots
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -24,6 +26,30 @@ driver: setup
 
 channel: setup
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+offset: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 20 || exit 1; done
+
+steering: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) steering --corner $$corner || exit 1; done
+
+pll-detector: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) pll_detector --corner $$corner || exit 1; done
+
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+model-corners: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; done
+
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
+
+rtl: setup
+	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_training.py tests/test_model.py
+
+training:
+	$(MAKE) -C training all BUILD=$(CURDIR)/build/training
 
 blocks: setup
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

@@ -62,5 +62,6 @@ echo "pad_skew_rise_ps = $&pad_rise"
 echo "pad_skew_fall_ps = $&pad_fall"
 echo "ck_to_pad_rise_ps = $&delay_rise"
 echo "ck_to_pad_fall_ps = $&delay_fall"
+rusage time
 .endc
 .end

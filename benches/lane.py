@@ -15,9 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hawserclock import codes, prbs  # noqa: E402
-from hawserclock.energy import energy_per_bit_pj, supply_power  # noqa: E402
-from hawserclock.eye import eye_opening, eye_profile, find_delay  # noqa: E402
-from hawserclock.timing import phase_trace, settle_time, setup_hold  # noqa: E402
+from hawserclock import lane as analysis  # noqa: E402
+from hawserclock.lane_netlist import (  # noqa: E402
+    NetlistError, driving_devices, instances, sampling_clocks, subckt_body, subckt_ports)
+from hawserclock.eye import eye_profile, find_delay  # noqa: E402
+from hawserclock.timing import phase_trace, settle_time  # noqa: E402
 from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
 UI = 1250e-12
@@ -36,10 +38,14 @@ LEAVES = [
     "clk_receiver", "pll_xorpd", "pll_chargepump", "pll_loopfilter", "pll_ring",
 ]
 PARENTS = ["tx_driver", "pll", "lane"]
+DEMUXES = {"data": "xdata", "edge": "xedge"}
+# bias ports whose legs belong to the bit, though the bias block sits on vdd_pll
+BIT_BIAS_PORTS = ("replica", "preamp")
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = ["tx", "rx", "clock", "pll", "other", "bench"]
-# a singular matrix at the first operating point is mended by gmin stepping, so only a failed stepping counts
-FAILURES = (r"^\s*error", r"timestep too small", r"stepping failed", r"iteration limit", r"aborted",
+# ngspice falls back from dynamic to true gmin stepping and then to source stepping at the first
+# operating point, so only a failed source stepping, the last of them, counts
+FAILURES = (r"^\s*error", r"timestep too small", r"source stepping failed", r"iteration limit", r"aborted",
             r"could not find", r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
 
 
@@ -51,14 +57,6 @@ def figure(name, value):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def subckt_ports(text, name):
-    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*?)(?=^\s*[^+\s])", text + "\n.", re.M | re.I | re.S)
-    if not match:
-        raise BenchError(f"no .subckt {name}")
-    words = match.group(1).replace("\n+", " ").split()
-    return [word.lower() for word in words if "=" not in word and word.lower() != "params:"]
 
 
 class Netlist:
@@ -89,7 +87,7 @@ class Netlist:
     def includes(self, lane=True):
         lines = [f".include {self.header}", f".include {self.cells}"]
         lines += [f".include {self.kit}"]
-        lines += [f".include {ROOT / 'benches' / name}" for name in ("reference.spice", "tx_clock.spice")]
+        lines += [f".include {ROOT / 'benches' / name}" for name in ("reference.spice", "tx_clock.spice", "ring_wire.spice")]
         names = PARENTS if lane else ["pll"]
         lines += [f".include {self.parents[name]}" for name in names]
         return lines
@@ -208,24 +206,32 @@ def run_ngspice(folder, name, deck, expect, stop):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     output, probes = expect
     raw = read_wrdata(folder / output)
-    if len(raw) != len(probes):
-        raise BenchError(f"{name}: {output} holds {len(raw)} vectors, {len(probes)} were written")
-    traces = Traces(raw.time, {short: raw[column] for (short, _), column in zip(probes, raw)})
+    vectors = unique_vectors(probes)
+    if len(raw) != len(vectors):
+        raise BenchError(f"{name}: {output} holds {len(raw)} vectors, {len(vectors)} were written")
+    columns = dict(zip(vectors, raw.values()))
+    traces = Traces(raw.time, {short: columns[vector] for short, vector in probes})
     if traces.time[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: transient ended at {traces.time[-1]:.4g} s, not {stop:.4g} s")
     return traces, spent
 
 
+def unique_vectors(probes):
+    return list(dict.fromkeys(vector for _, vector in probes))
+
+
 def control(stop, probes, output, step="20p", extra=()):
+    devices = [vector for vector in unique_vectors(probes) if vector.startswith("@")]
     return [
         ".option klu",
         ".control",
         "set num_threads=1",
         *extra,
+        *([wrap("save all " + " ".join(devices))] if devices else []),
         f"tran {step} {stop:.6g}",
         "set wr_vecnames",
         "set wr_singlescale",
-        wrap(f"wrdata {output} " + " ".join(vector for _, vector in probes)),
+        wrap(f"wrdata {output} " + " ".join(unique_vectors(probes))),
         ".endc",
         ".end",
     ]
@@ -249,6 +255,9 @@ class Lane:
         self.lock_time = lock_ns * 1e-9
         self.code_time = code_ns * 1e-9
         self.cpu = {}
+        lane_text = netlist.parents["lane"].read_text()
+        self.lane_ports = subckt_ports(lane_text, "lane")
+        self.lane_body = subckt_body(lane_text, "lane")
 
     def clock_deck(self, title, band, steer, hold, forwarded):
         """Clock path of the lane alone: driver, channel, pads, pll and the ring's loads."""
@@ -267,6 +276,7 @@ class Lane:
         for pad in pads:
             deck += [f"xt_{pad} {pad} vdd_other 0 term50", f"xe_{pad} {pad} vdd_other 0 pad_esd"]
         deck.append(pll_instance(self.netlist.pll_ports))
+        deck.append("xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring_wire")
         deck += ring_loads()
         return deck
 
@@ -348,7 +358,7 @@ class Lane:
         A higher code hands the loop to a later ring phase, so the ring locks earlier. The state is
         the probe run's locked orbit moved in time by the code's nominal step.
         """
-        sampling = np.mean(slicer[-8:] % UI)
+        sampling = analysis.sampling_phase(slicer, UI)
         shift = (centre - sampling + UI / 2) % UI - UI / 2
         steps = int(round(shift / STEER_STEP))
         steer = (PROBE_CODE - steps) % 64
@@ -361,29 +371,46 @@ class Lane:
             state[path] = float(np.interp(at, traces.time, traces[node]))
         return state
 
-    def demux_clocks(self):
-        """Clock nets of the data demux flops, keyed by the demux input that each flop takes."""
+    def lane_vector(self, net):
+        """Vector of a net inside the lane instance, or of the bench net on a lane port."""
+        if net in self.lane_ports:
+            return f"v({net})"
+        return f"v(xlane.{net})"
+
+    def demux(self, role):
+        """Slicer inputs, word clock, outputs and sampling clock vectors of the data or edge demux."""
+        name = DEMUXES[role]
+        found = [(cell, nets) for instance, cell, nets in instances(self.lane_body) if instance == name]
+        if not found:
+            raise BenchError(f"the lane has no {name}")
+        cell, nets = found[0]
         text = self.netlist.cells.read_text() + self.netlist.kit.read_text()
-        body = re.search(r"^\s*\.subckt\s+rx_demux24\b(.*?)^\s*\.ends", text, re.M | re.I | re.S)
-        if not body:
-            raise BenchError("rx_demux24 is not in the netlist")
-        clocks = {"d0": set(), "d1": set()}
-        for line in body.group(1).splitlines():
-            words = line.split()
-            if not words or not words[0].lower().startswith("x"):
-                continue
-            cell = words[-1].lower()
-            try:
-                pins = subckt_ports(text, cell)
-            except BenchError:
-                continue
-            if "clk" in pins and "d" in pins and len(pins) == len(words) - 2:
-                data = words[1 + pins.index("d")].lower()
-                if data in clocks:
-                    clocks[data].add(words[1 + pins.index("clk")].lower())
-        if not clocks["d0"] or not clocks["d1"]:
-            raise BenchError("no demux flop takes d0 or d1")
-        return {name: sorted(nets) for name, nets in clocks.items()}
+        ports = subckt_ports(text, cell)
+        if len(ports) != len(nets):
+            raise BenchError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+        outer = dict(zip(ports, nets))
+        missing = [port for port in ("d0", "d1", "clk", "q0", "q1", "q2", "q3") if port not in outer]
+        if missing:
+            raise BenchError(f"{cell} has no port " + " ".join(missing))
+        body = subckt_body(text, cell)
+        sampling = {}
+        for port in ("d0", "d1"):
+            clocks = sampling_clocks(text, body, port)
+            if not clocks:
+                raise BenchError(f"no flop of {cell} samples {port}")
+            sampling[port] = sorted((self.lane_vector(outer[net]) if net in outer else f"v(xlane.{name}.{net})", edge)
+                                    for net, edge in clocks)
+        return {"inputs": [outer["d0"], outer["d1"]], "clock": outer["clk"],
+                "outputs": [outer[f"q{k}"] for k in range(4)], "sampling": sampling}
+
+    def bias_legs(self):
+        """Drain current vectors of the bias block's legs that feed the bit."""
+        found = [(instance, nets) for instance, cell, nets in instances(self.lane_body) if cell == "bias"]
+        if len(found) != 1:
+            raise BenchError("the lane must hold one bias instance")
+        instance = found[0][0]
+        body = subckt_body(self.netlist.cells.read_text(), "bias")
+        return [f"@n.xlane.{instance}.{name}.n{cell}[ids]" for name, cell in driving_devices(body, BIT_BIAS_PORTS)]
 
     def data_centre(self, band):
         """Eye centre of the data at the slicer inputs, as a delay after the bench clock edge."""
@@ -416,25 +443,26 @@ class Lane:
         return lines
 
     def lane_instance(self):
-        ports = subckt_ports(self.netlist.parents["lane"].read_text(), "lane")
         nets = {"vss": "0"}
         for name in SUPPLIES:
             nets[f"vdd_{name}"] = f"vdd_{name}"
-        return [wrap("xlane " + " ".join(nets.get(port, port) for port in ports) + " lane")]
+        return [wrap("xlane " + " ".join(nets.get(port, port) for port in self.lane_ports) + " lane")]
 
     def full_lane(self, band, steer, state):
         words = int(np.ceil((self.bits_wanted + 60) / 4))
         line_bits = prbs.prbs7(4 * words, seed=LINE_SEED)
         stop = words * WORD + 6e-9
-        probes = [
-            ("rxp", "v(xlane.rxp)"), ("rxn", "v(xlane.rxn)"),
-            ("q0", "v(q0)"), ("q1", "v(q1)"), ("q2", "v(q2)"), ("q3", "v(q3)"),
-            ("rclk", "v(xlane.rclk)"), ("s0", "v(xlane.s0)"), ("s4", "v(xlane.s4)"),
-            ("ck", "v(ck)"), ("ph0", "v(xlane.ph0)"), ("ph4", "v(xlane.ph4)"),
-        ] + [(f"i_{name}", f"i(v{name})") for name in SUPPLIES]
-        self.clocks = self.demux_clocks()
-        nets = sorted(set(self.clocks["d0"]) | set(self.clocks["d1"]))
-        probes += [(f"clock_{net}", f"v(xlane.xdata.{net})") for net in nets]
+        probes = [("rxp", "v(xlane.rxp)"), ("rxn", "v(xlane.rxn)"), ("ck", "v(ck)"),
+                  ("ph0", "v(xlane.ph0)"), ("ph4", "v(xlane.ph4)")]
+        probes += [(f"i_{name}", f"i(v{name})") for name in SUPPLIES]
+        probes += [(f"leg{k}", vector) for k, vector in enumerate(self.bias_legs())]
+        self.demuxes = {role: self.demux(role) for role in DEMUXES}
+        for role, demux in self.demuxes.items():
+            probes += [(f"{role}_clock", self.lane_vector(demux["clock"]))]
+            probes += [(f"{role}_q{k}", self.lane_vector(net)) for k, net in enumerate(demux["outputs"])]
+            probes += [(f"{role}_d{k}", self.lane_vector(net)) for k, net in enumerate(demux["inputs"])]
+            for port, clocks in demux["sampling"].items():
+                probes += [(f"{role}_{port}_clock{k}", vector) for k, (vector, _) in enumerate(clocks)]
         deck = [f"hawserclock lane at {self.corner}"] + self.netlist.includes() + supply_lines()
         deck += self.bench_sources(words, line_bits, band, steer)
         deck += self.lane_instance()
@@ -452,57 +480,64 @@ class Lane:
         half = self.vdd / 2
 
         # lock phase against the transmit clock
-        edges, phase = ring_phase(time, traces)
-        settled = settle_time(edges, phase)
+        reference = crossings(time, traces["ck"], half, "rise")
+        ring = crossings(time, traces["ph0"] - traces["ph4"], 0.0, "rise")
+        settled, lock_phase = analysis.lock_settle(reference, ring, PERIOD)
 
-        # demux words sampled on the falling edge of their clock
-        falling = crossings(time, traces["rclk"], half, "fall")
-        falling = falling[falling > settled + 2 * WORD]
-        if falling.size < 16:
+        # data words, compared after the lock phase settled
+        outputs = [traces[f"data_q{k}"] for k in range(4)]
+        words, read = analysis.demux_words(time, traces["data_clock"], outputs, half, settled + 2 * WORD)
+        if read.size < 16:
             raise BenchError("too few demux words after the lock phase settled")
-        words = np.stack([np.interp(falling, time, traces[f"q{k}"]) > half for k in range(4)], axis=1)
-        received = words.reshape(-1).astype(np.int8)
-        lag, errors = prbs.find_lag(received, line_bits)
-        if errors > received.size // 4:
-            raise BenchError(f"received bits do not follow the sent sequence ({errors} of {received.size})")
+        lag, errors, bits = analysis.compare_words(words, line_bits)
+
+        # edge words against the data around them
+        outputs = [traces[f"edge_q{k}"] for k in range(4)]
+        edges, _ = analysis.demux_words(time, traces["edge_clock"], outputs, half, settled + 2 * WORD)
+        _, edge_errors, edge_judged = analysis.edge_errors(edges, line_bits)
 
         # eye at the receiver pins over the compared bits
         differential = traces["rxp"] - traces["rxn"]
-        search = 24 * UI
-        usable = min(200, int((time[-1] - search) / UI) - 2)
-        origin = find_delay(time, differential, UI, line_bits[:usable], 0.0, search)
-        last = min(lag + received.size, int((time[-1] - origin) / UI) - 2)
-        height, width, _ = eye_opening(time, differential, UI, line_bits[lag:last], origin + lag * UI)
+        height, width, origin, count = analysis.pin_eye(time, differential, UI, line_bits, lag, bits, 24 * UI)
         (self.folder / "eye_window.json").write_text(json.dumps(
-            {"origin": origin + lag * UI, "count": last - lag, "ui": UI, "corner": self.corner}))
+            {"origin": origin, "count": count, "ui": UI, "corner": self.corner}))
 
-        # demux setup and hold at the flop clocks that take the slicer outputs
-        span = (time >= falling[0] - WORD) & (time <= falling[-1])
-        setups, holds = [], []
-        for slicer, data in (("s0", "d0"), ("s4", "d1")):
-            clocks = np.unique(np.concatenate([crossings(time[span], traces[f"clock_{net}"][span], half, "rise")
-                                               for net in self.clocks[data]]))
-            setup, hold = setup_hold(crossings(time[span], traces[slicer][span], half), clocks)
-            setups.append(setup)
-            holds.append(hold)
+        # setup and hold of both demuxes at the flop clocks that sample the slicers
+        begin, end = read[0] - WORD, read[-1]
+        margins = {}
+        for role in DEMUXES:
+            changes, clocks = [], []
+            for k, port in enumerate(("d0", "d1")):
+                changes.append((traces[f"{role}_d{k}"], half))
+                sampling = self.demuxes[role]["sampling"][port]
+                clocks.append(np.unique(np.concatenate([
+                    crossings(time, traces[f"{role}_{port}_clock{index}"], half, edge)
+                    for index, (_, edge) in enumerate(sampling)])))
+            margins[role] = analysis.demux_margins(time, changes, clocks, begin, end)
 
-        # energy over the compared span
-        begin, end = falling[0] - WORD, falling[-1]
-        power = {name: supply_power(time, self.vdd, traces[f"i_{name}"], begin, end)
-                 for name in ("tx", "rx", "clock", "pll")}
-        energy = energy_per_bit_pj(UI, [power["tx"], power["rx"]], [power["clock"], power["pll"]])
+        # energy over the compared span, the bit's bias legs moved from vdd_pll to the bit
+        currents = {name: traces[f"i_{name}"] for name in ("tx", "rx", "clock", "pll")}
+        powers = analysis.supply_powers(time, self.vdd, currents, begin, end)
+        leg_currents = {f"leg{k}": -np.abs(traces[f"leg{k}"]) for k in range(len(BIT_BIAS_PORTS))}
+        legs = sum(analysis.supply_powers(time, self.vdd, leg_currents, begin, end).values())
+        energy = analysis.lane_energy(UI, powers, legs)
 
         figure("errors", errors)
-        figure("bits", received.size)
+        figure("bits", bits)
         figure("eye_height_mv", height)
         figure("eye_width_ui", width)
         figure("energy_pj_per_bit", energy)
         figure("settle_ns", settled * 1e9)
-        figure("demux_setup_ps", min(setups) * 1e12)
-        figure("demux_hold_ps", min(holds) * 1e12)
-        for name, value in power.items():
+        figure("demux_setup_ps", margins["data"][0] * 1e12)
+        figure("demux_hold_ps", margins["data"][1] * 1e12)
+        figure("edge_demux_setup_ps", margins["edge"][0] * 1e12)
+        figure("edge_demux_hold_ps", margins["edge"][1] * 1e12)
+        figure("edge_errors", edge_errors)
+        figure("edge_samples_judged", edge_judged)
+        for name, value in powers.items():
             figure(f"power_{name}_mw", value * 1e3)
-        figure("lock_phase_ps", (phase[-1] % PERIOD) * 1e12)
+        figure("power_bias_legs_mw", legs * 1e3)
+        figure("lock_phase_ps", lock_phase * 1e12)
 
 
 def main():
@@ -533,7 +568,7 @@ def main():
 
     # the lane starts from the end of a short run locked at the chosen code
     traces, edges, phase, slicer = lane.lock_run("lock_code", band, steer, lane.code_time, moved)
-    error = (np.mean(slicer[-8:]) - centre + UI / 2) % UI - UI / 2
+    error = (analysis.sampling_phase(slicer, UI) - centre + UI / 2) % UI - UI / 2
     figure("sampling_error_ps", error * 1e12)
     figure("code_settle_ns", settle_time(edges, phase) * 1e9)
     state = {f"xlane.{node}": value for node, value in lane.state_at(traces, traces.time[-1]).items()}
@@ -542,12 +577,13 @@ def main():
     lane.analyse(traces, line_bits)
     for step, seconds in lane.cpu.items():
         figure(f"cpu_{step}_s", seconds)
+    figure("cpu_s", sum(lane.cpu.values()))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, WaveError, prbs.PrbsError, KeyError, ValueError) as failure:
+    except (BenchError, NetlistError, WaveError, prbs.PrbsError, KeyError, ValueError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         sys.exit(1)

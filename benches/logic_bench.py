@@ -69,10 +69,14 @@ def parameters(folder, name, changes):
 
 def build(folder):
     model = [str(ROOT / line.strip()) for line in (ROOT / "model" / "files.f").read_text().splitlines() if line.strip()]
+    # Loops of more than eight passes stay rolled and the C++ is built at -O1, because the unrolled model
+    # came to 15 MB of C++ whose build at -O2 cost about 200 CPU s, against about 45 s this way.
     command = ["verilator", "--cc", "--exe", "--build", "--timing", "--no-sched-zero-delay", "-j", "2",
                "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--unroll-count", "8", "--unroll-stmts", "200",
                "--top-module", "logic_bench_top", "-Mdir", str(folder / "obj"), "-o", "logic_bench",
-               "-CFLAGS", f"-O2 -I{ROOT / 'training'}",
+               "-CFLAGS", f"-O1 -I{ROOT / 'training'}",
+               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
                *model, *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
                str(ROOT / "benches" / "logic_bench_top.sv"), str(ROOT / "benches" / "logic_harness.cpp"),
                str(ROOT / "training" / "hawserclock_train.c")]

@@ -15,6 +15,10 @@ module logic_bench_top (
   output real         phase_error_ps,
   output real         loop_voltage,
   output logic        lock,
+  input  logic        eye_start,
+  output real         eye_height_mv,
+  output real         eye_width_ui,
+  output logic        eye_done,
   output logic [5:0]  steer,
   output logic [2:0]  fifo_level
 );
@@ -33,9 +37,6 @@ module logic_bench_top (
   logic [3:0]  pd_sign;
   logic [3:0]  deemph;
   logic        data_enable;
-  real         eye_height_mv;
-  real         eye_width_ui;
-  logic        eye_done;
 
   hawserclock_logic logic_block (
     .clk_core, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_read, .reg_rdata,
@@ -46,7 +47,7 @@ module logic_bench_top (
   lane_model model (
     .clk_core, .tx_clk200, .tx_data, .rx_clk200, .rx_data, .rx_edge, .ring_div16,
     .band, .hold, .pd_weight, .pd_sign, .deemph, .data_enable,
-    .open_line, .drift_ps_per_us, .eye_start(1'b0),
+    .open_line, .drift_ps_per_us, .eye_start,
     .ring_mhz, .phase_error_ps, .loop_voltage, .lock,
     .eye_height_mv, .eye_width_ui, .eye_done
   );

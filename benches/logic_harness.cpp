@@ -160,6 +160,15 @@ int signed_steps(uint32_t from, uint32_t to) {
     return step >= 32 ? step - 64 : step;
 }
 
+// the model prints the eye figures itself when it is done
+void measure_eye() {
+    top->eye_start = 1;
+    long polls = 0;
+    while (!top->eye_done && polls++ < 2000) cycles(10);
+    top->eye_start = 0;
+    expect(top->eye_done, "eye measurement did not finish within 200 us");
+}
+
 void case_wrong_band() {
     expect(read_register(HC_REG_BAND) == 0, "band not 0 out of reset");
     hawserclock_result result = train();
@@ -169,6 +178,8 @@ void case_wrong_band() {
     uint32_t delay[HC_LANES];
     read_delays(delay);
     keep_tracking(16384, "errors in 20 us of tracking");
+    std::printf("loop_voltage = %.4f\n", top->loop_voltage);
+    measure_eye();
 }
 
 void case_open_line() {
@@ -316,6 +327,7 @@ int main(int argc, char **argv) {
     top->open_line = open;
     top->swap_lanes = swap;
     top->drift_ps_per_us = 0.0;
+    top->eye_start = 0;
     top->eval();
     top->rst_n = 0;
     cycles(20);

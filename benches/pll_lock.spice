@@ -2,6 +2,7 @@ pll lock
 .include benches/reference.spice
 .include benches/pll_steer.spice
 .include circuits/pll.spice
+.include benches/ring_wire.spice
 .param steer=0 band=10 vstart=0 phase0=0 release=0 stop=400
 
 vdd vdd 0 {vdd}
@@ -100,15 +101,8 @@ xload3_13 ph3 ph7 load3_13 vdd 0 cml2cmos
 xload3_14 ph3 ph7 load3_14 vdd 0 cml2cmos
 xload3_15 ph3 ph7 load3_15 vdd 0 cml2cmos
 
-* estimated wire, 100 ff a phase
-cwire0 ph0 0 100f
-cwire1 ph1 0 100f
-cwire2 ph2 0 100f
-cwire3 ph3 0 100f
-cwire4 ph4 0 100f
-cwire5 ph5 0 100f
-cwire6 ph6 0 100f
-cwire7 ph7 0 100f
+* estimated clock wire
+xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring_wire
 
 * start near lock
 .ic v(vcp)={vdd/2+vstart/2} v(vcn)={vdd/2-vstart/2} v(xpll.xfilter.zerop)={vdd/2+vstart/2} v(xpll.xfilter.zeron)={vdd/2-vstart/2}

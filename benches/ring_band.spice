@@ -1,6 +1,7 @@
 ring frequency against band at vcp = vcn
 .include benches/reference.spice
 .include benches/ring_loaded.spice
+.include benches/ring_wire.spice
 .param bsel=0
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}

@@ -1,6 +1,7 @@
 ring tuning curve at one band
 .include benches/reference.spice
 .include benches/ring_loaded.spice
+.include benches/ring_wire.spice
 .param vdmv=0 bsel=10
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}

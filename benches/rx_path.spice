@@ -37,43 +37,49 @@ xi5 k5 c5 vdd 0 sg13g2_inv_4
 xi6 k6 c6 vdd 0 sg13g2_inv_4
 
 * data slicers at phases 0 and 4, edge slicers at 2 and 6
-xs0 outp outn k0 d0 d0b vdd 0 rx_slicer
-xs4 outp outn k4 d1 d1b vdd 0 rx_slicer
-xs2 outp outn k2 e0 e0b vdd 0 rx_slicer
-xs6 outp outn k6 e1 e1b vdd 0 rx_slicer
+xs0 outp outn k0 s0 s0b vdd 0 rx_slicer
+xs4 outp outn k4 s4 s4b vdd 0 rx_slicer
+xs2 outp outn k2 s2 s2b vdd 0 rx_slicer
+xs6 outp outn k6 s6 s6b vdd 0 rx_slicer
 * estimated wire to the demuxes
-cd0 d0 0 10f
-cd1 d1 0 10f
-ce0 e0 0 10f
-ce1 e1 0 10f
+cs0 s0 0 10f
+cs4 s4 0 10f
+cs2 s2 0 10f
+cs6 s6 0 10f
 
 * rx_div2 from phase 1
 xdiv k1 k5 dclk dclkb vdd 0 tx_div2
 
-xdd d0 d1 dclk dclkb q0 q1 q2 q3 vdd 0 rx_demux24
-xde e0 e1 dclk dclkb r0 r1 r2 r3 vdd 0 rx_demux24
+* first-rank clocks, a delay cell for the data and dclk retimed on phase 4 for the edges
+xdly dclkd dclk vdd 0 sg13g2_dlygate4sd3_1
+xret eclk dclk k4 vdd 0 sg13g2_dlhq_1
+
+xdd s0 s4 dclk dclkd q0 q1 q2 q3 vdd 0 rx_demux24
+xde s2 s6 dclk eclk e0 e1 e2 e3 vdd 0 rx_demux24
 
 * d inputs of the 4:8 flops, as inverters of the same size
 xl0 l0 q0 vdd 0 sg13g2_inv_1
 xl1 l1 q1 vdd 0 sg13g2_inv_1
 xl2 l2 q2 vdd 0 sg13g2_inv_1
 xl3 l3 q3 vdd 0 sg13g2_inv_1
-xl4 l4 r0 vdd 0 sg13g2_inv_1
-xl5 l5 r1 vdd 0 sg13g2_inv_1
-xl6 l6 r2 vdd 0 sg13g2_inv_1
-xl7 l7 r3 vdd 0 sg13g2_inv_1
+xl4 l4 e0 vdd 0 sg13g2_inv_1
+xl5 l5 e1 vdd 0 sg13g2_inv_1
+xl6 l6 e2 vdd 0 sg13g2_inv_1
+xl7 l7 e3 vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option noinit
-save v(dclk) v(d0) v(d1) v(q0) v(q1) v(q2) v(q3) v(padp) v(padn) v(xdd.clkr) v(xdd.clkf) v(xdd.clkrl) v(xdd.clkfl)
+save v(dclk) v(s0) v(s4) v(s2) v(s6) v(q0) v(q1) v(q2) v(q3) v(e0) v(e1) v(e2) v(e3) v(padp) v(padn) v(xdd.rise) v(xdd.fall) v(xdd.word) v(xde.rise) v(xde.fall) v(xde.word)
 tran 10p 182n
-wrdata rx_path_100mv.txt v(dclk) v(d0) v(d1) v(q0) v(q1) v(q2) v(q3) v(padp) v(padn) v(xdd.clkr) v(xdd.clkf) v(xdd.clkrl) v(xdd.clkfl)
+wrdata rx_path_100mv.txt v(dclk) v(s0) v(s4) v(s2) v(s6) v(q0) v(q1) v(q2) v(q3) v(e0) v(e1) v(e2) v(e3) v(padp) v(padn) v(xdd.rise) v(xdd.fall) v(xdd.word) v(xde.rise) v(xde.fall) v(xde.word)
+rusage time
 alterparam swing=0.02
 reset
 tran 10p 182n
-wrdata rx_path_20mv.txt v(dclk) v(d0) v(d1) v(q0) v(q1) v(q2) v(q3) v(padp) v(padn) v(xdd.clkr) v(xdd.clkf) v(xdd.clkrl) v(xdd.clkfl)
+wrdata rx_path_20mv.txt v(dclk) v(s0) v(s4) v(s2) v(s6) v(q0) v(q1) v(q2) v(q3) v(e0) v(e1) v(e2) v(e3) v(padp) v(padn) v(xdd.rise) v(xdd.fall) v(xdd.word) v(xde.rise) v(xde.fall) v(xde.word)
+rusage time
 .endc
 .end

@@ -1,5 +1,5 @@
 * lane
-.subckt lane ck ckb d0 d1 d2 d3 clk200 ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 b0 b1 b2 b3 hold
+.subckt lane ck ckb d0 d1 d2 d3 clk200 ibias sel0 sel1 sel2 sel3 b0 b1 b2 b3 hold
 + pd0_w0 pd0_w1 pd0_w2 pd0_w3 pd0_w4 pd0_w5 pd0_w6 pd0_w7 pd1_w0 pd1_w1 pd1_w2 pd1_w3
 + pd1_w4 pd1_w5 pd1_w6 pd1_w7 pd2_w0 pd2_w1 pd2_w2 pd2_w3 pd2_w4 pd2_w5 pd2_w6 pd2_w7
 + pd3_w0 pd3_w1 pd3_w2 pd3_w3 pd3_w4 pd3_w5 pd3_w6 pd3_w7 pd0_sign pd1_sign pd2_sign pd3_sign
@@ -10,7 +10,7 @@ xtxdiv ckb ck clk200 clk200b vdd_tx vss tx_div2
 xser d0 d1 d2 d3 clk200 clk200b ck ckb even odd even_late odd_late vdd_tx vss tx_ser42
 xmain even odd ck ckb main vdd_tx vss tx_mux21
 xpost odd_late even_late ck ckb post vdd_tx vss tx_mux21
-xdriver main post sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 ibias_replica txp txn vbp vdd_tx vss tx_driver
+xdriver main post sel0 sel1 sel2 sel3 ibias_replica txp txn vbp vdd_tx vss tx_driver
 
 * transmit pads
 xt_txp txp vdd_tx vss term50
@@ -69,6 +69,9 @@ xpll crxp crxn pd0_w0 pd0_w1 pd0_w2 pd0_w3 pd0_w4 pd0_w5 pd0_w6 pd0_w7 pd1_w0 pd
 + ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2 ibias_pd3 ibias_pump ibias_ring ph0 ph1 ph2 ph3 ph4
 + ph5 ph6 ph7 vcp vcn vdd_pll vss pll
 
+* estimated clock wire to the eight bits
+xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss ring_wire
+
 * receive bit
 xpre rxp rxn ibias_preamp prep pren vdd_rx vss rx_preamp
 xc0 ph0 ph4 sc0 vdd_rx vss cml2cmos
@@ -88,8 +91,13 @@ xs6 prep pren sc6 s6 s6b vdd_rx vss rx_slicer
 xc1 ph1 ph5 sc1 vdd_rx vss cml2cmos
 xc1b sc1b sc1 vdd_rx vss sg13g2_inv_2
 xrxdiv sc1 sc1b rclk rclkb vdd_rx vss tx_div2
-xdata s0 s4 rclk rclkb q0 q1 q2 q3 vdd_rx vss rx_demux24
-xedge s2 s6 rclk rclkb e0 e1 e2 e3 vdd_rx vss rx_demux24
+
+* first-rank clocks, a delay cell for the data and rclk retimed on phase 4 for the edges
+* The latch is open only while sc4 is high, when rclk is steady, so eclk follows rclk and the edge words keep the data words' boundary.
+xdly rclkd rclk vdd_rx vss sg13g2_dlygate4sd3_1
+xret eclk rclk sc4 vdd_rx vss sg13g2_dlhq_1
+xdata s0 s4 rclk rclkd q0 q1 q2 q3 vdd_rx vss rx_demux24
+xedge s2 s6 rclk eclk e0 e1 e2 e3 vdd_rx vss rx_demux24
 
 * 4:8 stage inputs, an inverter each for the d pin of its flop
 xl_q0 l_q0 q0 vdd_other vss sg13g2_inv_1
@@ -111,9 +119,11 @@ co2 o2 vss 371f  $ seven slicer clock pins of 33 ff at the worst corner and 20 f
 xo6 ph6 ph2 o6 vdd_other vss cml2cmos m=7
 co6 o6 vss 371f  $ seven slicer clock pins of 33 ff at the worst corner and 20 ff of wire each
 
-* dummy converters, so that every ring phase carries sixteen inputs
-xd1 ph1 ph5 dm1 vdd_pll vss cml2cmos m=7
-cd1 dm1 vss 371f
+* demux clock converters of the seven other bits
+xo1 ph1 ph5 o1 vdd_other vss cml2cmos m=7
+co1 o1 vss 371f
+
+* dummy converters, pll load, so that every ring phase carries sixteen inputs
 xd5 ph5 ph1 dm5 vdd_pll vss cml2cmos m=8
 cd5 dm5 vss 424f
 xd3 ph3 ph7 dm3 vdd_pll vss cml2cmos m=8

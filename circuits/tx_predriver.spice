@@ -30,14 +30,17 @@ xm2n m2n postd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * complementary split, two stages on each side
 xsplitn datab data vss vss sg13_lv_nmos w=1u l=0.13u  $ drives one output stage
-xsplitp datab data vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsplitp datab data vdd vdd sg13_lv_pmos w=0.7u l=0.13u  $ narrow, so gn falls as late as gp does and ones match zeros at the pads
 xpassn data vdd datad vss sg13_lv_nmos w=1u l=0.13u  $ stands in for the split inverter delay
 xpassp data vss datad vdd sg13_lv_pmos w=2u l=0.13u
 
 * output stages into one switch gate
-* pull-ups are kept weak so that gp and gn cross low, with both switches briefly on, to avoid starving the tail
-xgnn gn datab vss vss sg13_lv_nmos w=1.5u l=0.13u  $ strong pull-down, fast fall
-xgnp gn datab vdd vdd sg13_lv_pmos w=1u l=0.13u  $ weak pull-up, slower rise
-xgpn gp datad vss vss sg13_lv_nmos w=1.5u l=0.13u
-xgpp gp datad vdd vdd sg13_lv_pmos w=1u l=0.13u
+* each pull-up is in series with a pmos on the other gate, so a gate rises only once the other has fallen.
+* gp and gn then cross below about 0.1 v with both switches on, and the tail never runs out of a path.
+xgnn gn datab vss vss sg13_lv_nmos w=0.75u l=0.13u  $ a slower fall keeps gate feedthrough at the pads small
+xgnh gnh gp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgnp gn datab gnh vdd sg13_lv_pmos w=1u l=0.13u
+xgpn gp datad vss vss sg13_lv_nmos w=0.75u l=0.13u
+xgph gph gn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgpp gp datad gph vdd sg13_lv_pmos w=1u l=0.13u
 .ends tx_predriver

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. Each finding below came with a failing case worked through the plan. The
 fix is now part of the design, and the last column names the bench or run that covers the case. A
 second set of cases (S1 to S3) was found later by reading the plan and the requirements, without
-simulation, and was checked against the design as built.
+simulation. S1 and S2 were checked against the design as built, and S3 is the rule of the steering
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -49,14 +50,17 @@ simulation, and was checked against the design as built.
      - 300 bits last 375 ns, and the PLL needs about 300 ns to settle from an arbitrary phase, which leaves
        about 48 settled bits, or counts the transient as errors.
      - serious
-     - The ring and loop filter start at the lock state found by short runs in the same bench run, bits are
-       compared only after the lock phase settles within 5 ps, and the lane runs about 450 bits.
+     - The ring and loop filter start at the lock state found by short runs in the same bench run, and bits
+       are compared only after the lock phase settles within 5 ps. The lane simulates 421 ns and compares
+       the bits after settling (268 at tt in the first lane).
      - lane bench, settle_ns and bits (rows prbs_bits_typical and prbs_bits)
    * - R5
      - Sixteen steering codes, each settled from an arbitrary phase, simulate about 5 us of PLL, and CI
        would take 28 to 36 minutes on 8 cores.
      - serious
-     - Loop bandwidth 12 MHz, steering started near lock, a run budget for every bench.
+     - Loop bandwidth 12 MHz, steering started near lock, a run budget for every bench. Not yet met: the
+       lane still costs about twice its share of the budget (L14), and the steering bench about 40 CPU
+       minutes a corner against 10, because each of its eight pairs needs 230 ns to settle.
      - CI wall time and the CPU time of each bench, recorded in the README
    * - R6
      - Stepping steer every core cycle against a loop delay of about ten cycles makes the bang-bang loop
@@ -64,21 +68,21 @@ simulation, and was checked against the design as built.
      - serious
      - Votes summed over 32-cycle windows, votes inside the loop delay discarded, one code a window at
        most, integrator gain at most 1/16 of the proportional gain.
-     - not built yet: the logic bench's tracking case, listed in signoff/pending
+     - logic bench, drift and noisy_drift cases (peak-to-peak steer excursion at lock, 1 code)
    * - R7
      - With a data line open every scan point errs, the empty window is still centred, and the registers
        report a trained lane that never passes a bit.
      - serious
      - A setting counts only with three adjacent error-free scan points, otherwise training ends in fail.
        The check state needs 1024 error-free bits a lane within its time-out.
-     - not built yet: the logic bench's open-line case, listed in signoff/pending
+     - logic bench, open_line case (ends in fail within the time-outs)
    * - R8
      - 80 scan points with settling and register time need 37 to 53 us against 32 us budgeted, so a
        time-out sized from 32 us fails a healthy lane.
      - minor
      - Scan budgeted at 56 us with a 500 ns wait after each steer write, training at 100 us, scan time-out
        12,000 core cycles.
-     - not built yet: the model bench's training trace, listed in signoff/pending
+     - model bench, train_time_us at four corners; training code unit tests, slow_bus case
    * - S1
      - No PLL block could hold the loop filter at mid-scale during the band search, so several trial bands
        lock to 400 MHz, count alike, and the search can keep a band with 1% of tuning left.
@@ -97,6 +101,453 @@ simulation, and was checked against the design as built.
      - The steering bench reads each code 100 ns after the step, before a 300 ps jump between code pairs
        has settled, so overshoot or lag can hide a step over 80 ps or a backward step.
      - serious
-     - The steering bench will start each code pair from its own predicted phase and loop filter voltage
-       and read a phase only after it has settled within a stated few ps.
-     - not built yet: the steering bench, listed in signoff/pending
+     - The steering bench starts each code pair from its own predicted phase and control voltage, found
+       in the same run, and reads a phase only when every clock edge of the last 20 ns lies within 2 ps
+       of their mean.
+     - steering bench (doc/steering.md); at ss_hot the loop does not settle within the rule in the bench's
+       segments, listed in signoff/pending
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane was reviewed after it carried PRBS7 at tt, by reviewers who read its netlists, benches,
+measurement code and documents and ran short decks of their own, one area each (transmit path, receive
+path and PLL, lane bench). Figures in the failing cases are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring and lock benches put 100 fF of wire on each ring phase, the lane and its clock decks none,
+       so the lane's ring ran 12% fast and band 15 at ff_cold ran at 438 MHz, where the clock path could
+       not lock.
+     - serious
+     - One estimated wire element (benches/ring_wire.spice, 100 fF a phase) is placed on every ring phase
+       in the lane, in the lane's clock decks, in the ring benches, in pll_lock, steering and the model
+       bench. The ring benches carry the lane's converter load. The band table was retaken: band 15 at
+       ff_cold runs at 391.2 MHz.
+     - ring_band at four corners (doc/ring.md); lane at four corners
+   * - L2
+     - A detector's zero crossing moved with its own tail current, so the lock phase stepped backwards at
+       every sector start: open-loop at tt, code 0 to 1 -24.8 ps, 8 to 9 -26.5 ps, 7 to 8 +83.6 ps.
+     - serious
+     - Every detector keeps a constant 40 uA tail and folds its own outputs into NMOS diodes near ground;
+       the weight is applied by eight switched quarter-size mirror units of each diode, and the sign swap
+       sits after the units. A detector's operating point does not change with its weight.
+     - pll_detector bench (open loop, codes 63, 0 to 9 and 14 to 16): steps 37.3 to 43.8 ps at four
+       corners; steering bench (closed loop)
+   * - L3
+     - The delay cells that fixed the data demux's first flops also delayed the edge demux's, onto the
+       transition of the phase-2 slicer: edge setup 9 ps and hold 16 ps at tt, and no bench compared e0 to
+       e3.
+     - serious
+     - The edge demux's first rank runs on eclk, the rx200 clock passed through a kit latch that is open
+       only while the phase-4 slicer clock is high, so it switches midway between the edge phases and
+       follows rx_div2's state. rx_demux24 has a first-rank clock pin (sclk).
+     - rx_path at four corners: 0 edge errors, edge setup at least 407.8 ps and hold at least 585.7 ps;
+       lane bench edge figures
+   * - L4
+     - The replica amplifier's output left saturation when vbp had to rise above about 0.55 V. ff, 1.26 V,
+       110 C, wcs resistors: loop gain 9 dB and 451.5 mVppd.
+     - serious
+     - The OTA drives a wide NMOS into a quarter-size PMOS diode on vbp, with 4.7 pF on the OTA output as
+       the dominant pole. Loop gain 37 to 43 dB at the four corners and the crossings, 413.2 mVppd at the
+       failing crossing.
+     - driver bench (loop gain, swing) at four corners; driver deck at the crossings, doc/corners.md
+   * - L5
+     - gp and gn crossed at 0.23 to 0.36 V, where neither switch carried half the tail, so the tail went
+       into triode on every edge and the pads kicked about 10% the wrong way.
+     - serious
+     - Each pull-up of the predriver's output stage has a series PMOS gated by the other switch gate, so
+       the gates cross at 0.06 to 0.11 V. Tail decoupling was tried and dropped, because it raised the
+       kick.
+     - driver bench prints tail_margin_least_mv (at least 124 mV) and pad_kick_mv (3.7 to 6.2%) at four
+       corners
+   * - L6
+     - The gp side went through a pass gate and the gn side through an inverter, so rising pads came 22.5
+       ps late at tt and 32.9 ps at ss_cold.
+     - minor
+     - The split pass gate was narrowed to 0.7 um. Rise and fall agree within 1.2 ps at every corner.
+     - driver_skew bench, ck_to_pad_rise_ps and ck_to_pad_fall_ps at four corners
+   * - L7
+     - The common-mode feedback summed the square-law currents of vcp and vcn, so with vcp - vcn at 0.3 V
+       the pump added 1.65 uA of differential error per 0.1 V and the lock phase drifted with temperature.
+     - serious
+     - One resistor-degenerated NMOS sense device per output, no dc path between vcp and vcn, cascoded
+       outputs sized for plus or minus 0.2 V.
+     - pump_dc bench with the four detectors as load: error 0.12 to 0.17 uA over plus or minus 0.2 V at
+       four corners
+   * - L8
+     - rx_div2 starts in either state and the scan moves the ring a whole period each pass, so the word
+       boundary was set by chance and the lane aligned words only in its analysis.
+     - serious
+     - FIFO re-centred after every steer write, word alignment once after the final centring against the
+       sent words, nothing done to words on a steer wrap (see A1 to A11).
+     - logic bench cases start_state_0, start_state_1, scan_fifo and wrap_hunt; aligner unit bench
+   * - L9
+     - Seven other bits' converters and the bit's own bias legs were charged to the PLL supply.
+     - minor
+     - The other bits' converters sit on vdd_other, the dummies are stated as PLL load, and the replica and
+       preamp bias legs are charged to the bit from their drain currents.
+     - lane energy tests (known answer, swapped supplies); lane bench power_bias_legs_mw
+   * - L10
+     - The driver bench fed the replica from the bench reference, not through the bias block.
+     - minor
+     - The driver bench feeds the replica through the bias block and prints the replica reference.
+     - driver bench
+   * - L11
+     - The steer code was picked from a mean of slicer times taken modulo a UI, so edges straddling 0 gave
+       626 ps instead of 1 ps.
+     - minor
+     - A circular mean.
+     - phase and lane analysis tests with edges straddling 0
+   * - L12
+     - No test imported the lane analysis, so swapped supplies, a word read one off or a flipped demux bit
+       order changed a figure unseen.
+     - serious
+     - The analysis is product code in hawserclock/lane.py and hawserclock/lane_netlist.py.
+     - tests of the lane analysis (known answer, both orders, a word one off, flipped bit order, swapped
+       supplies, garbled input)
+   * - L13
+     - Several documents claimed what did not hold (bits compared, R5 fixed, S1 to S3 checked, stretch rows
+       unlisted, stale pending reasons, a channel tolerance that passed a factor of 2, a loop table from
+       runs not in the repository).
+     - minor
+     - Each sentence corrected where its part was rebuilt; the stretch row logic_area is listed in
+       signoff/pending; the loop table in doc/pll.md is marked as coming from the first detector; the
+       channel pulse test holds each cursor to 10% of its value.
+     - reading
+   * - L14
+     - A lane time point cost about 93 ms and a corner about 85 CPU minutes with its own searches, so CI
+       ran past 75 minutes.
+     - serious
+     - Driver segments grouped by binary weight as one instance each with m (the de-emphasis code is the
+       binary select word), demux flops of 16 devices without reset in place of the kit reset flops, term50
+       as one rppd with m, identical loads with m. The codes and start state from the model are not yet
+       used by the lane. The lane still costs about twice its share of the run budget, because it keeps its
+       own code searches until it starts from the codes that training finds on the model.
+     - cpu_s printed by every bench and summed in the README; lane cost per time point in 6 ns slices at tt
+       (doc/lane.md); driver bench 123 to 155 CPU s a corner (was about 600); rx_path 621 CPU s at tt (was
+       1011)
+   * - L15
+     - The eye width counted a phase as open at whatever level separated ones from zeros, not at the
+       slicer's threshold.
+     - minor
+     - Width measured at 0 V, where every one must lie above and every zero below.
+     - eye tests with crossings offset from zero in both level orders
+   * - L16
+     - tx_replica held a 0 V source for the driver deck's loop-gain analysis, an ideal source inside the
+       IP.
+     - minor
+     - The product replica holds no source. The driver deck injects ac currents on the bench side, at vbp
+       and at the OTA output, and takes the loop gain from the two ratios.
+     - driver bench loop gain at four corners; test that tx_replica holds no source
+
+Review of the changes
+---------------------
+
+Each change to the architecture that followed was reviewed before it was built, by a reviewer given
+only the requirements and the change, who worked concrete cases through it. C1 to C5 cover the plan's
+changes after the lane review (pump, edge demux, detector splitter, FIFO). A1 to A11 cover the word
+alignment and the receive FIFO, Q1 to Q15 the sequencer, digital filter and training flow, and T1 to
+T10 the new steering law. B1 and B2 were found while the training code was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A resistor-averaged common-mode sense leaks (vcp - vcn)/2R across the filter, 1.5 uA at 0.3 V for
+       100 kohm.
+     - serious
+     - The common mode is sensed by transistor gates only.
+     - pump_dc bench
+   * - C2
+     - Cascoded pump outputs could swing only 0.504 to 0.563 V at ss_cold with 100 mV over VDSAT on each
+       device.
+     - serious
+     - Outputs sized for the tuning used (plus or minus 0.2 V of control), cascode gates from a diode plus
+       a fixed rppd drop.
+     - pump_dc margins at ss_cold: every output device at least 0.108 V; at ss_hot 0.054 to 0.076 V, listed
+       in signoff/pending
+   * - C3
+     - A wrap in tracking moves the ring 39 ps and no word, while the scan moves it a whole period a pass,
+       so the FIFO pointers crossed during the scan and words dropped or repeated on every bit.
+     - serious
+     - As L8.
+     - as L8
+   * - C4
+     - With undelayed phase-1 clocks the edge hold is 276 to 293 ps at the corners, short of 300 ps.
+     - serious
+     - As L3.
+     - rx_path at ss_hot (440.7 ps setup, 585.7 ps hold) and ff_cold (533.4 ps, 602.1 ps)
+   * - C5
+     - A splitter stacked on tail, reference pair and quad needs 0.90 V at ss_cold against 0.82 to 0.87 V
+       available.
+     - risk
+     - The weighting moved into fold mirrors near ground, and the quad to l = 0.2 um.
+     - detector_op bench at ss_cold: every device at least 0.113 V except the tail at 0.096 V, listed in
+       signoff/pending
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Training wrote STEER and the track command back to back, so the aligner could search while the ring
+       still moved to the final centre and keep the delay from before the move; check then timed out on a
+       healthy link.
+     - serious
+     - Training walks steer from the last scan point to the nearer of the centre c and c + 32 in steps of
+       at most 4 codes with 500 ns after each write. The sequencer holds the aligner 64 core cycles on
+       entry to check, and the search is retried until the check time-out.
+     - logic bench cases long_walk and track_early; aligner and sequencer unit benches
+   * - A2
+     - A steer write of exactly 32 codes negates every detector current, so the loop starts on its unstable
+       zero and leaves it at an unbounded time in either direction.
+     - serious
+     - No steer write moves more than 4 codes: the scan alternates its direction between settings and the
+       final move is walked.
+     - training code unit tests (every write checked for its step); logic bench long_walk
+   * - A3
+     - One bit error in the compared bits at the true delay failed the search, and the search was never
+       repeated.
+     - risk
+     - The search is retried until the check time-out, and the aligned flag is set only after 1024 error-
+       free bits on every lane.
+     - aligner unit bench, noisy search
+   * - A4
+     - Every lane sent a shift of the same PRBS7, so two swapped receive lanes passed check.
+     - risk
+     - Odd lanes send the complement of PRBS7, seeds are 16 bits apart, and a lane whose delay lies more
+       than 8 bits from the lanes' median fails check with cause 6.
+     - logic bench lane_swap case; aligner unit bench
+   * - A5
+     - The 8:4 stage's half-select was free-running, so with the core and tx200 dividers in opposite parity
+       every word went out split across two core words.
+     - risk
+     - clk_core is tx_clk200 divided by 2, and the 8:4 stage samples a core-domain toggle on every
+       tx_clk200 edge.
+     - stages unit bench; not covered: the eight start combinations of the dividers in the model
+   * - A6
+     - e(k) between q(k) and q(k + 1) depended on a 312 ps race at the demux's capture edge.
+     - risk
+     - The edge demux takes its first rank from eclk (L3), so the relation holds by construction.
+     - rx_path edge check at four corners
+   * - A7
+     - Stopping the FIFO's read side in idle while rx_clk200 kept writing overran it and broke the kept
+       alignment.
+     - risk
+     - In idle the FIFO, rx_div2, the 4:8 stage, the sent history and the aligned comparison keep running,
+       the generators send zeros that are marked as not compared.
+     - logic bench idle_wake case (first compared word 320 ns after wake, no error)
+   * - A8
+     - A scan checker seeded from seven zeros (a lane stuck at 0) counted no error.
+     - minor
+     - A seed of seven equal bits that the lane's pattern cannot hold reads as a saturated error count.
+     - checker unit bench; logic bench open_line case
+   * - A9
+     - DELAY_MIN was not given, and a latency outside the search window aliases by 127 bits.
+     - minor
+     - DELAY_MIN is 40 bits against 88 to 92 bits measured on the model, within L_max - 126 to min(L_min,
+       113); D is defined from a sent word's first bit to the same bit leaving the FIFO.
+     - aligner unit bench; logic bench start-state cases print DELAY
+   * - A10
+     - EXCURSION as the maximum minus the minimum of a wrapping code read 63 for a one-code hunt across 63
+       and 0.
+     - risk
+     - EXCURSION is the peak-to-peak of the signed sum of filter steps since its last clear.
+     - filter unit bench; logic bench wrap_hunt case
+   * - A11
+     - The scan time was given as 56 us; with register traffic a point takes about 0.9 us and the scan
+       about 73 us.
+     - minor
+     - The documents give about 92 core cycles a point, and training writes DEEMPH before each setting.
+     - training code unit tests (slow_bus case); logic bench wrong_band (training 103.9 us)
+   * - Q1
+     - As A1, found by a second reviewer.
+     - serious
+     - As A1.
+     - as A1
+   * - Q2
+     - Tracking and idle had no way back to training, so software could not recover a link without reset.
+     - serious
+     - The fail and restart commands are accepted in every state, restart going to reset.
+     - sequencer unit bench (8 states by 6 commands)
+   * - Q3
+     - With the vote sign reversed, check still passed at the scan's centre and tracking kept the slicers
+       on the crossing with no monitor.
+     - serious
+     - The filter runs during check, which needs 16 filter windows before its 1024 error-free bits, and
+       tracking moves to fail (cause 7) after four windows each with more than 64 aligned errors.
+     - planted fault tests/faults/vote_sign.patch fails the logic bench; sequencer unit bench
+   * - Q4
+     - With ISI the crossings split into groups, and a bang-bang filter voting on every transition wandered
+       across the split by more than 2 codes.
+     - serious
+     - Only transitions after a run vote.
+     - logic bench drift and noisy_drift cases (excursion 1 code at lock)
+   * - Q5
+     - Two 256-cycle counts within 64 plus or minus 1 declared lock on a ring slipping by up to 1.6%.
+     - minor
+     - Lock needs the count summed over 1,024 core cycles within 256 plus or minus 1, and the monitor keeps
+       running in scan, check and tracking, a loss going to fail with cause 2.
+     - frequency acquisition and sequencer unit benches; not covered: a model case with the forwarded clock
+       line open
+   * - Q6
+     - The band search could not fail, and band 0 was never counted when no trial passed.
+     - minor
+     - The search also counts band b + 1 and fails with cause 1 when the kept band's count lies outside 54
+       to 74.
+     - logic bench bands_slow and bands_fast cases
+   * - Q7
+     - The slowest band at or above 400 MHz left up to 8% of tuning for the loop to pull in.
+     - risk
+     - The nearer of bands b and b + 1 is kept.
+     - frequency acquisition unit bench
+   * - Q8
+     - The phase accumulator had no limit and wound up under a steady offset.
+     - minor
+     - The accumulator saturates at plus or minus 31 and adds the updated integrator.
+     - filter unit bench, wind-up case
+   * - Q9
+     - As A10.
+     - minor
+     - As A10.
+     - as A10
+   * - Q10
+     - Codes c and c + 32 sample alike, so steer 0 to 60 in steps of 4 measured eight phases twice.
+     - minor
+     - The scan takes steer 0, 2, ..., 30 at the five settings, the same 80 points at twice the resolution.
+     - training code unit tests; logic bench scan_fifo
+   * - Q11
+     - The window choice was undefined for an all-good setting and for ties, and an unwrapped average put a
+       run across the wrap at the wrong centre.
+     - minor
+     - Centre modulo 64 from the run's first point, an all-good setting qualifies with width 16 and centre
+       0, ties go to the run starting lowest and then to the lower de-emphasis.
+     - training code unit tests (wrap, tie, three and two points, all good)
+   * - Q12
+     - As A8.
+     - minor
+     - As A8.
+     - as A8
+   * - Q13
+     - Idle and wake left an error burst and could slip the kept alignment by a word.
+     - risk
+     - As A7.
+     - as A7
+   * - Q14
+     - COUNT and ERRORS were undefined in check and tracking.
+     - minor
+     - ERRORS shows the scan checker in scan and the aligned checker in check, tracking and idle, COUNT
+       clears the aligned counters there, and STEER and DEEMPH writes outside scan are ignored.
+     - register and sequencer unit benches
+   * - Q15
+     - As A11.
+     - minor
+     - As A11.
+     - as A11
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A STATUS read in the cycle after a COUNT write could return the previous count's done bit, so
+       training read cleared counters and scored the point good.
+     - serious
+     - Training waits for count done to fall and then to rise.
+     - training code unit tests (the fake register block drops done two cycles late)
+   * - B2
+     - Scanning upwards at every setting writes a 30-code step from 30 back to 0 at each setting change,
+       which starts the loop about 2 codes from its unstable zero.
+     - risk
+     - The scan runs upwards at de-emphasis 0, 4 and 8 and downwards at 2 and 6, so every scan write is a
+       2-code step.
+     - training code unit tests (every write checked for its step); logic bench scan_fifo
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In the proposed detector the NMOS stack under vcn needed 0.464 V against 0.456 V at ss_cold with vcp
+       - vcn at 0.2 V.
+     - serious
+     - Cascode-gate drops retuned.
+     - pump_dc at ss_cold: units 0.113 V, cascode 0.108 V
+   * - T2
+     - Folding every detector raised the pump's common-mode current by about 45%, taking its PMOS sources
+       below 0.1 V of margin.
+     - serious
+     - Fold source current cut. Partly fixed: 51 to 84 uA a side against about 45 uA aimed at, source
+       margin 0.076 V at ss_hot.
+     - pump_dc source current and margins, listed in signoff/pending
+   * - T3
+     - The pump's differential error current grows with the detectors as load.
+     - minor
+     - Recorded, 0.12 to 0.17 uA, about 1.3 ps of static lock phase.
+     - pump_dc
+   * - T4
+     - The proposed reference lift of 0.05 V moved the shortfall from the tail to the reference pair.
+     - minor
+     - Lift of 0.026 V.
+     - detector_op (tail 0.096 V, pair 0.113 V at ss_cold)
+   * - T5
+     - The fold source was checked only at the balanced point, not with no quad current on its side.
+     - minor
+     - Fold cascode gate lowered about 40 mV.
+     - detector_op, worst state 0.121 V
+   * - T6
+     - NMOS sign switches invert the gate sense, so with the old gate assignment every detector would be
+       inverted.
+     - risk
+     - Gates exchanged.
+     - pll_detector coarse scan locks on the same zero as the first detector
+   * - T7
+     - The pump's common-mode loop rang at 22 MHz with a decay of 0.65 a cycle.
+     - serious
+     - Shorter output sources and sense mirror.
+     - pump_dc common-mode step: decay 0.16 to 0.205 a cycle (0.205 at ff_cold, listed in signoff/pending)
+   * - T8
+     - With every unit off the pump has no sink and the common mode floats.
+     - risk
+     - The steer decoder never gives an all-off code, and the logic drives code 0 from reset.
+     - steer decoder unit bench; no start-up transient simulated
+   * - T9
+     - The power and device count of the proposal left out the detectors' own bias.
+     - minor
+     - Counted: 61 devices a detector, 28 in the pump, about 116 more in the lane.
+     - lane bench energy figure
+   * - T10
+     - Unit mismatch is about 1.4%, not a few tenths of a percent.
+     - minor
+     - Figure corrected. A behavioural run of 2000 mismatch draws kept every step between 23.6 and 54.3 ps.
+     - not covered by a circuit run

@@ -4,7 +4,7 @@ STEER_CODES = 64
 DETECTORS = 4
 UNITS = 8
 DEEMPH_CODES = 16
-SELECTS = 16
+SELECTS = 4
 
 
 def _check_code(code, count, name):
@@ -38,6 +38,6 @@ def steer_lines(code):
 
 
 def deemph_lines(code):
-    """Driver selects sel0..sel15 for a de-emphasis code k: the first k are high."""
+    """Driver selects for a de-emphasis code k: sel0..sel3 are its binary word, sel_b weighing 2**b segments."""
     _check_code(code, DEEMPH_CODES, "deemph")
-    return {f"sel{index}": int(index < code) for index in range(SELECTS)}
+    return {f"sel{bit}": (code >> bit) & 1 for bit in range(SELECTS)}

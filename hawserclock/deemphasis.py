@@ -1,6 +1,7 @@
 """De-emphasis of the transmit driver, from mid-UI samples of the differential pad voltage."""
 
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -150,8 +151,58 @@ def align(values, pattern):
     return fits[0]
 
 
+def wrong_way_kick(time, value, starts, bits, ui, chosen):
+    """Largest move against the coming edge, in volts, over transitions that follow a repeated bit.
+
+    For each chosen UI n that is a transition whose previous UI repeated the bit before it,
+    the trace between the middles of UIs n - 1 and n is compared with its value at the first
+    middle. A rising edge that first dips below that level, or a falling one that first rises
+    above it, kicks the wrong way by the difference.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    worst = None
+    for n in chosen:
+        if n < 2 or not (bits[n] != bits[n - 1] and bits[n - 1] == bits[n - 2]):
+            continue
+        begin, end = starts[n - 1] + ui / 2, starts[n] + ui / 2
+        inside = (time > begin) & (time < end)
+        level = float(np.interp(begin, time, value))
+        window = np.concatenate([[level], value[inside], [np.interp(end, time, value)]])
+        sign = 2 * int(bits[n]) - 1
+        kick = float(np.max(sign * (level - window)))
+        worst = kick if worst is None else max(worst, kick)
+    if worst is None:
+        raise DeemphasisError("no transition after a repeated bit")
+    return worst
+
+
+def least_margin(time, traces, start):
+    """Smallest value of any trace from ``start`` on, for tail VSD less VDSAT."""
+    time = np.asarray(time, dtype=float)
+    after = time >= start
+    if not np.any(after):
+        raise DeemphasisError(f"no time point after {start:.4g}")
+    if not traces:
+        raise DeemphasisError("no margin trace")
+    least = None
+    for trace in traces:
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape or not np.all(np.isfinite(trace)):
+            raise DeemphasisError("margin trace does not match the time axis or is not finite")
+        value = float(trace[after].min())
+        least = value if least is None else min(least, value)
+    return least
+
+
+class Sweep(NamedTuple):
+    per_code: list
+    swing: float
+    kick: float
+
+
 def sweep(time, differential, clock, code, ui, pattern, settle=0.0, guard=0.3):
-    """Per-code class figures and the code-0 swing from one stepped-code transient.
+    """Per-code class figures, the code-0 swing and the worst wrong-way kick from one stepped-code transient.
 
     ``code`` is the de-emphasis code as a trace. UIs before ``settle`` (start-up of the
     serializer) and UIs whose middle lies within guard * ui of a code change are not used.
@@ -179,6 +230,7 @@ def sweep(time, differential, clock, code, ui, pattern, settle=0.0, guard=0.3):
     for change in changes:
         clear &= np.abs(middles - change) >= guard * ui
     per_code = []
+    kicks = []
     for level in range(int(round(code[-1])) + 1):
         chosen = np.nonzero(clear & (codes == level))[0]
         if chosen.size == 0:
@@ -188,5 +240,6 @@ def sweep(time, differential, clock, code, ui, pattern, settle=0.0, guard=0.3):
         # the UI before the first one chosen supplies the first bit's predecessor
         span = np.arange(chosen[0] - 1, chosen[-1] + 1) if chosen[0] > 0 else chosen
         per_code.append((values[span], bits[span], ui_parity[span]))
+        kicks.append(wrong_way_kick(time, differential, starts, bits, ui, chosen[1:]))
     figures = [deemphasis_db(*arrays) for arrays in per_code]
-    return figures, swing(per_code[0][0], per_code[0][1])
+    return Sweep(figures, swing(per_code[0][0], per_code[0][1]), max(kicks))

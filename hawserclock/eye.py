@@ -51,13 +51,13 @@ def find_delay(time, value, ui, bits, start, search, step=None):
     return float((delays[first] + delays[last]) / 2)
 
 
-def eye_profile(time, value, ui, bits, origin, phases=200):
-    """Opening (lowest one minus highest zero) at each sampling phase.
+def eye_levels(time, value, ui, bits, origin, phases=200):
+    """Lowest one and highest zero at each sampling phase.
 
     Bit k occupies [origin + k ui, origin + (k + 1) ui). Phases run from -ui/2
     to 3 ui/2 about the start of each bit, so that an eye straddling the grid
     boundary is still seen whole. Bits whose span at any phase leaves the
-    waveform are dropped. Returns (phase in s, opening in V).
+    waveform are dropped. Returns (phase in s, lowest one in V, highest zero in V).
     """
     time, value = _checked(time, value)
     bits = _checked_bits(bits)
@@ -70,38 +70,50 @@ def eye_profile(time, value, ui, bits, origin, phases=200):
     if ones.size == 0 or zeros.size == 0:
         raise WaveError("no ones or no zeros inside the waveform")
     phase = np.linspace(-ui / 2, 1.5 * ui, 2 * phases + 1)
-    opening = np.empty_like(phase)
+    lowest_one = np.empty_like(phase)
+    highest_zero = np.empty_like(phase)
     for i, offset in enumerate(phase):
-        lowest_one = np.interp(ones + offset, time, value).min()
-        highest_zero = np.interp(zeros + offset, time, value).max()
-        opening[i] = lowest_one - highest_zero
-    return phase, opening
+        lowest_one[i] = np.interp(ones + offset, time, value).min()
+        highest_zero[i] = np.interp(zeros + offset, time, value).max()
+    return phase, lowest_one, highest_zero
 
 
-def eye_opening(time, value, ui, bits, origin, phases=200):
-    """Eye height in mV and eye width in UI, with the centre phase in s.
+def eye_profile(time, value, ui, bits, origin, phases=200):
+    """Opening (lowest one minus highest zero) at each sampling phase, as (phase in s, opening in V)."""
+    phase, lowest_one, highest_zero = eye_levels(time, value, ui, bits, origin, phases)
+    return phase, lowest_one - highest_zero
 
-    Height is the largest opening over phases. Width is the span, interpolated
-    at zero, of the contiguous open region around that phase. A closed eye has
-    a negative height and zero width.
-    """
-    phase, opening = eye_profile(time, value, ui, bits, origin, phases)
-    best = int(np.argmax(opening))
-    height_mv = float(opening[best] * 1e3)
-    if opening[best] <= 0:
-        return height_mv, 0.0, float(phase[best])
 
+def _open_span(phase, margin, best):
     left = best
-    while left > 0 and opening[left - 1] > 0:
+    while left > 0 and margin[left - 1] > 0:
         left -= 1
     right = best
-    while right < phase.size - 1 and opening[right + 1] > 0:
+    while right < phase.size - 1 and margin[right + 1] > 0:
         right += 1
     if left == 0 or right == phase.size - 1:
         raise WaveError("eye open across the whole phase range, grid or bits are wrong")
 
     def zero(a, b):
-        return phase[a] + (phase[b] - phase[a]) * opening[a] / (opening[a] - opening[b])
+        return phase[a] + (phase[b] - phase[a]) * margin[a] / (margin[a] - margin[b])
 
-    width = zero(right, right + 1) - zero(left, left - 1)
-    return height_mv, float(width / ui), float(phase[best])
+    return zero(right, right + 1) - zero(left, left - 1)
+
+
+def eye_opening(time, value, ui, bits, origin, phases=200, threshold=0.0):
+    """Eye height in mV and eye width in UI, with the centre phase in s.
+
+    Height is the largest opening over phases. Width is the contiguous span of
+    phases at which a slicer deciding at ``threshold`` reads every bit right:
+    every one above it and every zero below it. A closed eye has a negative
+    height and zero width.
+    """
+    phase, lowest_one, highest_zero = eye_levels(time, value, ui, bits, origin, phases)
+    opening = lowest_one - highest_zero
+    best = int(np.argmax(opening))
+    height_mv = float(opening[best] * 1e3)
+    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
+    widest = int(np.argmax(margin))
+    if margin[widest] <= 0:
+        return height_mv, 0.0, float(phase[best])
+    return height_mv, float(_open_span(phase, margin, widest) / ui), float(phase[best])

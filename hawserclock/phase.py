@@ -85,3 +85,21 @@ def settle_time(times, phases, tolerance, final_count=20):
     if not np.any(outside):
         return float(times[0]), final
     return float(times[np.nonzero(outside)[0][-1] + 1]), final
+
+
+def circular_mean(times, period):
+    """Mean of times taken modulo period, on the circle, in [0, period).
+
+    Edges that straddle zero (some just below period, some just above 0) give a
+    mean near zero, where a plain mean of the wrapped values would give period / 2.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("times must be a non-empty 1-d sequence of finite values")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    angle = 2 * np.pi * times / period
+    total = complex(np.sum(np.cos(angle)), np.sum(np.sin(angle)))
+    if abs(total) < 1e-6 * times.size:
+        raise ValueError("times are spread evenly around the period, so they have no mean")
+    return float(np.mod(np.angle(total) / (2 * np.pi) * period, period))

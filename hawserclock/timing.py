@@ -70,3 +70,25 @@ def setup_hold(changes, edges):
     setup = edges[has_before] - changes[after[has_before] - 1]
     hold = changes[after[has_after]] - edges[has_after]
     return float(setup.min()), float(hold.min())
+
+
+def edge_mismatches(edges, sent, lag):
+    """Edge samples that contradict the sent bits on both sides of their edge.
+
+    Edge i lies between received bits i and i + 1, which are sent[lag + i] and
+    sent[lag + i + 1]. Where the two agree the edge slicer must return that
+    bit. At a transition it samples the crossing itself, so either value is
+    accepted. Returns (mismatches, edges checked).
+    """
+    edges = np.asarray(edges)
+    sent = np.asarray(sent)
+    if edges.ndim != 1 or edges.size == 0 or np.any((edges != 0) & (edges != 1)):
+        raise WaveError("edge samples must be a non-empty sequence of 0 and 1")
+    if lag < 0 or lag + edges.size + 1 > sent.size:
+        raise WaveError("edge samples run past the sent bits")
+    before = sent[lag:lag + edges.size]
+    after = sent[lag + 1:lag + edges.size + 1]
+    steady = before == after
+    if not steady.any():
+        raise WaveError("no edge without a transition to check")
+    return int(np.count_nonzero(edges[steady] != before[steady])), int(steady.sum())

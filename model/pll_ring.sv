@@ -12,7 +12,8 @@ module pll_ring;
     for (int band = 0; band < 16; band++) band_mhz[band] = model_params::vector("ring_band_mhz", 16, band);
     for (int band = 0; band < 16; band++)
       if (!(band_mhz[band] > 0.0)) $fatal(1, "model: ring_band_mhz[%0d] must be positive", band);
-    kvco_mhz_per_v = model_params::positive("ring_kvco_mhz_per_v");
+    kvco_mhz_per_v = model_params::scalar("ring_kvco_mhz_per_v");
+    if (kvco_mhz_per_v == 0.0) $fatal(1, "model: ring_kvco_mhz_per_v must not be zero");
     low = model_params::positive("ring_tune_low_pct") / 100.0;
     high = model_params::positive("ring_tune_high_pct") / 100.0;
     if (low >= 1.0) $fatal(1, "model: ring_tune_low_pct must be below 100");

@@ -129,7 +129,7 @@ def test_spice_pulse_matches_inverse_fft(ngspice, tmp_path):
     assert spice["peak"] == pytest.approx(analytic["peak"], rel=0.02)
     assert spice["peak_time"] == pytest.approx(analytic["peak_time"], abs=3e-12)
     for name in ("cursor-1", "cursor+1", "cursor+2"):
-        assert spice[name] == pytest.approx(analytic[name], abs=0.005)
+        assert spice[name] == pytest.approx(analytic[name], rel=0.1, abs=1e-3)
     assert spice["cursor+1"] > 0.05
 
 

@@ -66,10 +66,18 @@ def test_sector_order_is_not_reversed():
 
 
 def test_deemph_lines():
-    assert sum(deemph_lines(0).values()) == 0
-    lines = deemph_lines(5)
-    assert [lines[f"sel{index}"] for index in range(16)] == [1] * 5 + [0] * 11
-    assert sum(deemph_lines(15).values()) == 15
+    assert deemph_lines(0) == {"sel0": 0, "sel1": 0, "sel2": 0, "sel3": 0}
+    assert deemph_lines(1) == {"sel0": 1, "sel1": 0, "sel2": 0, "sel3": 0}
+    assert deemph_lines(8) == {"sel0": 0, "sel1": 0, "sel2": 0, "sel3": 1}
+    assert deemph_lines(11) == {"sel0": 1, "sel1": 1, "sel2": 0, "sel3": 1}
+    assert deemph_lines(15) == {"sel0": 1, "sel1": 1, "sel2": 1, "sel3": 1}
+
+
+def test_deemph_lines_select_k_segments():
+    for code in range(16):
+        lines = deemph_lines(code)
+        assert list(lines) == ["sel0", "sel1", "sel2", "sel3"]
+        assert sum(lines[f"sel{bit}"] << bit for bit in range(4)) == code
 
 
 @pytest.mark.parametrize("code", [-1, 64, 6.0, "3", None, True])

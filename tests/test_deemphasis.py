@@ -1,11 +1,19 @@
+import importlib.util
 import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hawserclock.deemphasis import (
-    CLASSES, DeemphasisError, align, amplitudes, deemphasis_db, parities, summary, sweep, swing)
+    CLASSES, DeemphasisError, align, amplitudes, deemphasis_db, least_margin, parities, summary, sweep,
+    swing, wrong_way_kick)
 from hawserclock.wave import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
 
 UI = 1.25e-9
 PATTERN = [1, 0, 0, 1, 1, 1, 0, 0]
@@ -172,9 +180,11 @@ def synthetic_trace(k_of_parity, delay=0.23e-9, offset=2, per_code=9, level_offs
 
 def test_sweep_recovers_codes_and_classes():
     time, value, clock, code = synthetic_trace(lambda k, parity: k if parity == 0 else k // 2)
-    figures, peak = sweep(time, value, clock, code, UI, PATTERN)
+    result = sweep(time, value, clock, code, UI, PATTERN)
+    figures = result.per_code
     assert len(figures) == 16
-    assert peak == pytest.approx(0.4, rel=1e-3)
+    assert result.swing == pytest.approx(0.4, rel=1e-3)
+    assert result.kick == pytest.approx(0, abs=1e-9)
     for k in (0, 5, 8, 15):
         for bit in (0, 1):
             assert figures[k][0, bit] == pytest.approx(expected_db(k), abs=0.01)
@@ -183,7 +193,7 @@ def test_sweep_recovers_codes_and_classes():
 
 def test_sweep_separates_rising_and_falling():
     time, value, clock, code = synthetic_trace(lambda k, parity: 8, level_offset=0.01)
-    figures, _ = sweep(time, value, clock, code, UI, PATTERN)
+    figures = sweep(time, value, clock, code, UI, PATTERN).per_code
     for parity in (0, 1):
         assert figures[3][parity, 1] == pytest.approx(20 * math.log10(0.21 / 0.11), abs=0.01)
         assert figures[3][parity, 0] == pytest.approx(20 * math.log10(0.19 / 0.09), abs=0.01)
@@ -194,3 +204,123 @@ def test_sweep_refuses_a_short_trace():
     keep = time < 8e-9
     with pytest.raises(DeemphasisError):
         sweep(time[keep], value[keep], clock[keep], code[keep], UI, PATTERN)
+
+
+def edge_trace(bits, kicks, step=5e-12):
+    """Levels of +-0.2 V with 40 ps edges, each edge preceded by a move of kicks[n] the wrong way."""
+    time = np.arange(0, len(bits) * UI, step)
+    value = np.empty_like(time)
+    for index, moment in enumerate(time):
+        n = min(int(moment // UI), len(bits) - 1)
+        into = moment - n * UI
+        level = 0.2 * (2 * bits[n] - 1)
+        before = 0.2 * (2 * bits[n - 1] - 1) if n else level
+        if into < 40e-12:
+            value[index] = before + (level - before) * into / 40e-12
+        elif n + 1 < len(bits) and bits[n + 1] != bits[n] and into > UI - 80e-12:
+            share = min(1.0, (into - (UI - 80e-12)) / 40e-12)
+            value[index] = level - (2 * bits[n + 1] - 1) * kicks[n + 1] * share
+        else:
+            value[index] = level
+    return time, value
+
+
+def test_wrong_way_kick_known_answer_in_both_orders():
+    bits = [0, 0, 1, 1, 0, 0, 1, 1]
+    starts = UI * np.arange(len(bits))
+    for rising, falling in ((0.05, 0.03), (0.03, 0.05)):
+        kicks = [0, 0, rising, 0, falling, 0, rising, 0]
+        time, value = edge_trace(bits, kicks)
+        assert wrong_way_kick(time, value, starts, bits, UI, range(1, len(bits))) == pytest.approx(
+            max(rising, falling), rel=0.01)
+
+
+def test_wrong_way_kick_ignores_moves_toward_the_edge():
+    bits = [0, 0, 1, 1, 0, 0]
+    starts = UI * np.arange(len(bits))
+    time, value = edge_trace(bits, [0, 0, -0.04, 0, -0.04, 0])
+    assert wrong_way_kick(time, value, starts, bits, UI, range(1, len(bits))) == pytest.approx(0, abs=1e-9)
+
+
+def test_wrong_way_kick_needs_a_transition_after_a_repeat():
+    bits = [0, 1, 0, 1]
+    time, value = edge_trace(bits, [0, 0, 0, 0])
+    with pytest.raises(DeemphasisError):
+        wrong_way_kick(time, value, UI * np.arange(4), bits, UI, range(1, 4))
+
+
+def test_least_margin_in_both_orders_after_start():
+    time = np.linspace(0, 10e-9, 101)
+    low = np.full(101, 0.25)
+    low[60] = 0.12
+    high = np.full(101, 0.3)
+    high[70] = 0.2
+    early = np.full(101, 0.3)
+    early[5] = -0.5
+    assert least_margin(time, [low, high, early], 2e-9) == pytest.approx(0.12)
+    assert least_margin(time, [early, high, low], 2e-9) == pytest.approx(0.12)
+    assert least_margin(time, [high], 2e-9) == pytest.approx(0.2)
+
+
+def test_least_margin_refuses_garbled_traces():
+    time = np.linspace(0, 10e-9, 101)
+    broken = np.full(101, 0.3)
+    broken[50] = np.nan
+    with pytest.raises(DeemphasisError):
+        least_margin(time, [broken], 0)
+    with pytest.raises(DeemphasisError):
+        least_margin(time, [np.full(100, 0.3)], 0)
+    with pytest.raises(DeemphasisError):
+        least_margin(time, [], 0)
+    with pytest.raises(DeemphasisError):
+        least_margin(time, [np.full(101, 0.3)], 11e-9)
+
+
+def driver_post():
+    spec = importlib.util.spec_from_file_location("driver_post", ROOT / "benches" / "driver_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_cpu_time_is_the_last_cumulative_figure():
+    log = ("Total analysis time (seconds) = 0.52\nreplica_mv = 200.6\n"
+           "Total analysis time (seconds) = 148.25\nTotal elapsed time (seconds) = 150.1\n")
+    assert driver_post().analysis_seconds(log) == pytest.approx(148.25)
+
+
+def test_cpu_time_missing_or_garbled_fails():
+    post = driver_post()
+    with pytest.raises(ValueError):
+        post.analysis_seconds("Total elapsed time (seconds) = 150.1\n")
+    with pytest.raises(ValueError):
+        post.analysis_seconds("Total analysis time (seconds) = fast\n")
+    with pytest.raises(ValueError):
+        post.analysis_seconds("Total analysis time (seconds) = 0\n")
+
+
+def subcircuit(path, name):
+    text = path.read_text()
+    found = re.search(rf"^\.subckt {name} .*?^\.ends {name}", text, re.MULTILINE | re.DOTALL)
+    assert found, f"{name} not in {path}"
+    lines = []
+    for line in found.group(0).splitlines()[1:-1]:
+        line = line.split("$")[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def test_replica_holds_no_source():
+    for line in subcircuit(ROOT / "circuits" / "tx_replica.spice", "tx_replica"):
+        assert line[0].lower() in "xrcm", line
+
+
+def test_planted_fault_still_applies():
+    patch = shutil.which("patch")
+    assert patch, "patch is needed to check the planted fault"
+    result = subprocess.run([patch, "--dry-run", "-p1", "-i", "tests/faults/inverted_post_select.patch"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert Path(ROOT / "tests/faults/inverted_post_select.patch").read_text().lower().startswith(
+        "deliberate test bug")

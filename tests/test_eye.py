@@ -26,11 +26,32 @@ def nrz(bits, levels, origin=0.0, jitter=None, points=100):
 
 def test_clean_eye_height_and_full_width():
     bits = prbs7(200, seed=5)
-    time, value = nrz(bits, {0: -0.15, 1: 0.25})
+    time, value = nrz(bits, {0: -0.2, 1: 0.2})
     height, width, centre = eye_opening(time, value, UI, bits, 0.0)
     assert height == pytest.approx(400, abs=1)
     assert width == pytest.approx(1.0, abs=0.01)
     assert RISE < centre < UI + RISE
+
+
+@pytest.mark.parametrize("low, high", [(-0.15, 0.25), (-0.25, 0.15)])
+def test_width_taken_at_the_slicer_threshold(low, high):
+    # Rising and falling edges cross zero 0.375 and 0.625 of RISE into the bit, or the other way
+    # round, so the eye at zero is a quarter RISE narrower than at its own mid level.
+    bits = prbs7(200, seed=5)
+    time, value = nrz(bits, {0: low, 1: high})
+    height, width, _ = eye_opening(time, value, UI, bits, 0.0)
+    assert height == pytest.approx(400, abs=1)
+    assert width == pytest.approx(1 - 0.25 * RISE / UI, abs=0.005)
+    _, mid_width, _ = eye_opening(time, value, UI, bits, 0.0, threshold=(low + high) / 2)
+    assert mid_width == pytest.approx(1.0, abs=0.005)
+
+
+def test_threshold_outside_the_eye_closes_it():
+    bits = prbs7(200, seed=5)
+    time, value = nrz(bits, {0: 0.05, 1: 0.45})
+    height, width, _ = eye_opening(time, value, UI, bits, 0.0)
+    assert height == pytest.approx(400, abs=1)
+    assert width == 0
 
 
 def test_jitter_narrows_width():

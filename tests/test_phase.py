@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hawserclock.phase import crossings, drift, phase_track, settle_time, wrap
+from hawserclock.phase import circular_mean, crossings, drift, phase_track, settle_time, wrap
 
 PERIOD = 2500.0
 
@@ -98,3 +98,33 @@ def test_flat_clock_raises():
     time = np.arange(0, 40000, 2.0)
     with pytest.raises(ValueError):
         phase_track(time, square(time, 0), np.zeros_like(time), PERIOD)
+
+
+def around(value, ui):
+    return (value + ui / 2) % ui - ui / 2
+
+
+def test_circular_mean_of_edges_straddling_zero():
+    ui = 1250.0
+    edges = 40 * ui + np.array([-3.0, 1.0 + ui, -1.0 + 2 * ui, 7.0 + 3 * ui])
+    assert np.mean(edges % ui) == pytest.approx(626.0)
+    assert circular_mean(edges, ui) == pytest.approx(1.0, abs=0.01)
+    assert circular_mean(edges - 4.0, ui) == pytest.approx(ui - 3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("centre", [0.0, 300.0, 1249.0])
+def test_circular_mean_known_phase(centre):
+    ui = 1250.0
+    edges = centre + ui * np.arange(8) + np.linspace(-10, 10, 8)
+    assert around(circular_mean(edges, ui) - centre, ui) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_circular_mean_garbled_input():
+    with pytest.raises(ValueError):
+        circular_mean([], 1250.0)
+    with pytest.raises(ValueError):
+        circular_mean([1.0, np.nan], 1250.0)
+    with pytest.raises(ValueError):
+        circular_mean([1.0, 2.0], 0.0)
+    with pytest.raises(ValueError):
+        circular_mean([0.0, 625.0], 1250.0)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from hawserclock.prbs import PrbsError, prbs7
+from hawserclock.timing import edge_mismatches
 from hawserclock.wave import Traces, WaveError
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
@@ -43,8 +44,8 @@ def demux_traces(line_bits, skew=0.0):
         for index, word in enumerate(words):
             level[time >= first_edge + index * path.WORD + 100e-12 + skew] = word[k] * VDD
         vectors[f"v(q{k})"] = level
-    vectors["v(d0)"] = square(time, 10.5e-9, 2.5e-9)
-    vectors["v(d1)"] = square(time, 11.7e-9, 2.5e-9)
+    vectors["v(s0)"] = square(time, 10.5e-9, 2.5e-9)
+    vectors["v(s4)"] = square(time, 11.7e-9, 2.5e-9)
     vectors["v(padp)"] = 0.1 + 0.025 * np.sin(time * 1e9)
     vectors["v(padn)"] = 0.1 - 0.025 * np.sin(time * 1e9)
     return Traces(time, vectors)
@@ -57,6 +58,16 @@ def test_words_come_out_in_line_order():
     assert np.array_equal(received, bits[4:4 + received.size])
     assert received[:4].tolist() == [0, 1, 1, 0]
     assert np.allclose(np.diff(edges), 5e-9, atol=STEP)
+
+
+def test_edge_words_read_at_the_same_clock():
+    bits = np.array([1, 0, 0, 0, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0] * 2, dtype=np.int8)
+    traces = demux_traces(bits)
+    for k in range(4):
+        traces[f"v(e{k})"] = traces[f"v(q{(k + 1) % 4})"]
+    data, _ = path.received_words(traces, VDD)
+    edges, _ = path.received_words(traces, VDD, path.EDGE)
+    assert np.array_equal(edges.reshape(-1, 4), np.roll(data.reshape(-1, 4), -1, axis=1))
 
 
 def test_undecided_output_fails():
@@ -88,32 +99,88 @@ def test_compare_rejects_short_or_garbled_input():
         path.compare(np.full(40, 2, dtype=np.int8))
 
 
-def edge_traces(d0_first, d1_first):
+def timing_traces(s0_first, s4_first, prefix="xdd", inputs=("v(s0)", "v(s4)")):
+    """Clocks of one demux, word rising at 10.3 ns, rise at 10.7 ns and fall 2.5 ns after it, and two
+    slicer outputs that toggle every 2.5 ns from the given times."""
     time = np.arange(0, 40e-9, STEP)
-    clock = square(time, 10.3e-9, 5e-9)
     late = square(time, 10.7e-9, 5e-9)
-    return Traces(time, {"v(xdd.clkr)": clock, "v(xdd.clkf)": VDD - clock,
-                         "v(xdd.clkrl)": late, "v(xdd.clkfl)": VDD - late,
-                         "v(d0)": square(time, d0_first, 5e-9),
-                         "v(d1)": square(time, d1_first, 5e-9)})
+    return Traces(time, {f"v({prefix}.word)": square(time, 10.3e-9, 5e-9),
+                         f"v({prefix}.rise)": late, f"v({prefix}.fall)": VDD - late,
+                         inputs[0]: square(time, s0_first, 5e-9),
+                         inputs[1]: square(time, s4_first, 5e-9)})
 
 
-@pytest.mark.parametrize("d0_first, d1_first, setup, hold", [
-    (10.6e-9, 11.35e-9, 100e-12, 1050e-12),
-    (10.8e-9, 12.5e-9, 300e-12, 100e-12),
+@pytest.mark.parametrize("s0_first, s4_first, setup, hold", [
+    (10.6e-9, 11.35e-9, 100e-12, 650e-12),
+    (10.4e-9, 11.0e-9, 300e-12, 300e-12),
+    (10.9e-9, 13.1e-9, 100e-12, 200e-12),
 ])
-def test_demux_timing_takes_the_worse_input(d0_first, d1_first, setup, hold):
-    got_setup, got_hold = path.demux_timing(edge_traces(d0_first, d1_first), VDD)
+def test_demux_timing_takes_the_worse_input(s0_first, s4_first, setup, hold):
+    got_setup, got_hold = path.demux_timing(timing_traces(s0_first, s4_first), VDD)
     assert got_setup == pytest.approx(setup, abs=2 * STEP)
     assert got_hold == pytest.approx(hold, abs=2 * STEP)
 
 
-def test_demux_timing_uses_the_late_clock_for_d0():
-    traces = edge_traces(12.75e-9, 11.55e-9)
-    assert path.demux_timing(traces, VDD)[0] == pytest.approx(450e-12, abs=2 * STEP)
-    traces["v(xdd.clkrl)"] = traces["v(xdd.clkr)"]
-    traces["v(xdd.clkfl)"] = traces["v(xdd.clkf)"]
-    assert path.demux_timing(traces, VDD)[0] == pytest.approx(50e-12, abs=2 * STEP)
+def test_demux_timing_times_s0_on_the_first_rank_clock_only():
+    traces = timing_traces(10.5e-9, 11.7e-9)
+    assert path.demux_timing(traces, VDD) == pytest.approx((200e-12, 1000e-12), abs=2 * STEP)
+    traces["v(xdd.rise)"] = traces["v(xdd.word)"]
+    traces["v(xdd.fall)"] = VDD - traces["v(xdd.word)"]
+    assert path.demux_timing(traces, VDD)[1] == pytest.approx(200e-12, abs=2 * STEP)
+
+
+def test_edge_timing_reads_the_edge_demux():
+    traces = timing_traces(10.4e-9, 11.0e-9, "xde", ("v(s2)", "v(s6)"))
+    assert path.demux_timing(traces, VDD, path.EDGE_SAMPLED_BY) == pytest.approx((300e-12, 300e-12), abs=2 * STEP)
+    with pytest.raises(KeyError):
+        path.demux_timing(traces, VDD)
+
+
+def test_edge_errors_known_answer():
+    sent = np.array([0, 0, 1, 1, 1, 0, 1, 0, 0, 0], dtype=np.int8)
+    # edges after received bits 0..7 at lag 1: pairs (0,1) (1,1) (1,1) (1,0) (0,1) (1,0) (0,0) (0,0)
+    edges = np.array([1, 1, 1, 0, 1, 1, 0, 0], dtype=np.int8)
+    assert edge_mismatches(edges, sent, 1) == (0, 4)
+    edges[2] = 0
+    edges[7] = 1
+    assert edge_mismatches(edges, sent, 1) == (2, 4)
+
+
+def test_edge_errors_catch_a_word_slip():
+    sent = prbs7(path.SENT_BITS, path.SEED)
+    lag = 9
+    before, after = sent[lag:lag + 128], sent[lag + 1:lag + 129]
+    steady = before == after
+    # at a transition the edge slicer lands on either side
+    either = np.random.default_rng(5).integers(0, 2, 128).astype(np.int8)
+    edges = np.where(steady, before, np.where(either == 1, after, before))
+    assert edge_mismatches(edges, sent, lag)[0] == 0
+    assert edge_mismatches(edges, sent, lag + 1)[0] > 10
+    assert edge_mismatches(edges, sent, lag - 1)[0] > 10
+    assert edge_mismatches(1 - edges, sent, lag)[0] == int(steady.sum())
+
+
+def test_edge_errors_reject_garbled_input():
+    sent = prbs7(path.SENT_BITS, path.SEED)
+    with pytest.raises(WaveError):
+        edge_mismatches(np.full(8, 2), sent, 0)
+    with pytest.raises(WaveError):
+        edge_mismatches(np.zeros(0), sent, 0)
+    with pytest.raises(WaveError):
+        edge_mismatches(np.zeros(8, dtype=np.int8), sent, sent.size - 8)
+    with pytest.raises(WaveError):
+        edge_mismatches(np.zeros(4, dtype=np.int8), np.array([0, 1, 0, 1, 0]), 0)
+
+
+def test_cpu_seconds_sums_every_run(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 610.5\nx = 1\nTotal analysis time (seconds) = 595.25\n")
+    assert path.cpu_seconds(log) == pytest.approx(1205.75)
+    log.write_text("no timing here\n")
+    with pytest.raises(path.PathError):
+        path.cpu_seconds(log)
+    with pytest.raises(path.PathError):
+        path.cpu_seconds(tmp_path / "absent.log")
 
 
 def test_pin_swing_is_peak_to_peak_difference():

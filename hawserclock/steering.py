@@ -1,0 +1,122 @@
+"""Lock phase of steer code pairs and the steering figures drawn from them."""
+
+import numpy as np
+
+from .timing import phase_trace
+from .wave import WaveError, crossings
+
+
+class SteeringError(WaveError):
+    pass
+
+
+def lock_delays(time, reference, clock, period, clock_level=0.0):
+    """Delay of each rising clock crossing after the rising reference crossing before it, unwrapped.
+
+    ``reference`` is differential and crosses zero; ``clock`` crosses ``clock_level``.
+    """
+    time = np.asarray(time, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time.ndim != 1 or time.size < 3 or time.shape != reference.shape or time.shape != clock.shape:
+        raise SteeringError("time, reference and clock must be equal 1-d traces")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(reference)) and np.all(np.isfinite(clock))):
+        raise SteeringError("trace holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise SteeringError("time is not increasing")
+    edges = crossings(time, reference, 0.0, "rise")
+    if edges.size < 3:
+        raise SteeringError("too few reference edges")
+    gaps = np.diff(edges)
+    if np.any(np.abs(gaps - period) > 0.1 * period):
+        raise SteeringError("reference edges are not one period apart")
+    return phase_trace(edges, crossings(time, clock, clock_level, "rise"), period)
+
+
+def window_phase(times, delays, stop, window, least=4):
+    """Mean lock phase over the window that ends at ``stop``, and the largest sample's distance from it."""
+    times = np.asarray(times, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if times.ndim != 1 or times.shape != delays.shape:
+        raise SteeringError("times and delays must be equal 1-d arrays")
+    last = (times >= stop - window) & (times < stop)
+    if np.count_nonzero(last) < least:
+        raise SteeringError(f"fewer than {least} clock edges in the last {window:g} of the segment")
+    mean = float(np.mean(delays[last]))
+    return mean, float(np.max(np.abs(delays[last] - mean)))
+
+
+def settled_phase(times, delays, start, stop, tolerance, window, least=4):
+    """Lock phase of one code held from start to stop, and the time it took to settle.
+
+    The phase is the mean over the last ``window`` of the segment. It is read only when every sample
+    in that window lies within ``tolerance`` of it. The settle time is measured from ``start`` to the
+    first sample after which the phase stays within tolerance.
+    """
+    if not (tolerance > 0 and window > 0 and stop - window > start):
+        raise SteeringError("segment, window and tolerance must be positive and the window inside the segment")
+    final, spread = window_phase(times, delays, stop, window, least)
+    if spread > tolerance:
+        raise SteeringError(f"lock phase moves by {spread:.3g} in the last {window:g}, more than {tolerance:g}")
+    times = np.asarray(times, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    inside = (times >= start) & (times < stop)
+    segment_times = times[inside]
+    outside = np.nonzero(np.abs(delays[inside] - final) > tolerance)[0]
+    settled = segment_times[0] if outside.size == 0 else segment_times[outside[-1] + 1]
+    return final, float(settled - start)
+
+
+def code_advances(pairs, period, nominal):
+    """Forward lock phase of every measured code, unwrapped, with the lowest code at zero.
+
+    ``pairs`` holds (first code, second code, first delay, second delay), the two delays read on one
+    continuous trace, so the travel inside a pair is taken as measured. A higher code moves the clock
+    earlier, so the forward phase is the negative delay. Between pairs the phase is unwrapped to the
+    turn nearest the nominal step a code.
+    """
+    if not pairs:
+        raise SteeringError("no code pairs")
+    ordered = sorted(pairs, key=lambda pair: pair[0])
+    seen = set()
+    for first, second, first_delay, second_delay in ordered:
+        for code in (first, second):
+            if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+                raise SteeringError(f"{code!r} is not a steer code")
+        if second != first + 1:
+            raise SteeringError(f"pair {first}-{second} is not a one-code step")
+        if first in seen or second in seen:
+            raise SteeringError(f"code {first} or {second} is measured twice")
+        seen.update((first, second))
+        if not (np.isfinite(first_delay) and np.isfinite(second_delay)):
+            raise SteeringError(f"pair {first}-{second} has no phase")
+    advances = {}
+    previous = None
+    for first, second, first_delay, second_delay in ordered:
+        if previous is None:
+            advances[first] = 0.0
+            origin = -first_delay
+        else:
+            expected = nominal * (first - previous)
+            measured = -first_delay - origin - advances[previous]
+            offset = np.mod(measured - expected + period / 2, period) - period / 2
+            advances[first] = advances[previous] + expected + offset
+        advances[second] = advances[first] + first_delay - second_delay
+        previous = second
+    return advances
+
+
+def steering_figures(pairs, period, nominal):
+    """Span from code 0 to 63, the step of each pair, and the largest and smallest step."""
+    advances = code_advances(pairs, period, nominal)
+    if 0 not in advances or 63 not in advances:
+        raise SteeringError("codes 0 and 63 must both be measured for the span")
+    steps = {first: advances[first + 1] - advances[first] for first, *_ in pairs}
+    values = list(steps.values())
+    return {
+        "span": advances[63] - advances[0],
+        "largest_step": max(values),
+        "least_step": min(values),
+        "steps": steps,
+        "advances": advances,
+    }

@@ -1,0 +1,191 @@
+import numpy as np
+import pytest
+
+from hawserclock import lane
+from hawserclock.prbs import prbs7
+from hawserclock.wave import WaveError
+
+UI = 1250e-12
+WORD = 4 * UI
+VDD = 1.2
+
+
+def demux_traces(sent, lag, words, skew=0.0):
+    """Demux outputs that change 1 ns after each rising clock edge and are read on the falling one."""
+    time = np.arange(0, words * WORD, 10e-12)
+    position = np.mod(time, WORD)
+    clock = np.where(position < WORD / 2, VDD, 0.0)
+    index = np.clip(((time - 1e-9 - skew) // WORD).astype(int), 0, words - 1)
+    outputs = [VDD * sent[lag + 4 * index + k] for k in range(4)]
+    return time, clock, outputs
+
+
+def test_words_in_line_order():
+    sent = prbs7(300)
+    time, clock, outputs = demux_traces(sent, 9, 50)
+    words, edges = lane.demux_words(time, clock, outputs, VDD / 2, WORD)
+    assert edges[0] == pytest.approx(1.5 * WORD, abs=20e-12)
+    lag, errors, bits = lane.compare_words(words, sent)
+    assert (lag, errors) == (9 + 4, 0)
+    assert bits == 4 * words.shape[0]
+
+
+def test_flipped_bit_order_is_not_the_sequence():
+    sent = prbs7(300)
+    time, clock, outputs = demux_traces(sent, 9, 50)
+    words, _ = lane.demux_words(time, clock, outputs[::-1], VDD / 2, WORD)
+    with pytest.raises(WaveError):
+        lane.compare_words(words, sent)
+
+
+def test_a_word_one_off_moves_the_lag():
+    sent = prbs7(300)
+    time, clock, outputs = demux_traces(sent, 9, 50)
+    words, _ = lane.demux_words(time, clock, outputs, VDD / 2, WORD)
+    late, _ = lane.demux_words(time, clock, outputs, VDD / 2, 2 * WORD)
+    assert lane.compare_words(late, sent)[0] == lane.compare_words(words, sent)[0] + 4
+
+
+def test_garbled_words_fail():
+    sent = prbs7(300)
+    time, clock, outputs = demux_traces(sent, 9, 50)
+    with pytest.raises(WaveError):
+        lane.demux_words(time, clock, outputs[:3], VDD / 2, WORD)
+    with pytest.raises(WaveError):
+        lane.demux_words(time, np.full_like(clock, VDD), outputs, VDD / 2, WORD)
+    noise = np.random.default_rng(3).integers(0, 2, size=(40, 4))
+    with pytest.raises(WaveError):
+        lane.compare_words(noise, sent)
+
+
+def edge_samples(sent, lag, count, seed=1):
+    """Edge slicer reads: the data where it holds, a coin toss where it changes."""
+    toss = np.random.default_rng(seed).integers(0, 2, size=count)
+    before = sent[lag:lag + count]
+    after = sent[lag + 1:lag + 1 + count]
+    return np.where(before == after, before, toss).astype(np.int8)
+
+
+def test_correct_edge_samples_have_no_errors():
+    sent = prbs7(400)
+    edges = edge_samples(sent, 21, 240)
+    lag, errors, judged = lane.edge_errors(edges, sent)
+    assert (lag, errors) == (21, 0)
+    assert 100 < judged < 140
+
+
+@pytest.mark.parametrize("order", [[3, 2, 1, 0], [0, 2, 1, 3], [1, 0, 3, 2]])
+def test_edge_samples_in_the_wrong_order_count_as_errors(order):
+    sent = prbs7(400)
+    edges = edge_samples(sent, 21, 240).reshape(-1, 4)
+    _, errors, judged = lane.edge_errors(edges[:, order], sent)
+    assert errors >= 10 and judged > 100
+
+
+def test_one_wrong_edge_sample_counts():
+    sent = prbs7(400)
+    edges = edge_samples(sent, 21, 240)
+    steady = np.nonzero(sent[21:261] == sent[22:262])[0]
+    edges[steady[50]] ^= 1
+    assert lane.edge_errors(edges, sent)[:2] == (21, 1)
+
+
+def test_garbled_edge_samples_fail():
+    sent = prbs7(400)
+    with pytest.raises(WaveError):
+        lane.edge_errors([0, 1, 2] * 20, sent)
+    with pytest.raises(WaveError):
+        lane.edge_errors(edge_samples(sent, 0, 10), sent)
+    with pytest.raises(WaveError):
+        lane.edge_errors(edge_samples(sent, 0, 399), sent[:300])
+
+
+def slicer_trace(time, changes):
+    """Square wave that toggles at the given times."""
+    return VDD * (np.searchsorted(np.sort(changes), time, side="right") % 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_demux_margins_worst_of_both_slicers(order):
+    time = np.arange(0, 100e-9, 5e-12)
+    edges = np.arange(5e-9, 95e-9, WORD)
+    early = slicer_trace(time, np.concatenate((edges - 0.4e-9, edges + 2.0e-9)))
+    late = slicer_trace(time, np.concatenate((edges - 1.5e-9, edges + 0.7e-9)))
+    pairs = [(early, VDD / 2), (late, VDD / 2)][::order]
+    setup, hold = lane.demux_margins(time, pairs, [edges, edges], 0.0, 100e-9)
+    assert setup == pytest.approx(0.4e-9, abs=10e-12)
+    assert hold == pytest.approx(0.7e-9, abs=10e-12)
+
+
+def test_demux_margins_need_a_clock_for_each_slicer():
+    time = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(WaveError):
+        lane.demux_margins(time, [(time, 0.5)], [], 0.0, 10e-9)
+
+
+POWERS = {"tx": 10e-3, "rx": 2e-3, "clock": 4e-3, "pll": 6e-3}
+
+
+def test_lane_energy_known_answer():
+    assert lane.lane_energy(UI, POWERS) == pytest.approx(1250e-12 * (12e-3 + 10e-3 / 8) * 1e12)
+    legs = 0.3e-3
+    expected = 1250e-12 * (12e-3 + legs + (10e-3 - legs) / 8) * 1e12
+    assert lane.lane_energy(UI, POWERS, legs) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("first, second", [("tx", "pll"), ("rx", "clock"), ("pll", "rx")])
+def test_swapped_supplies_change_the_energy(first, second):
+    swapped = dict(POWERS, **{first: POWERS[second], second: POWERS[first]})
+    assert lane.lane_energy(UI, swapped, 0.3e-3) != pytest.approx(lane.lane_energy(UI, POWERS, 0.3e-3))
+
+
+def test_lane_energy_garbled():
+    with pytest.raises(WaveError):
+        lane.lane_energy(UI, {"tx": 1e-3, "rx": 1e-3, "clock": 1e-3})
+    with pytest.raises(WaveError):
+        lane.lane_energy(UI, POWERS, 7e-3)
+    with pytest.raises(WaveError):
+        lane.lane_energy(UI, POWERS, -1e-4)
+
+
+def test_supply_powers_by_name():
+    time = np.linspace(0, 10e-9, 101)
+    powers = lane.supply_powers(time, VDD, {"tx": np.full(101, -2e-3), "pll": np.full(101, -1e-3)}, 0, 10e-9)
+    assert powers["tx"] == pytest.approx(2.4e-3)
+    assert powers["pll"] == pytest.approx(1.2e-3)
+
+
+def test_lock_settle_and_phase():
+    period = 2 * UI
+    reference = np.arange(200) * period
+    delay = 400e-12 + 100e-12 * np.exp(-reference / 40e-9)
+    settled, phase = lane.lock_settle(reference, reference + delay, period)
+    expected = -40e-9 * np.log(5e-12 / 100e-12)
+    assert expected <= settled <= expected + period
+    assert phase == pytest.approx(400e-12, abs=1e-12)
+
+
+def test_sampling_phase_straddling_zero():
+    edges = 100 * UI + np.array([-3e-12, 2e-12, -1e-12, 4e-12, -2e-12, 1e-12, 3e-12, -4e-12]) + np.arange(8) * UI
+    phase = lane.sampling_phase(edges, UI)
+    assert min(phase, UI - phase) < 1e-12
+    with pytest.raises(WaveError):
+        lane.sampling_phase(edges[:4], UI)
+
+
+def test_pin_eye_of_a_clean_nrz():
+    sent = prbs7(300)
+    step = 5e-12
+    start = 1.1e-9
+    time = np.arange(0, start + 290 * UI, step)
+    index = np.clip(((time - start) // UI).astype(int), 0, 299)
+    ideal = np.where(sent[index] == 1, 0.1, -0.1)
+    kernel = np.ones(int(100e-12 / step)) / int(100e-12 / step)
+    value = np.convolve(ideal, kernel, mode="same")
+    height, width, first, count = lane.pin_eye(time, value, UI, sent, 40, 200, 8 * UI)
+    assert height == pytest.approx(200, abs=2)
+    assert width == pytest.approx(1.0, abs=0.01)
+    assert first == pytest.approx(start + 40 * UI, abs=0.1 * UI)
+    assert count == 200
+    _, _, later, _ = lane.pin_eye(time, value, UI, sent, 41, 200, 8 * UI)
+    assert later - first == pytest.approx(UI, abs=1e-15)

@@ -216,3 +216,81 @@ Each eye is taken over 1024 bits a lane, after 2 us of PRBS7, with hold high.
 ## Limits
 
 The transmit clock and the forwarded clock carry no jitter, so the jitter they share is not modelled and the sampling jitter stands for the rest. All lanes share one pulse response. The pads are single poles, which leaves out their reflections. The XOR ripple, the charge pump's common mode and its error current, the settling of the band keepers and the ring's duty and phase-spacing errors are not modelled, and a band change takes effect at the next ring cycle.
+
+## Model bench
+
+The model bench (configuration entry `model`, `benches/model_bench.py`) sets the model's parameters at one corner from short transistor runs and then trains the logic on the model with them. It includes the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of its own, so every leaf it simulates is the sign-off netlist of that corner, and it shares no result with any other bench. The measurements are product code in `hawserclock/model_blocks.py`, tested by `tests/test_model_blocks.py`.
+
+The bench writes `model.params` in its run folder. The file is the nominal file with the simulated values put in, and two comment lines at its top list the simulated names and the nominal ones. A simulation that fails, a file or figure that is missing, and a parameter count that differs from the nominal file all stop the bench with a non-zero exit.
+
+### Block runs
+
+| Run | Circuit | Parameters set |
+|---|---|---|
+| ring | `pll_ring` with the lane's loads (64 converter inputs, four detector inputs and the estimated clock wire, as in the ring benches), vcp = vcn, one 12 ns transient a band | ring_band_mhz, cml2cmos_delay_ps |
+| tuning | the same ring in the band nearest 400 MHz at vcp - vcn of -0.1 V and 0.1 V | ring_kvco_mhz_per_v |
+| driver | `tx_driver` fed by `bias`, term50 and pad_esd twice on each pad (both ends), a DC sweep through 64 static input states | driver_swing_mvppd, driver_post_tap |
+| receiver | `rx_preamp` driven from 50 ohm at 100 mV common mode through term50 and pad_esd, loaded by four slicers and 20 fF of wire, AC from 1 MHz to 20 GHz | preamp_gain, preamp_bandwidth_mhz, preamp_input_ff |
+| loop filter | the devices of the series branch of `pll_loopfilter`, found in the netlist and each simulated alone at 1 MHz | filter_resistance_ohm, filter_capacitance_pf |
+| detector | `clk_receiver`, four `pll_xorpd` and `pll_chargepump` with the filter held at vcp = vcn, ring phases from bench sources sliding one period | steer_lock_ps, detector_unit_ua, clock_receiver_delay_ps |
+
+Bands 0 and 15 are run first. The band nearest 400 MHz is guessed with the period taken as linear in the band code, and that band and its neighbours are run, repeated until the nearest band and both its neighbours are measured. The other bands are interpolated in period between measured bands. The first guess missed its measured band by 0.2 to 1.3 %. A ring started from a forced initial condition leaves the band keepers settling for about 15 ns and still read 0.45 % slow 7 ns into a run at tt, so each run starts from the balanced operating point with a 100 ps current kick and times the periods after 5 ns.
+
+The driver's swing is twice the differential pad level of a transition at code 0, and the post tap of code k is w = (1 - L_run / L_transition) / 2, each level averaged over both polarities. The levels are static, so the driver bench's transient swing remains the row's figure. Taps are rounded to 1e-6 so that solver noise at code 0 cannot give the model a negative tap.
+
+In the detector run each detector has its own copy of ring phases 0 and 4 and its own sense sources into the pump inputs, with 8, 7, 4 and 1 units and the sign low. Each detector curve is the mean of its current over one reference period, taken every 25 ps, against the lag of phase 0 behind the reference at the detector inputs. The phases are held for 14 ns before they slide, because the AC-coupled reference inside the detector settles with a time constant of about 4 ns. With a 4 ns hold, four equal detectors measured at different moments of one run at tt put their zeros up to 92 ps apart. The lock lag of each code is the rising zero of the summed current of its two virtual detectors, with unit counts between 1, 4, 7 and 8 interpolated linearly and a high sign taken as the negated curve. detector_unit_ua matches the model's slope at the code 0 lock point, referred to the filter through the measured share of the detector current that the pump passes (0.497 at every corner). The clock receiver delay is timed from the pin crossing to the detector reference crossing.
+
+The serializer latency, clock driver delay, divider delays, tuning range, pump limit, offsets, noise and jitter are the nominal values.
+
+### Training
+
+The bench then builds the logic bench's harness once (`benches/logic_bench.py`) and runs its `wrong_band` and `idle_wake` cases with the new parameter file. The wrong band is band 0, where the logic leaves the ring out of reset. It is the band farthest from the right one at tt and ff_cold, while at ss_hot and ss_cold band 15 is farther, and the harness has no way to start from it. In the wrong-band case the harness reads loop_voltage after 16,384 clean bits a lane of tracking and then raises eye_start, so the eye at the receive pins is taken at the band, steer and de-emphasis that training found, with the loop running.
+
+A case that does not end in error-free tracking prints its row as `train_time_us = failed` or `wake_time_us = failed`, which is read as an unmet row, and the bench still exits 0. A model run that stops before its end is a failed simulation and stops the bench. The model accepts a Kvco of either sign. With the ring's control inputs exchanged (Kvco of -159.5 MHz/V at tt, run on a patched copy on 2026-12-21) every XOR detector locks on its other zero, the lock phase moves by half a period, and training on the model still reached tracking in 105.72 us, so that slip moves no row and is not used as a planted fault.
+
+| Figure | Meaning |
+|---|---|
+| train_time_us | reset release to tracking after a clean check on all eight lanes, from band 0 |
+| wake_time_us | wake command to the end of a clean 2048-bit count, less the count itself |
+| trained_band, trained_steer, trained_deemph | codes that training wrote |
+| loop_voltage_v | vcp - vcn of the model after 20 us of tracking |
+| eye_height_mv, eye_width_ui | worst lane at the receive pins over 1024 bits a lane while tracking, no noise, jitter or offset |
+| cpu_s | ngspice CPU time of the block runs |
+| logic_build_cpu_s | CPU time of the Verilator build |
+| model_cpu_s | CPU time of the build and the two model runs |
+
+The build keeps loops of more than eight passes rolled and compiles at -O1. Fully unrolled, the model's parameter reads made 15 MB of C++, and at -O2 the build took about 200 CPU s.
+
+### Results
+
+Schematic block runs and the model, `signoff sim signoff/hawserclock.toml model --corner C`, one corner at a time, on 2026-12-21. At tt, training simulates 126.9 us of the model in the wrong-band case and 129.7 us in the idle and wake case. These runs took the eye from the model's self-check bench, with hold high, and the loop voltage from the tuning law. The tt run with the eye taken while tracking gave the same codes and times, a loop voltage of -0.0341 V and an eye of 215.02 mVppd and 0.977 UI.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band nearest 400 MHz | 9 | 5 | 6 | 14 |
+| its frequency (MHz) | 405.4 | 405.9 | 395.9 | 401.0 |
+| band 0 / band 15 (MHz) | 646.9 / 319.0 | 540.8 / 263.9 | 566.9 / 267.8 | 762.1 / 387.2 |
+| Kvco (MHz/V) | 159.5 | 144.3 | 171.0 | 150.7 |
+| cml2cmos delay (ps) | 339.9 | 437.1 | 469.2 | 261.0 |
+| driver swing, static (mVppd) | 401.3 | 391.9 | 394.5 | 409.1 |
+| de-emphasis at codes 4 / 8 (dB) | 2.50 / 6.02 | 2.50 / 6.02 | 2.50 / 6.02 | 2.50 / 6.02 |
+| preamp gain | 3.46 | 3.21 | 3.88 | 3.35 |
+| preamp bandwidth (MHz) | 1123 | 974 | 1017 | 1318 |
+| preamp input (fF a pin) | 117.2 | 104.4 | 119.0 | 124.0 |
+| filter R (ohm) / C (pF) | 2396 / 22.71 | 2666 / 24.99 | 2616 / 24.98 | 2154 / 20.44 |
+| lock lag at steer 0 (ps) | 2356 | 2435 | 2371 | 2283 |
+| least / largest steer step (ps) | 17.1 / 54.4 | 9.3 / 74.1 | 17.0 / 54.8 | 20.1 / 57.0 |
+| zero shift of 1 / 4 / 7 units against 8 (ps) | 70.0 / 20.2 / 4.6 | 28.6 / 5.0 / 0.9 | 62.4 / 22.1 / 4.8 | 71.6 / 24.3 / 5.5 |
+| detector unit, referred to the filter (uA) | 5.20 | 5.55 | 4.14 | 5.99 |
+| clock receiver delay (ps) | 257.8 | 289.8 | 281.4 | 230.4 |
+| train_time_us | 105.72 | 105.72 | 105.72 | 103.38 |
+| wake_time_us | 0.32 | 0.32 | 0.32 | 0.32 |
+| trained band, steer, deemph | 9, 32, 4 | 5, 32, 4 | 6, 32, 4 | 14, 22, 2 |
+| loop voltage at lock (V) | -0.034 | -0.041 | 0.024 | -0.007 |
+| model eye height (mVppd) / width (UI) | 214.9 / 0.977 | 210.0 / 0.977 | 211.3 / 0.977 | 210.8 / 0.961 |
+| cpu_s | 110 | 81 | 130 | 92 |
+| model_cpu_s | 277 | 264 | 279 | 296 |
+
+The steer steps are those of the derived table, not of a closed loop, and the steering rows are judged by their own bench. The shift of a detector's zero with its unit count is what makes the steps unequal within a sector.
+
+The block runs take 81 to 130 CPU s a corner. With a build of the logic harness and one of the model's self-check at every corner, the model part took 264 to 296 CPU s, so the bench used about 6 CPU minutes a corner, twice the 3 minutes that the run budget gives it. With one build, two runs at tt on 2026-12-21 took 146.5 and 187.3 CPU s in all: 96.3 and 125.3 s of block runs, 39.5 and 48.9 s of build, and 50.2 and 62.0 s for the build and both model runs. Both ran the same decks, so the spread is that of the shared machine, and the bench stays near the 3 minutes rather than safely under them.

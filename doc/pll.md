@@ -1,6 +1,6 @@
 # Clock path PLL
 
-The receive clock comes from a PLL that locks the eight-phase CML ring (pll_ring) to the forwarded 400 MHz clock. Four XOR phase detectors compare the received clock with ring phases 0 to 3, and their output currents add at the charge pump input. Each detector has a tail of eight 5 uA units, and only eight units are on across all four detectors. The loop settles where the weighted sum of the detector currents is zero, so moving units from one detector to its neighbour moves the lock phase between the two quadrature points 45 degrees apart. The 6-bit steer code covers the whole 2.5 ns period in 64 steps of about 39 ps, and no phase interpolator sits in the clock path. The technique follows Prete et al., "A 100mW 9.6Gb/s Transceiver in 90nm CMOS for Next-Generation Memory Interfaces", ISSCC 2007, section on the CDR.
+The receive clock comes from a PLL that locks the eight-phase CML ring (pll_ring) to the forwarded 400 MHz clock. Four XOR phase detectors compare the received clock with ring phases 0 to 3. Every detector runs at a constant tail current at every code, folds its own output currents into NMOS diodes near ground, and copies them into the charge pump through eight weighted mirror units. Eight units are on across all four detectors. The loop settles where the weighted sum of the detector currents is zero, so moving a unit from one detector to its neighbour moves the lock phase between the two quadrature points 45 degrees apart. Because the code only weights the outputs, the detector curves do not move with the code and the lock phase steps the same way at every code. The 6-bit steer code covers the whole 2.5 ns period in 64 steps of about 39 ps, and no phase interpolator sits in the clock path. The technique follows Prete et al., "A 100mW 9.6Gb/s Transceiver in 90nm CMOS for Next-Generation Memory Interfaces", ISSCC 2007, section on the CDR.
 
 All figures on this page are schematic figures from ngspice with the kit models. None comes from an extracted layout.
 
@@ -19,29 +19,35 @@ The forwarded clock arrives at the clock pads at about 100 mV common mode with 2
 
 ### pll_xorpd
 
-The detector is a Gilbert quad of minimum-length NMOS devices. The ring phases drive the upper quad directly. A second 0.55 V CML level stacked under the quad leaves no headroom at 1.14 V, so the reference is ac coupled (150 fF) into the lower pair and rebiased 0.35 V above the tail mirror gate through 100 kohm of rppd. The 100 kohm value keeps the four detectors from loading the clock receiver (see the failure notes). The tail is eight 5 uA units, each a long NMOS mirror device with a switch driven by one line of the thermometer w0 to w7. PMOS switches driven by sign and its inverse route the two quad outputs to ip and in, because the charge pump holds those nodes about 0.25 V below vdd, where an NMOS switch is barely on.
+The detector is a Gilbert quad with an AC-coupled reference pair under it. The ring phases drive the upper quad directly. A second 0.55 V CML level stacked under the quad leaves no headroom at 1.14 V, so the reference is coupled through 150 fF into the lower pair and rebiased 0.47 V (at tt) above the tail mirror gate through 100 kohm of rppd, which keeps the four detectors from loading the clock receiver. The quad devices are 8u/0.2u, because at l=0.13u their threshold at ss_cold leaves the common source node (da) too low for the tail and the reference pair. The tail is one 40 uA mirror that never switches.
 
-The outputs are currents drawn from the charge pump input. With every unit on, the differential current (ip minus in) is a triangle in the phase between the reference and the ring phase, and it crosses zero where the two are in quadrature.
+The quad outputs (same, diff) are folded inside the detector. PMOS sources (about 55 to 60 uA at tt) hold them about 0.3 V below vdd through PMOS cascodes, and the remainder (the source current less the quad current, 24 uA at tt with that quad side fully on) enters an NMOS diode near ground on each side. Each diode drives eight mirror units of a quarter of its size, and the thermometer lines w0 to w7 switch the units on in their drains. A unit that is off carries no current and does not disturb the diode, so the tail, quad and fold currents are the same at every code. NMOS switches driven by sign and its inverse route the summed units to ip and in. They sit near 0.23 V, where a gate at vdd gives them about 0.9 V of drive. The fold inverts the quad current, so same goes to ip while sign is low, which keeps the loop sign that the detector had before its outputs were folded.
+
+The outputs are currents sunk from the pump inputs. With f units on each side, a detector adds f/4 times its quad current difference to the pump, and the eight units of a sector give the pump twice the fold difference, which the pump passes to the filter as the differential detector current at a gain of one.
 
 | Port | Direction | Description |
 |---|---|---|
 | refp, refn | in | clk_receiver outputs |
 | vcop, vcon | in | ring phase j and j + 4 |
-| w0 to w7 | in | CMOS thermometer, one line a 5 uA unit |
+| w0 to w7 | in | CMOS thermometer, one line for one weighted unit on each side |
 | sign | in | CMOS, high swaps ip and in |
 | ibias | in | 100 uA at tt sourced into the pin |
-| ip, in | out | currents drawn from the charge pump input |
+| ip, in | out | currents sunk from the pump inputs, which sit near 0.25 V |
 | vdd, vss | supply | |
 
 ### pll_chargepump
 
-The charge pump has a folded input. PMOS sources of 60 uA hold ip and in about 0.25 V below vdd through PMOS cascodes, so the detectors see a low impedance. The folded currents (60 uA minus the detector current) enter NMOS diodes, and NMOS copies at twice that current sink from vcp and vcn. PMOS sources, set by the common-mode feedback, return the mean, so the differential current into the loop filter equals ip minus in. The common-mode feedback compares the mean of vcp and vcn with vdd/2 from an rppd divider. Its reference pair drives a PMOS diode, so a rising common mode lifts the gate of the sources and cuts them. The diode keeps that node fast, and the pole at vcp and vcn, set by the 2.2 pF ripple capacitors, is the dominant one of the common-mode loop. The output stage is sized to swing vdd/2 plus or minus 0.15 V at ss_cold, which covers the ring tuning. That range has not been simulated yet. At tt the common mode settles at 0.55 V, 45 mV below vdd/2, because the sensing pair and the diode give the common-mode loop a gain of only a few.
+The detectors' weighted units sink into ip and in, which are the sources of two NMOS cascodes (64u/2u) whose drains are vcp and vcn. The cascodes hold ip and in near 0.25 V and pass the sum of the unit currents to the outputs. Cascoded PMOS sources, set by the common-mode feedback, return the mean, so the differential current into the loop filter equals the differential detector current. Both output paths are cascoded and the NMOS side is 2 um long, because the output conductance at the ends of the tuning range is the differential error current that the detectors must cancel at lock.
+
+The cascode gates are a diode at the density of the cascodes plus a drop across rppd carried by an ibias copy (0.29 V for the NMOS side, 0.24 V for the PMOS side). Because ibias scales as 1/R of the kit rppd, the drops are the same at every corner, and the devices under the cascodes keep the same VDS.
+
+The common-mode feedback has no DC path between vcp and vcn. Each output drives its own NMOS degenerated by 7.9 kohm of rppd, and the two drain currents are summed in a PMOS diode. Two matched devices at vref (vdd/2 from an rppd divider) draw the reference current from the cmfb node, and a copy of four fifths of the sensed sum is fed back into it, so the cmfb diode carries the reference current less four fifths of the sum. A rising common mode therefore lifts cmfb and cuts the sources. The sources and the sense mirror are at l=0.5u, because at l=1u their gate capacitance on cmfb made the common-mode loop ring near 22 MHz.
 
 | Port | Direction | Description |
 |---|---|---|
-| ip, in | in | low-impedance current inputs, about vdd minus 0.25 V |
+| ip, in | in | low-impedance current inputs near 0.25 V, sunk by the detectors |
 | ibias | in | 100 uA at tt sourced into the pin |
-| vcp, vcn | out | differential control of the ring, common mode vdd/2 |
+| vcp, vcn | out | differential control of the ring, common mode near vdd/2 |
 | vdd, vss | supply | |
 
 ### pll_loopfilter
@@ -72,7 +78,9 @@ The parent contains only instances: clk_receiver, four pll_xorpd, pll_chargepump
 
 ## Steer code
 
-Bits 5 to 3 of the steer code s pick the sector q and bits 2 to 0 the weight f. Virtual detector v (0 to 7) is detector v mod 4 with its sign high when v is 4 or more, so it compares the reference with ring phase v. Sector q uses virtual detectors q and q + 1 (mod 8) with 8 - f and f units. A detector without units has its sign low. Every code turns on eight units, and each step moves one unit to the next virtual detector, including the step from 63 to 0. The decoder is hawserclock.codes (steer_lines, deemph_lines), and benches/pll_steer.spice makes the same 36 lines from a steer parameter in ngspice. A test checks the two against each other for all 64 codes.
+Bits 5 to 3 of the steer code s pick the sector q and bits 2 to 0 the weight f. Virtual detector v (0 to 7) is detector v mod 4 with its sign high when v is 4 or more, so it compares the reference with ring phase v. Sector q uses virtual detectors q and q + 1 (mod 8) with 8 - f and f units on each side. A detector without units has its sign low. Every code turns on eight units, and each step moves one unit to the next virtual detector, including the step from 63 to 0. The decoder is hawserclock.codes (steer_lines, deemph_lines), and benches/pll_steer.spice makes the same 36 lines from a steer parameter in ngspice. A test checks the two against each other for all 64 codes.
+
+A state with no unit on anywhere never comes from the decoder, and it must not be applied. With every unit off the pump has no sink and its outputs float towards vdd, and a code applied afterwards pulls the common mode far below its range before the common-mode loop recovers. The logic must therefore hold a valid code (code 0 after reset) whenever the pump is biased.
 
 ## Loop parameters
 
@@ -80,7 +88,8 @@ The loop gain is set by the detector gain, the filter and the ring gain. The cha
 
 | Quantity | Value | Source |
 |---|---|---|
-| detector gain, eight units | 24.5 to 29.4 uA/rad near lock (25.5 uA/rad for an ideal triangle of 40 uA) | pdcurve development run, tt |
+| detector gain, eight units | 24.5 to 29.4 uA/rad near lock (25.5 uA/rad for an ideal triangle of 40 uA) | pdcurve development run, tt, first detector |
+| detector gain, constant-tail detectors | 28.8 uA/rad (0.0725 uA/ps) at code 0 | pll_detector development run, tt |
 | ring gain Kvco | 151 MHz/V below and 174 MHz/V above band centre, band 8 | vco development run, tt, 16 converter inputs and 100 fF a phase |
 | band 8 centre | 371.5 MHz at vcp = vcn | vco development run, tt |
 | filter | 2.4 kohm, 22.7 pF, 1.1 pF differential ripple capacitance | schematic |
@@ -127,9 +136,89 @@ benches/pll_lock.spice drives the clock pads (term50 and pad_esd on each line) f
 
 The post script fails when the phase still moves by more than 5 ps in the last 20 periods, when hold never releases, and when the data file is missing or garbled.
 
-## Results
+## Detector curve bench
 
-The runs below are development runs at tt of the lock bench deck with the parameters shown, each 160 ns long and started with vcp = vcn and the ring at phase0 = 0, which put ph0 about 750 ps after the reference and far from lock. Neither run settled to 5 ps within 160 ns, so the post script failed on both, and the figures were read from the same data with the same functions.
+The command bench pll_detector (benches/pll_detector.py with the circuit in benches/pll_detector.spice) measures the lock phase of each code with the loop open. The clock pads are driven through 50 ohm from a 220 mVppd source with about 45 ps edges, and the clock receiver feeds the four detectors. The ring phases come from eight sources of the ring's CML levels (high vdd - 0.2 V, 0.45 V swing, edges of about 300 ps), each through 0.95 kohm of rppd onto the estimated clock wire (100 fF a phase), with ph(k) a k/8 period behind ph0. The detectors sink into the pump, whose outputs are tied together through a 0 V source across the loop filter, so the current in that source is the differential pump current. The code lines and the ring phase offset step together through a sequence of segments, each four periods to settle and two periods averaged.
+
+A first run scans code 0 at four phases a quarter period apart and takes the crossing where the current rises through zero as the phase rises, which is the stable lock point. A second run places two points 20 ps either side of each code's expected zero, and a straight line through them gives the zero. The detector curve is straight for several hundred ps about each zero (see the code 0 curve below). The codes run is 63, 0 to 9 and 14 to 16. A code that does not follow its neighbour (63 at the start, and 14) gets one more segment at its own setting first, whose mean is not used. Without it, the first segment after the jump from 9 to 14 read 1.5 uA high at ss_hot after four periods, which put code 14 143 ps late, while a one-unit step settles within the four periods. The lock phase is printed as the delay of the reference after ph0 at the sources, so a code step forward is a positive step.
+
+| Figure | Meaning |
+|---|---|
+| lock_ps_cNN | lock phase of code NN (ps), unwrapped along the codes run |
+| step_ps_cNN | lock phase of code NN minus that of the code before it (ps) |
+| least_step_ps, largest_step_ps | least and largest one-code step of the codes run (63 to 0, 0 to 9, 14 to 16) |
+| cpu_s | CPU time of ngspice over both runs |
+
+The script fails on a missing or garbled mean, a scan without exactly one rising zero, a falling curve at a code, or a zero far outside its two points.
+
+### Results
+
+Baseline: the first detector, which weighted its tail, with the first version of the present pump, which still had an input fold, tt, schematic, run on 2026-12-21 with three periods to settle, four averaged and points 40 ps and then 6 ps either side of each zero. Constant-tail detectors: tt, schematic, run on 2026-12-21 with the bench as described above. Steps are in ps.
+
+| Run | 0 (from 63) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 15 (from 14) | 16 | least | largest | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first detector, tt | 82.1 | -24.8 | 37.5 | 37.5 | 36.1 | 36.0 | 38.7 | 70.0 | 83.6 | -26.5 | 70.0 | 83.6 | -26.5 | 83.6 | |
+| constant tail, tt | 42.3 | 40.1 | 39.6 | 38.9 | 38.5 | 38.4 | 38.6 | 39.1 | 39.4 | 39.9 | 42.2 | 39.6 | 38.4 | 42.3 | 807 |
+| constant tail, ss_hot (a) | 43.8 | 39.3 | 40.3 | 40.1 | 39.4 | 38.8 | 38.4 | 38.2 | 38.0 | 39.1 | -104.4 | 38.1 | | | 695 |
+| constant tail, ff_cold (a) | 41.9 | 39.3 | 38.6 | 38.3 | 38.3 | 38.6 | 39.1 | 39.8 | 40.6 | 39.1 | 35.8 | 40.7 | | | 724 |
+| constant tail, ss_cold | 39.0 | 39.5 | 40.8 | 40.6 | 39.7 | 38.8 | 38.1 | 37.6 | 37.3 | 39.2 | 39.7 | 37.4 | 37.3 | 40.8 | 683 |
+(a) Run before the unmeasured segment was added. The first segment of code 14, which followed code 9, had not settled, so code 14 reads late and the step from 14 to 15 is not valid (at ss_hot code 14 read 143 ps late). The least and largest steps printed by these runs include that step and are left out here. In these runs code 63 also had no unmeasured segment before it, which at tt moved the step from 63 to 0 by 0.5 ps.
+
+With the first detector the lock phase steps backwards at the start of every sector (0 to 1 and 8 to 9) and jumps forward at its end, because the zero crossing of each detector moves with its own tail current. With constant tails every valid step over sector 0, across its two boundaries and from 14 to 16 lies between 37.3 and 43.8 ps at every corner (37.3 to 42.3 ps in the tt and ss_cold runs with the bench as described), against 39.06 ps ideal and the specification's 80 ps. Codes 10 to 13 were not run, and mismatch was not simulated. One run costs 11 to 14 CPU minutes, more than the few minutes aimed at, because each of its 34 segments needs six periods of the whole clock path.
+
+A development run of the same deck with code 0 held and the phase stepped in nine points 78 ps apart (tt, 2026-12-21, four periods to settle and two averaged at each point) gave a curve that is straight from about 290 ps before to 330 ps after its zero, with a slope of 0.0725 uA/ps (28.8 uA/rad) and the eight intervals within 5% of each other. In the baseline run the 6 ps points moved the zeros by 0 to 5.5 ps from the 40 ps points, because three periods did not settle the first pump's fold after each step. The baseline table gives the 6 ps figures.
+
+## Charge pump and detector DC benches
+
+The deck pump_dc (benches/pump_dc.spice) holds the four detectors at their lock state for code 4 (reference balanced, ring inputs static at the CML levels), feeds every bias input from the bias block, and loads the pump with the loop filter. A 0 V source across the filter is swept from vcp - vcn = -0.2 V to +0.2 V in nine steps, which covers about plus and minus 8% of the ring frequency at tt (161 MHz/V), the tuning within a band plus drift. The common mode is left to the pump. The current in that source is the differential error that the detectors must cancel at lock. After the sweep a 5 uA step is applied into both outputs, and the largest ratio of a common-mode peak to the previous peak of its sign is printed as the decay per cycle (0 when no overshoot recurs).
+
+| Figure | Meaning |
+|---|---|
+| pump_error_ua | largest magnitude of the differential error current over the sweep |
+| pump_common_low_v, pump_common_high_v | range of the output common mode over the sweep |
+| pump_output_low_v, pump_output_high_v | lowest and highest of vcp and vcn over the sweep |
+| pump_unit_margin_v | least VDS - VDSAT of the weighted units that are on (pd0 and pd1) |
+| pump_ncascode_margin_v, pump_source_margin_v, pump_pcascode_margin_v | least VDS - VDSAT of the NMOS cascodes, the PMOS sources and the PMOS cascodes |
+| pump_source_ua | current of one PMOS source at vcp = vcn |
+| pump_cm_step_mv, pump_cm_decay | common-mode shift after the 5 uA step, and the decay per cycle |
+
+VDSAT is the vdss of the PSP model. Results (schematic, run on 2026-12-21):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pump_error_ua | 0.144 | 0.132 | 0.123 | 0.167 |
+| common mode (V) | 0.614 to 0.617 | 0.579 to 0.582 | 0.569 to 0.573 | 0.653 to 0.655 |
+| outputs (V) | 0.514 to 0.714 | 0.479 to 0.679 | 0.469 to 0.669 | 0.553 to 0.753 |
+| pump_unit_margin_v | 0.103 | 0.054 | 0.113 | 0.129 |
+| pump_ncascode_margin_v | 0.121 | 0.071 | 0.108 | 0.155 |
+| pump_source_margin_v | 0.101 | 0.076 | 0.109 | 0.113 |
+| pump_pcascode_margin_v | 0.104 | 0.055 | 0.123 | 0.128 |
+| pump_source_ua | 67.8 | 57.3 | 51.0 | 84.2 |
+| pump_cm_step_mv | 5.80 | 7.13 | 6.48 | 4.95 |
+| pump_cm_decay | 0.185 | 0.163 | 0.159 | 0.205 |
+
+Every output device keeps 0.1 V over VDSAT at ss_cold across the sweep. At ss_hot the margins are positive but under 0.1 V. The error stays under 0.2 uA at every corner, which the detectors cancel with about 2 ps of static phase at 0.0725 uA/ps. The decay reaches 0.205 at ff_cold, just above the 0.2 aimed for. The ring's control inputs are not in this bench, and their gate load (about 10 fF a side) is small against the 2.2 pF ripple capacitors.
+
+The deck detector_op (benches/pll_detector_op.spice) has the same detectors, pump and filter with vcp = vcn. Its reference comes through the clock receiver's load resistance and is balanced until 2 ns, switched by 0.55 V one way at 2 ns and the other way at 4 ns, and the margins of detector pd0 are read at 1.9, 3.9 and 4.9 ns. Each printed margin is the least of those states.
+
+| Figure (V unless stated) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| detector_tail_margin_v (least of the three states, always the balanced one) | 0.101 | 0.044 | 0.096 | 0.136 |
+| reference pair, balanced | 0.183 | 0.148 | 0.113 | 0.240 |
+| reference pair on device, fully switched | -0.045 | -0.075 | -0.105 | 0.009 |
+| detector_quad_margin_v (on device, switched) | 0.045 | 0.040 | 0.182 | 0.011 |
+| detector_fold_cascode_margin_v | 0.217 | 0.162 | 0.187 | 0.272 |
+| detector_fold_source_margin_v | 0.136 | 0.087 | 0.121 | 0.172 |
+| detector_unit_margin_v | 0.104 | 0.055 | 0.114 | 0.130 |
+| detector_tail_ua | 38.5 | 33.8 | 31.3 | 45.2 |
+| detector_fold_ua (balanced) | 34.9 | 29.5 | 27.5 | 42.7 |
+| detector_fold_low_ua (quad side fully on) | 23.9 | 21.6 | 18.0 | 28.5 |
+
+Schematic, run on 2026-12-21. The printed detector_pair_margin_v is the least of the three states, which is the switched row. At ss_cold the tail has 0.096 V, 4 mV short of the 0.1 V rule, in the balanced state. Another 0.5 um on xrshift (about 12 mV more lift) would move that from the reference pair (0.113 V) to the tail, and it has not been made. When the reference is fully switched the on device of the reference pair is in triode, while the tail rises to 0.22 V or more and stays in saturation, so the tail current is unchanged. The quad devices are switches in the same way. The fold cascodes, fold sources and units keep 0.1 V at ss_cold in every state, and the weighted unit margin at vcp - vcn = 0.2 V is in the pump_dc table.
+
+## Lock bench results
+
+The runs below were made with the first detector and pump, which weighted the detector tails, before the change to constant-tail detectors. They are development runs at tt of the lock bench deck with the parameters shown, each 160 ns long and started with vcp = vcn and the ring at phase0 = 0, which put ph0 about 750 ps after the reference and far from lock. Neither run settled to 5 ps within 160 ns, so the post script failed on both, and the figures were read from the same data with the same functions.
 
 | Run | steer | band | ph0 lock phase at 160 ns | still moving | static_error_ps | lock_vdiff_mv |
 |---|---|---|---|---|---|---|
@@ -142,4 +231,4 @@ Both runs show a static phase error of about 120 ps against exact quadrature at 
 
 A hold check ran for 30 ns with hold high and then released (lock_s36, band 7, on an earlier revision of the ring schematic). Under hold, vcp minus vcn averaged 0.66 mV with at most 9.4 mV, and the ring ran at 571 MHz, its band centre in that revision. After release the ring stayed 170 MHz off 400 MHz, so the loop did not lock, as expected for a wrong band.
 
-The 8-code spread, the other corners and the headroom of the detector and charge pump at ss_cold have not been run. A lock run costs about 6.5 CPU seconds a simulated ns, mostly in the 64 cml2cmos loads.
+The lock bench has not been run with the constant-tail detectors. A lock run costs about 6.5 CPU seconds a simulated ns, mostly in the 64 cml2cmos loads.

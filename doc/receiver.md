@@ -34,16 +34,26 @@ The slicer is a StrongARM latch with a PMOS input pair, because the preamp outpu
 
 ### rx_demux24
 
-The demux is built from kit standard cells. d0 (even bits, phase 0 slicer) is captured on both edges of the 200 MHz clock, d1 (odd bits, phase 4 slicer) on the falling edge, and an output rank on the rising edge loads q0 to q3 together, so each output holds one bit in line order (q0 earliest) for 5 ns. The rising-edge output flop of q3 takes d1 directly, because d1 already holds the last bit of the word at that edge.
+The demux deinterleaves two slicer outputs into 4-bit words at 200 MHz. d0 carries the even bits and d1 the odd bits. A first rank captures d0 on both edges of sclk and d1 on the falling edge of sclk, and an output rank on the rising edge of clk loads q0 to q3 together, so each output holds one bit in line order (q0 earliest) for 5 ns. The output flop of q3 takes d1 directly, because d1 already holds the last bit of the word at that edge.
 
-The demux clock comes from ring phase 1 through rx_div2, so its edges fall 312 ps after the phase 0 sampling edge. The d0 output changes one slicer decision time after phase 0, which uses up most of that spacing. The two flops that take d0 are therefore clocked through a kit delay cell (sg13g2_dlygate4sd3_1, about 400 ps at tt), which puts their sampling point near the middle of the 2.5 ns window of d0. The d1 flops keep the plain clock, because d1 changes more than 1 ns away from every edge.
+The seven flops are static master-slave flops of two transmission gates, two inverters and two clocked feedback paths (sixteen devices each). Four kit clock cells make the true and complement clocks of both ranks and are shared by all seven flops. The flops have no reset, because every flop is rewritten within one word.
 
 | Port | Direction | Description |
 |---|---|---|
 | d0, d1 | in | even and odd slicer outputs |
-| clk, clkb | in | 200 MHz from rx_div2 (q, qb) |
+| clk | in | rx200 clock (rclk), output rank on its rising edge |
+| sclk | in | first-rank clock, both edges used |
 | q0, q1, q2, q3 | out | four bits in line order, changing on the rising edge of clk |
 | vdd, vss | supply | |
+
+rclk comes from ring phase 1 through rx_div2, and both demuxes load their words on it. Their first ranks are clocked differently, so that every flop samples far from its slicer's output transition.
+
+| Instance | d0, d1 | sclk |
+|---|---|---|
+| data demux | s0, s4 | rclk through a kit delay cell (sg13g2_dlygate4sd3_1, about 400 ps at tt) |
+| edge demux | s2, s6 | eclk, rclk through a kit latch (sg13g2_dlhq_1) that is open while the phase 4 slicer clock is high |
+
+The phase 1 edge falls only 312 ps after the phase 0 sampling edge, and the data slicer output s0 changes one decision time after phase 0, so the data first rank samples through the delay cell, near the middle of the s0 window. The edge slicers change one decision time after phases 2 and 6. The latch lets rclk through only while the phase 4 clock is high, when rclk is steady, so the edge first rank samples on the phase 4 edge, midway between the two edge phases and about 625 ps from every s2 and s6 transition, less the difference between the slicer and latch delays. Because eclk is rclk retimed rather than a second divider, the edge words keep the boundary of the data words whatever state rx_div2 starts in. Word q0 to q3 holds bits n to n + 3 and word e0 to e3 loaded at the same edge holds the edges that follow them, between bits n and n + 1 up to n + 3 and n + 4.
 
 ### bias
 
@@ -57,22 +67,25 @@ The bench reference current enters an NMOS diode at the ibias pin. An NMOS copy 
 
 ## Benches
 
-Every bench is run with `signoff sim CONFIG BENCH --corner CORNER` from a development configuration that lists rx_preamp, rx_slicer, rx_demux24, bias, term50, pad_esd and tx_div2 as cells. The benches print `name = value` figures and do not write to the sign-off configuration.
+Every bench has an entry in signoff/hawserclock.toml and is run with `signoff sim signoff/hawserclock.toml BENCH --corner CORNER`. The benches print `name = value` figures. The offset bench is the only one with a row of the specification (offset), and the others are block benches without rows.
 
 | Bench | Deck | What it does |
 |---|---|---|
 | preamp_ac | benches/rx_preamp_ac.spice | preamp driven from 50 ohm with term50 at the pins, loaded by four slicers (clocks low) and 20 fF of wire a side, and prints gain, bandwidth, input capacitance and operating headroom |
 | slicer_decision | benches/rx_slicer_decision.spice | 5 mV differential at the pins, changing sign every 2.5 ns, through term50, pad_esd and the preamp into four slicers clocked by kit inverters, and prints the time from the clk edge to q at the phase 0 slicer and the clk pin capacitance |
 | bias_dc | benches/rx_bias_dc.spice | every bias output held at 0.2 V and then at 0.7 V, and prints the reference, the lowest and highest output and the worst error against the reference |
-| path | benches/rx_path.spice with post script benches/rx_path.py | PRBS7 at 800 Mb/s from a 50 ohm source with 125 ps ramps, 100 and then 20 mVppd at the pins, through term50, pad_esd, rx_preamp, four slicers, rx_div2 (tx_div2 on phase 1) and both demuxes, and prints bit errors, bits compared, the pin swing and the worst setup and hold of d0 and d1 at the clock pins of the flops that take them |
+| rx_path | benches/rx_path.spice with post script benches/rx_path.py | PRBS7 at 800 Mb/s from a 50 ohm source with 125 ps ramps, 100 and then 20 mVppd at the pins, through term50, pad_esd, rx_preamp, four slicers, rx_div2 (tx_div2 on phase 1), the delay cell and latch of the first-rank clocks and both demuxes, and prints bit errors, edge errors, bits and edges compared, the pin swing, the setup and hold of both demuxes and the CPU time |
+| offset | benches/offset.spice with post script benches/offset.py | one slow differential ramp at the pins through term50 and pad_esd into the preamp and its four slicers, and prints the offset of each slicer referred to the pins, the worst of the four (offset_mv) and the CPU time |
 
-The slicer clocks of the path bench are bench pulses with 40 ps edges through sg13g2_inv_4, standing in for the ring and cml2cmos. The phase 0 edge is placed at the eye centre after the preamp delay (2.675 ns plus multiples of 2.5 ns, with the first bit boundary at 2 ns), and the other phases follow at 312.5 ps a phase. The demux outputs drive sg13g2_inv_1 loads in place of the D pins of the 4:8 flops.
+The slicer clocks of the rx_path and offset benches are bench pulses with 40 ps edges through sg13g2_inv_4, standing in for the ring and cml2cmos, 625 ps apart for phases 0, 2, 4 and 6. In rx_path the phase 0 edge is placed at the eye centre after the preamp delay (2.675 ns plus multiples of 2.5 ns, with the first bit boundary at 2 ns), so the edge slicers sample the bit boundaries. The demux outputs drive sg13g2_inv_1 loads in place of the D pins of the 4:8 flops.
 
-The PRBS7 pin source (seed 0x7f, 144 bits) is the subcircuit benches/rx_prbs7_source.spice, written by benches/rx_prbs7_source.py from hawserclock.prbs. The post script reads the demux outputs halfway between rising clock edges after 12 ns, finds the lag of the received bits against the sent PRBS7 and counts the mismatches. It fails when a file or vector is missing, when an output sits between levels at the read time, or when the demux clock period is off by more than 5%.
+The PRBS7 pin source of rx_path (seed 0x7f, 144 bits) is the subcircuit benches/rx_prbs7_source.spice, written by benches/rx_prbs7_source.py from hawserclock.prbs. The post script reads both demuxes halfway between rising rclk edges after 12 ns, finds the lag of the data bits against the sent PRBS7 and counts the mismatches. At the same lag, every edge sample whose two neighbouring bits agree must equal that bit. At a transition the edge slicer samples the crossing itself and either value is accepted. Setup and hold are taken at vdd/2 between each slicer output and the rising edges of every flop clock that samples it, inside the demux (rise and fall of the first rank, word of the output rank). The script fails when a file or vector is missing, when an output sits between levels at the read time, when the demux clock period is off by more than 5%, or when an edge sample contradicts the sent bits.
+
+The offset bench is run once per mismatch sample of the kit's statistical models, with the 20 fixed seeds of the offset row at every corner. The ramp holds -20 mV at the pins for 5 ns, rises to +20 mV over 16 clock periods and falls back over 16, which gives every slicer 16 decisions each way, 2.5 mV apart. For each slicer and direction, the post script reads q 2 ns after each rising clock edge, takes the pin differential at that edge, and places the flip level midway between the levels of the two decisions that disagree least with a single threshold. The offset of a slicer is the flip level of larger magnitude of the two directions, so a decision that depends on the one before is counted at its worse side. The bench fails when a slicer does not flip inside the ramp, which means an offset beyond about 20 mV.
 
 ## Results
 
-Every figure is from the schematic, with the kit's junction areas from w and ng and the estimated wire capacitors named in the benches. There is no mismatch in these runs.
+Every figure is from the schematic, with the kit's junction areas from w and ng and the estimated wire capacitors named in the benches. Only the offset runs use the kit's mismatch models. The rx_path and offset figures below come from `signoff sim signoff/hawserclock.toml BENCH --corner CORNER` runs of 2026-12-21.
 
 ### Preamp
 
@@ -111,17 +124,33 @@ The reference follows 1/R of the kit rppd by design, so only the error column co
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bit errors at 100 mVppd | 0 | 0 | 0 | 0 |
-| bit errors at 20 mVppd | 0 | 0 | 0 | 0 |
+| bit errors at 100 and 20 mVppd | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | bits compared in each run | 132 | 132 | 132 | 132 |
-| worst d0 or d1 setup at the flop clock (ps) | 516 | 599 | 498 | 482 |
-| worst d0 or d1 hold at the flop clock (ps) | 910 | 901 | 913 | 918 |
-| CPU time of both runs (min) | 22 | 21 | 21 | 21 |
+| edge errors at 100 and 20 mVppd | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| edge samples checked in each run | 66 | 66 | 66 | 66 |
+| data demux setup, worst of s0 and s4 (ps) | 517.6 | 603.0 | 497.6 | 478.1 |
+| data demux hold, worst of s0 and s4 (ps) | 613.7 | 476.8 | 567.8 | 691.2 |
+| edge demux setup, worst of s2 and s6 (ps) | 489.5 | 440.7 | 407.8 | 533.4 |
+| edge demux hold, worst of s2 and s6 (ps) | 596.9 | 585.7 | 602.8 | 602.1 |
+| CPU time of both runs (s) | 621.5 | 651.4 | 588.7 | 582.9 |
 
-The pin swing measured in the runs is 101 and 20.3 mVppd at tt, and moves by up to 6% at the other corners with the kit rppd of term50. The bit count is that of one run, and both runs at a corner compare the same 132 bits of the pattern. ngspice devices are noiseless in transient, so a run of 132 bits proves only that the path decides correctly with these margins, not a bit error rate.
+Each run simulates 182 ns, and each figure of setup and hold is the worst over both runs. The pin swing measured in the runs is 101.2 and 20.3 mVppd at tt, and moves by up to 5% at the other corners with the kit rppd of term50. Both runs at a corner compare the same 132 bits of the pattern, and the edge samples checked are those of the 132 edges whose neighbouring bits agree. ngspice devices are noiseless in transient, so a run of 132 bits proves only that the path decides correctly with these margins, not a bit error rate.
+
+The same bench at tt, with the same netlist but for the demux, took 422.6 s of CPU time with the earlier dynamic flops (see the failure notes) and 1011.0 s with the earlier demux of kit reset flops on rclk and rclkb, run from the bench's deck by hand on the same day.
+
+### Offset
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset_mv, worst slicer of the worst sample (mV) | 8.26 | 7.06 | 7.43 | 14.51 |
+| sample and slicer of the worst | 11, s6 | 16, s6 | 16, s2 | 5, s0 |
+| standard deviation over the 80 slicer offsets (mV) | 3.80 | 3.17 | 3.06 | 5.20 |
+| mean of the 80 slicer offsets (mV) | -0.90 | -0.17 | 0.43 | -1.62 |
+| CPU time a sample, least to most (s) | 10.3 to 17.8 | 9.5 to 15.7 | 11.5 to 21.9 | 12.3 to 19.7 |
+| CPU time a sample, mean (s) | 13.5 | 12.8 | 15.7 | 15.5 |
+
+Every sample simulates 87.5 ns, in which each slicer makes 16 decisions on each ramp direction. The offset row (at most 18 mV) is met at every corner. The slicer offsets of the same seeds correlate between corners (0.95 between tt and ff_cold, 0.66 between tt and ss_cold), and a straight-line fit against tt has a slope of 1.30 at ff_cold, 0.74 at ss_hot and 0.53 at ss_cold, so the slicers are most sensitive to mismatch at ff_cold. The cause of that was not investigated. The difference between the two ramp directions is at most 4.3 mV (ss_cold), which includes the 2.5 mV spacing of the decisions on each side. The CPU time of a sample depends on the load of the machine. The slowest sample at ss_cold (21.9 s) took 12.7 s when it was run again at a lower load.
 
 ## Not covered
 
-No mismatch run was made. The offset budget rests on the kit's mismatch coefficient for the lv PMOS (2.2 mV um), which gives 1.3 mV sigma for the preamp pair and 2.2 mV for the slicer pair, or 0.7 mV at the pins. The other slicer devices add to this and have not been simulated.
-
-The receive path bench has no channel, cml2cmos, ring or neighbouring bits. Its slicer clocks are bench inverters placed at the estimated eye centre, and the sampling phase was not scanned. The edge demux outputs are loads only and are not compared.
+The receive path and offset benches have no channel, cml2cmos, ring or neighbouring bits. Their slicer clocks are bench inverters, and in rx_path they are placed at the estimated eye centre, so the sampling phase was not scanned. The edge check of rx_path accepts either value at a transition, so an edge word shifted by one position is caught only when the edge slicer does not resolve every transition to the same side. The offset bench uses the bench reference current for the preamp in place of the bias block, so mismatch in the bias mirror is not included. The offsets are untrimmed, and no trim exists.

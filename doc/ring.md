@@ -20,68 +20,68 @@ Every phase carries a fixed cap_cmim of 236 fF and four switched ones of 37, 74,
 
 ## Results
 
-All figures below come from transistor-level schematic runs of `pll_ring`, `cml2cmos` and `pll_xorpd` with the full load described under Benches, at vcp = vcn unless stated. The ss_hot, ss_cold and ff_cold columns were run only for the bands listed, with the band deck cut to those bands.
+All figures below come from transistor-level schematic runs of `pll_ring`, `cml2cmos` and `pll_xorpd` with the lane's load described under Benches, at vcp = vcn unless stated. The band table comes from the band bench, `signoff sim signoff/hawserclock.toml ring_band --corner C`, one corner a run, on 2026-12-21.
 
 | Band | tt (MHz) | ss_hot (MHz) | ss_cold (MHz) | ff_cold (MHz) |
 |---|---|---|---|---|
-| 0 | 655.9 | not run | not run | not run |
-| 1 | 618.6 | not run | not run | not run |
-| 2 | 579.8 | not run | not run | not run |
-| 3 | 548.8 | not run | not run | not run |
-| 4 | 518.7 | 430.3 | 446.9 | not run |
-| 5 | 493.2 | 409.2 | 423.8 | not run |
-| 6 | 467.3 | 387.1 | 399.9 | not run |
-| 7 | 445.9 | 369.4 | 380.7 | not run |
-| 8 | 427.5 | 352.9 | 364.6 | not run |
-| 9 | 409.3 | not run | not run | not run |
-| 10 | 390.8 | not run | not run | 472.6 |
-| 11 | 375.2 | not run | not run | 454.2 |
-| 12 | 360.7 | not run | not run | 437.2 |
-| 13 | 346.9 | not run | not run | 421.2 |
-| 14 | 333.2 | not run | not run | 405.0 |
-| 15 | 321.4 | not run | not run | 390.9 |
+| 0 | 656.5 | 547.2 | 574.6 | 775.8 |
+| 1 | 619.1 | 516.0 | 539.5 | 733.5 |
+| 2 | 580.2 | 482.3 | 502.9 | 690.1 |
+| 3 | 549.2 | 456.7 | 474.8 | 655.1 |
+| 4 | 519.1 | 430.6 | 447.2 | 620.9 |
+| 5 | 493.6 | 409.4 | 424.1 | 591.5 |
+| 6 | 467.6 | 387.4 | 400.2 | 561.8 |
+| 7 | 446.2 | 369.6 | 380.9 | 536.7 |
+| 8 | 427.8 | 353.1 | 364.8 | 515.7 |
+| 9 | 409.5 | 338.2 | 348.4 | 494.4 |
+| 10 | 391.1 | 322.7 | 331.7 | 472.9 |
+| 11 | 375.5 | 309.8 | 317.8 | 454.5 |
+| 12 | 360.9 | 297.5 | 305.0 | 437.5 |
+| 13 | 347.1 | 286.4 | 293.1 | 421.5 |
+| 14 | 333.4 | 275.0 | 280.8 | 405.2 |
+| 15 | 321.5 | 265.3 | 270.4 | 391.2 |
 
-Every corner has a band within 2.3 % of 400 MHz. Against the tuning range measured at tt (below), that is well inside the central half. At tt the band steps run from 6.7 % (band 0) down to 3.7 % (band 15) and are monotonic. At ff_cold the nearest band is 14, so only one band of margin is left above it.
+Every corner has a band within 2.4 % of 400 MHz, well inside the central half of the tuning range measured at tt (below). The band steps are monotonic at every corner and run from 7.3 % to 3.6 %. At ff_cold the slowest band is the only one below 400 MHz, so one band of margin is left at the slow end.
 
 | Figure at the band nearest 400 MHz | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | band | 10 | 5 | 6 | 14 |
-| frequency (MHz) | 390.8 | 409.2 | 399.9 | 405.0 |
-| high level (V) | 1.004 | 0.956 | 0.970 | 1.043 |
+| frequency (MHz) | 391.1 | 409.4 | 400.2 | 405.2 |
+| high level (V) | 1.003 | 0.956 | 0.970 | 1.043 |
 | low level (V) | 0.521 | 0.517 | 0.540 | 0.513 |
 | common mode (V) | 0.760 | 0.733 | 0.753 | 0.775 |
-| single-ended swing (V) | 0.483 | 0.440 | 0.430 | 0.530 |
+| single-ended swing (V) | 0.482 | 0.439 | 0.430 | 0.530 |
 | ring supply current (mA) | 4.51 | 3.74 | 3.60 | 5.53 |
-| cml2cmos duty, worst of three (%) | 51.2 | 51.1 | 49.5 | 51.4 |
-| cml2cmos delay, worst of three (ps) | 313 | 397 | 428 | 240 |
+| cml2cmos duty, worst of three (%) | 51.0 | 50.9 | 49.3 | 51.3 |
+| cml2cmos delay, worst of three (ps) | 338 | 432 | 461 | 258 |
 
-The levels are the extremes of ph0 over the last three periods. The swing is below the 0.55 V aimed for, because the load drop had to be cut to 0.77 V to keep the tails in saturation at ss_cold. The converter figures at ss_hot, ss_cold and ff_cold come from the band runs, which end before the band keepers have settled.
+The levels are the extremes of ph0 over the last three periods. The swing is below the 0.55 V aimed for, because the load drop had to be cut to 0.77 V to keep the tails in saturation at ss_cold. The converter figures come from the same band runs, computed by the band post script's own measurement functions. Those runs end before the band keepers have settled, and each converter drives 53 fF.
 
-Tuning at tt, band 10 (ring_tune):
+Tuning at tt, band 10 (ring_tune, run 2026-12-21):
 
 | vcp - vcn (V) | -0.6 | -0.3 | -0.1 | 0 | 0.1 | 0.3 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| frequency (MHz) | 330.8 | 351.0 | 375.4 | 390.8 | 407.6 | 443.0 | 491.6 |
+| frequency (MHz) | 331.0 | 351.3 | 375.6 | 391.1 | 407.8 | 443.2 | 491.8 |
 
 Kvco is 161 MHz/V at the centre. The range is -15.4 % and +25.8 % at plus or minus 0.6 V, and the curve is monotonic. The lower end approaches its limit, where the fast reference is empty. The least swing on the curve is 0.386 V, at +0.6 V. Kvco and the range were run at tt only.
 
-Phase spacing at tt, band 10, measured from 28 ns to 40 ns after the keepers have settled (ring_phase). The period is 2557 ps (391.1 MHz), so a period/8 is 319.6 ps, which becomes 312.5 ps at 400 MHz.
+Phase spacing at tt, band 10, measured from 28 ns to 40 ns after the keepers have settled (ring_phase, run 2026-12-21). The period is 2555 ps (391.3 MHz), so a period/8 is 319.4 ps, which becomes 312.5 ps at 400 MHz.
 
 | Spacing | ph0-ph1 | ph1-ph2 | ph2-ph3 | ph3-ph4 | ph4-ph5 | ph5-ph6 | ph6-ph7 | ph7-ph0 |
 |---|---|---|---|---|---|---|---|---|
-| ps | 319.8 | 319.2 | 319.0 | 319.7 | 319.9 | 320.0 | 320.2 | 319.5 |
+| ps | 319.4 | 319.1 | 318.9 | 319.6 | 319.5 | 319.8 | 320.0 | 319.4 |
 
-The worst spacing error is 0.64 ps. In the same run the worst converter duty is 50.97 % and its delay 314 ps. Before the keepers settle (the band runs, which end at 21 ns) the spacing error reaches 5 ps at tt and 7 ps at ss_cold. The phase bench was run at tt only.
+The worst spacing error is 0.56 ps. In the same run the worst converter duty is 50.80 % and its delay 339 ps. Before the keepers settle (the band runs, which end at 21 ns) the spacing error at the band nearest 400 MHz reaches 3.3 ps at tt and 5.8 ps at ss_cold. The phase bench was run at tt only.
 
-Start-up at tt, band 10, vcp = vcn (ring_start). Every case ends in the correct mode. The settling time is the last time at which a half cycle of ph0 - ph4 peaks below 90 % of its final amplitude.
+Start-up at tt, band 10, vcp = vcn (ring_start, run 2026-12-21). Every case ends in the correct mode. The settling time is the last time at which a half cycle of ph0 - ph4 peaks below 90 % of its final amplitude.
 
 | Initial state | Settled (ns) | Worst spacing error, 12 ns to 20 ns (ps) |
 |---|---|---|
-| seeded random 1 | 3.2 | 1.3 |
-| seeded random 2 | 0.7 | 1.3 |
-| every phase at 1.14 V, ph0 1 mV lower | 5.9 | 0.2 |
-| first half high, second half 0.6 V lower | 0.4 | -2.0 |
-| every node at 0 V, ph0 at 1 mV (uic) | 13.9 | -19.9 |
+| seeded random 1 | 3.2 | -1.3 |
+| seeded random 2 | 0.7 | 1.1 |
+| every phase at 1.14 V, ph0 1 mV lower | 5.9 | 0.0 |
+| first half high, second half 0.6 V lower | 0.4 | -1.9 |
+| every node at 0 V, ph0 at 1 mV (uic) | 13.6 | -16.7 |
 
 The last case starts the bias mirrors and the keepers from zero as well, and its phases are still settling at 20 ns. No case held a common-mode or latched state. The start-up bench was run at tt only.
 
@@ -111,7 +111,7 @@ The operating point of the loaded ring at ss_cold (1.14 V, -10 C, band 7, vcp = 
 
 ## Benches
 
-Every bench places the ring with its full load on every phase: 16 cml2cmos inputs (eight converters each way per phase pair, each output loaded with 35 fF for the slicer clock pin and its wire), one more cml2cmos on ph1 and ph5 for the demux clock, one pll_xorpd VCO input held at half weight, and 100 fF of estimated clock wire. The ring has its own supply source so that its current is measured apart from the converters. The decks only write waveforms, and `benches/ring_measure.py` computes every figure from them and fails on a missing, short or garbled file, a ring that does not run, or phases out of order.
+Every bench places the ring with the lane's load on every phase: 16 cml2cmos inputs (eight converters each way per phase pair, standing for the slicer, demux and dummy converters of the lane), one pll_xorpd VCO input held at half weight, and the estimated clock wire. Each converter output carries 53 fF (a slicer clock pin of 33 fF at its worst corner and 20 fF of wire). Converters on one phase pair are one instance with `m`, except the three whose outputs are measured (c0, c4 and cd). The wire is the subcircuit `ring_wire` (benches/ring_wire.spice, 100 fF a phase), which the lane and every clock deck place as well. The ring has its own supply source so that its current is measured apart from the converters. The decks only write waveforms, and `benches/ring_measure.py` computes every figure from them and fails on a missing, short or garbled file, a ring that does not run, or phases out of order.
 
 | Bench | Deck | Post script mode | Figures |
 |---|---|---|---|
