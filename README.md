@@ -1,128 +1,133 @@
 # hawserclock
 
-hawserclock is a forwarded-clock data slice for the buffer chip on each module of a daisy-chained memory system. Eight data bits run at 0.8 Gb/s each beside a half-rate 400 MHz clock on IHP SG13G2 CMOS at 1.2 V. One data bit and the clock path are built at transistor level in hand-written SPICE on the kit's devices.
+hawserclock is a forwarded-clock data slice for the buffer chip on each module of a daisy-chained memory system. Eight data bits run at 0.8 Gb/s each beside a half-rate 400 MHz clock on IHP SG13G2 CMOS at 1.2 V. One data bit and the clock path are built at transistor level in hand-written SPICE on the kit's devices. The logic is synthesisable SystemVerilog, the training code is C99, and every block of the lane and the channel has a real-number SystemVerilog model.
 
-The receive clock comes from a PLL that locks to the forwarded clock through four XOR phase detectors. Each detector compares the forwarded clock with one of four ring phases 45 degrees apart, and its current is weighted by a code. The loop settles where the weighted sum is zero, so the 6-bit steer code moves the lock phase over the whole 2.5 ns period in 64 steps of about 39 ps, with no phase interpolator in the clock path. The PLL filters the forwarded clock's own high-frequency jitter. The design follows Prete et al., "A 100mW 9.6Gb/s Transceiver in 90nm CMOS for Next-Generation Memory Interfaces", ISSCC, paper 4.5.
+The receive clock comes from a PLL that locks to the forwarded clock through four XOR phase detectors. Each detector compares the forwarded clock with one of four ring phases 45 degrees apart, and its output current is weighted by a code. Every detector keeps a constant tail, and the weight is applied by switched units of its folded output, so a detector's operating point does not move with its weight. The loop settles where the weighted sum is zero, so the 6-bit steer code moves the lock phase over the whole 2.5 ns period in 64 steps of about 39 ps, with no phase interpolator in the clock path. The PLL filters the forwarded clock's own high-frequency jitter. The design follows Prete et al., "A 100mW 9.6Gb/s Transceiver in 90nm CMOS for Next-Generation Memory Interfaces", ISSCC, paper 4.5.
 
-The transmitter serializes with a latch-based 4:2 stage and two matched half-rate 2:1 muxes (main and post). A full-swing predriver feeds a ground-referenced PMOS CML driver of 32 segments of 250 uA, so 2-tap de-emphasis is set by the number of segments that send the inverted previous bit. A replica holds the 8 mA tail, which gives 400 mVppd into 50 ohm at both ends. The receiver has 50 ohm to ground, a PMOS-input preamp, and StrongARM slicers at ring phases 0 and 4 (data) and 2 and 6 (edges) feeding two 2:4 demuxes.
+The transmitter serializes with a latch-based 4:2 stage and two matched half-rate 2:1 muxes (main and post). A full-swing predriver feeds a ground-referenced PMOS CML driver of 32 segments of 250 uA. Fifteen segments are grouped by binary weight (1, 2, 4 and 8), so the 4-bit de-emphasis code is the select word of the groups that send the inverted previous bit. A replica holds the 8 mA tail, which gives 400 mVppd into 50 ohm at both ends. The receiver has 50 ohm to ground, a PMOS-input preamp, and StrongARM slicers at ring phases 0 and 4 (data) and 2 and 6 (edges) feeding two 2:4 demuxes, whose outputs the logic pairs into words.
 
 ## Block diagram
 
 ```
- d0..d3 (200 Mb/s) -> tx_ser42 -> tx_mux21 main, post -> tx_driver (32 x tx_predriver, tx_segment) -> pads -> channel -> pads -> rx_preamp -> rx_slicer x4 -> rx_demux24 x2 -> q0..q3, e0..e3
-                         ^ tx_div2   ^ 400 MHz transmit clock              ^ tx_replica                                                     ^ cml2cmos x4      ^ rx_div2 <- cml2cmos <- ph1
- 400 MHz transmit clock -> clk_driver -> pads -> channel (clock) -> pads -> clk_receiver -> pll_xorpd x4 -> pll_chargepump -> pll_loopfilter -> pll_ring -> ph0..ph7
+ logic (8 lanes, 100 MHz) -> 8:4 -> d0..d3 (200 Mb/s) -> tx_ser42 -> tx_mux21 main, post -> tx_driver -> pads -> channel -> pads -> rx_preamp -> rx_slicer x4 -> rx_demux24 x2 -> q0..q3, e0..e3 -> 4:8, FIFO -> logic
+                                                            ^ tx_div2   ^ 400 MHz transmit clock     ^ tx_replica                                         ^ cml2cmos x4     ^ rx_div2 <- cml2cmos <- ph1
+ 400 MHz transmit clock -> clk_driver -> pads -> channel (clock) -> pads -> clk_receiver -> pll_xorpd x4 -> pll_chargepump -> pll_loopfilter -> pll_ring -> ph0..ph7, ring / 16 -> logic
 ```
 
-| Block | File | Function |
+| Part | Files | Function |
 |---|---|---|
 | tx_div2 | circuits/tx_div2.spice | divide-by-two, transmit 200 MHz clock and receive demux clock |
-| tx_ser42 | circuits/tx_ser42.spice | latch-based 4:2, even and odd retimed on opposite edges of the 400 MHz clock, and their one-UI-later copies |
+| tx_ser42 | circuits/tx_ser42.spice | latch-based 4:2, even and odd retimed on opposite edges of the 400 MHz clock |
 | tx_mux21 | circuits/tx_mux21.spice | half-rate 2:1 mux, one for main and a matched one for post |
-| tx_predriver | circuits/tx_predriver.spice | full-swing predriver of one segment, main or inverted post |
+| tx_predriver | circuits/tx_predriver.spice | full-swing predriver of a segment group, gates crossing near ground |
 | tx_segment | circuits/tx_segment.spice | PMOS tail of 250 uA and PMOS pair |
 | tx_replica | circuits/tx_replica.spice | one segment into 800 ohm of rppd, held at ibias times 2 kohm |
-| tx_driver | circuits/tx_driver.spice | parent: 32 predrivers and segments and the replica |
+| tx_driver | circuits/tx_driver.spice | parent: predrivers and segments in groups of 17, 1, 2, 4 and 8, and the replica |
 | clk_driver | circuits/clk_driver.spice | unsegmented copy of the driver for the forwarded clock |
 | term50, pad_esd | circuits/term50.spice, pad_esd.spice | 50 ohm of rppd to ground, kit ESD diodes and pad capacitance (200 fF) |
 | rx_preamp | circuits/rx_preamp.spice | PMOS-input preamp, gain 3 |
 | rx_slicer | circuits/rx_slicer.spice | StrongARM latch and set-reset latch |
-| rx_demux24 | circuits/rx_demux24.spice | 2:4 demux at 200 MHz |
+| rx_demux24 | circuits/rx_demux24.spice | 2:4 demux at 200 MHz with a first-rank clock of its own |
 | cml2cmos | circuits/cml2cmos.spice | ring phase to CMOS slicer clock |
 | clk_receiver | circuits/clk_receiver.spice | PMOS-input amplifier and limiter to 0.55 V CML |
-| pll_xorpd | circuits/pll_xorpd.spice | CML XOR with a tail of eight 5 uA units |
-| pll_chargepump | circuits/pll_chargepump.spice | differential charge pump with common-mode feedback |
+| pll_xorpd | circuits/pll_xorpd.spice | CML XOR with a constant tail, folded output weighted by eight switched units |
+| pll_chargepump | circuits/pll_chargepump.spice | differential pump with degenerated common-mode sense |
 | pll_loopfilter | circuits/pll_loopfilter.spice | rppd and cap_cmim, with a hold switch for the band search |
 | pll_ring | circuits/pll_ring.spice | 4-stage interpolating CML ring, eight phases, 16 bands |
-| pll | circuits/pll.spice | parent of the clock path |
+| pll, lane | circuits/pll.spice, lane.spice | parents of the clock path and of the whole slice |
 | bias | circuits/bias.spice | mirrors of the bench reference current to every user |
 | channel | circuits/channel.spice | board model, generated by hawserclock/channel.py |
-| lane | circuits/lane.spice | parent of the whole slice with the other bits' loads |
+| logic | rtl/ | `hawserclock_logic`: registers, PRBS7, 8:4 and 4:8, FIFO, word alignment, band search, digital filter, sequencer |
+| training code | training/ | C99 training through the register read and write functions of a harness |
+| model | model/ | real-number models of every block and of the channel, top `lane_model` |
 
-The remaining seven bits appear in the transistor lane as loads on the ring phases. The SystemVerilog logic, the C training code and the real-number model are not built yet.
+## How the codes are found
+
+The logic searches the band by successive approximation on a count of the ring divided by 16, with the loop filter held, then releases the loop and waits for lock. The C training code then scans steer codes 0, 2 to 30 at de-emphasis 0, 2, 4, 6 and 8, counts PRBS7 errors over 128 bits a lane at each point, keeps the setting with the widest window of at least three error-free points, walks steer to its centre, and hands over to tracking. The digital filter then follows the Alexander votes. The register map is in doc/logic.md, the training flow in doc/training.md.
+
+The `model` bench runs this on the real-number model at each corner, with the model's parameters taken from block simulations of the corner's schematic in the same run (doc/model.md). The transistor lane does not yet start from the codes that training finds: the lane bench still finds its band, steer code and start state with short runs of its own at the corner it runs (doc/lane.md), and uses de-emphasis code 6.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with the kit's models and estimated wire loads). No figure comes from the model or from an extracted layout yet. ngspice devices are silent in transient and the bench clock has no jitter, so a lane run shows no low error rate and its eye width is an upper bound.
+Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads; model means the real-number model with parameters from schematic block runs. No figure comes from an extracted layout yet. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters, doc/model.md), and prints no error rate.
 
-The sign-off rows, as measured by `signoff run signoff/hawserclock.toml` on a clean clone (channel and driver) and by `signoff sim signoff/hawserclock.toml lane --corner C` (lane), all on the schematic:
+The figures below come from `signoff sim signoff/hawserclock.toml BENCH --corner C` runs of 2026-12-21 on the committed circuits, one bench and corner a run; the clean-clone CI run of the same day repeats them.
 
-| Row | Limit | Measured | Corners | Bits simulated |
-|---|---|---|---|---|
-| channel_loss | 5.0 to 5.5 dB | 5.252 dB | tt (board model) | AC |
-| driver_swing | 360 to 440 mVppd | 396.6 to 414.5 mVppd | all four | 154 UI a corner (16 codes of 9 UI) |
-| deemphasis_zero | -0.2 to 0.2 dB | 0.002 to 0.004 dB | all four | 154 UI a corner (16 codes of 9 UI) |
-| deemphasis_range | at least 6 dB | 24.07 dB at code 15 (6.01 dB at code 8) | all four | 154 UI a corner (16 codes of 9 UI) |
-| deemphasis_monotonic | step at least 0.05 dB | 0.554 dB | all four | 154 UI a corner (16 codes of 9 UI) |
-| deemphasis_stretch | at least 9 dB (stretch) | 24.07 dB | all four | 154 UI a corner (16 codes of 9 UI) |
-| prbs_typical | 0 errors | 0 errors | tt | 268 bits compared |
-| prbs_bits_typical | at least 254 bits | 268 bits | tt | 332 bits simulated |
-| energy | at most 70 pJ/bit | 18.9 pJ/bit | tt | 268 bits |
-| eye_height | at least 80 mVppd | 194.0 mVppd at tt, ss_hot 187.7, ss_cold 191.6, no lock at ff_cold (open) | all four | 268 bits at tt |
-| eye_width | at least 0.55 UI | 0.976 UI at tt, ss_hot 0.979, ss_cold 0.977, no lock at ff_cold (open) | all four | 268 bits at tt |
-| prbs, prbs_bits | 0 errors, 254 bits | tt 0 in 268, ss_hot 0 in 260, ss_cold 0 in 280, no lock at ff_cold (open) | all four | 332 bits simulated a corner |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
+|---|---|---|---|---|---|---|---|---|
+| channel_loss | 5.0 to 5.5 dB | 5.252 | | | | schematic (board model) | AC sweep | met |
+| driver_swing | 360 to 440 mVppd | 404.5 | 394.5 | 396.7 | 413.0 | schematic | 192.5 ns a corner (16 codes) | met |
+| deemphasis_zero | -0.2 to 0.2 dB | 0.003 | 0.007 | 0.007 | 0.002 | schematic | as driver_swing | met |
+| deemphasis_range | at least 6 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | met |
+| deemphasis_monotonic | step at least 0.05 dB | 0.553 | 0.553 | 0.550 | 0.556 | schematic | as driver_swing | met |
+| deemphasis_stretch | at least 9 dB (stretch) | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | printed |
+| offset | at most 18 mV, worst of 20 samples | 8.26 | 7.06 | 7.43 | 14.51 | schematic, 20 mismatch samples | 87.5 ns a sample | met |
+| steering_span | 2420 to 2500 ps | 2462.3 | no figure | not run | not run | schematic | 2128 ns of clock path at tt | pending |
+| steering_step | at most 80 ps | 40.1 | no figure | not run | not run | schematic | as steering_span | pending |
+| steering_monotonic | at least 1 ps | 37.8 | no figure | not run | not run | schematic | as steering_span | pending |
+| prbs_typical, prbs | 0 errors | 0 | 0 | 0 | 0 | schematic | 421 ns of lane a corner | met |
+| prbs_bits_typical, prbs_bits | at least 254 bits | 276 | 256 | 272 | 272 | schematic | bits compared after settling | met |
+| eye_height | at least 80 mVppd | 194.7 | 190.5 | 192.1 | 196.6 | schematic | the compared bits | met |
+| eye_width | at least 0.55 UI | 0.970 | 0.971 | 0.971 | 0.968 | schematic | the compared bits | met |
+| energy | at most 70 pJ/bit | 19.1 | | | | schematic | the compared bits | met |
+| model_eye_height, model_eye_width | at most 20% | no figure | no figure | no figure | no figure | | | pending |
+| training_time | at most 150 us | 105.7 | 105.7 | 105.7 | 103.4 | model, parameters from schematic block runs | about 127 us of model a corner | met |
+| wake_time | at most 1 us (stretch) | 0.32 | 0.32 | 0.32 | 0.32 | model | as training_time | printed |
+| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 3 cases, 0 unknowns | 0, 14, 0 | | | | RTL on the model (nominal parameters); Icarus | 14 cases of 12 to 200 us | met |
+| setup_slack, hold_slack, route_violations | | | | | | | | pending (flow not built) |
 
-At tt the lane's lock phase settled within 5 ps after 75.7 ns, and the demux flops saw 524 ps of setup and 927 ps of hold (plain figures, no row).
+The lane found its codes at each corner (band 9, 5, 6 and 14, steer 1, 4, 5 and 10, de-emphasis 6) and settled within 5 ps after 63 to 88 ns. The data demux saw at least 468 ps of setup and 462 ps of hold, the edge demux at least 572 ps and 510 ps, and 127 to 139 edge samples a corner matched the data around them. Energy per bit is one bit plus an eighth of the clock driver, clock receiver and PLL at tt. The offset comes from the offset bench, the steering figures from the steering bench (doc/steering.md), the training figures from the model bench (doc/model.md), and the logic figures from the logic bench (doc/logic.md).
 
-The driver figures are the worst of the four UI classes (rising and falling transitions in even and odd UIs). The lane's codes were found by the bench itself (band 12, steer 5, de-emphasis code 6). Rows not listed here (offset, steering, the model's rows, the logic's rows) belong to parts that are not built yet and stand in `signoff/pending` with their reasons.
-
-| Per-corner driver figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| swing_mvppd | 403.25 | 396.62 | 399.54 | 414.47 |
-| deemphasis_least_db | 0.003 | 0.002 | 0.004 | 0.002 |
-| deemphasis_most_db | 24.067 | 24.068 | 24.067 | 24.065 |
-| deemphasis_least_step_db | 0.557 | 0.556 | 0.554 | 0.557 |
-
-The planted fault `tests/faults/inverted_post_select.patch` (the post-tap select of one segment inverted) fails deemphasis_monotonic in the same sign-off run.
+Rows not met, and parts not built, stand in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hawserclock.toml` includes `signoff/hawserclock.limits.toml`, an equal copy of the locked limits. Every row that is not met yet, and every part that is not built yet, is listed with its reason in `signoff/pending`, which CI prints. While rows stand there, the verdict is `SIGNOFF OPEN`.
+The project's sign-off is the `signoff` command, which must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hawserclock.toml` includes `signoff/hawserclock.limits.toml`, an equal copy of the locked limits, and `signoff/ring.limits.toml` is kept for the drawn ring's configuration. Every row that is not met yet, and every part that is not built yet, is listed with its reason in `signoff/pending`. While rows stand there, the verdict is `SIGNOFF OPEN`.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, Verilator and Icarus installed):
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, Verilator, Icarus and gcc installed):
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages and runs the transistor lane at the typical corner |
-| `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
+| `make test` | installs the Python packages and runs every test: measurement code, logic unit benches and lint, training code unit tests, model self-check (pytest) |
 
-Other targets: `make driver` (driver bench at four corners), `make channel`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run, as in CI) and `make plots`. `.ci/run` installs what it uses, checks the tools, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run, as in CI) and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), builds the training code, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 
-## Codes of the lane
-
-The logic and the model that will find the codes are not built yet. Until they are, the lane bench finds them with short runs of its own inside the same bench run, at the corner it runs: the band from the ring frequency with the loop filter held at mid-scale, the steer code from the lock phase at one code and the data eye centre at the slicer, and the loop filter voltage and ring state from a clock-path run locked at that code. De-emphasis is fixed at code 6 (4.1 dB) for the channel's 5 dB of loss. See doc/lane.md.
-
 ## Run budget
 
-CPU times of one ngspice thread, measured on this project's machine (8 cores). The lane dominates: it costs about 8 s of CPU a simulated ns with the KLU solver, against the plan's estimate of about 1 s a bit.
+CPU seconds of one ngspice thread (or of Verilator and the model) a run, printed by each bench as `cpu_s`, from the runs named under Results on this project's machine (8 cores). The budget gives each bench its share of about 250 CPU minutes for the whole of CI.
 
-| Bench | Runs | Simulated | CPU a run |
+| Bench | Runs in CI | CPU a run | Budget a run |
 |---|---|---|---|
-| channel | 1 | AC sweep | under 10 s |
-| driver | 4 corners | 16 codes of 9 UI (192.5 ns) | 590 to 650 s |
-| fault (driver rerun) | 4 corners | as the driver | 590 to 650 s |
-| lane, band search | 5 to 7 a corner | 12 ns of clock path each | about 2 min in all |
-| lane, eye centre | 1 a corner | 58 ns of lane | about 11 min |
-| lane, probe lock | 1 a corner | 300 ns of clock path | about 11 min |
-| lane, lock at the code | 1 a corner | 150 ns of clock path | about 5 min |
-| lane | 1 a corner | 415 ns (332 bits) | 57 min |
-| tests (pytest) | 1 | | about 20 s |
+| lane (band, eye centre, probe lock, code lock, lane) | 4 corners | 3018 to 3528 s | 1800 s |
+| steering | 4 corners | about 2400 s (2517 at tt) | 600 s |
+| offset | 4 corners x 20 samples | 10 to 22 s a sample | 18 s |
+| driver, and its fault's rerun | 4 corners each | 123 to 155 s | 180 s |
+| model (block runs, build, training) | 4 corners | 146 to 187 s at tt | 180 s |
+| logic, and its fault's rerun | once each | about 116 s with its build | |
+| channel | once | under 10 s | |
+| tests (pytest) | once | about 6 minutes of wall time | |
 
-The sign-off run takes every lane corner in parallel, so CI's wall time is set by the slowest lane corner, about 75 minutes, plus a few minutes of set-up and tests. A whole CI run with every lane corner complete has not yet been timed. The block benches outside the sign-off rows (`make blocks`, `make block-corners`) are not run by CI, and their figures are recorded in the documents of each block.
+The lane and the steering bench are over their shares, which is listed in `signoff/pending`. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/lane.md | the lane, its bench and its figures |
-| doc/driver.md | transmit driver, replica and the driver bench |
-| doc/receiver.md | preamp, slicer, demux and bias |
-| doc/pll.md | clock receiver, phase detectors, charge pump, loop filter, steer code |
+| doc/driver.md | transmit driver, replica and the driver benches |
+| doc/receiver.md | preamp, slicer, demux, bias and the offset bench |
+| doc/pll.md | clock receiver, phase detectors, charge pump, loop filter, steer code and the detector benches |
+| doc/steering.md | the steering bench |
 | doc/ring.md | ring oscillator, band table and cml2cmos |
 | doc/channel.md | board model and its loss |
-| doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
+| doc/logic.md | the logic, its register map and its bench |
+| doc/training.md | the training code |
+| doc/model.md | the real-number model and the model bench |
+| doc/corners.md | block benches at the crossed corners |
+| doc/design_review.rst | faults found in the plan and in the first lane, their fixes and the runs that cover them |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
