@@ -51,7 +51,7 @@ The `model` bench runs this on the real-number model at each corner, with the mo
 
 Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads; model means the real-number model with parameters from schematic block runs. No figure comes from an extracted layout yet. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters, doc/model.md), and prints no error rate.
 
-The figures below come from `signoff sim signoff/hawserclock.toml BENCH --corner C` runs of 2026-12-21 on the committed circuits, one bench and corner a run; the clean-clone CI run of the same day repeats them.
+The figures below come from the clean-clone CI run of 2026-12-21 on commit c7912c6 (`.ci/run`, `signoff run signoff/hawserclock.toml`, SIGNOFF OPEN), which repeated the `signoff sim` runs made before it to the last digit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -62,9 +62,9 @@ The figures below come from `signoff sim signoff/hawserclock.toml BENCH --corner
 | deemphasis_monotonic | step at least 0.05 dB | 0.553 | 0.553 | 0.550 | 0.556 | schematic | as driver_swing | met |
 | deemphasis_stretch | at least 9 dB (stretch) | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | printed |
 | offset | at most 18 mV, worst of 20 samples | 8.26 | 7.06 | 7.43 | 14.51 | schematic, 20 mismatch samples | 87.5 ns a sample | met |
-| steering_span | 2420 to 2500 ps | 2462.3 | no figure | not run | not run | schematic | 2128 ns of clock path at tt | pending |
-| steering_step | at most 80 ps | 40.1 | no figure | not run | not run | schematic | as steering_span | pending |
-| steering_monotonic | at least 1 ps | 37.8 | no figure | not run | not run | schematic | as steering_span | pending |
+| steering_span | 2420 to 2500 ps | 2462.3 | no figure | 2460.2 | 2461.2 | schematic | 2128 ns of clock path a corner | pending |
+| steering_step | at most 80 ps | 40.1 | no figure | 38.1 | 38.5 | schematic | as steering_span | pending |
+| steering_monotonic | at least 1 ps | 37.8 | no figure | 34.0 | 37.7 | schematic | as steering_span | pending |
 | prbs_typical, prbs | 0 errors | 0 | 0 | 0 | 0 | schematic | 421 ns of lane a corner | met |
 | prbs_bits_typical, prbs_bits | at least 254 bits | 276 | 256 | 272 | 272 | schematic | bits compared after settling | met |
 | eye_height | at least 80 mVppd | 194.7 | 190.5 | 192.1 | 196.6 | schematic | the compared bits | met |
@@ -99,20 +99,21 @@ The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 
 ## Run budget
 
-CPU seconds of one ngspice thread (or of Verilator and the model) a run, printed by each bench as `cpu_s`, from the runs named under Results on this project's machine (8 cores). The budget gives each bench its share of about 250 CPU minutes for the whole of CI.
+CPU seconds a run, printed by each bench as `cpu_s` (ngspice's own CPU time, one thread a run, or Verilator and the model), from the clean-clone CI run of 2026-12-21 on commit c7912c6 on this project's machine (8 cores). That run took 61 minutes of wall time, 2 of them in the tests. The budget gives each bench its share of about 250 CPU minutes for the whole of CI.
 
-| Bench | Runs in CI | CPU a run | Budget a run |
-|---|---|---|---|
-| lane (band, eye centre, probe lock, code lock, lane) | 4 corners | 3018 to 3528 s | 1800 s |
-| steering | 4 corners | about 2400 s (2517 at tt) | 600 s |
-| offset | 4 corners x 20 samples | 10 to 22 s a sample | 18 s |
-| driver, and its fault's rerun | 4 corners each | 123 to 155 s | 180 s |
-| model (block runs, build, training) | 4 corners | 146 to 187 s at tt | 180 s |
-| logic, and its fault's rerun | once each | about 116 s with its build | |
-| channel | once | under 10 s | |
-| tests (pytest) | once | about 6 minutes of wall time | |
+| Bench | Runs in CI | CPU a run (s) | CPU in all (min) | Budget (min) |
+|---|---|---|---|---|
+| lane (band, eye centre, probe lock, code lock, lane) | 4 corners | 2789 to 3290 | 198.5 | 120 |
+| steering | 4 corners | 2499 to 2969 | 176.4 | 40 |
+| offset | 4 corners x 20 samples | 9.2 to 16.9 a sample | 18.6 | 24 |
+| driver | 4 corners | 143 to 157 | 9.9 | 12 |
+| driver fault rerun | 4 corners | 96 to 111 | 7.0 | 12 |
+| model (block runs, one build, training) | 4 corners | 78 to 118 | 6.8 | 12 |
+| logic, and its fault's rerun | once each | 58 and 45, each after a build of about 50 | 3.4 | 10 with channel and flow |
+| channel | once | under 10 | 0.2 | |
+| sum | | | about 421 | 250 |
 
-The lane and the steering bench are over their shares, which is listed in `signoff/pending`. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+The lane and the steering bench are over their shares, which is listed in `signoff/pending`: the lane still finds its own codes, and each steering pair needs 230 ns of clock path to settle. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 

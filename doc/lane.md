@@ -70,36 +70,30 @@ The bench also prints the band frequencies, band, ring_mhz, data_centre_ps, cloc
 
 ## Results
 
-Runs: `signoff sim signoff/hawserclock.toml lane --corner C --out build/signoff/check-C`, every block at transistor level from its schematic (the ring not yet extracted), 270 bits asked for (332 simulated). A corner whose run stopped shows no figure. These runs predate the clock wire, the supply split of the bias legs and the demux converters, and the eye width at the slicer threshold. Their ring ran about 12% fast, so their band, steer and eye figures do not describe the present lane, and they are kept as the record of that netlist.
+Runs: `signoff sim signoff/hawserclock.toml lane --corner C` of 2026-12-21, on commit c7912c6's circuits, every block at transistor level from its schematic (the ring not yet extracted), with the clock wire, the new detector and pump, the edge demux timing and the grouped driver. Each run simulated 421 ns of lane after its own searches.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| band | 12 | 8 | 9 | 15 |
-| ring_mhz | 404.9 | 400.0 | 394.5 | 438.0 |
-| steer | 5 | 4 | 4 | no figure |
-| data_centre_ps | 906.2 | 1168.8 | 1175.0 | 581.2 |
-| sampling_error_ps | 79.9 | 70.1 | 83.9 | no figure |
-| errors | 0 | 0 | 0 | no figure |
-| bits | 268 | 260 | 280 | no figure |
-| eye_height_mv | 194.0 | 187.7 | 191.6 | no figure |
-| eye_width_ui | 0.976 | 0.979 | 0.977 | no figure |
-| energy_pj_per_bit | 18.92 | 15.72 | 15.95 | no figure |
-| settle_ns | 75.7 | 85.8 | 60.8 | no figure |
-| demux_setup_ps | 524 | 614 | 518 | no figure |
-| demux_hold_ps | 927 | 926 | 937 | no figure |
-| cpu_lane_s | 3412 | 3093 | 3259 | no figure |
+| band | 9 | 5 | 6 | 14 |
+| ring_mhz | 403.7 | 402.0 | 394.2 | 401.1 |
+| steer | 1 | 4 | 5 | 10 |
+| data_centre_ps | 1143.8 | 18.8 | 1237.5 | 643.8 |
+| sampling_error_ps | 16.0 | 3.7 | 12.2 | -16.2 |
+| errors | 0 | 0 | 0 | 0 |
+| bits | 276 | 256 | 272 | 272 |
+| eye_height_mv | 194.7 | 190.5 | 192.1 | 196.6 |
+| eye_width_ui | 0.970 | 0.971 | 0.971 | 0.968 |
+| energy_pj_per_bit | 19.15 | 16.08 | 16.21 | 22.75 |
+| settle_ns | 63.3 | 88.4 | 68.3 | 67.9 |
+| demux_setup_ps, demux_hold_ps | 496, 602 | 577, 462 | 478, 554 | 468, 681 |
+| edge_demux_setup_ps, edge_demux_hold_ps | 595, 544 | 584, 510 | 572, 524 | 577, 562 |
+| edge_errors of edge_samples_judged | 0 of 139 | 0 of 127 | 0 of 136 | 0 of 137 |
+| power tx, rx, clock, pll (mW) | 10.98, 1.48, 10.42, 10.82 | 9.29, 1.22, 8.80, 8.64 | 9.43, 1.20, 8.96, 8.31 | 12.91, 1.80, 12.25, 13.76 |
+| cpu_lane_s | 2216 | 2118 | 2129 | 2494 |
+| cpu_s | 3193 | 3018 | 3046 | 3528 |
 
-At ff_cold the clock-path run did not settle its lock phase, because the ring carried no clock wire (see the failure note Ring band range at ff_cold), and the bench stopped before the lane.
+The lane with the clock wire locks at ff_cold in band 14, where the first lane could not lock (see the failure note Ring band range at ff_cold). ss_hot compares 256 bits against the 254 that prbs_bits asks for, because its lock phase settles last. The lane costs 50 to 59 CPU minutes a corner, about twice its share of the run budget, because it still finds its own codes.
 
-The band step of the bench (step 1) was run alone at each corner with the clock wire in place, from the bench script with its own clock deck (schematic, 12 ns a band, loop filter held at mid-scale, 2026-12-21). It chose these bands:
+The first lane's figures (band 12, 8 and 9 at tt, ss_hot and ss_cold, no lock at ff_cold, 268, 260 and 280 bits, eyes of 188 to 194 mVppd) came from a netlist without the clock wire, whose ring ran about 12% fast.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| band | 9 | 5 | 6 | 15 |
-| ring_mhz | 408.7 | 407.3 | 399.3 | 393.0 |
-| next slower band (MHz) | 390.6 | 385.8 | 380.1 | none |
-| next faster band (MHz) | 426.8 | 428.3 | 422.4 | 407.3 |
-
-The probe lock step (step 3) was run alone at ff_cold in band 15 in the same way. The lock phase settled within 5 ps at 190.7 ns of its 300 ns, at 625.7 ps after the transmit clock edge.
-
-ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`, from the tt run of the first results table.
+ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`, drawn from the tt run of the table above (276 bits).

@@ -67,6 +67,15 @@ The second code of every pair settled 97 to 100 ns after its step, close to the 
 
 At ss_hot (`signoff sim signoff/hawserclock.toml steering --corner ss_hot`, 2026-12-21, schematic, same circuits) the search found band 6 (389.9 MHz), 122.3 mV of vcp - vcn, a pump common mode of 585.1 mV and a receiver delay of 271.4 ps. The 120 ns run at code 0 still moved by 5.9 ps at its end, so the pairs started 14.8 to 17.3 ps from where their first code locked. The second code of every pair still moved by 2.08 to 2.64 ps in its last 20 ns, and five of the first codes by 2.03 to 3.50 ps, so the rule gave no step and the bench fails at ss_hot after 2362 CPU seconds. Codes 16 and 56 settled 625.3 ps and 2188.3 ps of forward phase from code 0, against 625.0 ps and 2187.5 ps nominal. The loop is slower at ss_hot than at tt, and its segments would need to be longer, at further cost, or the loop better damped. ss_cold and ff_cold have not been run.
 
+The clean-clone CI run of 2026-12-21 (commit c7912c6, `signoff run signoff/hawserclock.toml`, schematic) ran the bench at all four corners. tt repeated the figures above, ss_hot stopped on the settling rule at code 1 of pair 0-1 (2.43 ps of movement in the last 20 ns), and the other two corners gave these figures:
+
+| Figure | ss_cold | ff_cold |
+|---|---|---|
+| span_ps | 2460.2 | 2461.2 |
+| largest_step_ps | 38.1 | 38.5 |
+| least_step_ps | 34.0 | 37.7 |
+| cpu_s | 2499 | 2969 |
+
 A development run of the same pair deck at tt on the earlier detector, which switched units of its own tail, saw code 1 lock about 40 ps later than code 0 (a backward step), while code 0 still moved by 3 ps in its last 20 ns. That detector has been replaced.
 
 ## Cost
