@@ -3,26 +3,26 @@
 
 * bias
 xmbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 m=4  $ 25 ua a unit
-xmpsink pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmpsink pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2  $ one unit, 25 ua into the pmos diode
 xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * cascode gates
-xmncasref ncas pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xmncasref ncas pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4  $ 25 ua through the nmos cascode drop
 xrncas ncas ncasd vss rppd w=1u l=43.5u b=0  $ 0.29 v at 25 ua at every corner, because ibias scales as 1/r
 xmncasdiode ncasd ncasd vss vss sg13_lv_nmos w=32u l=2u ng=8  $ density of the output cascodes
-xmpcasref pcas ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmpcasref pcas ibias vss vss sg13_lv_nmos w=4u l=1u ng=2  $ 25 ua through the pmos cascode drop
 xrpcas pcasd pcas vss rppd w=1u l=36u b=0  $ 0.24 v
-xmpcasdiode pcasd pcasd vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xmpcasdiode pcasd pcasd vdd vdd sg13_lv_pmos w=32u l=1u ng=8  $ density of the output sources
 
 * input cascodes
 * the detectors' weighted units sink into ip and in, which these hold near 0.25 v
-xmncasp vcp ncas ip vss sg13_lv_nmos w=64u l=2u ng=16
+xmncasp vcp ncas ip vss sg13_lv_nmos w=64u l=2u ng=16  $ 2 um, their output conductance sets the differential error
 xmncasn vcn ncas in vss sg13_lv_nmos w=64u l=2u ng=16
 
 * output sources
 xmsrcp tp cmfb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 m=4  $ short, so their gates keep the cmfb pole above the common-mode loop
 xmsrcn tn cmfb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 m=4
-xmpcasp vcp pcas tp vdd sg13_lv_pmos w=128u l=0.5u ng=32
+xmpcasp vcp pcas tp vdd sg13_lv_pmos w=128u l=0.5u ng=32  $ wide for 0.1 v over vdsat at ss_cold with vcp 0.2 v up
 xmpcasn vcn pcas tn vdd sg13_lv_pmos w=128u l=0.5u ng=32
 
 * common-mode reference at vdd/2
@@ -33,7 +33,7 @@ xrrefb vref vss vss rppd w=0.5u l=38u b=0
 * each output drives its own resistor-degenerated device, so the sensed sum stays linear and no dc path joins vcp
 * and vcn. the diode carries the reference current less four fifths of the sensed sum, which gives the loop gain
 * while keeping cmfb a low-impedance node.
-xmsensep sense vcp dsp vss sg13_lv_nmos w=8u l=1u ng=4
+xmsensep sense vcp dsp vss sg13_lv_nmos w=8u l=1u ng=4  $ degeneration sets the sense gain, not this device
 xmsensen sense vcn dsn vss sg13_lv_nmos w=8u l=1u ng=4
 xrsensep dsp vss vss rppd w=1u l=30u b=0  $ 7.9 kohm
 xrsensen dsn vss vss rppd w=1u l=30u b=0
