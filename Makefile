@@ -51,8 +51,17 @@ rtl: setup
 training:
 	$(MAKE) -C training all BUILD=$(CURDIR)/build/training
 
+# ring band nearest 400 MHz at each corner, for the start-up bench
+BAND_tt := 10
+BAND_ss_hot := 5
+BAND_ss_cold := 6
+BAND_ff_cold := 14
+
 blocks: setup
-	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	for bench in $(BLOCK_BENCHES); do \
+	  case $$bench in ring_start) at="--at bsel=$(BAND_$(CORNER))" ;; *) at="" ;; esac; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) $$at || exit 1; \
+	done
 
 block-corners: setup
 	for corner in $(CORNERS); do $(MAKE) blocks CORNER=$$corner || exit 1; done

@@ -1,11 +1,10 @@
-"""Transistor lane: codes from short runs of its own, then PRBS7 through pads and channel."""
+"""Lane bench: the model bench and training on the model, then the transistor lane at the trained codes."""
 
 import argparse
+import importlib.util
 import json
 import os
 import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -16,21 +15,17 @@ sys.path.insert(0, str(ROOT))
 
 from hawserclock import codes, prbs  # noqa: E402
 from hawserclock import lane as analysis  # noqa: E402
+from hawserclock import spice  # noqa: E402
 from hawserclock.lane_netlist import (  # noqa: E402
     NetlistError, driving_devices, instances, sampling_clocks, subckt_body, subckt_ports)
-from hawserclock.eye import eye_profile, find_delay  # noqa: E402
-from hawserclock.timing import phase_trace, settle_time  # noqa: E402
+from hawserclock.spice import BenchError, failed, figure, level, pwl, wrap  # noqa: E402
 from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
 UI = 1250e-12
 PERIOD = 2 * UI
 WORD = 4 * UI
-TARGET_HZ = 400e6
-STEER_STEP = 2500e-12 / 64
-PROBE_CODE = 0
 LINE_SEED = 0x7F
 NEIGHBOURS = {"left": (0x25, 0.4 * UI), "right": (0x5A, 0.7 * UI)}
-DEEMPH = 6
 EDGE = 40e-12
 LEAVES = [
     "tx_div2", "tx_ser42", "tx_mux21", "tx_predriver", "tx_segment", "tx_replica", "clk_driver",
@@ -39,62 +34,50 @@ LEAVES = [
 ]
 PARENTS = ["tx_driver", "pll", "lane"]
 DEMUXES = {"data": "xdata", "edge": "xedge"}
+SLICER_CLOCKS = ("sc0", "sc4")
 # bias ports whose legs belong to the bit, though the bias block sits on vdd_pll
 BIT_BIAS_PORTS = ("replica", "preamp")
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = ["tx", "rx", "clock", "pll", "other", "bench"]
-# ngspice falls back from dynamic to true gmin stepping and then to source stepping at the first
-# operating point, so only a failed source stepping, the last of them, counts
-FAILURES = (r"^\s*error", r"timestep too small", r"source stepping failed", r"iteration limit", r"aborted",
-            r"could not find", r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
+DIVIDER_START = (".ic v({prefix}xtxdiv.sn)={{vdd}} v({prefix}xtxdiv.s)=0 v({prefix}xtxdiv.mn)=0 "
+                 "v({prefix}xtxdiv.m)={{vdd}}")
+LOAD_PAIRS = [(0, 4), (4, 0), (2, 6), (6, 2), (1, 5), (5, 1), (3, 7), (7, 3)]
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figure(name, value):
-    if not np.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
+# predicted lock: ph0 a quarter period before the received clock at code 0, one step earlier a code
+QUADRATURE = 0.75 * PERIOD
+STEER_STEP = PERIOD / codes.STEER_CODES
+# The steering bench's code 0 locked about 140 ps after the quadrature point at tt. ck itself rises
+# 93 ps after its source's edge, through the bench clock's inverters and the transmit bit's load.
+LOCK_OFFSET = 140e-12
+BENCH_CLOCK_DELAY = 93e-12
+RECEIVED_DELAYS = ("clock_driver_delay_ps", "clock_line_delay_ps", "clock_receiver_delay_ps")
+# ring levels at tt, 0.52 V to 1.0 V, below vdd
+RING_CENTRE = 0.44
+# the settling run must end closer to lock than the lane's own 5 ps rule, so that the lane settles at once
+SETTLED = 3e-12
+RING_HALF_SWING = 0.24
+ROWS = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "height_error_pct",
+        "width_error_pct")
 
 
 class Netlist:
     """The corner's cells and the project's parents."""
 
     def __init__(self):
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.cells = Path(os.environ["SIGNOFF_NETLIST"])
-        for path in (self.header, self.cells):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        present = {name.lower() for name in
-                   re.findall(r"^\s*\.subckt\s+(\S+)", self.cells.read_text(), re.M | re.I)}
-        missing = [leaf for leaf in LEAVES if leaf not in present]
-        if missing:
-            raise BenchError("not in the netlist: " + " ".join(missing))
+        self.corner = spice.Corner(LEAVES)
+        self.cells = self.corner.cells
+        self.kit = self.corner.kit
         self.parents = {}
         for parent in PARENTS:
             path = ROOT / "circuits" / f"{parent}.spice"
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
             self.parents[parent] = path
-        self.kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-        if not self.kit.is_file():
-            raise BenchError(f"{self.kit} is missing")
         self.pll_ports = subckt_ports(self.parents["pll"].read_text(), "pll")
 
     def includes(self, lane=True):
-        lines = [f".include {self.header}", f".include {self.cells}"]
-        lines += [f".include {self.kit}"]
-        lines += [f".include {ROOT / 'benches' / name}" for name in ("reference.spice", "tx_clock.spice", "ring_wire.spice")]
         names = PARENTS if lane else ["pll"]
-        lines += [f".include {self.parents[name]}" for name in names]
-        return lines
-
-
-def pwl(points):
-    return " ".join(f"{t:.6g} {v}" for t, v in points)
+        return self.corner.includes("benches/reference.spice", "benches/tx_clock.spice", "benches/ring_wire.spice",
+                                    *(f"circuits/{name}.spice" for name in names))
 
 
 def logic_pwl(bits, start, span, high="{vdd}", edge=EDGE):
@@ -106,28 +89,12 @@ def logic_pwl(bits, start, span, high="{vdd}", edge=EDGE):
     return pwl(points)
 
 
-def wrap(text, width=100):
-    lines, line = [], ""
-    for word in text.split():
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def code_sources(band, steer, hold):
+def code_sources(band, steer, deemph, hold):
     lines = [f"vb{bit} b{bit} 0 {level(band >> bit & 1)}" for bit in range(4)]
     lines.append(f"vhold hold 0 {level(hold)}")
     for name, bit in codes.steer_lines(steer).items():
         lines.append(f"v{name} {name} 0 {level(bit)}")
-    for name, bit in codes.deemph_lines(DEEMPH).items():
+    for name, bit in codes.deemph_lines(deemph).items():
         lines.append(f"v{name} {name} 0 {level(bit)}")
     return lines
 
@@ -174,12 +141,26 @@ def ring_loads():
 
     Converters on the same phase pair see the same waveforms, so each group is one instance with m.
     """
-    counts = dict.fromkeys([(0, 4), (4, 0), (2, 6), (6, 2), (1, 5), (5, 1), (3, 7), (7, 3)], 8)
     lines = []
-    for index, ((p, n), count) in enumerate(counts.items()):
-        lines.append(f"xload{index} ph{p} ph{n} load{index} vdd_other 0 cml2cmos m={count}")
-        lines.append(f"cload{index} load{index} 0 {53 * count}f")
+    for index, (p, n) in enumerate(LOAD_PAIRS):
+        lines.append(f"xload{index} ph{p} ph{n} load{index} vdd_other 0 cml2cmos m=8")
+        lines.append(f"cload{index} load{index} 0 {53 * 8}f")
     return lines
+
+
+def model_parameters(path, keys):
+    """Single values of the model parameter file, by key."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if len(words) == 2 and words[0] in keys:
+            values[words[0]] = float(words[1])
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise BenchError(f"{path.name} has no single value for " + " ".join(missing))
+    return values
 
 
 def supply_lines():
@@ -187,23 +168,7 @@ def supply_lines():
 
 
 def run_ngspice(folder, name, deck, expect, stop):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    spent = usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {process.returncode}, see {log}")
-    for pattern in FAILURES:
-        hit = re.search(pattern, text, re.I | re.M)
-        if hit:
-            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
+    _, spent = spice.run(folder, name, deck)
     output, probes = expect
     raw = read_wrdata(folder / output)
     vectors = unique_vectors(probes)
@@ -220,122 +185,227 @@ def unique_vectors(probes):
     return list(dict.fromkeys(vector for _, vector in probes))
 
 
-def control(stop, probes, output, step="20p", extra=()):
+def control(stop, probes, output, step="20p", after=()):
     devices = [vector for vector in unique_vectors(probes) if vector.startswith("@")]
     return [
         ".option klu",
+        # 21% less transient cpu than 1e-3 on a lane slice (Lane transient cost, Setting for the bench)
+        ".option reltol=2e-3",
+        # 1 pA a volt from every node to ground lets gmin stepping reach the first operating point at ss_cold,
+        # where every method failed with the ring and the loop filter set by .ic
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
-        *extra,
         *([wrap("save all " + " ".join(devices))] if devices else []),
         f"tran {step} {stop:.6g}",
         "set wr_vecnames",
         "set wr_singlescale",
         wrap(f"wrdata {output} " + " ".join(unique_vectors(probes))),
+        *after,
         ".endc",
         ".end",
     ]
 
 
-def ring_phase(time, traces, start=0.0):
-    reference = crossings(time, traces["ck"], float(os.environ["SIGNOFF_VDD"]) / 2, "rise")
-    ring = crossings(time, traces["ph0"] - traces["ph4"], 0.0, "rise")
-    edges, phase = phase_trace(reference, ring, PERIOD)
-    keep = edges >= start
-    return edges[keep], phase[keep]
+def model_bench():
+    path = ROOT / "benches" / "model_bench.py"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+class Trained:
+    """Codes, loop voltage and pin eye that training left on the model."""
+
+    KEYS = ("band", "steer", "deemph", "loop_voltage", "eye_height_mv", "eye_width_ui", "eye_bits")
+
+    def __init__(self, figures):
+        missing = [key for key in self.KEYS if key not in figures]
+        if missing:
+            raise BenchError("the training run printed no " + " ".join(missing))
+        self.band = int(figures["band"])
+        self.steer = int(figures["steer"])
+        self.deemph = int(figures["deemph"])
+        self.loop_voltage = float(figures["loop_voltage"])
+        self.eye_height_mv = float(figures["eye_height_mv"])
+        self.eye_width_ui = float(figures["eye_width_ui"])
+        self.eye_bits = int(figures["eye_bits"])
+        if not (0 <= self.band < 16 and 0 <= self.steer < 64 and 0 <= self.deemph < 16):
+            raise BenchError(f"training printed band {self.band}, steer {self.steer}, deemph {self.deemph}")
+        if not abs(self.loop_voltage) < 0.6:
+            raise BenchError(f"training printed a loop voltage of {self.loop_voltage} V")
+
+
+def trained_codes(figures):
+    """Training's figures when it ended in error-free tracking, otherwise None."""
+    if figures is None or figures.get("train_status") != 0 or figures.get("errors") != 0:
+        return None
+    return Trained(figures)
 
 
 class Lane:
-    def __init__(self, folder, netlist, bits_wanted, lock_ns, code_ns=150.0):
+    def __init__(self, folder, netlist, trained):
         self.folder = folder
         self.netlist = netlist
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        self.bits_wanted = bits_wanted
-        self.lock_time = lock_ns * 1e-9
-        self.code_time = code_ns * 1e-9
+        self.trained = trained
+        self.vdd = netlist.corner.vdd
+        self.corner = netlist.corner.name
         self.cpu = {}
         lane_text = netlist.parents["lane"].read_text()
         self.lane_ports = subckt_ports(lane_text, "lane")
         self.lane_body = subckt_body(lane_text, "lane")
 
-    def clock_deck(self, title, band, steer, hold, forwarded):
+    def codes(self):
+        return code_sources(self.trained.band, self.trained.steer, self.trained.deemph, 0)
+
+    def clock_deck(self, title):
         """Clock path of the lane alone: driver, channel, pads, pll and the ring's loads."""
         deck = [title] + self.netlist.includes(lane=False) + supply_lines()
         deck += ["xclk ck ckb vdd_bench 0 bench_tx_clock", "xiref ibias 0 bench_iref"]
-        deck += code_sources(band, steer, hold)
+        deck += self.codes()
         deck += ["xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2",
                  "+ ibias_pd3 ibias_pump ibias_ring vdd_pll 0 bias",
-                 "xrep ibias_replica vbp vdd_tx 0 tx_replica"]
-        pads = ["crxp", "crxn"]
-        if forwarded:
-            deck += ["xclkdrv ck ckb vbp ctxp ctxn vdd_clock 0 clk_driver",
-                     "xchannel txp txn rxp rxn ctxp ctxn crxp crxn lnp lnn lfp lfn rnp rnn rfp rfn 0 channel"]
-            pads += ["ctxp", "ctxn", "txp", "txn", "rxp", "rxn", "lnp", "lnn", "lfp", "lfn",
-                     "rnp", "rnn", "rfp", "rfn"]
-        for pad in pads:
+                 "xrep ibias_replica vbp vdd_tx 0 tx_replica",
+                 "xclkdrv ck ckb vbp ctxp ctxn vdd_clock 0 clk_driver",
+                 "xchannel txp txn rxp rxn ctxp ctxn crxp crxn lnp lnn lfp lfn rnp rnn rfp rfn 0 channel"]
+        for pad in ["crxp", "crxn", "ctxp", "ctxn", "txp", "txn", "rxp", "rxn", "lnp", "lnn", "lfp", "lfn",
+                    "rnp", "rnn", "rfp", "rfn"]:
             deck += [f"xt_{pad} {pad} vdd_other 0 term50", f"xe_{pad} {pad} vdd_other 0 pad_esd"]
         deck.append(pll_instance(self.netlist.pll_ports))
         deck.append("xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring_wire")
         deck += ring_loads()
+        deck += self.transmit_clock_loads()
         return deck
 
-    def band_search(self):
-        """The band whose ring frequency, with the loop filter held, is nearest 400 MHz."""
-        probes = [("ph0", "v(ph0)"), ("ph4", "v(ph4)")]
-        measured = {}
+    def transmit_clock_loads(self):
+        """The lane's transmit bit blocks on ck and ckb, with the data held low.
 
-        def frequency(band):
-            if band in measured:
-                return measured[band]
-            deck = self.clock_deck(f"hawserclock band {band} at {self.corner}", band, 0, 1, False)
-            deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55} " + self.mid_scale()]
-            stop = 12e-9
-            deck += control(stop, probes, f"band{band}.txt", step="10p")
-            traces, spent = run_ngspice(self.folder, f"band{band}", "\n".join(deck) + "\n",
-                                        (f"band{band}.txt", probes), stop)
-            self.cpu["band"] = self.cpu.get("band", 0.0) + spent
-            edges = crossings(traces.time, traces["ph0"] - traces["ph4"], 0.0)
-            edges = edges[edges > 4e-9]
-            if edges.size < 4:
-                raise BenchError(f"ring does not oscillate in band {band}")
-            measured[band] = (edges.size - 1) / (edges[-1] - edges[0]) / 2
-            figure(f"band{band}_mhz", measured[band] / 1e6)
-            return measured[band]
+        They delay ck by about 9 ps at tt. Without them the forwarded clock of the lane arrives that much
+        later than in the settling run, and the lane's loop takes some 60 ns to follow it.
+        """
+        lines = [f"vd{k} d{k} 0 0" for k in range(4)]
+        for name, cell, nets in instances(self.lane_body):
+            if cell in ("tx_div2", "tx_ser42", "tx_mux21"):
+                lines.append(wrap(f"{name} {' '.join('0' if net == 'vss' else net for net in nets)} {cell}"))
+        if not any(line.startswith("xtxdiv ") for line in lines):
+            raise BenchError("the lane has no xtxdiv")
+        lines.append(DIVIDER_START.format(prefix=""))
+        return lines
 
-        # the bank adds capacitance in equal steps, so the period is near-linear in the code
-        low, high = frequency(0), frequency(15)
-        if low == high:
-            raise BenchError("the band code does not move the ring frequency")
-        guess = int(np.clip(np.round(15 * (1 / TARGET_HZ - 1 / low) / (1 / high - 1 / low)), 0, 15))
-        best = guess
-        while True:
-            neighbours = [c for c in (best - 1, best + 1) if 0 <= c <= 15]
-            if all(abs(frequency(best) - TARGET_HZ) <= abs(frequency(c) - TARGET_HZ) for c in neighbours):
-                break
-            best = min(neighbours, key=lambda c: abs(frequency(c) - TARGET_HZ))
-        return best, frequency(best)
+    def trained_filter(self):
+        """Loop filter nodes at the trained vcp - vcn about the pump's common-mode reference of vdd / 2.
 
-    def lock_run(self, name, band, steer, stop, start=None):
-        """Clock path locking from a mid-scale loop filter or from a given state."""
-        lf = self.loop_filter_nodes()
+        No current flows in the zero resistors at lock, so each zero node starts at its own side's voltage.
+        """
+        half = self.trained.loop_voltage / 2
+        voltages = {}
+        for node, path in self.loop_filter_nodes().items():
+            side = half if node.endswith("p") else -half
+            voltages[path] = self.vdd / 2 + side
+        return voltages
+
+    def predicted_crossing(self):
+        """Time of a rising ph0 - ph4 crossing at the lock that the trained steer code gives.
+
+        The received clock is timed by the model's clock driver, line and receiver delays.
+        """
+        delays = model_parameters(self.folder / "model.params", RECEIVED_DELAYS)
+        received = BENCH_CLOCK_DELAY + sum(delays.values()) * 1e-12
+        return (received + QUADRATURE - self.trained.steer * STEER_STEP + LOCK_OFFSET) % PERIOD
+
+    def settle(self, stop, name="settle", carried=None):
+        """Clock path at the trained codes from the trained loop voltage, with the ring started at its predicted phase.
+
+        A continuation starts instead from the node voltages that the run before it ended with. Returns
+        the lock settle time and phase, the start error and every node voltage at the end.
+        """
         probes = [("ck", "v(ck)")] + [(f"ph{k}", f"v(ph{k})") for k in range(8)]
-        probes += [("sc0", "v(load0)")] + [(node, f"v({path})") for node, path in lf.items()]
-        deck = self.clock_deck(f"hawserclock {name} at {self.corner}", band, steer, 0, True)
-        if start is None:
-            deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55} " + self.mid_scale()]
+        probes += [(node, f"v({path})") for node, path in self.loop_filter_nodes().items()]
+        deck = self.clock_deck(f"hawserclock clock settling at {self.corner}")
+        if carried is None:
+            crossing = self.predicted_crossing()
+            start = analysis.ring_start(crossing, PERIOD, self.vdd - RING_CENTRE, RING_HALF_SWING)
+            start.update(self.trained_filter())
         else:
-            deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))]
-        deck += control(stop, probes, f"{name}.txt")
-        traces, spent = run_ngspice(self.folder, name, "\n".join(deck) + "\n",
-                                    (f"{name}.txt", probes), stop)
-        self.cpu[name] = spent
-        edges, phase = ring_phase(traces.time, traces)
-        slicer = crossings(traces.time, traces["sc0"], self.vdd / 2, "rise")
-        return traces, edges, phase, slicer
+            # the bench clock restarts a whole number of periods later; the channel and pads start afresh,
+            # as in the lane, because a line's history cannot be set
+            start = {node: value for node, value in carried.items()
+                     if "#" not in node and re.match(r"(xpll\.|xload\d|load\d$|ph[0-7]$|vc[pn]$)", node)}
+        deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))]
+        deck += control(stop, probes, f"{name}.txt", after=[f"wrnodev {name}.ic"])
+        path = self.folder / f"{name}.ic"
+        path.unlink(missing_ok=True)
+        traces, spent = run_ngspice(self.folder, name, "\n".join(deck) + "\n", (f"{name}.txt", probes), stop)
+        self.cpu["settle"] = self.cpu.get("settle", 0.0) + spent
+        if not path.is_file():
+            raise BenchError(f"{name}: ngspice wrote no node voltages")
+        voltages = analysis.node_voltages(path.read_text())
+        reference = crossings(traces.time, traces["ck"], self.vdd / 2, "rise")
+        ring = crossings(traces.time, traces["ph0"] - traces["ph4"], 0.0, "rise")
+        try:
+            offset = analysis.start_error(reference, ring, PERIOD)
+        except WaveError:
+            offset = None
+        try:
+            settled, phase = analysis.lock_settle(reference, ring, PERIOD, SETTLED)
+        except WaveError:
+            settled, phase = None, None
+        return settled, phase, offset, voltages
 
-    def mid_scale(self):
-        return " ".join(f"v({path})={{vdd/2}}" for path in self.loop_filter_nodes().values())
+    def settling(self, stop, more, extensions):
+        """The settling run with its figures, and the lane's start state from its end.
+
+        A loop that has not settled within 5 ps by the end of the run, as at ss_hot, where the trained loop
+        voltage is furthest from the transistors', goes on for up to ``extensions`` runs of ``more``.
+        """
+        settled, phase, offset, voltages = self.settle(stop)
+        elapsed, runs = 0.0, 1
+        for extension in range(extensions):
+            if settled is not None:
+                break
+            elapsed += stop if extension == 0 else more
+            runs += 1
+            settled, phase, _, voltages = self.settle(more, f"settle{extension + 1}", voltages)
+        figure("clock_settle_runs", runs)
+        if settled is not None:
+            settled += elapsed
+        figure("clock_predicted_phase_ps", (self.predicted_crossing() - BENCH_CLOCK_DELAY) % PERIOD * 1e12)
+        if settled is None:
+            print("lane: the clock path did not settle within 3 ps in its runs, the lane starts from its end all the same")
+            failed("clock_settle_ns")
+        else:
+            if offset is not None:
+                figure("clock_start_error_ps", offset * 1e12)
+            figure("clock_settle_ns", settled * 1e9)
+            figure("clock_lock_phase_ps", phase * 1e12)
+        figure("cpu_settle_s", self.cpu["settle"])
+        return self.carried(voltages)
+
+    def carried(self, voltages):
+        """Lane start state from the end of the settling run.
+
+        Every node of the pll instance, the ring phases and loop filter, and the nodes of the ring-load
+        converters, each group given to the lane's converters on the same phase pair.
+        """
+        nets = {net: [net] for net in [f"ph{k}" for k in range(8)] + ["vcp", "vcn"]}
+        groups = {"xpll": ["xpll"]}
+        ports = subckt_ports(self.netlist.cells.read_text(), "cml2cmos")
+        converters = [(name, dict(zip(ports, nets_of))) for name, cell, nets_of in instances(self.lane_body)
+                      if cell == "cml2cmos"]
+        for index, (plus, minus) in enumerate(LOAD_PAIRS):
+            group = [(name, pins) for name, pins in converters
+                     if (pins.get("inp"), pins.get("inn")) == (f"ph{plus}", f"ph{minus}")]
+            if not group:
+                raise BenchError(f"the lane has no cml2cmos on ph{plus} and ph{minus}")
+            groups[f"xload{index}"] = [name for name, _ in group]
+            nets[f"load{index}"] = [pins["out"] for _, pins in group]
+        try:
+            return analysis.carried_state(voltages, nets, groups)
+        except WaveError as failure:
+            raise BenchError(f"lane start: {failure}") from None
 
     def loop_filter_nodes(self):
         """Capacitor nodes of the loop filter, named as in a clock deck."""
@@ -351,25 +421,6 @@ class Lane:
             if re.search(rf"\b{node}\b", loop_text):
                 nodes[node] = f"xpll.{instance}.{node}"
         return nodes
-
-    def start_state(self, centre, traces, slicer):
-        """Steer code that puts the data slicer clock at the eye centre, and a clock-deck state near it.
-
-        A higher code hands the loop to a later ring phase, so the ring locks earlier. The state is
-        the probe run's locked orbit moved in time by the code's nominal step.
-        """
-        sampling = analysis.sampling_phase(slicer, UI)
-        shift = (centre - sampling + UI / 2) % UI - UI / 2
-        steps = int(round(shift / STEER_STEP))
-        steer = (PROBE_CODE - steps) % 64
-        at = traces.time[-1] - PERIOD - steps * STEER_STEP
-        return steer, self.state_at(traces, at)
-
-    def state_at(self, traces, at):
-        state = {f"ph{k}": float(np.interp(at, traces.time, traces[f"ph{k}"])) for k in range(8)}
-        for node, path in self.loop_filter_nodes().items():
-            state[path] = float(np.interp(at, traces.time, traces[node]))
-        return state
 
     def lane_vector(self, net):
         """Vector of a net inside the lane instance, or of the bench net on a lane port."""
@@ -412,33 +463,12 @@ class Lane:
         body = subckt_body(self.netlist.cells.read_text(), "bias")
         return [f"@n.xlane.{instance}.{name}.n{cell}[ids]" for name, cell in driving_devices(body, BIT_BIAS_PORTS)]
 
-    def data_centre(self, band):
-        """Eye centre of the data at the slicer inputs, as a delay after the bench clock edge."""
-        words = 10
-        line_bits = prbs.prbs7(4 * words, seed=LINE_SEED)
-        stop = words * WORD + 8e-9
-        probes = [("prep", "v(xlane.prep)"), ("pren", "v(xlane.pren)")]
-        deck = [f"hawserclock data path at {self.corner}"] + self.netlist.includes() + supply_lines()
-        deck += self.bench_sources(words, line_bits, band, 0)
-        deck += self.lane_instance()
-        deck += [".ic v(xlane.xtxdiv.sn)={vdd} v(xlane.xtxdiv.s)=0 v(xlane.xtxdiv.mn)=0 v(xlane.xtxdiv.m)={vdd}"]
-        deck += control(stop, probes, "data.txt")
-        traces, spent = run_ngspice(self.folder, "data", "\n".join(deck) + "\n",
-                                    ("data.txt", probes), stop)
-        self.cpu["data"] = spent
-        differential = traces["prep"] - traces["pren"]
-        usable = int((stop - 16 * UI) / UI) - 2
-        origin = find_delay(traces.time, differential, UI, line_bits[:usable], 0.0, 16 * UI)
-        phase, opening = eye_profile(traces.time, differential, UI, line_bits[:usable], origin)
-        centre = origin + phase[int(np.argmax(opening))]
-        return centre % UI, opening.max()
-
-    def bench_sources(self, words, line_bits, band, steer):
+    def bench_sources(self, words, line_bits):
         lines = ["xclk ck ckb vdd_bench 0 bench_tx_clock", "xiref ibias 0 bench_iref"]
         for k, stream in enumerate(prbs.split4(line_bits)):
             lines.append(wrap(f"vsrc{k} src{k} 0 pwl({logic_pwl(stream, 0.2e-9, WORD)})"))
             lines.append(f"xflop{k} d{k} d{k}b clk200 src{k} vdd_bench vdd_bench 0 sg13g2_dfrbp_1")
-        lines += code_sources(band, steer, 0)
+        lines += self.codes()
         lines += neighbour_sources(4 * words + 8)
         return lines
 
@@ -448,12 +478,14 @@ class Lane:
             nets[f"vdd_{name}"] = f"vdd_{name}"
         return [wrap("xlane " + " ".join(nets.get(port, port) for port in self.lane_ports) + " lane")]
 
-    def full_lane(self, band, steer, state):
-        words = int(np.ceil((self.bits_wanted + 60) / 4))
+    def full_lane(self, state, stop):
+        # the source runs two words past the stop, so the alignment search has sent bits beyond every one read
+        words = int(np.ceil(stop / WORD)) + 2
         line_bits = prbs.prbs7(4 * words, seed=LINE_SEED)
-        stop = words * WORD + 6e-9
         probes = [("rxp", "v(xlane.rxp)"), ("rxn", "v(xlane.rxn)"), ("ck", "v(ck)"),
-                  ("ph0", "v(xlane.ph0)"), ("ph4", "v(xlane.ph4)")]
+                  ("ph0", "v(xlane.ph0)"), ("ph4", "v(xlane.ph4)"),
+                  ("prep", "v(xlane.prep)"), ("pren", "v(xlane.pren)")]
+        probes += [(clock, self.lane_vector(clock)) for clock in SLICER_CLOCKS]
         probes += [(f"i_{name}", f"i(v{name})") for name in SUPPLIES]
         probes += [(f"leg{k}", vector) for k, vector in enumerate(self.bias_legs())]
         self.demuxes = {role: self.demux(role) for role in DEMUXES}
@@ -464,14 +496,12 @@ class Lane:
             for port, clocks in demux["sampling"].items():
                 probes += [(f"{role}_{port}_clock{k}", vector) for k, (vector, _) in enumerate(clocks)]
         deck = [f"hawserclock lane at {self.corner}"] + self.netlist.includes() + supply_lines()
-        deck += self.bench_sources(words, line_bits, band, steer)
+        deck += self.bench_sources(words, line_bits)
         deck += self.lane_instance()
-        deck += [".ic v(xlane.xtxdiv.sn)={vdd} v(xlane.xtxdiv.s)=0 v(xlane.xtxdiv.mn)=0 v(xlane.xtxdiv.m)={vdd}"]
-        if state:
-            deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()))]
+        deck += [DIVIDER_START.format(prefix="xlane.")]
+        deck += [wrap(".ic " + " ".join(f"v(xlane.{node})={value:.6g}" for node, value in state.items()))]
         deck += control(stop, probes, "lane.txt")
-        traces, spent = run_ngspice(self.folder, "lane", "\n".join(deck) + "\n",
-                                    ("lane.txt", probes), stop)
+        traces, spent = run_ngspice(self.folder, "lane", "\n".join(deck) + "\n", ("lane.txt", probes), stop)
         self.cpu["lane"] = spent
         return traces, line_bits
 
@@ -484,23 +514,32 @@ class Lane:
         ring = crossings(time, traces["ph0"] - traces["ph4"], 0.0, "rise")
         settled, lock_phase = analysis.lock_settle(reference, ring, PERIOD)
 
-        # data words, compared after the lock phase settled
+        # data words, from two words after the lock phase settled and the first bit has been received
+        # The lane starts near lock, so its settle can come before the first bit reaches the demux.
+        arrival = analysis.bit_origin(time, traces["rxp"] - traces["rxn"], UI, line_bits, 24 * UI)
+        start = max(settled, arrival + WORD) + 2 * WORD
         outputs = [traces[f"data_q{k}"] for k in range(4)]
-        words, read = analysis.demux_words(time, traces["data_clock"], outputs, half, settled + 2 * WORD)
+        words, read = analysis.demux_words(time, traces["data_clock"], outputs, half, start)
         if read.size < 16:
             raise BenchError("too few demux words after the lock phase settled")
         lag, errors, bits = analysis.compare_words(words, line_bits)
 
-        # edge words against the data around them
+        # edge words read at the same clock edges, judged at the data words' lag
         outputs = [traces[f"edge_q{k}"] for k in range(4)]
-        edges, _ = analysis.demux_words(time, traces["edge_clock"], outputs, half, settled + 2 * WORD)
-        _, edge_errors, edge_judged = analysis.edge_errors(edges, line_bits)
+        edges, edge_read = analysis.demux_words(time, traces["edge_clock"], outputs, half, start)
+        if edge_read.size != read.size or np.max(np.abs(edge_read - read)) > 1e-12:
+            raise BenchError("the edge words are not read at the data words' clock edges")
+        edge_errors, edge_judged = analysis.edge_errors(edges, line_bits, lag)
 
         # eye at the receiver pins over the compared bits
         differential = traces["rxp"] - traces["rxn"]
         height, width, origin, count = analysis.pin_eye(time, differential, UI, line_bits, lag, bits, 24 * UI)
         (self.folder / "eye_window.json").write_text(json.dumps(
             {"origin": origin, "count": count, "ui": UI, "corner": self.corner}))
+        # PRBS7 repeats every 127 bits, so a lag 127 short would pass the compare but place the eye too early
+        if not 0 < read[0] - origin < prbs.PERIOD * UI:
+            raise BenchError(f"the first compared bit reaches the pins {(read[0] - origin) * 1e9:.1f} ns "
+                             "before it is read, so the alignment lag is ambiguous")
 
         # setup and hold of both demuxes at the flop clocks that sample the slicers
         begin, end = read[0] - WORD, read[-1]
@@ -527,7 +566,15 @@ class Lane:
         figure("eye_height_mv", height)
         figure("eye_width_ui", width)
         figure("energy_pj_per_bit", energy)
+        if self.trained.eye_bits < bits:
+            print(f"lane: the model's eye took {self.trained.eye_bits} bits a lane, fewer than the {bits} compared")
+            failed("height_error_pct")
+            failed("width_error_pct")
+        else:
+            figure("height_error_pct", analysis.model_error_pct(self.trained.eye_height_mv, height))
+            figure("width_error_pct", analysis.model_error_pct(self.trained.eye_width_ui, width))
         figure("settle_ns", settled * 1e9)
+        figure("compare_start_ns", start * 1e9)
         figure("demux_setup_ps", margins["data"][0] * 1e12)
         figure("demux_hold_ps", margins["data"][1] * 1e12)
         figure("edge_demux_setup_ps", margins["edge"][0] * 1e12)
@@ -538,52 +585,79 @@ class Lane:
             figure(f"power_{name}_mw", value * 1e3)
         figure("power_bias_legs_mw", legs * 1e3)
         figure("lock_phase_ps", lock_phase * 1e12)
+        self.sampling(traces, line_bits, lag, bits, begin, end)
+
+    def sampling(self, traces, line_bits, lag, bits, begin, end):
+        """Data slicer clocks against the open eye at the slicer inputs, over the compared bits."""
+        time = traces.time
+        differential = traces["prep"] - traces["pren"]
+        try:
+            start = analysis.bit_origin(time, differential, UI, line_bits, 24 * UI) + lag * UI
+            instants = np.sort(np.concatenate([crossings(time, traces[clock], self.vdd / 2, "rise")
+                                               for clock in SLICER_CLOCKS]))
+            instants = instants[(instants >= start) & (instants <= start + bits * UI)]
+            error, before, after = analysis.sampling_margin(time, differential, UI, line_bits[lag:lag + bits],
+                                                            start, instants)
+        except WaveError as failure:
+            print(f"lane: no sampling margin: {failure}")
+            for name in ("sampling_error_ps", "open_before_clock_ps", "open_after_clock_ps"):
+                failed(name)
+            return
+        figure("sampling_error_ps", error * 1e12)
+        figure("open_before_clock_ps", before * 1e12)
+        figure("open_after_clock_ps", after * 1e12)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, default=270)
-    parser.add_argument("--lock-ns", type=float, default=300.0)
-    parser.add_argument("--code-ns", type=float, default=150.0)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--settle-run-ns", type=float, default=120.0,
+                        help="clock-path settling run, rounded up to whole clock periods")
+    parser.add_argument("--extend-run-ns", type=float, default=60.0,
+                        help="each further settling run, while the loop has not settled")
+    parser.add_argument("--extensions", type=int, default=2, help="further settling runs at most")
+    parser.add_argument("--allowance-ns", type=float, default=40.0,
+                        help="time the lane's own lock phase is given to settle before words are compared")
+    parser.add_argument("--words", type=int, default=64, help="demux words compared after settling")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Netlist()
-    lane = Lane(folder, netlist, arguments.bits, arguments.lock_ns, arguments.code_ns)
 
-    band, hertz = lane.band_search()
-    figure("band", band)
-    figure("ring_mhz", hertz / 1e6)
+    # block runs and training on the model, with their figures named apart
+    model = model_bench()
+    model.PREFIX = "model_"
+    try:
+        figures, model_seconds = model.model(folder)
+    except (model.BenchError, model.blocks.BlockError) as failure:
+        raise BenchError(f"model part: {failure}") from None
+    trained = trained_codes(figures)
+    if trained is None:
+        print("lane: training on the model did not end in error-free tracking, so the lane has no codes to start from")
+        for name in ROWS:
+            failed(name)
+        figure("cpu_model_s", model_seconds)
+        return 0
+    for name in ("band", "steer", "deemph"):
+        figure(f"trained_{name}", getattr(trained, name))
+    figure("trained_loop_voltage_v", trained.loop_voltage)
+    lane = Lane(folder, netlist, trained)
 
-    # eye centre at the slicer and lock phase at a probe code, side by side
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        data_job = pool.submit(lane.data_centre, band)
-        lock_job = pool.submit(lane.lock_run, "lock", band, PROBE_CODE, lane.lock_time)
-        centre, _ = data_job.result()
-        traces, edges, phase, slicer = lock_job.result()
-    figure("data_centre_ps", centre * 1e12)
-    figure("clock_settle_ns", settle_time(edges, phase) * 1e9)
-    steer, moved = lane.start_state(centre, traces, slicer)
-    figure("steer", steer)
+    # the ring takes its locked orbit on the clock path alone, and the lane starts from the end of that run
+    stop = np.ceil(arguments.settle_run_ns * 1e-9 / PERIOD - 1e-9) * PERIOD
+    more = np.ceil(arguments.extend_run_ns * 1e-9 / PERIOD - 1e-9) * PERIOD
+    state = lane.settling(stop, more, arguments.extensions)
 
-    # the lane starts from the end of a short run locked at the chosen code
-    traces, edges, phase, slicer = lane.lock_run("lock_code", band, steer, lane.code_time, moved)
-    error = (analysis.sampling_phase(slicer, UI) - centre + UI / 2) % UI - UI / 2
-    figure("sampling_error_ps", error * 1e12)
-    figure("code_settle_ns", settle_time(edges, phase) * 1e9)
-    state = {f"xlane.{node}": value for node, value in lane.state_at(traces, traces.time[-1]).items()}
-
-    traces, line_bits = lane.full_lane(band, steer, state)
+    # the bits compared, two words of alignment after settling and one word to read the last
+    stop = arguments.allowance_ns * 1e-9 + (arguments.words + 3) * WORD
+    traces, line_bits = lane.full_lane(state, stop)
+    figure("cpu_lane_s", lane.cpu["lane"])
     lane.analyse(traces, line_bits)
-    for step, seconds in lane.cpu.items():
-        figure(f"cpu_{step}_s", seconds)
-    figure("cpu_s", sum(lane.cpu.values()))
+    figure("cpu_model_s", model_seconds)
+    figure("cpu_s", model_seconds + sum(lane.cpu.values()))
     return 0
-
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, NetlistError, WaveError, prbs.PrbsError, KeyError, ValueError) as failure:
+    except (BenchError, NetlistError, WaveError, prbs.PrbsError, KeyError, ValueError, OSError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -19,21 +19,30 @@ from hawserclock.wave import WaveError, read_wrdata  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAVES = ["tx_predriver", "tx_segment", "tx_replica", "term50", "pad_esd", "rx_preamp", "rx_slicer",
-          "cml2cmos", "bias", "clk_receiver", "pll_xorpd", "pll_chargepump", "pll_loopfilter", "pll_ring"]
+LEAVES = ["tx_predriver", "tx_segment", "tx_replica", "tx_mux21", "clk_driver", "term50", "pad_esd", "rx_preamp",
+          "rx_slicer", "cml2cmos", "bias", "clk_receiver", "pll_xorpd", "pll_chargepump", "pll_loopfilter", "pll_ring"]
 TARGET_HZ = 400e6
 BANDS = 16
 TUNE_VOLTS = [-0.1, 0.1]
 RING_STOP = 12e-9
 RING_FROM = 5e-9
-# units of pd0 to pd3, all with the sign low
-DETECTOR_UNITS = [8, 7, 4, 1]
+# units of pd0 to pd3, all with the sign low, and whether each one's ring phases slide later or earlier
+DETECTORS = [(8, "later"), (8, "earlier"), (4, "later"), (4, "earlier")]
 # the reference coupling of the detectors settles with a time constant of about 4 ns
 SETTLE_NS = 14.0
 RAMP_NS = 27.5
 RAMP_PS = 2750.0
+TRANSMIT_STOP = 7.5e-9
+TRANSMIT_FROM = 2.5e-9
+# whole UIs of serializer latency, assumed; the bench simulates the fraction of a UI after the clock edge
+SERIALIZER_WHOLE_UI = 2
+UI_PS = 1250.0
 FAILURES = (r"^\s*error", r"timestep too small", r"stepping failed", r"iteration limit", r"aborted",
             r"could not find", r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
+
+
+# the lane bench runs this bench first and sets a prefix, so that none of these figures is read as one of its own
+PREFIX = ""
 
 
 class BenchError(RuntimeError):
@@ -43,7 +52,7 @@ class BenchError(RuntimeError):
 def figure(name, value):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
+    print(f"{PREFIX}{name} = {value:.6g}", flush=True)
 
 
 class Spice:
@@ -236,7 +245,8 @@ def receiver_deck(spice):
               "ac dec 40 1e6 20e9",
               "let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
               "let cin = mag(i(vip) / (v(inp) - v(inn)) * 2) / (2 * pi * real(frequency))",
-              "wrdata preamp.txt gain cin",
+              "let sense = real((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+              "wrdata preamp.txt gain cin sense",
               "ac lin 1 1e6 1e6"]
     for index in range(resistors):
         lines += [f"let value = real(1 / (-i(vlfr{index})))", f'echo "resistor {index} = $&value"']
@@ -267,10 +277,46 @@ def small_runs(spice):
 
     deck, resistors, capacitors = receiver_deck(spice)
     text = spice.run("receiver", deck)
-    sweep = blocks.read_sweep(spice.folder / "preamp.txt", ("frequency", "gain", "cin"))
+    sweep = blocks.read_sweep(spice.folder / "preamp.txt", ("frequency", "gain", "cin", "sense"))
     ohms = echoed(text, "resistor", resistors)
     farads = echoed(text, "capacitor", capacitors)
-    return levels, (sweep["frequency"], sweep["gain"], sweep["cin"]), (ohms, farads)
+    return levels, (sweep["frequency"], sweep["gain"], sweep["cin"], sweep["sense"]), (ohms, farads)
+
+
+# transmit timing: data and clock drivers from the transmit clock to their pads
+
+def transmit_deck(spice):
+    lines = [f"hawserclock transmit timing at {spice.corner}"]
+    lines += spice.includes("benches/reference.spice", "benches/tx_clock.spice", "circuits/tx_driver.spice")
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "xref iref 0 bench_iref",
+        "xbias iref replica 0 0 0 0 0 0 0 0 vdd 0 bias",
+        "xclk ck ckb vdd 0 bench_tx_clock",
+        "* alternating data, so that every ck edge starts a bit at the pads",
+        "xmain vdd 0 ck ckb main vdd 0 tx_mux21",
+        "xpost 0 vdd ck ckb post vdd 0 tx_mux21",
+        "xdrv main post 0 0 0 0 replica txp txn vbp vdd 0 tx_driver",
+        "xclkdrv ck ckb vbp ctxp ctxn vdd 0 clk_driver",
+    ]
+    # each pad carries its own termination and esd, and the line is a second 50 ohm
+    for pad in ("txp", "txn", "ctxp", "ctxn"):
+        lines += [f"xt{pad} {pad} vdd 0 term50", f"xl{pad} {pad} vdd 0 term50", f"xe{pad} {pad} vdd 0 pad_esd"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {TRANSMIT_STOP * 1e9:g}n 0 5p",
+              "wrdata transmit.txt v(ck) v(txp) v(txn) v(ctxp) v(ctxn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transmit_run(spice):
+    """Delays in s from a ck edge to a data bit boundary and from a rising ck edge to the rising forwarded clock."""
+    spice.run("transmit", transmit_deck(spice))
+    time, (ck, txp, txn, ctxp, ctxn) = spice.traces("transmit.txt", 5)
+    data = blocks.edge_delay(blocks.crossings(time, ck, spice.vdd / 2, "both"),
+                             blocks.crossings(time, txp - txn, 0.0, "both"), TRANSMIT_FROM)
+    clock = blocks.edge_delay(blocks.crossings(time, ck, spice.vdd / 2, "rise"),
+                              blocks.crossings(time, ctxp - ctxn, 0.0, "rise"), TRANSMIT_FROM)
+    return data, clock
 
 
 # detector curve: clock receiver, four detectors and the pump, ring phases sliding over one period
@@ -298,14 +344,16 @@ def detector_deck(spice):
         "xreceiver inp inn clock_receiver refp refn vdd 0 clk_receiver",
         "",
         "* Every detector gets its own copy of ring phases 0 and 4, so all curves are taken at the same",
-        "* moments and share whatever is left of the settling. The copies slide later over the ramp.",
-        f"vphi phi 0 pwl(0 0 {SETTLE_NS:g}n 0 {stop:g}n {RAMP_PS:g})",
+        "* moments and share whatever is left of the settling. The detector output lags its phase by",
+        "* several ns, so half the copies slide later and half earlier, and the bench takes the mean.",
+        f"vlater later 0 pwl(0 0 {SETTLE_NS:g}n 0 {stop:g}n {RAMP_PS:g})",
+        f"vearlier earlier 0 pwl(0 {RAMP_PS:g} {SETTLE_NS:g}n {RAMP_PS:g} {stop:g}n 0)",
     ]
-    for index, units in enumerate(DETECTOR_UNITS):
+    for index, (units, direction) in enumerate(DETECTORS):
         for side, offset in (("p", 0), ("n", 4)):
             node = f"ph{index}{side}"
             lines += [f"b{node} r{node} 0 v = {{vdd}} - 0.2 - 0.225 * (1 - tanh(3 * sin(2 * pi * "
-                      f"(time / 2.5n - v(phi) / 2500 - {offset} / 8))))",
+                      f"(time / 2.5n - v({direction}) / 2500 - {offset} / 8))))",
                       f"xr{node} r{node} {node} 0 rppd w=2u l=6.2u b=0",
                       f"c{node} {node} 0 100f"]
         weights = " ".join("vdd" if bit < units else "0" for bit in range(8))
@@ -323,8 +371,8 @@ def detector_deck(spice):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {stop:g}n 0 10p",
-        "wrdata detector.txt v(inp) v(inn) v(refp) v(refn) v(ph0p) v(ph0n) i(vdiff) "
-        + " ".join(f"i(vsp{index}) i(vsn{index})" for index in range(len(DETECTOR_UNITS))),
+        "wrdata detector.txt v(inp) v(inn) v(refp) v(refn) v(ph0p) v(ph0n) v(ph1p) v(ph1n) i(vdiff) "
+        + " ".join(f"i(vsp{index}) i(vsn{index})" for index in range(len(DETECTORS))),
         ".endc",
         ".end",
     ]
@@ -332,33 +380,39 @@ def detector_deck(spice):
 
 
 def detector_run(spice):
-    """Per-unit curves keyed by (units, sign), the pump's share of the detector current and the receiver delay.
+    """Per-unit curves keyed by (units, sign), the zeros of both sweeps at 8 units, the pump's share of the
+    detector current and the receiver delay.
 
     Only sign-low curves are run. The sign swaps the outputs, so a sign-high curve is taken as the
     sign-low one negated.
     """
     spice.run("detector", detector_deck(spice))
-    count = len(DETECTOR_UNITS)
-    time, columns = spice.traces("detector.txt", 7 + 2 * count)
-    inp, inn, refp, refn, ph0, ph4, pump = columns[:7]
+    count = len(DETECTORS)
+    time, columns = spice.traces("detector.txt", 9 + 2 * count)
+    inp, inn, refp, refn, later_p, later_n, earlier_p, earlier_n, pump = columns[:9]
     keep = time >= (SETTLE_NS - 1.0) * 1e-9
-    currents = {"pump": pump[keep]}
     # a sense current flows from the detector into the pump input, so p less n is the current into vcp
-    for index in range(count):
-        currents[index] = (columns[7 + 2 * index] - columns[8 + 2 * index])[keep]
-    lags, means = blocks.window_means(time[keep], (refp - refn)[keep], (ph0 - ph4)[keep], currents)
+    currents = {index: (columns[9 + 2 * index] - columns[10 + 2 * index])[keep] for index in range(count)}
+    swept = {}
+    for direction, ring in (("later", later_p - later_n), ("earlier", earlier_p - earlier_n)):
+        lags, means = blocks.window_means(time[keep], (refp - refn)[keep], ring[keep], {**currents, "pump": pump[keep]})
+        for index, (units, way) in enumerate(DETECTORS):
+            if way == direction:
+                swept[(units, way)] = blocks.unit_curve(lags, means[index] * 1e6, units, 0, 0.0)
+    # the pump carries the sum of all four detectors
+    pump_share = float(np.ptp(means["pump"]) / np.ptp(sum(means[index] for index in range(count))))
     pins = blocks.crossings(time[keep], (inp - inn)[keep], 0.0, "rise")
     references = blocks.crossings(time[keep], (refp - refn)[keep], 0.0, "rise")
     delays = [reference - pins[pins < reference][-1] for reference in references if np.any(pins < reference)]
     if len(delays) < 4:
         raise BenchError("too few clock edges to time the clock receiver")
     curves = {}
-    for index, units in enumerate(DETECTOR_UNITS):
-        curve = blocks.unit_curve(lags, means[index] * 1e6, units, 0, 0.0)
+    for units in sorted({units for units, _ in DETECTORS}):
+        curve = blocks.swept_curve(swept[(units, "later")], swept[(units, "earlier")])
         curves[(units, 0)] = curve
         curves[(units, 1)] = curve
-    total = sum(means[index] for index in range(count))
-    return curves, float(np.ptp(means["pump"]) / np.ptp(total)), float(np.mean(delays))
+    sweeps = (blocks.curve_zero(swept[(8, "later")]), blocks.curve_zero(swept[(8, "earlier")]))
+    return curves, sweeps, pump_share, float(np.mean(delays))
 
 
 # training on the model
@@ -441,14 +495,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-training", action="store_true", help="stop after the block runs")
     arguments = parser.parse_args()
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    model(Path(os.environ["SIGNOFF_DIR"]), not arguments.no_training)
+    return 0
+
+
+def model(folder, train=True):
+    """Block runs, the parameter file and, with train, training on the model.
+
+    Returns the figures of the wrong-band case (None without training) and the CPU seconds spent.
+    """
     spice = Spice(folder)
 
     # ring runs in one stream, block deck then detector curve in the other
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring_job = pool.submit(ring_table, spice)
         levels, preamp, filter_values = small_runs(spice)
-        curves, pump_gain, receiver_delay = detector_run(spice)
+        data_delay, clock_delay = transmit_run(spice)
+        curves, sweeps, pump_gain, receiver_delay = detector_run(spice)
         table, measured, band, gain_hz, converter = ring_job.result()
 
     for index, hertz in enumerate(table):
@@ -458,13 +521,20 @@ def main():
     figure("kvco_mhz_per_v", gain_hz / 1e6)
     figure("cml2cmos_delay_ps", converter * 1e12)
 
+    latency = SERIALIZER_WHOLE_UI * UI_PS + data_delay * 1e12
+    figure("data_driver_delay_ps", data_delay * 1e12)
+    figure("serializer_latency_ps", latency)
+    figure("clock_driver_delay_ps", clock_delay * 1e12)
+
     swing, taps = blocks.driver_taps(levels)
     figure("driver_swing_mvppd", swing * 1e3)
     for code in (0, 4, 8, 15):
         figure(f"deemphasis_db_k{code}", blocks.deemphasis_db(taps[code]))
 
-    frequency, gain, cin = preamp
+    frequency, gain, cin, sense = preamp
     preamp_gain, bandwidth = blocks.preamp_response(frequency, gain)
+    # outputs that invert the data show as a negative gain
+    preamp_gain *= blocks.preamp_sign(frequency, gain, sense)
     input_ff = float(np.interp(400e6, frequency, cin)) * 1e15
     figure("preamp_gain", preamp_gain)
     figure("preamp_bandwidth_mhz", bandwidth / 1e6)
@@ -484,11 +554,17 @@ def main():
     for (units, sign), zero in sorted(zeros.items()):
         if sign == 0 and units != 8:
             figure(f"unit_zero_shift_ps_u{units}", (zero - zeros[(8, 0)] + 1250) % 2500 - 1250)
+    # half the distance between the zeros of the two sweeps is the detector's output lag in phase
+    figure("sweep_zero_later_ps", sweeps[0])
+    figure("sweep_zero_earlier_ps", sweeps[1])
+    figure("sweep_lag_ps", ((sweeps[0] - sweeps[1] + 1250) % 2500 - 1250) / 2)
     figure("pump_gain", pump_gain)
     figure("detector_unit_ua", unit)
     figure("clock_receiver_delay_ps", receiver_delay * 1e12)
 
     simulated = {
+        "serializer_latency_ps": [latency],
+        "clock_driver_delay_ps": [clock_delay * 1e12],
         "ring_band_mhz": [hertz / 1e6 for hertz in table],
         "ring_kvco_mhz_per_v": [gain_hz / 1e6],
         "cml2cmos_delay_ps": [converter * 1e12],
@@ -506,7 +582,8 @@ def main():
     notes = [
         f"corner {spice.corner}, schematic, ngspice",
         f"ring bands {' '.join(str(k) for k in measured)} simulated, the rest with the period interpolated in code",
-        "steer table from detector curves at 8, 7, 4 and 1 units, other unit counts interpolated, sign high taken as negation",
+        "steer table from the detector curve at 8 units, the mean of sweeps later and earlier, sign high taken as negation",
+        f"serializer latency {SERIALIZER_WHOLE_UI} UI (assumed) plus the simulated clock edge to pad delay",
         "channel responses and clock line delay from the board model, as in the nominal file",
     ]
     params = folder / "model.params"
@@ -515,18 +592,21 @@ def main():
         figure(f"cpu_{name}_s", seconds)
     spent = sum(spice.cpu.values())
 
-    if not arguments.no_training:
+    trained, modelled = None, 0.0
+    if train:
         results, build_seconds, run_seconds = training(folder, params)
         report(results)
+        trained = results["wrong_band"]
+        modelled = build_seconds + run_seconds
         figure("logic_build_cpu_s", build_seconds)
-        figure("model_cpu_s", build_seconds + run_seconds)
+        figure("model_cpu_s", modelled)
     figure("cpu_s", spent)
-    return 0
+    return trained, spent + modelled
 
 
 def failed(name):
     """A row that the run could not reach, printed as a failed measure so that it counts as unmet."""
-    print(f"{name} = failed", flush=True)
+    print(f"{PREFIX}{name} = failed", flush=True)
 
 
 def report(results):

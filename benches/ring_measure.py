@@ -8,6 +8,9 @@ import numpy as np
 TARGET_MHZ = 400.0
 BANDS = 16
 
+# the start-up window is 5.5 periods long, so that it holds five rising crossings and four whole periods
+PERIODS_JUDGED = 4
+
 
 class MeasureError(Exception):
     pass
@@ -240,22 +243,49 @@ def settle_time(time, difference, tail, settle):
     return float(settled)
 
 
+def judging_window(time, difference, periods=PERIODS_JUDGED):
+    """Samples of the last periods of the run, with the period taken from its last rising crossings."""
+    edges = crossings(time, difference, rising=True)
+    if len(edges) < periods:
+        raise MeasureError(f"only {len(edges)} rising crossings over the whole run, the ring is not running")
+    cycle = float(np.median(np.diff(edges[-periods:])))
+    length = (periods + 1.5) * cycle
+    if time[-1] - length < time[0]:
+        raise MeasureError(f"run of {1e9 * (time[-1] - time[0]):.1f} ns is shorter than the judging window "
+                           f"of {1e9 * length:.1f} ns")
+    return time >= time[-1] - length
+
+
 def start_report(folder, supply, settle=0.9):
     cases = sorted(glob.glob(os.path.join(folder, "start_*.txt")))
     if len(cases) < 4:
         raise MeasureError(f"only {len(cases)} start-up cases")
     times = []
+    frequencies = []
     for path in cases:
+        name = os.path.basename(path)
         table = read_table(path)
+        missing = [f"v(ph{j})" for j in range(8) if f"v(ph{j})" not in table]
+        if missing:
+            raise MeasureError(f"{name}: no column {missing[0]}")
         time = table["time"]
         phases = [table[f"v(ph{j})"] for j in range(8)]
-        tail = time >= time[-1] - 8e-9
-        errors, _ = spacing_errors(time[tail], [phase[tail] for phase in phases])
+        difference = phases[0] - phases[4]
+        try:
+            tail = judging_window(time, difference)
+            inside = len(crossings(time[tail], difference[tail], rising=True))
+            if inside < PERIODS_JUDGED + 1:
+                raise MeasureError(f"only {inside} rising crossings in the judging window, the period changed late")
+            errors, cycle = spacing_errors(time[tail], [phase[tail] for phase in phases])
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}")
         if abs(worst(errors)) > 30e-12:
-            raise MeasureError(f"{os.path.basename(path)}: wrong mode, spacing error {worst(errors) * 1e12:.0f} ps")
-        times.append(settle_time(time, phases[0] - phases[4], tail, settle))
+            raise MeasureError(f"{name}: wrong mode, spacing error {worst(errors) * 1e12:.0f} ps")
+        times.append(settle_time(time, difference, tail, settle))
+        frequencies.append(1e-6 / cycle)
     emit("start_worst_ns", 1e9 * max(times))
     emit("start_cases", len(times))
+    emit("start_freq_mhz", min(frequencies))
 
 
 def main(argv):

@@ -16,6 +16,7 @@ xdut vcp vcn b0 b1 b2 b3 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 c0 c4 cd vring vd
 .ic v(ph0)={i0} v(ph1)={i1} v(ph2)={i2} v(ph3)={i3} v(ph4)={i4} v(ph5)={i5} v(ph6)={i6} v(ph7)={i7}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -29,7 +30,7 @@ alterparam i5=0.739
 alterparam i6=1.062
 alterparam i7=0.727
 reset
-tran 10p 20n
+tran 10p 30n
 wrdata start_1.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
 alterparam i0=0.609
@@ -41,7 +42,7 @@ alterparam i5=0.983
 alterparam i6=0.550
 alterparam i7=0.444
 reset
-tran 10p 20n
+tran 10p 30n
 wrdata start_2.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
 * every phase at 1.14 v, ph0 1 mv low
@@ -54,7 +55,7 @@ alterparam i5=1.14
 alterparam i6=1.14
 alterparam i7=1.14
 reset
-tran 10p 20n
+tran 10p 30n
 wrdata start_3.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
 * first half high, second half 0.6 v lower, the state a latched ring would hold
@@ -67,7 +68,7 @@ alterparam i5=0.54
 alterparam i6=0.54
 alterparam i7=0.54
 reset
-tran 10p 20n
+tran 10p 30n
 wrdata start_4.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
 * every node at 0 v with the supply on, ph0 1 mv up
@@ -80,7 +81,7 @@ alterparam i5=0
 alterparam i6=0
 alterparam i7=0
 reset
-tran 10p 20n uic
+tran 10p 30n uic
 wrdata start_5.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc
 .end

@@ -32,9 +32,19 @@ op
 let cm_out = (v(outp) + v(outn)) / 2
 let vsd_pair = v(xpre.tail) - v(outp)
 let vsd_tail = v(vdd) - v(xpre.tail)
+let vdsat_pair = @n.xpre.xm6.nsg13_lv_pmos[vdss]
+let vdsat_tail = @n.xpre.xm4.nsg13_lv_pmos[vdss]
+let vdsat_sink = @n.xpre.xm8.nsg13_lv_nmos[vdss]
+let margin_pair = vsd_pair - vdsat_pair
+let margin_tail = vsd_tail - vdsat_tail
+let margin_sink = v(outp) - vdsat_sink
 echo "preamp_out_cm_v = $&cm_out"
 echo "preamp_vsd_pair_v = $&vsd_pair"
 echo "preamp_vsd_tail_v = $&vsd_tail"
+echo "preamp_vdsat_pair_v = $&vdsat_pair"
+echo "preamp_pair_margin_v = $&margin_pair"
+echo "preamp_tail_margin_v = $&margin_tail"
+echo "preamp_sink_margin_v = $&margin_sink"
 
 ac dec 40 1e6 20e9
 let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))

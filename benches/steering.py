@@ -3,8 +3,9 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from hawserclock import codes  # noqa: E402
 from hawserclock.lane_netlist import NetlistError, subckt_ports  # noqa: E402
-from hawserclock.steering import SteeringError, lock_delays, settled_phase, steering_figures, window_phase  # noqa: E402
+from hawserclock.spice import BenchError, Corner, figure, level, run, wrap  # noqa: E402
+from hawserclock.steering import (SteeringError, lock_delays, segment_length, settled_phase,  # noqa: E402
+                                  start_offset, step_response, steering_figures, window_phase)
 from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 2500.0
@@ -24,110 +27,75 @@ PAIRS = [(0, 1), (6, 7), (16, 17), (22, 23), (32, 33), (38, 39), (56, 57), (62, 
 TOLERANCE = 2.0
 WINDOW = 20e3
 EDGE = 50.0
-LEAVES = ["term50", "pad_esd", "channel", "clk_driver", "tx_replica", "bias", "cml2cmos",
-          "clk_receiver", "pll_xorpd", "pll_chargepump", "pll_loopfilter", "pll_ring"]
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FAILURES = (r"^\s*error", r"timestep too small", r"stepping failed", r"iteration limit", r"aborted",
-            r"could not find", r"unknown subckt", r"no such vector", r"not found")
+FILTER_NODES = ["vcp", "vcn", "xpll.xfilter.zerop", "xpll.xfilter.zeron"]
+LEAVES = ["term50", "pad_esd", "bias", "cml2cmos", "clk_receiver", "pll_xorpd", "pll_chargepump",
+          "pll_loopfilter", "pll_ring"]
 
 # ph0 locks a quarter period before the received clock at code 0, and a code moves it one step earlier
 QUADRATURE = 3 * PERIOD / 4
-# code 0 alone first, from the receiver delay and quadrature, to find where it locks
-PROBE_NS = 120.0
-HOLD_NS = 110.0
-STEP_HOLD_NS = 120.0
+# code 0 locked 107 to 112 ps after the quadrature point at tt and ss_hot, but a ring state taken from
+# the ring-alone run comes out 100 to 104 ps later than placed, because the detectors change the shape
+# of the loaded ring's waveforms, so the two nearly cancel
+QUADRATURE_SHIFT = 10.0
+
+# segment lengths in ns
+CODE0_NS = 150.0
+STEP0_NS = 200.0
+FIRST_NS = 100.0
+STEP_MARGIN = 1.15
+STEP_SHORTEST_NS = 100.0
+STEP_LONGEST_NS = 260.0
+RETRY_FIRST_NS = 60.0
+RETRY_STEP = 1.3
+WORKERS = 2
+
+# without a clamp the filter took a kick of some 7 mV in the first 5 ns, most likely from the detector
+# outputs, which start at the operating point of one instant of the cycle, and the loop was still
+# ringing it out 90 ns later, so vcp and vcn are held at their start levels for the first 10 ns
+CLAMP = 10e3
+CLAMP_RAMP = 500.0
+CLAMP_SIEMENS = 0.1
+
+# the loop has hardly moved the phase in the first cycles, so their mean is where the start state put it
+EARLY_SKIP = 2e3
+EARLY_SPAN = 6e3
+
 TUNE_VOLTS = 0.1
-TUNE_TRIES = 4
+TUNE_TRIES = 5
 TUNE_TOLERANCE = 0.002
-COMMON_TOLERANCE = 0.005
-RING_NS = 24.0
 BAND_NS = 16.0
+RING_NS = 20.0
+HELD_NS = 24.0
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figure(name, value):
-    if not np.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def wrap(text, width=100):
-    lines, line = [], ""
-    for word in text.split():
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-class Netlist:
-    def __init__(self):
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.cells = Path(os.environ["SIGNOFF_NETLIST"])
-        for path in (self.header, self.cells):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        present = {name.lower() for name in
-                   re.findall(r"^\s*\.subckt\s+(\S+)", self.cells.read_text(), re.M | re.I)}
-        missing = [leaf for leaf in LEAVES if leaf not in present]
-        if missing:
-            raise BenchError("not in the netlist: " + " ".join(missing))
-        self.pll = ROOT / "circuits" / "pll.spice"
-        self.kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-        for path in (self.pll, self.kit):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        self.pll_ports = subckt_ports(self.pll.read_text(), "pll")
-
-    def includes(self):
-        lines = [f".include {self.header}", f".include {self.cells}", f".include {self.kit}"]
-        lines += [f".include {ROOT / 'benches' / name}" for name in ("reference.spice", "tx_clock.spice",
-                                                                      "ring_wire.spice")]
-        return lines + [f".include {self.pll}"]
+# forwarded clock as the lane's receive pads see it, 220 mvppd at 100 mv common mode with about 45 ps edges
+CLOCK = ["bclkp srcp 0 v = 0.2 + 0.11 * tanh(20 * sin(2 * pi * time / 2.5n))",
+         "bclkn srcn 0 v = 0.2 - 0.11 * tanh(20 * sin(2 * pi * time / 2.5n))",
+         "rsrcp srcp crxp 50",
+         "rsrcn srcn crxn 50",
+         "xt_crxp crxp vdd_other 0 term50", "xe_crxp crxp vdd_other 0 pad_esd",
+         "xt_crxn crxn vdd_other 0 term50", "xe_crxn crxn vdd_other 0 pad_esd"]
 
 
 def ring_loads():
     """Sixteen cml2cmos inputs on every phase, grouped as in the lane, each output with its slicer-pin load."""
     pairs = [(0, 4), (4, 0), (2, 6), (6, 2), (1, 5), (5, 1), (3, 7), (7, 3)]
-    lines = []
+    lines = ["xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring_wire"]
     for index, (plus, minus) in enumerate(pairs):
         lines.append(f"xload{index} ph{plus} ph{minus} load{index} vdd_other 0 cml2cmos m=8")
         lines.append(f"cload{index} load{index} 0 {53 * 8}f")
     return lines
 
 
-def forwarded_clock():
-    """Bench clock into clk_driver, through the channel, with term50 and pad_esd on every pad."""
-    lines = ["xclk ck ckb vdd_bench 0 bench_tx_clock",
-             "xrep ibias_replica vbp vdd_clock 0 tx_replica",
-             "xclkdrv ck ckb vbp ctxp ctxn vdd_clock 0 clk_driver",
-             "xchannel txp txn rxp rxn ctxp ctxn crxp crxn lnp lnn lfp lfn rnp rnn rfp rfn 0 channel"]
-    for pad in ("ctxp", "ctxn", "crxp", "crxn", "txp", "txn", "rxp", "rxn",
-                "lnp", "lnn", "lfp", "lfn", "rnp", "rnn", "rfp", "rfn"):
-        lines += [f"xt_{pad} {pad} vdd_other 0 term50", f"xe_{pad} {pad} vdd_other 0 pad_esd"]
-    return lines
-
-
 def supplies():
-    return [f"v{name} vdd_{name} 0 {{vdd}}" for name in ("bench", "clock", "pll", "other")]
+    return [f"v{name} vdd_{name} 0 {{vdd}}" for name in ("pll", "other")]
 
 
 def bias_lines():
-    # no preamp in this deck, so its bias leg ends in a resistor
+    # neither replica nor preamp in this deck, so their legs end in sources at their usual gate level
     return ["xiref ibias 0 bench_iref",
             "xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2",
             "+ ibias_pd3 ibias_pump ibias_ring vdd_pll 0 bias",
-            "rpreamp ibias_preamp 0 6k"]
+            "vreplica ibias_replica 0 0.6", "vpreamp ibias_preamp 0 0.6"]
 
 
 def band_lines(band):
@@ -149,7 +117,7 @@ def steer_lines(first, second, switch):
 
 def pll_instance(ports):
     nets = {"inp": "crxp", "inn": "crxn", "clock_receiver": "ibias_receiver", "charge_pump": "ibias_pump",
-            "ring": "ibias_ring", "vdd": "vdd_pll", "vss": "0", "hold": "0"}
+            "ring": "ibias_ring", "vdd": "vdd_pll", "vss": "0", "hold": "hold"}
     for index in range(4):
         nets[f"xorpd{index}"] = f"ibias_pd{index}"
     for port in ports:
@@ -184,33 +152,28 @@ class Reading:
 
 
 class Bench:
-    def __init__(self, folder, netlist):
+    def __init__(self, folder, corner):
         self.folder = folder
-        self.netlist = netlist
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.lock = threading.Lock()
         self.cpu = 0.0
         self.runs = 0
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.simulated = 0.0
+        self.pll = ROOT / "circuits" / "pll.spice"
+        self.pll_ports = subckt_ports(self.pll.read_text(), "pll")
+
+    def includes(self):
+        return self.corner.includes("benches/reference.spice", "benches/ring_wire.spice", "circuits/pll.spice")
 
     def run(self, name, deck, vectors, stop):
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(deck) + "\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        self.cpu += usage.ru_utime + usage.ru_stime
-        self.runs += 1
-        code = os.waitstatus_to_exitcode(status)
-        text = log.read_text(errors="replace")
-        if code != 0:
-            raise BenchError(f"{name}: ngspice exited {code}, see {log}")
-        for pattern in FAILURES:
-            hit = re.search(pattern, text, re.I | re.M)
-            if hit:
-                line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
-                raise BenchError(f"{name}: {line.strip()} (see {log})")
+        deck = [f"hawserclock steering {name} at {self.corner.name}"] + self.includes() + deck
+        deck += control(stop, vectors, f"{name}.txt")
+        _, spent = run(self.folder, name, "\n".join(deck) + "\n")
+        with self.lock:
+            self.cpu += spent
+            self.runs += 1
+            self.simulated += stop / 1e3
         raw = read_wrdata(self.folder / f"{name}.txt")
         if len(raw) != len(vectors):
             raise BenchError(f"{name}: {len(raw)} vectors written, {len(vectors)} asked for")
@@ -219,33 +182,17 @@ class Bench:
             raise BenchError(f"{name}: transient ended at {traces.time[-1]:.6g} ps, not {stop:.6g} ps")
         return traces
 
-    def free_ring(self, name, band, volts, common, clock_path, stop_ns):
+    def free_ring(self, name, band, volts, common, stop_ns):
         """The ring and its loads alone, with vcp and vcn held by bench sources."""
-        deck = [f"hawserclock steering {name} at {self.corner}"] + self.netlist.includes() + supplies()
-        deck += bias_lines() + band_lines(band)
+        deck = supplies() + bias_lines() + band_lines(band)
         deck += [f"vcp vcp 0 {common + volts / 2:.6g}", f"vcn vcn 0 {common - volts / 2:.6g}",
-                 "xring vcp vcn b0 b1 b2 b3 ibias_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_pll 0 pll_ring",
-                 "xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring_wire"]
-        deck += ring_loads()
+                 "xring vcp vcn b0 b1 b2 b3 ibias_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_pll 0 pll_ring"]
+        deck += ring_loads() + [".ic v(ph0)={vdd} v(ph4)={vdd-0.55}"]
         vectors = [f"v(ph{k})" for k in range(8)]
-        if clock_path:
-            deck += forwarded_clock()
-            deck += ["xreceiver crxp crxn ibias_receiver refp refn vdd_pll 0 clk_receiver"]
-            # detector reference inputs as the receiver's load, their own outputs into a held filter
-            for index in range(4):
-                units = 8 if index == 0 else 0
-                weights = " ".join("vdd_pll" if bit < units else "0" for bit in range(8))
-                deck.append(f"xpd{index} refp refn ph{index} ph{index + 4} {weights} 0 ibias_pd{index} ip in "
-                            f"vdd_pll 0 pll_xorpd")
-            deck += ["xpump ip in ibias_pump pvcp pvcn vdd_pll 0 pll_chargepump",
-                     "xfilter pvcp pvcn vdd_pll vdd_pll 0 pll_loopfilter"]
-            vectors += ["v(crxp)", "v(crxn)", "v(refp)", "v(refn)", "v(pvcp)", "v(pvcn)"]
-        deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55}"]
         stop = stop_ns * 1e3
-        deck += control(stop, vectors, f"{name}.txt")
         traces = self.run(name, deck, vectors, stop)
         edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
-        edges = edges[edges > (stop / 2 if clock_path else 4e3)]
+        edges = edges[edges > stop / 4]
         if edges.size < 3:
             raise BenchError(f"{name}: the ring does not oscillate")
         megahertz = 1e6 * (edges.size - 1) / (edges[-1] - edges[0])
@@ -256,7 +203,7 @@ class Bench:
 
         def frequency(band):
             if band not in measured:
-                measured[band] = self.free_ring(f"band{band}", band, 0.0, self.vdd / 2, False, BAND_NS)[0]
+                measured[band] = self.free_ring(f"band{band}", band, 0.0, self.vdd / 2, BAND_NS)[0]
                 figure(f"band{band}_mhz", measured[band])
             return measured[band]
 
@@ -270,122 +217,244 @@ class Bench:
                 return best, frequency(best)
             best = min(neighbours, key=lambda band: abs(frequency(band) - TARGET_MHZ))
 
-    def tune(self, band, centre):
-        """vcp - vcn for 400 MHz by secant steps, at the common mode that the held pump settles to.
+    def held(self, band):
+        """The whole pll at code 0 with hold high: pump common mode, pad phase, receiver delay and ring frequency."""
+        deck = supplies() + bias_lines() + CLOCK + band_lines(band) + steer_lines(0, 0, 0.0)
+        deck += ["vhold hold 0 {vdd}", pll_instance(self.pll_ports)] + ring_loads()
+        deck += [".ic v(ph0)={vdd} v(ph4)={vdd-0.55}"]
+        vectors = ["v(crxp)", "v(crxn)", "v(xpll.refp)", "v(xpll.refn)", "v(vcp)", "v(vcn)", "v(ph0)", "v(ph4)"]
+        stop = HELD_NS * 1e3
+        traces = self.run("held", deck, vectors, stop)
+        late = traces.time > stop / 2
+        common = float(np.mean(traces["v(vcp)"][late] + traces["v(vcn)"][late]) / 2)
+        pads = crossings(traces.time[late], (traces["v(crxp)"] - traces["v(crxn)"])[late], 0.0, "rise")
+        received = crossings(traces.time[late], (traces["v(xpll.refp)"] - traces["v(xpll.refn)"])[late],
+                             0.0, "rise")
+        ring = crossings(traces.time[late], (traces["v(ph0)"] - traces["v(ph4)"])[late], 0.0, "rise")
+        if pads.size < 3 or received.size < 3:
+            raise BenchError("held: the forwarded clock does not reach the receiver")
+        if ring.size < 3:
+            raise BenchError("held: the ring does not oscillate")
+        megahertz = 1e6 * (ring.size - 1) / (ring[-1] - ring[0])
+        return common, np.mod(pads[-1], PERIOD), np.mod(received[-1] - pads[-1], PERIOD), megahertz
 
-        The pump and filter run beside the ring with hold high, so their common mode is read in the
-        same run, and a run counts only once the ring was held at that common mode.
+    def tune(self, band, common, loaded):
+        """vcp - vcn for 400 MHz by secant steps on the ring alone, at the held pump's common mode.
+
+        The detectors load the ring, which the ring-only runs leave out, so the target is scaled by the
+        ratio of the two frequencies at vcp = vcn.
         """
-        points = [(0.0, centre)]
-        volts = TUNE_VOLTS if centre < TARGET_MHZ else -TUNE_VOLTS
-        common = self.vdd / 2
-        for attempt in range(TUNE_TRIES):
-            megahertz, traces, edges = self.free_ring(f"tune{attempt}", band, volts, common, True, RING_NS)
-            late = traces.time > traces.time[-1] / 2
-            pump = float(np.mean(traces["v(pvcp)"][late] + traces["v(pvcn)"][late]) / 2)
+        alone = self.free_ring("tune0", band, 0.0, common, RING_NS)[0]
+        target = TARGET_MHZ * alone / loaded
+        figure("tune0_mhz", alone)
+        points = [(0.0, alone)]
+        volts = TUNE_VOLTS if alone < target else -TUNE_VOLTS
+        for attempt in range(1, TUNE_TRIES + 1):
+            megahertz, traces, edges = self.free_ring(f"tune{attempt}", band, volts, common, RING_NS)
             figure(f"tune{attempt}_mv", volts * 1e3)
             figure(f"tune{attempt}_mhz", megahertz)
-            figure(f"tune{attempt}_common_mv", pump * 1e3)
-            if abs(megahertz / TARGET_MHZ - 1) <= TUNE_TOLERANCE and abs(pump - common) <= COMMON_TOLERANCE:
-                return volts, common, traces, edges
-            common = pump
+            if abs(megahertz / target - 1) <= TUNE_TOLERANCE:
+                return volts, traces, edges
             points.append((volts, megahertz))
             (v0, f0), (v1, f1) = points[-2], points[-1]
             if f1 == f0:
                 raise BenchError("vcp - vcn does not move the ring frequency")
-            volts = v1 + (TARGET_MHZ - f1) * (v1 - v0) / (f1 - f0)
+            volts = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         raise BenchError(f"no vcp - vcn within {TUNE_TOLERANCE:.1%} of 400 MHz after {TUNE_TRIES} runs")
 
-    def pair(self, first, second, volts, common, orbit, delay, hold, step_hold):
-        """One pair run: the first code from a predicted state, then the second code."""
-        name = f"pair{first}_{second}" if step_hold else f"probe{first}"
+    def pair(self, first, second, start, hold, step_hold, name=None):
+        """One pair run from a start state: the first code for ``hold`` ns, then the second code."""
+        name = name or f"pair{first}_{second}"
         switch = hold * 1e3
         stop = switch + step_hold * 1e3
-        deck = [f"hawserclock steering {name} at {self.corner}"] + self.netlist.includes() + supplies()
-        deck += bias_lines() + forwarded_clock() + band_lines(self.band)
-        deck += steer_lines(first, second, switch)
-        deck += [pll_instance(self.netlist.pll_ports), "xwire ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring_wire"]
-        deck += ring_loads()
-        deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in
-                                       self.start_state(volts, common, orbit, delay).items()))]
-        vectors = ["v(crxp)", "v(crxn)", "v(ph0)", "v(ph4)", "v(load0)", "v(vcp)", "v(vcn)"]
-        deck += control(stop, vectors, f"{name}.txt")
+        deck = supplies() + bias_lines() + CLOCK + band_lines(self.band) + steer_lines(first, second, switch)
+        deck += ["vhold hold 0 0", pll_instance(self.pll_ports)] + ring_loads()
+        deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))]
+        deck += clamp_lines(start)
+        vectors = ["v(crxp)", "v(crxn)", "v(load0)"] + [f"v(ph{k})" for k in range(8)]
+        vectors += [f"v({node})" for node in FILTER_NODES]
         traces = self.run(name, deck, vectors, stop)
 
         reference = traces["v(crxp)"] - traces["v(crxn)"]
-        readings = {}
+        readings = {"traces": traces, "switch": switch, "hold": hold, "step_hold": step_hold}
         for label, clock, threshold in (("slicer", traces["v(load0)"], self.vdd / 2),
                                         ("ring", traces["v(ph0)"] - traces["v(ph4)"], 0.0)):
             times, delays = lock_delays(traces.time, reference, clock, PERIOD, threshold)
-            segments = ((0.0, switch), (switch, stop)) if step_hold else ((0.0, stop),)
-            readings[label] = [Reading(times, delays, begin, end) for begin, end in segments]
+            readings[label] = [Reading(times, delays, begin, end) for begin, end in ((0.0, switch), (switch, stop))]
+            readings[label + "_trace"] = (times, delays)
         return readings
 
-    def start_state(self, volts, common, orbit, delay):
-        """Ring phases and filter nodes that put the first rising ph0 crossing at ``delay`` after the pads."""
+    @staticmethod
+    def start_state(orbit, levels, delay):
+        """Ring phases that put the first rising ph0 crossing at ``delay`` after the pads, with the filter levels."""
         traces, edges, pads = orbit
         wanted = np.mod(pads + delay, PERIOD) + PERIOD
         at = edges[-2] - wanted
         if at < traces.time[0]:
-            raise BenchError("the free-running ring run is too short for the start state")
+            raise BenchError("the ring trace is too short for the start state")
         state = {f"ph{k}": float(np.interp(at, traces.time, traces[f"v(ph{k})"])) for k in range(8)}
-        for node, value in (("vcp", common + volts / 2), ("vcn", common - volts / 2)):
-            state[node] = value
-            state[f"xpll.xfilter.zero{node[-1]}"] = value
+        state.update(levels)
         return state
+
+
+def clamp_lines(start):
+    """Bench conductances that hold vcp and vcn at their start levels until the loop is let go."""
+    lines = [f"vclamp clamp 0 pwl(0 1 {CLAMP:.6g}p 1 {CLAMP + CLAMP_RAMP:.6g}p 0)"]
+    for node in ("vcp", "vcn"):
+        lines.append(f"bclamp{node} {node} 0 i = {CLAMP_SIEMENS:g} * v(clamp) * (v({node}) - {start[node]:.6g})")
+    return lines
+
+
+def filter_levels(volts, common):
+    """Filter nodes with vcp - vcn = ``volts`` and no current in the zero resistors."""
+    return dict(zip(FILTER_NODES, (common + volts / 2, common - volts / 2) * 2))
+
+
+class Job:
+    """One pair run to make: its codes, its segment lengths in ns and its attempt."""
+
+    def __init__(self, first, second, hold, step_hold, attempt=0):
+        self.first, self.second = first, second
+        self.hold, self.step_hold = hold, step_hold
+        self.attempt = attempt
+        self.name = f"pair{first}_{second}" + (f"_retry{attempt}" if attempt else "")
+
+
+def failures(job, readings):
+    """Why each code of a pair run gave no phase, naming the code and its segments."""
+    return [f"code {code} of pair {job.first}-{job.second} ({job.hold:g} + {job.step_hold:g} ns): {reading.failure}"
+            for code, reading in zip((job.first, job.second), readings["slicer"]) if reading.failure]
+
+
+def report(job, readings, predicted):
+    ring, slicer = readings["ring"], readings["slicer"]
+    for code, reading in zip((job.first, job.second), slicer):
+        figure(f"spread_{code}_ps", reading.spread)
+        if not reading.failure:
+            figure(f"lock_phase_{code}_ps", np.mod(reading.phase, PERIOD))
+            figure(f"settle_{code}_ns", reading.settle / 1e3)
+    figure(f"start_error_{job.first}_ps", readings["start_offset"])
+    figure(f"prediction_error_{job.first}_ps", np.mod(ring[0].last - predicted + PERIOD / 2, PERIOD) - PERIOD / 2)
+    figure(f"segments_{job.first}_{job.second}_ns", job.hold + job.step_hold)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = Bench(folder, Netlist())
+    bench = Bench(folder, Corner(LEAVES))
 
-    band, centre = bench.band_search()
+    # start state: band, held pump, ring tuned alone
+    band, _ = bench.band_search()
     bench.band = band
     figure("band", band)
-    volts, common, traces, edges = bench.tune(band, centre)
-    figure("vdiff_400_mv", volts * 1e3)
+    common, pads, receiver, loaded = bench.held(band)
     figure("common_mv", common * 1e3)
-
-    # forwarded clock at the pads and at the receiver output, from the tuned run
-    late = traces.time > RING_NS * 1e3 / 2
-    pad_edges = crossings(traces.time[late], (traces["v(crxp)"] - traces["v(crxn)"])[late], 0.0, "rise")
-    ref_edges = crossings(traces.time[late], (traces["v(refp)"] - traces["v(refn)"])[late], 0.0, "rise")
-    if pad_edges.size < 3 or ref_edges.size < 3:
-        raise BenchError("the forwarded clock does not reach the receiver")
-    receiver = np.mod(ref_edges[-1] - pad_edges[-1], PERIOD)
     figure("receiver_delay_ps", receiver)
-    orbit = (traces, edges, np.mod(pad_edges[-1], PERIOD))
+    figure("held_mhz", loaded)
+    volts, traces, edges = bench.tune(band, common, loaded)
+    figure("vdiff_400_mv", volts * 1e3)
 
-    # code 0 from the quadrature estimate, then every pair from where code 0 locked
-    predicted = receiver + QUADRATURE
-    probe = bench.pair(0, 0, volts, common, orbit, predicted, PROBE_NS, 0.0)
-    base = probe["ring"][0].last
-    figure("probe_start_error_ps", np.mod(base - predicted + PERIOD / 2, PERIOD) - PERIOD / 2)
-    figure("probe_spread_ps", probe["ring"][0].spread)
-    pairs, unsettled = [], []
+    def attach_offset(readings):
+        times, delays = readings["ring_trace"]
+        readings["start_offset"] = start_offset(times, delays, 0.0, readings["ring"][0].last, EARLY_SKIP,
+                                                EARLY_SPAN)
+        return readings
+
+    # pair 0-1 from the quadrature estimate, with a long second code to measure the settle time
+    first_pair = Job(0, 1, CODE0_NS, STEP0_NS)
+    predicted = receiver + QUADRATURE + QUADRATURE_SHIFT
+    start = bench.start_state((traces, edges, pads), filter_levels(volts, common), predicted)
+    readings = attach_offset(bench.pair(0, 1, start, first_pair.hold, first_pair.step_hold))
+    retries = 0
+    missed = failures(first_pair, readings)
+    if missed or readings["ring"][0].failure:
+        print("retry of pair 0-1: " + "; ".join(missed or [readings["ring"][0].failure]), flush=True)
+        first_failed = readings["slicer"][0].failure or readings["ring"][0].failure
+        first_pair = Job(0, 1, first_pair.hold + (RETRY_FIRST_NS if first_failed else 0.0),
+                         first_pair.step_hold * (RETRY_STEP if readings["slicer"][1].failure else 1.0), attempt=1)
+        readings = attach_offset(bench.pair(0, 1, start, first_pair.hold, first_pair.step_hold, first_pair.name))
+        retries += 1
+    report(first_pair, readings, predicted)
+    unsettled = failures(first_pair, readings)
+    ring, slicer = readings["ring"], readings["slicer"]
+    if ring[0].failure:
+        raise BenchError(f"code 0 did not lock from its quadrature estimate: {ring[0].failure}")
+    results = {(0, 1): readings}
+
+    # every other pair starts from code 0's locked ring, moved by the codes between
+    base = ring[0].phase
+    traces, switch = readings["traces"], readings["switch"]
+    window = (traces.time >= switch - WINDOW) & (traces.time < switch)
+    levels = {node: float(np.mean(traces[f"v({node})"][window])) for node in FILTER_NODES}
+    edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
+    orbit = (traces, edges[edges < switch], pads)
+    figure("lock_vdiff_mv", (levels["vcp"] - levels["vcn"]) * 1e3)
+    figure("lock_common_mv", (levels["vcp"] + levels["vcn"]) / 2 * 1e3)
+
+    # the second code of pair 0-1 sets the step segment of the others
+    settle = slicer[1].settle if not slicer[1].failure else STEP0_NS * 1e3
+    step_ns = segment_length(settle, WINDOW, STEP_MARGIN, STEP_SHORTEST_NS * 1e3, STEP_LONGEST_NS * 1e3) / 1e3
+    figure("step_segment_ns", step_ns)
+
+    # later waves start where the settled first codes of the earlier ones would have wanted
+    corrections = []
+    queue = [Job(first, second, FIRST_NS, step_ns) for first, second in PAIRS[1:]]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        while queue:
+            wave, queue = queue[:WORKERS], queue[WORKERS:]
+            correction = float(np.mean(corrections)) if corrections else 0.0
+            launched = []
+            for job in wave:
+                predicted = base - NOMINAL * job.first + correction
+                start = bench.start_state(orbit, levels, predicted)
+                launched.append((job, predicted, correction,
+                                 pool.submit(bench.pair, job.first, job.second, start, job.hold, job.step_hold,
+                                             job.name)))
+            for job, predicted, used, future in launched:
+                readings = attach_offset(future.result())
+                if not readings["ring"][0].failure:
+                    corrections.append(used - readings["start_offset"])
+                missed = failures(job, readings)
+                if missed and job.attempt == 0:
+                    # one more run of the pair, with the unsettled segment longer
+                    first_failed, second_failed = (reading.failure for reading in readings["slicer"])
+                    retry = Job(job.first, job.second, job.hold + (RETRY_FIRST_NS if first_failed else 0.0),
+                                job.step_hold * (RETRY_STEP if second_failed else 1.0), attempt=1)
+                    queue.insert(0, retry)
+                    retries += 1
+                    print(f"retry of pair {job.first}-{job.second}: " + "; ".join(missed), flush=True)
+                    continue
+                figure(f"correction_{job.first}_ps", used)
+                report(job, readings, predicted)
+                unsettled += missed
+                results[(job.first, job.second)] = readings
+
+    # pairs in code order
+    pairs, overshoots, settles = [], [], []
     for first, second in PAIRS:
-        predicted = base - NOMINAL * first
-        readings = bench.pair(first, second, volts, common, orbit, predicted, HOLD_NS, STEP_HOLD_NS)
-        ring, slicer = readings["ring"], readings["slicer"]
-        figure(f"start_error_{first}_ps", np.mod(ring[0].last - predicted + PERIOD / 2, PERIOD) - PERIOD / 2)
-        for code, reading in zip((first, second), slicer):
-            figure(f"spread_{code}_ps", reading.spread)
-            if reading.failure:
-                unsettled.append(f"code {code} of pair {first}-{second}: {reading.failure}")
-            else:
-                figure(f"lock_phase_{code}_ps", np.mod(reading.phase, PERIOD))
-                figure(f"settle_{code}_ns", reading.settle / 1e3)
-        if not (slicer[0].failure or slicer[1].failure):
-            figure(f"step_{first}_{second}_ps", slicer[0].phase - slicer[1].phase)
-            pairs.append((first, second, slicer[0].phase, slicer[1].phase))
+        readings = results.get((first, second))
+        if readings is None:
+            continue
+        slicer = readings["slicer"]
+        if slicer[0].failure or slicer[1].failure:
+            continue
+        figure(f"step_{first}_{second}_ps", slicer[0].phase - slicer[1].phase)
+        pairs.append((first, second, slicer[0].phase, slicer[1].phase))
+        overshoot = step_response(*readings["slicer_trace"], readings["switch"], slicer[0].phase, slicer[1].phase)
+        figure(f"overshoot_{second}_pct", 100 * overshoot)
+        overshoots.append(overshoot)
+        settles.append(slicer[1].settle)
+    figure("retries", retries)
     figure("runs", bench.runs)
+    figure("simulated_ns", bench.simulated)
     figure("cpu_s", bench.cpu)
     if unsettled:
         raise BenchError("lock phase not settled within "
                          f"{TOLERANCE:g} ps over {WINDOW / 1e3:g} ns: " + "; ".join(unsettled))
 
+    figure("largest_overshoot_pct", 100 * max(overshoots))
+    figure("latest_settle_ns", max(settles) / 1e3)
     result = steering_figures(pairs, PERIOD, NOMINAL)
     figure("span_ps", result["span"])
     figure("largest_step_ps", result["largest_step"])

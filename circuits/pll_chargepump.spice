@@ -8,22 +8,22 @@ xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * cascode gates
 xmncasref ncas pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4  $ 25 ua through the nmos cascode drop
-xrncas ncas ncasd vss rppd w=1u l=43.5u b=0  $ 0.29 v at 25 ua at every corner, because ibias scales as 1/r
-xmncasdiode ncasd ncasd vss vss sg13_lv_nmos w=32u l=2u ng=8  $ density of the output cascodes
+xrncas ncas ncasd vss rppd w=1u l=41u b=0  $ 0.26 to 0.29 v, so ip sits near 0.25 v at 1.14 v and 110 c
+xmncasdiode ncasd ncasd vss vss sg13_lv_nmos w=40u l=2u ng=10  $ density of the input cascodes
 xmpcasref pcas ibias vss vss sg13_lv_nmos w=4u l=1u ng=2  $ 25 ua through the pmos cascode drop
-xrpcas pcasd pcas vss rppd w=1u l=36u b=0  $ 0.24 v
-xmpcasdiode pcasd pcasd vdd vdd sg13_lv_pmos w=32u l=1u ng=8  $ density of the output sources
+xrpcas pcasd pcas vss rppd w=1u l=38.5u b=0  $ 0.24 to 0.27 v, 25 to 35 mv above the source vsd
+xmpcasdiode pcasd pcasd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20  $ density of the pmos cascodes, so the source vsd does not grow when hot
 
 * input cascodes
 * the detectors' weighted units sink into ip and in, which these hold near 0.25 v
-xmncasp vcp ncas ip vss sg13_lv_nmos w=64u l=2u ng=16  $ 2 um, their output conductance sets the differential error
-xmncasn vcn ncas in vss sg13_lv_nmos w=64u l=2u ng=16
+xmncasp vcp ncas ip vss sg13_lv_nmos w=128u l=2u ng=32  $ 2 um for the differential error, wide for vdsat at 110 c
+xmncasn vcn ncas in vss sg13_lv_nmos w=128u l=2u ng=32
 
 * output sources
-xmsrcp tp cmfb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 m=4  $ short, so their gates keep the cmfb pole above the common-mode loop
-xmsrcn tn cmfb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 m=4
-xmpcasp vcp pcas tp vdd sg13_lv_pmos w=128u l=0.5u ng=32  $ wide for 0.1 v over vdsat at ss_cold with vcp 0.2 v up
-xmpcasn vcn pcas tn vdd sg13_lv_pmos w=128u l=0.5u ng=32
+xmsrcp tp cmfb vdd vdd sg13_lv_pmos w=32u l=0.25u ng=16 m=4  $ w/l of 512 for vdsat at 110 c, in the gate area of 64u/0.5u for the cmfb pole
+xmsrcn tn cmfb vdd vdd sg13_lv_pmos w=32u l=0.25u ng=16 m=4
+xmpcasp vcp pcas tp vdd sg13_lv_pmos w=256u l=0.5u ng=64  $ wide for vdsat at 110 c with vcp 0.1 v above the common mode
+xmpcasn vcn pcas tn vdd sg13_lv_pmos w=256u l=0.5u ng=64
 
 * common-mode reference at vdd/2
 xrrefa vdd vref vss rppd w=0.5u l=38u b=0  $ 20 kohm each side
@@ -41,7 +41,7 @@ xmrefa cmfb vref dra vss sg13_lv_nmos w=8u l=1u ng=4
 xmrefb cmfb vref drb vss sg13_lv_nmos w=8u l=1u ng=4
 xrrefsa dra vss vss rppd w=1u l=30u b=0
 xrrefsb drb vss vss rppd w=1u l=30u b=0
-xmsensediode sense sense vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=5  $ short for the same reason
+xmsensediode sense sense vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=5  $ short, so the sense pole stays above the common-mode loop
 xmsensecopy cmfb sense vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=4
-xmcmdiode cmfb cmfb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4  $ sources are eight times this diode
+xmcmdiode cmfb cmfb vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8  $ sources are eight times this diode
 .ends pll_chargepump

@@ -2,7 +2,7 @@
 .subckt pll_xorpd refp refn vcop vcon w0 w1 w2 w3 w4 w5 w6 w7 sign ibias ip in vdd vss
 
 * bias
-xrshift ibias nbias vss rppd w=1u l=18u b=0  $ 4.7 kohm, sets the reference pair gate bias 0.47 v above the mirror gate
+xrshift ibias nbias vss rppd w=1u l=18.5u b=0  $ 4.8 kohm, sets the reference pair gate bias 0.48 v above the mirror gate
 xmbias nbias nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 m=20  $ twenty units, 100 ua
 xmpsink pbias nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 m=8
 xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8 m=2

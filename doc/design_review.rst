@@ -279,8 +279,8 @@ T10 the new steering law. B1 and B2 were found while the training code was built
      - serious
      - Outputs sized for the tuning used (plus or minus 0.2 V of control), cascode gates from a diode plus
        a fixed rppd drop.
-     - pump_dc margins at ss_cold: every output device at least 0.108 V; at ss_hot 0.054 to 0.076 V, listed
-       in signoff/pending
+     - pump_dc margins at ss_cold: every output device at least 0.108 V; at ss_hot at least 0.067 V after
+       the resizing of K3, listed in signoff/pending
    * - C3
      - A wrap in tracking moves the ring 39 ps and no word, while the scan moves it a whole period a pass,
        so the FIFO pointers crossed during the scan and words dropped or repeated on every bit.
@@ -297,8 +297,7 @@ T10 the new steering law. B1 and B2 were found while the training code was built
        available.
      - risk
      - The weighting moved into fold mirrors near ground, and the quad to l = 0.2 um.
-     - detector_op bench at ss_cold: every device at least 0.113 V except the tail at 0.096 V, listed in
-       signoff/pending
+     - detector_op bench at ss_cold: every device at least 0.103 V, the tail 0.106 V after K3
 
 .. list-table::
    :header-rows: 1
@@ -508,7 +507,7 @@ T10 the new steering law. B1 and B2 were found while the training code was built
        below 0.1 V of margin.
      - serious
      - Fold source current cut. Partly fixed: 51 to 84 uA a side against about 45 uA aimed at, source
-       margin 0.076 V at ss_hot.
+       margin 0.067 V at ss_hot after K3.
      - pump_dc source current and margins, listed in signoff/pending
    * - T3
      - The pump's differential error current grows with the detectors as load.
@@ -519,7 +518,7 @@ T10 the new steering law. B1 and B2 were found while the training code was built
      - The proposed reference lift of 0.05 V moved the shortfall from the tail to the reference pair.
      - minor
      - Lift of 0.026 V.
-     - detector_op (tail 0.096 V, pair 0.113 V at ss_cold)
+     - detector_op (tail 0.096 V, pair 0.113 V at ss_cold; 0.106 V and 0.103 V after K3)
    * - T5
      - The fold source was checked only at the balanced point, not with no quad current on its side.
      - minor
@@ -535,7 +534,8 @@ T10 the new steering law. B1 and B2 were found while the training code was built
      - The pump's common-mode loop rang at 22 MHz with a decay of 0.65 a cycle.
      - serious
      - Shorter output sources and sense mirror.
-     - pump_dc common-mode step: decay 0.16 to 0.205 a cycle (0.205 at ff_cold, listed in signoff/pending)
+     - pump_dc common-mode step: decay 0.16 to 0.205 a cycle before K3, 0.086 to 0.155 after it at the
+       corners and crossings
    * - T8
      - With every unit off the pump has no sink and the common mode floats.
      - risk
@@ -551,3 +551,81 @@ T10 the new steering law. B1 and B2 were found while the training code was built
      - minor
      - Figure corrected. A behavioural run of 2000 mismatch draws kept every step between 23.6 and 54.3 ps.
      - not covered by a circuit run
+
+Repairs at the corners
+----------------------
+
+These cases were found while the lane was made to start from the codes that training finds on the
+model, and while the blocks were run at the crossed corners (doc/corners.md). Each is fixed at its
+cause or listed in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The first lane started from trained codes sampled 500 ps after the middle of the open span at the
+       slicer inputs and 92 ps before it closed (tt). The model took the serializer latency as its nominal
+       2650 ps, 342 ps short of the mux and driver, and read the detector zero from curves swept in one
+       direction, which the detector's 3.7 ns output lag moved by about 370 ps.
+     - serious
+     - The model bench simulates the transmit path for the serializer latency and the clock driver delay,
+       and sweeps two detectors each way and averages the directions. The steer table weights the full
+       curve of each detector by its units.
+     - lane bench, sampling_error_ps and the open span either side; model unit tests of the swept curve
+   * - K2
+     - The lane's edge check searched its own lag for the edge words, so edge samples one bit early or
+       late passed as clean.
+     - serious
+     - The edge words take the data words' lag and must be read on the same clock edges.
+     - tests/test_lane.py, edge words shifted by one bit either way
+   * - K3
+     - The pump's output stack kept 0.054 to 0.076 V over VDSAT at ss_hot and 0.023 V at ff, 1.14 V,
+       110 C; its common-mode loop decayed by 0.205 a cycle at ff_cold; the detector tail kept 0.096 V at
+       ss_cold.
+     - risk
+     - Pump cascodes and sources widened at an unchanged gain, cascode diodes matched to the cascodes'
+       current density, xrshift 18.5 um. The stack still keeps only 0.059 to 0.071 V at 110 C, because the
+       kit's VDSAT there stays above 0.13 V at any density, which is listed.
+     - pump_dc and detector_op at the corners and crossings (doc/pll.md)
+   * - K4
+     - rx_preamp's input pair was in triode at ff and 110 C (gain 2.05), and 4 of 20 offset samples at
+       ff, 110 C, 1.26 V did not flip within 18 mV.
+     - serious
+     - NMOS sinks on the outputs copied from a replica of the pair, and longer loads. The pair keeps
+       0.114 V and the gain is 3.25 there; 1 of 20 samples still fails at that crossing on its slicer's own
+       offset, which is listed.
+     - preamp_ac and offset at the corners and at the crossing
+   * - K5
+     - The ring start-up bench judged an 8 ns window, two periods below 340 MHz, and reported a stopped
+       ring at ss_cold that was running.
+     - minor
+     - Every case runs 30 ns and is judged over its last 5.5 measured periods, with separate messages for
+       a stopped ring and a short window; make blocks runs each corner at its band nearest 400 MHz.
+     - tests/test_ring_measure.py; ring_start at four corners and at ss, 1.26 V, -10 C
+   * - K6
+     - A swapped band bit of the ring was not caught by any row of the model, because the band search
+       still finds a band that locks.
+     - minor
+     - The planted model fault is rx_preamp's output ports in the wrong order. The model bench reads the
+       preamp gain with its sign, so the inverted data fail training.
+     - fault preamp_outputs_swapped against training_time; model test of an inverting preamp
+   * - K7
+     - The loop overshoots a one-code step by about half. The detector output and the ring control path
+       lag about 40 degrees at the 10 MHz crossover, which the loop table had left out; a faster filter
+       made the loop ring without decay.
+     - risk
+     - Not fixed. The steering bench gives each segment time to settle and retries a pair with longer
+       segments, at a cost above its share of the run budget; both are listed.
+     - steering bench settle times and overshoot at four corners
+   * - K8
+     - The model's eye height was read at the middle of the zero-threshold span and the lane's at the
+       largest opening, so the two compared different things.
+     - minor
+     - The model reads the largest opening too.
+     - model eye tests on rising and falling ramps; lane height_error_pct

@@ -54,6 +54,20 @@ def ring_frequency(time, differential, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def edge_delay(clock, edges, start):
+    """Mean time in s from the latest clock edge to each of ``edges`` after ``start``.
+
+    ``clock`` holds the launching edges, so an edge before the first of them is not counted.
+    """
+    clock = np.sort(_finite(clock, "clock edges"))
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    delays = [edge - clock[clock < edge][-1] for edge in edges if np.any(clock < edge)]
+    if len(delays) < 2:
+        raise BlockError(f"{len(delays)} edges follow a clock edge after {start:.3g} s, at least 2 needed")
+    return float(np.mean(delays))
+
+
 def converter_delay(time, differential, converter, threshold, start):
     """Mean delay from each rising ring crossing to the next rising converter crossing, in s."""
     ring = crossings(time, differential, 0.0, "rise")
@@ -164,6 +178,25 @@ def preamp_response(frequency, gain, low=10e6):
     span = np.log(frequency[k]) - np.log(frequency[k - 1])
     fraction = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
     return start, float(np.exp(np.log(frequency[k - 1]) + fraction * span))
+
+
+def preamp_sign(frequency, gain, real, low=10e6):
+    """+1 or -1: the sign of the preamp's differential gain at ``low``, from its real part.
+
+    The phase there must lie within 25 degrees of 0 or 180, or the sweep is not read.
+    """
+    frequency = _finite(frequency, "preamp frequencies")
+    gain = _finite(gain, "preamp gain")
+    real = _finite(real, "preamp real part")
+    if not frequency.shape == gain.shape == real.shape or frequency.size < 3:
+        raise BlockError("preamp sweep is short or misshaped")
+    if not frequency[0] <= low <= frequency[-1]:
+        raise BlockError(f"preamp sweep does not reach {low:.3g} Hz")
+    magnitude = float(np.interp(np.log(low), np.log(frequency), gain))
+    part = float(np.interp(np.log(low), np.log(frequency), real))
+    if magnitude <= 0 or abs(part) < magnitude * np.cos(np.radians(25)):
+        raise BlockError(f"preamp phase at {low:.3g} Hz is neither near 0 nor near 180 degrees")
+    return 1.0 if part > 0 else -1.0
 
 
 # loop filter
@@ -294,11 +327,23 @@ def _periodic(curve, at):
     return np.interp(np.mod(at, PERIOD_PS), lags, values, period=PERIOD_PS)
 
 
+def swept_curve(later, earlier, resolution=1.0):
+    """Per-unit curve from one swept with the ring phase sliding later and one sliding earlier, on a grid.
+
+    The detector's output lags its phase by several ns, so each swept curve is shifted along the lag
+    by the same amount in opposite directions, and their mean has the static curve's zero. The lag
+    also rounds the corners of both, which the mean keeps.
+    """
+    grid = np.arange(0.0, PERIOD_PS, resolution)
+    return grid, (_periodic(later, grid) + _periodic(earlier, grid)) / 2
+
+
 def code_current(curves, code, lag):
     """Summed current of a steer code at ring lags ``lag``, from per-unit curves keyed by (units, sign).
 
     Virtual detector v is detector v mod 4 seeing phase v mod 4, with its sign high for v of 4 or
-    more. Unit counts between measured ones are interpolated linearly within the same sign.
+    more. The detector's units share one tail and weight its output, so a detector with u units
+    gives u times the per-unit curve of a whole detector, and only the curves at 8 units are read.
     """
     sector, weight = code >> 3, code & 7
     lag = np.asarray(lag, dtype=float)
@@ -307,16 +352,10 @@ def code_current(curves, code, lag):
         if not units:
             continue
         sign = int(virtual >= 4)
-        measured = np.array(sorted(count for count, high in curves if high == sign))
-        if not measured.size:
-            raise BlockError(f"no detector curve with sign {sign}")
+        if (UNITS, sign) not in curves:
+            raise BlockError(f"no curve of a whole detector with sign {sign}")
         at = lag + (virtual % 4) * PERIOD_PS / 8
-        lower = measured[measured <= units].max(initial=measured.min())
-        upper = measured[measured >= units].min(initial=measured.max())
-        share = 0.0 if upper == lower else (units - lower) / (upper - lower)
-        per_unit = ((1 - share) * _periodic(curves[(int(lower), sign)], at)
-                    + share * _periodic(curves[(int(upper), sign)], at))
-        total = total + (-1 if sign else 1) * units * per_unit
+        total = total + (-1 if sign else 1) * units * _periodic(curves[(UNITS, sign)], at)
     return total
 
 

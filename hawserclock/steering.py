@@ -49,15 +49,16 @@ def window_phase(times, delays, stop, window, least=4):
 def settled_phase(times, delays, start, stop, tolerance, window, least=4):
     """Lock phase of one code held from start to stop, and the time it took to settle.
 
-    The phase is the mean over the last ``window`` of the segment. It is read only when every sample
-    in that window lies within ``tolerance`` of it. The settle time is measured from ``start`` to the
-    first sample after which the phase stays within tolerance.
+    Times and delays are in ps. The phase is the mean over the last ``window`` of the segment. It is
+    read only when every sample in that window lies within ``tolerance`` of it. The settle time is
+    measured from ``start`` to the first sample after which the phase stays within tolerance.
     """
     if not (tolerance > 0 and window > 0 and stop - window > start):
         raise SteeringError("segment, window and tolerance must be positive and the window inside the segment")
     final, spread = window_phase(times, delays, stop, window, least)
     if spread > tolerance:
-        raise SteeringError(f"lock phase moves by {spread:.3g} in the last {window:g}, more than {tolerance:g}")
+        raise SteeringError(f"lock phase moves by {spread:.3g} ps in the last {window / 1e3:g} ns, "
+                            f"more than {tolerance:g} ps")
     times = np.asarray(times, dtype=float)
     delays = np.asarray(delays, dtype=float)
     inside = (times >= start) & (times < stop)
@@ -120,3 +121,51 @@ def steering_figures(pairs, period, nominal):
         "steps": steps,
         "advances": advances,
     }
+
+
+def step_response(times, delays, switch, first, second, least=4):
+    """Overshoot of a phase step as a fraction of the step, zero when the phase never passes its final value.
+
+    ``first`` and ``second`` are the settled phases before and after the step at ``switch``, and only the
+    samples from ``switch`` on count.
+    """
+    times = np.asarray(times, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if times.ndim != 1 or times.shape != delays.shape:
+        raise SteeringError("times and delays must be equal 1-d arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(delays))):
+        raise SteeringError("phase trace holds nan or inf")
+    if not (np.isfinite(first) and np.isfinite(second)) or first == second:
+        raise SteeringError("the step has no size")
+    after = times >= switch
+    if np.count_nonzero(after) < least:
+        raise SteeringError(f"fewer than {least} clock edges after the step")
+    moved = (delays[after] - first) / (second - first)
+    return float(max(0.0, np.max(moved) - 1.0))
+
+
+def start_offset(times, delays, start, final, skip, span, least=2):
+    """Mean phase of the edges from ``start + skip`` to ``start + skip + span`` less the settled phase.
+
+    Early in a segment the loop has not yet moved the phase, so this is where the start state put it.
+    """
+    times = np.asarray(times, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if times.ndim != 1 or times.shape != delays.shape:
+        raise SteeringError("times and delays must be equal 1-d arrays")
+    if not (skip >= 0 and span > 0 and np.isfinite(final)):
+        raise SteeringError("start window and settled phase must be finite and the window positive")
+    early = (times >= start + skip) & (times < start + skip + span)
+    if np.count_nonzero(early) < least:
+        raise SteeringError(f"fewer than {least} clock edges at the start of the segment")
+    values = delays[early]
+    if not np.all(np.isfinite(values)):
+        raise SteeringError("phase trace holds nan or inf")
+    return float(np.mean(values) - final)
+
+
+def segment_length(settle, window, margin, shortest, longest):
+    """Segment that holds ``settle`` stretched by ``margin`` and then the reading window, within bounds."""
+    if not (np.isfinite(settle) and settle >= 0 and window > 0 and margin >= 1 and 0 < shortest <= longest):
+        raise SteeringError("settle time, window, margin and bounds must be finite and ordered")
+    return float(np.clip(settle * margin + window, shortest, longest))

@@ -154,6 +154,10 @@ module lane_model (
     model_params::check_all_requested();
   end
 
+  function automatic real after_clock(real time_ps, real span_ps);
+    return time_ps - span_ps * $floor(time_ps / span_ps);
+  endfunction
+
   function automatic real peak_ps(bit which);
     int peak;
     peak = 0;
@@ -236,6 +240,13 @@ module lane_model (
     $display("eye_height_mv = %.2f", lowest_height_mv);
     $display("eye_width_ui = %.4f", least_width_ui);
     $display("eye_bits = %0d", eye.bit_count);
+
+    // data and clock instants after a rising transmit clock edge, which the model places at multiples of its period
+    $display("pin_centre_ps = %.1f", after_clock(line.bit_time(0) + pin_peak_ps - unit_interval_ps
+                                                  + eye.centre_point(0) * unit_interval_ps / eye.steps, unit_interval_ps));
+    $display("latch_centre_ps = %.1f", after_clock(line.bit_time(0) + centre_ps[deemph], unit_interval_ps));
+    $display("ring_phase_ps = %.1f", after_clock(cycle_start_ps, 2.0 * unit_interval_ps));
+    $display("slicer_clock_ps = %.1f", after_clock(cycle_start_ps + converter.delay_ps, 2.0 * unit_interval_ps));
     eye_height_mv = lowest_height_mv;
     eye_width_ui = least_width_ui;
     eye_done = 1'b1;

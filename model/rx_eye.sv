@@ -82,11 +82,21 @@ module rx_eye #(
     return real'(last - first + 1) / steps;
   endfunction
 
+  // largest opening over the scanned phases, which is how the transistor lane's eye height is read
   function automatic real height_mv(int lane);
-    int centre;
-    centre = centre_point(lane);
-    if (centre < 0 || centre >= points) $fatal(1, "model: eye centre %0d", centre);
-    return (lowest_one[lane][centre] - highest_zero[lane][centre]) * 1000.0;
+    real best;
+    bit found;
+    if (lane < 0 || lane >= LANES) $fatal(1, "model: eye lane %0d", lane);
+    best = 0.0;
+    found = 1'b0;
+    for (int i = 0; i < points; i++)
+      if (lowest_one[lane][i] < 1.0e8 && highest_zero[lane][i] > -1.0e8
+          && (!found || lowest_one[lane][i] - highest_zero[lane][i] > best)) begin
+        best = lowest_one[lane][i] - highest_zero[lane][i];
+        found = 1'b1;
+      end
+    if (!found) $fatal(1, "model: the eye of lane %0d holds no phase with both ones and zeros", lane);
+    return best * 1000.0;
   endfunction
 
 endmodule

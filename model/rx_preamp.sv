@@ -14,7 +14,9 @@ module rx_preamp #(
   bit ready;
 
   initial begin
-    gain = model_params::positive("preamp_gain");
+    // negative where the outputs invert the data
+    gain = model_params::scalar("preamp_gain");
+    if (!(gain > 0.1 || gain < -0.1)) $fatal(1, "model: preamp_gain = %g is too small to carry data", gain);
     bandwidth_mhz = model_params::positive("preamp_bandwidth_mhz");
     input_ff = model_params::scalar("preamp_input_ff");
     if (input_ff < 0.0) $fatal(1, "model: preamp_input_ff must not be negative");

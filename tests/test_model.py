@@ -85,11 +85,18 @@ def ideal_channel(post=0.0, step=10.0, count=400):
     return trapezoid(0.0) + post * trapezoid(UNIT_INTERVAL_PS)
 
 
-def ideal_parameters(path, post=0.0, **changes):
+# a ramp across one UI, rising to its peak or falling from it, so the opening is largest at one end of the span
+def ramp_channel(rising, step=10.0, count=400):
+    time = np.arange(count) * step
+    ramp = np.where(time <= 1240.0, time / 1240.0, 0.0)
+    return ramp if rising else np.where(time <= 1240.0, 1.0 - ramp, 0.0)
+
+
+def ideal_parameters(path, post=0.0, pulse=None, **changes):
     base = {
         "pulse_step_ps": "10",
         "pulse_start_ps": "3000",
-        "pulse_response": ideal_channel(post),
+        "pulse_response": ideal_channel(post) if pulse is None else pulse,
         "crosstalk_left": [0.0] * 4,
         "crosstalk_right": [0.0] * 4,
         "pad_capacitance_ff": "0",
@@ -159,6 +166,7 @@ def test_wrong_band_does_not_lock(selfcheck, tmp_path):
     ("edge slicer offset", {"slicer_offset_mv": [0] * 13 + [2000] + [0] * 18}, [], set()),
     ("noise", {"preamp_noise_mv": "300"}, [], set(range(8))),
     ("jitter", {"sampling_jitter_ps": "600"}, [], set(range(8))),
+    ("inverting preamp", {"preamp_gain": "-3"}, [], set(range(8))),
 ])
 def test_faults_hit_their_lanes(selfcheck, tmp_path, name, changes, arguments, failing):
     params = write_parameters(tmp_path / "fault.params", changes)
@@ -189,6 +197,15 @@ def test_eye_known_answers(selfcheck, tmp_path, post, deemph, swing, height):
     assert 1.0 - 2.5 / 128 <= figures["eye_width_ui"] <= 1.0
     if post == 0.0:
         assert figures["eye_centre_ps_lane0"] == pytest.approx(3000.0 + 25.0 + UNIT_INTERVAL_PS / 2, abs=10.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_eye_height_is_the_largest_opening(selfcheck, tmp_path, rising):
+    # the middle of the open span sees half the ramp, 200 mVppd, and the end of it the whole swing
+    params = ideal_parameters(tmp_path / "ramp.params", pulse=ramp_channel(rising))
+    figures = passed(selfcheck, params, "+case=eye", f"+band={RIGHT_BAND}", folder=tmp_path)
+    assert figures["eye_height_mv"] == pytest.approx(400.0, abs=5.0)
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.03)
 
 
 @pytest.mark.parametrize("open_lane", [0, 7])
@@ -229,6 +246,7 @@ def test_model_stops_without_lock_in_the_right_band(selfcheck, tmp_path):
 @pytest.mark.parametrize("changes, drop, extra, message", [
     ({}, ("preamp_gain",), "", "preamp_gain missing"),
     ({"preamp_gain": "3x"}, (), "", "does not parse"),
+    ({"preamp_gain": "0"}, (), "", "too small to carry data"),
     ({"driver_post_tap": [0.0] * 15}, (), "", "has 15 values"),
     ({}, (), "preamp_gian 3\n", "not a model parameter"),
     ({}, ("ring_start_ps",), "ring_start_ps\n", "has no value"),

@@ -27,6 +27,19 @@ def sine(time, hertz, delay=0.0):
 
 # ring
 
+def test_edge_delay_after_the_latest_clock_edge():
+    clock = np.arange(0.0, 10e-9, 1.25e-9)
+    edges = clock + 468e-12
+    assert blocks.edge_delay(clock, edges, 2e-9) == pytest.approx(468e-12)
+    # an edge is timed from the latest clock edge, not the first
+    assert blocks.edge_delay(clock, clock[:-2] + 1.4e-9, 2e-9) == pytest.approx(0.15e-9)
+    assert blocks.edge_delay(clock[::-1], edges, 2e-9) == pytest.approx(468e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay(clock, edges, 20e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay([], edges, 0.0)
+
+
 def test_ring_frequency_of_a_sine():
     time = np.arange(0, 20e-9, 5e-12)
     assert blocks.ring_frequency(time, sine(time, 400e6), 2e-9) == pytest.approx(400e6, rel=1e-4)
@@ -169,17 +182,65 @@ def test_ideal_detectors_give_the_nominal_table():
     assert steps == pytest.approx(np.full(64, PERIOD / 64), abs=0.5)
 
 
-def test_unit_shift_moves_only_split_codes():
+def test_only_whole_detector_curves_set_the_table():
     curves = ideal_curves()
     grid = curves[(8, 0)][0]
-    for key in [(4, 0), (4, 1)]:
+    for key in [(1, 0), (4, 0), (4, 1), (7, 0)]:
         curves[key] = (grid, triangle(grid - 40.0))
+    nominal = [(PERIOD / 4 - code * PERIOD / 64) % PERIOD for code in range(64)]
+    assert blocks.steer_table(curves) == pytest.approx(nominal, abs=0.5)
+    # the sign-high curve moved 40 ps later moves code 32 by 40 ps, code 28 (half on it) by 20 ps and code 0 not
+    curves[(8, 1)] = (grid, triangle(grid - 40.0))
     table = blocks.steer_table(curves)
     assert table[0] == pytest.approx(625.0, abs=0.5)
-    # code 4 puts four units on each of two detectors, both moved 40 ps later
-    assert table[4] == pytest.approx(625.0 - 4 * PERIOD / 64 + 40.0, abs=1.0)
-    # six units lie halfway between the curves at 4 and 8
-    assert blocks.code_current(curves, 2, 700.0) != pytest.approx(blocks.code_current(ideal_curves(), 2, 700.0))
+    assert table[28] == pytest.approx((625.0 - 28 * PERIOD / 64 + 20.0) % PERIOD, abs=1.0)
+    assert table[32] == pytest.approx((625.0 - 32 * PERIOD / 64 + 40.0) % PERIOD, abs=0.5)
+    del curves[(8, 0)]
+    with pytest.raises(blocks.BlockError):
+        blocks.steer_table(curves)
+
+
+def test_units_weight_the_code_current():
+    curves = ideal_curves()
+    # code 3 holds 5 units on detector 0 and 3 on detector 1, an eighth of a period later in its own lag
+    lag = np.array([300.0, 700.0])
+    wanted = 5 * triangle(lag) + 3 * triangle(lag + PERIOD / 8)
+    assert blocks.code_current(curves, 3, lag) == pytest.approx(wanted)
+
+
+def lagged(static, lag, direction):
+    """A curve swept through one pole of output lag ``lag`` ps, later (1) or earlier (-1), in steady state."""
+    grid = np.arange(0.0, PERIOD, 1.0)
+    order = grid if direction > 0 else grid[::-1]
+    value = 0.0
+    for _ in range(6):
+        swept = []
+        for at in order:
+            value += (static(at) - value) / lag
+            swept.append(value)
+    swept = np.array(swept)
+    return grid, swept if direction > 0 else swept[::-1]
+
+
+def test_swept_curves_cancel_one_pole_of_output_lag():
+    later, earlier = lagged(triangle, 370.0, 1), lagged(triangle, 370.0, -1)
+    assert blocks.curve_zero(later) > 625.0 + 250.0
+    assert blocks.curve_zero(earlier) < 625.0 - 250.0
+    assert blocks.curve_zero(blocks.swept_curve(later, earlier)) == pytest.approx(625.0, abs=2.0)
+    assert blocks.curve_zero(blocks.swept_curve(earlier, later)) == pytest.approx(625.0, abs=2.0)
+
+
+def test_swept_curves_cancel_the_output_lag():
+    grid = np.arange(0.0, PERIOD, 10.0)
+    later = (grid, triangle(grid - 372.0))
+    earlier = (grid, triangle(grid + 372.0))
+    curve = blocks.swept_curve(later, earlier)
+    assert blocks.curve_zero(curve) == pytest.approx(625.0, abs=0.5)
+    # unequal lags leave half their difference
+    curve = blocks.swept_curve((grid, triangle(grid - 400.0)), earlier)
+    assert blocks.curve_zero(curve) == pytest.approx(639.0, abs=0.5)
+    curve = blocks.swept_curve(earlier, (grid, triangle(grid - 400.0)))
+    assert blocks.curve_zero(curve) == pytest.approx(639.0, abs=0.5)
 
 
 def test_sign_high_curve_is_used_for_upper_sectors():
@@ -327,3 +388,22 @@ def test_training_figures_missing():
     partial = {key: value for key, value in TRAINED.items() if key != "eye_height_mv"}
     with pytest.raises(bench.BenchError):
         bench.report({"wrong_band": partial, "idle_wake": WOKEN})
+
+
+def test_preamp_sign_follows_real_part():
+    frequency = np.logspace(6, 10, 81)
+    response = 3 / (1 + 1j * frequency / 1e9)
+    for sign in (1, -1):
+        found = blocks.preamp_sign(frequency, np.abs(response), sign * response.real)
+        assert found == sign
+
+
+def test_preamp_sign_refuses_quadrature_and_garbled_input():
+    frequency = np.logspace(6, 10, 81)
+    gain = np.full(81, 3.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.preamp_sign(frequency, gain, np.full(81, 0.3))
+    with pytest.raises(blocks.BlockError):
+        blocks.preamp_sign(frequency, gain, np.full(80, 3.0))
+    with pytest.raises(blocks.BlockError):
+        blocks.preamp_sign(frequency[40:], gain[40:], gain[40:])

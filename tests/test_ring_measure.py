@@ -157,30 +157,109 @@ def test_tune_report_needs_centre_point(tmp_path):
         rm.tune_report(str(tmp_path), SUPPLY)
 
 
-def start_table(onset, spacing=1):
-    time = np.arange(0, 20e-9, STEP)
+def start_table(onset, spacing=1, freq=400e6, span=20e-9):
+    time = np.arange(0, span, STEP)
     envelope = np.minimum(1.0, np.exp((time - onset) / 0.5e-9))
     columns = {"time": time}
     for j in range(8):
-        lag = spacing * j / (8 * 400e6)
-        columns[f"v(ph{j})"] = 0.675 + 0.28 * envelope * np.sin(2 * np.pi * 400e6 * (time - lag))
+        lag = spacing * j / (8 * freq)
+        columns[f"v(ph{j})"] = 0.675 + 0.28 * envelope * np.sin(2 * np.pi * freq * (time - lag))
     return columns
+
+
+def chirp_table(settled_at, span=30e-9, start_freq=700e6, freq=400e6):
+    """A ring that runs fast from the start and reaches its band frequency at settled_at."""
+    time = np.arange(0, span, STEP)
+    share = np.clip(time / settled_at, 0.0, 1.0)
+    cycles = np.cumsum(start_freq + (freq - start_freq) * share) * STEP
+    columns = {"time": time}
+    for j in range(8):
+        columns[f"v(ph{j})"] = 0.675 + 0.28 * np.sin(2 * np.pi * (cycles - j / 8))
+    return columns
+
+
+def report(tmp_path, capsys):
+    rm.start_report(str(tmp_path), SUPPLY)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_start_report_takes_slowest_case(tmp_path, capsys):
     for case, onset in enumerate((3e-9, 6e-9, 4e-9, 2e-9)):
         write_table(tmp_path / f"start_{case}.txt", start_table(onset))
-    rm.start_report(str(tmp_path), SUPPLY)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert 5.0 < float(figures["start_worst_ns"]) < 7.0
-    assert float(figures["start_cases"]) == 4
+    figures = report(tmp_path, capsys)
+    assert 5.0 < figures["start_worst_ns"] < 7.0
+    assert figures["start_cases"] == 4
+    assert figures["start_freq_mhz"] == pytest.approx(400, rel=2e-3)
 
 
 def test_start_report_rejects_wrong_mode(tmp_path):
     for case in range(3):
         write_table(tmp_path / f"start_{case}.txt", start_table(2e-9))
     write_table(tmp_path / "start_3.txt", start_table(2e-9, spacing=3))
-    with pytest.raises(rm.MeasureError):
+    with pytest.raises(rm.MeasureError, match="start_3.txt"):
+        rm.start_report(str(tmp_path), SUPPLY)
+
+
+def test_judging_window_holds_four_periods_at_any_band():
+    for freq in (270e6, 330e6, 400e6, 780e6):
+        columns = start_table(1e-9, freq=freq, span=30e-9)
+        time = columns["time"]
+        tail = rm.judging_window(time, columns["v(ph0)"] - columns["v(ph4)"])
+        assert (time[-1] - time[tail][0]) * freq == pytest.approx(5.5, abs=0.02)
+        assert len(rm.crossings(time[tail], columns["v(ph0)"][tail] - columns["v(ph4)"][tail])) >= 5
+
+
+def test_slow_band_passes_with_long_run(tmp_path, capsys):
+    for case, onset in enumerate((3e-9, 6e-9, 4e-9, 2e-9, 9e-9)):
+        write_table(tmp_path / f"start_{case}.txt", start_table(onset, freq=330e6, span=30e-9))
+    figures = report(tmp_path, capsys)
+    assert 8.0 < figures["start_worst_ns"] < 10.0
+    assert figures["start_freq_mhz"] == pytest.approx(330, rel=2e-3)
+
+
+def test_late_settling_case_is_judged_after_it_settles(tmp_path, capsys):
+    for case in range(4):
+        write_table(tmp_path / f"start_{case}.txt", start_table(2e-9, span=30e-9))
+    write_table(tmp_path / "start_4.txt", chirp_table(14e-9))
+    assert report(tmp_path, capsys)["start_freq_mhz"] == pytest.approx(400, rel=2e-3)
+
+
+def test_case_still_settling_at_the_end_fails(tmp_path):
+    for case in range(4):
+        write_table(tmp_path / f"start_{case}.txt", start_table(2e-9, span=30e-9))
+    write_table(tmp_path / "start_4.txt", chirp_table(29e-9))
+    with pytest.raises(rm.MeasureError, match="start_4.txt: period not settled"):
+        rm.start_report(str(tmp_path), SUPPLY)
+
+
+def test_stopped_ring_and_short_run_have_their_own_messages(tmp_path):
+    still = start_table(2e-9, span=30e-9)
+    for j in range(8):
+        still[f"v(ph{j})"] = np.full_like(still["time"], 0.9 if j < 4 else 0.5)
+    for case in range(4):
+        write_table(tmp_path / f"start_{case}.txt", start_table(2e-9, span=30e-9))
+    write_table(tmp_path / "start_4.txt", still)
+    with pytest.raises(rm.MeasureError, match="start_4.txt: only 0 rising crossings over the whole run"):
+        rm.start_report(str(tmp_path), SUPPLY)
+    write_table(tmp_path / "start_4.txt", start_table(1e-9, freq=330e6, span=15e-9))
+    with pytest.raises(rm.MeasureError, match="start_4.txt: run of 15.0 ns is shorter than the judging window"):
+        rm.start_report(str(tmp_path), SUPPLY)
+
+
+def test_start_report_fails_on_garbled_or_missing_phase(tmp_path):
+    for case in range(4):
+        write_table(tmp_path / f"start_{case}.txt", start_table(2e-9, span=30e-9))
+    columns = start_table(2e-9, span=30e-9)
+    del columns["v(ph5)"]
+    write_table(tmp_path / "start_4.txt", columns)
+    with pytest.raises(rm.MeasureError, match="no column v\\(ph5\\)"):
+        rm.start_report(str(tmp_path), SUPPLY)
+    text = (tmp_path / "start_3.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "start_3.txt").write_text("\n".join(text) + "\n")
+    (tmp_path / "start_4.txt").unlink()
+    with pytest.raises(rm.MeasureError, match="not a number"):
         rm.start_report(str(tmp_path), SUPPLY)
 
 

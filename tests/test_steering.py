@@ -1,11 +1,12 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from hawserclock.steering import (SteeringError, code_advances, lock_delays, settled_phase,
-                                  steering_figures)
+from hawserclock.steering import (SteeringError, code_advances, lock_delays, segment_length, settled_phase,
+                                  start_offset, step_response, steering_figures)
 from hawserclock.wave import Traces
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "steering.py"
@@ -75,6 +76,13 @@ def test_drifting_phase_is_not_read():
         settled_phase(times, delays, 0.0, 100e3, 2.0, 20e3)
 
 
+def test_unsettled_message_names_the_movement_in_ps():
+    time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 9e3), 100e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    with pytest.raises(SteeringError, match=r"moves by 3\.\d* ps in the last 20 ns, more than 2 ps"):
+        settled_phase(times, delays, 0.0, 100e3, 2.0, 20e3)
+
+
 def test_ringing_phase_is_not_read():
     time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 9e3), 100e3)
     times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
@@ -94,6 +102,47 @@ def test_window_without_edges_fails():
     times = np.arange(0.0, 30e3, PERIOD)
     with pytest.raises(SteeringError, match="fewer"):
         settled_phase(times, np.full(times.size, 800.0), 0.0, 60e3, 2.0, 20e3)
+
+
+# start offset and segment length
+
+@pytest.mark.parametrize("offset", [6.0, -6.0])
+def test_start_offset_in_both_directions(offset):
+    final = 1200.0
+    time, reference, clock = waveforms(settling(final + offset, final, 0.0, 300e3), 80e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    # a slow return, so the edges 2 to 8 ns in are still within 2% of the start
+    assert start_offset(times, delays, 0.0, final, 2e3, 6e3) == pytest.approx(offset, abs=0.25)
+
+
+@pytest.mark.parametrize("times, delays, final, span", [
+    (np.arange(0.0, 20e3, PERIOD), np.full(8, 800.0), 800.0, 2e3),
+    (np.arange(0.0, 20e3, PERIOD), np.full(8, np.nan), 800.0, 6e3),
+    (np.arange(0.0, 20e3, PERIOD), np.full(7, 800.0), 800.0, 6e3),
+    (np.arange(10e3, 30e3, PERIOD), np.full(8, 800.0), 800.0, 6e3),
+    (np.arange(0.0, 20e3, PERIOD), np.full(8, 800.0), float("nan"), 6e3),
+])
+def test_garbled_start_offset_fails(times, delays, final, span):
+    with pytest.raises(SteeringError):
+        start_offset(times, delays, 0.0, final, 2e3, span)
+
+
+def test_segment_length_holds_the_settle_time_and_the_window():
+    assert segment_length(100e3, 20e3, 1.3, 100e3, 260e3) == pytest.approx(150e3)
+    assert segment_length(140e3, 20e3, 1.3, 100e3, 260e3) == pytest.approx(202e3)
+    assert segment_length(10e3, 20e3, 1.3, 100e3, 260e3) == 100e3
+    assert segment_length(300e3, 20e3, 1.3, 100e3, 260e3) == 260e3
+
+
+@pytest.mark.parametrize("settle, margin, shortest, longest", [
+    (float("nan"), 1.3, 100e3, 260e3),
+    (-1.0, 1.3, 100e3, 260e3),
+    (100e3, 0.5, 100e3, 260e3),
+    (100e3, 1.3, 260e3, 100e3),
+])
+def test_garbled_segment_length_fails(settle, margin, shortest, longest):
+    with pytest.raises(SteeringError):
+        segment_length(settle, 20e3, margin, shortest, longest)
 
 
 # missing or garbled traces
@@ -122,6 +171,56 @@ def test_reference_at_the_wrong_rate_fails():
     clock = np.sin(2 * np.pi * (time - 500.0) / PERIOD)
     with pytest.raises(SteeringError, match="period"):
         lock_delays(time, reference, clock, PERIOD)
+
+
+# step response
+
+def second_order(switch, first, second, damping, natural):
+    """Phase of an underdamped second-order step with the given damping and natural frequency (per ps)."""
+    def delay(time):
+        elapsed = np.clip(np.asarray(time) - switch, 0.0, None)
+        damped = natural * np.sqrt(1 - damping ** 2)
+        envelope = np.exp(-damping * natural * elapsed)
+        moved = 1 - envelope * (np.cos(damped * elapsed) + damping / np.sqrt(1 - damping ** 2)
+                                * np.sin(damped * elapsed))
+        return first + (second - first) * moved
+    return delay
+
+
+@pytest.mark.parametrize("first, second", [(1000.0, 961.0), (961.0, 1000.0)])
+def test_overshoot_of_a_second_order_step_in_both_directions(first, second):
+    damping = 0.5
+    expected = np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+    switch = 40e3
+    time, reference, clock = waveforms(second_order(switch, first, second, damping, 2 * np.pi / 30e3), 160e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    overshoot = step_response(times, delays, switch, first, second)
+    assert overshoot == pytest.approx(expected, abs=0.02)
+
+
+def test_overdamped_step_has_no_overshoot():
+    switch = 40e3
+    time, reference, clock = waveforms(settling(1000.0, 961.0, switch, 8e3), 120e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    assert step_response(times, delays, switch, 1000.0, 961.0) == pytest.approx(0.0, abs=0.01)
+
+
+def test_overshoot_before_the_switch_does_not_count():
+    times = np.arange(0.0, 100e3, PERIOD)
+    delays = np.where(times < 50e3, 1000.0 + 30.0 * (times == 25e3), 961.0)
+    assert step_response(times, delays, 50e3, 1000.0, 961.0) == 0.0
+
+
+@pytest.mark.parametrize("times, delays, switch, first, second", [
+    (np.arange(10.0), np.full(10, 5.0), 2.0, 5.0, 5.0),
+    (np.arange(10.0), np.full(10, np.nan), 2.0, 5.0, 6.0),
+    (np.arange(10.0), np.full(9, 5.0), 2.0, 5.0, 6.0),
+    (np.arange(10.0), np.full(10, 5.0), 8.0, 5.0, 6.0),
+    (np.arange(10.0), np.full(10, 5.0), 2.0, float("nan"), 6.0),
+])
+def test_garbled_step_fails(times, delays, switch, first, second):
+    with pytest.raises(SteeringError):
+        step_response(times, delays, switch, first, second)
 
 
 # figures over the eight pairs
@@ -207,7 +306,7 @@ def orbit(start=0.0):
 def test_start_state_places_ph0_at_the_delay(delay):
     traces, edges = orbit()
     pads = 700.0
-    state = bench.Bench.start_state(None, 0.05, 0.62, (traces, edges, pads), delay)
+    state = bench.Bench.start_state((traces, edges, pads), bench.filter_levels(0.05, 0.62), delay)
 
     # the orbit's angle at the state, and from it the next rising crossing of ph0 - ph4
     angle = np.arctan2(state["ph0"] - state["ph4"], state["ph6"] - state["ph2"])
@@ -216,6 +315,14 @@ def test_start_state_places_ph0_at_the_delay(delay):
     assert state["vcp"] - state["vcn"] == pytest.approx(0.05)
     assert state["vcp"] + state["vcn"] == pytest.approx(1.24)
     assert state["xpll.xfilter.zerop"] == state["vcp"]
+    assert state["xpll.xfilter.zeron"] == state["vcn"]
+
+
+def test_start_state_needs_a_long_enough_trace():
+    traces, _ = orbit()
+    with pytest.raises(bench.BenchError, match="too short"):
+        bench.Bench.start_state((traces, np.array([3000.0, 5500.0]), 700.0), bench.filter_levels(0.0, 0.6),
+                                2400.0)
 
 
 def test_steer_lines_change_at_the_switch():
@@ -225,6 +332,31 @@ def test_steer_lines_change_at_the_switch():
     assert len(lines) == 36
 
 
+def test_clock_source_gives_220_mvppd_at_the_pads():
+    # 50 ohm into the 50 ohm of term50 halves the open-circuit swing
+    amplitudes = [float(re.search(r"0\.2 [+-] ([0-9.]+) \*", line).group(1)) for line in bench.CLOCK[:2]]
+    open_circuit = 2 * sum(amplitudes)
+    assert open_circuit / 2 == pytest.approx(0.22)
+
+
 def test_pll_port_without_a_net_fails():
     with pytest.raises(bench.BenchError):
         bench.pll_instance(["inp", "inn", "mystery", "vdd", "vss"])
+
+
+def test_unsettled_pair_names_the_code_and_its_movement():
+    time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 9e3), 100e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    readings = {"slicer": [bench.Reading(times, delays, 0.0, 50e3), bench.Reading(times, delays, 50e3, 100e3)]}
+    missed = bench.failures(bench.Job(6, 7, 50.0, 50.0), readings)
+    assert len(missed) == 2
+    assert missed[0].startswith("code 6 of pair 6-7 (50 + 50 ns): lock phase moves by")
+    assert re.search(r"code 7 .* moves by \d\.\d+ ps in the last 20 ns", missed[1])
+
+
+def test_clamp_pulls_vcp_and_vcn_to_their_start_until_released():
+    lines = bench.clamp_lines({"vcp": 0.665, "vcn": 0.583})
+    assert lines[0] == "vclamp clamp 0 pwl(0 1 10000p 1 10500p 0)"
+    # current from the node to ground grows with the node above its start level
+    assert "bclampvcp vcp 0 i = 0.1 * v(clamp) * (v(vcp) - 0.665)" in lines
+    assert "bclampvcn vcn 0 i = 0.1 * v(clamp) * (v(vcn) - 0.583)" in lines

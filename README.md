@@ -45,7 +45,7 @@ The transmitter serializes with a latch-based 4:2 stage and two matched half-rat
 
 The logic searches the band by successive approximation on a count of the ring divided by 16, with the loop filter held, then releases the loop and waits for lock. The C training code then scans steer codes 0, 2 to 30 at de-emphasis 0, 2, 4, 6 and 8, counts PRBS7 errors over 128 bits a lane at each point, keeps the setting with the widest window of at least three error-free points, walks steer to its centre, and hands over to tracking. The digital filter then follows the Alexander votes. The register map is in doc/logic.md, the training flow in doc/training.md.
 
-The `model` bench runs this on the real-number model at each corner, with the model's parameters taken from block simulations of the corner's schematic in the same run (doc/model.md). The transistor lane does not yet start from the codes that training finds: the lane bench still finds its band, steer code and start state with short runs of its own at the corner it runs (doc/lane.md), and uses de-emphasis code 6.
+The `model` bench runs this on the real-number model at each corner, with the model's parameters taken from block simulations of the corner's schematic in the same run (doc/model.md). The `lane` bench repeats those block runs and the training on the model, then runs the transistor lane at the band, steer code and de-emphasis that training found, with the loop filter at the trained loop voltage. It searches for no code of its own. One settling run of the clock path, with the ring started at the lock phase predicted for the trained code, gives the ring and loop their locked state, and the whole lane starts from every node of the pll at the end of that run (doc/lane.md).
 
 ## Results
 

@@ -42,14 +42,18 @@ Every figure is from the schematic with the kit models, from runs of 2026-12-21,
 
 ### Preamp (preamp_ac)
 
+These columns come from the preamp with its replica-set output sinks, run again on 2026-12-21 after the repair. X4 and X5 were not run again, because they need copied decks.
+
 | Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
 |---|---|---|---|---|---|---|---|---|
-| differential gain | 3.91 | 3.96 | 3.35 | 2.18 | 2.05 | 3.55 | 3.24 | 3.02 |
-| bandwidth (MHz) | 1024 | 1040 | 1311 | 1530 | 1648 | 1099 | 984 | 1173 |
-| output common mode (V) | 0.334 | 0.350 | 0.364 | 0.350 | 0.364 | 0.371 | 0.334 | 0.318 |
-| pair source-drain voltage (V) | 0.362 | 0.350 | 0.216 | 0.152 | 0.143 | 0.206 | 0.289 | 0.307 |
-| tail source-drain voltage (V) | 0.444 | 0.560 | 0.680 | 0.638 | 0.753 | 0.683 | 0.516 | 0.515 |
-| input capacitance (fF) | 117 | 118 | 122 | 101 | 100 | 123 | 103 | 102 |
+| differential gain | 4.44 | 4.50 | 4.11 | 3.21 | 3.25 | | 3.76 | |
+| bandwidth (MHz) | 657 | 667 | 804 | 737 | 747 | | 608 | |
+| output common mode (V) | 0.231 | 0.234 | 0.198 | 0.172 | 0.175 | | 0.205 | |
+| pair source-drain voltage (V) | 0.459 | 0.459 | 0.370 | 0.313 | 0.314 | | 0.411 | |
+| pair margin over VDSAT (V) | 0.319 | 0.317 | 0.211 | 0.114 | 0.114 | | 0.229 | |
+| tail margin over VDSAT (V) | 0.165 | 0.278 | 0.379 | 0.283 | 0.395 | | 0.175 | |
+| sink margin over VDSAT (V) | 0.110 | 0.111 | 0.065 | -0.015 | -0.015 | | 0.032 | |
+| input capacitance (fF) | 115 | 117 | 125 | 105 | 106 | | 101 | |
 
 ### Slicer (slicer_decision)
 
@@ -90,7 +94,7 @@ Every figure is from the schematic with the kit models, from runs of 2026-12-21,
 | converter duty, worst (%) | 49.60 | 50.35 | 51.40 | 51.84 | 52.22 | 51.47 | 50.51 | 50.29 |
 | converter delay, worst (ps) | 483 | 386 | 252 | 286 | 244 | 281 | 454 | 411 |
 
-The termination and the pad capacitance follow the passives and the temperature, so X4 repeats X1 and X5 repeats X2. The serializer holds transistors only, so X4 repeats ff_cold and X5 repeats ss_hot. The preamp falls to a gain of about 2 at X2 and X3, which is the one design failure of these blocks (see Failures). The slicer decides at every crossing. At X5 the bias outputs are 4.1 to 5.8% below the reference, against at most 3.6% at the locked corners, because the ss mirror then carries the 109 uA that the bcs resistor gives the reference. No limit is set for this error. The main to post skew of the serializer reaches 23.0 ps at X2, above the 19.2 ps of the worst locked corner, and has no limit of its own either.
+The termination and the pad capacitance follow the passives and the temperature, so X4 repeats X1 and X5 repeats X2. The serializer holds transistors only, so X4 repeats ff_cold and X5 repeats ss_hot. With the repaired preamp the pair keeps at least 0.11 V over VDSAT and a gain of at least 3.21 at X2 and X3, where it had fallen to about 2 (see Failures). The slicer decides at every crossing. At X5 the bias outputs are 4.1 to 5.8% below the reference, against at most 3.6% at the locked corners, because the ss mirror then carries the 109 uA that the bcs resistor gives the reference. No limit is set for this error. The main to post skew of the serializer reaches 23.0 ps at X2, above the 19.2 ps of the worst locked corner, and has no limit of its own either.
 
 ### Ring band table (ring_band)
 
@@ -111,22 +115,30 @@ Every crossing has a band within 2.4% of 400 MHz, with bands on both sides of it
 
 ### Ring start-up (ring_start)
 
-| Run | Band | Result |
-|---|---|---|
-| ss_cold | 10 | fails, only 2 rising crossings in the window |
-| X1 | 10 | fails, only 2 rising crossings in the window |
-| X1 | 6 | fails, period not settled in the window |
-| X2 | 10 | passes, latest settling 12.4 ns, 5 cases |
-| X3 | 10 | passes, latest settling 11.0 ns, 5 cases |
-| X4 | 10 | fails, only 2 rising crossings in the window |
-| X4 | 7 | passes, latest settling 10.7 ns, 5 cases |
-| X5 | 10 | fails, period not settled in the window |
+The first eight rows come from the earlier bench, which judged the last 8 ns of a 20 ns run. The last six come from the repaired bench, which runs 30 ns and judges the last 5.5 measured periods of each case (runs of 2026-12-21, `--at bsel=N` for the band).
 
-The ring oscillates in every case of every run. The failures come from the bench's judging window, which is too short for the slow bands and for the late settling of the all-zero start at X5 (see Failures). The start-up bench had been run at tt only before, so the ss_cold run is the one locked reference here.
+| Run | Band | Bench | Result |
+|---|---|---|---|
+| ss_cold | 10 | 8 ns window | fails, only 2 rising crossings in the window |
+| X1 | 10 | 8 ns window | fails, only 2 rising crossings in the window |
+| X1 | 6 | 8 ns window | fails, period not settled in the window |
+| X2 | 10 | 8 ns window | passes, latest settling 12.4 ns, 5 cases |
+| X3 | 10 | 8 ns window | passes, latest settling 11.0 ns, 5 cases |
+| X4 | 10 | 8 ns window | fails, only 2 rising crossings in the window |
+| X4 | 7 | 8 ns window | passes, latest settling 10.7 ns, 5 cases |
+| X5 | 10 | 8 ns window | fails, period not settled in the window |
+| ss_cold | 6 | 5.5 periods | passes, latest settling 17.4 ns, 394.4 MHz |
+| X1 | 6 | 5.5 periods | passes, latest settling 15.4 ns, 401.2 MHz |
+| ff_cold | 14 | 5.5 periods | passes, latest settling 11.6 ns, 400.7 MHz |
+| ss_hot | 5 | 5.5 periods | passes, latest settling 17.3 ns, 403.8 MHz |
+| tt | 10 | 5.5 periods | passes, latest settling 13.8 ns, 386.5 MHz |
+| ss_cold | 10 | 5.5 periods | fails, period not settled in the all-zero case |
+
+The ring oscillates in every case of every run. With the band nearest 400 MHz every run passes, and the latest settling is always that of the all-zero start. At ss_cold in band 10 the all-zero start runs with periods of 1.6 to 1.9 ns, near the band 0 frequency, until about 17 ns, and reaches its band period of 3.05 ns only after 20 ns, so its 16.8 ns window still holds the fast periods. The bench therefore still fails when it is run at its default band 10 at ss_cold. X2, X3, X4 and X5 were not run with the repaired bench.
 
 ### Offset at X3 (offset)
 
-Because of the preamp result the offset bench was also run at X3, with the 20 fixed mismatch seeds of the offset row. In 4 of the 20 samples a slicer did not flip inside the ramp, so its offset is beyond about 18 mV at the pins. The other 16 samples gave 3.68 to 15.94 mV, against 14.51 mV for the worst sample at ff_cold on the receive data path page.
+Because of the preamp result the offset bench was also run at X3, with the 20 fixed mismatch seeds of the offset row. With the earlier preamp a slicer did not flip inside the ramp in 4 of the 20 samples, so its offset was beyond about 18 mV at the pins, and the other 16 samples gave 3.68 to 15.94 mV. With the repaired preamp (run of 2026-12-21) 19 samples give 4.77 to 14.50 mV, and in sample 4 the phase 6 slicer does not flip inside the ramp (-19.3 to 18.4 mV), so the row still fails at X3. The same sample and slicer is the worst at tt (13.55 mV) and ff_cold (17.66 mV) on the receive data path page.
 
 ### Circuits in change
 
@@ -154,20 +166,22 @@ Every swing is inside 360 to 440 mVppd and the de-emphasis steps stay monotonic 
 
 ### Charge pump (pump_dc)
 
+The pump was resized for 110 C after this series. The figures below are from runs of that version on 2026-12-21 after 07:49 UTC, with the same commands and copied decks, and the loop filter as committed. The figures of the earlier pump are in the failure note on pll_chargepump headroom at 110 C.
+
 | Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
 |---|---|---|---|---|---|---|---|---|
-| differential error current (uA) | 0.123 | 0.129 | 0.167 | 0.169 | 0.164 | 0.148 | 0.132 | 0.149 |
-| lower output (V) | 0.469 | 0.539 | 0.553 | 0.494 | 0.564 | 0.553 | 0.479 | 0.479 |
-| upper output (V) | 0.669 | 0.739 | 0.753 | 0.694 | 0.764 | 0.753 | 0.679 | 0.679 |
-| unit margin over VDSAT (V) | 0.113 | 0.125 | 0.129 | 0.054 | 0.062 | 0.143 | 0.054 | 0.040 |
-| NMOS cascode margin (V) | 0.108 | 0.162 | 0.155 | 0.065 | 0.123 | 0.150 | 0.071 | 0.076 |
-| source margin (V) | 0.109 | 0.114 | 0.113 | 0.074 | 0.078 | 0.119 | 0.076 | 0.071 |
-| PMOS cascode margin (V) | 0.123 | 0.162 | 0.128 | 0.023 | 0.064 | 0.131 | 0.055 | 0.053 |
-| source current (uA) | 51.0 | 58.9 | 84.2 | 80.1 | 88.4 | 73.2 | 57.3 | 64.8 |
-| common-mode step (mV) | 6.48 | 6.17 | 4.95 | 5.79 | 5.64 | 5.84 | 7.13 | 6.13 |
-| common-mode decay | 0.159 | 0.147 | 0.205 | 0.216 | 0.205 | 0.132 | 0.163 | 0.245 |
+| differential error current (uA) | 0.124 | 0.132 | 0.169 | 0.167 | 0.165 | 0.149 | 0.135 | 0.150 |
+| lower output (V) | 0.470 | 0.540 | 0.558 | 0.505 | 0.577 | 0.557 | 0.484 | 0.484 |
+| upper output (V) | 0.670 | 0.740 | 0.758 | 0.705 | 0.777 | 0.757 | 0.684 | 0.684 |
+| unit margin over VDSAT (V) | 0.120 | 0.133 | 0.139 | 0.074 | 0.083 | 0.151 | 0.071 | 0.059 |
+| NMOS cascode margin (V) | 0.115 | 0.170 | 0.168 | 0.080 | 0.140 | 0.162 | 0.079 | 0.083 |
+| source margin (V) | 0.108 | 0.115 | 0.116 | 0.066 | 0.071 | 0.122 | 0.067 | 0.061 |
+| PMOS cascode margin (V) | 0.151 | 0.191 | 0.157 | 0.060 | 0.101 | 0.155 | 0.093 | 0.097 |
+| source current (uA) | 50.9 | 58.9 | 84.2 | 80.5 | 88.9 | 73.2 | 57.5 | 65.2 |
+| common-mode step (mV) | 6.73 | 6.41 | 5.03 | 5.98 | 5.86 | 5.93 | 7.23 | 6.23 |
+| common-mode decay | 0.086 | 0.074 | 0.112 | 0.124 | 0.110 | 0.067 | 0.099 | 0.155 |
 
-The differential error current stays under 0.2 uA everywhere. At 110 C several stacked devices have less than 0.1 V over VDSAT, down to 23 mV for the PMOS cascode at X2 (see Failures). The common-mode decay per cycle reaches 0.245 at X5 and 0.216 at X2, above the 0.2 aimed for.
+The differential error current stays under 0.2 uA and the common-mode decay per cycle under 0.2 everywhere. Every stacked device keeps 0.1 V over VDSAT at the cold runs, but at 110 C the least margin is 0.059 V (X5) to 0.071 V (X3), against 0.023 V before the resizing. At 1.14 V and 110 C the four stacked devices cannot all keep 0.1 V, because the model's VDSAT does not fall below about 0.13 V there (see Failures).
 
 ### Detector curve at X3 (pll_detector)
 
@@ -191,18 +205,18 @@ Steps are in ps. Every step of the codes run is between 38.2 and 47.5 ps, agains
 | edge demux setup (ps) | 568.2 | 539.6 |
 | edge demux hold (ps) | 602.3 | 626.3 |
 
-The two runs cost 534.7 s of ngspice CPU time. With the preamp gain at 2.05 the path still decides every bit and every edge at 20 mVppd, because the run has no mismatch and no noise. The offset run above is the one that fails at X3. For ff_cold the receive data path page gives 478.1 ps of data demux setup and 691.2 ps of hold.
+The two runs cost 534.7 s of ngspice CPU time. These runs were made on the preamp before its repair. With its gain at 2.05 the path still decides every bit and every edge at 20 mVppd, because the run has no mismatch and no noise. The offset run above is the one that fails at X3. For ff_cold the receive data path page gives 478.1 ps of data demux setup and 691.2 ps of hold.
 
 ## Failures
 
 | Failure | Where | Cause | Proposed fix | Failure note |
 |---|---|---|---|---|
-| preamp gain 2.05 to 2.18 against at least 3.24 at the locked corners, and offset beyond 18 mV in 4 of 20 samples | X2, X3 (offset run at X3 only) | the input pair is in triode, with 0.14 to 0.15 V of source-drain voltage against a VDSAT of 0.20 V, because the output common mode is fixed by the loads while the pair threshold falls by 80 mV at 110 C | NMOS current sinks at the outputs, copied from the bias mirror or set by a replica of the pair, with larger loads, so the outputs sit at least 0.1 V below the tail node less VDSAT | rx_preamp input pair in triode at ff and 110 C |
-| stacked pump devices less than 0.1 V over VDSAT, 23 mV for the PMOS cascode at X2 | ss_hot, X2, X3, X5 | VDSAT grows with temperature while 1.14 V leaves the stack no more room than at ss_cold, where it was sized | size the PMOS source and cascode and the detector units at ss_hot and X2, with a cascode bias that tracks VDSAT | pll_chargepump headroom at 110 C |
-| start-up bench fails although the ring runs | ss_cold, X1, X4 and X5 at band 10, X1 at band 6 | the 8 ns judging window holds only two periods in slow bands, and the all-zero start at X5 is still settling at 20 ns | run each corner at its band nearest 400 MHz, lengthen the runs to about 30 ns, judge over at least four periods | ring_start fails on slow bands and late settling |
+| offset beyond 18 mV in 1 of 20 samples after the repair (4 of 20 before, with a preamp gain of 2.05 to 2.18) | X3 (offset run at X3 only) | The input pair was in triode because the loads fixed the output common mode while the pair threshold falls by 80 mV at 110 C. The repaired pair has 0.11 V over VDSAT and a gain of 3.25, and the remaining failure is the phase 6 slicer of sample 4, more than 13 mV at the pins. | NMOS sinks set by a replica of the pair, with larger loads (done). The offset still needs more gain at X3 or a smaller slicer offset. | rx_preamp input pair in triode at ff and 110 C |
+| stacked pump devices less than 0.1 V over VDSAT, 59 to 71 mV after resizing (23 mV before) | ss_hot, X2, X3, X5 | VDSAT grows with temperature and does not fall below about 0.13 V at 110 C, while 1.14 V leaves four stacked devices 0.94 V over the tuning sweep | a cascode bias that follows vdd for X3, and a pump with one device less on each side for 1.14 V at 110 C | pll_chargepump headroom at 110 C |
+| start-up bench fails although the ring runs | ss_cold, X1, X4 and X5 at band 10, X1 at band 6 before the repair, ss_cold at band 10 after it | The 8 ns judging window held only two periods in slow bands, and the all-zero start settles late. At ss_cold in band 10 it settles only after 20 ns. | Runs of 30 ns judged over their last 5.5 periods, each corner at its band nearest 400 MHz (done). | ring_start fails on slow bands and late settling |
 
-The preamp is a design failure at conditions inside the specification that the locked corners do not reach. The pump still works at every run but misses its own headroom rule, at ss_hot as well. The start-up result is a failure of the bench, and `make blocks CORNER=ss_cold` stops on it.
+The preamp was a design failure at conditions inside the specification that the locked corners do not reach. Its pair is now saturated there, but the offset row still fails at X3 in one sample. The pump still works at every run but misses its own headroom rule at 110 C, at ss_hot as well, by less than before its resizing. The start-up result was a failure of the bench. `make blocks CORNER=ss_cold` still stops on it, because that target runs the bench at its default band 10.
 
 ## Not run
 
-The lane and the lock bench (pll_lock) were not run at any crossing, because one run of either costs more than the whole series. The tuning curve (ring_tune) was left out in favour of the band table. The start-up bench has no locked reference other than ss_cold, and the offset bench was run at X3 alone. Among the circuits that were being changed, rx_path and pll_detector were run at X3 only. The ring band table at the locked corners was taken from the ring page and not rerun. Only the driver, detector and receive path benches print their own CPU time. The other runs took from under 1 s (term50) to about 8 minutes (ring_band) of wall time each on a shared machine, which is not a CPU figure.
+The lane and the lock bench (pll_lock) were not run at any crossing, because one run of either costs more than the whole series. The tuning curve (ring_tune) was left out in favour of the band table. The start-up bench was run again at the four locked corners and X1 only, and the offset bench was run at X3 alone. Among the circuits that were being changed, rx_path and pll_detector were run at X3 only. The ring band table at the locked corners was taken from the ring page and not rerun. Only the driver, detector and receive path benches print their own CPU time. The other runs took from under 1 s (term50) to about 8 minutes (ring_band) of wall time each on a shared machine, which is not a CPU figure.

@@ -1,6 +1,6 @@
 # Lane
 
-The lane is one data bit and the clock path of hawserclock at transistor level, from the transmit serializer through pads and channel to the receive demux. It is the parent `lane` in circuits/lane.spice, which holds only instances of leaf blocks and of the parents `tx_driver` and `pll`. The bench benches/lane.py finds its own codes with short runs, then carries PRBS7 through the whole lane and compares the demux outputs with the bits sent.
+The lane is one data bit and the clock path of hawserclock at transistor level, from the transmit serializer through pads and channel to the receive demux. It is the parent `lane` in circuits/lane.spice, which holds only instances of leaf blocks and of the parents `tx_driver` and `pll`. The bench benches/lane.py trains the logic on the real-number model first, then carries PRBS7 through the whole lane at the codes that training found and compares the demux outputs with the bits sent.
 
 ## Contents
 
@@ -40,17 +40,27 @@ Supplies are split so that energy per bit can be read from the bench. vdd_tx fee
 
 ## Bench
 
-benches/lane.py runs under signoff as a command bench with every leaf block as a cell. Its decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit standard cells and the parents from circuits/, and run in `$SIGNOFF_DIR` with one ngspice thread each and the KLU solver, which took 23% less CPU time than the default solver on the lane at tt. The bench transmit clock is benches/tx_clock.spice (40 ps edges through kit inverters). PRBS7 (seed 0x7f) is split into d0 to d3 and launched by kit flops (sg13g2_dfrbp_1) on clk200. The neighbours are PRBS7 with seeds 0x25 and 0x5a, offset by 0.4 and 0.7 UI, from 0.6 V sources with 40 ps edges through 50 ohm into their terminated lines, which gives 200 mV a side as the driver does. De-emphasis is fixed at k = 6 (sel1 and sel2 high), 4.1 dB by 20 log10(32 / 20), for the channel's 5 dB.
+benches/lane.py runs under signoff as a command bench with every leaf block as a cell. Its decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit standard cells and the parents from circuits/, and run in `$SIGNOFF_DIR` with one ngspice thread each, the KLU solver (23% less CPU time than the default solver on the lane at tt) and `.option reltol=2e-3` with `tran 20p` (21% less transient CPU time than reltol 1e-3, see Lane transient cost, Setting for the bench). The bench transmit clock is benches/tx_clock.spice (40 ps edges through kit inverters). PRBS7 (seed 0x7f) is split into d0 to d3 and launched by kit flops (sg13g2_dfrbp_1) on clk200. The neighbours are PRBS7 with seeds 0x25 and 0x5a, offset by 0.4 and 0.7 UI, from 0.6 V sources with 40 ps edges through 50 ohm into their terminated lines, which gives 200 mV a side as the driver does.
 
 The bench runs these steps at each corner.
 
-1. Band. The clock deck (pll, bias, replica and the ring's loads, without the channel) runs 12 ns with the loop filter held at mid-scale, first in bands 0 and 15. The ring period is near-linear in the band code, which gives a first guess, and neighbouring bands are then run until the band nearest 400 MHz is found.
-2. Eye centre. A 58 ns run of the whole lane gives the data eye at the slicer inputs (v(prep) - v(pren)) and its centre against the transmit clock.
-3. Probe lock. A 300 ns run of the clock deck with driver and channel locks at steer code 0 from a mid-scale loop filter. The circular mean, modulo one UI, of the last eight rising edges of a slicer clock copy (a cml2cmos on ph0 and ph4 with its 53 fF load) is compared with the eye centre, and the steer code is moved by the difference at a nominal 39 ps a code. A higher code locks the ring earlier. Steps 2 and 3 run side by side.
-4. Code lock. A 150 ns clock deck run at the chosen code starts from the probe run's locked orbit, moved in time by the code's nominal step (ring phases and loop filter capacitor nodes by `.ic`). It prints the remaining sampling error against the eye centre.
-5. Lane. The whole lane starts from the end of step 4. Bits are compared only after the lock phase has stayed within 5 ps of its final value, starting two words later.
+1. Model. The model bench's own functions (benches/model_bench.py, imported, see Lane model, Model bench) run the block simulations of the corner, write the parameter file and train the logic on the model from a wrong band. Their figures are printed with the prefix `model_`, so that none is read as one of the lane's.
+2. Clock settling. The clock deck (tx_clock, clk_driver, channel, pads, bias, replica, pll, clock wire and the ring's 64 converter loads) runs at the trained band and steer code with the hold low. It also holds the lane's transmit blocks on ck and ckb (tx_div2, tx_ser42 and both tx_mux21, data held low), because their load delays ck by about 9 ps at tt, and a forwarded clock that arrives that much later in the lane than in the settling run took the lane's loop some 60 ns to follow. Both figures come from a 120 ns settling run without those blocks and a 60 ns lane from its end, run by the bench's own functions at tt on 2026-12-21 (schematic, reltol 2e-3). The loop filter starts at the trained loop voltage, split about the pump's own common-mode reference of vdd / 2 (vcp = vdd / 2 + V / 2, vcn = vdd / 2 - V / 2), and each zero node of the filter starts at the voltage of its own side, because no current flows in the zero resistors at lock. The ring starts at its predicted lock phase (see below). The run lasts 120 ns (48 clock periods). Where the lock phase has not stayed within 3 ps over the last eight periods by then, the run goes on from its own end state for up to two further runs of 60 ns, which happens at ss_hot, where the trained loop voltage lies furthest (about 16 mV) from the one the transistor loop settles to, and the underdamped loop rings for some 200 ns. The bench prints the time after which the lock phase stays within 3 ps (clock_settle_ns) and the number of runs (clock_settle_runs). At the end of each run ngspice writes every node voltage (`wrnodev`). A further run carries the nodes of the pll and the ring loads, while the bench clock, channel and pads start afresh as they do in the lane.
+3. Lane. The whole lane runs at the trained band, steer code and de-emphasis, starting by `.ic` from the end of step 2. Every node of the pll instance (ring, loop filter, pump, detectors and clock receiver), the ring phases and the nodes of the ring-load converters are carried, each load group to the lane's converters on the same phase pair. The pads and the channel are not carried, because the history of a transmission line cannot be set and a forced pad node would fight the line at the operating point. The forwarded clock therefore reaches the pll after the line delay, as in step 2. The transient lasts the settling allowance (40 ns) plus 67 words: two words of alignment after settling, the 64 words (256 bits) that the specification's 254 need, and one word to read the last of them.
 
-The analysis is in hawserclock/lane.py and hawserclock/lane_netlist.py. Each demux's outputs are read on the falling edge of the net on its clk port, merged in line order and aligned with the sent sequence by the lag with the fewest mismatches. The edge demux outputs e0 to e3, merged the same way, are aligned with the sent bits so that each edge sample falls between two of them. Where those two bits are equal the edge sample must equal them, and where they differ it may take either value. The clocks that sample each demux input are read from the demux netlist. A transistor flop samples as its clocked input device turns off (a pass device on the input, or a device in series with one gated by the input), which is the rising edge of a PMOS gate and the falling edge of an NMOS gate. A kit flop samples on the rising edge of its clk pin.
+The ring of step 2 starts on a sinusoidal orbit, phase k lagging ph0 by k / 8 of a period, each phase swinging 0.1 V about vdd - 0.44 V, the centre of the ring's levels at tt. The orbit grows to the ring's full swing (0.24 V a side) within a few ns. A full-swing start made every operating-point method of ngspice fail at ss_cold (dynamic and true gmin stepping and source stepping), after which its pseudo-transient start ran for more than 20 CPU minutes without ending. The rising ph0 - ph4 crossing is placed at the lock phase that the trained steer code predicts, which is ph0 a quarter period before the received clock at code 0, earlier by 39.06 ps a code, and 140 ps later than that, where the steering bench's code 0 locked at tt. The received clock is timed from the edge of ck (93 ps after the bench clock's source) by the clock driver, clock line and clock receiver delays of the model parameter file, the last of them simulated at the corner. The bench prints the prediction (clock_predicted_phase_ps) and the distance of the first ring edge's phase from the final lock phase of the run (clock_start_error_ps).
+
+From training the lane takes the band, the steer code that training centred, the de-emphasis code and the loop voltage (vcp - vcn) that the model read after 20 us of tracking. The clock settling run gives only the state of the clock path that the transistor loop itself settled to. No band search, eye-centre run or lock at a probe code is made, and no code is changed after training. When training does not end in error-free tracking, the lane is not run and its rows are printed as failed.
+
+Bits are compared from two words after the later of two instants: the time after which the lane's own lock phase stays within 5 ps of its final value, and one word after the first sent bit reaches the receive pins. The second matters because the lane starts near lock and can settle before its first bit has passed the demux. If the lane settles later than the allowance, fewer than 256 bits are compared and the bits row shows it.
+
+The analysis is in hawserclock/lane.py and hawserclock/lane_netlist.py. Each demux's outputs are read on the falling edge of the net on its clk port, merged in line order and aligned with the sent sequence by the lag with the fewest mismatches. PRBS7 repeats every 127 bits, so the bench also requires the first compared bit to reach the pins less than 127 UI before its word is read. Both demuxes take their output rank clock from rclk, so the edge words e0 to e3 are read at the same clock edges as the data words, and edge sample i of a word lies between data bits i and i + 1 of the same word. The edge samples are therefore judged at the data words' lag and not at a lag of their own. Where the two data bits around an edge sample are equal the edge sample must equal them, and where they differ it may take either value. The clocks that sample each demux input are read from the demux netlist. A transistor flop samples as its clocked input device turns off (a pass device on the input, or a device in series with one gated by the input), which is the rising edge of a PMOS gate and the falling edge of an NMOS gate. A kit flop samples on the rising edge of its clk pin.
+
+The sampling margin is read from the same lane run. The data eye at the slicer inputs (v(prep) - v(pren)) is taken over the compared bits on a grid placed by the data itself, and the rising edges of the two data slicer clocks (sc0 and sc4) over those bits give the mean sampling phase. The open span is the run of phases around that phase in which every one lies above 0 V and every zero below it.
+
+### Model against transistors
+
+The model's eye is taken at the receive pins in the training run, over 1024 bits a lane while tracking at the trained codes, and the worst of the eight lanes is used. Both eyes are read the same way: the height is the largest opening over sampling phases (lowest one less highest zero) and the width is the contiguous span in which a slicer at 0 V reads every bit right. Over any 127 consecutive bits PRBS7 passes through every one of its states, so the 256 bits compared in the lane (two full periods) and the model's 1024 hold the same bit patterns, and a noiseless eye over either is the same eye. The bench requires the model's eye bits to be no fewer than the lane's compared bits. The error of each figure is 100 |model - lane| / lane.
 
 ## Figures
 
@@ -61,16 +71,87 @@ The analysis is in hawserclock/lane.py and hawserclock/lane_netlist.py. Each dem
 | eye_width_ui | width of the contiguous phase span in which every one lies above 0 V and every zero below it, the slicer's threshold |
 | energy_pj_per_bit | UI times (P_tx + P_rx + P_legs + (P_clock + P_pll - P_legs) / 8) over the compared span, P_legs being the bit's bias legs |
 | settle_ns | time from the start of the run after which the lock phase stays within 5 ps |
+| compare_start_ns | time after which demux words are compared, two words after the later of settle_ns and one word past the first bit's arrival at the pins |
 | demux_setup_ps, demux_hold_ps | worst over the compared span, data slicer output changes against the instants at which the data demux samples them |
 | edge_demux_setup_ps, edge_demux_hold_ps | the same for the edge slicers and the edge demux |
-| edge_errors, edge_samples_judged | edge samples that differ from equal neighbouring data bits, and the count of such samples |
-| cpu_s | ngspice CPU time summed over every run of the bench |
+| edge_errors, edge_samples_judged | edge samples that differ from equal neighbouring data bits at the data words' lag, and the count of such samples |
+| height_error_pct, width_error_pct | 100 \|model - lane\| / lane for eye_height_mv and eye_width_ui |
+| sampling_error_ps | mean phase of the data slicer clocks less the middle of the open span at the slicer inputs, positive for a late clock |
+| open_before_clock_ps, open_after_clock_ps | open span at the slicer inputs before and after the mean slicer clock phase |
+| clock_settle_ns | time into the clock settling run after which its lock phase stays within 5 ps |
+| clock_predicted_phase_ps, clock_start_error_ps | lock phase against ck at which the ring starts, and the phase of the run's first ring edge less its final lock phase (unwrapped) |
+| cpu_model_s | CPU time of the model part: block runs, logic build and both model runs |
+| cpu_settle_s, cpu_lane_s | ngspice CPU time of the clock settling run and of the lane |
+| cpu_s | CPU time of the whole bench, the sum of the three above |
 
-The bench also prints the band frequencies, band, ring_mhz, data_centre_ps, clock_settle_ns, steer, sampling_error_ps, code_settle_ns, lock_phase_ps, the power of each counted supply and of the bias legs, and the CPU time of each step.
+The bench also prints the trained band, steer, de-emphasis and loop voltage, clock_lock_phase_ps, lock_phase_ps and the power of each counted supply and of the bias legs, and every model bench figure under the prefix `model_`.
 
 ## Results
 
-Runs: `signoff sim signoff/hawserclock.toml lane --corner C` of 2026-12-21, on commit c7912c6's circuits, every block at transistor level from its schematic (the ring not yet extracted), with the clock wire, the new detector and pump, the edge demux timing and the grouped driver. Each run simulated 421 ns of lane after its own searches.
+Run: `signoff sim signoff/hawserclock.toml lane --corner tt --out /tmp/hc/h8/run1` of 2026-12-21, on the circuits of commit 598115b with pll_chargepump, pll_xorpd and rx_preamp as changed since, every block at transistor level from its schematic (the ring not yet extracted). The lane simulated 355 ns, of which 264 bits were compared. The model figures are from the same run's model part at tt.
+
+| Figure | tt |
+|---|---|
+| trained band, steer, deemph (model) | 9, 38, 4 |
+| trained loop voltage (model) | -0.0342 V |
+| model train_time_us, wake_time_us | 106.26, 0.32 |
+| clock_predicted_phase_ps, clock_start_error_ps | 1841.9, 32.4 |
+| clock_settle_ns, clock_lock_phase_ps | 74.4, 1796.9 |
+| loop voltage at the end of the settling run | -0.0282 V |
+| errors, bits | 0, 264 |
+| eye_height_mv (schematic / model) | 225.8 / 225.5 |
+| eye_width_ui (schematic / model) | 0.969 / 0.977 |
+| height_error_pct, width_error_pct | 0.14, 0.73 |
+| energy_pj_per_bit | 19.25 |
+| settle_ns, compare_start_ns, lock_phase_ps | 1.9, 23.9, 1793.1 |
+| sampling_error_ps | -30.4 |
+| open_before_clock_ps, open_after_clock_ps | 564.6, 625.5 |
+| demux_setup_ps, demux_hold_ps | 508, 596 |
+| edge_demux_setup_ps, edge_demux_hold_ps | 554, 533 |
+| edge_errors of edge_samples_judged | 0 of 133 |
+| power tx, rx, clock, pll (mW) | 10.98, 1.55, 10.42, 10.82 |
+| cpu_model_s, cpu_settle_s, cpu_lane_s | 223.7, 189.4, 1502.2 |
+| cpu_s | 1915 |
+
+The model's eye at the pins agrees with the schematic lane's within 1% in height and width at tt. The trained code puts the data slicer clocks 30 ps before the middle of the open span at the slicer inputs, with 565 ps open before them and 626 ps after. The bits are error-free at tt, and no error rate is claimed from 264 bits.
+
+The ring of the settling run started 32 ps from the lock phase it reached, because the prediction (1841.9 ps) lay 45 ps after it at code 38. The trained loop voltage lay 6 mV from the one that the transistor loop settled to. The phase first moved 17 ps further away, then passed the final phase by 7 ps, and stayed within 5 ps of it after 74 ns of the 120 ns run. The lane carried 405 nodes from its end. Its lock phase settled after 1.9 ns, so the first compared word was set by the arrival of the first bit (8.9 ns at the pins) and not by the settle.
+
+The whole bench cost 1915 CPU s (31.9 minutes) at tt, against the 30 minutes that the run budget gives it and the 2566 s of the run below. The lane transient took 1502 s for 355 ns (4.2 s a simulated ns with its operating point, 5.7 s a compared bit). The settling run took 189 s for 120 ns and the model part 224 s.
+
+### Run from a kicked ring
+
+Before the lane started from the carried state, the settling run started from a kicked ring and the lane from the ring phases and loop filter nodes alone, with reltol 1e-3 and a 90 ns allowance. Run: `signoff sim signoff/hawserclock.toml lane --corner tt --out /tmp/hc/h1/run1` of 2026-12-21, on the circuits of commit 598115b, every block at transistor level from its schematic (the ring not yet extracted). The lane simulated 425 ns, of which 280 bits were compared. The model figures are from the same run's model part at tt.
+
+| Figure | tt |
+|---|---|
+| trained band, steer, deemph (model) | 9, 24, 4 |
+| trained loop voltage (model) | -0.0341 V |
+| model train_time_us, wake_time_us | 106.26, 0.32 |
+| clock_settle_ns, clock_lock_phase_ps | 154.9, 2342.9 |
+| loop voltage at the end of the settling run | -0.029 V |
+| errors, bits | 0, 280 |
+| eye_height_mv (schematic / model) | 226.9 / 225.5 |
+| eye_width_ui (schematic / model) | 0.970 / 0.977 |
+| height_error_pct, width_error_pct | 0.63, 0.67 |
+| energy_pj_per_bit | 19.25 |
+| settle_ns, lock_phase_ps | 62.4, 2340.6 |
+| sampling_error_ps | 499.8 |
+| open_before_clock_ps, open_after_clock_ps | 1091.4, 91.7 |
+| demux_setup_ps, demux_hold_ps | 425, 594 |
+| edge_demux_setup_ps, edge_demux_hold_ps | 605, 535 |
+| edge_errors of edge_samples_judged | 0 of 140 |
+| power tx, rx, clock, pll (mW) | 10.98, 1.56, 10.42, 10.82 |
+| cpu_model_s, cpu_settle_s, cpu_lane_s | 179.7, 256.5, 2130 |
+| cpu_s | 2566 |
+
+The model's eye at the pins agrees with the schematic lane's within 1% in height and width at tt. The sampling margin shows what the eye rows do not. The trained code puts the data slicer clocks 500 ps after the middle of the open span at the slicer inputs, 92 ps before it closes, so the model's timing of data against clock is off by about 0.4 UI (see the failure note Trained code off the eye centre). The bits are error-free at tt with that margin, and no error rate is claimed from 280 bits.
+
+That bench cost 43 CPU minutes at tt. The lane transient alone took 2130 s for 425 ns (5.0 s a simulated ns, 7.6 s a compared bit). The clock settling run settled after 155 ns of its 200 ns, because the kicked ring starts 526 ps from its lock phase and the loop rings on the way. The lane's own lock phase settled after 62 ns, within the 90 ns allowance, so 24 bits more than the 256 aimed at were compared.
+
+### Earlier bench with its own codes
+
+Before the lane started from training, the bench found its band, steer code and start state with runs of its own. Runs: `signoff sim signoff/hawserclock.toml lane --corner C` of 2026-12-21, on commit c7912c6's circuits, every block at transistor level from its schematic (the ring not yet extracted), with the clock wire, the new detector and pump, the edge demux timing and the grouped driver. Each run simulated 421 ns of lane after its own searches.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -92,7 +173,7 @@ Runs: `signoff sim signoff/hawserclock.toml lane --corner C` of 2026-12-21, on c
 | cpu_lane_s | 2216 | 2118 | 2129 | 2494 |
 | cpu_s | 3193 | 3018 | 3046 | 3528 |
 
-The lane with the clock wire locks at ff_cold in band 14, where the first lane could not lock (see the failure note Ring band range at ff_cold). ss_hot compares 256 bits against the 254 that prbs_bits asks for, because its lock phase settles last. The lane costs 50 to 59 CPU minutes a corner, about twice its share of the run budget, because it still finds its own codes.
+The lane with the clock wire locks at ff_cold in band 14, where the first lane could not lock (see the failure note Ring band range at ff_cold). ss_hot compares 256 bits against the 254 that prbs_bits asks for, because its lock phase settles last. The lane costs 50 to 59 CPU minutes a corner, about twice its share of the run budget, because it found its own codes.
 
 The first lane's figures (band 12, 8 and 9 at tt, ss_hot and ss_cold, no lock at ff_cold, 268, 260 and 280 bits, eyes of 188 to 194 mVppd) came from a netlist without the clock wire, whose ring ran about 12% fast.
 

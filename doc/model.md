@@ -105,7 +105,7 @@ lock rises after the lag of phase 0 has stayed within lock_window_ps of steer_lo
 
 ## Eye measurement
 
-A rising edge of eye_start records the next eye_bits bits of every lane. Once they and the bits that follow them have been launched, the model scans the sampling offset over two UIs around the peak of the pin response in eye_steps steps a UI, with no noise, jitter or offset. At each offset it takes, for each lane, the lowest voltage of a one and the highest of a zero over the recorded bits. The eye width is the widest span of offsets in which every one lies above zero and every zero below it. The eye height is the lowest one less the highest zero at the middle of that span, in mVppd. A lane with no such span has a width of 0 and the height of its largest opening. The model prints each lane's figures and the worst lane's as `eye_height_mv`, `eye_width_ui` and `eye_bits`, and drives the worst lane's figures on its outputs.
+A rising edge of eye_start records the next eye_bits bits of every lane. Once they and the bits that follow them have been launched, the model scans the sampling offset over two UIs around the peak of the pin response in eye_steps steps a UI, with no noise, jitter or offset. At each offset it takes, for each lane, the lowest voltage of a one and the highest of a zero over the recorded bits. The eye height is the largest opening over the offsets, the lowest one less the highest zero, in mVppd. The eye width is the widest span of offsets in which every one lies above zero and every zero below it, and a lane with no such span has a width of 0. Both are read as the transistor lane reads its own eye, so that the two can be compared. The model prints each lane's figures and the worst lane's as `eye_height_mv`, `eye_width_ui` and `eye_bits`, and drives the worst lane's figures on its outputs.
 
 ## Parameter file
 
@@ -192,7 +192,7 @@ tests/cases/model_selfcheck.sv drives the model alone. Its PRBS7 generators (x^7
 | lock, band 8, each rx_div2 start state | With hold high the ring runs at the band centre and ring_div16 at a sixteenth of it. The loop locks after hold falls. The steps 0 to 1, 7 to 8, 31 to 32 and 63 to 0 each move the sampling phase by the table's step within 2 ps. At the centred code no lane shows an error or an edge sample off its run over 4000 bits. A four-code step settles within 500 ns, and 2 us of 50 ps/us clock drift moves the sampling phase by 100 ps. |
 | wrong band, band 5 | With hold high the ring runs at the band centre. With hold low it does not lock and stays at its lowest reachable frequency. |
 | faults, 1000 bits a lane | An open line 5, a preamp offset of -500 mV on lane 6 and a slicer offset of 2 V on the phase 0 slicer of lane 3 give errors on that lane only. The same offset on the phase 2 slicer of lane 3 leaves the data clean and puts edge samples off their runs on lane 3 only. Noise of 300 mV rms or jitter of 600 ps rms gives errors on every lane. |
-| eye, ideal channel | A trapezoid pulse of one UI gives 400 mVppd and a width of one UI, half the swing gives 200 mVppd, a post cursor of 0.25 gives 300 mVppd, and the same cursor at deemph 8 gives 250 mVppd. An open lane 0 or lane 7 is reported as the worst lane. |
+| eye, ideal channel | A trapezoid pulse of one UI gives 400 mVppd and a width of one UI, half the swing gives 200 mVppd, a post cursor of 0.25 gives 300 mVppd, and the same cursor at deemph 8 gives 250 mVppd. A ramp pulse across one UI, rising to its peak or falling from it, gives 400 mVppd, where the opening at the middle of its span is about 200 mVppd. An open lane 0 or lane 7 is reported as the worst lane. |
 | broken runs | No parameter file, a missing file, a missing, garbled, repeated, empty, miscounted or unknown parameter, illegal weights with hold low, no lock in the right band with weak detectors, and an eye measurement with data_enable low each stop the run with their own message. |
 
 The test also requires the model to be lint-clean and the nominal file to match its script.
@@ -208,10 +208,10 @@ The figures below are from the model with the nominal parameters, made on 2026-1
 
 | deemph | 0 | 2 | 4 | 6 | 8 |
 |---|---|---|---|---|---|
-| eye height at the pins, worst lane (mVppd) | 198.3 | 206.2 | 214.3 | 193.3 | 159.3 |
+| eye height at the pins, worst lane (mVppd) | 231.1 | 237.8 | 224.7 | 194.3 | 160.7 |
 | eye width at the pins, worst lane (UI) | 0.945 | 0.961 | 0.977 | 0.961 | 0.961 |
 
-Each eye is taken over 1024 bits a lane, after 2 us of PRBS7, with hold high.
+Each eye is taken over 1024 bits a lane, after 2 us of PRBS7, with hold high (`+case=eye +band=8 +deemph=K`, self-check binary of 2026-12-21). The heights are the largest opening. Read at the middle of the open span, as the model did before, the same runs gave 198.3, 206.2, 214.3, 193.3 and 159.3 mVppd.
 
 ## Limits
 
@@ -219,7 +219,7 @@ The transmit clock and the forwarded clock carry no jitter, so the jitter they s
 
 ## Model bench
 
-The model bench (configuration entry `model`, `benches/model_bench.py`) sets the model's parameters at one corner from short transistor runs and then trains the logic on the model with them. It includes the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of its own, so every leaf it simulates is the sign-off netlist of that corner, and it shares no result with any other bench. The measurements are product code in `hawserclock/model_blocks.py`, tested by `tests/test_model_blocks.py`.
+The model bench (configuration entry `model`, `benches/model_bench.py`) sets the model's parameters at one corner from short transistor runs and then trains the logic on the model with them. It includes the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in decks of its own, so every leaf it simulates is the sign-off netlist of that corner, and it shares no result with any other bench. The measurements are product code in `hawserclock/model_blocks.py`, tested by `tests/test_model_blocks.py`. The lane bench runs the same block runs and training through the function `model` of this bench in its own run folder, with every figure prefixed `model_`, and starts the transistor lane from the wrong-band case's codes and loop voltage (see Lane, Bench).
 
 The bench writes `model.params` in its run folder. The file is the nominal file with the simulated values put in, and two comment lines at its top list the simulated names and the nominal ones. A simulation that fails, a file or figure that is missing, and a parameter count that differs from the nominal file all stop the bench with a non-zero exit.
 
@@ -232,15 +232,20 @@ The bench writes `model.params` in its run folder. The file is the nominal file 
 | driver | `tx_driver` fed by `bias`, term50 and pad_esd twice on each pad (both ends), a DC sweep through 64 static input states | driver_swing_mvppd, driver_post_tap |
 | receiver | `rx_preamp` driven from 50 ohm at 100 mV common mode through term50 and pad_esd, loaded by four slicers and 20 fF of wire, AC from 1 MHz to 20 GHz | preamp_gain, preamp_bandwidth_mhz, preamp_input_ff |
 | loop filter | the devices of the series branch of `pll_loopfilter`, found in the netlist and each simulated alone at 1 MHz | filter_resistance_ohm, filter_capacitance_pf |
-| detector | `clk_receiver`, four `pll_xorpd` and `pll_chargepump` with the filter held at vcp = vcn, ring phases from bench sources sliding one period | steer_lock_ps, detector_unit_ua, clock_receiver_delay_ps |
+| transmit | `tx_mux21` twice on alternating data, `tx_driver` at code 0 and `clk_driver`, each pad with term50, pad_esd and a second term50 for the line, 7.5 ns from the bench transmit clock | serializer_latency_ps, clock_driver_delay_ps |
+| detector | `clk_receiver`, four `pll_xorpd` and `pll_chargepump` with the filter held at vcp = vcn, ring phases from bench sources sliding one period later on two detectors and earlier on the other two | steer_lock_ps, detector_unit_ua, clock_receiver_delay_ps |
 
 Bands 0 and 15 are run first. The band nearest 400 MHz is guessed with the period taken as linear in the band code, and that band and its neighbours are run, repeated until the nearest band and both its neighbours are measured. The other bands are interpolated in period between measured bands. The first guess missed its measured band by 0.2 to 1.3 %. A ring started from a forced initial condition leaves the band keepers settling for about 15 ns and still read 0.45 % slow 7 ns into a run at tt, so each run starts from the balanced operating point with a 100 ps current kick and times the periods after 5 ns.
 
 The driver's swing is twice the differential pad level of a transition at code 0, and the post tap of code k is w = (1 - L_run / L_transition) / 2, each level averaged over both polarities. The levels are static, so the driver bench's transient swing remains the row's figure. Taps are rounded to 1e-6 so that solver noise at code 0 cannot give the model a negative tap.
 
-In the detector run each detector has its own copy of ring phases 0 and 4 and its own sense sources into the pump inputs, with 8, 7, 4 and 1 units and the sign low. Each detector curve is the mean of its current over one reference period, taken every 25 ps, against the lag of phase 0 behind the reference at the detector inputs. The phases are held for 14 ns before they slide, because the AC-coupled reference inside the detector settles with a time constant of about 4 ns. With a 4 ns hold, four equal detectors measured at different moments of one run at tt put their zeros up to 92 ps apart. The lock lag of each code is the rising zero of the summed current of its two virtual detectors, with unit counts between 1, 4, 7 and 8 interpolated linearly and a high sign taken as the negated curve. detector_unit_ua matches the model's slope at the code 0 lock point, referred to the filter through the measured share of the detector current that the pump passes (0.497 at every corner). The clock receiver delay is timed from the pin crossing to the detector reference crossing.
+The transmit run times every zero crossing of the data pads from the latest transmit clock edge and every rising crossing of the clock pads from the latest rising edge, after 2.5 ns. The mux selects on the clock level, so a bit boundary follows every clock edge by the same delay. serializer_latency_ps is that delay plus two whole UIs. The whole UIs are assumed and only move the word boundary, which training finds.
 
-The serializer latency, clock driver delay, divider delays, tuning range, pump limit, offsets, noise and jitter are the nominal values.
+In the detector run each detector has its own copy of ring phases 0 and 4 and its own sense sources into the pump inputs, with the sign low. Detectors 0 and 1 have 8 units and detectors 2 and 3 have 4. The copies of detectors 0 and 2 slide later over one period and those of detectors 1 and 3 slide earlier. Each curve is the mean of its current over one reference period, taken every 25 ps, against the lag of its phase 0 behind the reference at the detector inputs. The phases are held for 14 ns before they slide, because the AC-coupled reference inside the detector settles with a time constant of about 4 ns. The folded output of the detector lags its phase by about 3.7 ns, so at 100 ps a ns a swept curve crosses zero about 370 ps away from the static curve, later for a phase sliding later and earlier for one sliding earlier. The bench takes the mean of the two sweeps of each unit count as the detector curve, and prints the zeros of both sweeps at 8 units and half their distance (sweep_lag_ps).
+
+The units of a detector share one tail and weight its output, so a detector with u units gives u eighths of the whole detector's current. The lock lag of each code is the rising zero of the unit-weighted sum of the 8-unit curve at the phases of its two virtual detectors, with a high sign taken as the negated curve. The 4-unit curve is used only for unit_zero_shift_ps_u4, the distance of its zero from that of the 8-unit curve, which checks the weighting. detector_unit_ua matches the model's slope at the code 0 lock point, referred to the filter through the measured share of the detector current that the pump passes. The clock receiver delay is timed from the pin crossing to the detector reference crossing.
+
+The divider delays, tuning range, pump limit, offsets, noise and jitter are the nominal values.
 
 ### Training
 
@@ -290,6 +295,10 @@ Schematic block runs and the model, `signoff sim signoff/hawserclock.toml model 
 | model eye height (mVppd) / width (UI) | 214.9 / 0.977 | 210.0 / 0.977 | 211.3 / 0.977 | 210.8 / 0.961 |
 | cpu_s | 110 | 81 | 130 | 92 |
 | model_cpu_s | 277 | 264 | 279 | 296 |
+
+The tt column above predates the transmit run and the two-way sweep. The model bench of 2026-12-21 at tt with both (schematic) gave a serializer latency of 2982.9 ps (482.9 ps after the clock edge), a clock driver delay of 190.4 ps, a code 0 lock lag of 1969.8 ps against 2356 ps from the one-way sweep, sweep zeros at 8 units of 2358.5 ps (later) and 1624.4 ps (earlier), a 4-unit zero 14.6 ps before the 8-unit zero, steps of 24.5 to 53.1 ps, a detector unit of 3.43 uA and a pump share of 0.498. Training chose band 9, steer 38 and deemph 4 in 106.26 us. The block runs took 154.1 CPU s and the build and model runs 78.6 s.
+
+The model prints, at the end of each eye measurement, the eye centres at the pins and at the latch inputs of lane 0, ring phase 0 and the slicer clock of phase 0, each after a rising transmit clock edge (pin_centre_ps, latch_centre_ps, ring_phase_ps, slicer_clock_ps). Against the lane run at steer 24 (lane bench at tt, 2026-12-21, schematic, 280 bits) the model places the pin eye centre 8.8 ps early, the latch eye centre 19.6 ps early, ring phase 0 3.4 ps late and the data slicer clock 18 ps late, so its slicer clock falls 535.8 ps after the latch eye centre where the lane's falls 498.2 ps after it.
 
 The steer steps are those of the derived table, not of a closed loop, and the steering rows are judged by their own bench. The shift of a detector's zero with its unit count is what makes the steps unequal within a sector.
 

@@ -19,9 +19,9 @@ The forwarded clock arrives at the clock pads at about 100 mV common mode with 2
 
 ### pll_xorpd
 
-The detector is a Gilbert quad with an AC-coupled reference pair under it. The ring phases drive the upper quad directly. A second 0.55 V CML level stacked under the quad leaves no headroom at 1.14 V, so the reference is coupled through 150 fF into the lower pair and rebiased 0.47 V (at tt) above the tail mirror gate through 100 kohm of rppd, which keeps the four detectors from loading the clock receiver. The quad devices are 8u/0.2u, because at l=0.13u their threshold at ss_cold leaves the common source node (da) too low for the tail and the reference pair. The tail is one 40 uA mirror that never switches.
+The detector is a Gilbert quad with an AC-coupled reference pair under it. The ring phases drive the upper quad directly. A second 0.55 V CML level stacked under the quad leaves no headroom at 1.14 V, so the reference is coupled through 150 fF into the lower pair and rebiased 0.48 V (at tt) above the tail mirror gate through 100 kohm of rppd, which keeps the four detectors from loading the clock receiver. The quad devices are 8u/0.2u, because at l=0.13u their threshold at ss_cold leaves the common source node (da) too low for the tail and the reference pair. The tail is one 40 uA mirror that never switches.
 
-The quad outputs (same, diff) are folded inside the detector. PMOS sources (about 55 to 60 uA at tt) hold them about 0.3 V below vdd through PMOS cascodes, and the remainder (the source current less the quad current, 24 uA at tt with that quad side fully on) enters an NMOS diode near ground on each side. Each diode drives eight mirror units of a quarter of its size, and the thermometer lines w0 to w7 switch the units on in their drains. A unit that is off carries no current and does not disturb the diode, so the tail, quad and fold currents are the same at every code. NMOS switches driven by sign and its inverse route the summed units to ip and in. They sit near 0.23 V, where a gate at vdd gives them about 0.9 V of drive. The fold inverts the quad current, so same goes to ip while sign is low, which keeps the loop sign that the detector had before its outputs were folded.
+The quad outputs (same, diff) are folded inside the detector. PMOS sources (about 55 to 60 uA at tt) hold them about 0.3 V below vdd through PMOS cascodes, and the remainder (the source current less the quad current, 24 uA at tt with that quad side fully on) enters an NMOS diode near ground on each side. Each diode drives eight mirror units of a quarter of its size, and the thermometer lines w0 to w7 switch the units on in their drains. A unit that is off carries no current and does not disturb the diode, so the tail, quad and fold currents are the same at every code. NMOS switches driven by sign and its inverse route the summed units to ip and in. They sit near 0.25 V, where a gate at vdd gives them about 0.9 V of drive. The fold inverts the quad current, so same goes to ip while sign is low, which keeps the loop sign that the detector had before its outputs were folded.
 
 The outputs are currents sunk from the pump inputs. With f units on each side, a detector adds f/4 times its quad current difference to the pump, and the eight units of a sector give the pump twice the fold difference, which the pump passes to the filter as the differential detector current at a gain of one.
 
@@ -37,11 +37,11 @@ The outputs are currents sunk from the pump inputs. With f units on each side, a
 
 ### pll_chargepump
 
-The detectors' weighted units sink into ip and in, which are the sources of two NMOS cascodes (64u/2u) whose drains are vcp and vcn. The cascodes hold ip and in near 0.25 V and pass the sum of the unit currents to the outputs. Cascoded PMOS sources, set by the common-mode feedback, return the mean, so the differential current into the loop filter equals the differential detector current. Both output paths are cascoded and the NMOS side is 2 um long, because the output conductance at the ends of the tuning range is the differential error current that the detectors must cancel at lock.
+The detectors' weighted units sink into ip and in, which are the sources of two NMOS cascodes (128u/2u) whose drains are vcp and vcn. The cascodes hold ip and in at 0.24 to 0.28 V and pass the sum of the unit currents to the outputs. Cascoded PMOS sources, set by the common-mode feedback, return the mean, so the differential current into the loop filter equals the differential detector current. Both output paths are cascoded and the NMOS side is 2 um long, because the output conductance at the ends of the tuning range is the differential error current that the detectors must cancel at lock.
 
-The cascode gates are a diode at the density of the cascodes plus a drop across rppd carried by an ibias copy (0.29 V for the NMOS side, 0.24 V for the PMOS side). Because ibias scales as 1/R of the kit rppd, the drops are the same at every corner, and the devices under the cascodes keep the same VDS.
+The cascode gates are a diode at the density of the cascodes plus a drop across rppd carried by an ibias copy (0.26 to 0.29 V for the NMOS side, 0.24 to 0.27 V for the PMOS side). Because ibias scales as 1/R of the kit rppd, the drops move little with the resistor corner, and because each diode matches its cascode, the device under the cascode keeps about the same VDS when hot as when cold (0.22 V for the PMOS sources at ss). The drops are set so that the two devices of each side have about equal margins over VDSAT at 1.14 V and 110 C, where the room is least. The PMOS cascodes are 256u/0.5u and the sources 128u/0.25u a side, which is four times the W/L of 64u/0.5u in the same gate area.
 
-The common-mode feedback has no DC path between vcp and vcn. Each output drives its own NMOS degenerated by 7.9 kohm of rppd, and the two drain currents are summed in a PMOS diode. Two matched devices at vref (vdd/2 from an rppd divider) draw the reference current from the cmfb node, and a copy of four fifths of the sensed sum is fed back into it, so the cmfb diode carries the reference current less four fifths of the sum. A rising common mode therefore lifts cmfb and cuts the sources. The sources and the sense mirror are at l=0.5u, because at l=1u their gate capacitance on cmfb made the common-mode loop ring near 22 MHz.
+The common-mode feedback has no DC path between vcp and vcn. Each output drives its own NMOS degenerated by 7.9 kohm of rppd, and the two drain currents are summed in a PMOS diode. Two matched devices at vref (vdd/2 from an rppd divider) draw the reference current from the cmfb node, and a copy of four fifths of the sensed sum is fed back into it, so the cmfb diode carries the reference current less four fifths of the sum. A rising common mode therefore lifts cmfb and cuts the sources. The sense mirror is at l=0.5u and the sources at l=0.25u, because the gate capacitance on cmfb sets the second pole of the common-mode loop. At l=1u the loop rang near 22 MHz, and the wider sources needed for headroom at 110 C raised the decay per cycle to 0.249 at l=0.5u.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -84,21 +84,25 @@ A state with no unit on anywhere never comes from the decoder, and it must not b
 
 ## Loop parameters
 
-The loop gain is set by the detector gain, the filter and the ring gain. The charge pump passes the differential detector current to the filter at a gain of one. The ring figures below were measured on an earlier revision of the ring schematic, and the crossover and margin must be recomputed with the ring gain of the current one.
+The loop gain is set by the detector gain, the filter and the ring gain. The charge pump passes the differential detector current to the filter at a gain of one. The filter is unchanged (2.4 kohm, 22.7 pF, 1.1 pF of differential ripple capacitance). The loop does not meet its aim of 60 degrees of margin and at most 10% overshoot of a one-code step, because the detector and ring control paths lag far more than the first computation assumed.
 
 | Quantity | Value | Source |
 |---|---|---|
-| detector gain, eight units | 24.5 to 29.4 uA/rad near lock (25.5 uA/rad for an ideal triangle of 40 uA) | pdcurve development run, tt, first detector |
-| detector gain, constant-tail detectors | 28.8 uA/rad (0.0725 uA/ps) at code 0 | pll_detector development run, tt |
-| ring gain Kvco | 151 MHz/V below and 174 MHz/V above band centre, band 8 | vco development run, tt, 16 converter inputs and 100 fF a phase |
-| band 8 centre | 371.5 MHz at vcp = vcn | vco development run, tt |
-| filter | 2.4 kohm, 22.7 pF, 1.1 pF differential ripple capacitance | schematic |
-| zero | 2.9 MHz | computed |
-| crossover | 10.3 MHz | computed with 27 uA/rad and 162 MHz/V |
-| phase margin | 65 degrees | computed, same values |
-| closed-loop bandwidth | 14.8 MHz, 1.6 dB of peaking | computed, same values |
+| detector gain | 28.8 uA/rad (0.0725 uA/ps) at code 0 | pll_detector development run, tt |
+| detector path response | the pump current (mean over a period) reaches 17%, 55%, 81% and 88% of a 40 ps phase step 3.75, 6.25, 10 and 12.5 ns after it | development run (a), tt |
+| ring gain Kvco | 175 MHz/V at band 10 near vcp - vcn = 80 mV | steering tune runs and development run (b), tt |
+| ring control path response | the ring frequency reaches about 63% of a 40 mV step 5 ns after it and 90% after 8 ns | development run (b), tt |
+| lag model | poles at 32 MHz and 40 MHz and 2.5 ns of delay, chosen to match the two responses roughly | computed |
+| crossover, phase margin | 10.1 MHz, 24 degrees | computed with the lag model |
+| step overshoot | 69% computed, 59% to 72% of a one-code step in the steering bench at four corners | computed, and steering bench of 2026-12-21 |
 
-The computation takes the continuous-time loop gain Kpd (R + 1/sC) in parallel with the differential ripple capacitance, times 2 pi Kvco / s. At 400 MHz the sampling delay of the detectors is well below the crossover period and is left out.
+Development run (a) is the deck of benches/pll_detector.spice with code 0 and the ring phase stepped from 625 ps to 665 ps at 20 ns, with the pump current read through the 0 V source across the filter. Development run (b) is the ring alone with the steering bench's lane load at band 10, with vcp - vcn stepped from 80 mV to 120 mV at 14 ns. Both were run on 2026-12-21 at tt on the schematics.
+
+The computation takes the loop gain Kpd (R + 1/sC) in parallel with the differential ripple capacitance, times 2 pi Kvco / s, times the lag model. The earlier table left out the detector and ring lags and gave 65 degrees at 10.3 MHz. The lag is about 40 degrees at 10 MHz and 60 degrees at 15 MHz. The detector part most likely comes from the fold diodes, which carry about 30 uA into 16u/2u devices and eight units of the same size, and the ring part from the degenerated control devices and the mirrors into the stage tails. Neither has been isolated.
+
+With this lag no series R and C filter of up to 120 pF gives less than about 20% overshoot, and a margin of 60 degrees would need a crossover near 5 MHz with a zero near 0.5 MHz (about 1.1 kohm and 300 pF). A filter of 4.0 kohm, 45.4 pF and 0.55 pF (zero at 0.9 MHz, crossover about 15 MHz) was tried in the steering bench at tt and did not settle (see the failure notes). A well-damped loop near 12 MHz needs a faster detector output or ring control path, or a lower pump gain with a larger capacitor.
+
+Hold shorts vcp to vcn through the switch, so the ring sees its band centre at once, and the integrating capacitor empties through the 2.4 kohm in a time constant of about 55 ns.
 
 ## Starting the loop near lock
 
@@ -182,39 +186,39 @@ The deck pump_dc (benches/pump_dc.spice) holds the four detectors at their lock 
 | pump_source_ua | current of one PMOS source at vcp = vcn |
 | pump_cm_step_mv, pump_cm_decay | common-mode shift after the 5 uA step, and the decay per cycle |
 
-VDSAT is the vdss of the PSP model. Results (schematic, run on 2026-12-21):
+VDSAT is the vdss of the PSP model. Results (schematic, `signoff sim signoff/hawserclock.toml pump_dc --corner C`, run on 2026-12-21 with the pump resized for 110 C):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| pump_error_ua | 0.144 | 0.132 | 0.123 | 0.167 |
-| common mode (V) | 0.614 to 0.617 | 0.579 to 0.582 | 0.569 to 0.573 | 0.653 to 0.655 |
-| outputs (V) | 0.514 to 0.714 | 0.479 to 0.679 | 0.469 to 0.669 | 0.553 to 0.753 |
-| pump_unit_margin_v | 0.103 | 0.054 | 0.113 | 0.129 |
-| pump_ncascode_margin_v | 0.121 | 0.071 | 0.108 | 0.155 |
-| pump_source_margin_v | 0.101 | 0.076 | 0.109 | 0.113 |
-| pump_pcascode_margin_v | 0.104 | 0.055 | 0.123 | 0.128 |
-| pump_source_ua | 67.8 | 57.3 | 51.0 | 84.2 |
-| pump_cm_step_mv | 5.80 | 7.13 | 6.48 | 4.95 |
-| pump_cm_decay | 0.185 | 0.163 | 0.159 | 0.205 |
+| pump_error_ua | 0.146 | 0.135 | 0.124 | 0.169 |
+| common mode (V) | 0.618 to 0.621 | 0.584 to 0.587 | 0.570 to 0.574 | 0.658 to 0.659 |
+| outputs (V) | 0.518 to 0.718 | 0.484 to 0.684 | 0.470 to 0.670 | 0.558 to 0.758 |
+| pump_unit_margin_v | 0.115 | 0.071 | 0.120 | 0.139 |
+| pump_ncascode_margin_v | 0.131 | 0.079 | 0.115 | 0.168 |
+| pump_source_margin_v | 0.099 | 0.067 | 0.108 | 0.116 |
+| pump_pcascode_margin_v | 0.136 | 0.093 | 0.151 | 0.157 |
+| pump_source_ua | 67.9 | 57.5 | 50.9 | 84.2 |
+| pump_cm_step_mv | 5.91 | 7.23 | 6.73 | 5.03 |
+| pump_cm_decay | 0.105 | 0.099 | 0.086 | 0.112 |
 
-Every output device keeps 0.1 V over VDSAT at ss_cold across the sweep. At ss_hot the margins are positive but under 0.1 V. The error stays under 0.2 uA at every corner, which the detectors cancel with about 2 ps of static phase at 0.0725 uA/ps. The decay reaches 0.205 at ff_cold, just above the 0.2 aimed for. The ring's control inputs are not in this bench, and their gate load (about 10 fF a side) is small against the 2.2 pF ripple capacitors.
+Every stacked device keeps 0.1 V over VDSAT at ss_cold and ff_cold across the sweep. At tt the PMOS sources have 0.099 V, because the drops are set for 1.14 V and 110 C. At ss_hot the least margin is 0.067 V (PMOS source), against 0.054 V before the resizing, and 0.1 V cannot be reached there with two devices on each side of the outputs, because the model's VDSAT does not fall below about 0.13 V at 110 C (see the failure note on pll_chargepump headroom at 110 C). The error stays under 0.2 uA at every corner, which the detectors cancel with about 2 ps of static phase at 0.0725 uA/ps. The decay per cycle is at most 0.112 at these corners and 0.155 at the crossings (see the page on crossed corners). The ring's control inputs are not in this bench, and their gate load (about 10 fF a side) is small against the 2.2 pF ripple capacitors.
 
 The deck detector_op (benches/pll_detector_op.spice) has the same detectors, pump and filter with vcp = vcn. Its reference comes through the clock receiver's load resistance and is balanced until 2 ns, switched by 0.55 V one way at 2 ns and the other way at 4 ns, and the margins of detector pd0 are read at 1.9, 3.9 and 4.9 ns. Each printed margin is the least of those states.
 
 | Figure (V unless stated) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| detector_tail_margin_v (least of the three states, always the balanced one) | 0.101 | 0.044 | 0.096 | 0.136 |
-| reference pair, balanced | 0.183 | 0.148 | 0.113 | 0.240 |
-| reference pair on device, fully switched | -0.045 | -0.075 | -0.105 | 0.009 |
-| detector_quad_margin_v (on device, switched) | 0.045 | 0.040 | 0.182 | 0.011 |
-| detector_fold_cascode_margin_v | 0.217 | 0.162 | 0.187 | 0.272 |
+| detector_tail_margin_v (least of the three states, always the balanced one) | 0.111 | 0.053 | 0.106 | 0.146 |
+| reference pair, balanced | 0.173 | 0.138 | 0.103 | 0.230 |
+| reference pair on device, fully switched | -0.055 | -0.084 | -0.113 | -0.002 |
+| detector_quad_margin_v (on device, switched) | 0.044 | 0.039 | 0.184 | 0.010 |
+| detector_fold_cascode_margin_v | 0.217 | 0.162 | 0.190 | 0.271 |
 | detector_fold_source_margin_v | 0.136 | 0.087 | 0.121 | 0.172 |
-| detector_unit_margin_v | 0.104 | 0.055 | 0.114 | 0.130 |
-| detector_tail_ua | 38.5 | 33.8 | 31.3 | 45.2 |
-| detector_fold_ua (balanced) | 34.9 | 29.5 | 27.5 | 42.7 |
-| detector_fold_low_ua (quad side fully on) | 23.9 | 21.6 | 18.0 | 28.5 |
+| detector_unit_margin_v | 0.115 | 0.071 | 0.120 | 0.138 |
+| detector_tail_ua | 38.9 | 34.1 | 31.6 | 45.6 |
+| detector_fold_ua (balanced) | 34.7 | 29.4 | 27.3 | 42.5 |
+| detector_fold_low_ua (quad side fully on) | 23.7 | 21.4 | 17.9 | 28.2 |
 
-Schematic, run on 2026-12-21. The printed detector_pair_margin_v is the least of the three states, which is the switched row. At ss_cold the tail has 0.096 V, 4 mV short of the 0.1 V rule, in the balanced state. Another 0.5 um on xrshift (about 12 mV more lift) would move that from the reference pair (0.113 V) to the tail, and it has not been made. When the reference is fully switched the on device of the reference pair is in triode, while the tail rises to 0.22 V or more and stays in saturation, so the tail current is unchanged. The quad devices are switches in the same way. The fold cascodes, fold sources and units keep 0.1 V at ss_cold in every state, and the weighted unit margin at vcp - vcn = 0.2 V is in the pump_dc table.
+Schematic, `signoff sim signoff/hawserclock.toml detector_op --corner C`, run on 2026-12-21 with xrshift at l=18.5u and the pump resized for 110 C. The printed detector_pair_margin_v is the least of the three states, which is the switched row. xrshift was lengthened from 18u to 18.5u, which lifts the reference pair gates by about 12 mV and moves about 10 mV of margin from the reference pair to the tail. The tail now keeps 0.106 V at ss_cold, and the balanced reference pair 0.103 V. The switched pair margin falls by 8 to 11 mV, the quad margin by at most 1.6 mV and the fold cascode margin at ff_cold by under 1 mV. The tail current rises by about 1% with its higher VDS. When the reference is fully switched the on device of the reference pair is in triode, while the tail rises to 0.22 V or more and stays in saturation, so the tail current is unchanged. The quad devices are switches in the same way. The fold cascodes, fold sources and units keep 0.1 V at ss_cold in every state, and the weighted unit margin at vcp - vcn = 0.2 V is in the pump_dc table. At ss_hot the tail keeps 0.053 V, the units 0.071 V and the fold sources 0.087 V.
 
 ## Lock bench results
 

@@ -6,24 +6,34 @@ The receive data path of one bit takes the ground-referenced differential signal
 
 ### rx_preamp
 
-The preamp is a PMOS differential pair with rppd loads to ground. The pads sit at about 100 mV common mode, which only a PMOS pair accepts. The pair bulk is tied to the tail node so that the pair keeps its drain-source headroom at ss_cold. The tail is a 4:1 PMOS copy of ibias (400 uA at tt), made through an NMOS diode and a PMOS diode inside the block. Because ibias scales as 1/R of the kit rppd, the output common mode (tail current times half the load) does not move with the resistor corner.
+The preamp is a PMOS differential pair with rppd loads to ground and an NMOS current sink at each output. The pads sit at about 100 mV common mode, which only a PMOS pair accepts. The pair bulk is tied to the tail node so that the pair keeps its drain-source headroom at ss_cold. The tail is a 4:1 PMOS copy of ibias (400 uA at tt), made through an NMOS diode and a PMOS diode inside the block.
+
+The sinks set the output common mode. With loads alone the outputs would sit at half the tail current times the load at every corner, while the tail node, one source-gate voltage above the pins, falls by about 80 mV at ff and 110 C, which leaves the pair in triode there (see the failure note "rx_preamp input pair in triode at ff and 110 C"). A 50 uA copy of the bias feeds the source of a replica of one pair device, whose gate is held at the input common mode by two 10 kohm resistors from the pins, so the replica source follows the tail node. An rppd resistor from the replica source to ground takes part of the 50 uA, and the rest flows through the replica into an NMOS diode, which the sinks copy 4:1. When the pair threshold falls, the resistor current falls, the sinks take more of the pair current and the outputs move down with the tail node. Every current of the block scales as 1/R of the kit rppd, so the output common mode does not move with the resistor corner. It is 0.17 V at ff and 110 C and 0.23 V at ss_cold. The replica branch is a bias path without feedback, so it has no loop to stabilize.
 
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | in | pad nodes, 100 mV common mode |
 | ibias | in | 100 uA at tt sourced into the pin |
-| outp, outn | out | about 0.35 V common mode, to the four slicers |
+| outp, outn | out | 0.17 to 0.23 V common mode, to the four slicers |
 | vdd, vss | supply | |
 
 | Device | Size | Reason |
 |---|---|---|
-| input pair | 48 um / 0.13 um, ng=16 | gain 3 near weak inversion, 1.3 mV sigma offset |
-| tail | 32 um / 0.5 um | 400 uA with 0.16 V above VDSAT at ss_cold |
-| loads | rppd 2 um / 14 um, about 1.8 kohm | gain and output common mode |
+| input pair (xm5, xm6) | 48 um / 0.13 um, ng=16 | gain near weak inversion |
+| tail (xm4) | 32 um / 0.5 um | 400 uA with 0.16 V above VDSAT at ss_cold |
+| loads (xr1, xr2) | rppd 2 um / 18.5 um, about 2.4 kohm | gain of at least 3.2 at ff and 110 C |
+| sinks (xm7, xm8) | 64 um / 1 um, ng=16, 4:1 of xm11 | 0.11 V above VDSAT at ss_cold with 0.23 V across them |
+| sink diode (xm11) | 16 um / 1 um, ng=4 | the same 4 um fingers as the sinks |
+| replica source (xm9) | 4 um / 0.5 um | 50 uA at tt, an eighth of the tail |
+| replica (xm10) | 6 um / 0.13 um, ng=2 | the pair device at the pair's length, bulk to its source |
+| replica resistor (xr3) | rppd 1 um / 128 um | output common mode near a third of the replica source voltage |
+| common-mode resistors (xr4, xr5) | rppd 1 um / 40 um, about 10 kohm each | replica gate at the input common mode |
+
+The replica branch adds 50 uA at tt to the 400 uA of the tail and 100 uA of the mirror.
 
 ### rx_slicer
 
-The slicer is a StrongARM latch with a PMOS input pair, because the preamp output common mode of 0.33 to 0.36 V leaves no room for NMOS inputs. The clk pin drives a local inverter. While clk is low the tail is off and the internal and output nodes are reset to ground, and the latch evaluates on the rising edge of clk. A NOR set-reset latch holds the decision while both StrongARM outputs are reset, so q and qb are full swing and stable for a whole 400 MHz period. q is high when inp is above inn.
+The slicer is a StrongARM latch with a PMOS input pair, because the preamp output common mode of 0.17 to 0.23 V leaves no room for NMOS inputs. The clk pin drives a local inverter. While clk is low the tail is off and the internal and output nodes are reset to ground, and the latch evaluates on the rising edge of clk. A NOR set-reset latch holds the decision while both StrongARM outputs are reset, so q and qb are full swing and stable for a whole 400 MHz period. q is high when inp is above inn.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -71,7 +81,7 @@ Every bench has an entry in signoff/hawserclock.toml and is run with `signoff si
 
 | Bench | Deck | What it does |
 |---|---|---|
-| preamp_ac | benches/rx_preamp_ac.spice | preamp driven from 50 ohm with term50 at the pins, loaded by four slicers (clocks low) and 20 fF of wire a side, and prints gain, bandwidth, input capacitance and operating headroom |
+| preamp_ac | benches/rx_preamp_ac.spice | preamp driven from 50 ohm with term50 at the pins, loaded by four slicers (clocks low) and 20 fF of wire a side, and prints gain, bandwidth, input capacitance, output common mode and the margin of pair, tail and sinks over their VDSAT |
 | slicer_decision | benches/rx_slicer_decision.spice | 5 mV differential at the pins, changing sign every 2.5 ns, through term50, pad_esd and the preamp into four slicers clocked by kit inverters, and prints the time from the clk edge to q at the phase 0 slicer and the clk pin capacitance |
 | bias_dc | benches/rx_bias_dc.spice | every bias output held at 0.2 V and then at 0.7 V, and prints the reference, the lowest and highest output and the worst error against the reference |
 | rx_path | benches/rx_path.spice with post script benches/rx_path.py | PRBS7 at 800 Mb/s from a 50 ohm source with 125 ps ramps, 100 and then 20 mVppd at the pins, through term50, pad_esd, rx_preamp, four slicers, rx_div2 (tx_div2 on phase 1), the delay cell and latch of the first-rank clocks and both demuxes, and prints bit errors, edge errors, bits and edges compared, the pin swing, the setup and hold of both demuxes and the CPU time |
@@ -91,14 +101,17 @@ Every figure is from the schematic, with the kit's junction areas from w and ng 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| differential gain | 3.47 | 3.24 | 3.91 | 3.35 |
-| bandwidth (MHz) | 1128 | 984 | 1024 | 1311 |
-| output common mode (V) | 0.351 | 0.334 | 0.334 | 0.364 |
-| pair source-drain voltage (V) | 0.264 | 0.289 | 0.362 | 0.216 |
-| tail source-drain voltage (V) | 0.585 | 0.516 | 0.444 | 0.680 |
-| input capacitance a pin at 400 MHz (fF) | 115 | 103 | 117 | 122 |
+| differential gain | 4.07 | 3.76 | 4.44 | 4.11 |
+| bandwidth (MHz) | 708 | 608 | 657 | 804 |
+| output common mode (V) | 0.207 | 0.205 | 0.231 | 0.198 |
+| pair source-drain voltage (V) | 0.399 | 0.411 | 0.459 | 0.370 |
+| pair VDSAT (V) | 0.163 | 0.182 | 0.140 | 0.159 |
+| pair margin over VDSAT (V) | 0.236 | 0.229 | 0.319 | 0.211 |
+| tail margin over VDSAT (V) | 0.275 | 0.175 | 0.165 | 0.379 |
+| sink margin over VDSAT (V) | 0.063 | 0.032 | 0.110 | 0.065 |
+| input capacitance a pin at 400 MHz (fF) | 115 | 101 | 115 | 125 |
 
-At ss_cold the PSP model gives a VDSAT of 0.142 V for the pair and 0.285 V for the tail, so both keep more than 100 mV above VDSAT. The input capacitance is taken from the imaginary part of the pin admittance under differential drive, with the slicers in reset.
+The figures come from `signoff sim signoff/hawserclock.toml preamp_ac --corner CORNER` runs of 2026-12-21, schematic. VDSAT is the PSP value of the device in the operating point. The input capacitance is taken from the imaginary part of the pin admittance under differential drive, with the slicers in reset. The bandwidth is lower than with the earlier loads of 1.8 kohm (984 to 1311 MHz), because the loads are larger and the sinks add their drain capacitance, and it stays above 600 MHz against the 400 MHz Nyquist frequency. The sinks keep more than 100 mV over VDSAT at ss_cold only, where the rule applies. At ff and 110 C the outputs sit 15 mV below the VDSAT of the sinks (see the page on the crossed corners). The sinks then load the outputs with more conductance, which the gain figures include.
 
 ### Slicer
 
@@ -138,18 +151,23 @@ Each run simulates 182 ns, and each figure of setup and hold is the worst over b
 
 The same bench at tt, with the same netlist but for the demux, took 422.6 s of CPU time with the earlier dynamic flops (see the failure notes) and 1011.0 s with the earlier demux of kit reset flops on rclk and rclkb, run from the bench's deck by hand on the same day.
 
+The table above was run with the earlier preamp, whose loads fixed the output common mode at about 0.35 V. With the repaired preamp the bench was run again at tt only (2026-12-21). It gives no bit or edge error at 100.6 and 20.2 mVppd, with 132 bits and 66 edge samples compared in each run, a data demux setup of 525.5 ps and hold of 605.9 ps, an edge demux setup of 494.4 ps and hold of 589.2 ps, and 742.4 s of CPU time for both runs.
+
 ### Offset
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| offset_mv, worst slicer of the worst sample (mV) | 8.26 | 7.06 | 7.43 | 14.51 |
-| sample and slicer of the worst | 11, s6 | 16, s6 | 16, s2 | 5, s0 |
-| standard deviation over the 80 slicer offsets (mV) | 3.80 | 3.17 | 3.06 | 5.20 |
-| mean of the 80 slicer offsets (mV) | -0.90 | -0.17 | 0.43 | -1.62 |
-| CPU time a sample, least to most (s) | 10.3 to 17.8 | 9.5 to 15.7 | 11.5 to 21.9 | 12.3 to 19.7 |
-| CPU time a sample, mean (s) | 13.5 | 12.8 | 15.7 | 15.5 |
+These runs use the preamp with its replica-set sinks, `signoff sim signoff/hawserclock.toml offset --corner CORNER --samples 20` of 2026-12-21. X3 is the crossing of ff transistors at 110 C and 1.26 V (`--corner ff_cold --at temp=110`).
 
-Every sample simulates 87.5 ns, in which each slicer makes 16 decisions on each ramp direction. The offset row (at most 18 mV) is met at every corner. The slicer offsets of the same seeds correlate between corners (0.95 between tt and ff_cold, 0.66 between tt and ss_cold), and a straight-line fit against tt has a slope of 1.30 at ff_cold, 0.74 at ss_hot and 0.53 at ss_cold, so the slicers are most sensitive to mismatch at ff_cold. The cause of that was not investigated. The difference between the two ramp directions is at most 4.3 mV (ss_cold), which includes the 2.5 mV spacing of the decisions on each side. The CPU time of a sample depends on the load of the machine. The slowest sample at ss_cold (21.9 s) took 12.7 s when it was run again at a lower load.
+| Figure | tt | ss_hot | ss_cold | ff_cold | X3 |
+|---|---|---|---|---|---|
+| offset_mv, worst slicer of the worst sample (mV) | 13.55 | 8.96 | 6.26 | 17.66 | beyond 19.3 |
+| sample and slicer of the worst | 4, s6 | 4, s6 | 12, s6 | 4, s6 | 4, s6 |
+| standard deviation over the slicer offsets (mV) | 3.86 | 3.20 | 2.87 | 4.94 | 6.53 |
+| mean of the slicer offsets (mV) | -0.70 | 0.03 | 0.43 | -1.09 | -0.99 |
+| CPU time of the 20 samples (s) | 334 | 334 | 314 | 369 | 362 |
+
+The offset row (at most 18 mV) is met at the four locked corners, at ff_cold with 0.34 mV to spare. At X3 the phase 6 slicer of sample 4 does not flip inside the ramp, so the row fails there, and the X3 figures of the other rows are over the 76 slicer offsets of the other 19 samples. In that sample the preamp alone has 6.2 mV of offset at the pins (a DC operating point of the sample's deck with both pins at 100 mV), so the slicer contributes more than 13 mV at the pins, over 40 mV at its own inputs. The slicer offsets of the same seeds correlate with those at tt (0.95 at ff_cold, 0.90 at X3, 0.89 at ss_hot, 0.56 at ss_cold), and a straight-line fit against tt has a slope of 1.21 at ff_cold, 1.63 at X3, 0.73 at ss_hot and 0.42 at ss_cold, so the slicers are most sensitive to mismatch at ff and 110 C. The difference between the two ramp directions is at most 3.0 mV (ss_cold), which includes the 2.5 mV spacing of the decisions on each side.
+
+Every sample simulates 87.5 ns, in which each slicer makes 16 decisions on each ramp direction. The CPU time is the user time of the sign-off command, and it depends on the load of the machine. The new devices of the preamp come before the slicers in the netlist, so with the same 20 seeds the slicers draw other mismatch values than before the repair, while the preamp pair draws the same ones. The figures are therefore not a comparison of the same slicers. Before the repair the worst offsets were 8.26, 7.06, 7.43 and 14.51 mV at tt, ss_hot, ss_cold and ff_cold, and at X3 four samples did not flip inside the ramp.
 
 ## Not covered
 

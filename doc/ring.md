@@ -73,17 +73,16 @@ Phase spacing at tt, band 10, measured from 28 ns to 40 ns after the keepers hav
 
 The worst spacing error is 0.56 ps. In the same run the worst converter duty is 50.80 % and its delay 339 ps. Before the keepers settle (the band runs, which end at 21 ns) the spacing error at the band nearest 400 MHz reaches 3.3 ps at tt and 5.8 ps at ss_cold. The phase bench was run at tt only.
 
-Start-up at tt, band 10, vcp = vcn (ring_start, run 2026-12-21). Every case ends in the correct mode. The settling time is the last time at which a half cycle of ph0 - ph4 peaks below 90 % of its final amplitude.
+Start-up at vcp = vcn, each corner at its band nearest 400 MHz (ring_start, `signoff sim signoff/hawserclock.toml ring_start --corner C --at bsel=N`, runs of 2026-12-21, schematic). Every case of every run ends in the correct mode. The settling time is the last time at which a half cycle of ph0 - ph4 peaks below 90 % of its final amplitude, and each case is judged over its last 5.5 periods.
 
-| Initial state | Settled (ns) | Worst spacing error, 12 ns to 20 ns (ps) |
-|---|---|---|
-| seeded random 1 | 3.2 | -1.3 |
-| seeded random 2 | 0.7 | 1.1 |
-| every phase at 1.14 V, ph0 1 mV lower | 5.9 | 0.0 |
-| first half high, second half 0.6 V lower | 0.4 | -1.9 |
-| every node at 0 V, ph0 at 1 mV (uic) | 13.6 | -16.7 |
+| Run | Band | Frequency (MHz) | Judged from (ns) | Latest settling (ns) | Worst spacing error (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 10 | 386.5 | 15.8 | 13.8 | 1.2 | 218 |
+| ss_hot | 5 | 403.8 | 16.4 | 17.3 | -9.8 | 199 |
+| ss_cold | 6 | 394.4 | 16.1 | 17.4 | -5.3 | 226 |
+| ff_cold | 14 | 400.7 | 16.3 | 11.6 | -0.1 | 219 |
 
-The last case starts the bias mirrors and the keepers from zero as well, and its phases are still settling at 20 ns. No case held a common-mode or latched state. The start-up bench was run at tt only.
+The frequency is that of the slowest of the five cases, and the CPU time is the user time of the sign-off command, ngspice included, on a shared machine. In every run the latest settling is that of the all-zero case, which starts the bias mirrors and the band keepers from zero as well. The other four cases settle within 8.3 ns. At ss_hot and ss_cold the all-zero case reaches 90 % of its amplitude about 1 ns after its window opens, and its worst spacing error (-9.8 ps at ss_hot) is the largest of these runs, still well under the 30 ps that the bench allows. No case held a common-mode or latched state.
 
 ## Headroom
 
@@ -118,7 +117,7 @@ Every bench places the ring with the lane's load on every phase: 16 cml2cmos inp
 | band table | benches/ring_band.spice | band | freq_mhz_b0 to freq_mhz_b15, band_step_max_pct, band_step_min_pct, band_nearest, band_nearest_offset_pct (from 400 MHz), and high_v, low_v, cm_v, swing_v, ring_ma at band_nearest |
 | tuning curve | benches/ring_tune.spice | tune | freq_mhz_centre, kvco_mhz_per_v (fit over vcp - vcn from -0.1 V to 0.1 V), tune_low_pct and tune_high_pct (at -0.6 V and 0.6 V), tune_least_step_mhz, freq_mhz_vd_* |
 | phase spacing and converter | benches/ring_phase.spice | phase | spacing_ps_01 to spacing_ps_70, phase_error_ps (worst spacing error from a period/8), c2c_duty_pct (worst of three converters), c2c_delay_ps, levels |
-| start-up | benches/ring_start.spice | start | start_worst_ns, start_cases |
+| start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 
 The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (10 by default, the typical band), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
@@ -127,4 +126,4 @@ The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no paramete
     deck = "benches/ring_band.spice"
     post = "python3 benches/ring_measure.py band"
 
-with `pll_ring`, `cml2cmos` and `pll_xorpd` among the cells. The start-up deck begins from five states: two seeded random sets of phase voltages, every phase high, the half-high pattern that a latched ring would hold, and every node at 0 V with the supply on (`uic`). Each must end in the correct mode, with every spacing error under 30 ps over the last 8 ns, and start_worst_ns is the latest time at which the ph0 - ph4 swing stays within 90 % of its final value.
+with `pll_ring`, `cml2cmos` and `pll_xorpd` among the cells. The start-up deck begins from five states: two seeded random sets of phase voltages, every phase high, the half-high pattern that a latched ring would hold, and every node at 0 V with the supply on (`uic`), and runs each for 30 ns. The post script measures the period of each case from its last rising crossings of ph0 - ph4 and judges the last 5.5 periods of the run, so that the window holds four whole periods at any band. Each case must end in the correct mode, with a settled period and every spacing error under 30 ps in that window. A case with fewer than four rising crossings over the whole run fails as a ring that is not running, and a run shorter than its window fails with its own message. start_worst_ns is the latest time at which the ph0 - ph4 swing stays within 90 % of its final value, and start_freq_mhz is the frequency of the slowest case. Each corner is run at its band nearest 400 MHz with `--at bsel=N` (6 at ss_cold, 14 at ff_cold, 5 at ss_hot and 10 at tt).

@@ -1,25 +1,43 @@
 # Steering bench
 
-The steering bench measures how far the PLL lock phase moves for each steer code. It holds the clock path of the lane alone: the bench transmit clock into clk_driver, the channel with its data and neighbour lines idle, term50 and pad_esd on every pad at both ends, and the pll parent (clk_receiver, four pll_xorpd, pll_chargepump, pll_loopfilter and pll_ring). Every ring phase carries the lane's load, which is the shared `ring_wire` element (100 fF a phase) and sixteen cml2cmos inputs grouped by phase pair with `m`, each converter output loaded with 53 fF. The bias block feeds every bias input from the bench reference, and the data replica biases clk_driver.
+The steering bench measures how far the PLL lock phase moves for each steer code. It holds the receive end of the clock path alone. Each clock pad is driven through 50 ohm from a source of 220 mVppd differential at 100 mV common mode with about 45 ps edges, the level and edges that the lane delivers at the receive clock pads, and carries its own term50 and pad_esd. The pll parent (clk_receiver, four pll_xorpd, pll_chargepump, pll_loopfilter and pll_ring) follows. Every ring phase carries the lane's load, which is the shared `ring_wire` element (100 fF a phase) and sixteen cml2cmos inputs grouped by phase pair with `m`, each converter output loaded with 53 fF. The bias block feeds every bias input from the bench reference, and its replica and preamp legs end in 0.6 V sources.
 
 The lock phase is the delay of the rising crossing of a slicer clock copy (the cml2cmos on ph0 and ph4, as the slicers see it) after the rising zero crossing of the forwarded clock at the receive clock pads (v(crxp) - v(crxn)). The lock phase of ph0 falls as the code rises, because each step hands one detector unit to a later ring phase. A forward step is therefore a fall of this delay, and every step and the span are printed with that sign, so nominal steering reads +39.06 ps a code and +2460.9 ps from code 0 to code 63.
 
 ## Code pairs
 
-Eight one-code steps are measured: 0-1, 6-7, 16-17, 22-23, 32-33, 38-39, 56-57 and 62-63. They include the first and the last step of four sectors (8k to 8k+1 and 8k+6 to 8k+7), where a detector starts or stops taking units, and codes 0 and 63 give the span. Each pair is one run that holds its first code for 110 ns and then its second code for 120 ns. The steer lines change with 50 ps edges.
+Eight one-code steps are measured: 0-1, 6-7, 16-17, 22-23, 32-33, 38-39, 56-57 and 62-63. They include the first and the last step of four sectors (8k to 8k+1 and 8k+6 to 8k+7), where a detector starts or stops taking units, and codes 0 and 63 give the span. Each pair is one run that holds its first code and then its second code, and the steer lines change with 50 ps edges.
+
+Pair 0-1 runs first, alone, because code 0's lock is the start of every other pair. The other seven run two at a time, in waves of two ngspice runs.
+
+| Segment | Length (ns) |
+|---|---|
+| code 0 | 150 |
+| code 1 | 200 |
+| first code of every other pair | 100 |
+| second code of every other pair | 1.15 times the settle time of code 1, plus 20, within 100 to 260 |
+
+The second code sets the cost, because the loop overshoots a one-code step by 59% to 72% and needs 125 ns at tt and 163 ns at ss_hot to settle within 2 ps. Code 1 is given 200 ns so that its settle time can be read at every corner, and the other pairs take their second segment from it with 15% margin for the spread between pairs. The first code of a pair starts within a few ps of its lock, but still moves by 2 to 3 ps for some 60 ns after the loop is let go (see Start state), so it is given 100 ns.
+
+A pair in which either code does not settle is run once more, with its first segment 60 ns longer or its second segment 1.3 times longer, and only the second run is reported. The figure `retries` counts these runs.
 
 ## Start state
 
 Each pair starts from its own predicted state, computed in the same bench run. Benches share no results, so the bench first finds these in short runs of its own:
 
-1. Band. The ring with its loads runs free for 16 ns at vcp = vcn, first in bands 0 and 15, then in the band that a linear period model predicts and its neighbours, until the band nearest 400 MHz is found.
-2. Control voltage. The ring runs 24 ns at that band with vcp and vcn held by bench sources, beside the forwarded clock path and the clock receiver loaded by the four detectors. The pump and loop filter run there too, with hold high. Secant steps on vcp - vcn continue until the ring is within 0.2% of 400 MHz at the common mode that the held pump settles to (within 5 mV). The last of these runs gives the ring waveform, the pad crossing times and the receiver delay.
-3. Code 0. A 120 ns run at code 0 starts with ph0 a quarter period before the receiver output, which is the quadrature point of detector 0. The ring phase it reaches over its last 20 ns is the lock phase of code 0.
-4. Pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps. The ring phases are set by `.ic` to the free-running waveform at the point whose next ph0 crossing falls at that delay after the pads, and vcp, vcn and the filter's zero nodes to the tuned control voltage at the pump's common mode.
+1. Band. The ring with its loads runs alone for 16 ns at vcp = vcn = vdd/2, first in bands 0 and 15, then in the band that a linear period model predicts and its neighbours, until the band nearest 400 MHz is found.
+2. Held loop. The whole deck runs 24 ns at that band and code 0 with hold high. Its second half gives the pump's common mode, the phase of the pad crossings, the receiver delay and the ring frequency with the detectors on its phases.
+3. Control voltage. The ring alone runs 20 ns with vcp and vcn held by bench sources at the pump's common mode, first at vcp = vcn and then in secant steps on vcp - vcn. The detectors slow the ring, so the target is 400 MHz scaled by the ratio of the ring-alone frequency to the held frequency at vcp = vcn. The search stops within 0.2% of that target.
+4. Pair 0-1. Code 0 is placed 10 ps after the point where ph0 is a quarter period before the receiver output (the quadrature point of detector 0). Code 0 locks about 110 ps after that point, but a ring state taken from the ring-alone run starts about 100 ps later than placed, because the detectors change the shape of the loaded ring's waveforms. The ring phases are taken from the last control-voltage run and the filter is set to the tuned voltage. When code 0 does not settle, the pair is run once more with 60 ns more of code 0, and the bench stops if code 0 still does not settle.
+5. Other pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps, plus a correction. The ring phases are set by `.ic` from the locked ring of code 0 in pair 0-1 at the point whose next ph0 crossing falls at that delay after the pads, and vcp, vcn and the filter's zero nodes to their means over the last 20 ns of code 0.
+
+Every pair run holds vcp and vcn at their start levels through 0.1 S for its first 10 ns, then lets the loop go within 0.5 ns. The detector outputs start from the operating point of one instant of the cycle, and without the clamp they pumped about 7 mV into the filter before reaching their cycle mean, which the loop took most of a 90 ns segment to ring out (see the failure notes).
+
+The start error of a pair is the mean ring phase of the edges 2 to 8 ns into the run, while the filter is still clamped, less the phase at which its first code settled. The first wave starts with no correction. Every later wave adds the mean of (correction used less start error) over the first codes already settled, which is the placement that would have started them at their settled phase.
 
 ## Settling rule
 
-A phase is read only when it has settled within 2 ps over 20 ns. Every clock edge in the last 20 ns of a segment must lie within 2 ps of the mean of those edges, and that mean is the lock phase of the code. A segment that does not meet this gives no figure, the bench names the code and the movement it saw, and it exits non-zero. The settle time of a code is the time from the start of its segment to the first edge after which the phase stays within 2 ps of its final value.
+A phase is read only when it has settled within 2 ps over 20 ns. Every clock edge in the last 20 ns of a segment must lie within 2 ps of the mean of those edges, and that mean is the lock phase of the code. A segment that does not meet this gives no figure. When it still does not after its pair has been run once more, the bench names the code, the segment lengths and the movement in ps, and exits non-zero. The settle time of a code is the time from the start of its segment to the first edge after which the phase stays within 2 ps of its final value. The overshoot of a step is the furthest the phase passes its final value after the step, as a fraction of the step.
 
 Between pairs the lock phases come from separate runs. They are unwrapped to the turn nearest the nominal travel, while the step inside a pair is taken from one continuous trace.
 
@@ -33,51 +51,91 @@ Between pairs the lock phases come from separate runs. They are unwrapped to the
 | step_A_B_ps | forward step of each pair |
 | lock_phase_C_ps, settle_C_ns | lock phase of each code modulo 2500 ps, and its settle time |
 | spread_C_ps | largest distance of an edge from the mean in the last 20 ns of each code |
-| start_error_A_ps | lock phase reached by the first code of a pair less its predicted phase |
-| band, vdiff_400_mv, common_mv, receiver_delay_ps | start-state search |
-| runs, cpu_s | ngspice runs and their CPU time summed |
+| overshoot_B_pct, largest_overshoot_pct | overshoot of each step, and the largest of them |
+| latest_settle_ns | longest settle time of a second code |
+| start_error_A_ps | ring phase 2 to 8 ns into the run less the settled phase of the first code A |
+| prediction_error_A_ps | settled ring phase of the first code A less its predicted phase (correction included) |
+| correction_A_ps | correction added to the predicted phase of the first code A |
+| segments_A_B_ns, step_segment_ns | both segment lengths of a pair added up, and the second segment of the pairs after 0-1 |
+| retries | pairs run a second time because a code did not settle |
+| band, common_mv, receiver_delay_ps, held_mhz, vdiff_400_mv | start-state search |
+| lock_vdiff_mv, lock_common_mv | vcp - vcn and the common mode at the lock of code 0 |
+| runs, simulated_ns, cpu_s | ngspice runs, simulated time and CPU time summed |
 
-The measurement is in hawserclock/steering.py, tested in tests/test_steering.py with synthetic traces of known steps.
+The measurement is in hawserclock/steering.py, tested in tests/test_steering.py with synthetic traces of known steps and overshoot.
 
 ## Results
 
-The run below is `signoff sim signoff/hawserclock.toml steering --corner tt` of 2026-12-21, on the schematic netlists of every block (the ring not yet extracted) with the detector that keeps a constant tail and weights its folded output. It simulated 2128 ns in 18 ngspice runs: six band runs of 16 ns, three tuning runs of 24 ns, the 120 ns run at code 0 and eight pairs of 230 ns.
+The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/h3b/C` of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, on the schematic netlists of every block (the ring not yet extracted), with the charge pump and detector as resized for headroom on that day. Every figure is from the transistor-level schematic simulation, and each code was read over the 20 ns that closed its segment. Two corners ran at a time, each with up to two ngspice runs at once.
 
-| Figure | tt | Limit |
-|---|---|---|
-| span_ps | 2462.3 | 2420 to 2500 |
-| largest_step_ps | 40.1 | at most 80 |
-| least_step_ps | 37.8 | at least 1 |
-| cpu_s | 2517 | |
-
-| Pair | Step (ps) | Lock phase, first and second code (ps) | Settle time, first and second code (ns) | Spread, first and second code (ps) | Start error (ps) |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| 0-1 | 37.9 | 100.5, 62.5 | 71.2, 98.7 | 0.11, 0.99 | -4.4 |
-| 6-7 | 39.8 | 2365.6, 2325.8 | 68.5, 98.4 | 0.61, 1.22 | -4.8 |
-| 16-17 | 37.8 | 1974.6, 1936.8 | 70.6, 98.0 | 0.31, 1.02 | -4.8 |
-| 22-23 | 40.1 | 1740.4, 1700.3 | 67.8, 100.3 | 0.72, 1.37 | -4.9 |
-| 32-33 | 38.1 | 1350.6, 1312.5 | 69.9, 97.4 | 0.18, 0.96 | -4.2 |
-| 38-39 | 39.7 | 1115.4, 1075.7 | 62.2, 99.7 | 0.22, 1.14 | -5.0 |
-| 56-57 | 37.8 | 412.5, 374.7 | 71.5, 99.0 | 0.33, 0.88 | -4.3 |
-| 62-63 | 39.8 | 177.9, 138.2 | 66.3, 98.7 | 0.49, 1.09 | -4.9 |
+| span_ps | 2461.9 | 2462.7 | 2459.7 | 2463.4 | 2420 to 2500 |
+| largest_step_ps | 39.5 | 42.2 | 40.2 | 40.3 | at most 80 |
+| least_step_ps | 36.7 | 37.5 | 35.2 | 38.7 | at least 1 |
+| largest_overshoot_pct | 68.5 | 72.4 | 66.9 | 59.0 |  |
+| latest_settle_ns | 136.3 | 163.7 | 139.3 | 93.5 |  |
+| band | 10 | 6 | 6 | 15 |  |
+| vdiff_400_mv | 79.8 | 120.0 | 38.6 | 78.1 |  |
+| lock_vdiff_mv | 82.0 | 121.5 | 30.7 | 79.6 |  |
+| step_segment_ns | 163.8 | 207.1 | 166.9 | 114.8 |  |
+| retries | 0 | 0 | 1 | 0 |  |
+| runs | 18 | 18 | 18 | 15 |  |
+| simulated_ns | 2377 | 2680 | 2792 | 1986 |  |
+| cpu_s | 1945 | 2250 | 2243 | 1801 | 600 in the run budget |
 
-Every step is forward. The first step of a sector (8k to 8k+1) reads 37.8 to 38.1 ps and the last (8k+6 to 8k+7) 39.7 to 40.1 ps. The search found band 10 (394.5 MHz at vcp = vcn), 82.1 mV of vcp - vcn for 400.07 MHz, a pump common mode of 621.7 mV and a receiver delay of 250.4 ps. Code 0 locked 139.5 ps after its quadrature estimate, and every pair started from the prediction built on that lock within 5 ps of where its first code settled.
+| Pair at tt | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
+|---|---|---|---|---|---|
+| 0-1 | 38.6 | 65.1, 125.1 | 0.12, 0.25 | 61.1 | -1.7 |
+| 6-7 | 39.5 | 59.9, 132.3 | 1.15, 0.18 | 66.5 | 4.2 |
+| 16-17 | 37.5 | 44.5, 129.4 | 0.63, 0.10 | 65.6 | 4.2 |
+| 22-23 | 38.8 | 41.7, 131.7 | 1.12, 0.05 | 66.3 | 2.6 |
+| 32-33 | 36.7 | 71.3, 136.3 | 0.73, 0.60 | 68.5 | 1.4 |
+| 38-39 | 38.9 | 41.1, 131.1 | 1.05, 0.19 | 66.3 | 1.0 |
+| 56-57 | 36.9 | 70.4, 130.4 | 0.98, 0.23 | 65.9 | -4.9 |
+| 62-63 | 38.9 | 42.7, 130.1 | 1.09, 0.20 | 66.2 | -2.2 |
 
-The second code of every pair settled 97 to 100 ns after its step, close to the 100 ns at which its reading window opens. The loop overshoots a step by about half (pair 0-1: the lock phase moves 38.2 ps and passes its final value by 20.9 ps about 38 ns after the step, then rings back by 5.4 ps), which is more than the 65 degrees of phase margin computed for the loop would give. A corner with a slower or less damped loop can therefore leave a pair unread, which the bench reports as a failure with the code and its spread.
+| Pair at ss_hot | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
+|---|---|---|---|---|---|
+| 0-1 | 37.5 | 77.7, 162.7 | 0.09, 0.34 | 72.0 | -7.4 |
+| 6-7 | 41.8 | 72.5, 162.5 | 0.52, 0.65 | 72.4 | 1.5 |
+| 16-17 | 38.7 | 64.6, 162.1 | 0.65, 0.61 | 69.9 | 3.2 |
+| 22-23 | 42.0 | 64.4, 161.8 | 0.94, 0.68 | 70.4 | 1.7 |
+| 32-33 | 38.6 | 59.0, 161.4 | 0.87, 0.57 | 68.9 | 2.4 |
+| 38-39 | 42.2 | 66.2, 163.7 | 0.88, 0.68 | 70.4 | 0.5 |
+| 56-57 | 38.1 | 58.0, 160.5 | 0.91, 0.58 | 69.9 | -4.0 |
+| 62-63 | 41.7 | 65.3, 162.8 | 0.78, 0.66 | 71.4 | -3.3 |
 
-At ss_hot (`signoff sim signoff/hawserclock.toml steering --corner ss_hot`, 2026-12-21, schematic, same circuits) the search found band 6 (389.9 MHz), 122.3 mV of vcp - vcn, a pump common mode of 585.1 mV and a receiver delay of 271.4 ps. The 120 ns run at code 0 still moved by 5.9 ps at its end, so the pairs started 14.8 to 17.3 ps from where their first code locked. The second code of every pair still moved by 2.08 to 2.64 ps in its last 20 ns, and five of the first codes by 2.03 to 3.50 ps, so the rule gave no step and the bench fails at ss_hot after 2362 CPU seconds. Codes 16 and 56 settled 625.3 ps and 2188.3 ps of forward phase from code 0, against 625.0 ps and 2187.5 ps nominal. The loop is slower at ss_hot than at tt, and its segments would need to be longer, at further cost, or the loop better damped. ss_cold and ff_cold have not been run.
+| Pair at ss_cold | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
+|---|---|---|---|---|---|
+| 0-1 | 35.2 | 135.2, 127.7 | 0.88, 0.33 | 66.9 | -6.8 |
+| 6-7 | 40.2 | 67.5, 137.5 | 0.49, 0.35 | 65.7 | 3.9 |
+| 16-17 | 36.3 | 57.1, 134.6 | 0.87, 0.28 | 66.2 | 4.8 |
+| 22-23 | 39.7 | 51.9, 139.3 | 0.86, 0.26 | 65.3 | 4.0 |
+| 32-33 | 35.9 | 34.0, 134.0 | 0.50, 0.32 | 65.6 | 2.4 |
+| 38-39 | 39.6 | 51.3, 138.7 | 0.77, 0.33 | 65.4 | 1.4 |
+| 56-57 | 35.5 | 40.6, 138.0 | 0.51, 0.30 | 66.5 | -6.1 |
+| 62-63 | 39.5 | 52.8, 137.8 | 0.76, 0.26 | 66.1 | -3.2 |
 
-The clean-clone CI run of 2026-12-21 (commit c7912c6, `signoff run signoff/hawserclock.toml`, schematic) ran the bench at all four corners. tt repeated the figures above, ss_hot stopped on the settling rule at code 1 of pair 0-1 (2.43 ps of movement in the last 20 ns), and the other two corners gave these figures:
+| Pair at ff_cold | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
+|---|---|---|---|---|---|
+| 0-1 | 38.7 | 62.5, 82.4 | 0.41, 0.26 | 59.0 | -1.2 |
+| 6-7 | 40.2 | 39.7, 89.7 | 0.57, 0.66 | 53.8 | 1.4 |
+| 16-17 | 39.9 | 29.4, 91.8 | 0.31, 0.76 | 53.5 | -2.5 |
+| 22-23 | 40.2 | 39.1, 89.1 | 0.37, 0.70 | 54.3 | 0.7 |
+| 32-33 | 39.8 | 28.7, 88.7 | 0.50, 0.47 | 53.5 | -1.4 |
+| 38-39 | 40.3 | 46.0, 93.5 | 0.63, 0.64 | 54.2 | 1.9 |
+| 56-57 | 39.8 | 32.8, 90.3 | 0.57, 1.19 | 53.6 | -1.5 |
+| 62-63 | 40.2 | 40.1, 92.5 | 0.63, 0.76 | 53.8 | 1.2 |
 
-| Figure | ss_cold | ff_cold |
-|---|---|---|
-| span_ps | 2460.2 | 2461.2 |
-| largest_step_ps | 38.1 | 38.5 |
-| least_step_ps | 34.0 | 37.7 |
-| cpu_s | 2499 | 2969 |
+Every step is forward and between 35.2 and 42.2 ps, and the span lies within 3 ps of nominal at every corner. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), by 0.3 to 1.5 ps at ff_cold, 0.9 to 2.2 ps at tt and 3.3 to 5.0 ps at the two ss corners. Every pair settled in its first run except pair 0-1 at ss_cold (see below).
 
-A development run of the same pair deck at tt on the earlier detector, which switched units of its own tail, saw code 1 lock about 40 ps later than code 0 (a backward step), while code 0 still moved by 3 ps in its last 20 ns. That detector has been replaced.
+The loop overshoots a one-code step by 54% to 72%, most at ss_hot, and settles within 2 ps 82 to 94 ns after the step at ff_cold, 125 to 136 ns at tt, 128 to 139 ns at ss_cold and 160 to 164 ns at ss_hot. The reading window of the latest second code opened 7.5 ns after it settled at tt, 23.4 ns at ss_hot, 7.6 ns at ss_cold and only 1.3 ns at ff_cold (code 39). A code that settles later than its window opens gives no figure in the first run and is run again with a longer segment.
+
+At ss_cold code 0 still moved by 2.16 ps in the last 20 ns of its 150 ns segment, so pair 0-1 was run again with 210 ns of code 0, in which code 0 settled after 135.2 ns. The control-voltage search had ended at 38.6 mV of vcp - vcn while the loop locked at 30.7 mV, so code 0 started with the ring fast and swung by 63 ps before it settled. An earlier run of the same command on the same day, before pair 0-1 could be repeated, stopped there with the other seven pairs settled.
 
 ## Cost
 
-The bench costs 2517 CPU seconds at tt against the 10 CPU minutes a corner in the run budget. A pair costs about 1.1 CPU seconds a simulated ns, and each of the eight pairs needs 230 ns to meet the settling rule after a step. The pairs after the run at code 0 depend on it only for their start state, so they can run side by side when cores are free, but that does not reduce the CPU time.
+A corner cost 1801 to 2250 CPU seconds in 1986 to 2792 ns of simulation, three to four times the 600 CPU seconds a corner in the run budget. The repeat of pair 0-1 at ss_cold added 410 ns. The runs averaged 0.80 to 0.91 CPU seconds a simulated ns, and the start state simulates at most 180 ns, mostly of the ring alone. The pairs take 2200 ns at tt, which the loop sets. The second code needs its settle time plus the 20 ns window, and the first code about 100 ns, because it still moves by a few ps after the clamp is let go. Within 600 CPU seconds the eight pairs would have about 65 ns each, which asks for a loop that settles a one-code step within 2 ps in some 25 ns.
+
+With two pairs side by side a corner took 20.4 minutes of wall time at ff_cold, 21.9 at tt, 24.7 at ss_hot and 27.3 at ss_cold. A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.

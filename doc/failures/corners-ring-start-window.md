@@ -20,3 +20,20 @@ The second message comes from the case that starts with every node at 0 V. At X5
 ## Proposed fix
 
 The bench should run each corner at the band nearest 400 MHz there (band 6 at ss_cold, 14 at ff_cold, 5 at ss_hot), as the ring page allows with `--at bsel`, and the judging window should hold at least four periods of the measured frequency. The runs should be lengthened to about 30 ns so that the all-zero case settles before that window at ss with bcs passives and 110 C. The message "the ring is not running" should be kept for a run with too few crossings over the whole run, with its own message for a short window. The start of the fast mode should be checked by writing the bank nodes and the reference currents at X5.
+
+## Fix
+
+The deck now runs every case for 30 ns. The post script measures each case's period from its last four rising crossings of ph0 - ph4 over the whole run and judges the last 5.5 of those periods, so the window holds five rising crossings and four whole periods at any band. A case with fewer than four rising crossings over the whole run still fails as a ring that is not running. A run shorter than its window, and a window that holds fewer than five rising crossings, fail with messages of their own. The post script also prints start_freq_mhz, the frequency of the slowest case, so that a run at the wrong band shows.
+
+Schematic runs of 2026-12-21 (`signoff sim signoff/hawserclock.toml ring_start --corner C --at bsel=N`, X1 with `--at vdd=1.26`):
+
+| Run | Band | Result | Latest settling (ns) | Frequency (MHz) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 10 | passes | 13.8 | 386.5 | 218 |
+| ss_hot | 5 | passes | 17.3 | 403.8 | 199 |
+| ss_cold | 6 | passes | 17.4 | 394.4 | 226 |
+| ff_cold | 14 | passes | 11.6 | 400.7 | 219 |
+| X1 | 6 | passes | 15.4 | 401.2 | 210 |
+| ss_cold | 10 | period not settled in the all-zero case | | | 185 |
+
+The CPU figures are the user time of the sign-off command. At ss_cold in band 10 the all-zero case runs with periods of 1.6 to 1.9 ns until about 17 ns and reaches its band period of 3.05 ns only after 20 ns, so the 16.8 ns window of that band still holds the fast periods. The bench passes at every corner at the band nearest 400 MHz, and it still fails at its default band 10 at ss_cold, which is what `make blocks CORNER=ss_cold` runs. The start of the fast mode was not isolated, because the bench still writes only the phases.
