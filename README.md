@@ -25,7 +25,7 @@ The transmitter serializes with a latch-based 4:2 stage and two matched half-rat
 | tx_driver | circuits/tx_driver.spice | parent: predrivers and segments in groups of 17, 1, 2, 4 and 8, and the replica |
 | clk_driver | circuits/clk_driver.spice | unsegmented copy of the driver for the forwarded clock |
 | term50, pad_esd | circuits/term50.spice, pad_esd.spice | 50 ohm of rppd to ground, kit ESD diodes and pad capacitance (200 fF) |
-| rx_preamp | circuits/rx_preamp.spice | PMOS-input preamp, gain 3 |
+| rx_preamp | circuits/rx_preamp.spice | PMOS-input preamp with output sinks set by a replica of the pair, gain 3.2 to 4.5 |
 | rx_slicer | circuits/rx_slicer.spice | StrongARM latch and set-reset latch |
 | rx_demux24 | circuits/rx_demux24.spice | 2:4 demux at 200 MHz with a first-rank clock of its own |
 | cml2cmos | circuits/cml2cmos.spice | ring phase to CMOS slicer clock |
@@ -49,9 +49,9 @@ The `model` bench runs this on the real-number model at each corner, with the mo
 
 ## Results
 
-Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads; model means the real-number model with parameters from schematic block runs. No figure comes from an extracted layout yet. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters, doc/model.md), and prints no error rate.
+Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads; model means the real-number model with parameters from schematic block runs of the same corner. No figure comes from an extracted layout yet. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters, doc/model.md), and prints no error rate.
 
-The figures below come from the clean-clone CI run of 2026-12-21 on commit c7912c6 (`.ci/run`, `signoff run signoff/hawserclock.toml`, SIGNOFF OPEN), which repeated the `signoff sim` runs made before it to the last digit.
+The figures below come from the clean-clone CI run of 2026-12-21 on commit f754505 (`.ci/run`, `signoff run signoff/hawserclock.toml`, SIGNOFF OPEN, 65 minutes of wall time).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -61,22 +61,23 @@ The figures below come from the clean-clone CI run of 2026-12-21 on commit c7912
 | deemphasis_range | at least 6 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | met |
 | deemphasis_monotonic | step at least 0.05 dB | 0.553 | 0.553 | 0.550 | 0.556 | schematic | as driver_swing | met |
 | deemphasis_stretch | at least 9 dB (stretch) | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | printed |
-| offset | at most 18 mV, worst of 20 samples | 8.26 | 7.06 | 7.43 | 14.51 | schematic, 20 mismatch samples | 87.5 ns a sample | met |
-| steering_span | 2420 to 2500 ps | 2462.3 | no figure | 2460.2 | 2461.2 | schematic | 2128 ns of clock path a corner | pending |
-| steering_step | at most 80 ps | 40.1 | no figure | 38.1 | 38.5 | schematic | as steering_span | pending |
-| steering_monotonic | at least 1 ps | 37.8 | no figure | 34.0 | 37.7 | schematic | as steering_span | pending |
-| prbs_typical, prbs | 0 errors | 0 | 0 | 0 | 0 | schematic | 421 ns of lane a corner | met |
-| prbs_bits_typical, prbs_bits | at least 254 bits | 276 | 256 | 272 | 272 | schematic | bits compared after settling | met |
-| eye_height | at least 80 mVppd | 194.7 | 190.5 | 192.1 | 196.6 | schematic | the compared bits | met |
-| eye_width | at least 0.55 UI | 0.970 | 0.971 | 0.971 | 0.968 | schematic | the compared bits | met |
-| energy | at most 70 pJ/bit | 19.1 | | | | schematic | the compared bits | met |
-| model_eye_height, model_eye_width | at most 20% | no figure | no figure | no figure | no figure | | | pending |
-| training_time | at most 150 us | 105.7 | 105.7 | 105.7 | 103.4 | model, parameters from schematic block runs | about 127 us of model a corner | met |
+| offset | at most 18 mV, worst of 20 samples | 13.55 | 8.96 | 6.26 | 17.66 | schematic, 20 mismatch samples | 87.5 ns a sample | met |
+| steering_span | 2420 to 2500 ps | 2461.9 | 2462.7 | 2459.7 | 2463.4 | schematic | 1986 to 2792 ns of clock path a corner | met |
+| steering_step | at most 80 ps | 39.5 | 42.2 | 40.2 | 40.3 | schematic | as steering_span | met |
+| steering_monotonic | at least 1 ps | 36.7 | 37.5 | 35.2 | 38.7 | schematic | as steering_span | met |
+| prbs_typical, prbs | 0 errors | 0 | 0 | 0 | 0 | schematic, codes from training on the model | 375 ns of lane a corner | met |
+| prbs_bits_typical, prbs_bits | at least 254 bits | 280 | 280 | 280 | 284 | schematic | bits compared after settling | met |
+| eye_height | at least 80 mVppd | 225.8 | 227.7 | 222.2 | 228.1 | schematic | the compared bits | met |
+| eye_width | at least 0.55 UI | 0.969 | 0.942 | 0.966 | 0.976 | schematic | the compared bits | met |
+| energy | at most 70 pJ/bit | 19.24 | | | | schematic | the compared bits | met |
+| model_eye_height | at most 20% | 0.14 | 2.37 | 0.23 | 0.80 | model against schematic | model 1024 bits, lane 280 to 284 bits | met |
+| model_eye_width | at most 20% | 0.73 | 1.97 | 1.08 | 0.11 | model against schematic | as model_eye_height | met |
+| training_time | at most 150 us | 106.3 | 106.3 | 106.8 | 103.4 | model, parameters from schematic block runs | about 127 us of model a corner | met |
 | wake_time | at most 1 us (stretch) | 0.32 | 0.32 | 0.32 | 0.32 | model | as training_time | printed |
 | logic_bench, logic_cases, reset_unknowns | 0 failures, at least 3 cases, 0 unknowns | 0, 14, 0 | | | | RTL on the model (nominal parameters); Icarus | 14 cases of 12 to 200 us | met |
 | setup_slack, hold_slack, route_violations | | | | | | | | pending (flow not built) |
 
-The lane found its codes at each corner (band 9, 5, 6 and 14, steer 1, 4, 5 and 10, de-emphasis 6) and settled within 5 ps after 63 to 88 ns. The data demux saw at least 468 ps of setup and 462 ps of hold, the edge demux at least 572 ps and 510 ps, and 127 to 139 edge samples a corner matched the data around them. Energy per bit is one bit plus an eighth of the clock driver, clock receiver and PLL at tt. The offset comes from the offset bench, the steering figures from the steering bench (doc/steering.md), the training figures from the model bench (doc/model.md), and the logic figures from the logic bench (doc/logic.md).
+Training on the model chose band 9, 5, 6 and 14, steer 38, 36, 40 and 38 and de-emphasis 4, 2, 4 and 4 at tt, ss_hot, ss_cold and ff_cold, and the lane ran at those codes. Its data slicer clocks sampled 30.4 ps before, 4.5 ps after, 87.7 ps before and 33.4 ps before the middle of the open span at the slicer inputs, with at least 502 ps open on either side. The data demux saw at least 477 ps of setup and 452 ps of hold, the edge demux at least 436 ps and 497 ps, and 141 or 142 edge samples a corner matched the data around them. Energy per bit is one bit plus an eighth of the clock driver, clock receiver and PLL at tt. The offset comes from the offset bench, the steering figures from the steering bench (doc/steering.md), the training figures from the model bench (doc/model.md), and the logic figures from the logic bench (doc/logic.md).
 
 Rows not met, and parts not built, stand in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -99,27 +100,29 @@ The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 
 ## Run budget
 
-CPU seconds a run, printed by each bench as `cpu_s` (ngspice's own CPU time, one thread a run, or Verilator and the model), from the clean-clone CI run of 2026-12-21 on commit c7912c6 on this project's machine (8 cores). That run took 61 minutes of wall time, 2 of them in the tests. The budget gives each bench its share of about 250 CPU minutes for the whole of CI.
+CPU seconds a run, printed by each bench as `cpu_s` (ngspice's own CPU time, one thread a run, with Verilator and the model where a bench runs them), from the clean-clone CI run of 2026-12-21 on commit f754505 on this project's machine (8 cores). That run took 65 minutes of wall time, 3.5 of them in the tests. Up to twelve ngspice runs shared the eight cores while the lane and steering benches ran side by side, which raises every bench's CPU time against a quiet machine (the driver bench, whose circuit did not change, took 182 to 189 s a corner against 143 to 157 s in the run before). The budget gives each bench its share of about 250 CPU minutes for the whole of CI.
 
 | Bench | Runs in CI | CPU a run (s) | CPU in all (min) | Budget (min) |
 |---|---|---|---|---|
-| lane (band, eye centre, probe lock, code lock, lane) | 4 corners | 2789 to 3290 | 198.5 | 120 |
-| steering | 4 corners | 2499 to 2969 | 176.4 | 40 |
-| offset | 4 corners x 20 samples | 9.2 to 16.9 a sample | 18.6 | 24 |
-| driver | 4 corners | 143 to 157 | 9.9 | 12 |
-| driver fault rerun | 4 corners | 96 to 111 | 7.0 | 12 |
-| model (block runs, one build, training) | 4 corners | 78 to 118 | 6.8 | 12 |
-| logic, and its fault's rerun | once each | 58 and 45, each after a build of about 50 | 3.4 | 10 with channel and flow |
+| lane (model part, clock settling, lane) | 4 corners | 2350 to 2509 | 162.2 | 120 |
+| steering | 4 corners | 2253 to 2779 | 167.8 | 40 |
+| offset | 4 corners x 20 samples | 13.0 to 26.2 a sample | 24.6 | 24 |
+| driver | 4 corners | 182 to 189 | 12.3 | 12 |
+| driver fault rerun | 4 corners | 176 to 187 | 12.1 | 12 |
+| model (block runs, one build, training) | 4 corners | 229 to 239 | 15.7 | 12 |
+| model fault rerun | 4 corners | 212 to 226 | 14.5 | 12 |
+| logic, and its fault's rerun | once each | 89 and 66 | 2.6 | 10 with channel and flow |
 | channel | once | under 10 | 0.2 | |
-| sum | | | about 421 | 250 |
+| sum | | | about 412 | 250 |
 
-The lane and the steering bench are over their shares, which is listed in `signoff/pending`: the lane still finds its own codes, and each steering pair needs 230 ns of clock path to settle. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+Within the lane bench each corner spent 237 to 256 s in its model part, 235 to 522 s in the clock settling run (one run at tt and ff_cold, two at ss_cold, three at ss_hot) and 1743 to 1962 s in the lane transient of 375 ns. The lane, steering and model benches are over their shares, which is listed in `signoff/pending`: the loop's slow, underdamped step response sets the length of every steering pair and of the settling runs at the slow corners, and the lane transient costs about 4.2 CPU s a simulated ns on a quiet machine. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/lane.md | the lane, its bench and its figures |
+| doc/lane-cost.md | simulator settings measured on a lane slice, and the one the lane bench carries |
 | doc/driver.md | transmit driver, replica and the driver benches |
 | doc/receiver.md | preamp, slicer, demux, bias and the offset bench |
 | doc/pll.md | clock receiver, phase detectors, charge pump, loop filter, steer code and the detector benches |
@@ -129,6 +132,6 @@ The lane and the steering bench are over their shares, which is listed in `signo
 | doc/logic.md | the logic, its register map and its bench |
 | doc/training.md | the training code |
 | doc/model.md | the real-number model and the model bench |
-| doc/corners.md | block benches at the crossed corners |
+| doc/corners.md | block benches at the crossed corners, what failed there and what was mended |
 | doc/design_review.rst | faults found in the plan and in the first lane, their fixes and the runs that cover them |
 | doc/failures/ | one note for each design failure met, with its cause and fix |

@@ -88,6 +88,31 @@ The bench also prints the trained band, steer, de-emphasis and loop voltage, clo
 
 ## Results
 
+The clean-clone CI run of 2026-12-21 on commit f754505 (`signoff run signoff/hawserclock.toml`, schematic, every block at transistor level, the ring not yet extracted) ran the bench at four corners. Each lane ran 375 ns at the codes that training found on the model at its corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trained band, steer, deemph | 9, 38, 4 | 5, 36, 2 | 6, 40, 4 | 14, 38, 4 |
+| trained loop voltage (V) | -0.0342 | -0.041 | 0.0239 | -0.007 |
+| clock settling runs, settle (ns) | 1, 79.4 | 3, 214.6 | 2, 149.4 | 1, 86.8 |
+| errors, bits | 0, 280 | 0, 280 | 0, 280 | 0, 284 |
+| eye_height_mv, lane / model | 225.8 / 225.5 | 227.7 / 233.1 | 222.2 / 221.7 | 228.1 / 229.9 |
+| eye_width_ui, lane / model | 0.969 / 0.977 | 0.942 / 0.961 | 0.966 / 0.977 | 0.976 / 0.977 |
+| height_error_pct, width_error_pct | 0.14, 0.73 | 2.37, 1.97 | 0.23, 1.08 | 0.80, 0.11 |
+| settle_ns (the lane's own lock) | 1.9 | 4.6 | 4.4 | 1.8 |
+| sampling_error_ps | -30.4 | 4.5 | -87.7 | -33.4 |
+| open before / after the clock (ps) | 564.7 / 625.5 | 567.3 / 558.3 | 502.3 / 677.7 | 568.5 / 635.3 |
+| demux setup / hold (ps) | 507.8 / 596.4 | 591.1 / 452.2 | 492.4 / 542.6 | 477.1 / 671.9 |
+| edge demux setup / hold (ps) | 553.8 / 533.1 | 551.4 / 497.2 | 435.6 / 513.3 | 557.1 / 554.7 |
+| edge errors, samples judged | 0, 141 | 0, 141 | 0, 141 | 0, 142 |
+| energy_pj_per_bit | 19.24 | 16.15 | 16.29 | 22.88 |
+| cpu model part / settling / lane (s) | 245 / 240 / 1866 | 244 / 522 / 1743 | 256 / 341 / 1840 | 237 / 235 / 1962 |
+| cpu_s | 2350 | 2509 | 2437 | 2434 |
+
+The energy row is judged at tt only. No error rate is claimed from 280 bits. The CPU times of this run are raised by the load of up to twelve ngspice runs on eight cores, and the settling runs at ss_hot and ss_cold went on for three and two runs because the loop still rang after 120 ns.
+
+### Development runs
+
 Run: `signoff sim signoff/hawserclock.toml lane --corner tt --out /tmp/hc/h8/run1` of 2026-12-21, on the circuits of commit 598115b with pll_chargepump, pll_xorpd and rx_preamp as changed since, every block at transistor level from its schematic (the ring not yet extracted). The lane simulated 355 ns, of which 264 bits were compared. The model figures are from the same run's model part at tt.
 
 | Figure | tt |
@@ -177,4 +202,4 @@ The lane with the clock wire locks at ff_cold in band 14, where the first lane c
 
 The first lane's figures (band 12, 8 and 9 at tt, ss_hot and ss_cold, no lock at ff_cold, 268, 260 and 280 bits, eyes of 188 to 194 mVppd) came from a netlist without the clock wire, whose ring ran about 12% fast.
 
-ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eye is plotted in doc/plots/eye_tt.png by `python3 benches/lane_eye_plot.py RUN_FOLDER doc/plots/eye_tt.png`, drawn from the tt run of the table above (276 bits).
+ngspice devices are silent in transient and the bench clock has no jitter, so the eye width is an upper bound and a run of a few hundred bits shows no low error rate. The eyes at tt and ss_hot are plotted in doc/plots/eye_tt.png and doc/plots/eye_ss_hot.png by `python3 benches/lane_eye_plot.py RUN_FOLDER OUTPUT.png`, drawn from the lane run folders of the CI run of 2026-12-21 on commit f754505 (280 bits each, schematic).

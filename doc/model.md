@@ -300,6 +300,26 @@ The tt column above predates the transmit run and the two-way sweep. The model b
 
 The model prints, at the end of each eye measurement, the eye centres at the pins and at the latch inputs of lane 0, ring phase 0 and the slicer clock of phase 0, each after a rising transmit clock edge (pin_centre_ps, latch_centre_ps, ring_phase_ps, slicer_clock_ps). Against the lane run at steer 24 (lane bench at tt, 2026-12-21, schematic, 280 bits) the model places the pin eye centre 8.8 ps early, the latch eye centre 19.6 ps early, ring phase 0 3.4 ps late and the data slicer clock 18 ps late, so its slicer clock falls 535.8 ps after the latch eye centre where the lane's falls 498.2 ps after it.
 
+The clean-clone CI run of 2026-12-21 on commit f754505 (`signoff run signoff/hawserclock.toml`, schematic block runs, the preamp with its output sinks and the pump and detector as resized for headroom) ran the bench at four corners with the transmit run and the two-way sweep:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band nearest 400 MHz | 9 | 5 | 6 | 14 |
+| Kvco (MHz/V) | 159.5 | 144.3 | 171.0 | 150.7 |
+| preamp gain / bandwidth (MHz) | 4.05 / 705 | 3.72 / 603 | 4.40 / 651 | 4.12 / 805 |
+| serializer latency (ps) | 2982.9 | 3173.8 | 3157.4 | 2857.2 |
+| clock driver delay (ps) | 190.4 | 259.1 | 254.2 | 141.2 |
+| lock lag at steer 0 (ps) | 1969.8 | 1944.7 | 2004.1 | 1961.1 |
+| least / largest steer step (ps) | 24.5 / 53.1 | 13.4 / 77.2 | 27.2 / 51.0 | 27.4 / 48.7 |
+| detector unit, referred to the filter (uA) | 3.43 | 1.75 | 2.24 | 5.60 |
+| train_time_us | 106.26 | 106.26 | 106.80 | 103.38 |
+| trained band, steer, deemph | 9, 38, 4 | 5, 36, 2 | 6, 40, 4 | 14, 38, 4 |
+| loop voltage at lock (V) | -0.034 | -0.041 | 0.024 | -0.007 |
+| model eye height (mVppd) / width (UI) | 225.5 / 0.977 | 233.1 / 0.961 | 221.7 / 0.977 | 229.9 / 0.977 |
+| cpu_s / model_cpu_s | 152 / 77 | 155 / 81 | 161 / 78 | 156 / 82 |
+
+At these codes the transistor lane sampled within 88 ps of the middle of the open span at the slicer inputs at every corner (lane page, Results). The derived steer steps are still uneven, and at ss_hot the detector unit reads half of its tt value, because the mean of the two sweeps is flatter at its zero than the static curve. The loop voltage that training leaves lies 6 mV (tt) to 16 mV (ss_hot) from the one that the transistor loop settles to.
+
 The steer steps are those of the derived table, not of a closed loop, and the steering rows are judged by their own bench. The shift of a detector's zero with its unit count is what makes the steps unequal within a sector.
 
 The block runs take 81 to 130 CPU s a corner. With a build of the logic harness and one of the model's self-check at every corner, the model part took 264 to 296 CPU s, so the bench used about 6 CPU minutes a corner, twice the 3 minutes that the run budget gives it. With one build, two runs at tt on 2026-12-21 took 146.5 and 187.3 CPU s in all: 96.3 and 125.3 s of block runs, 39.5 and 48.9 s of build, and 50.2 and 62.0 s for the build and both model runs. Both ran the same decks, so the spread is that of the shared machine, and the bench stays near the 3 minutes rather than safely under them.
