@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hawserclock import codes  # noqa: E402
+from hawserclock.spice import KIT_CELLS, BenchError, figure, run  # noqa: E402
 
 PERIOD = 2500.0
 STEP = PERIOD / codes.STEER_CODES
@@ -22,21 +22,6 @@ START_NS = 10.0
 SETTLE_PERIODS = 4
 AVERAGE_PERIODS = 2
 EDGE_PS = 50.0
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FAILURES = (r"^\s*error", r"timestep too small", r"stepping failed", r"iteration limit", r"aborted",
-            r"could not find", r"unknown subckt", r"no such vector", r"measure .* failed", r"not found")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def figure(name, value):
-    if not np.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def wrap_phase(phase):
     """Phase folded into (-PERIOD/2, PERIOD/2]."""
     return PERIOD / 2 - np.mod(PERIOD / 2 - phase, PERIOD)
@@ -170,27 +155,6 @@ def steps_of(codes_run, locks):
     return steps
 
 
-def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    spent = usage.ru_utime + usage.ru_stime
-    result = log.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"{name}: ngspice exited {code}, see {log}")
-    for pattern in FAILURES:
-        hit = re.search(pattern, result, re.I | re.M)
-        if hit:
-            line = result[result.rfind("\n", 0, hit.start()) + 1:result.find("\n", hit.end())]
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
-    return result, spent
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -203,7 +167,7 @@ def main():
 
     def measure(name, segments):
         nonlocal cpu
-        text, spent = run_ngspice(folder, name, deck(header, netlist, kit, segments))
+        text, spent = run(folder, name, deck(header, netlist, kit, segments))
         cpu += spent
         return parse_means(text, len(segments))
 
