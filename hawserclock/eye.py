@@ -84,11 +84,10 @@ def eye_profile(time, value, ui, bits, origin, phases=200):
     return phase, lowest_one - highest_zero
 
 
-def _open_span(phase, margin, best):
-    left = best
+def open_edges(phase, margin, left, right):
+    """Phases where the open span holding grid points left to right opens and closes, interpolated."""
     while left > 0 and margin[left - 1] > 0:
         left -= 1
-    right = best
     while right < phase.size - 1 and margin[right + 1] > 0:
         right += 1
     if left == 0 or right == phase.size - 1:
@@ -97,7 +96,12 @@ def _open_span(phase, margin, best):
     def zero(a, b):
         return phase[a] + (phase[b] - phase[a]) * margin[a] / (margin[a] - margin[b])
 
-    return zero(right, right + 1) - zero(left, left - 1)
+    return zero(left, left - 1), zero(right, right + 1)
+
+
+def _open_span(phase, margin, best):
+    opens, closes = open_edges(phase, margin, best, best)
+    return closes - opens
 
 
 def eye_opening(time, value, ui, bits, origin, phases=200, threshold=0.0):

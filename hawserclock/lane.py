@@ -6,7 +6,7 @@ import numpy as np
 
 from . import prbs
 from .energy import energy_per_bit_pj, supply_power
-from .eye import eye_levels, eye_opening, find_delay
+from .eye import eye_levels, eye_opening, find_delay, open_edges
 from .phase import circular_mean
 from .timing import edge_mismatches, phase_trace, settle_time, setup_hold
 from .wave import WaveError, crossings
@@ -169,17 +169,7 @@ def sampling_margin(time, differential, ui, bits, start, instants, phases=200):
     index = int(np.searchsorted(phase, clock))
     left = index - 1 if margin[index - 1] > 0 else index
     right = index if margin[index] > 0 else index - 1
-    while left > 0 and margin[left - 1] > 0:
-        left -= 1
-    while right < phase.size - 1 and margin[right + 1] > 0:
-        right += 1
-    if left == 0 or right == phase.size - 1:
-        raise WaveError("eye open across the whole phase range, grid or bits are wrong")
-
-    def zero(a, b):
-        return phase[a] + (phase[b] - phase[a]) * margin[a] / (margin[a] - margin[b])
-
-    opens, closes = zero(left, left - 1), zero(right, right + 1)
+    opens, closes = open_edges(phase, margin, left, right)
     return clock - (opens + closes) / 2, clock - opens, closes - clock
 
 
