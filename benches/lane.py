@@ -48,6 +48,8 @@ STEER_STEP = PERIOD / codes.STEER_CODES
 # The steering bench's code 0 locked about 140 ps after the quadrature point at tt. ck itself rises
 # 93 ps after its source's edge, through the bench clock's inverters and the transmit bit's load.
 LOCK_OFFSET = 140e-12
+# pump output common mode over vdd, 0.58 to 0.60 in pump_dc at four corners
+PUMP_COMMON_MODE = 0.59
 BENCH_CLOCK_DELAY = 93e-12
 RECEIVED_DELAYS = ("clock_driver_delay_ps", "clock_line_delay_ps", "clock_receiver_delay_ps")
 # ring levels at tt, 0.52 V to 1.0 V, below vdd
@@ -296,7 +298,7 @@ class Lane:
         return lines
 
     def trained_filter(self):
-        """Loop filter nodes at the trained vcp - vcn about the pump's common-mode reference of vdd / 2.
+        """Loop filter nodes at the trained vcp - vcn about the pump's output common mode.
 
         No current flows in the zero resistors at lock, so each zero node starts at its own side's voltage.
         """
@@ -304,7 +306,7 @@ class Lane:
         voltages = {}
         for node, path in self.loop_filter_nodes().items():
             side = half if node.endswith("p") else -half
-            voltages[path] = self.vdd / 2 + side
+            voltages[path] = PUMP_COMMON_MODE * self.vdd + side
         return voltages
 
     def predicted_crossing(self):
@@ -615,8 +617,11 @@ def main():
     parser.add_argument("--extend-run-ns", type=float, default=60.0,
                         help="each further settling run, while the loop has not settled")
     parser.add_argument("--extensions", type=int, default=2, help="further settling runs at most")
-    parser.add_argument("--allowance-ns", type=float, default=40.0,
-                        help="time the lane's own lock phase is given to settle before words are compared")
+    # In the CI run the first bit reached the pins 8.8 to 9.1 ns into the lane and the lane's lock phase
+    # settled within 4.6 ns, but at ss_hot a settling run that only just met its rule left the lane's
+    # lock 27 ns to settle, so 10 ns is kept beyond the 15 ns that the CI run needed.
+    parser.add_argument("--allowance-ns", type=float, default=25.0,
+                        help="time for the first bit to reach the demux and for the lane's own lock phase to settle")
     parser.add_argument("--words", type=int, default=64, help="demux words compared after settling")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -646,7 +651,7 @@ def main():
     more = np.ceil(arguments.extend_run_ns * 1e-9 / PERIOD - 1e-9) * PERIOD
     state = lane.settling(stop, more, arguments.extensions)
 
-    # the bits compared, two words of alignment after settling and one word to read the last
+    # the bits compared, two words of alignment after the allowance and one word to spare
     stop = arguments.allowance_ns * 1e-9 + (arguments.words + 3) * WORD
     traces, line_bits = lane.full_lane(state, stop)
     figure("cpu_lane_s", lane.cpu["lane"])

@@ -41,9 +41,21 @@ void advance() {
     top->eval();
 }
 
+// training trace, one line every quarter of a microsecond
+FILE *trace = nullptr;
+double trace_next_ps = 0.0;
+
+void record() {
+    if (!trace || now_ps() < trace_next_ps) return;
+    trace_next_ps += 250000.0;
+    std::fprintf(trace, "%.3f %.2f %d %.4f %u %.1f\n", now_ps() / 1.0e6, top->ring_mhz, top->lock ? 1 : 0,
+                 top->loop_voltage, static_cast<unsigned>(top->steer), top->phase_error_ps);
+}
+
 void edge(int level) {
     while (top->clk_core == level) advance();
     while (top->clk_core != level) advance();
+    if (level == 1) record();
 }
 
 void cycles(long count) {
@@ -318,6 +330,14 @@ int main(int argc, char **argv) {
         if (std::strcmp(argv[k], "swap") == 0) swap = true;
         if (std::strncmp(argv[k], "case=", 5) == 0) name = argv[k] + 5;
         if (std::strncmp(argv[k], "open=", 5) == 0) open = static_cast<unsigned>(std::strtoul(argv[k] + 5, nullptr, 0));
+        if (std::strncmp(argv[k], "trace=", 6) == 0) {
+            trace = std::fopen(argv[k] + 6, "w");
+            if (!trace) {
+                std::printf("cannot write trace %s\n", argv[k] + 6);
+                return 2;
+            }
+            std::fprintf(trace, "time_us ring_mhz lock loop_voltage steer phase_error_ps\n");
+        }
     }
 
     context = new VerilatedContext;
@@ -354,6 +374,7 @@ int main(int argc, char **argv) {
     std::printf("sim_us = %.2f\n", now_ps() / 1.0e6);
     std::printf("case_failures = %d\n", failures);
     top->final();
+    if (trace) std::fclose(trace);
     delete top;
     delete context;
     return failures == 0 ? 0 : 1;

@@ -128,16 +128,12 @@ def ring_deck(spice, runs, name):
     lines = [f"hawserclock ring {name} at {spice.corner}"] + spice.includes("benches/reference.spice", "benches/ring_loaded.spice",
                                      "benches/ring_wire.spice")
     lines += [
-        ".param bsel=0 vd=0",
         "vdd vdd 0 {vdd}",
         "vring vring 0 {vdd}",
         "xref ibias 0 bench_iref",
-        "vcp vcp 0 {vdd/2+vd/2}",
-        "vcn vcn 0 {vdd/2-vd/2}",
-        "vb0 b0 0 {vdd*(bsel-2*floor(bsel/2))}",
-        "vb1 b1 0 {vdd*(floor(bsel/2)-2*floor(bsel/4))}",
-        "vb2 b2 0 {vdd*(floor(bsel/4)-2*floor(bsel/8))}",
-        "vb3 b3 0 {vdd*floor(bsel/8)}",
+        "vcp vcp 0 {vdd/2}",
+        "vcn vcn 0 {vdd/2}",
+        *[f"vb{bit} b{bit} 0 0" for bit in range(4)],
         "xdut vcp vcn b0 b1 b2 b3 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 c0 c4 cd vring vdd 0 ring_loaded",
         "* a current kick starts the ring from its balanced point, so the band keepers begin settled",
         "ikick0 0 ph0 pulse(0 200u 50p 20p 20p 100p 1)",
@@ -148,8 +144,10 @@ def ring_deck(spice, runs, name):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
+    # alter sets the sources without the netlist being parsed again, as alterparam and reset would do
     for index, (band, volts) in enumerate(runs):
-        lines += [f"alterparam bsel={band}", f"alterparam vd={volts}", "reset",
+        lines += [f"alter vb{bit} dc={spice.vdd * (band >> bit & 1):g}" for bit in range(4)]
+        lines += [f"alter vcp dc={(spice.vdd + volts) / 2:.6g}", f"alter vcn dc={(spice.vdd - volts) / 2:.6g}",
                   f"tran 20p {RING_STOP * 1e9:g}n 0 20p", f"wrdata {name}{index}.txt v(ph0) v(ph4) v(c0)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -302,8 +300,9 @@ def transmit_deck(spice):
     # each pad carries its own termination and esd, and the line is a second 50 ohm
     for pad in ("txp", "txn", "ctxp", "ctxn"):
         lines += [f"xt{pad} {pad} vdd 0 term50", f"xl{pad} {pad} vdd 0 term50", f"xe{pad} {pad} vdd 0 pad_esd"]
+    # 10 ps steps put the bit boundary 0.5 ps later than 5 ps steps, with half the time points
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 5p {TRANSMIT_STOP * 1e9:g}n 0 5p",
+              f"tran 10p {TRANSMIT_STOP * 1e9:g}n 0 10p",
               "wrdata transmit.txt v(ck) v(txp) v(txn) v(ctxp) v(ctxn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -370,7 +369,8 @@ def detector_deck(spice):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {stop:g}n 0 10p",
+        # a 20 ps step limit moved the steer table by at most 0.21 ps against 10 ps, with half the time points
+        f"tran 20p {stop:g}n 0 20p",
         "wrdata detector.txt v(inp) v(inn) v(refp) v(refn) v(ph0p) v(ph0n) v(ph1p) v(ph1n) i(vdiff) "
         + " ".join(f"i(vsp{index}) i(vsn{index})" for index in range(len(DETECTORS))),
         ".endc",
@@ -444,8 +444,10 @@ def training(folder, params):
     built = os.times()
     results = {}
     for case in ("wrong_band", "idle_wake"):
-        run = subprocess.run([str(binary), f"case={case}", f"+params={params}"], cwd=build,
-                             capture_output=True, text=True)
+        arguments = [str(binary), f"case={case}", f"+params={params}"]
+        if case == "wrong_band":
+            arguments.append(f"trace={folder / 'wrong_band_trace.txt'}")
+        run = subprocess.run(arguments, cwd=build, capture_output=True, text=True)
         log = run.stdout + run.stderr
         (folder / f"{case}.log").write_text(log)
         finished, _, figures = logic.verdict(run.returncode, log)

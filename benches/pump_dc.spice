@@ -45,7 +45,7 @@ let lows = vector(steps)
 let units = vector(steps)
 let cascodes = vector(steps)
 let sources = vector(steps)
-let pcascodes = vector(steps)
+let cancels = vector(steps)
 let index = 0
 let source_ua = 0
 foreach value -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2
@@ -72,16 +72,16 @@ foreach value -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2
   let margin[2] = margin[0]
   let margin[3] = margin[1]
   let cascodes[index] = vecmin(margin)
-  let margin[0] = v(vdd) - v(xpump.tp) - @n.xpump.xmsrcp.nsg13_lv_pmos[vdss]
-  let margin[1] = v(vdd) - v(xpump.tn) - @n.xpump.xmsrcn.nsg13_lv_pmos[vdss]
+  let margin[0] = v(vdd) - v(vcp) - @n.xpump.xmsrcp.nsg13_lv_pmos[vdss]
+  let margin[1] = v(vdd) - v(vcn) - @n.xpump.xmsrcn.nsg13_lv_pmos[vdss]
   let margin[2] = margin[0]
   let margin[3] = margin[1]
   let sources[index] = vecmin(margin)
-  let margin[0] = v(xpump.tp) - v(vcp) - @n.xpump.xmpcasp.nsg13_lv_pmos[vdss]
-  let margin[1] = v(xpump.tn) - v(vcn) - @n.xpump.xmpcasn.nsg13_lv_pmos[vdss]
+  let margin[0] = v(vdd) - v(vcp) - @n.xpump.xmcancelp.nsg13_lv_pmos[vdss]
+  let margin[1] = v(vdd) - v(vcn) - @n.xpump.xmcanceln.nsg13_lv_pmos[vdss]
   let margin[2] = margin[0]
   let margin[3] = margin[1]
-  let pcascodes[index] = vecmin(margin)
+  let cancels[index] = vecmin(margin)
   if index = 4
     let source_ua = @n.xpump.xmsrcp.nsg13_lv_pmos[ids] * 1e6
   end
@@ -96,7 +96,7 @@ let output_high_v = vecmax(highs)
 let unit_margin_v = vecmin(units)
 let ncascode_margin_v = vecmin(cascodes)
 let source_margin_v = vecmin(sources)
-let pcascode_margin_v = vecmin(pcascodes)
+let cancel_margin_v = vecmin(cancels)
 echo "pump_error_ua = $&error_ua"
 echo "pump_common_low_v = $&common_low_v"
 echo "pump_common_high_v = $&common_high_v"
@@ -105,7 +105,7 @@ echo "pump_output_high_v = $&output_high_v"
 echo "pump_unit_margin_v = $&unit_margin_v"
 echo "pump_ncascode_margin_v = $&ncascode_margin_v"
 echo "pump_source_margin_v = $&source_margin_v"
-echo "pump_pcascode_margin_v = $&pcascode_margin_v"
+echo "pump_cancel_margin_v = $&cancel_margin_v"
 echo "pump_source_ua = $&source_ua"
 
 * common-mode step: largest ratio of a common-mode peak to the last one of its sign

@@ -39,13 +39,13 @@ QUADRATURE = 3 * PERIOD / 4
 QUADRATURE_SHIFT = 10.0
 
 # segment lengths in ns
-CODE0_NS = 150.0
-STEP0_NS = 200.0
-FIRST_NS = 100.0
+CODE0_NS = 100.0
+STEP0_NS = 120.0
+FIRST_NS = 60.0
 STEP_MARGIN = 1.15
-STEP_SHORTEST_NS = 100.0
-STEP_LONGEST_NS = 260.0
-RETRY_FIRST_NS = 60.0
+STEP_SHORTEST_NS = 50.0
+STEP_LONGEST_NS = 140.0
+RETRY_FIRST_NS = 40.0
 RETRY_STEP = 1.3
 WORKERS = 2
 
@@ -343,7 +343,16 @@ def main():
     parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     bench = Bench(folder, Corner(LEAVES))
+    try:
+        return measure(bench)
+    finally:
+        # the cost is printed on a failed run too
+        figure("runs", bench.runs)
+        figure("simulated_ns", bench.simulated)
+        figure("cpu_s", bench.cpu)
 
+
+def measure(bench):
     # start state: band, held pump, ring tuned alone
     band, _ = bench.band_search()
     bench.band = band
@@ -446,9 +455,6 @@ def main():
         overshoots.append(overshoot)
         settles.append(slicer[1].settle)
     figure("retries", retries)
-    figure("runs", bench.runs)
-    figure("simulated_ns", bench.simulated)
-    figure("cpu_s", bench.cpu)
     if unsettled:
         raise BenchError("lock phase not settled within "
                          f"{TOLERANCE:g} ps over {WINDOW / 1e3:g} ns: " + "; ".join(unsettled))

@@ -35,19 +35,19 @@ xmtops same pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8 m=2  $ tail plus a few ua
 xmtopd diff pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8 m=2
 xmfcass folds casin same vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xmfcasd foldd casin diff vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xmfolds folds folds vss vss sg13_lv_nmos w=16u l=2u ng=8 m=4
-xmfoldd foldd foldd vss vss sg13_lv_nmos w=16u l=2u ng=8 m=4
+xmfolds folds folds vss vss sg13_lv_nmos w=8u l=1u ng=4 m=4  $ l=1u, at l=2u the gates on the fold node were the detector's 48 mhz pole
+xmfoldd foldd foldd vss vss sg13_lv_nmos w=8u l=1u ng=4 m=4
 
 * weighted units
 * each is a quarter of its fold diode, and w turns it on, so the code scales the output and never the detector
-xmus0 us0 folds vss vss sg13_lv_nmos w=16u l=2u ng=8  $ 32 um2 for about 1.4 % unit matching
-xmus1 us1 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmus2 us2 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmus3 us3 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmus4 us4 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmus5 us5 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmus6 us6 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmus7 us7 folds vss vss sg13_lv_nmos w=16u l=2u ng=8
+xmus0 us0 folds vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 8 um2 for about 2.8 % unit matching, a quarter of the gate at l=2u
+xmus1 us1 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmus2 us2 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmus3 us3 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmus4 us4 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmus5 us5 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmus6 us6 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmus7 us7 folds vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmss0 sums w0 us0 vss sg13_lv_nmos w=2u l=0.13u
 xmss1 sums w1 us1 vss sg13_lv_nmos w=2u l=0.13u
 xmss2 sums w2 us2 vss sg13_lv_nmos w=2u l=0.13u
@@ -56,14 +56,14 @@ xmss4 sums w4 us4 vss sg13_lv_nmos w=2u l=0.13u
 xmss5 sums w5 us5 vss sg13_lv_nmos w=2u l=0.13u
 xmss6 sums w6 us6 vss sg13_lv_nmos w=2u l=0.13u
 xmss7 sums w7 us7 vss sg13_lv_nmos w=2u l=0.13u
-xmud0 ud0 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud1 ud1 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud2 ud2 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud3 ud3 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud4 ud4 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud5 ud5 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud6 ud6 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmud7 ud7 foldd vss vss sg13_lv_nmos w=16u l=2u ng=8
+xmud0 ud0 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud1 ud1 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud2 ud2 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud3 ud3 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud4 ud4 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud5 ud5 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud6 ud6 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmud7 ud7 foldd vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmsd0 sumd w0 ud0 vss sg13_lv_nmos w=2u l=0.13u
 xmsd1 sumd w1 ud1 vss sg13_lv_nmos w=2u l=0.13u
 xmsd2 sumd w2 ud2 vss sg13_lv_nmos w=2u l=0.13u

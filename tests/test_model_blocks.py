@@ -407,3 +407,39 @@ def test_preamp_sign_refuses_quadrature_and_garbled_input():
         blocks.preamp_sign(frequency, gain, np.full(80, 3.0))
     with pytest.raises(blocks.BlockError):
         blocks.preamp_sign(frequency[40:], gain[40:], gain[40:])
+
+
+# ring deck
+
+class Deck:
+    corner = "tt"
+    vdd = 1.2
+
+    def includes(self, *benches):
+        return []
+
+
+def sources_before_each_run(deck):
+    runs, present = [], {}
+    for line in deck.splitlines():
+        match = re.fullmatch(r"alter (v\w+) dc=(\S+)", line)
+        if match:
+            present[match.group(1)] = float(match.group(2))
+        elif line.startswith("tran "):
+            runs.append(dict(present))
+    return runs
+
+
+def test_ring_deck_sets_band_and_control_of_every_run():
+    runs = sources_before_each_run(bench.ring_deck(Deck(), [(12, 0.0), (5, -0.1), (15, 0.1)], "near"))
+    assert len(runs) == 3
+    bits = [[run[f"vb{bit}"] for bit in range(4)] for run in runs]
+    assert bits == [[0, 0, 1.2, 1.2], [1.2, 0, 1.2, 0], [1.2, 1.2, 1.2, 1.2]]
+    assert [run["vcp"] - run["vcn"] for run in runs] == pytest.approx([0.0, -0.1, 0.1])
+    assert [run["vcp"] + run["vcn"] for run in runs] == pytest.approx([1.2] * 3)
+
+
+def test_ring_deck_writes_one_trace_a_run():
+    deck = bench.ring_deck(Deck(), [(0, 0.0), (15, 0.0)], "ends")
+    assert re.findall(r"^wrdata (\S+)", deck, re.M) == ["ends0.txt", "ends1.txt"]
+    assert "reset" not in deck.split()

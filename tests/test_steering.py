@@ -360,3 +360,25 @@ def test_clamp_pulls_vcp_and_vcn_to_their_start_until_released():
     # current from the node to ground grows with the node above its start level
     assert "bclampvcp vcp 0 i = 0.1 * v(clamp) * (v(vcp) - 0.665)" in lines
     assert "bclampvcn vcn 0 i = 0.1 * v(clamp) * (v(vcn) - 0.583)" in lines
+
+
+def test_cost_is_printed_when_the_bench_stops(monkeypatch, tmp_path, capsys):
+    class Stopped:
+        runs, simulated, cpu = 3, 120.0, 95.5
+
+        def __init__(self, folder, corner):
+            pass
+
+    def stop(stopped):
+        raise bench.BenchError("code 0 did not lock")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "Bench", Stopped)
+    monkeypatch.setattr(bench, "Corner", lambda leaves: None)
+    monkeypatch.setattr(bench, "measure", stop)
+    monkeypatch.setattr("sys.argv", ["steering.py"])
+    with pytest.raises(bench.BenchError):
+        bench.main()
+    printed = capsys.readouterr().out
+    assert "runs = 3\n" in printed
+    assert "cpu_s = 95.5\n" in printed

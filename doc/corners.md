@@ -140,6 +140,15 @@ The ring oscillates in every case of every run. With the band nearest 400 MHz ev
 
 Because of the preamp result the offset bench was also run at X3, with the 20 fixed mismatch seeds of the offset row. With the earlier preamp a slicer did not flip inside the ramp in 4 of the 20 samples, so its offset was beyond about 18 mV at the pins, and the other 16 samples gave 3.68 to 15.94 mV. With the repaired preamp (run of 2026-12-21) 19 samples give 4.77 to 14.50 mV, and in sample 4 the phase 6 slicer does not flip inside the ramp (-19.3 to 18.4 mV), so the row still fails at X3. The same sample and slicer is the worst at tt (13.55 mV) and ff_cold (17.66 mV) on the receive data path page.
 
+The slicer was then resized (tail 16 um, input pair 12 um / 0.17 um, see the receive data path page) and the offset bench was run again with the same 20 seeds at the four locked corners, X2 and X3 (`signoff sim signoff/hawserclock.toml offset --samples 20`, 2026-12-21, schematic). The device order did not change, so each sample draws the same mismatch values as before.
+
+| Worst of 20 samples (mV) | tt | ss_hot | ss_cold | ff_cold | X2 | X3 |
+|---|---|---|---|---|---|---|
+| slicer before | 13.55 | 8.96 | 6.26 | 17.66 | not run | sample 4 beyond -19.3 |
+| slicer after | 11.05 | 7.23 | 6.91 | 15.28 | 18.34 | sample 4 beyond -19.3 |
+
+At X3 the other 19 samples now give at most 13.70 mV, and sample 4's phase 6 slicer sits near -21 mV. At X2 every sample flips, and the same slicer is 0.34 mV over 18 mV. The row therefore still fails at both fast, hot crossings, while the four locked corners gain margin except ss_cold, where one slicer moved by one 2.5 mV step of the ramp.
+
 ### Circuits in change
 
 The driver, receive path, pump and detector circuits were being changed in the work tree during this series, so their benches were run last, after 04:00 UTC on 2026-12-21. At that time the work tree held uncommitted changes to clk_driver, lane, pll_chargepump, pll_xorpd, rx_demux24, term50, tx_driver, tx_predriver and tx_replica. The figures below hold for that version only.
@@ -183,6 +192,17 @@ The pump was resized for 110 C after this series. The figures below are from run
 
 The differential error current stays under 0.2 uA and the common-mode decay per cycle under 0.2 everywhere. Every stacked device keeps 0.1 V over VDSAT at the cold runs, but at 110 C the least margin is 0.059 V (X5) to 0.071 V (X3), against 0.023 V before the resizing. At 1.14 V and 110 C the four stacked devices cannot all keep 0.1 V, because the model's VDSAT does not fall below about 0.13 V there (see Failures).
 
+The pump was then redesigned with one device fewer on each side of the outputs (no PMOS cascode, the common mode at 0.56 vdd, and a copy of each output's sense current that cancels the output conductance). pump_dc with the same commands on 2026-12-21 (schematic) gave these figures. X4 was not run.
+
+| Figure | ss_cold | X1 | ff_cold | X2 | X3 | ss_hot | X5 |
+|---|---|---|---|---|---|---|---|
+| differential error current (uA) | 0.040 | 0.028 | 0.139 | 0.044 | 0.007 | 0.085 | 0.138 |
+| outputs (V) | 0.560 to 0.760 | 0.638 to 0.838 | 0.653 to 0.853 | 0.583 to 0.783 | 0.663 to 0.863 | 0.568 to 0.768 | 0.568 to 0.768 |
+| least margin over VDSAT (V) | 0.156 | 0.184 | 0.193 | 0.106 | 0.136 | 0.113 | 0.104 |
+| common-mode decay | 0.082 | 0.074 | 0.099 | 0.109 | 0.102 | 0.085 | 0.129 |
+
+Every output device now keeps 0.1 V over VDSAT at every run.
+
 ### Detector curve at X3 (pll_detector)
 
 | Run | 0 (from 63) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 15 (from 14) | 16 | least | largest | CPU (s) |
@@ -211,11 +231,11 @@ The two runs cost 534.7 s of ngspice CPU time. These runs were made on the pream
 
 | Failure | Where | Cause | Proposed fix | Failure note |
 |---|---|---|---|---|
-| offset beyond 18 mV in 1 of 20 samples after the repair (4 of 20 before, with a preamp gain of 2.05 to 2.18) | X3 (offset run at X3 only) | The input pair was in triode because the loads fixed the output common mode while the pair threshold falls by 80 mV at 110 C. The repaired pair has 0.11 V over VDSAT and a gain of 3.25, and the remaining failure is the phase 6 slicer of sample 4, more than 13 mV at the pins. | NMOS sinks set by a replica of the pair, with larger loads (done). The offset still needs more gain at X3 or a smaller slicer offset. | rx_preamp input pair in triode at ff and 110 C |
-| stacked pump devices less than 0.1 V over VDSAT, 59 to 71 mV after resizing (23 mV before) | ss_hot, X2, X3, X5 | VDSAT grows with temperature and does not fall below about 0.13 V at 110 C, while 1.14 V leaves four stacked devices 0.94 V over the tuning sweep | a cascode bias that follows vdd for X3, and a pump with one device less on each side for 1.14 V at 110 C | pll_chargepump headroom at 110 C |
+| offset beyond 18 mV in 1 of 20 samples after the repair (4 of 20 before, with a preamp gain of 2.05 to 2.18), and 18.34 mV at X2 after the slicer resizing | X3, X2 | The input pair was in triode because the loads fixed the output common mode while the pair threshold falls by 80 mV at 110 C. The repaired pair has 0.11 V over VDSAT and a gain of 3.25, and the remaining failure is the phase 6 slicer of sample 4, more than 13 mV at the pins. | NMOS sinks set by a replica of the pair, with larger loads (done), and a slicer with a narrower tail and a longer pair (done). The offset still needs more first-stage gain or more preamp gain at ff and 110 C. | rx_preamp input pair in triode at ff and 110 C, slicer offset at ff and 110 C |
+| stacked pump devices less than 0.1 V over VDSAT, 59 to 71 mV after resizing (23 mV before) | ss_hot, X2, X3, X5 | VDSAT grows with temperature and does not fall below about 0.13 V at 110 C, while 1.14 V leaves four stacked devices 0.94 V over the tuning sweep | a pump with one device less on each side (done, at least 0.104 V at every run) | pll_chargepump headroom at 110 C |
 | start-up bench fails although the ring runs | ss_cold, X1, X4 and X5 at band 10, X1 at band 6 before the repair, ss_cold at band 10 after it | The 8 ns judging window held only two periods in slow bands, and the all-zero start settles late. At ss_cold in band 10 it settles only after 20 ns. | Runs of 30 ns judged over their last 5.5 periods, each corner at its band nearest 400 MHz (done). | ring_start fails on slow bands and late settling |
 
-The preamp was a design failure at conditions inside the specification that the locked corners do not reach. Its pair is now saturated there, but the offset row still fails at X3 in one sample. The pump still works at every run but misses its own headroom rule at 110 C, at ss_hot as well, by less than before its resizing. The start-up result was a failure of the bench. `make blocks CORNER=ss_cold` still stops on it, because that target runs the bench at its default band 10.
+The preamp was a design failure at conditions inside the specification that the locked corners do not reach. Its pair is now saturated there, but the offset row still fails at X3 in one sample and at X2 by 0.34 mV after the slicer resizing. The pump, after its redesign with one device fewer on each side, meets its headroom rule at every run. The start-up result was a failure of the bench. `make blocks CORNER=ss_cold` still stops on it, because that target runs the bench at its default band 10.
 
 ## Not run
 

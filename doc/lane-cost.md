@@ -65,3 +65,50 @@ The operating point of the slice took 10.9 s of CPU time with the defaults, 5 to
 `.option reltol=2e-3` with `tran 20p STOP` unchanged is carried by the settling and lane decks of the lane bench. On the slice it took 21% fewer transient iterations and 21% less transient CPU time (3.88 against 4.92 s a ns, means of four and three runs), with waveforms within 8 mV at the preamp output, slicer outputs within 2.9 ps, the ring within 1.0 ps and the same demux words. Its error against trtol=1 is within 2.3 mV and 2.2 ps of that of the defaults. `trtol=14` gives the same waveforms and leaves the Newton tolerances and the operating point untouched, at 2% more iterations. No setting measured here saves a third. The largest savings came with the step limit lifted on top of reltol 2e-3 (24% over two runs and 29% in one), whose errors against trtol=1 are about three times those of the defaults.
 
 The first whole bench run with the setting (`signoff sim signoff/hawserclock.toml lane --corner tt --out /tmp/hc/h8/run1`, 2026-12-21, schematic) took 4.2 CPU s a simulated ns for its 355 ns lane, operating point included, against 5.0 s for the 425 ns lane of the run before it. The two lanes also differ in their start state and in three changed blocks, so this is not a paired comparison of the setting alone.
+
+## Span of the lane run
+
+Words are compared from two words after the later of two instants: the time after which the lane's own lock phase stays within 5 ps, and one word after the first sent bit reaches the receive pins. In the CI run of 2026-12-21 on commit f754505 (schematic) the first bit reached the pins 8.91, 9.14, 9.11 and 8.76 ns into the lane at tt, ss_hot, ss_cold and ff_cold, and the lane's lock phase settled after 1.9, 4.6, 4.4 and 1.8 ns. The first bit therefore set the start at every corner, and words were compared from 23.91, 24.14, 24.11 and 23.76 ns. The bench's allowance, the time before the two words of alignment, is 15 ns, which is 0.86 ns more than the latest of those instants (14.14 ns at ss_hot). The lane lasts the allowance plus 67 words, 350 ns in place of 375 ns, and compares 65 words (260 bits) when its start falls as in that run. A start up to one word later still gives the 256 bits that 64 words hold, against the 254 that prbs_bits asks for.
+
+## Settling runs
+
+A transient that stops earlier takes the same time points up to its stop, so the settling traces of the same CI run were cut at earlier stop times, and the settling rule (the lock phase within 3 ps of the mean of the last eight periods, for eight periods or more) was applied to every cut.
+
+| Corner | Run | Stop times at which the rule is met (ns) | Lock phase at 100 ns and at the end (ps) |
+|---|---|---|---|
+| tt | first, 120 ns | 70, 100 to 120 | 1801.6, 1796.9 |
+| ff_cold | first, 120 ns | 75, 80, 100 to 120 | 1705.0, 1706.1 |
+| ss_cold | first, 120 ns | 105 | |
+| ss_cold | second, 60 ns | 40 to 60 | |
+| ss_hot | first, 120 ns | none | |
+| ss_hot | second, 60 ns | none | |
+| ss_hot | third, 60 ns | 40 to 60 | |
+
+At tt the lock phase still drifts by about 1.3 ps every 5 ns at the end of the first run, and the lane's own lock phase came to rest 2.5 ps further on (1794.3 ps in the lane run below). A first run of 100 ns would meet the rule at tt but start the lane 7 ps from that lock phase, so the first run stays at 120 ns, which ff_cold also needs. At ss_cold a continuation of 40 ns meets the rule, 4.4 ns into it. At ss_hot continuations of 40 ns were run from the end state of the CI run's first settling run (2026-12-21, the bench's own functions, schematic). The first did not meet the rule and the second met it 14.6 ns into its run, with the lock phase at 1987.2 ps, against 1990.4 ps at the end of the CI run's third. The continuations took 86.3 and 87.9 CPU s.
+
+The whole bench with continuations of 40 ns (up to three) and the allowance of 15 ns failed prbs_bits at ss_hot (run below). Its settling met the rule after 174.6 ns of 200 ns, but the lane's own lock phase then took 27.1 ns to settle within 5 ps, against 4.6 ns from the CI run's 240 ns, so comparing began at 37.1 ns and 248 bits were compared. Meeting the 3 ps rule at the end of a settling run therefore does not bound how long the lane's lock phase takes, and the shorter continuations are not used. The bench keeps up to two continuations of 60 ns, with which the lane settled within 4.6 ns at every corner of the CI run.
+
+An `op` run of the CI run's lane deck at tt took 11.9 CPU s for parsing and the operating point (7414 equations, 546 iterations), and ngspice's own times for the settling deck were 3.1 s of parsing and 5.9 s of operating point (4818 equations, 584 iterations). Each further settling run therefore costs about 9 s before its transient starts, and the lane's cost is nearly all transient.
+
+## Bench runs
+
+Runs: `signoff sim signoff/hawserclock.toml lane --corner tt --out /tmp/hc/cost/lane_tt1` and `--corner ss_hot --out /tmp/hc/cost/lane_sshot1`, 2026-12-21, schematic, with the model bench's cuts (Lane model, Run cost), an allowance of 15 ns and continuations of 40 ns. Both shared the 8 cores with other jobs at a load average of 6 to 13. The CI run is that of 2026-12-21 on commit f754505, with up to twelve ngspice runs on the same cores. At tt the settling needed one run, so the tt run is also the bench as it stands, with continuations of 60 ns.
+
+| Figure | tt, CI | tt | ss_hot, CI | ss_hot |
+|---|---|---|---|---|
+| trained band, steer, deemph | 9, 38, 4 | 9, 38, 4 | 5, 36, 2 | 5, 36, 2 |
+| settling runs, simulated (ns), clock_settle_ns | 1, 120, 79.4 | 1, 120, 79.4 | 3, 240, 214.6 | 3, 200, 174.6 |
+| lane simulated (ns) | 375 | 350 | 375 | 350 |
+| settle_ns, compare_start_ns | 1.9, 23.9 | 1.9, 23.9 | 4.6, 24.1 | 27.1, 37.1 |
+| errors, bits | 0, 280 | 0, 260 | 0, 280 | 0, 248 |
+| eye_height_mv, eye_width_ui | 225.8, 0.969 | 225.8, 0.969 | 227.7, 0.942 | 228.1, 0.943 |
+| height_error_pct, width_error_pct | 0.14, 0.73 | 0.14, 0.73 | 2.37, 1.97 | 2.19, 1.94 |
+| energy_pj_per_bit | 19.24 | 19.23 | 16.15 | 16.15 |
+| sampling_error_ps, open before / after (ps) | -30.4, 564.7 / 625.5 | -30.4, 564.6 / 625.5 | 4.5, 567.3 / 558.3 | 4.7, 567.5 / 558.1 |
+| demux setup / hold (ps) | 507.8 / 596.4 | 507.8 / 596.4 | 591.1 / 452.2 | 591.1 / 452.2 |
+| edge demux setup / hold (ps) | 553.8 / 533.1 | 553.8 / 533.1 | 551.4 / 497.2 | 551.3 / 497.2 |
+| edge errors, samples judged | 0, 141 | 0, 130 | 0, 141 | 0, 122 |
+| cpu model part / settling / lane (s) | 245 / 240 / 1866 | 185 / 196 / 1561 | 244 / 522 / 1743 | 180 / 466 / 1812 |
+| cpu_s | 2350 | 1943 | 2509 | 2458 |
+
+At tt every row was met, and every figure but the bit count and the count of edge samples lies within 0.1% of the CI run. The bench cost 1943 CPU s against 2350 s, still 143 s over the 1800 s of the run budget, and the lane transient took 4.46 CPU s a simulated ns. At ss_hot prbs_bits was missed (248 bits), as described under Settling runs, and its lane transient took 5.18 CPU s a simulated ns under a load average of up to 13. The allowance of 15 ns with continuations of 60 ns has not been run at ss_hot, ss_cold or ff_cold. It gives 260 bits there if the lane settles as in the CI run, and 256 bits as long as the lane's own lock settles within 20 ns.

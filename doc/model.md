@@ -89,7 +89,7 @@ The charge pump passes the sum of the four currents to the filter at a gain of o
 
 V_C = V_C + I dt / C, V = V_C + I R,
 
-and both are held within plus or minus pump_limit_v, the swing of the charge pump. While hold is high, V is zero and V_C decays through R with the time constant R C. The ring then runs at
+and both are held within plus or minus pump_limit_v, the swing of the charge pump. While hold is high, V is zero and V_C decays through R with the time constant R C. The circuit's second hold switch across the integrating capacitor empties it much faster (37% in 22 ns at tt), but the model keeps the slower decay. Hold stays high through the band search, four or more count windows of 2.56 us, so the loop is released from an empty capacitor either way. The ring then runs at
 
 f = f_band + K V, within f_band (1 - ring_tune_low_pct / 100) to f_band (1 + ring_tune_high_pct / 100),
 
@@ -323,3 +323,7 @@ At these codes the transistor lane sampled within 88 ps of the middle of the ope
 The steer steps are those of the derived table, not of a closed loop, and the steering rows are judged by their own bench. The shift of a detector's zero with its unit count is what makes the steps unequal within a sector.
 
 The block runs take 81 to 130 CPU s a corner. With a build of the logic harness and one of the model's self-check at every corner, the model part took 264 to 296 CPU s, so the bench used about 6 CPU minutes a corner, twice the 3 minutes that the run budget gives it. With one build, two runs at tt on 2026-12-21 took 146.5 and 187.3 CPU s in all: 96.3 and 125.3 s of block runs, 39.5 and 48.9 s of build, and 50.2 and 62.0 s for the build and both model runs. Both ran the same decks, so the spread is that of the shared machine, and the bench stays near the 3 minutes rather than safely under them.
+
+### Run cost
+
+The ring runs set the band lines and control voltages of each run with `alter`, so each ring deck is parsed once and not once a run, and they give the same band frequencies, Kvco and converter delay to eight digits. The detector run takes 20 ps steps at most and the transmit run 10 ps, which halves their time points. Against 10 ps and 5 ps steps this moves the steer table by at most 0.21 ps, the clock receiver delay by 0.7 ps and the serializer latency by 0.5 ps, and training at tt chose the same codes in the same 106.26 us, with the same loop voltage, eye and wake time. The bench then took 213.2 CPU s at tt (140.0 s of block runs, 55.4 s of build and 17.8 s of model runs) on a machine at a load average of 8 to 9, against 254.2 s (162.1, 71.2 and 20.8 s) before the change at a load average below 1 (`signoff sim signoff/hawserclock.toml model --corner tt`, 2026-12-21, schematic). The two are not a paired comparison, and the build alone took 43.6 to 71.2 s in the runs of that day. The fault rerun with the preamp outputs swapped took 197.9 s and still left training_time unmeasured.

@@ -21,7 +21,19 @@ The forwarded clock arrives at the clock pads at about 100 mV common mode with 2
 
 The detector is a Gilbert quad with an AC-coupled reference pair under it. The ring phases drive the upper quad directly. A second 0.55 V CML level stacked under the quad leaves no headroom at 1.14 V, so the reference is coupled through 150 fF into the lower pair and rebiased 0.48 V (at tt) above the tail mirror gate through 100 kohm of rppd, which keeps the four detectors from loading the clock receiver. The quad devices are 8u/0.2u, because at l=0.13u their threshold at ss_cold leaves the common source node (da) too low for the tail and the reference pair. The tail is one 40 uA mirror that never switches.
 
-The quad outputs (same, diff) are folded inside the detector. PMOS sources (about 55 to 60 uA at tt) hold them about 0.3 V below vdd through PMOS cascodes, and the remainder (the source current less the quad current, 24 uA at tt with that quad side fully on) enters an NMOS diode near ground on each side. Each diode drives eight mirror units of a quarter of its size, and the thermometer lines w0 to w7 switch the units on in their drains. A unit that is off carries no current and does not disturb the diode, so the tail, quad and fold currents are the same at every code. NMOS switches driven by sign and its inverse route the summed units to ip and in. They sit near 0.25 V, where a gate at vdd gives them about 0.9 V of drive. The fold inverts the quad current, so same goes to ip while sign is low, which keeps the loop sign that the detector had before its outputs were folded.
+The quad outputs (same, diff) are folded inside the detector. PMOS sources (about 55 to 60 uA at tt) hold them about 0.3 V below vdd through PMOS cascodes, and the remainder (the source current less the quad current, about 14 uA at tt with that quad side fully on) enters an NMOS diode near ground on each side. Each diode drives eight mirror units of a quarter of its size, and the thermometer lines w0 to w7 switch the units on in their drains. A unit that is off carries no current and does not disturb the diode, so the tail, quad and fold currents are the same at every code. NMOS switches driven by sign and its inverse route the summed units to ip and in. They sit near 0.25 V, where a gate at vdd gives them about 0.9 V of drive. The fold inverts the quad current, so same goes to ip while sign is low, which keeps the loop sign that the detector had before its outputs were folded.
+
+The fold diodes (8u/1u, four fingers, m=4) and the units (8u/1u, four fingers) are 1 um long. Each fold node carries the gates of its diode and of eight units, and the node's capacitance against the 1/gm of a diode at 30 to 40 uA is the detector's output pole. At l=2u (16u/2u, about 380 um2 of gate on each fold node) that pole lay near 48 MHz and was the largest single lag in the loop. At l=1u the gate area is a quarter, the width over length is the same, and the diode still keeps the units in step with the same ratio, so the code scaling does not change. A unit of 8 um2 matches to about 2.8% (1.4% at 32 um2), which by estimate moves a step by about 6 ps (one sigma) and leaves it far from the specification's 80 ps. Mismatch was not simulated. Length 0.5 um was faster still, but its units would match to about 5.6%.
+
+The detector path was measured again with development run (a) (see Loop parameters) on each size at tt. The table gives the period mean of the pump current as a fraction of its final change after a 40 ps phase step. The fitted pole includes the period mean in the fit, and every fit also needs about 1.7 to 2 ns of delay.
+
+| Fold and units | 2.5 ns | 3.75 ns | 5 ns | 6.25 ns | 10 ns | 15 ns | Change over the step (uA/ps) | Fitted pole | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 16u/2u (before) | -1% | 17% | 40% | 58% | 86% | 97% | 0.0684 | 48 MHz | 135 |
+| 8u/1u | 18% | 59% | 85% | 95% | 100% | 100% | 0.0730 | about 200 MHz | 118 |
+| 4u/0.5u (not used) | 32% | 81% | 96% | 99% | 101% | 100% | 0.0700 | not resolved | 95 |
+
+The detector_op bench (below) gives the headroom of the new sizes. The unit margin is 0.119 V at ss_cold, 0.069 V at ss_hot and 0.075 V at ff_cold run at 110 C (against 0.120, 0.071 and 0.080 V at l=2u), and the fold cascode margin 0.174, 0.147 and 0.225 V. The fold now follows the 2 ns states of that bench, so detector_fold_low_ua reads close to the settled fold current with the quad side fully on (13.7 uA at tt, 9.6 uA at ss_cold) where the slower node had read 23.7 and 17.9 uA. The fold never empties.
 
 The outputs are currents sunk from the pump inputs. With f units on each side, a detector adds f/4 times its quad current difference to the pump, and the eight units of a sector give the pump twice the fold difference, which the pump passes to the filter as the differential detector current at a gain of one.
 
@@ -37,22 +49,26 @@ The outputs are currents sunk from the pump inputs. With f units on each side, a
 
 ### pll_chargepump
 
-The detectors' weighted units sink into ip and in, which are the sources of two NMOS cascodes (128u/2u) whose drains are vcp and vcn. The cascodes hold ip and in at 0.24 to 0.28 V and pass the sum of the unit currents to the outputs. Cascoded PMOS sources, set by the common-mode feedback, return the mean, so the differential current into the loop filter equals the differential detector current. Both output paths are cascoded and the NMOS side is 2 um long, because the output conductance at the ends of the tuning range is the differential error current that the detectors must cancel at lock.
+The detectors' weighted units sink into ip and in, which are the sources of two NMOS cascodes (128u/2u) whose drains are vcp and vcn. The cascodes hold ip and in near 0.3 V and pass the sum of the unit currents to the outputs. A PMOS source on each output (64u/0.5u), set by the common-mode feedback, returns the mean, so the differential current into the loop filter equals the differential detector current.
 
-The cascode gates are a diode at the density of the cascodes plus a drop across rppd carried by an ibias copy (0.26 to 0.29 V for the NMOS side, 0.24 to 0.27 V for the PMOS side). Because ibias scales as 1/R of the kit rppd, the drops move little with the resistor corner, and because each diode matches its cascode, the device under the cascode keeps about the same VDS when hot as when cold (0.22 V for the PMOS sources at ss). The drops are set so that the two devices of each side have about equal margins over VDSAT at 1.14 V and 110 C, where the room is least. The PMOS cascodes are 256u/0.5u and the sources 128u/0.25u a side, which is four times the W/L of 64u/0.5u in the same gate area.
+No cascode sits between the PMOS sources and the outputs. At 1.14 V and 110 C the model's VDSAT stays above about 0.13 V, and four stacked devices (detector unit, NMOS cascode, PMOS cascode and PMOS source) cannot each keep 0.1 V over VDSAT while the outputs move 0.1 V either side of the common mode. With one device above the outputs there is more room there than the source needs, so the common-mode reference is set to 0.56 vdd (rppd divider of 33.5 um over 42.5 um) and the NMOS cascode gate is raised to match. The cascode gate is a diode at the density of the cascodes plus a drop of 0.31 to 0.35 V across rppd, carried by a 25 uA copy of ibias. Because ibias scales as 1/R of the kit rppd, the drop moves little with the resistor corner. The drop sets ip so that the units and the cascodes have about equal margins at 1.14 V and 110 C, where the room is least.
 
-The common-mode feedback has no DC path between vcp and vcn. Each output drives its own NMOS degenerated by 7.9 kohm of rppd, and the two drain currents are summed in a PMOS diode. Two matched devices at vref (vdd/2 from an rppd divider) draw the reference current from the cmfb node, and a copy of four fifths of the sensed sum is fed back into it, so the cmfb diode carries the reference current less four fifths of the sum. A rising common mode therefore lifts cmfb and cuts the sources. The sense mirror is at l=0.5u and the sources at l=0.25u, because the gate capacitance on cmfb sets the second pole of the common-mode loop. At l=1u the loop rang near 22 MHz, and the wider sources needed for headroom at 110 C raised the decay per cycle to 0.249 at l=0.5u.
+Without a cascode and without the cancellation below, the pump's differential error current would be 1.0 to 1.6 uA over the tuning range (DC sweep at tt, ff_cold and X5). Each output therefore gets back a copy of its own common-mode sense current through a small PMOS (2.16u/0.5u, 0.144 of the side's 3u/0.5u, m=5 sense diode). The sense current rises with its output at about 1/(7.9 kohm + 1/gm), so the copy is a negative conductance that cancels most of the output conductance of both sides. The sense gain and the pump current both scale with 1/R of the rppd, so the cancellation follows the resistor corner. It follows temperature less well, and the residual error is largest at ff_cold, where the output stays under-cancelled, and at ss with bcs resistors and 110 C (X5), where it is over-cancelled. The width was set so that these two errors are about equal and opposite. Where the output is over-cancelled, the pump's net differential output conductance is slightly negative (about -0.69 uS at X5, 0.138 uA at 0.2 V). With the 23.8 pF of the filter used in these runs this is a right-half-plane pole near 4.6 kHz, far below the loop crossover near 10 MHz. It does not move the lock point, but with the loop open (no reference, hold low) the outputs drift apart with a time constant of about 34 us (longer with a larger filter capacitor) instead of settling.
+
+The common-mode feedback has no DC path between vcp and vcn. Each output drives its own NMOS degenerated by 7.9 kohm of rppd into its own PMOS diode, and four fifths of each diode current is copied into the cmfb node. Two matched devices at vref draw the reference current from cmfb, so the cmfb diode carries the reference current less four fifths of the sensed sum. A rising common mode therefore lifts cmfb and cuts the sources. The sense diodes are at l=0.5u, and wide enough that the cancellation devices keep 0.1 V over VDSAT at X2. The sources keep the gate area of the earlier 128u/0.25u sources, because the gate capacitance on cmfb sets the second pole of the common-mode loop. Long sources (512u/4u) without the cancellation were tried first and made the loop ring (see the failure note on long uncascoded pump sources).
 
 | Port | Direction | Description |
 |---|---|---|
-| ip, in | in | low-impedance current inputs near 0.25 V, sunk by the detectors |
+| ip, in | in | low-impedance current inputs near 0.3 V, sunk by the detectors |
 | ibias | in | 100 uA at tt sourced into the pin |
-| vcp, vcn | out | differential control of the ring, common mode near vdd/2 |
+| vcp, vcn | out | differential control of the ring, common mode near 0.55 vdd |
 | vdd, vss | supply | |
 
 ### pll_loopfilter
 
-The filter is a series rppd resistor and cap_cmim capacitor between vcp and vcn, split as 1.2 kohm on each side of a 22.7 pF capacitor (three 70 um by 72 um plates, 15,100 um2). A 2.2 pF capacitor from each side to vss suppresses the detector ripple at 800 MHz and sets the common-mode pole. A transmission gate of kit devices shorts vcp to vcn while hold is high, which sets the ring to its band centre for the frequency count and discharges the integrating capacitor through the 2.4 kohm in about 55 ns.
+The filter is a series rppd resistor and cap_cmim capacitor between vcp and vcn, split as 0.9 kohm on each side of a 272 pF capacitor (36 plates of 70 um by 72 um, 181,000 um2). A 2.2 pF capacitor from each side to vss suppresses the detector ripple at 800 MHz and sets the common-mode pole, and the pump's common-mode loop needs that value. The capacitor is large because the zero (0.33 MHz) must lie far below the crossover (about 9 MHz at tt). The slow closed-loop pole near the zero leaves a tail of a phase step whose size is about the ratio of the two frequencies, and that tail must stay under 2 ps of a 39 ps step.
+
+A transmission gate of kit devices shorts vcp to vcn while hold is high, which sets the ring to its band centre for the frequency count. A second gate of the same size shorts the integrating capacitor, because through the 1.8 kohm alone it would take about 490 ns to empty. In a development run at tt (filter alone, 0.54 V on the capacitor) it fell to 37% in 22 ns and to 5% in 58 ns.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -84,25 +100,25 @@ A state with no unit on anywhere never comes from the decoder, and it must not b
 
 ## Loop parameters
 
-The loop gain is set by the detector gain, the filter and the ring gain. The charge pump passes the differential detector current to the filter at a gain of one. The filter is unchanged (2.4 kohm, 22.7 pF, 1.1 pF of differential ripple capacitance). The loop does not meet its aim of 60 degrees of margin and at most 10% overshoot of a one-code step, because the detector and ring control paths lag far more than the first computation assumed.
+The loop gain is set by the detector gain, the filter and the ring gain. The charge pump passes the differential detector current to the filter at a gain of one. The filter is 1.8 kohm and 272 pF with 1.1 pF of differential ripple capacitance.
 
 | Quantity | Value | Source |
 |---|---|---|
-| detector gain | 28.8 uA/rad (0.0725 uA/ps) at code 0 | pll_detector development run, tt |
-| detector path response | the pump current (mean over a period) reaches 17%, 55%, 81% and 88% of a 40 ps phase step 3.75, 6.25, 10 and 12.5 ns after it | development run (a), tt |
+| detector gain | 28.8 uA/rad (0.0725 uA/ps) at code 0, 0.0730 uA/ps over the 40 ps step of run (a) with the 1 um fold | pll_detector development run and run (a), tt |
+| detector path response | the pump current (mean over a period) reaches 18%, 59%, 85% and 95% of a 40 ps phase step 2.5, 3.75, 5 and 6.25 ns after it (17%, 55%, 81% and 88% after 3.75, 6.25, 10 and 12.5 ns with the 2 um fold) | development run (a), tt |
 | ring gain Kvco | 175 MHz/V at band 10 near vcp - vcn = 80 mV | steering tune runs and development run (b), tt |
 | ring control path response | the ring frequency reaches about 63% of a 40 mV step 5 ns after it and 90% after 8 ns | development run (b), tt |
-| lag model | poles at 32 MHz and 40 MHz and 2.5 ns of delay, chosen to match the two responses roughly | computed |
-| crossover, phase margin | 10.1 MHz, 24 degrees | computed with the lag model |
-| step overshoot | 69% computed, 59% to 72% of a one-code step in the steering bench at four corners | computed, and steering bench of 2026-12-21 |
+| lag model | detector: 200 MHz pole and 1.7 ns (48 MHz and 2.0 ns with the 2 um fold), ring: 69 MHz pole and 1.4 ns, each fitted to its response with the period mean of the reading included | computed |
+| crossover, phase margin | 8.9 MHz, 62 degrees | computed with the lag model |
+| step overshoot and settle time within 2 ps | 6% and 55 ns computed, at most 1.1% and 35 to 48 ns in the steering bench at tt, ss_hot and ff_cold, 10% to 15% and 62 to 68 ns at ss_cold | computed, and steering bench of 2026-12-21 |
 
-Development run (a) is the deck of benches/pll_detector.spice with code 0 and the ring phase stepped from 625 ps to 665 ps at 20 ns, with the pump current read through the 0 V source across the filter. Development run (b) is the ring alone with the steering bench's lane load at band 10, with vcp - vcn stepped from 80 mV to 120 mV at 14 ns. Both were run on 2026-12-21 at tt on the schematics.
+Development run (a) is the deck of benches/pll_detector.spice with code 0 and the ring phase stepped from 625 ps to 665 ps at 20 ns, with the pump current read through the 0 V source across the filter and averaged over the period that ends at each time. Development run (b) is the ring alone with the steering bench's lane load at band 10, with vcp - vcn stepped from 80 mV to 120 mV at 14 ns. Both were run on 2026-12-21 at tt on the schematics.
 
-The computation takes the loop gain Kpd (R + 1/sC) in parallel with the differential ripple capacitance, times 2 pi Kvco / s, times the lag model. The earlier table left out the detector and ring lags and gave 65 degrees at 10.3 MHz. The lag is about 40 degrees at 10 MHz and 60 degrees at 15 MHz. The detector part most likely comes from the fold diodes, which carry about 30 uA into 16u/2u devices and eight units of the same size, and the ring part from the degenerated control devices and the mirrors into the stage tails. Neither has been isolated.
+The computation takes the loop gain Kpd (R + 1/sC) in parallel with the differential ripple capacitance, times 2 pi Kvco / s, times the lag model. With the 2 um fold and the former filter (2.4 kohm, 22.7 pF) the same model gives 11.3 MHz, 29 degrees, 60% overshoot and 127 ns, against 61% to 68% and 125 to 136 ns measured at tt. The lag is about 20 degrees at 9 MHz, of which the ring pole and the delays take most, and the ring is not changed here.
 
-With this lag no series R and C filter of up to 120 pF gives less than about 20% overshoot, and a margin of 60 degrees would need a crossover near 5 MHz with a zero near 0.5 MHz (about 1.1 kohm and 300 pF). A filter of 4.0 kohm, 45.4 pF and 0.55 pF (zero at 0.9 MHz, crossover about 15 MHz) was tried in the steering bench at tt and did not settle (see the failure notes). A well-damped loop near 12 MHz needs a faster detector output or ring control path, or a lower pump gain with a larger capacitor.
+Because the pump gain, the ring gain and the ripple capacitance are fixed, the resistor sets the crossover (about 4.9 MHz a kohm at tt) and the ripple pole with it. A crossover near 12 MHz (2.4 kohm) leaves about 50 degrees with this lag, which gives 18% or more computed overshoot at any capacitance up to 200 pF. At 1.8 kohm the margin is 62 degrees. The capacitor then decides the settle time, because the tail of a step that the zero leaves shrinks with the zero frequency. At 1.8 kohm the computed settle time falls from 97 ns at 150 pF to 55 ns at 272 pF, and at a 20% lower ring gain from 168 ns to 40 ns, so 272 pF was chosen with margin for the spread of the loop gain over the corners. At tt the steering bench read less overshoot than computed (under 1% against 6%), so the lag model is pessimistic there. At ss_cold the loop answers faster than at tt, passes its final phase by 10% to 15% and needs 62 to 68 ns to settle, so the aim of settling well inside 60 ns is met at three corners only. The ring gain and the detector gain at ss_cold were not measured.
 
-Hold shorts vcp to vcn through the switch, so the ring sees its band centre at once, and the integrating capacitor empties through the 2.4 kohm in a time constant of about 55 ns.
+Hold shorts vcp to vcn and the integrating capacitor, so the ring sees its band centre at once and the capacitor empties in a time constant of about 22 ns.
 
 ## Starting the loop near lock
 
@@ -182,26 +198,27 @@ The deck pump_dc (benches/pump_dc.spice) holds the four detectors at their lock 
 | pump_common_low_v, pump_common_high_v | range of the output common mode over the sweep |
 | pump_output_low_v, pump_output_high_v | lowest and highest of vcp and vcn over the sweep |
 | pump_unit_margin_v | least VDS - VDSAT of the weighted units that are on (pd0 and pd1) |
-| pump_ncascode_margin_v, pump_source_margin_v, pump_pcascode_margin_v | least VDS - VDSAT of the NMOS cascodes, the PMOS sources and the PMOS cascodes |
+| pump_ncascode_margin_v, pump_source_margin_v, pump_cancel_margin_v | least VDS - VDSAT of the NMOS cascodes, the PMOS sources and the cancellation devices |
 | pump_source_ua | current of one PMOS source at vcp = vcn |
 | pump_cm_step_mv, pump_cm_decay | common-mode shift after the 5 uA step, and the decay per cycle |
 
-VDSAT is the vdss of the PSP model. Results (schematic, `signoff sim signoff/hawserclock.toml pump_dc --corner C`, run on 2026-12-21 with the pump resized for 110 C):
+VDSAT is the vdss of the PSP model. Results (schematic, `signoff sim signoff/hawserclock.toml pump_dc --corner C`, with `--at` for X1 to X3 as the page on crossed corners gives, run on 2026-12-21 with the pump of one device less above the outputs). X5 comes from a copy of the ss_hot deck with bcs resistors, capacitors and HBTs, run with `ngspice -b`.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| pump_error_ua | 0.146 | 0.135 | 0.124 | 0.169 |
-| common mode (V) | 0.618 to 0.621 | 0.584 to 0.587 | 0.570 to 0.574 | 0.658 to 0.659 |
-| outputs (V) | 0.518 to 0.718 | 0.484 to 0.684 | 0.470 to 0.670 | 0.558 to 0.758 |
-| pump_unit_margin_v | 0.115 | 0.071 | 0.120 | 0.139 |
-| pump_ncascode_margin_v | 0.131 | 0.079 | 0.115 | 0.168 |
-| pump_source_margin_v | 0.099 | 0.067 | 0.108 | 0.116 |
-| pump_pcascode_margin_v | 0.136 | 0.093 | 0.151 | 0.157 |
-| pump_source_ua | 67.9 | 57.5 | 50.9 | 84.2 |
-| pump_cm_step_mv | 5.91 | 7.23 | 6.73 | 5.03 |
-| pump_cm_decay | 0.105 | 0.099 | 0.086 | 0.112 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | X1 | X2 | X3 | X5 |
+|---|---|---|---|---|---|---|---|---|
+| pump_error_ua | 0.008 | 0.085 | 0.040 | 0.139 | 0.028 | 0.044 | 0.007 | 0.138 |
+| common mode (V) | 0.709 to 0.710 | 0.668 to 0.670 | 0.660 to 0.662 | 0.753 to 0.754 | 0.738 to 0.740 | 0.683 to 0.684 | 0.763 to 0.764 | 0.668 to 0.671 |
+| outputs (V) | 0.609 to 0.809 | 0.568 to 0.768 | 0.560 to 0.760 | 0.653 to 0.853 | 0.638 to 0.838 | 0.583 to 0.783 | 0.663 to 0.863 | 0.568 to 0.768 |
+| pump_unit_margin_v | 0.166 | 0.118 | 0.167 | 0.193 | 0.184 | 0.124 | 0.136 | 0.104 |
+| pump_ncascode_margin_v | 0.169 | 0.113 | 0.156 | 0.207 | 0.216 | 0.106 | 0.170 | 0.120 |
+| pump_source_margin_v | 0.244 | 0.200 | 0.255 | 0.268 | 0.293 | 0.175 | 0.212 | 0.196 |
+| pump_cancel_margin_v | 0.199 | 0.160 | 0.221 | 0.216 | 0.252 | 0.124 | 0.154 | 0.151 |
+| pump_source_ua | 64.9 | 55.2 | 49.2 | 80.1 | 56.5 | 76.6 | 84.1 | 62.4 |
+| pump_cm_step_mv | 5.36 | 6.57 | 5.85 | 4.59 | 5.62 | 5.42 | 5.28 | 5.62 |
+| pump_cm_decay | 0.092 | 0.085 | 0.082 | 0.099 | 0.074 | 0.109 | 0.102 | 0.129 |
+| CPU (s) | 48 | 50 | 65 | 59 | 62 | 40 | 60 | not timed |
 
-Every stacked device keeps 0.1 V over VDSAT at ss_cold and ff_cold across the sweep. At tt the PMOS sources have 0.099 V, because the drops are set for 1.14 V and 110 C. At ss_hot the least margin is 0.067 V (PMOS source), against 0.054 V before the resizing, and 0.1 V cannot be reached there with two devices on each side of the outputs, because the model's VDSAT does not fall below about 0.13 V at 110 C (see the failure note on pll_chargepump headroom at 110 C). The error stays under 0.2 uA at every corner, which the detectors cancel with about 2 ps of static phase at 0.0725 uA/ps. The decay per cycle is at most 0.112 at these corners and 0.155 at the crossings (see the page on crossed corners). The ring's control inputs are not in this bench, and their gate load (about 10 fF a side) is small against the 2.2 pF ripple capacitors.
+Every output device keeps at least 0.104 V over VDSAT across the sweep at every corner and crossing run, the least being the detector units at X5 and the NMOS cascodes at X2 (0.106 V). The differential error is at most 0.139 uA (ff_cold, under-cancelled) and 0.138 uA (X5, over-cancelled), which the detectors cancel with about 2 ps of static phase at 0.0725 uA/ps. The decay per cycle is at most 0.129. The output common mode is 0.66 to 0.76 V, about 0.09 V above vdd/2. Without the cancellation devices the error would be 1.0 to 1.6 uA. The ring's control inputs are not in this bench, and their gate load (about 10 fF a side) is small against the 2.2 pF ripple capacitors.
 
 The deck detector_op (benches/pll_detector_op.spice) has the same detectors, pump and filter with vcp = vcn. Its reference comes through the clock receiver's load resistance and is balanced until 2 ns, switched by 0.55 V one way at 2 ns and the other way at 4 ns, and the margins of detector pd0 are read at 1.9, 3.9 and 4.9 ns. Each printed margin is the least of those states.
 

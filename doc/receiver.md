@@ -35,6 +35,15 @@ The replica branch adds 50 uA at tt to the 400 uA of the tail and 100 uA of the 
 
 The slicer is a StrongARM latch with a PMOS input pair, because the preamp output common mode of 0.17 to 0.23 V leaves no room for NMOS inputs. The clk pin drives a local inverter. While clk is low the tail is off and the internal and output nodes are reset to ground, and the latch evaluates on the rising edge of clk. A NOR set-reset latch holds the decision while both StrongARM outputs are reset, so q and qb are full swing and stable for a whole 400 MHz period. q is high when inp is above inn.
 
+The sizes are set by the offset at ff and 110 C. The kit's mismatch model gives every device a length error of 2 nm (one sigma) whatever its area, which is 1.5% at the minimum length. The first stage integrates on the drains of the input pair only until the cross-coupled PMOS devices turn on, so its gain is low and their mismatch reaches the inputs nearly undivided (see the failure note "rx_slicer offset at ff and 110 C"). The input pair is therefore 12 um / 0.17 um rather than minimum length, and the tail is 16 um wide, so the pair runs at a lower overdrive and gains more before the latch takes over. Both cost decision time, which is why the tail is not narrower.
+
+| Device | Size | Reason |
+|---|---|---|
+| tail (xm3) | 16 um / 0.13 um | lower pair overdrive, 489 ps decision at ss_cold |
+| input pair (xm4, xm5) | 12 um / 0.17 um, ng=6 | less relative length error, about 2 um2 of gate for the preamp load |
+| cross-coupled PMOS (xm6, xm7) | 8 um / 0.13 um | regeneration speed, longer devices slow the decision |
+| cross-coupled NMOS (xm8, xm9) | 4 um / 0.13 um | regeneration gm against the NOR latch load |
+
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | in | preamp outputs |
@@ -102,25 +111,25 @@ Every figure is from the schematic, with the kit's junction areas from w and ng 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | differential gain | 4.07 | 3.76 | 4.44 | 4.11 |
-| bandwidth (MHz) | 708 | 608 | 657 | 804 |
+| bandwidth (MHz) | 758 | 649 | 702 | 863 |
 | output common mode (V) | 0.207 | 0.205 | 0.231 | 0.198 |
 | pair source-drain voltage (V) | 0.399 | 0.411 | 0.459 | 0.370 |
 | pair VDSAT (V) | 0.163 | 0.182 | 0.140 | 0.159 |
 | pair margin over VDSAT (V) | 0.236 | 0.229 | 0.319 | 0.211 |
 | tail margin over VDSAT (V) | 0.275 | 0.175 | 0.165 | 0.379 |
 | sink margin over VDSAT (V) | 0.063 | 0.032 | 0.110 | 0.065 |
-| input capacitance a pin at 400 MHz (fF) | 115 | 101 | 115 | 125 |
+| input capacitance a pin at 400 MHz (fF) | 117 | 102 | 117 | 126 |
 
-The figures come from `signoff sim signoff/hawserclock.toml preamp_ac --corner CORNER` runs of 2026-12-21, schematic. VDSAT is the PSP value of the device in the operating point. The input capacitance is taken from the imaginary part of the pin admittance under differential drive, with the slicers in reset. The bandwidth is lower than with the earlier loads of 1.8 kohm (984 to 1311 MHz), because the loads are larger and the sinks add their drain capacitance, and it stays above 600 MHz against the 400 MHz Nyquist frequency. The sinks keep more than 100 mV over VDSAT at ss_cold only, where the rule applies. At ff and 110 C the outputs sit 15 mV below the VDSAT of the sinks (see the page on the crossed corners). The sinks then load the outputs with more conductance, which the gain figures include.
+The figures come from `signoff sim signoff/hawserclock.toml preamp_ac --corner CORNER` runs of 2026-12-21, schematic. VDSAT is the PSP value of the device in the operating point. The input capacitance is taken from the imaginary part of the pin admittance under differential drive, with the slicers in reset. The bandwidth is lower than with the earlier loads of 1.8 kohm (984 to 1311 MHz), because the loads are larger and the sinks add their drain capacitance, and it stays above 640 MHz against the 400 MHz Nyquist frequency. The four slicers are part of the load, and the figures are those of the slicer described below. The sinks keep more than 100 mV over VDSAT at ss_cold only, where the rule applies. At ff and 110 C the outputs sit 15 mV below the VDSAT of the sinks (see the page on the crossed corners). The sinks then load the outputs with more conductance, which the gain figures include.
 
 ### Slicer
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| decision time, clk to q, 5 mV at the pins (ps) | 310 | 436 | 465 | 220 |
-| clk pin capacitance (fF) | 31.3 | 29.7 | 29.8 | 33.0 |
+| decision time, clk to q, 5 mV at the pins (ps) | 328 | 460 | 489 | 233 |
+| clk pin capacitance (fF) | 31.3 | 29.7 | 29.8 | 32.9 |
 
-The decision time is the slower of two consecutive decisions of opposite sign, from clk crossing vdd/2 to q crossing vdd/2. A falling q is the slower one, because it follows the second NOR of the set-reset latch. The clk pin capacitance is the charge that the clock driver delivers into the pin over one rising edge, divided by vdd.
+The figures come from `signoff sim signoff/hawserclock.toml slicer_decision --corner CORNER` runs of 2026-12-21, schematic. The decision time is the slower of two consecutive decisions of opposite sign, from clk crossing vdd/2 to q crossing vdd/2. A falling q is the slower one, because it follows the second NOR of the set-reset latch. The clk pin capacitance is the charge that the clock driver delivers into the pin over one rising edge, divided by vdd.
 
 ### Bias
 
@@ -151,23 +160,23 @@ Each run simulates 182 ns, and each figure of setup and hold is the worst over b
 
 The same bench at tt, with the same netlist but for the demux, took 422.6 s of CPU time with the earlier dynamic flops (see the failure notes) and 1011.0 s with the earlier demux of kit reset flops on rclk and rclkb, run from the bench's deck by hand on the same day.
 
-The table above was run with the earlier preamp, whose loads fixed the output common mode at about 0.35 V. With the repaired preamp the bench was run again at tt only (2026-12-21). It gives no bit or edge error at 100.6 and 20.2 mVppd, with 132 bits and 66 edge samples compared in each run, a data demux setup of 525.5 ps and hold of 605.9 ps, an edge demux setup of 494.4 ps and hold of 589.2 ps, and 742.4 s of CPU time for both runs.
+The table above was run with the earlier preamp, whose loads fixed the output common mode at about 0.35 V, and the earlier slicer. With the present preamp and slicer the bench was run again at tt only (2026-12-21). It gives no bit or edge error at 100.5 and 20.1 mVppd, with 132 bits and 66 edge samples compared in each run, a data demux setup of 500.4 ps and hold of 626.1 ps, an edge demux setup of 462.9 ps and hold of 607.9 ps, and 760.9 s of CPU time for both runs.
 
 ### Offset
 
-These runs use the preamp with its replica-set sinks, `signoff sim signoff/hawserclock.toml offset --corner CORNER --samples 20` of 2026-12-21. X3 is the crossing of ff transistors at 110 C and 1.26 V (`--corner ff_cold --at temp=110`).
+These runs use the preamp with its replica-set sinks and the slicer with the 16 um tail and 12 um / 0.17 um pair, `signoff sim signoff/hawserclock.toml offset --corner CORNER --samples 20 -j 2` of 2026-12-21, schematic. X2 and X3 are the crossings of ff transistors at 110 C with 1.14 V and 1.26 V (`--corner ff_cold --at temp=110`, with `--at vdd=1.14` for X2).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | X3 |
-|---|---|---|---|---|---|
-| offset_mv, worst slicer of the worst sample (mV) | 13.55 | 8.96 | 6.26 | 17.66 | beyond 19.3 |
-| sample and slicer of the worst | 4, s6 | 4, s6 | 12, s6 | 4, s6 | 4, s6 |
-| standard deviation over the slicer offsets (mV) | 3.86 | 3.20 | 2.87 | 4.94 | 6.53 |
-| mean of the slicer offsets (mV) | -0.70 | 0.03 | 0.43 | -1.09 | -0.99 |
-| CPU time of the 20 samples (s) | 334 | 334 | 314 | 369 | 362 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | X2 | X3 |
+|---|---|---|---|---|---|---|
+| offset_mv, worst slicer of the worst sample (mV) | 11.05 | 7.23 | 6.91 | 15.28 | 18.34 | beyond 19.3 |
+| sample and slicer of the worst | 4, s6 | 4, s6 | 12, s4 | 4, s6 | 4, s6 | 4, s6 |
+| standard deviation over the slicer offsets (mV) | 3.25 | 2.97 | 2.88 | 4.12 | 4.90 | 5.05 |
+| mean of the slicer offsets (mV) | -0.74 | -0.06 | 0.34 | -1.47 | -1.72 | -1.32 |
+| ngspice analysis time of the 20 samples (s) | 397 | 338 | 281 | 325 | 372 | 303 |
 
-The offset row (at most 18 mV) is met at the four locked corners, at ff_cold with 0.34 mV to spare. At X3 the phase 6 slicer of sample 4 does not flip inside the ramp, so the row fails there, and the X3 figures of the other rows are over the 76 slicer offsets of the other 19 samples. In that sample the preamp alone has 6.2 mV of offset at the pins (a DC operating point of the sample's deck with both pins at 100 mV), so the slicer contributes more than 13 mV at the pins, over 40 mV at its own inputs. The slicer offsets of the same seeds correlate with those at tt (0.95 at ff_cold, 0.90 at X3, 0.89 at ss_hot, 0.56 at ss_cold), and a straight-line fit against tt has a slope of 1.21 at ff_cold, 1.63 at X3, 0.73 at ss_hot and 0.42 at ss_cold, so the slicers are most sensitive to mismatch at ff and 110 C. The difference between the two ramp directions is at most 3.0 mV (ss_cold), which includes the 2.5 mV spacing of the decisions on each side.
+The offset row (at most 18 mV) is met at the four locked corners, at ff_cold with 2.72 mV to spare. At X3 the phase 6 slicer of sample 4 does not flip inside the ramp, so the row fails there, and the X3 figures of the other rows are over the 76 slicer offsets of the other 19 samples. The same deck run with a ramp of plus and minus 40 mV, 5 mV between decisions, puts that slicer at -20.9 mV on the rising and -22.5 mV on the falling ramp. In that sample the preamp alone has 6.2 mV of offset at the pins (a DC operating point of the sample's deck with both pins at 100 mV), and the cross-coupled PMOS devices of s6 differ by 5.05 nm in length. At X2 every sample flips, but the same slicer gives 18.34 mV, over the limit of the row. The slicer offsets of the same seeds correlate with those at tt (0.93 at ff_cold, 0.89 at X2, 0.86 at X3 and ss_hot, 0.62 at ss_cold), and a straight-line fit against tt has a slope of 1.18 at ff_cold, 1.34 at X2, 1.43 at X3, 0.78 at ss_hot and 0.55 at ss_cold, so the slicers are still most sensitive to mismatch at ff and 110 C. The difference between the two ramp directions is at most 3.0 mV (ss_hot and ss_cold), which includes the 2.5 mV spacing of the decisions on each side.
 
-Every sample simulates 87.5 ns, in which each slicer makes 16 decisions on each ramp direction. The CPU time is the user time of the sign-off command, and it depends on the load of the machine. The new devices of the preamp come before the slicers in the netlist, so with the same 20 seeds the slicers draw other mismatch values than before the repair, while the preamp pair draws the same ones. The figures are therefore not a comparison of the same slicers. Before the repair the worst offsets were 8.26, 7.06, 7.43 and 14.51 mV at tt, ss_hot, ss_cold and ff_cold, and at X3 four samples did not flip inside the ramp.
+Every sample simulates 87.5 ns, in which each slicer makes 16 decisions on each ramp direction. The slicer change kept the number and order of the devices, so the same 20 seeds give the same mismatch draws as with the earlier slicer (32 um tail, 16 um / 0.13 um pair). With that slicer the worst offsets were 13.55, 8.96, 6.26 and 17.66 mV at tt, ss_hot, ss_cold and ff_cold, and the standard deviation at X3 was 6.53 mV with the same failure of sample 4. At ss_cold the preamp dominates, and the slicer change moved the 80 offsets by 0.04 mV on average with a standard deviation of 0.74 mV. Its worst rose from 6.26 to 6.91 mV because one slicer (sample 12, s4) moved by one decision step, from 4.31 to 6.91 mV.
 
 ## Not covered
 

@@ -27,3 +27,7 @@ The differential error current stays at 0.12 to 0.17 uA, and the common-mode dec
 ## Still short
 
 The rule of 0.1 V over VDSAT cannot be met at 1.14 V and 110 C with this stack. In weak inversion the model's VDSAT does not fall below about four thermal voltages, 0.132 V (PMOS) to 0.135 V (NMOS) at 110 C. Each side of the pump stacks two devices between its rail and the output nearer that rail, and the sweep puts the outputs 0.1 V either side of the common mode, so the four devices share vdd - 0.2 V, which is 0.94 V. Four devices at that floor with 0.1 V each, plus the 11 mV of the detector's unit and sign switches, need 0.945 V. At practical densities VDSAT is 0.145 to 0.17 V, and the best even split gives about 0.06 to 0.08 V a device, which is where the pump now is. The rule is met at ss_cold and ff_cold, and at X3 for the cascodes but not for the units and the PMOS sources. At X3 the NMOS side could keep 0.1 V with a cascode bias that follows vdd, because its best split moves by about a quarter of the supply, while the fixed drop leaves the extra 0.12 V to the cascodes. The PMOS side at X3 has 0.48 V for two devices whose VDSAT add up to 0.31 V, because the common mode sits 0.05 V above vdd/2 at ff, so it stays short with any split. Meeting the rule at 110 C needs a pump with one device less on each side of the outputs, or a lower VDSAT than this stack can reach.
+
+## Later fix
+
+The pump was redesigned with one device fewer on each side: the PMOS cascodes went, the common-mode reference rose to 0.56 vdd, and a copy of each output's own sense current cancels the output conductance of the uncascoded sources. pump_dc then kept at least 0.104 V over VDSAT at every corner and crossing run, with an error of at most 0.139 uA (the PLL document, pll_chargepump, and the attempt notes of pll_pump_hot_headroom).
