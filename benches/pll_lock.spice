@@ -3,7 +3,7 @@ pll lock
 .include benches/pll_steer.spice
 .include circuits/pll.spice
 .include benches/ring_wire.spice
-.param steer=0 band=10 vstart=0 phase0=0 release=0 stop=400
+.param steer=0 band=8 vstart=0 phase0=0 release=0 stop=400
 
 vdd vdd 0 {vdd}
 

@@ -226,7 +226,11 @@ def phase_report(folder, supply):
     errors, cycle = spacing_errors(table["time"], [table[f"v(ph{j})"] for j in range(8)])
     for j, error in enumerate(errors):
         emit(f"spacing_ps_{j}{(j + 1) % 8}", 1e12 * (cycle / 8 + error))
-    for name, value in ring_figures(table, supply).items():
+    figures = ring_figures(table, supply)
+    # the spacing row bounds the size of the error, so its sign is printed apart
+    figures["phase_skew_ps"] = figures["phase_error_ps"]
+    figures["phase_error_ps"] = abs(figures["phase_error_ps"])
+    for name, value in figures.items():
         emit(name, value)
 
 

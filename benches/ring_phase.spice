@@ -2,7 +2,7 @@ ring phase spacing and slicer clock duty, settled, at one band
 .include benches/reference.spice
 .include benches/ring_loaded.spice
 .include benches/ring_wire.spice
-.param bsel=10
+.param bsel=8
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 xref ibias 0 bench_iref

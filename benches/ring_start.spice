@@ -2,7 +2,7 @@ ring start-up from several initial states at vcp = vcn
 .include benches/reference.spice
 .include benches/ring_loaded.spice
 .include benches/ring_wire.spice
-.param bsel=10 i0=0 i1=0 i2=0 i3=0 i4=0 i5=0 i6=0 i7=0
+.param bsel=8 i0=0 i1=0 i2=0 i3=0 i4=0 i5=0 i6=0 i7=0
 vdd vdd 0 {vdd}
 vring vring 0 {vdd}
 xref ibias 0 bench_iref

@@ -71,7 +71,7 @@ xmtf3 tailf3 fast vss vss sg13_lv_nmos w=5u l=0.5u m=12
 
 * band capacitors on ph0
 * An off bank node is held at vdd by its keeper. Left floating, it swings below ground and the off switch conducts.
-xcfix_0 ph0 vss cap_cmim w=12.5u l=12.5u  $ 236 ff, puts 400 mhz near the middle band at tt
+xcfix_0 ph0 vss cap_cmim w=10u l=10u  $ 152 ff, sized on the extracted ring, whose wiring adds about 90 ff a phase
 xcb0a_0 ph0 bank0_0 cap_cmim w=7u l=7u  $ lsb, two 7u x 7u in series when off, one when on, 37 ff step
 xcb0b_0 bank0_0 vss cap_cmim w=7u l=7u
 xsw0_0 bank0_0 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ on resistance well below the 2 kohm reactance of 74 ff
@@ -87,7 +87,7 @@ xsw3_0 bank3_0 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8  $ about 50 ohm, 15 ps
 xkp3_0 bank3_0 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph1
-xcfix_1 ph1 vss cap_cmim w=12.5u l=12.5u
+xcfix_1 ph1 vss cap_cmim w=10u l=10u
 xcb0a_1 ph1 bank0_1 cap_cmim w=7u l=7u
 xcb0b_1 bank0_1 vss cap_cmim w=7u l=7u
 xsw0_1 bank0_1 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -103,7 +103,7 @@ xsw3_1 bank3_1 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8
 xkp3_1 bank3_1 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph2
-xcfix_2 ph2 vss cap_cmim w=12.5u l=12.5u
+xcfix_2 ph2 vss cap_cmim w=10u l=10u
 xcb0a_2 ph2 bank0_2 cap_cmim w=7u l=7u
 xcb0b_2 bank0_2 vss cap_cmim w=7u l=7u
 xsw0_2 bank0_2 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -119,7 +119,7 @@ xsw3_2 bank3_2 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8
 xkp3_2 bank3_2 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph3
-xcfix_3 ph3 vss cap_cmim w=12.5u l=12.5u
+xcfix_3 ph3 vss cap_cmim w=10u l=10u
 xcb0a_3 ph3 bank0_3 cap_cmim w=7u l=7u
 xcb0b_3 bank0_3 vss cap_cmim w=7u l=7u
 xsw0_3 bank0_3 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -135,7 +135,7 @@ xsw3_3 bank3_3 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8
 xkp3_3 bank3_3 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph4
-xcfix_4 ph4 vss cap_cmim w=12.5u l=12.5u
+xcfix_4 ph4 vss cap_cmim w=10u l=10u
 xcb0a_4 ph4 bank0_4 cap_cmim w=7u l=7u
 xcb0b_4 bank0_4 vss cap_cmim w=7u l=7u
 xsw0_4 bank0_4 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -151,7 +151,7 @@ xsw3_4 bank3_4 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8
 xkp3_4 bank3_4 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph5
-xcfix_5 ph5 vss cap_cmim w=12.5u l=12.5u
+xcfix_5 ph5 vss cap_cmim w=10u l=10u
 xcb0a_5 ph5 bank0_5 cap_cmim w=7u l=7u
 xcb0b_5 bank0_5 vss cap_cmim w=7u l=7u
 xsw0_5 bank0_5 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -167,7 +167,7 @@ xsw3_5 bank3_5 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8
 xkp3_5 bank3_5 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph6
-xcfix_6 ph6 vss cap_cmim w=12.5u l=12.5u
+xcfix_6 ph6 vss cap_cmim w=10u l=10u
 xcb0a_6 ph6 bank0_6 cap_cmim w=7u l=7u
 xcb0b_6 bank0_6 vss cap_cmim w=7u l=7u
 xsw0_6 bank0_6 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -183,7 +183,7 @@ xsw3_6 bank3_6 b3 vss vss sg13_lv_nmos w=20u l=0.13u ng=8
 xkp3_6 bank3_6 b3 vdd vdd sg13_lv_pmos w=0.3u l=2u
 
 * band capacitors on ph7
-xcfix_7 ph7 vss cap_cmim w=12.5u l=12.5u
+xcfix_7 ph7 vss cap_cmim w=10u l=10u
 xcb0a_7 ph7 bank0_7 cap_cmim w=7u l=7u
 xcb0b_7 bank0_7 vss cap_cmim w=7u l=7u
 xsw0_7 bank0_7 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2

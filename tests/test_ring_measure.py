@@ -150,6 +150,19 @@ def test_phase_report_of_clean_ring(tmp_path, capsys):
     assert float(figures["ring_ma"]) == pytest.approx(3.2, abs=0.01)
 
 
+def test_phase_report_gives_size_and_sign_of_the_worst_error(tmp_path, capsys):
+    columns = ring_table(400e6)
+    time, phases = ring_waves(freq=400e6, span=12e-9, shifts={1: 8e-12, 3: -20e-12})
+    for j in range(8):
+        columns[f"v(ph{j})"] = phases[j]
+    write_table(tmp_path / "phase.txt", columns)
+    rm.phase_report(str(tmp_path), SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["phase_error_ps"]) == pytest.approx(20, abs=1)
+    assert float(figures["phase_skew_ps"]) == pytest.approx(-20, abs=1)
+    assert float(figures["spacing_ps_01"]) == pytest.approx(320.5, abs=1)
+
+
 def test_tune_report_needs_centre_point(tmp_path):
     for millivolts in (-300, -200, -100, 100, 200, 300):
         write_table(tmp_path / f"tune_{millivolts}.txt", ring_table(400e6 + 200e6 * millivolts / 1000))
@@ -279,3 +292,17 @@ def test_band_report_needs_every_band(tmp_path):
         write_table(tmp_path / f"band_{band}.txt", ring_table(600e6 * 0.95 ** band))
     with pytest.raises(rm.MeasureError):
         rm.band_report(str(tmp_path), SUPPLY)
+
+
+def test_layout_bench_takes_the_phase_deck_without_its_includes():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+    import ring_layout
+
+    lines = ring_layout.body(ring_layout.PHASE_DECK.read_text())
+    text = "\n".join(lines)
+    assert ".include" not in text
+    assert ".param bsel" not in text
+    assert ".control\nset num_threads=1" in text
+    assert "wrdata phase.txt" in text
+    with pytest.raises(ring_layout.BenchError):
+        ring_layout.body("title\n.tran 1p 1n\n.end\n")

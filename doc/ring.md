@@ -16,11 +16,11 @@ The stage tails are copies of two reference currents. Of ibias, 3/16 goes to the
 
 ## Band bank
 
-Every phase carries a fixed cap_cmim of 236 fF and four switched ones of 37, 74, 148 and 296 fF for b0 to b3. The b0 step is made by two 74 fF capacitors in series, with the switch shorting the lower one. Each switch is an NMOS to vss. A weak PMOS keeper (w=0.3u, l=2u) on the same band bit holds the bottom node of an off capacitor at vdd, because a floating bottom node swings below ground and turns the off switch partly on. After power-up or a band change the keepers need about 15 ns to settle, and the phases are skewed by up to 10 ps until then.
+Every phase carries a fixed cap_cmim of 152 fF (10 um by 10 um) and four switched ones of 37, 74, 148 and 296 fF for b0 to b3. The b0 step is made by two 74 fF capacitors in series, with the switch shorting the lower one. Each switch is an NMOS to vss. A weak PMOS keeper (w=0.3u, l=2u) on the same band bit holds the bottom node of an off capacitor at vdd, because a floating bottom node swings below ground and turns the off switch partly on. After power-up or a band change the keepers need about 15 ns to settle, and the phases are skewed by up to 10 ps until then. The fixed capacitor was cut from 236 fF to 152 fF once the drawn ring had been extracted, because the layout adds about 90 fF of wiring a phase (see Layout).
 
 ## Results
 
-All figures below come from transistor-level schematic runs of `pll_ring`, `cml2cmos` and `pll_xorpd` with the lane's load described under Benches, at vcp = vcn unless stated. The band table comes from the band bench, `signoff sim signoff/hawserclock.toml ring_band --corner C`, one corner a run, on 2026-12-21.
+All figures below come from transistor-level schematic runs of `pll_ring`, `cml2cmos` and `pll_xorpd` with the lane's load described under Benches, at vcp = vcn unless stated. They were run with the earlier fixed capacitor of 236 fF and have not been repeated with 152 fF, so their bands are those of that schematic. The band table comes from the band bench, `signoff sim signoff/hawserclock.toml ring_band --corner C`, one corner a run, on 2026-12-21.
 
 | Band | tt (MHz) | ss_hot (MHz) | ss_cold (MHz) | ff_cold (MHz) |
 |---|---|---|---|---|
@@ -98,6 +98,91 @@ The operating point of the loaded ring at ss_cold (1.14 V, -10 C, band 7, vcp = 
 | replica (xmsubf) | 0.305 | 0.151 | 0.154 |
 | pmos copies (xmaddf, xmfixf) | 0.728 | 0.219 | 0.509 |
 
+## Layout
+
+`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-21 with the fixed capacitor of 152 fF (`make layout`, then `signoff run signoff/ring.toml -j 1`, verdict pass) DRC found no violation, LVS matched 163 devices and 17 ports, the phase spacing row was met at four corners (worst 2.81 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 792 s of user time.
+
+![pll_ring layout](plots/ring_layout.png)
+
+### Floorplan
+
+The block is 217.9 um wide and 119.0 um high (25,924 um2). The bias block fills the left 76 um, and the four stages follow at a pitch of 35 um. Every stage is drawn by the same procedure, shifted by its pitch. Stage k drives ph(k) from its left half and ph(k+4) from its right half, and the four pair devices sit symmetrically about the stage centre.
+
+| Row | Height (um) | Contents |
+|---|---|---|
+| vss rail | 0.6 | substrate tie under a Metal3 rail |
+| tails | 5, 12, 19 | the slow tail as two devices of 26 fingers, then the fast tail, with their gates on Metal3 lines that run from the bias block across every stage |
+| pairs | 27 | slow a, fast a, fast b and slow b, with a substrate tie 3.6 um below |
+| phase bus | 31.5 to 39.9 | ph0 to ph7 on Metal3, 1.2 um apart, with a vss shield between every two tracks and outside the outer ones |
+| loads | 45.8 | the rppd loads of ph(k) and ph(k+4) |
+| rails | 50.8, 53.3 | vdd, then the bank's vss on a substrate tie |
+| switches | 56.3 | four band switches a phase, with b0 to b3 on Metal3 lines above them |
+| keepers | 61.4 | one n-well across the block, tied to vdd at 63.4 |
+| capacitors | 65.8 to 119.2 | a 17.5 um column a phase holding b3, b2, b1 beside the upper b0 capacitor, the lower b0 capacitor and the fixed one |
+
+Each phase reaches its load, its capacitor column and the pair gates of the two following stages on Metal4 drops from its track. The capacitor tops of a phase share one TopMetal1 strip, and every bottom plate goes down to its switch on Metal4. In the bias block the NMOS row lies under twelve Metal3 lines that carry its nets, the PMOS row above them sits in its own n-well, and the four degeneration resistors stand upright above the bank rails.
+
+| Port | Edge | Layer |
+|---|---|---|
+| ph0 to ph7 | right, in order from the bottom | Metal3 |
+| vcp, vcn, ibias, b0 to b3, vdd, vss | left | Metal3 |
+
+Parallel devices of the schematic are drawn as fingers of one generated device with the same total width, and LVS merges them. A device of m=16 and w=1u has 16 fingers of 1 um, a pair of w=48u and ng=12 has 12 fingers of 4 um, and the slow tail (w=5u, m=52) is two devices of 26 fingers. The resistors are drawn with `bar 0` and no guard ring. vss is the only net that taps the substrate.
+
+### Phase loads
+
+The extraction of 2026-12-21 (`signoff extract signoff/ring.toml pll_ring`) gives the following wiring capacitance on each phase, coupling to every other net included. The schematic has no wire inside the ring, so all of it is load that the schematic runs do not see.
+
+| Phase | ph0 | ph1 | ph2 | ph3 | ph4 | ph5 | ph6 | ph7 |
+|---|---|---|---|---|---|---|---|---|
+| wiring (fF) | 86.9 | 87.8 | 88.2 | 88.5 | 89.0 | 89.1 | 89.3 | 89.1 |
+
+Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1850.6 fF of wiring (pll_ring.wiring_fF).
+
+`ring_wire` adds 100 fF a phase for the route from the ring to the slicer clock converters. The phase ports sit on the right edge of the ring, and the tracks inside it, about 140 um a phase, are part of the extracted figures above. No part of `ring_wire` lies inside the ring, so it stays as it is in every deck.
+
+### Extracted against schematic
+
+With the earlier fixed capacitor of 236 fF the extracted ring ran 11.4 to 16.4 % slower than the schematic in the same band. At tt in band 10 it ran at 342.8 MHz against 391.3 MHz (runs of 2026-12-21, `signoff run signoff/ring.toml` and `signoff sim signoff/ring.toml ring --corner tt --schematic --at bsel=10`), and the band nearest 400 MHz fell to 6, 2, 3 and 11 at tt, ss_hot, ss_cold and ff_cold. The fixed capacitor was therefore cut to 152 fF, which moves 400 MHz about two bands towards the slow end.
+
+The band table of the drawn ring comes from the band bench on the extracted netlist (capacitance only), run with a copy of the hawserclock configuration that adds `pll_ring` as a `[[cell]]` with `layout = "build/layout/pll_ring.gds"` and `parasitics = "c"`, at tt on 2026-12-21. Like the schematic table it runs 16 transients of 21 ns. The schematic column is the same bench on the schematic with 152 fF (`signoff sim signoff/hawserclock.toml ring_band --corner tt`, same day), in which band 12 is the nearest to 400 MHz.
+
+| Band | schematic, tt (MHz) | extracted, tt (MHz) |
+|---|---|---|
+| 0 | 761.9 | 600.3 |
+| 1 | 714.2 | 566.9 |
+| 2 | 663.8 | 539.8 |
+| 3 | 625.3 | 511.8 |
+| 4 | 586.6 | 485.1 |
+| 5 | 554.8 | 462.3 |
+| 6 | 522.6 | 444.0 |
+| 7 | 496.5 | 424.6 |
+| 8 | 473.4 | 406.9 |
+| 9 | 451.5 | 390.1 |
+| 10 | 429.4 | 376.5 |
+| 11 | 410.9 | 362.0 |
+| 12 | 393.4 | 348.6 |
+| 13 | 377.6 | 336.3 |
+| 14 | 361.5 | 326.0 |
+| 15 | 347.6 | 315.1 |
+
+In the extracted ring band 8 is the nearest to 400 MHz, 1.7 % above it, and the extracted ring runs 9.3 % (band 15) to 21.2 % (band 0) slower than the schematic in the same band. The steps are monotonic and run from 5.9 % to 3.1 %. At band 8 the swing is 0.478 V and the ring current 4.51 mA. The run cost 1618 s of user time, so the table was run at tt only.
+
+The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at vcp = vcn, and fails when its band is more than 5 % from 400 MHz unless the band is given with `--at bsel=N`. Each run simulates 40 ns and measures the last 12 ns, after the band keepers have settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above.
+
+| Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band | 8 | 4 | 5 | 13 |
+| frequency (MHz) | 407.1 | 407.2 | 401.8 | 405.0 |
+| offset from 400 MHz (%) | 1.77 | 1.79 | 0.46 | 1.26 |
+| spacing error (ps) | 1.00 | 2.81 | 2.54 | 0.35 |
+| swing (V) | 0.477 | 0.441 | 0.425 | 0.525 |
+| ring current (mA) | 4.55 | 3.79 | 3.65 | 5.56 |
+| cml2cmos duty, worst of three (%) | 50.83 | 50.68 | 49.50 | 51.31 |
+| ngspice CPU (s) | 192.8 | 159.4 | 177.2 | 204.0 |
+
+The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 661 wiring capacitors. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine.
+
 ## Slicer clock converter
 
 `cml2cmos` turns one ring phase pair into a full-swing clock for one slicer. A w=1u NMOS pair with a PMOS mirror load and an rppd tail of about 4 kohm drives an sg13g2_inv_1 and an sg13g2_inv_2. The output rises when inp - inn crosses zero going up. The block has no bias pin, so its tail current follows the ring common mode (38 uA at tt and 25 uA at ss_cold, at vcp = vcn in the operating point). At ss_cold every device of the converter has at least 0.26 V of VDS above VDSAT.
@@ -116,14 +201,15 @@ Every bench places the ring with the lane's load on every phase: 16 cml2cmos inp
 |---|---|---|---|
 | band table | benches/ring_band.spice | band | freq_mhz_b0 to freq_mhz_b15, band_step_max_pct, band_step_min_pct, band_nearest, band_nearest_offset_pct (from 400 MHz), and high_v, low_v, cm_v, swing_v, ring_ma at band_nearest |
 | tuning curve | benches/ring_tune.spice | tune | freq_mhz_centre, kvco_mhz_per_v (fit over vcp - vcn from -0.1 V to 0.1 V), tune_low_pct and tune_high_pct (at -0.6 V and 0.6 V), tune_least_step_mhz, freq_mhz_vd_* |
-| phase spacing and converter | benches/ring_phase.spice | phase | spacing_ps_01 to spacing_ps_70, phase_error_ps (worst spacing error from a period/8), c2c_duty_pct (worst of three converters), c2c_delay_ps, levels |
+| phase spacing and converter | benches/ring_phase.spice | phase | spacing_ps_01 to spacing_ps_70, phase_error_ps (largest absolute spacing error from a period/8), phase_skew_ps (the same error with its sign), c2c_duty_pct (worst of three converters), c2c_delay_ps, levels |
+| drawn ring (signoff/ring.toml) | benches/ring_phase.spice, run by benches/ring_layout.py | phase | the phase figures, band, freq_offset_pct (from 400 MHz) and cpu_s |
 | start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 
-The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (10 by default, the typical band), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
+The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
     [[bench]]
     name = "ring_band"
     deck = "benches/ring_band.spice"
     post = "python3 benches/ring_measure.py band"
 
-with `pll_ring`, `cml2cmos` and `pll_xorpd` among the cells. The start-up deck begins from five states: two seeded random sets of phase voltages, every phase high, the half-high pattern that a latched ring would hold, and every node at 0 V with the supply on (`uic`), and runs each for 30 ns. The post script measures the period of each case from its last rising crossings of ph0 - ph4 and judges the last 5.5 periods of the run, so that the window holds four whole periods at any band. Each case must end in the correct mode, with a settled period and every spacing error under 30 ps in that window. A case with fewer than four rising crossings over the whole run fails as a ring that is not running, and a run shorter than its window fails with its own message. start_worst_ns is the latest time at which the ph0 - ph4 swing stays within 90 % of its final value, and start_freq_mhz is the frequency of the slowest case. Each corner is run at its band nearest 400 MHz with `--at bsel=N` (6 at ss_cold, 14 at ff_cold, 5 at ss_hot and 10 at tt).
+with `pll_ring`, `cml2cmos` and `pll_xorpd` among the cells. The start-up deck begins from five states: two seeded random sets of phase voltages, every phase high, the half-high pattern that a latched ring would hold, and every node at 0 V with the supply on (`uic`), and runs each for 30 ns. The post script measures the period of each case from its last rising crossings of ph0 - ph4 and judges the last 5.5 periods of the run, so that the window holds four whole periods at any band. Each case must end in the correct mode, with a settled period and every spacing error under 30 ps in that window. A case with fewer than four rising crossings over the whole run fails as a ring that is not running, and a run shorter than its window fails with its own message. start_worst_ns is the latest time at which the ph0 - ph4 swing stays within 90 % of its final value, and start_freq_mhz is the frequency of the slowest case. Each corner is run at the drawn ring's band nearest 400 MHz with `--at bsel=N` (5 at ss_cold, 13 at ff_cold, 4 at ss_hot and 8 at tt), which are the Makefile's BAND_* values.
