@@ -45,6 +45,11 @@ model-corners: setup
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
 
+.PHONY: flow
+# not in the sign-off configuration until its run ends inside the bench's time-out
+flow: setup
+	$(PYTHON) benches/flow.py
+
 rtl: setup
 	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_training.py tests/test_model.py
 
@@ -52,10 +57,10 @@ training:
 	$(MAKE) -C training all BUILD=$(CURDIR)/build/training
 
 # ring band nearest 400 MHz at each corner, for the start-up bench
-BAND_tt := 10
-BAND_ss_hot := 5
-BAND_ss_cold := 6
-BAND_ff_cold := 14
+BAND_tt := 8
+BAND_ss_hot := 4
+BAND_ss_cold := 5
+BAND_ff_cold := 13
 
 blocks: setup
 	for bench in $(BLOCK_BENCHES); do \
@@ -68,6 +73,33 @@ block-corners: setup
 
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
+	rm -rf build/plots/model_tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model_tt
+	$(PYTHON) scripts/plot_training.py build/plots/model_tt/spec/model/tt doc/plots/training_tt.png
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)
+
+# link budget on a model run folder, which the model bench fills first when it holds no run of the corner
+BUDGET_RUN ?= build/budget/$(CORNER)
+
+.PHONY: budget
+
+budget: setup
+	test -f $(BUDGET_RUN)/spec/model/$(CORNER)/model.params || \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(BUDGET_RUN)
+	$(PYTHON) -m hawserclock.link_budget $(BUDGET_RUN) --corner $(CORNER)
+
+# drawn ring, rebuilt when its script changes
+RING_GDS := build/layout/pll_ring.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: $(RING_GDS)
+
+$(RING_GDS): layout/pll_ring.tcl layout/extblock.py
+	mkdir -p $(@D)
+	rm -f $@ $(@D)/pll_ring.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pll_ring.tcl > $(@D)/magic.log 2>&1 || true
+	@test -s $(@D)/pll_ring.magic.gds || { tail -20 $(@D)/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+	klayout -zz -r layout/extblock.py -rd source=$(@D)/pll_ring.magic.gds -rd gds=$@

@@ -47,6 +47,10 @@ module sequencer #(
   logic [3:0]  next_state;
   logic [2:0]  next_cause;
   logic        spread_ok;
+  logic        spread_now;
+  logic [7:0]  median;
+  logic [7:0]  median_now;
+  logic [6:0]  tracked_errors;
   logic [4:0]  window_cycle;
   logic [11:0] window_errors;
   logic [2:0]  bad_windows;
@@ -60,22 +64,37 @@ module sequencer #(
   end
 
   // every lane shares the clock and the pipelines, so a delay far from the
-  // lower median means a lane aligned to another lane's pattern.
+  // lower median means a lane aligned to another lane's pattern. the median and
+  // the verdict are registered in turn, because together they make a long path.
+  // a delay is written only as its lane is found, and a lane is clean 128 words
+  // later, so the verdict is that of the present delays whenever it is used.
   always @* begin
-    logic [7:0] median;
-    logic [7:0] distance;
-    int         rank;
-    median = '0;
+    int rank;
+    median_now = '0;
     for (int i = 0; i < 8; i++) begin
       rank = 0;
       for (int j = 0; j < 8; j++)
         if (delays[8*j +: 8] < delays[8*i +: 8] || (delays[8*j +: 8] == delays[8*i +: 8] && j < i)) rank++;
-      if (rank == 3) median = delays[8*i +: 8];
+      if (rank == 3) median_now = delays[8*i +: 8];
     end
-    spread_ok = 1'b1;
+  end
+
+  always @* begin
+    logic [7:0] distance;
+    spread_now = 1'b1;
     for (int i = 0; i < 8; i++) begin
       distance = (delays[8*i +: 8] > median) ? delays[8*i +: 8] - median : median - delays[8*i +: 8];
-      if (distance > 8'(DELAY_SPREAD)) spread_ok = 1'b0;
+      if (distance > 8'(DELAY_SPREAD)) spread_now = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      median    <= '0;
+      spread_ok <= 1'b1;
+    end else begin
+      median    <= median_now;
+      spread_ok <= spread_now;
     end
   end
 
@@ -174,7 +193,14 @@ module sequencer #(
   assign aligner_search = state == CHECK && timer >= 14'(ALIGN_HOLD);
   assign run_clear      = state == CHECK && timer == 14'(CHECK_SETTLE);
 
-  // tracking monitor, aligned errors summed over the lanes in 32-cycle windows
+  // tracking monitor, aligned errors summed over the lanes in 32-cycle windows.
+  // the errors are registered first, because the aligners' compare and the lane
+  // sum leave no time for the window sum. the monitor trips a cycle later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) tracked_errors <= '0;
+    else        tracked_errors <= (state == TRACKING) ? cycle_errors : 7'd0;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_cycle    <= '0;
@@ -190,14 +216,14 @@ module sequencer #(
       window_cycle <= window_cycle + 5'd1;
       if (window_cycle == 5'd31) begin
         window_errors <= '0;
-        if (window_errors + 12'(cycle_errors) > 12'(MONITOR_LIMIT)) begin
+        if (window_errors + 12'(tracked_errors) > 12'(MONITOR_LIMIT)) begin
           bad_windows     <= bad_windows + 3'd1;
           monitor_tripped <= bad_windows == 3'(MONITOR_WINDOWS - 1);
         end else begin
           bad_windows <= '0;
         end
       end else begin
-        window_errors <= window_errors + 12'(cycle_errors);
+        window_errors <= window_errors + 12'(tracked_errors);
       end
     end
   end

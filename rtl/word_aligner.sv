@@ -25,8 +25,9 @@ module word_aligner #(
   logic [31:0]  history_valid;
   logic [7:0]   received_last;
   logic [6:0]   offset;
-  logic [7:0]   start_age;
+  logic [4:0]   start_word;
   logic [15:0]  window;
+  logic [255-BASE:0] aged;
   logic [15:0]  expected;
   logic         window_valid;
   logic         match;
@@ -62,10 +63,12 @@ module word_aligner #(
   // candidate delay DELAY_MIN + offset compares the last two received words
   // with the sent bits of that age. any 16-bit window of PRBS7 occurs once a
   // period, so one offset in 127 matches.
-  assign start_age    = 8'(BASE) + 8'(offset);
-  assign window       = history[start_age +: 16];
+  assign start_word   = 5'((BASE + int'(offset)) / 8);
+  assign aged         = history[255:BASE];
+  // the select starts at the fixed base, so that no adder sits in front of the shifter
+  assign window       = aged[{1'b0, offset} +: 16];
   assign expected     = reversed_window;
-  assign window_valid = &history_valid[start_age[7:3] +: 3];
+  assign window_valid = &history_valid[start_word +: 3];
   assign match        = window_valid && ({received_word, received_last} == expected);
 
   assign wrong        = received_word ^ expected[15:8];

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Writes the results tables of doc/datasheet.md from one sign-off run.
+
+usage: scripts/datasheet_tables.py BUILD_SIGNOFF_DIR "RUN NAME" [doc/datasheet.md]
+BUILD_SIGNOFF_DIR is build/signoff of the run (with hawserclock/ and ring/ under it).
+"""
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+BEGIN = "<!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->"
+END = "<!-- end of results -->"
+
+# what each bench simulates, for the table's last column
+SIMULATED = {
+    "channel": "AC sweep of the board model",
+    "driver": "154 UI a corner, 16 de-emphasis codes",
+    "offset": "20 mismatch samples, one slow ramp each",
+    "steering": "eight code pairs of the clock path a corner",
+    "lane": "{bits} bits compared a corner after settling",
+    "model": "one training from a wrong band, eye over 1024 bits a lane",
+    "logic": "RTL cases on the model, reset test in Icarus",
+    "flow": "one run of the stock flow, slow and fast corners",
+    "ring": "ring with its lane loads, 12 ns settled a corner",
+}
+MODEL_ROWS = {"training_time", "wake_time"}
+COMPARED_ROWS = {"model_eye_height", "model_eye_width"}
+
+
+def fail(message):
+    sys.exit(f"datasheet_tables: {message}")
+
+
+def read_values(folder):
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        fail(f"missing {path}")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            if not record.get("row") or record.get("value") in (None, ""):
+                fail(f"{path}: incomplete line {record}")
+            where = record["where"].split()[0]
+            values.setdefault(record["row"], {}).setdefault(where, []).append(
+                (float(record["value"]), record.get("netlist", "")))
+    return values
+
+
+def read_log(path):
+    figures = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            match = re.match(r"^\s*([A-Za-z0-9_]+)\s*=\s*(-?[0-9.eE+-]+)\s*$", line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}{unit}"
+    return "printed"
+
+
+def worst(spec, samples):
+    numbers = [value for value, _ in samples]
+    if "max" in spec and "min" not in spec:
+        return max(numbers)
+    if "min" in spec and "max" not in spec:
+        return min(numbers)
+    return max(numbers, key=lambda value: abs(value))
+
+
+def met(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def source(name, bench, netlists):
+    kind = "extracted ring" if "extracted" in " ".join(netlists) else "schematic"
+    if name in MODEL_ROWS:
+        return "model, parameters from schematic block runs" if kind == "schematic" else \
+            "model, parameters from block runs with the extracted ring"
+    if name in COMPARED_ROWS:
+        return f"model against {kind}"
+    if bench == "logic":
+        return "RTL"
+    if bench == "flow":
+        return "routed logic"
+    if bench == "ring":
+        return "extracted ring"
+    return kind
+
+
+def rows(config, folder, pending):
+    limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
+    values = read_values(folder) if folder.is_dir() else {}
+    lines = []
+    for spec in limits.get("spec", []):
+        name = spec["name"]
+        bench = spec["figure"].split(".")[0]
+        found = values.get(name, {})
+        cells, statuses, netlists = [], [], []
+        for corner in CORNERS:
+            samples = found.get(corner)
+            if not samples:
+                cells.append("")
+                continue
+            value = worst(spec, samples)
+            netlists += [netlist for _, netlist in samples]
+            cells.append(f"{value:.4g}")
+            statuses.append(met(spec, value))
+        key = f"{config}:spec:{name}"
+        if not statuses:
+            status = "pending" if key in pending else "not measured"
+        elif spec.get("stretch"):
+            status = "stretch, met" if all(statuses) else "stretch, not met"
+        elif all(statuses):
+            status = "met"
+        else:
+            status = "not met, pending" if key in pending else "not met"
+        simulated = SIMULATED.get(bench, "")
+        if bench == "lane":
+            bits = sorted({int(count) for samples in values.get("prbs_bits", {}).values() for count, _ in samples})
+            if not bits:
+                fail("lane rows without prbs_bits")
+            simulated = simulated.format(bits=f"{bits[0]}" if len(bits) == 1 else f"{bits[0]} to {bits[-1]}")
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) +
+                     f" | {source(name, bench, netlists) if statuses else ''} | {simulated} | {status} |")
+    return lines
+
+
+def energy(folder):
+    log = read_log(folder / "spec" / "lane" / "tt" / "command.log")
+    names = [("power_tx_mw", "transmit bit and its pads"), ("power_rx_mw", "receive bit"),
+             ("power_clock_mw", "clock driver and its pads"), ("power_pll_mw", "bias block, PLL, clock receiver")]
+    if not all(name in log for name, _ in names) or "energy_pj_per_bit" not in log:
+        return ["Energy breakdown: not in this run's lane log at tt."]
+    lines = ["| Supply | Power (mW) | Counted share | pJ/bit |", "|---|---|---|---|"]
+    legs = log.get("power_bias_legs_mw", 0.0)
+    ui_ns = 1.25
+    shares = {"power_tx_mw": 1.0, "power_rx_mw": 1.0, "power_clock_mw": 1 / 8, "power_pll_mw": 1 / 8}
+    total = 0.0
+    for name, label in names:
+        power = log[name]
+        counted = power * shares[name]
+        if name == "power_pll_mw":
+            counted = (power - legs) / 8 + legs
+            label += f" ({legs:.3f} mW of bias legs counted whole)"
+        total += counted * ui_ns
+        lines.append(f"| {label} | {power:.3f} | {'all' if shares[name] == 1 else 'one eighth'} | {counted * ui_ns:.2f} |")
+    lines.append(f"| sum | | | {total:.2f} (bench: {log['energy_pj_per_bit']:.2f}) |")
+    return lines
+
+
+def main():
+    if len(sys.argv) not in (3, 4):
+        fail("usage: datasheet_tables.py BUILD_SIGNOFF_DIR RUN_NAME [DATASHEET]")
+    build, run = Path(sys.argv[1]), sys.argv[2]
+    sheet = Path(sys.argv[3]) if len(sys.argv) == 4 else ROOT / "doc" / "datasheet.md"
+    if not (build / "hawserclock").is_dir():
+        fail(f"no hawserclock run under {build}")
+    pending = pending_keys()
+    text = [BEGIN, "", f"Run: {run}.", "",
+             "| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    text += rows("hawserclock", build / "hawserclock", pending)
+    if (ROOT / "signoff" / "ring.limits.toml").is_file():
+        text += rows("ring", build / "ring", pending)
+    text += ["", "### Energy per bit at tt", ""] + energy(build / "hawserclock") + ["", END]
+    body = sheet.read_text()
+    if BEGIN not in body or END not in body:
+        fail(f"{sheet} has no results markers")
+    head, rest = body.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    sheet.write_text(head + "\n".join(text) + tail)
+
+
+if __name__ == "__main__":
+    main()

@@ -143,9 +143,9 @@ steer moves by at most one code a window, so the loop slews at most 39 ps in 320
 | idle | idle command | wake command, to tracking | none |
 | fail | any time-out or failure, fail command | restart command, to reset | none |
 
-Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median, because every lane shares the clock and the pipelines. A healthy check therefore takes at least 640 cycles.
+Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median, because every lane shares the clock and the pipelines. The median and the verdict are registered in turn, so the verdict follows a change of the delays by two cycles. A delay is written only as its lane is found and the lane is clean only 128 words later, so check always reads the verdict of the present delays. A healthy check therefore takes at least 640 cycles.
 
-In tracking a monitor sums the aligned errors of all lanes over 32-cycle windows and moves to fail with cause 7 when four windows in a row each hold more than 64. Idle stops the generators (they send zeros) and freezes the filter. The FIFO, the 4:8 stage, the sent-word history and the aligned comparison keep running and the PLL keeps its lock, so wake goes straight into tracking with the kept alignment.
+In tracking a monitor sums the aligned errors of all lanes over 32-cycle windows and moves to fail with cause 7 when four windows in a row each hold more than 64. The lane error sum is registered before it enters the window, so the monitor counts the errors of the tracking cycles one cycle late and trips one cycle after the fourth bad window. Idle stops the generators (they send zeros) and freezes the filter. The FIFO, the 4:8 stage, the sent-word history and the aligned comparison keep running and the PLL keeps its lock, so wake goes straight into tracking with the kept alignment.
 
 | Command | reset | band search | lock wait | scan | check | tracking | idle | fail |
 |---|---|---|---|---|---|---|---|---|
@@ -236,3 +236,80 @@ The logic bench was run on 21 December 2026 on the RTL with the lane model's nom
 | lane_swap | pass | fail with cause 6 |
 
 The bench printed failures = 0, cases = 14 and cpu_s = 46.6 for the case runs, after a Verilator build of 155 CPU seconds, and unknown_outputs = 0 from the Icarus reset test. With the vote sign reversed by the planted fault, 9 of the 13 cases then in the bench failed, each because training ended in fail with cause 6 instead of tracking. Yosys read_slang and synth map the logic to about 26,000 generic cells with about 4,500 flops.
+
+## Flow
+
+`flow/run_flow.sh` takes the RTL through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platform ihp-sg13g2). It runs the flow's Makefile with `flow/config.mk` as the design configuration, from Yosys with read_slang up to the final report, which writes the routed database (6_final.odb) and its OpenRCX extraction (6_final.spef). It then times the routed design in an OpenROAD session of its own (`flow/timing.tcl`). Every output is written under `build/flow/`. A run starts by clearing that folder and holds a lock on `build/flow.lock`, so a second run started meanwhile stops at once. The flow's `make lvs` fails as installed and is not run, and no GDS is merged.
+
+### Constraints
+
+`flow/hawserclock_logic.sdc` is read by the flow and by the timing session.
+
+| Clock | Period | Timing against clk_core |
+|---|---|---|
+| clk_core | 10 ns | |
+| tx_clk200 | 5 ns | synchronous with rising edges together. Core words are captured on the tx_clk200 edge 5 ns after the core edge, and hold is checked against the coinciding edge |
+| rx_clk200 | 5 ns | mesochronous. Paths into clk_core are bounded to 5 ns by set_max_delay -ignore_clock_latency and have no hold check |
+| ring_div16 | 40 ns | asynchronous, into its two-flop synchroniser, bounded as rx_clk200 |
+
+The rx_clk200 bound is one write clock period, which keeps the Gray pointer's bits within one write of each other, and every FIFO entry is read at least two core cycles after its pointer moved. rst_n is a false path, because each domain releases its reset through its own synchroniser. Clock uncertainty is 0.2 ns for setup and 0.05 ns for hold. A derate of 0.95 early and 1.05 late applies to every cell and net, in the SDC, so that the flow repairs against the same derate that the timing session uses.
+
+| Ports | Clock | Max delay (ns) | Min delay (ns) |
+|---|---|---|---|
+| reg_addr, reg_wdata, reg_write, reg_read | clk_core | 2.0 | 0.0 |
+| reg_rdata, band, hold, pd_weight, pd_sign, deemph, data_enable | clk_core | 2.0 | 0.0 |
+| tx_data | tx_clk200 | 1.0 | 0.0 |
+| rx_data, rx_edge | rx_clk200 | 1.0 | 0.0 |
+
+Inputs are driven by sg13g2_buf_4 and every output is loaded with 10 fF.
+
+### Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
+| ABC | speed script (the flow's default) | area mapping made the filter's longest path 2.5 times slower |
+| REMOVE_ABC_BUFFERS | 1 | removes about 10,100 ABC buffers at floorplan, which repair_design replaces where needed |
+| CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.60 | |
+| CORNERS | slow fast | repair at both Liberty corners that are timed |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | |
+| GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0 | short run |
+| SKIP_LAST_GASP, SKIP_INCREMENTAL_REPAIR, SKIP_REPORT_METRICS | 1 | short run |
+| PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR drop analysis |
+| DETAILED_ROUTE_END_ITERATION | 30 | |
+| OR_SEED | 7 | |
+| NUM_CORES | 4, or fewer on a smaller machine | set by the bench and the script |
+
+### Timing and figures
+
+The timing session reads the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) standard cell Liberty of the platform as two corners, the routed database and the constraints. It annotates both corners with the flow's extraction, made with the platform's nominal RC rules, propagates the clocks and sets the derate again. It writes `timing.rpt` (report_checks for max and min paths at each corner, three paths a path group), `check_setup.rpt` and `core_area.rpt` into the flow's report folder.
+
+The bench `benches/flow.py` (configuration entry `flow`, no corners) runs the script and reads the reports through `hawserclock/flow.py`.
+
+| Figure | Source | Specification row |
+|---|---|---|
+| setup_slack_ns | worst max path slack in timing.rpt over both corners | setup_slack, at least 0 |
+| hold_slack_ns | worst min path slack in timing.rpt over both corners | hold_slack, at least 0 |
+| route_violations | violations listed in 5_route_drc.rpt, which must equal the last count in the route log | route_violations, at most 0 |
+| core_area_um2 | core box of the routed design | logic_area, stretch |
+| cpu_s | user and system time of every child process | |
+
+The bench fails and prints no figure when the script exits non-zero or runs longer than 3,000 s, when a report is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines, or when it disagrees with the route log. `tests/test_flow.py` checks the readers on the reports in `tests/cases/flow/`.
+
+Run it with `make flow`, which runs `benches/flow.py` in build/flow. The bench is not in the sign-off configuration while its run cannot end inside its own time-out, so the flow rows stay in `signoff/pending` and CI does not spend the run on them.
+
+### Results
+
+The bench was run once on the present RTL, on 21 December 2026, with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc/flow2/run1` (NUM_CORES 4, the platform's own tracks and global route layer adjustment, ABC speed script), on a machine whose eight cores were shared with other runs. It printed no figure. The run was stopped by the bench's time-out of 3,000 s in the second pass of detailed routing, so every row of the flow is unmeasured. The figures below come from the flow's own logs of that run. The slacks are those of the clock tree stage's repair, with estimated placement parasitics, the derate and both corners, not those of the extraction.
+
+| Stage | Wall time | CPU s | Result |
+|---|---|---|---|
+| synthesis | 2 min 23 s | 147 | 31,045 cells, 550,787 um2 |
+| floorplan | 12 s | 16 | core 1,098,659 um2, 10,109 ABC buffers removed |
+| placement | 2 min 19 s | 191 | 3,281 buffers inserted by repair_design |
+| clock tree and repair | 1 min 7 s | 138 | 1,099 clock buffers, worst setup slack +0.038 ns (below the 0.05 ns margin at 4 endpoints), hold repaired to +0.050 ns with 335 buffers |
+| global route | 11 min 18 s | 2,612 | pin access 612 s of it, over 1,847 unique instance patterns |
+| detailed route | more than 27 min | more than 6,400 | pin access 9 min 45 s, first pass 17 min 24 s ending with 22,147 violations |
+
+The logic now meets timing before routing, and the run time goes to pin access and detailed routing. The first pass of detailed routing put 1,124 mm of the 1,175 mm of wire on Metal2 and Metal3 and left Metal4 and Metal5 nearly empty. Its violations were mostly Metal2 spacing (10,850) and shorts (6,764). The platform's Metal5 tracks have a pitch of 3.48 um in x. A flow run that finishes within the time-out was not reached, so the routed slack, the route violations and the extracted timing remain open. The architecture's run budget (Run budget, 10 CPU minutes for the logic, flow and channel benches together) is out of reach for the flow at this size.

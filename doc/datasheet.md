@@ -1,0 +1,116 @@
+# hawserclock datasheet
+
+hawserclock is a forwarded-clock data slice for the buffer chip on each module of a daisy-chained memory system. A group of eight data bits runs at 0.8 Gb/s each beside a half-rate 400 MHz clock that travels with them over the board, so the receive clock carries the data's own jitter. The slice is built on IHP SG13G2 1.2 V CMOS. One data bit and the clock path are transistor circuits on the kit's devices, the logic is synthesisable SystemVerilog on a 100 MHz core clock, and the training code is C99.
+
+The receive clock comes from a PLL that locks a 4-stage CML ring to the forwarded clock through four XOR phase detectors. Each detector compares the clock with one of four ring phases 45 degrees apart, and a 6-bit steer code weights their output currents, so the loop settles at a lock phase that the code moves over the whole 2.5 ns period in 64 steps of about 39 ps. No phase interpolator sits in the clock path. The transmitter is a ground-referenced PMOS CML driver of 32 segments of 250 uA with 2-tap de-emphasis set by a 4-bit code. The receiver has 50 ohm to ground, a PMOS-input preamp and StrongARM slicers at ring phases 0 and 4 (data) and 2 and 6 (edges), which feed two 2:4 demuxes. Training finds the ring band by a count of the ring divided by 16, then scans 16 steer codes at five de-emphasis settings, centres steer in the widest error-free window and hands over to a second-order digital filter that follows the edge votes.
+
+## Block diagram
+
+```
+ logic (8 lanes, 100 MHz) -> 8:4 -> tx_ser42 -> tx_mux21 main, post -> tx_driver -> pads -> channel -> pads -> rx_preamp -> rx_slicer x4 -> rx_demux24 x2 -> 4:8, FIFO -> logic
+ 400 MHz transmit clock -> clk_driver -> pads -> channel -> pads -> clk_receiver -> pll_xorpd x4 -> pll_chargepump -> pll_loopfilter -> pll_ring -> ph0..ph7, ring / 16 -> logic
+```
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| process | IHP SG13G2, 1.2 V low-voltage devices |
+| supply | 1.14 to 1.26 V |
+| junction temperature | -10 to 110 C |
+| data rate | 0.8 Gb/s a bit, eight bits a clock |
+| forwarded clock | 400 MHz, half rate, sent by a copy of the data driver |
+| channel | about 45 cm of narrow FR4 through two connectors, 5.0 to 5.5 dB of loss at 400 MHz, 200 fF of pad and ESD at each end |
+| reference current | 100 uA into ibias at tt |
+| core clock | 100 MHz, the transmit clock divided by 4 |
+
+The sign-off corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 110 C, worst-case resistors and capacitors), ss_cold (ss, 1.14 V, -10 C, worst case) and ff_cold (ff, 1.26 V, -10 C, best case). The crossed corners of the specification's ranges were run on the blocks outside CI (Crossed corners).
+
+## Analog ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ck, ckb | in | 400 MHz transmit clock, CMOS |
+| d0 to d3 | in | 200 Mb/s data from the 8:4 stage, line bit 4w + k on dk in word w |
+| clk200 | out | divided transmit clock that launches d0 to d3 |
+| ibias | in | reference current |
+| sel0 to sel3 | in | de-emphasis selects, sel_k switches 2^k segments to the inverted previous bit |
+| b0 to b3, hold | in | ring band and loop filter hold |
+| pd0_w0 to pd3_w7, pd0_sign to pd3_sign | in | detector weights and signs from the steer code |
+| q0 to q3, e0 to e3 | out | data and edge demux outputs in line order |
+| vdd_tx, vdd_rx, vdd_clock, vdd_pll, vss | supply | transmit bit, receive bit, clock driver, bias and PLL, ground |
+
+## Logic ports
+
+| Port | Width | Direction | Description |
+|---|---|---|---|
+| clk_core | 1 | in | core clock |
+| rst_n | 1 | in | reset, low asserted |
+| reg_addr | 6 | in | word address |
+| reg_wdata | 32 | in | write data |
+| reg_write | 1 | in | write strobe, one core cycle |
+| reg_read | 1 | in | read strobe, one core cycle |
+| reg_rdata | 32 | out | read data, valid on the core cycle after reg_read |
+| tx_clk200 | 1 | in | transmit word clock |
+| tx_data | 32 | out | lane b in bits 4b+3..4b, bit 4b first on the line |
+| rx_clk200 | 1 | in | receive word clock |
+| rx_data | 32 | in | lane b in bits 4b+3..4b, q0 to q3 of its data demux |
+| rx_edge | 32 | in | lane b in bits 4b+3..4b, e0 to e3 of its edge demux |
+| ring_div16 | 1 | in | ring clock divided by 16 |
+| band | 4 | out | ring capacitor bank |
+| hold | 1 | out | loop filter hold |
+| pd_weight | 32 | out | detector j in bits 8j+7..8j, a thermometer of its units |
+| pd_sign | 4 | out | detector j in bit j, high swaps its outputs |
+| deemph | 4 | out | segment selects |
+| data_enable | 1 | out | high in band search, lock wait, scan, check and tracking |
+
+## Registers
+
+| Address | Name | Access | Bits | Description |
+|---|---|---|---|---|
+| 0x00 | ID | read | 31..0 | 0x48430001 |
+| 0x01 | COMMAND | write | 3..0 | 1 band search, 2 track, 3 idle, 4 wake, 5 fail, 6 restart |
+| 0x02 | STATUS | read | 3..0 | state: 0 reset, 1 band search, 2 lock wait, 3 scan, 4 check, 5 tracking, 6 idle, 7 fail |
+| | | | 4 | locked |
+| | | | 5 | aligned |
+| | | | 6 | count done |
+| | | | 10..8 | fail cause |
+| 0x03 | BAND | read | 3..0 | band in use |
+| 0x04 | STEER | read, write | 5..0 | steer code, written only in scan, re-centres the FIFO |
+| 0x05 | DEEMPH | read, write | 3..0 | de-emphasis code, written only in scan |
+| 0x06 | COUNT | write | 15..0 | starts a count of N bits a lane |
+| 0x07 | TIMER | read | 31..0 | core cycles since reset release |
+| 0x08 | FREQUENCY | read | 15..0 | ring_div16 edges in the last 256 cycles (64 at 400 MHz) |
+| 0x09 | FILTER | read | 15..0 | digital filter integrator, signed, 1/16 code |
+| 0x0A | EXCURSION | read, write | 5..0 | peak-to-peak of the filter's steps since the last write |
+| 0x0B | FIFO | read, write | 10..0 | level, lowest and highest level since the last write |
+| 0x10 to 0x17 | ERRORS0 to ERRORS7 | read | 15..0 | errors of lane 0 to 7, saturating |
+| 0x18 to 0x1F | DELAY0 to DELAY7 | read | 7..0 | bit delay found by the word aligner |
+
+The Logic document gives every field in full, with the sequencer's states, time-outs and fail causes.
+
+## Results
+
+Every row of the specification is judged by the `signoff` command at four corners unless the row names its own. Schematic means hand-written SPICE on the kit's models with estimated wire loads, extracted means the drawn ring's extracted netlist in place of its schematic, and model means the real-number model with parameters from block simulations of the same corner in the same run. Transistor runs are noiseless and their bench clocks carry no jitter, so they give no error rate, and their eye width is an upper bound. Error rates come only from the link budget, as estimates (Link budget).
+
+<!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
+<!-- end of results -->
+
+## Area
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| pll_ring, drawn | 25,924 (217.9 um by 119.0 um) | extracted layout, `signoff run signoff/ring.toml` |
+| pll_loopfilter | 184,300 of MIM plates (272 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
+| tx_replica compensation | 3,100 of MIM plate (4.7 pF) | estimated from the drawn size |
+| clk_receiver and four pll_xorpd coupling capacitors | 1,090 of MIM plates | estimated from the drawn sizes |
+| routed logic | LOGIC_AREA | routed core of the stock flow, `signoff sim signoff/hawserclock.toml flow` |
+
+The loop filter's integrating capacitor is the largest device of the slice. Its size puts the filter zero at 0.33 MHz, so the slow tail of a one-code step stays under 2 ps (Clock path PLL, Loop parameters).
+
+## Plots
+
+| Plot | File |
+|---|---|
+| channel loss | doc/plots/channel_loss.png |
+| eye at the receive pins, tt and ss_hot | doc/plots/eye_tt.png, doc/plots/eye_ss_hot.png |
