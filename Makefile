@@ -76,6 +76,8 @@ plots: setup
 	rm -rf build/plots/model_tt
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model_tt
 	$(PYTHON) scripts/plot_training.py build/plots/model_tt/spec/model/tt doc/plots/training_tt.png
+	$(MAKE) layout
+	$$PYTHON_EXE layout/plot.py build/layout/pll_ring.gds doc/plots/ring_layout.png
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)
