@@ -130,7 +130,7 @@ def control(stop, vectors, output):
     return [".option klu",
             ".control",
             "set num_threads=1",
-            f"tran 20p {stop:.6g}p",
+            f"tran 20p {stop:.3f}p",
             "set wr_vecnames",
             "set wr_singlescale",
             wrap(f"wrdata {output} " + " ".join(vectors)),

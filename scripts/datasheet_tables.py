@@ -14,6 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BEGIN = "<!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->"
 END = "<!-- end of results -->"
+README_BEGIN = "<!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->"
+README_END = "<!-- end of short results -->"
+
+
+def replace_between(path, begin, end, lines):
+    body = path.read_text()
+    if begin not in body or end not in body:
+        fail(f"{path} has no results markers")
+    head, rest = body.split(begin, 1)
+    path.write_text(head + "\n".join(lines) + rest.split(end, 1)[1])
 
 # what each bench simulates, for the table's last column
 SIMULATED = {
@@ -146,6 +156,27 @@ def rows(config, folder, pending):
     return lines
 
 
+def short_rows(config, folder, pending):
+    limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
+    values = read_values(folder) if folder.is_dir() else {}
+    lines = []
+    for spec in limits.get("spec", []):
+        name = spec["name"]
+        samples = [(corner, value) for corner, found in values.get(name, {}).items() for value, _ in found]
+        key = f"{config}:spec:{name}"
+        if not samples:
+            lines.append(f"| {name} | {limit_text(spec)} | | | {'pending' if key in pending else 'not measured'} |")
+            continue
+        value = worst(spec, [(value, "") for _, value in samples])
+        corner = next(corner for corner, found in samples if found == value)
+        status = "met" if all(met(spec, found) for _, found in samples) else \
+            ("not met, pending" if key in pending else "not met")
+        if spec.get("stretch"):
+            status = "stretch, " + status
+        lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} | {corner} | {status} |")
+    return lines
+
+
 def energy(folder):
     log = read_log(folder / "spec" / "lane" / "tt" / "command.log")
     names = [("power_tx_mw", "transmit bit and its pads"), ("power_rx_mw", "receive bit"),
@@ -169,6 +200,36 @@ def energy(folder):
     return lines
 
 
+def cpu_table(build):
+    """CPU seconds a bench run, read from the cpu_s line of every bench log under the run."""
+    groups = {}
+    for config in sorted(path for path in build.iterdir() if path.is_dir()):
+        for log in sorted(config.rglob("*.log")):
+            if log.name not in ("command.log", "post.log"):
+                continue
+            figures = read_log(log)
+            if "cpu_s" not in figures:
+                continue
+            parts = log.relative_to(config).parts
+            fault = "faults" in parts
+            index = parts.index("spec") if "spec" in parts else None
+            if index is None or index + 2 >= len(parts):
+                continue
+            bench = parts[index + 1]
+            label = f"{config.name}: {bench}" + (", fault rerun" if fault else "")
+            groups.setdefault(label, []).append(figures["cpu_s"])
+    if not groups:
+        fail(f"no cpu_s in any bench log under {build}")
+    lines = ["| Bench | Runs | CPU a run (s) | CPU in all (min) |", "|---|---|---|---|"]
+    total = 0.0
+    for label, values in groups.items():
+        total += sum(values)
+        spread = f"{min(values):.0f}" if len(values) == 1 else f"{min(values):.0f} to {max(values):.0f}"
+        lines.append(f"| {label} | {len(values)} | {spread} | {sum(values) / 60:.1f} |")
+    lines.append(f"| sum | | | {total / 60:.1f} |")
+    return lines
+
+
 def main():
     if len(sys.argv) not in (3, 4):
         fail("usage: datasheet_tables.py BUILD_SIGNOFF_DIR RUN_NAME [DATASHEET]")
@@ -183,7 +244,17 @@ def main():
     text += rows("hawserclock", build / "hawserclock", pending)
     if (ROOT / "signoff" / "ring.limits.toml").is_file():
         text += rows("ring", build / "ring", pending)
-    text += ["", "### Energy per bit at tt", ""] + energy(build / "hawserclock") + ["", END]
+    text += ["", "### Energy per bit at tt", ""] + energy(build / "hawserclock")
+    text += ["", "### CPU time of the run", ""] + cpu_table(build) + ["", END]
+    readme = ROOT / "README.md"
+    short = [README_BEGIN, "", f"Run: {run}. Worst value over the corners of each row.", "",
+             "| Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|"]
+    short += short_rows("hawserclock", build / "hawserclock", pending)
+    if (ROOT / "signoff" / "ring.limits.toml").is_file():
+        short += short_rows("ring", build / "ring", pending)
+    short += ["", "CPU time of the same run, from the cpu_s line that every bench prints:", ""]
+    short += cpu_table(build) + ["", README_END]
+    replace_between(readme, README_BEGIN, README_END, short)
     body = sheet.read_text()
     if BEGIN not in body or END not in body:
         fail(f"{sheet} has no results markers")

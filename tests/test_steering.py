@@ -382,3 +382,12 @@ def test_cost_is_printed_when_the_bench_stops(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "runs = 3\n" in printed
     assert "cpu_s = 95.5\n" in printed
+
+
+def test_deck_stop_keeps_fractional_picoseconds():
+    # a stop of 232058.4 ps once reached the deck as 232058p and failed the end-time check
+    for stop in (232058.4, 99999.6, 1303000.25):
+        line = next(line for line in bench.control(stop, ["v(ph0)"], "x.txt") if line.startswith("tran"))
+        written = float(re.match(r"tran 20p ([0-9.]+)p$", line).group(1))
+        assert written >= stop * (1 - 1e-6)
+        assert written == pytest.approx(stop, abs=1e-3)

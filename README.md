@@ -52,37 +52,14 @@ The `model` bench runs this on the real-number model at each corner, with the mo
 
 ## Results
 
-Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads; model means the real-number model with parameters from schematic block runs of the same corner. No figure comes from an extracted layout yet. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters, doc/model.md), and prints no error rate.
+Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads, and extracted means that pll_ring is simulated as the netlist extracted from its drawn layout (capacitance only), which every bench holding the ring now does. Model means the real-number model with parameters from block runs of the same corner in the same run. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters), and error rates come only from the link budget, as estimates (doc/link-budget.md).
 
-The figures below come from the clean-clone CI run of 2026-12-21 on commit f754505 (`.ci/run`, `signoff run signoff/hawserclock.toml`, SIGNOFF OPEN, 65 minutes of wall time).
+The table below and the full table of the datasheet (doc/datasheet.md, Results), with every corner, source and the bits simulated, are written by `scripts/datasheet_tables.py` from the named run.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
-|---|---|---|---|---|---|---|---|---|
-| channel_loss | 5.0 to 5.5 dB | 5.252 | | | | schematic (board model) | AC sweep | met |
-| driver_swing | 360 to 440 mVppd | 404.5 | 394.5 | 396.7 | 413.0 | schematic | 192.5 ns a corner (16 codes) | met |
-| deemphasis_zero | -0.2 to 0.2 dB | 0.003 | 0.007 | 0.007 | 0.002 | schematic | as driver_swing | met |
-| deemphasis_range | at least 6 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | met |
-| deemphasis_monotonic | step at least 0.05 dB | 0.553 | 0.553 | 0.550 | 0.556 | schematic | as driver_swing | met |
-| deemphasis_stretch | at least 9 dB (stretch) | 24.06 | 24.06 | 24.06 | 24.06 | schematic | as driver_swing | printed |
-| offset | at most 18 mV, worst of 20 samples | 13.55 | 8.96 | 6.26 | 17.66 | schematic, 20 mismatch samples | 87.5 ns a sample | met |
-| steering_span | 2420 to 2500 ps | 2461.9 | 2462.7 | 2459.7 | 2463.4 | schematic | 1986 to 2792 ns of clock path a corner | met |
-| steering_step | at most 80 ps | 39.5 | 42.2 | 40.2 | 40.3 | schematic | as steering_span | met |
-| steering_monotonic | at least 1 ps | 36.7 | 37.5 | 35.2 | 38.7 | schematic | as steering_span | met |
-| prbs_typical, prbs | 0 errors | 0 | 0 | 0 | 0 | schematic, codes from training on the model | 375 ns of lane a corner | met |
-| prbs_bits_typical, prbs_bits | at least 254 bits | 280 | 280 | 280 | 284 | schematic | bits compared after settling | met |
-| eye_height | at least 80 mVppd | 225.8 | 227.7 | 222.2 | 228.1 | schematic | the compared bits | met |
-| eye_width | at least 0.55 UI | 0.969 | 0.942 | 0.966 | 0.976 | schematic | the compared bits | met |
-| energy | at most 70 pJ/bit | 19.24 | | | | schematic | the compared bits | met |
-| model_eye_height | at most 20% | 0.14 | 2.37 | 0.23 | 0.80 | model against schematic | model 1024 bits, lane 280 to 284 bits | met |
-| model_eye_width | at most 20% | 0.73 | 1.97 | 1.08 | 0.11 | model against schematic | as model_eye_height | met |
-| training_time | at most 150 us | 106.3 | 106.3 | 106.8 | 103.4 | model, parameters from schematic block runs | about 127 us of model a corner | met |
-| wake_time | at most 1 us (stretch) | 0.32 | 0.32 | 0.32 | 0.32 | model | as training_time | printed |
-| logic_bench, logic_cases, reset_unknowns | 0 failures, at least 3 cases, 0 unknowns | 0, 14, 0 | | | | RTL on the model (nominal parameters); Icarus | 14 cases of 12 to 200 us | met |
-| setup_slack, hold_slack, route_violations | | | | | | | | pending (flow not built) |
+<!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
+<!-- end of short results -->
 
-Training on the model chose band 9, 5, 6 and 14, steer 38, 36, 40 and 38 and de-emphasis 4, 2, 4 and 4 at tt, ss_hot, ss_cold and ff_cold, and the lane ran at those codes. Its data slicer clocks sampled 30.4 ps before, 4.5 ps after, 87.7 ps before and 33.4 ps before the middle of the open span at the slicer inputs, with at least 502 ps open on either side. The data demux saw at least 477 ps of setup and 452 ps of hold, the edge demux at least 436 ps and 497 ps, and 141 or 142 edge samples a corner matched the data around them. Energy per bit is one bit plus an eighth of the clock driver, clock receiver and PLL at tt. The offset comes from the offset bench, the steering figures from the steering bench (doc/steering.md), the training figures from the model bench (doc/model.md), and the logic figures from the logic bench (doc/logic.md).
-
-Rows not met, and parts not built, stand in `signoff/pending` with their reasons, and CI prints that list.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 
 ## Sign-off
 
@@ -103,22 +80,18 @@ The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 
 ## Run budget
 
-CPU seconds a run, printed by each bench as `cpu_s` (ngspice's own CPU time, one thread a run, with Verilator and the model where a bench runs them), from the clean-clone CI run of 2026-12-21 on commit f754505 on this project's machine (8 cores). That run took 65 minutes of wall time, 3.5 of them in the tests. Up to twelve ngspice runs shared the eight cores while the lane and steering benches ran side by side, which raises every bench's CPU time against a quiet machine (the driver bench, whose circuit did not change, took 182 to 189 s a corner against 143 to 157 s in the run before). The budget gives each bench its share of about 250 CPU minutes for the whole of CI.
+Each bench prints its own CPU time as `cpu_s`, and the table under Results sums them for the named CI run. The shares of the whole of CI, about 250 CPU minutes, are these:
 
-| Bench | Runs in CI | CPU a run (s) | CPU in all (min) | Budget (min) |
-|---|---|---|---|---|
-| lane (model part, clock settling, lane) | 4 corners | 2350 to 2509 | 162.2 | 120 |
-| steering | 4 corners | 2253 to 2779 | 167.8 | 40 |
-| offset | 4 corners x 20 samples | 13.0 to 26.2 a sample | 24.6 | 24 |
-| driver | 4 corners | 182 to 189 | 12.3 | 12 |
-| driver fault rerun | 4 corners | 176 to 187 | 12.1 | 12 |
-| model (block runs, one build, training) | 4 corners | 229 to 239 | 15.7 | 12 |
-| model fault rerun | 4 corners | 212 to 226 | 14.5 | 12 |
-| logic, and its fault's rerun | once each | 89 and 66 | 2.6 | 10 with channel and flow |
-| channel | once | under 10 | 0.2 | |
-| sum | | | about 412 | 250 |
+| Bench | Budget (CPU min) |
+|---|---|
+| lane, with its block runs and model | 30 a corner |
+| steering | 10 a corner |
+| offset | 0.3 a sample |
+| driver, and its fault's rerun | 3 a corner each |
+| model, and its fault's rerun | 3 a corner each |
+| logic, channel and the flow | 10 in all |
 
-Within the lane bench each corner spent 237 to 256 s in its model part, 235 to 522 s in the clock settling run (one run at tt and ff_cold, two at ss_cold, three at ss_hot) and 1743 to 1962 s in the lane transient of 375 ns. The lane, steering and model benches are over their shares, which is listed in `signoff/pending`: the loop's slow, underdamped step response sets the length of every steering pair and of the settling runs at the slow corners, and the lane transient costs about 4.2 CPU s a simulated ns on a quiet machine. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+The lane, steering and model benches are over their shares, which is listed in `signoff/pending` with the attempts made. The logic flow is not in the sign-off configuration while its run cannot end inside its own time-out of 3000 s (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 

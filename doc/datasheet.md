@@ -101,16 +101,17 @@ Every row of the specification is judged by the `signoff` command at four corner
 | Part | Area (um2) | Source |
 |---|---|---|
 | pll_ring, drawn | 25,924 (217.9 um by 119.0 um) | extracted layout, `signoff run signoff/ring.toml` |
-| pll_loopfilter | 184,300 of MIM plates (272 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
+| pll_loopfilter | 18,000 of MIM plates (22.7 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
 | tx_replica compensation | 3,100 of MIM plate (4.7 pF) | estimated from the drawn size |
 | clk_receiver and four pll_xorpd coupling capacitors | 1,090 of MIM plates | estimated from the drawn sizes |
 | routed logic | LOGIC_AREA | routed core of the stock flow, `signoff sim signoff/hawserclock.toml flow` |
 
-The loop filter's integrating capacitor is the largest device of the slice. Its size puts the filter zero at 0.33 MHz, so the slow tail of a one-code step stays under 2 ps (Clock path PLL, Loop parameters).
-
 ## Plots
 
-| Plot | File |
-|---|---|
-| channel loss | doc/plots/channel_loss.png |
-| eye at the receive pins, tt and ss_hot | doc/plots/eye_tt.png, doc/plots/eye_ss_hot.png |
+| Plot | File | Source |
+|---|---|---|
+| channel loss | doc/plots/channel_loss.png | board model |
+| eyes at the receive pins, tt, ss_hot and ss_cold | doc/plots/eye_tt.png, doc/plots/eye_ss_hot.png, doc/plots/eye_ss_cold.png | lane bench of the named run, extracted ring |
+| bathtub at ss_cold | doc/plots/bathtub_ss_cold.png | link budget on a model run, estimate (doc/link-budget.md) |
+| training trace at tt | doc/plots/training_tt.png | model bench of the named run |
+| ring layout | doc/plots/ring_layout.png | GDS of `make layout` |

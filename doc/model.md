@@ -89,7 +89,7 @@ The charge pump passes the sum of the four currents to the filter at a gain of o
 
 V_C = V_C + I dt / C, V = V_C + I R,
 
-and both are held within plus or minus pump_limit_v, the swing of the charge pump. While hold is high, V is zero and V_C decays through R with the time constant R C. The circuit's second hold switch across the integrating capacitor empties it much faster (37% in 22 ns at tt), but the model keeps the slower decay. Hold stays high through the band search, four or more count windows of 2.56 us, so the loop is released from an empty capacitor either way. The ring then runs at
+and both are held within plus or minus pump_limit_v, the swing of the charge pump. While hold is high, V is zero and V_C decays through R with the time constant R C. The ring then runs at
 
 f = f_band + K V, within f_band (1 - ring_tune_low_pct / 100) to f_band (1 + ring_tune_high_pct / 100),
 

@@ -66,9 +66,11 @@ The common-mode feedback has no DC path between vcp and vcn. Each output drives 
 
 ### pll_loopfilter
 
-The filter is a series rppd resistor and cap_cmim capacitor between vcp and vcn, split as 0.9 kohm on each side of a 272 pF capacitor (36 plates of 70 um by 72 um, 181,000 um2). A 2.2 pF capacitor from each side to vss suppresses the detector ripple at 800 MHz and sets the common-mode pole, and the pump's common-mode loop needs that value. The capacitor is large because the zero (0.33 MHz) must lie far below the crossover (about 9 MHz at tt). The slow closed-loop pole near the zero leaves a tail of a phase step whose size is about the ratio of the two frequencies, and that tail must stay under 2 ps of a 39 ps step.
+The filter is a series rppd resistor and cap_cmim capacitor between vcp and vcn, split as 1.2 kohm on each side of a 22.7 pF capacitor (three plates of 70 um by 72 um). A 2.2 pF capacitor from each side to vss suppresses the detector ripple at 800 MHz and sets the common-mode pole, and the pump's common-mode loop needs that value. The zero lies at 2.9 MHz, and the closed loop's slow pole near it leaves a tail with a time constant of about 54 ns, which the lane's clock settling run outlasts.
 
-A transmission gate of kit devices shorts vcp to vcn while hold is high, which sets the ring to its band centre for the frequency count. A second gate of the same size shorts the integrating capacitor, because through the 1.8 kohm alone it would take about 490 ns to empty. In a development run at tt (filter alone, 0.54 V on the capacitor) it fell to 37% in 22 ns and to 5% in 58 ns.
+A transmission gate of kit devices shorts vcp to vcn while hold is high, which sets the ring to its band centre for the frequency count. The integrating capacitor then empties through the 2.4 kohm in a time constant of about 55 ns.
+
+A filter of 1.8 kohm and 272 pF was tried with the faster detector fold. It damped a one-code step far better in the steering bench, but its zero at 0.33 MHz leaves a tail with a time constant near 490 ns, and in the lane at ss_cold the lock phase still drifted by 36 ps over 350 ns after a settled clock run (Lane lock drift from the slow filter tail). It was taken back.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -100,25 +102,23 @@ A state with no unit on anywhere never comes from the decoder, and it must not b
 
 ## Loop parameters
 
-The loop gain is set by the detector gain, the filter and the ring gain. The charge pump passes the differential detector current to the filter at a gain of one. The filter is 1.8 kohm and 272 pF with 1.1 pF of differential ripple capacitance.
+The loop gain is set by the detector gain, the filter and the ring gain. The charge pump passes the differential detector current to the filter at a gain of one. The filter is 2.4 kohm and 22.7 pF with 1.1 pF of differential ripple capacitance.
 
 | Quantity | Value | Source |
 |---|---|---|
 | detector gain | 28.8 uA/rad (0.0725 uA/ps) at code 0, 0.0730 uA/ps over the 40 ps step of run (a) with the 1 um fold | pll_detector development run and run (a), tt |
 | detector path response | the pump current (mean over a period) reaches 18%, 59%, 85% and 95% of a 40 ps phase step 2.5, 3.75, 5 and 6.25 ns after it (17%, 55%, 81% and 88% after 3.75, 6.25, 10 and 12.5 ns with the 2 um fold) | development run (a), tt |
-| ring gain Kvco | 175 MHz/V at band 10 near vcp - vcn = 80 mV | steering tune runs and development run (b), tt |
+| ring gain Kvco | 175 MHz/V at band 10 near vcp - vcn = 80 mV | steering tune runs and development run (b), tt, schematic ring |
 | ring control path response | the ring frequency reaches about 63% of a 40 mV step 5 ns after it and 90% after 8 ns | development run (b), tt |
 | lag model | detector: 200 MHz pole and 1.7 ns (48 MHz and 2.0 ns with the 2 um fold), ring: 69 MHz pole and 1.4 ns, each fitted to its response with the period mean of the reading included | computed |
-| crossover, phase margin | 8.9 MHz, 62 degrees | computed with the lag model |
-| step overshoot and settle time within 2 ps | 6% and 55 ns computed, at most 1.1% and 35 to 48 ns in the steering bench at tt, ss_hot and ff_cold, 10% to 15% and 62 to 68 ns at ss_cold | computed, and steering bench of 2026-12-21 |
 
 Development run (a) is the deck of benches/pll_detector.spice with code 0 and the ring phase stepped from 625 ps to 665 ps at 20 ns, with the pump current read through the 0 V source across the filter and averaged over the period that ends at each time. Development run (b) is the ring alone with the steering bench's lane load at band 10, with vcp - vcn stepped from 80 mV to 120 mV at 14 ns. Both were run on 2026-12-21 at tt on the schematics.
 
-The computation takes the loop gain Kpd (R + 1/sC) in parallel with the differential ripple capacitance, times 2 pi Kvco / s, times the lag model. With the 2 um fold and the former filter (2.4 kohm, 22.7 pF) the same model gives 11.3 MHz, 29 degrees, 60% overshoot and 127 ns, against 61% to 68% and 125 to 136 ns measured at tt. The lag is about 20 degrees at 9 MHz, of which the ring pole and the delays take most, and the ring is not changed here.
+The computation takes the loop gain Kpd (R + 1/sC) in parallel with the differential ripple capacitance, times 2 pi Kvco / s, times the lag model. With the 2 um fold and this filter it gives 11.3 MHz, 29 degrees, 60% overshoot and 127 ns to settle within 2 ps, against 61% to 68% and 125 to 136 ns measured at tt. The 1 um fold takes most of the detector's lag away, and the combination of the 1 um fold with this filter was not computed or measured apart from the CI run (README, Results).
 
-Because the pump gain, the ring gain and the ripple capacitance are fixed, the resistor sets the crossover (about 4.9 MHz a kohm at tt) and the ripple pole with it. A crossover near 12 MHz (2.4 kohm) leaves about 50 degrees with this lag, which gives 18% or more computed overshoot at any capacitance up to 200 pF. At 1.8 kohm the margin is 62 degrees. The capacitor then decides the settle time, because the tail of a step that the zero leaves shrinks with the zero frequency. At 1.8 kohm the computed settle time falls from 97 ns at 150 pF to 55 ns at 272 pF, and at a 20% lower ring gain from 168 ns to 40 ns, so 272 pF was chosen with margin for the spread of the loop gain over the corners. At tt the steering bench read less overshoot than computed (under 1% against 6%), so the lag model is pessimistic there. At ss_cold the loop answers faster than at tt, passes its final phase by 10% to 15% and needs 62 to 68 ns to settle, so the aim of settling well inside 60 ns is met at three corners only. The ring gain and the detector gain at ss_cold were not measured.
+Because the pump gain, the ring gain and the ripple capacitance are fixed, the resistor sets the crossover (about 4.9 MHz a kohm at tt) and the ripple pole with it. At 1.8 kohm the computed margin with the 1 um fold is 62 degrees, and the capacitor then decides the settle time, because the tail of a step that the zero leaves shrinks with the zero frequency. A filter of 1.8 kohm and 272 pF gave at most 1.1% overshoot and 35 to 48 ns of settling at tt, ss_hot and ff_cold in the steering bench, and 10% to 15% and 62 to 68 ns at ss_cold (attempt 2 of pll_loop_damping). Its tail, with a time constant near 490 ns, is small against a step but not against the lane's rule that the lock phase stay within 5 ps of its final value, because the loop voltage that training predicts is never exact to the 0.2 mV that 5 ps over 350 ns asks of it. A zero between the two, near 1 to 1.5 MHz, is the next step, and it was not run.
 
-Hold shorts vcp to vcn and the integrating capacitor, so the ring sees its band centre at once and the capacitor empties in a time constant of about 22 ns.
+Hold shorts vcp to vcn, so the ring sees its band centre at once, and the integrating capacitor empties through the 2.4 kohm in a time constant of about 55 ns.
 
 ## Starting the loop near lock
 

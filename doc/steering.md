@@ -12,14 +12,14 @@ Pair 0-1 runs first, alone, because code 0's lock is the start of every other pa
 
 | Segment | Length (ns) |
 |---|---|
-| code 0 | 100 |
-| code 1 | 120 |
-| first code of every other pair | 60 |
-| second code of every other pair | 1.15 times the settle time of code 1, plus 20, within 50 to 140 |
+| code 0 | 150 |
+| code 1 | 200 |
+| first code of every other pair | 100 |
+| second code of every other pair | 1.15 times the settle time of code 1, plus 20, within 100 to 260 |
 
-The second code sets most of the cost, because the loop needs 35 to 43 ns at tt to settle a one-code step within 2 ps, and the reading window adds 20 ns. Code 1 is given 120 ns so that its settle time can be read at every corner, and the other pairs take their second segment from it with 15% margin for the spread between pairs. The first code of a pair starts within a few ps of its lock and settles within 30 ns of the start of its segment, of which the clamp holds the first 10 ns (see Start state), so it is given 60 ns. Code 0 starts from the quadrature estimate, some 25 ps from its lock, and is given 100 ns.
+The second code sets the cost, because the loop overshoots a one-code step by 59% to 72% and needs 125 ns at tt and 163 ns at ss_hot to settle within 2 ps. Code 1 is given 200 ns so that its settle time can be read at every corner, and the other pairs take their second segment from it with 15% margin for the spread between pairs. The first code of a pair starts within a few ps of its lock, but still moves by 2 to 3 ps for some 60 ns after the loop is let go (see Start state), so it is given 100 ns.
 
-A pair in which either code does not settle is run once more, with its first segment 40 ns longer or its second segment 1.3 times longer, and only the second run is reported. The figure `retries` counts these runs.
+A pair in which either code does not settle is run once more, with its first segment 60 ns longer or its second segment 1.3 times longer, and only the second run is reported. The figure `retries` counts these runs.
 
 ## Start state
 
@@ -28,7 +28,7 @@ Each pair starts from its own predicted state, computed in the same bench run. B
 1. Band. The ring with its loads runs alone for 16 ns at vcp = vcn = vdd/2, first in bands 0 and 15, then in the band that a linear period model predicts and its neighbours, until the band nearest 400 MHz is found.
 2. Held loop. The whole deck runs 24 ns at that band and code 0 with hold high. Its second half gives the pump's common mode, the phase of the pad crossings, the receiver delay and the ring frequency with the detectors on its phases.
 3. Control voltage. The ring alone runs 20 ns with vcp and vcn held by bench sources at the pump's common mode, first at vcp = vcn and then in secant steps on vcp - vcn. The detectors slow the ring, so the target is 400 MHz scaled by the ratio of the ring-alone frequency to the held frequency at vcp = vcn. The search stops within 0.2% of that target.
-4. Pair 0-1. Code 0 is placed 10 ps after the point where ph0 is a quarter period before the receiver output (the quadrature point of detector 0). Code 0 locks about 110 ps after that point, but a ring state taken from the ring-alone run starts about 100 ps later than placed, because the detectors change the shape of the loaded ring's waveforms. The ring phases are taken from the last control-voltage run and the filter is set to the tuned voltage. When code 0 does not settle, the pair is run once more with 40 ns more of code 0, and the bench stops if code 0 still does not settle.
+4. Pair 0-1. Code 0 is placed 10 ps after the point where ph0 is a quarter period before the receiver output (the quadrature point of detector 0). Code 0 locks about 110 ps after that point, but a ring state taken from the ring-alone run starts about 100 ps later than placed, because the detectors change the shape of the loaded ring's waveforms. The ring phases are taken from the last control-voltage run and the filter is set to the tuned voltage. When code 0 does not settle, the pair is run once more with 60 ns more of code 0, and the bench stops if code 0 still does not settle.
 5. Other pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps, plus a correction. The ring phases are set by `.ic` from the locked ring of code 0 in pair 0-1 at the point whose next ph0 crossing falls at that delay after the pads, and vcp, vcn and the filter's zero nodes to their means over the last 20 ns of code 0.
 
 Every pair run holds vcp and vcn at their start levels through 0.1 S for its first 10 ns, then lets the loop go within 0.5 ns. The detector outputs start from the operating point of one instant of the cycle, and without the clamp they pumped about 7 mV into the filter before reaching their cycle mean, which the loop took most of a 90 ns segment to ring out (see the failure notes).
@@ -60,80 +60,82 @@ Between pairs the lock phases come from separate runs. They are unwrapped to the
 | retries | pairs run a second time because a code did not settle |
 | band, common_mv, receiver_delay_ps, held_mhz, vdiff_400_mv | start-state search |
 | lock_vdiff_mv, lock_common_mv | vcp - vcn and the common mode at the lock of code 0 |
-| runs, simulated_ns, cpu_s | ngspice runs, simulated time and CPU time summed, printed also when the bench stops |
+| runs, simulated_ns, cpu_s | ngspice runs, simulated time and CPU time summed |
 
 The measurement is in hawserclock/steering.py, tested in tests/test_steering.py with synthetic traces of known steps and overshoot.
 
 ## Results
 
-The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/loop/C_a2` of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, on the schematic netlists of every block (the ring not yet extracted), with the detector fold at 8u/1u and the loop filter at 1.8 kohm and 272 pF. Every figure is from the transistor-level schematic simulation, and each code was read over the 20 ns that closed its segment. One corner ran at a time, with up to two ngspice runs at once.
+The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/h3b/C` of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, on the schematic netlists of every block (the ring not yet extracted), with the charge pump and detector as resized for headroom on that day. Every figure is from the transistor-level schematic simulation, and each code was read over the 20 ns that closed its segment. Two corners ran at a time, each with up to two ngspice runs at once.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| span_ps | 2469.1 | 2470.4 | 2456.7 | 2467.3 | 2420 to 2500 |
-| largest_step_ps | 45.0 | 46.9 | 36.8 | 44.4 | at most 80 |
-| least_step_ps | 42.5 | 41.6 | 33.0 | 42.8 | at least 1 |
-| largest_overshoot_pct | 0.9 | 0.9 | 14.5 | 1.1 |  |
-| latest_settle_ns | 42.6 | 47.7 | 67.7 | 45.0 |  |
+| span_ps | 2461.9 | 2462.7 | 2459.7 | 2463.4 | 2420 to 2500 |
+| largest_step_ps | 39.5 | 42.2 | 40.2 | 40.3 | at most 80 |
+| least_step_ps | 36.7 | 37.5 | 35.2 | 38.7 | at least 1 |
+| largest_overshoot_pct | 68.5 | 72.4 | 66.9 | 59.0 |  |
+| latest_settle_ns | 136.3 | 163.7 | 139.3 | 93.5 |  |
 | band | 10 | 6 | 6 | 15 |  |
-| vdiff_400_mv | 77.8 | 116.7 | 34.5 | 76.9 |  |
-| lock_vdiff_mv | 82.1 | 121.5 | 30.7 | 79.6 |  |
-| step_segment_ns | 69.0 | 74.9 | 97.8 | 71.7 |  |
-| retries | 0 | 0 | 0 | 0 |  |
-| runs | 18 | 18 | 17 | 15 |  |
-| simulated_ns | 1303 | 1344 | 1489 | 1274 |  |
-| cpu_s | 1055 | 1300 | 1431 | 1580 | 600 in the run budget |
+| vdiff_400_mv | 79.8 | 120.0 | 38.6 | 78.1 |  |
+| lock_vdiff_mv | 82.0 | 121.5 | 30.7 | 79.6 |  |
+| step_segment_ns | 163.8 | 207.1 | 166.9 | 114.8 |  |
+| retries | 0 | 0 | 1 | 0 |  |
+| runs | 18 | 18 | 18 | 15 |  |
+| simulated_ns | 2377 | 2680 | 2792 | 1986 |  |
+| cpu_s | 1945 | 2250 | 2243 | 1801 | 600 in the run budget |
 
 | Pair at tt | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
 |---|---|---|---|---|---|
-| 0-1 | 44.2 | 60.1, 42.6 | 0.76, 0.24 | 0.5 | -26.9 |
-| 6-7 | 45.0 | 29.9, 37.3 | 0.53, 0.42 | 0.4 | 6.2 |
-| 16-17 | 42.7 | 29.5, 36.9 | 0.60, 0.25 | 0.6 | 6.5 |
-| 22-23 | 45.0 | 6.8, 36.7 | 0.74, 0.32 | 0.5 | 1.9 |
-| 32-33 | 42.9 | 6.4, 38.8 | 0.64, 0.38 | 0.6 | 1.3 |
-| 38-39 | 45.0 | 3.6, 36.1 | 0.62, 0.44 | 0.9 | 0.6 |
-| 56-57 | 42.5 | 27.9, 35.4 | 0.46, 0.30 | 0.7 | -4.9 |
-| 62-63 | 44.9 | 15.2, 37.6 | 0.59, 0.42 | 0.7 | -2.7 |
+| 0-1 | 38.6 | 65.1, 125.1 | 0.12, 0.25 | 61.1 | -1.7 |
+| 6-7 | 39.5 | 59.9, 132.3 | 1.15, 0.18 | 66.5 | 4.2 |
+| 16-17 | 37.5 | 44.5, 129.4 | 0.63, 0.10 | 65.6 | 4.2 |
+| 22-23 | 38.8 | 41.7, 131.7 | 1.12, 0.05 | 66.3 | 2.6 |
+| 32-33 | 36.7 | 71.3, 136.3 | 0.73, 0.60 | 68.5 | 1.4 |
+| 38-39 | 38.9 | 41.1, 131.1 | 1.05, 0.19 | 66.3 | 1.0 |
+| 56-57 | 36.9 | 70.4, 130.4 | 0.98, 0.23 | 65.9 | -4.9 |
+| 62-63 | 38.9 | 42.7, 130.1 | 1.09, 0.20 | 66.2 | -2.2 |
 
 | Pair at ss_hot | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
 |---|---|---|---|---|---|
-| 0-1 | 43.9 | 70.3, 47.7 | 0.67, 0.41 | 0.9 | -37.7 |
-| 6-7 | 46.5 | 27.5, 42.5 | 0.47, 0.25 | 0.3 | 4.7 |
-| 16-17 | 42.5 | 32.1, 44.6 | 0.54, 0.14 | 0.2 | 6.5 |
-| 22-23 | 46.9 | 4.4, 44.4 | 0.16, 0.24 | 0.4 | 1.1 |
-| 32-33 | 43.0 | 9.0, 44.0 | 0.23, 0.13 | 0.2 | 2.2 |
-| 38-39 | 46.9 | 3.8, 43.7 | 0.13, 0.24 | 0.4 | 0.5 |
-| 56-57 | 41.6 | 30.6, 43.0 | 0.52, 0.16 | 0.2 | -3.4 |
-| 62-63 | 45.8 | 30.3, 42.8 | 0.51, 0.27 | 0.4 | -3.3 |
+| 0-1 | 37.5 | 77.7, 162.7 | 0.09, 0.34 | 72.0 | -7.4 |
+| 6-7 | 41.8 | 72.5, 162.5 | 0.52, 0.65 | 72.4 | 1.5 |
+| 16-17 | 38.7 | 64.6, 162.1 | 0.65, 0.61 | 69.9 | 3.2 |
+| 22-23 | 42.0 | 64.4, 161.8 | 0.94, 0.68 | 70.4 | 1.7 |
+| 32-33 | 38.6 | 59.0, 161.4 | 0.87, 0.57 | 68.9 | 2.4 |
+| 38-39 | 42.2 | 66.2, 163.7 | 0.88, 0.68 | 70.4 | 0.5 |
+| 56-57 | 38.1 | 58.0, 160.5 | 0.91, 0.58 | 69.9 | -4.0 |
+| 62-63 | 41.7 | 65.3, 162.8 | 0.78, 0.66 | 71.4 | -3.3 |
 
 | Pair at ss_cold | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
 |---|---|---|---|---|---|
-| 0-1 | 33.0 | 62.7, 67.7 | 0.66, 0.65 | 14.5 | 20.2 |
-| 6-7 | 36.0 | 27.5, 64.9 | 0.57, 0.65 | 11.5 | 4.9 |
-| 16-17 | 34.0 | 19.6, 62.1 | 0.67, 0.67 | 10.7 | 4.4 |
-| 22-23 | 36.8 | 14.4, 64.3 | 0.70, 0.64 | 11.0 | 3.2 |
-| 32-33 | 34.4 | 4.0, 63.9 | 0.76, 0.73 | 10.4 | 0.8 |
-| 38-39 | 36.7 | 6.2, 66.2 | 0.67, 0.71 | 11.0 | 1.0 |
-| 56-57 | 33.2 | 35.5, 63.0 | 1.38, 0.76 | 10.7 | -6.6 |
-| 62-63 | 35.6 | 25.3, 65.3 | 1.02, 0.74 | 11.8 | -2.9 |
+| 0-1 | 35.2 | 135.2, 127.7 | 0.88, 0.33 | 66.9 | -6.8 |
+| 6-7 | 40.2 | 67.5, 137.5 | 0.49, 0.35 | 65.7 | 3.9 |
+| 16-17 | 36.3 | 57.1, 134.6 | 0.87, 0.28 | 66.2 | 4.8 |
+| 22-23 | 39.7 | 51.9, 139.3 | 0.86, 0.26 | 65.3 | 4.0 |
+| 32-33 | 35.9 | 34.0, 134.0 | 0.50, 0.32 | 65.6 | 2.4 |
+| 38-39 | 39.6 | 51.3, 138.7 | 0.77, 0.33 | 65.4 | 1.4 |
+| 56-57 | 35.5 | 40.6, 138.0 | 0.51, 0.30 | 66.5 | -6.1 |
+| 62-63 | 39.5 | 52.8, 137.8 | 0.76, 0.26 | 66.1 | -3.2 |
 
 | Pair at ff_cold | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
 |---|---|---|---|---|---|
-| 0-1 | 44.4 | 52.5, 45.0 | 0.65, 0.48 | 1.1 | -16.2 |
-| 6-7 | 43.0 | 19.8, 37.2 | 0.59, 0.38 | 0.9 | 2.4 |
-| 16-17 | 42.8 | 4.4, 36.8 | 0.55, 0.48 | 0.8 | -0.5 |
-| 22-23 | 43.0 | 4.1, 36.6 | 0.59, 0.51 | 0.9 | 0.4 |
-| 32-33 | 42.9 | 3.7, 36.2 | 0.52, 0.43 | 0.6 | -1.0 |
-| 38-39 | 43.2 | 13.5, 36.0 | 0.53, 0.47 | 1.1 | 1.7 |
-| 56-57 | 42.8 | 2.8, 37.8 | 0.41, 0.40 | 0.8 | -1.0 |
-| 62-63 | 43.1 | 2.6, 37.5 | 0.35, 0.35 | 0.8 | 0.7 |
+| 0-1 | 38.7 | 62.5, 82.4 | 0.41, 0.26 | 59.0 | -1.2 |
+| 6-7 | 40.2 | 39.7, 89.7 | 0.57, 0.66 | 53.8 | 1.4 |
+| 16-17 | 39.9 | 29.4, 91.8 | 0.31, 0.76 | 53.5 | -2.5 |
+| 22-23 | 40.2 | 39.1, 89.1 | 0.37, 0.70 | 54.3 | 0.7 |
+| 32-33 | 39.8 | 28.7, 88.7 | 0.50, 0.47 | 53.5 | -1.4 |
+| 38-39 | 40.3 | 46.0, 93.5 | 0.63, 0.64 | 54.2 | 1.9 |
+| 56-57 | 39.8 | 32.8, 90.3 | 0.57, 1.19 | 53.6 | -1.5 |
+| 62-63 | 40.2 | 40.1, 92.5 | 0.63, 0.76 | 53.8 | 1.2 |
 
-Every step is forward and between 33.0 and 46.9 ps, and the span lies within 10 ps of nominal at every corner. At tt, ss_hot and ff_cold the sampled steps (42.5 to 46.9 ps) are longer than nominal, so the steps inside the sectors that are not sampled must be shorter, and at ss_cold they are shorter (33.0 to 36.8 ps). With the 2 um fold and the former filter the same pairs read 35.2 to 42.2 ps. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), by up to 2.4 ps at tt, 4.4 ps at ss_hot and 3.0 ps at ss_cold. At ff_cold it is shorter by under 0.4 ps in three sectors and longer by 1.4 ps in sector 0. Every pair settled in its first run.
+Every step is forward and between 35.2 and 42.2 ps, and the span lies within 3 ps of nominal at every corner. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), by 0.3 to 1.5 ps at ff_cold, 0.9 to 2.2 ps at tt and 3.3 to 5.0 ps at the two ss corners. Every pair settled in its first run except pair 0-1 at ss_cold (see below).
 
-A one-code step overshoots by at most 1.1% at tt, ss_hot and ff_cold and settles within 2 ps 35 to 48 ns after the step. At ss_cold the loop answers faster, passes its final phase by 10% to 15% about 40 ns after the step and settles 62 to 68 ns after it. In the pairs after 0-1 the reading window of the latest second code opened 10.2 ns after it settled at tt, 10.3 ns at ss_hot, 11.6 ns at ss_cold and 13.9 ns at ff_cold.
+The loop overshoots a one-code step by 54% to 72%, most at ss_hot, and settles within 2 ps 82 to 94 ns after the step at ff_cold, 125 to 136 ns at tt, 128 to 139 ns at ss_cold and 160 to 164 ns at ss_hot. The reading window of the latest second code opened 7.5 ns after it settled at tt, 23.4 ns at ss_hot, 7.6 ns at ss_cold and only 1.3 ns at ff_cold (code 39). A code that settles later than its window opens gives no figure in the first run and is run again with a longer segment.
+
+At ss_cold code 0 still moved by 2.16 ps in the last 20 ns of its 150 ns segment, so pair 0-1 was run again with 210 ns of code 0, in which code 0 settled after 135.2 ns. The control-voltage search had ended at 38.6 mV of vcp - vcn while the loop locked at 30.7 mV, so code 0 started with the ring fast and swung by 63 ps before it settled. An earlier run of the same command on the same day, before pair 0-1 could be repeated, stopped there with the other seven pairs settled.
 
 ## Cost
 
-A corner cost 1055 to 1580 CPU seconds in 1274 to 1489 ns of simulation, against 1801 to 2250 CPU seconds and 1986 to 2792 ns with the former loop, and still about twice the 600 CPU seconds a corner in the run budget. The runs averaged 0.81 CPU seconds a simulated ns at tt, which ran first, and 0.96 to 1.24 at the later corners, which ran while the load average of the machine stood near ten on eight cores. The start state simulates about 180 ns, mostly of the ring alone, and pair 0-1 220 ns. Each other pair takes 60 ns of its first code and 69 to 98 ns of its second, which is the settle time of code 1 with 15% margin plus the 20 ns window. Within 600 CPU seconds the seven later pairs would have about 50 ns each, which the settle time of 35 to 68 ns and the two 20 ns windows do not allow.
+A corner cost 1801 to 2250 CPU seconds in 1986 to 2792 ns of simulation, three to four times the 600 CPU seconds a corner in the run budget. The repeat of pair 0-1 at ss_cold added 410 ns. The runs averaged 0.80 to 0.91 CPU seconds a simulated ns, and the start state simulates at most 180 ns, mostly of the ring alone. The pairs take 2200 ns at tt, which the loop sets. The second code needs its settle time plus the 20 ns window, and the first code about 100 ns, because it still moves by a few ps after the clamp is let go. Within 600 CPU seconds the eight pairs would have about 65 ns each, which asks for a loop that settles a one-code step within 2 ps in some 25 ns.
 
-With one corner at a time and two pairs side by side a corner took 13.0 minutes of wall time at tt, 15.8 at ss_hot, 19.1 at ss_cold and 18.6 at ff_cold. A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.
+With two pairs side by side a corner took 20.4 minutes of wall time at ff_cold, 21.9 at tt, 24.7 at ss_hot and 27.3 at ss_cold. A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.

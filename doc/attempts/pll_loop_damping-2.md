@@ -14,3 +14,5 @@ Figure: the steering bench at four corners, with the eight one-code steps of eac
 The filter before it overshot by 59% to 72% and settled 82 to 164 ns after the step. Every steering row stays met. The aim of at most about 10% overshoot and settling well inside 60 ns is met at tt, ss_hot and ff_cold. At ss_cold the loop answers faster than at the other corners, passes its final phase by 10% to 15% and settles 62 to 68 ns after the step. Neither the ring gain nor the detector gain was measured at ss_cold, so the cause of the higher loop gain there is open. The detector curve bench with the loop open (`signoff sim signoff/hawserclock.toml pll_detector --corner tt`, same day, schematic, 1364 CPU s) gave one-code steps of 38.5 to 39.9 ps over codes 63 to 9 and 14 to 16 with the 8u/1u fold, against 38.4 to 42.3 ps with the 16u/2u fold, so the detector's code scaling is kept. Why the sampled closed-loop steps read 42.5 to 46.9 ps at three corners, against 35.2 to 42.2 ps before, is open.
 
 Run: `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/loop/C_a2`, 2026-12-21, schematic, tt first and then ss_hot, ss_cold and ff_cold, one corner at a time with up to two ngspice runs at once. The detector step response is development run (a) at tt on the same day.
+
+Taken back: in the lane at ss_cold the filter's slow tail, with a time constant near 490 ns, left the lock phase drifting by 36 ps over the 350 ns run after a settled clock run, so too few words were compared (the failure note "Lane lock drift from the slow filter tail"). The filter is back at 2.4 kohm and 22.7 pF, with the 8u/1u fold kept. This also explains part of the larger closed-loop steps above, because each pair was read while its tail still moved.
