@@ -193,9 +193,9 @@ def control(stop, probes, output, step="20p", after=()):
         ".option klu",
         # 21% less transient cpu than 1e-3 on a lane slice (Lane transient cost, Setting for the bench)
         ".option reltol=2e-3",
-        # 1 pA a volt from every node to ground lets gmin stepping reach the first operating point at ss_cold,
-        # where every method failed with the ring and the loop filter set by .ic
-        ".option rshunt=1e12",
+        # 100 pA a volt from every node to ground lets gmin stepping reach the first operating point with the
+        # pll set by .ic; 1 pA a volt was enough at ss_cold on the schematic ring, not at tt on the extracted one
+        ".option rshunt=1e10",
         ".control",
         "set num_threads=1",
         *([wrap("save all " + " ".join(devices))] if devices else []),
