@@ -149,8 +149,9 @@ def rows(config, folder, pending):
         if bench == "lane":
             bits = sorted({int(count) for samples in values.get("prbs_bits", {}).values() for count, _ in samples})
             if not bits:
-                fail("lane rows without prbs_bits")
-            simulated = simulated.format(bits=f"{bits[0]}" if len(bits) == 1 else f"{bits[0]} to {bits[-1]}")
+                simulated = simulated.format(bits="the")
+            else:
+                simulated = simulated.format(bits=f"{bits[0]}" if len(bits) == 1 else f"{bits[0]} to {bits[-1]}")
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) +
                      f" | {source(name, bench, netlists) if statuses else ''} | {simulated} | {status} |")
     return lines

@@ -57,7 +57,70 @@ Sources: schematic means hand-written SPICE with the kit's models and estimated 
 The table below and the full table of the datasheet (doc/datasheet.md, Results), with every corner, source and the bits simulated, are written by `scripts/datasheet_tables.py` from the named run.
 
 <!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
+
+Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), read from the values of its hawserclock configuration; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane figures are given below the table. Worst value over the corners of each row.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| channel_loss | 5 to 5.5 dB | 5.252 | tt | met |
+| driver_swing | 360 to 440 mVppd | 413 | ff_cold | met |
+| deemphasis_zero | -0.2 to 0.2 dB | 0.007 | ss_hot | met |
+| deemphasis_range | at least 6 dB | 24.06 | ff_cold | met |
+| deemphasis_monotonic | at least 0.05 dB | 0.55 | ss_cold | met |
+| deemphasis_stretch | at least 9 dB | 24.06 | ff_cold | stretch, met |
+| offset | at most 18 mV | 15.28 | ff_cold | met |
+| steering_span | 2420 to 2500 ps | | | not measured |
+| steering_step | at most 80 ps | | | not measured |
+| steering_monotonic | at least 1 ps | | | not measured |
+| prbs_typical | at most 0 | | | not measured |
+| prbs_bits_typical | at least 254 | | | not measured |
+| prbs | at most 0 | | | not measured |
+| prbs_bits | at least 254 | | | not measured |
+| eye_height | at least 80 mVppd | | | not measured |
+| eye_width | at least 0.55 UI | | | not measured |
+| energy | at most 70 pJ/bit | | | not measured |
+| model_eye_height | at most 20 % | | | not measured |
+| model_eye_width | at most 20 % | | | not measured |
+| training_time | at most 150 us | 106.8 | ss_cold | met |
+| wake_time | at most 1 us | 0.32 | tt | stretch, met |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_cases | at least 3 | 14 | tt | met |
+| reset_unknowns | at most 0 | 0 | tt | met |
+| setup_slack | at least 0 ns | | | pending |
+| hold_slack | at least 0 ns | | | pending |
+| route_violations | at most 0 | | | pending |
+| logic_area | printed | | | not measured |
+| ring_phase_spacing | at most 10 ps | | | not measured |
+
+CPU time of the same run, from the cpu_s line that every bench prints:
+
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| hawserclock: driver, fault rerun | 2 | 228 to 238 | 7.8 |
+| hawserclock: model, fault rerun | 2 | 253 to 273 | 8.8 |
+| hawserclock: logic, fault rerun | 1 | 69 | 1.1 |
+| hawserclock: driver | 4 | 216 to 236 | 15.1 |
+| hawserclock: lane | 3 | 3052 to 3189 | 156.4 |
+| hawserclock: logic | 1 | 92 | 1.5 |
+| hawserclock: model | 4 | 230 to 277 | 16.7 |
+| hawserclock: offset | 80 | 15 to 29 | 29.7 |
+| hawserclock: steering | 4 | 2276 to 4372 | 253.7 |
+| sum | | | 490.8 |
+
 <!-- end of short results -->
+
+Where a bench failed at one corner, that run gave no value for its rows, so the table leaves them blank. The benches' own logs of the same run give these figures (transistors, extracted ring):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lane errors, bits compared | failed first operating point | 0 in 268 | 0 in 256 | 0 in 268 |
+| eye height (mVppd), width (UI) | | 220.3, 0.963 | 230.1, 0.946 | 243.1, 0.957 |
+| steering span (ps) | 2463.8 | 2464.0 | 2469.9 | stopped after code 1 |
+| steering steps, largest and least (ps) | 40.7, 38.3 | 41.9, 38.3 | 43.1, 39.2 | |
+| one-code step overshoot (%), settle within 2 ps (ns) | 39.2, 75.1 | 40.8, 80.2 | 33.8, 60.5 | |
+| trained band, steer, de-emphasis (model) | 8, 32, 4 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
+
+The drawn ring's own configuration passed DRC, LVS, its row (worst phase-spacing error 2.81 ps at ss_hot) and its planted fault in the development run of 2026-12-21 recorded in doc/ring.md. It had not run in this CI run when these figures were read.
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 

@@ -94,6 +94,60 @@ The Logic document gives every field in full, with the sequencer's states, time-
 Every row of the specification is judged by the `signoff` command at four corners unless the row names its own. Schematic means hand-written SPICE on the kit's models with estimated wire loads, extracted means the drawn ring's extracted netlist in place of its schematic, and model means the real-number model with parameters from block simulations of the same corner in the same run. Transistor runs are noiseless and their bench clocks carry no jitter, so they give no error rate, and their eye width is an upper bound. Error rates come only from the link budget, as estimates (Link budget).
 
 <!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
+
+Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), read from the values of its hawserclock configuration; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane figures are given below the table.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
+|---|---|---|---|---|---|---|---|---|
+| channel_loss | 5 to 5.5 dB | 5.252 |  |  |  | schematic | AC sweep of the board model | met |
+| driver_swing | 360 to 440 mVppd | 404.5 | 394.5 | 396.7 | 413 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_zero | -0.2 to 0.2 dB | 0.003 | 0.007 | 0.007 | 0.002 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_range | at least 6 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_monotonic | at least 0.05 dB | 0.553 | 0.553 | 0.55 | 0.556 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_stretch | at least 9 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | 154 UI a corner, 16 de-emphasis codes | stretch, met |
+| offset | at most 18 mV | 11.05 | 7.23 | 6.91 | 15.28 | schematic | 20 mismatch samples, one slow ramp each | met |
+| steering_span | 2420 to 2500 ps |  |  |  |  |  | eight code pairs of the clock path a corner | not measured |
+| steering_step | at most 80 ps |  |  |  |  |  | eight code pairs of the clock path a corner | not measured |
+| steering_monotonic | at least 1 ps |  |  |  |  |  | eight code pairs of the clock path a corner | not measured |
+| prbs_typical | at most 0 |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| prbs_bits_typical | at least 254 |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| prbs | at most 0 |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| prbs_bits | at least 254 |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| eye_height | at least 80 mVppd |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| eye_width | at least 0.55 UI |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| energy | at most 70 pJ/bit |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| model_eye_height | at most 20 % |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| model_eye_width | at most 20 % |  |  |  |  |  | the bits compared a corner after settling | not measured |
+| training_time | at most 150 us | 102.8 | 103.4 | 106.8 | 106.3 | model, parameters from schematic block runs | one training from a wrong band, eye over 1024 bits a lane | met |
+| wake_time | at most 1 us | 0.32 | 0.32 | 0.32 | 0.32 | model, parameters from schematic block runs | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
+| logic_bench | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
+| logic_cases | at least 3 | 14 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
+| reset_unknowns | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
+| setup_slack | at least 0 ns |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
+| hold_slack | at least 0 ns |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
+| route_violations | at most 0 |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
+| logic_area | printed |  |  |  |  |  | one run of the stock flow, slow and fast corners | not measured |
+| ring_phase_spacing | at most 10 ps |  |  |  |  |  | ring with its lane loads, 12 ns settled a corner | not measured |
+
+### Energy per bit at tt
+
+Energy breakdown: not in this run's lane log at tt.
+
+### CPU time of the run
+
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| hawserclock: driver, fault rerun | 2 | 228 to 238 | 7.8 |
+| hawserclock: model, fault rerun | 2 | 253 to 273 | 8.8 |
+| hawserclock: logic, fault rerun | 1 | 69 | 1.1 |
+| hawserclock: driver | 4 | 216 to 236 | 15.1 |
+| hawserclock: lane | 3 | 3052 to 3189 | 156.4 |
+| hawserclock: logic | 1 | 92 | 1.5 |
+| hawserclock: model | 4 | 230 to 277 | 16.7 |
+| hawserclock: offset | 80 | 15 to 29 | 29.7 |
+| hawserclock: steering | 4 | 2276 to 4372 | 253.7 |
+| sum | | | 490.8 |
+
 <!-- end of results -->
 
 ## Area
