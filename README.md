@@ -58,7 +58,7 @@ The table below and the full table of the datasheet (doc/datasheet.md, Results),
 
 <!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), read from the values of its hawserclock configuration; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane figures are given below the table. Worst value over the corners of each row.
+Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 minutes of wall time, SIGNOFF FAIL for hawserclock and SIGNOFF PASS for ring; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane and steering figures are given below the table. Worst value over the corners of each row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -90,14 +90,14 @@ Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), read f
 | hold_slack | at least 0 ns | | | pending |
 | route_violations | at most 0 | | | pending |
 | logic_area | printed | | | not measured |
-| ring_phase_spacing | at most 10 ps | | | not measured |
+| ring_phase_spacing | at most 10 ps | 2.811 | ss_hot | met |
 
 CPU time of the same run, from the cpu_s line that every bench prints:
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 2 | 228 to 238 | 7.8 |
-| hawserclock: model, fault rerun | 2 | 253 to 273 | 8.8 |
+| hawserclock: driver, fault rerun | 4 | 228 to 238 | 15.4 |
+| hawserclock: model, fault rerun | 4 | 253 to 318 | 18.7 |
 | hawserclock: logic, fault rerun | 1 | 69 | 1.1 |
 | hawserclock: driver | 4 | 216 to 236 | 15.1 |
 | hawserclock: lane | 3 | 3052 to 3189 | 156.4 |
@@ -105,7 +105,8 @@ CPU time of the same run, from the cpu_s line that every bench prints:
 | hawserclock: model | 4 | 230 to 277 | 16.7 |
 | hawserclock: offset | 80 | 15 to 29 | 29.7 |
 | hawserclock: steering | 4 | 2276 to 4372 | 253.7 |
-| sum | | | 490.8 |
+| ring: ring | 4 | 161 to 168 | 11.0 |
+| sum | | | 519.3 |
 
 <!-- end of short results -->
 
@@ -120,7 +121,7 @@ Where a bench failed at one corner, that run gave no value for its rows, so the 
 | one-code step overshoot (%), settle within 2 ps (ns) | 39.2, 75.1 | 40.8, 80.2 | 33.8, 60.5 | |
 | trained band, steer, de-emphasis (model) | 8, 32, 4 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
 
-The drawn ring's own configuration passed DRC, LVS, its row (worst phase-spacing error 2.81 ps at ss_hot) and its planted fault in the development run of 2026-12-21 recorded in doc/ring.md. It had not run in this CI run when these figures were read.
+In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught.
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 

@@ -95,7 +95,7 @@ Every row of the specification is judged by the `signoff` command at four corner
 
 <!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), read from the values of its hawserclock configuration; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane figures are given below the table.
+Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 minutes of wall time, SIGNOFF FAIL for hawserclock and SIGNOFF PASS for ring; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane and steering figures are given below the table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), read f
 | hold_slack | at least 0 ns |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
 | route_violations | at most 0 |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
 | logic_area | printed |  |  |  |  |  | one run of the stock flow, slow and fast corners | not measured |
-| ring_phase_spacing | at most 10 ps |  |  |  |  |  | ring with its lane loads, 12 ns settled a corner | not measured |
+| ring_phase_spacing | at most 10 ps | 0.9972 | 2.811 | 2.543 | 0.3545 | extracted ring | ring with its lane loads, 12 ns settled a corner | met |
 
 ### Energy per bit at tt
 
@@ -137,8 +137,8 @@ Energy breakdown: not in this run's lane log at tt.
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 2 | 228 to 238 | 7.8 |
-| hawserclock: model, fault rerun | 2 | 253 to 273 | 8.8 |
+| hawserclock: driver, fault rerun | 4 | 228 to 238 | 15.4 |
+| hawserclock: model, fault rerun | 4 | 253 to 318 | 18.7 |
 | hawserclock: logic, fault rerun | 1 | 69 | 1.1 |
 | hawserclock: driver | 4 | 216 to 236 | 15.1 |
 | hawserclock: lane | 3 | 3052 to 3189 | 156.4 |
@@ -146,7 +146,8 @@ Energy breakdown: not in this run's lane log at tt.
 | hawserclock: model | 4 | 230 to 277 | 16.7 |
 | hawserclock: offset | 80 | 15 to 29 | 29.7 |
 | hawserclock: steering | 4 | 2276 to 4372 | 253.7 |
-| sum | | | 490.8 |
+| ring: ring | 4 | 161 to 168 | 11.0 |
+| sum | | | 519.3 |
 
 <!-- end of results -->
 
