@@ -166,7 +166,8 @@ Energy breakdown: not in this run's lane log at tt.
 | Plot | File | Source |
 |---|---|---|
 | channel loss | doc/plots/channel_loss.png | board model |
-| eyes at the receive pins, tt, ss_hot and ss_cold | doc/plots/eye_tt.png, doc/plots/eye_ss_hot.png, doc/plots/eye_ss_cold.png | lane bench of the named run, extracted ring |
+| eyes at the receive pins, ss_hot and ss_cold | doc/plots/eye_ss_hot.png, doc/plots/eye_ss_cold.png | lane bench of the CI run on commit 7aa0cbb, extracted ring, 268 and 256 bits |
+| eye at the receive pins, tt | doc/plots/eye_tt.png | lane bench of the CI run on commit f754505, schematic ring, 280 bits (the tt lane of the later run failed its operating point) |
 | bathtub at ss_cold | doc/plots/bathtub_ss_cold.png | link budget on a model run, estimate (doc/link-budget.md) |
-| training trace at tt | doc/plots/training_tt.png | model bench of the named run |
+| training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 7aa0cbb |
 | ring layout | doc/plots/ring_layout.png | GDS of `make layout` |
