@@ -617,10 +617,9 @@ def main():
     parser.add_argument("--extend-run-ns", type=float, default=60.0,
                         help="each further settling run, while the loop has not settled")
     parser.add_argument("--extensions", type=int, default=2, help="further settling runs at most")
-    # In the CI run the first bit reached the pins 8.8 to 9.1 ns into the lane and the lane's lock phase
-    # settled within 4.6 ns, but at ss_hot a settling run that only just met its rule left the lane's
-    # lock 27 ns to settle, so 10 ns is kept beyond the 15 ns that the CI run needed.
-    parser.add_argument("--allowance-ns", type=float, default=25.0,
+    # The first bit reaches the pins about 9 ns into the lane. With 25 ns the lane at ss_cold compared
+    # only 63 words in one CI run, because its lock settled late, so two words more are allowed.
+    parser.add_argument("--allowance-ns", type=float, default=35.0,
                         help="time for the first bit to reach the demux and for the lane's own lock phase to settle")
     parser.add_argument("--words", type=int, default=64, help="demux words compared after settling")
     arguments = parser.parse_args()

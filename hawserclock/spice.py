@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hawserclock.fingers import FingerError, simulation_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -68,16 +70,30 @@ class Corner:
             raise BenchError("not in the netlist: " + " ".join(missing))
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ.get("SIGNOFF_CORNER", "unknown")
+        self.simulated = self.cells
+        if os.environ.get("SIGNOFF_DIR"):
+            self.simulated = merged_netlist(self.cells, os.environ["SIGNOFF_DIR"])
 
     def includes(self, *files):
         """Header, cells and kit, then project files given relative to the repository."""
-        lines = [f".include {self.header}", f".include {self.cells}", f".include {self.kit}"]
+        lines = [f".include {self.header}", f".include {self.simulated}", f".include {self.kit}"]
         for name in files:
             path = ROOT / name
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
             lines.append(f".include {path}")
         return lines
+
+
+def merged_netlist(cells, folder):
+    """The netlist that ngspice reads, with the extracted fingers of a device merged."""
+    try:
+        path, before, after = simulation_netlist(cells, folder)
+    except FingerError as failure:
+        raise BenchError(f"{cells}: {failure}") from None
+    # a note, not a figure, so that no row reads it
+    print(f"netlist: {before} plain MOS lines given to ngspice as {after}, parallel fingers merged", flush=True)
+    return path
 
 
 def run(folder, name, deck):

@@ -183,6 +183,12 @@ The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at v
 
 The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 661 wiring capacitors. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine.
 
+### Simulating the extracted ring
+
+Magic extracts every finger as a device of its own, so the drawn ring reaches ngspice as 680 MOS lines against about 100 in the schematic, where the fingers are one line with `m` or `ng`. The command benches (lane, steering, model and ring) therefore give ngspice a copy of the corner's netlist in their run folder in which fingers that share model, gate, bulk, both channel nets, W and L are one device with their summed `m`. The merged device carries the m-weighted mean junction area and perimeter of each side, taken with every finger's drain on the same net, so its current, charge and junction capacitance are those of the fingers together. The wiring capacitors are kept as extracted. `hawserclock/fingers.py` does this and is tested in `tests/test_fingers.py`. Each bench prints the number of MOS lines before and after.
+
+In the band deck at tt, band 8, 21 ns, on 2026-12-21, the merged netlist gave 406.968 MHz against 406.968 MHz from the netlist as extracted, with the last ph0 crossing 0.0005 ps apart, for 28.0 s of ngspice CPU against 93.9 s.
+
 ## Slicer clock converter
 
 `cml2cmos` turns one ring phase pair into a full-swing clock for one slicer. A w=1u NMOS pair with a PMOS mirror load and an rppd tail of about 4 kohm drives an sg13g2_inv_1 and an sg13g2_inv_2. The output rises when inp - inn crosses zero going up. The block has no bias pin, so its tail current follows the ring common mode (38 uA at tt and 25 uA at ss_cold, at vcp = vcn in the operating point). At ss_cold every device of the converter has at least 0.26 V of VDS above VDSAT.
