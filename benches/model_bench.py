@@ -614,7 +614,8 @@ def model(folder, train=True):
         modelled = build_seconds + run_seconds
         figure("logic_build_cpu_s", build_seconds)
         figure("model_cpu_s", modelled)
-    figure("cpu_s", spent)
+    figure("blocks_cpu_s", spent)
+    figure("cpu_s", spent + modelled)
     return trained, spent + modelled
 
 

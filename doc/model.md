@@ -260,9 +260,10 @@ A case that does not end in error-free tracking prints its row as `train_time_us
 | trained_band, trained_steer, trained_deemph | codes that training wrote |
 | loop_voltage_v | vcp - vcn of the model after 20 us of tracking |
 | eye_height_mv, eye_width_ui | worst lane at the receive pins over 1024 bits a lane while tracking, no noise, jitter or offset |
-| cpu_s | ngspice CPU time of the block runs |
+| blocks_cpu_s | ngspice CPU time of the block runs |
 | logic_build_cpu_s | CPU time of the Verilator build |
 | model_cpu_s | CPU time of the build and the two model runs |
+| cpu_s | CPU time of the whole bench, blocks_cpu_s and model_cpu_s together |
 
 The build keeps loops of more than eight passes rolled and compiles at -O1. Fully unrolled, the model's parameter reads made 15 MB of C++, and at -O2 the build took about 200 CPU s.
 
@@ -293,7 +294,7 @@ Schematic block runs and the model, `signoff sim signoff/hawserclock.toml model 
 | trained band, steer, deemph | 9, 32, 4 | 5, 32, 4 | 6, 32, 4 | 14, 22, 2 |
 | loop voltage at lock (V) | -0.034 | -0.041 | 0.024 | -0.007 |
 | model eye height (mVppd) / width (UI) | 214.9 / 0.977 | 210.0 / 0.977 | 211.3 / 0.977 | 210.8 / 0.961 |
-| cpu_s | 110 | 81 | 130 | 92 |
+| blocks_cpu_s | 110 | 81 | 130 | 92 |
 | model_cpu_s | 277 | 264 | 279 | 296 |
 
 The tt column above predates the transmit run and the two-way sweep. The model bench of 2026-12-21 at tt with both (schematic) gave a serializer latency of 2982.9 ps (482.9 ps after the clock edge), a clock driver delay of 190.4 ps, a code 0 lock lag of 1969.8 ps against 2356 ps from the one-way sweep, sweep zeros at 8 units of 2358.5 ps (later) and 1624.4 ps (earlier), a 4-unit zero 14.6 ps before the 8-unit zero, steps of 24.5 to 53.1 ps, a detector unit of 3.43 uA and a pump share of 0.498. Training chose band 9, steer 38 and deemph 4 in 106.26 us. The block runs took 154.1 CPU s and the build and model runs 78.6 s.
@@ -316,7 +317,7 @@ The clean-clone CI run of 2026-12-21 on commit f754505 (`signoff run signoff/haw
 | trained band, steer, deemph | 9, 38, 4 | 5, 36, 2 | 6, 40, 4 | 14, 38, 4 |
 | loop voltage at lock (V) | -0.034 | -0.041 | 0.024 | -0.007 |
 | model eye height (mVppd) / width (UI) | 225.5 / 0.977 | 233.1 / 0.961 | 221.7 / 0.977 | 229.9 / 0.977 |
-| cpu_s / model_cpu_s | 152 / 77 | 155 / 81 | 161 / 78 | 156 / 82 |
+| blocks_cpu_s / model_cpu_s | 152 / 77 | 155 / 81 | 161 / 78 | 156 / 82 |
 
 At these codes the transistor lane sampled within 88 ps of the middle of the open span at the slicer inputs at every corner (lane page, Results). The derived steer steps are still uneven, and at ss_hot the detector unit reads half of its tt value, because the mean of the two sweeps is flatter at its zero than the static curve. The loop voltage that training leaves lies 6 mV (tt) to 16 mV (ss_hot) from the one that the transistor loop settles to.
 
