@@ -112,3 +112,20 @@ Runs: `signoff sim signoff/hawserclock.toml lane --corner tt --out /tmp/hc/cost/
 | cpu_s | 2350 | 1943 | 2509 | 2458 |
 
 At tt every row was met, and every figure but the bit count and the count of edge samples lies within 0.1% of the CI run. The bench cost 1943 CPU s against 2350 s, still 143 s over the 1800 s of the run budget, and the lane transient took 4.46 CPU s a simulated ns. At ss_hot prbs_bits was missed (248 bits), as described under Settling runs, and its lane transient took 5.18 CPU s a simulated ns under a load average of up to 13. The allowance of 15 ns with continuations of 60 ns has not been run at ss_hot, ss_cold or ff_cold. It gives 260 bits there if the lane settles as in the CI run, and 256 bits as long as the lane's own lock settles within 20 ns.
+
+## Extracted ring
+
+With the drawn ring in every deck the lane transient rose to about 6.7 CPU s a simulated ns in the CI run of 2026-12-21 on commit 7aa0cbb, because ngspice evaluated each of the ring's 680 extracted fingers as a device of its own. Since then the bench gives ngspice the fingers that share their nets, W and L as one device with `m` (ring page, Simulating the extracted ring). This left the ring frequency in the band deck and every steering figure at tt as they were (steering page, Cost). The allowance went from 25 to 35 ns at the same time, because in the CI run of 2026-12-21 on commit 74a5843 the lane at ss_cold compared 252 bits.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| trained band, steer, deemph | 8, 32, 4 | 5, 40, 2 |
+| settling runs, clock_settle_ns | 1, 89.6 | 1, 101.9 |
+| lane simulated (ns) | 370 | 370 |
+| settle_ns, compare_start_ns | 2.1, 23.9 | 34.4, 44.4 |
+| errors, bits | 0, 276 | 0, 260 |
+| eye_height_mv, eye_width_ui | 225.8, 0.969 | 230.1, 0.946 |
+| cpu model part / settling / lane (s) | 189 / 183 / 1677 | 202 / 197 / 1607 |
+| cpu_s | 2049 | 2006 |
+
+Runs: `signoff sim signoff/hawserclock.toml lane --corner C --out /tmp/hc/s5/lane_C`, 2026-12-21, extracted ring with its fingers merged, on 8 cores shared with a flow run and a steering run. The lane transient took 4.5 and 4.3 CPU s a simulated ns. At ss_cold the lane's own lock phase settled 34.4 ns into the run, so the 25 ns allowance would have left 63 words.

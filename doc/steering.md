@@ -139,3 +139,20 @@ At ss_cold code 0 still moved by 2.16 ps in the last 20 ns of its 150 ns segment
 A corner cost 1801 to 2250 CPU seconds in 1986 to 2792 ns of simulation, three to four times the 600 CPU seconds a corner in the run budget. The repeat of pair 0-1 at ss_cold added 410 ns. The runs averaged 0.80 to 0.91 CPU seconds a simulated ns, and the start state simulates at most 180 ns, mostly of the ring alone. The pairs take 2200 ns at tt, which the loop sets. The second code needs its settle time plus the 20 ns window, and the first code about 100 ns, because it still moves by a few ps after the clamp is let go. Within 600 CPU seconds the eight pairs would have about 65 ns each, which asks for a loop that settles a one-code step within 2 ps in some 25 ns.
 
 With two pairs side by side a corner took 20.4 minutes of wall time at ff_cold, 21.9 at tt, 24.7 at ss_hot and 27.3 at ss_cold. A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.
+
+### Extracted ring
+
+With the drawn ring extracted, the steering bench cost 2276 to 4372 CPU s a corner in the CI run of 2026-12-21 on commit 7aa0cbb, and at tt it did not end within its 60-minute time-out in the CI run on commit 74a5843. ngspice evaluated each of the ring's 680 extracted fingers as a device of its own. The bench now gives ngspice the fingers that share their nets, W and L as one device with `m` (ring page, Simulating the extracted ring). At tt the merged netlist gave the same figures as the CI run on commit 7aa0cbb (span 2463.79 ps against 2463.8 ps, largest overshoot 39.2% in both) for 1748 CPU s in 1958 ns of simulation (0.89 s a ns), and ff_cold took 1925 CPU s in 2122 ns.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| span_ps | 2463.8 | 2462.1 |
+| largest_step_ps, least_step_ps | 40.7, 38.3 | 39.0, 38.5 |
+| largest_overshoot_pct | 39.2 | 37.1 |
+| latest_settle_ns | 75.1 | 97.4 |
+| band | 9 | 14 |
+| retries | 0 | 0 |
+| runs, simulated_ns | 17, 1958 | 16, 2122 |
+| cpu_s | 1748 | 1925 |
+
+Runs: `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/s5/steer_C`, 2026-12-21, extracted ring with its fingers merged, on 8 cores shared with a lane run and a flow run.
