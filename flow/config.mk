@@ -14,6 +14,10 @@ export CORNERS = slow fast
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.60
 
+# the platform's script leaves 95% of every layer to global route, which piled the wiring onto
+# Metal2 over the cell pins and left detailed route with thousands of Metal2 shorts
+export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+
 # Liberty's fanout limit of 8 holds on the clock tree as well
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
