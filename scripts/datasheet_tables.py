@@ -102,11 +102,23 @@ def met(spec, value):
     return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
 
 
-def source(name, bench, netlists):
+def drawn_cells(config):
+    """Cells that each bench of a configuration simulates from their extracted layout."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    if not path.is_file():
+        return {}
+    settings = tomllib.loads(path.read_text())
+    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    return {bench["name"]: sorted(drawn & set(bench.get("cell", []))) for bench in settings.get("bench", [])}
+
+
+def source(name, bench, netlists, drawn=()):
     kind = "extracted ring" if "extracted" in " ".join(netlists) else "schematic"
+    if kind == "schematic" and drawn:
+        kind = "schematic, " + ", ".join(drawn) + " extracted"
     if name in MODEL_ROWS:
         return "model, parameters from schematic block runs" if kind == "schematic" else \
-            "model, parameters from block runs with the extracted ring"
+            f"model, parameters from block runs ({kind})"
     if name in COMPARED_ROWS:
         return f"model against {kind}"
     if bench == "logic":
@@ -121,6 +133,7 @@ def source(name, bench, netlists):
 def rows(config, folder, pending):
     limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
     values = read_values(folder) if folder.is_dir() else {}
+    drawn = drawn_cells(config)
     lines = []
     for spec in limits.get("spec", []):
         name = spec["name"]
@@ -153,7 +166,7 @@ def rows(config, folder, pending):
             else:
                 simulated = simulated.format(bits=f"{bits[0]}" if len(bits) == 1 else f"{bits[0]} to {bits[-1]}")
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) +
-                     f" | {source(name, bench, netlists) if statuses else ''} | {simulated} | {status} |")
+                     f" | {source(name, bench, netlists, drawn.get(bench, ())) if statuses else ''} | {simulated} | {status} |")
     return lines
 
 

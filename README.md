@@ -58,7 +58,7 @@ The table below and the full table of the datasheet (doc/datasheet.md, Results),
 
 <!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 minutes of wall time, SIGNOFF FAIL for hawserclock and SIGNOFF PASS for ring; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane and steering figures are given below the table. Worst value over the corners of each row.
+Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fingers merged for ngspice), 63 minutes of wall time, SIGNOFF OPEN for hawserclock with only the flow rows open and SIGNOFF PASS for ring. Worst value over the corners of each row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -69,18 +69,18 @@ Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 min
 | deemphasis_monotonic | at least 0.05 dB | 0.55 | ss_cold | met |
 | deemphasis_stretch | at least 9 dB | 24.06 | ff_cold | stretch, met |
 | offset | at most 18 mV | 15.28 | ff_cold | met |
-| steering_span | 2420 to 2500 ps | | | not measured |
-| steering_step | at most 80 ps | | | not measured |
-| steering_monotonic | at least 1 ps | | | not measured |
-| prbs_typical | at most 0 | | | not measured |
-| prbs_bits_typical | at least 254 | | | not measured |
-| prbs | at most 0 | | | not measured |
-| prbs_bits | at least 254 | | | not measured |
-| eye_height | at least 80 mVppd | | | not measured |
-| eye_width | at least 0.55 UI | | | not measured |
-| energy | at most 70 pJ/bit | | | not measured |
-| model_eye_height | at most 20 % | | | not measured |
-| model_eye_width | at most 20 % | | | not measured |
+| steering_span | 2420 to 2500 ps | 2470 | ss_cold | met |
+| steering_step | at most 80 ps | 43.07 | ss_cold | met |
+| steering_monotonic | at least 1 ps | 38.3 | ss_hot | met |
+| prbs_typical | at most 0 | 0 | tt | met |
+| prbs_bits_typical | at least 254 | 276 | tt | met |
+| prbs | at most 0 | 0 | tt | met |
+| prbs_bits | at least 254 | 260 | ss_cold | met |
+| eye_height | at least 80 mVppd | 220.3 | ss_hot | met |
+| eye_width | at least 0.55 UI | 0.9455 | ss_cold | met |
+| energy | at most 70 pJ/bit | 19.13 | tt | met |
+| model_eye_height | at most 20 % | 1.953 | ss_cold | met |
+| model_eye_width | at most 20 % | 1.625 | ss_cold | met |
 | training_time | at most 150 us | 106.8 | ss_cold | met |
 | wake_time | at most 1 us | 0.32 | tt | stretch, met |
 | logic_bench | at most 0 | 0 | tt | met |
@@ -96,32 +96,32 @@ CPU time of the same run, from the cpu_s line that every bench prints:
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 228 to 238 | 15.4 |
-| hawserclock: model, fault rerun | 4 | 253 to 318 | 18.7 |
-| hawserclock: logic, fault rerun | 1 | 69 | 1.1 |
-| hawserclock: driver | 4 | 216 to 236 | 15.1 |
-| hawserclock: lane | 3 | 3052 to 3189 | 156.4 |
-| hawserclock: logic | 1 | 92 | 1.5 |
-| hawserclock: model | 4 | 230 to 277 | 16.7 |
-| hawserclock: offset | 80 | 15 to 29 | 29.7 |
-| hawserclock: steering | 4 | 2276 to 4372 | 253.7 |
-| ring: ring | 4 | 161 to 168 | 11.0 |
-| sum | | | 519.3 |
+| hawserclock: driver, fault rerun | 4 | 137 to 174 | 10.4 |
+| hawserclock: model, fault rerun | 4 | 137 to 164 | 9.9 |
+| hawserclock: logic, fault rerun | 1 | 49 | 0.8 |
+| hawserclock: driver | 4 | 341 to 396 | 24.5 |
+| hawserclock: lane | 4 | 1979 to 2092 | 135.8 |
+| hawserclock: logic | 1 | 101 | 1.7 |
+| hawserclock: model | 4 | 173 to 218 | 12.4 |
+| hawserclock: offset | 80 | 30 to 55 | 52.4 |
+| hawserclock: steering | 4 | 1780 to 2165 | 127.1 |
+| ring: ring | 4 | 46 to 52 | 3.3 |
+| sum | | | 378.2 |
 
 <!-- end of short results -->
 
-Where a bench failed at one corner, that run gave no value for its rows, so the table leaves them blank. The benches' own logs of the same run give these figures (transistors, extracted ring):
+The benches' own logs of the same run give these figures for every corner (transistors, extracted ring):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane errors, bits compared | failed first operating point | 0 in 268 | 0 in 256 | 0 in 268 |
-| eye height (mVppd), width (UI) | | 220.3, 0.963 | 230.1, 0.946 | 243.1, 0.957 |
-| steering span (ps) | 2463.8 | 2464.0 | 2469.9 | stopped after code 1 |
-| steering steps, largest and least (ps) | 40.7, 38.3 | 41.9, 38.3 | 43.1, 39.2 | |
-| one-code step overshoot (%), settle within 2 ps (ns) | 39.2, 75.1 | 40.8, 80.2 | 33.8, 60.5 | |
+| lane errors, bits compared | 0 in 276 | 0 in 276 | 0 in 260 | 0 in 276 |
+| eye height (mVppd), width (UI) | 225.8, 0.969 | 220.3, 0.963 | 230.1, 0.946 | 243.1, 0.957 |
+| steering span (ps) | 2463.8 | 2464.0 | 2469.9 | 2462.1 |
+| steering steps, largest and least (ps) | 40.7, 38.3 | 41.9, 38.3 | 43.1, 39.2 | 39.0, 38.5 |
+| one-code step overshoot (%), settle within 2 ps (ns) | 39.2, 75.1 | 40.8, 80.2 | 33.8, 60.5 | 37.1, 97.4 |
 | trained band, steer, de-emphasis (model) | 8, 32, 4 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
 
-In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught.
+In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The CPU times above were taken with up to twelve ngspice runs on the machine's eight cores, and the same driver deck took 137 to 174 s in its fault reruns, which ran after the other benches had ended.
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 
@@ -155,7 +155,7 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | model, and its fault's rerun | 3 a corner each |
 | logic, channel and the flow | 10 in all |
 
-The lane, steering and model benches are over their shares, which is listed in `signoff/pending` with the attempts made. The logic flow is not in the sign-off configuration while its run cannot end inside its own time-out of 3000 s (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+The lane and steering benches, the model bench at ff_cold, and in the run above the driver and offset benches are over their shares, which is listed in `signoff/pending` with the attempts made. The logic flow is not in the sign-off configuration while its run cannot end inside its own time-out of 3000 s (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 

@@ -95,7 +95,7 @@ Every row of the specification is judged by the `signoff` command at four corner
 
 <!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 minutes of wall time, SIGNOFF FAIL for hawserclock and SIGNOFF PASS for ring; the lane at tt failed its first operating point and the steering bench stopped at ff_cold in that run, both mended afterwards and not rerun, and the run's lane and steering figures are given below the table.
+Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fingers merged for ngspice), 63 minutes of wall time, SIGNOFF OPEN for hawserclock with only the flow rows open and SIGNOFF PASS for ring.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -106,20 +106,20 @@ Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 min
 | deemphasis_monotonic | at least 0.05 dB | 0.553 | 0.553 | 0.55 | 0.556 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
 | deemphasis_stretch | at least 9 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | 154 UI a corner, 16 de-emphasis codes | stretch, met |
 | offset | at most 18 mV | 11.05 | 7.23 | 6.91 | 15.28 | schematic | 20 mismatch samples, one slow ramp each | met |
-| steering_span | 2420 to 2500 ps |  |  |  |  |  | eight code pairs of the clock path a corner | not measured |
-| steering_step | at most 80 ps |  |  |  |  |  | eight code pairs of the clock path a corner | not measured |
-| steering_monotonic | at least 1 ps |  |  |  |  |  | eight code pairs of the clock path a corner | not measured |
-| prbs_typical | at most 0 |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| prbs_bits_typical | at least 254 |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| prbs | at most 0 |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| prbs_bits | at least 254 |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| eye_height | at least 80 mVppd |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| eye_width | at least 0.55 UI |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| energy | at most 70 pJ/bit |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| model_eye_height | at most 20 % |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| model_eye_width | at most 20 % |  |  |  |  |  | the bits compared a corner after settling | not measured |
-| training_time | at most 150 us | 102.8 | 103.4 | 106.8 | 106.3 | model, parameters from schematic block runs | one training from a wrong band, eye over 1024 bits a lane | met |
-| wake_time | at most 1 us | 0.32 | 0.32 | 0.32 | 0.32 | model, parameters from schematic block runs | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
+| steering_span | 2420 to 2500 ps | 2464 | 2464 | 2470 | 2462 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
+| steering_step | at most 80 ps | 40.7 | 41.93 | 43.07 | 39.01 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
+| steering_monotonic | at least 1 ps | 38.34 | 38.3 | 39.2 | 38.52 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
+| prbs_typical | at most 0 | 0 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| prbs_bits_typical | at least 254 | 276 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| prbs | at most 0 | 0 | 0 | 0 | 0 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| prbs_bits | at least 254 | 276 | 276 | 260 | 276 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| eye_height | at least 80 mVppd | 225.8 | 220.3 | 230.1 | 243.1 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| eye_width | at least 0.55 UI | 0.9693 | 0.9627 | 0.9455 | 0.9572 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| energy | at most 70 pJ/bit | 19.13 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| model_eye_height | at most 20 % | 0.1215 | 0.02986 | 1.953 | 0.05037 | model against schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| model_eye_width | at most 20 % | 0.7495 | 1.443 | 1.625 | 0.391 | model against schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
+| training_time | at most 150 us | 102.8 | 103.4 | 106.8 | 106.3 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
+| wake_time | at most 1 us | 0.32 | 0.32 | 0.32 | 0.32 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
 | logic_cases | at least 3 | 14 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
 | reset_unknowns | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
@@ -131,23 +131,29 @@ Run: clean-clone CI run of 2026-12-21 on commit 7aa0cbb (extracted ring), 88 min
 
 ### Energy per bit at tt
 
-Energy breakdown: not in this run's lane log at tt.
+| Supply | Power (mW) | Counted share | pJ/bit |
+|---|---|---|---|
+| transmit bit and its pads | 10.969 | all | 13.71 |
+| receive bit | 1.465 | all | 1.83 |
+| clock driver and its pads | 10.415 | one eighth | 1.63 |
+| bias block, PLL, clock receiver (0.239 mW of bias legs counted whole) | 10.884 | one eighth | 1.96 |
+| sum | | | 19.13 (bench: 19.13) |
 
 ### CPU time of the run
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 228 to 238 | 15.4 |
-| hawserclock: model, fault rerun | 4 | 253 to 318 | 18.7 |
-| hawserclock: logic, fault rerun | 1 | 69 | 1.1 |
-| hawserclock: driver | 4 | 216 to 236 | 15.1 |
-| hawserclock: lane | 3 | 3052 to 3189 | 156.4 |
-| hawserclock: logic | 1 | 92 | 1.5 |
-| hawserclock: model | 4 | 230 to 277 | 16.7 |
-| hawserclock: offset | 80 | 15 to 29 | 29.7 |
-| hawserclock: steering | 4 | 2276 to 4372 | 253.7 |
-| ring: ring | 4 | 161 to 168 | 11.0 |
-| sum | | | 519.3 |
+| hawserclock: driver, fault rerun | 4 | 137 to 174 | 10.4 |
+| hawserclock: model, fault rerun | 4 | 137 to 164 | 9.9 |
+| hawserclock: logic, fault rerun | 1 | 49 | 0.8 |
+| hawserclock: driver | 4 | 341 to 396 | 24.5 |
+| hawserclock: lane | 4 | 1979 to 2092 | 135.8 |
+| hawserclock: logic | 1 | 101 | 1.7 |
+| hawserclock: model | 4 | 173 to 218 | 12.4 |
+| hawserclock: offset | 80 | 30 to 55 | 52.4 |
+| hawserclock: steering | 4 | 1780 to 2165 | 127.1 |
+| ring: ring | 4 | 46 to 52 | 3.3 |
+| sum | | | 378.2 |
 
 <!-- end of results -->
 
@@ -166,8 +172,8 @@ Energy breakdown: not in this run's lane log at tt.
 | Plot | File | Source |
 |---|---|---|
 | channel loss | doc/plots/channel_loss.png | board model |
-| eyes at the receive pins, ss_hot and ss_cold | doc/plots/eye_ss_hot.png, doc/plots/eye_ss_cold.png | lane bench of the CI run on commit 7aa0cbb, extracted ring, 268 and 256 bits |
-| eye at the receive pins, tt | doc/plots/eye_tt.png | lane bench of the CI run on commit f754505, schematic ring, 280 bits (the tt lane of the later run failed its operating point) |
+| eyes at the receive pins, ss_hot and ss_cold | doc/plots/eye_ss_hot.png, doc/plots/eye_ss_cold.png | lane bench of the CI run on commit 59d9f49, extracted ring, 276 and 260 bits |
+| eye at the receive pins, tt | doc/plots/eye_tt.png | lane bench of the CI run on commit 59d9f49, extracted ring, 276 bits |
 | bathtub at ss_cold | doc/plots/bathtub_ss_cold.png | link budget on a model run, estimate (doc/link-budget.md) |
-| training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 7aa0cbb |
+| training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 59d9f49 (the same trace as the run on commit 7aa0cbb) |
 | ring layout | doc/plots/ring_layout.png | GDS of `make layout` |

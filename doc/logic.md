@@ -273,6 +273,7 @@ Inputs are driven by sg13g2_buf_4 and every output is loaded with 10 fF.
 | CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.60 | |
 | CORNERS | slow fast | repair at both Liberty corners that are timed |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
+| FASTROUTE_TCL | flow/fastroute.tcl: global route gets 20% of the Metal2 tracks, 40% of Metal3 and 80% of Metal4 and Metal5 | the platform's script leaves 95% of every layer to global route, which put half of the wiring on Metal2 over the pin escapes and left 22,147 violations after the first detailed-route pass (9038 with the project's script) |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | |
 | GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0 | short run |
 | SKIP_LAST_GASP, SKIP_INCREMENTAL_REPAIR, SKIP_REPORT_METRICS | 1 | short run |
