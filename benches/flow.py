@@ -18,8 +18,8 @@ RESULTS = WORK / "results" / "ihp-sg13g2" / "hawserclock_logic" / "base"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "hawserclock_logic" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "hawserclock_logic" / "base"
 
-# a guard well above the usual run, so that a stuck tool ends the bench
-TIMEOUT_S = 3000
+# a guard above the 73-minute run of 2026-12-21 on four shared cores, so that a stuck tool ends the bench
+TIMEOUT_S = 6000
 
 
 def cpu():

@@ -12,7 +12,8 @@ export SDC_FILE = $(PROJECT_DIR)/flow/hawserclock_logic.sdc
 export CORNERS = slow fast
 
 export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.60
+# spread for pin access, because Metal2 spacing at the pins was what detailed route could not clear
+export PLACE_DENSITY = 0.45
 
 # the platform's script leaves 95% of every layer to global route, which piled the wiring onto
 # Metal2 over the cell pins and left detailed route with thousands of Metal2 shorts
@@ -26,11 +27,11 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# short run: no timing or routability passes in placement, no last gasp or post-route repair,
-# no IR analysis and at most 30 detailed-route iterations
+# short run: no timing pass in placement, no last gasp or post-route repair, no IR analysis and
+# at most 30 detailed-route iterations
 export REMOVE_ABC_BUFFERS = 1
 export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 1
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_REPORT_METRICS = 1

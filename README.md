@@ -155,7 +155,7 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | model, and its fault's rerun | 3 a corner each |
 | logic, channel and the flow | 10 in all |
 
-The lane and steering benches, the model bench at ff_cold, and in the run above the driver and offset benches are over their shares, which is listed in `signoff/pending` with the attempts made. The logic flow is not in the sign-off configuration while its run cannot end inside its own time-out of 3000 s (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+The lane and steering benches, the model bench at ff_cold, and in the run above the driver and offset benches are over their shares, which is listed in `signoff/pending` with the attempts made. The logic flow is not in the sign-off configuration, because one run costs about 260 CPU minutes and an hour of wall time. Run directly, it routes the logic with no violation and meets setup and hold at both corners (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 

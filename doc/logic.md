@@ -270,12 +270,13 @@ Inputs are driven by sg13g2_buf_4 and every output is loaded with 10 fF.
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
 | ABC | speed script (the flow's default) | area mapping made the filter's longest path 2.5 times slower |
 | REMOVE_ABC_BUFFERS | 1 | removes about 10,100 ABC buffers at floorplan, which repair_design replaces where needed |
-| CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.60 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.45 | at 0.60 detailed route was left with Metal2 spacing at the pin escapes |
 | CORNERS | slow fast | repair at both Liberty corners that are timed |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
 | FASTROUTE_TCL | flow/fastroute.tcl: global route gets 20% of the Metal2 tracks, 40% of Metal3 and 80% of Metal4 and Metal5 | the platform's script leaves 95% of every layer to global route, which put half of the wiring on Metal2 over the pin escapes and left 22,147 violations after the first detailed-route pass (9038 with the project's script) |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | |
-| GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0 | short run |
+| GPL_TIMING_DRIVEN | 0 | short run |
+| GPL_ROUTABILITY_DRIVEN | 1 | spreads the cells where the pin escapes crowd |
 | SKIP_LAST_GASP, SKIP_INCREMENTAL_REPAIR, SKIP_REPORT_METRICS | 1 | short run |
 | PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR drop analysis |
 | DETAILED_ROUTE_END_ITERATION | 30 | |
@@ -296,13 +297,15 @@ The bench `benches/flow.py` (configuration entry `flow`, no corners) runs the sc
 | core_area_um2 | core box of the routed design | logic_area, stretch |
 | cpu_s | user and system time of every child process | |
 
-The bench fails and prints no figure when the script exits non-zero or runs longer than 3,000 s, when a report is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines, or when it disagrees with the route log. `tests/test_flow.py` checks the readers on the reports in `tests/cases/flow/`.
+The bench fails and prints no figure when the script exits non-zero or runs longer than 6,000 s, when a report is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines, or when it disagrees with the route log. `tests/test_flow.py` checks the readers on the reports in `tests/cases/flow/`.
 
-Run it with `make flow`, which runs `benches/flow.py` in build/flow. The bench is not in the sign-off configuration while its run cannot end inside its own time-out, so the flow rows stay in `signoff/pending` and CI does not spend the run on them.
+Run it with `make flow`, which runs `benches/flow.py` in build/flow. The bench is not in the sign-off configuration, because one run costs about 260 CPU minutes against the 10 that the run budget gives the logic, the channel and the flow together, so the flow rows stay in `signoff/pending` and CI does not spend the run on them.
 
 ### Results
 
-The bench was run once on the present RTL, on 21 December 2026, with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc/flow2/run1` (NUM_CORES 4, the platform's own tracks and global route layer adjustment, ABC speed script), on a machine whose eight cores were shared with other runs. It printed no figure. The run was stopped by the bench's time-out of 3,000 s in the second pass of detailed routing, so every row of the flow is unmeasured. The figures below come from the flow's own logs of that run. The slacks are those of the clock tree stage's repair, with estimated placement parasitics, the derate and both corners, not those of the extraction.
+The flow script with the settings above, run directly (`NUM_CORES=4 flow/run_flow.sh`, 2026-12-21, 73.4 minutes of wall time and 15,619 CPU s on four cores shared with a CI run for its first 15 minutes), routed the logic with 0 violations after 23 detailed-route iterations and two antenna repairs. The routed design met timing at the slow and fast corners with the 5% derate, with a worst setup slack of +0.394 ns and a worst hold slack of +0.042 ns from the flow's extraction, on a core of 1,098,659 um2. These figures were read from its reports by the bench's readers. They come from the flow script alone, not from the sign-off configuration, which does not run the bench. The runs before it, with the platform's global-route layer script and then with a placement density of 0.60, are in doc/attempts (flow_route-1 to -3).
+
+An earlier run on the present RTL, on 21 December 2026, with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc/flow2/run1` (NUM_CORES 4, the platform's own tracks and global route layer adjustment, ABC speed script), on a machine whose eight cores were shared with other runs. It printed no figure. The run was stopped by the bench's time-out of 3,000 s in the second pass of detailed routing, so every row of the flow is unmeasured. The figures below come from the flow's own logs of that run. The slacks are those of the clock tree stage's repair, with estimated placement parasitics, the derate and both corners, not those of the extraction.
 
 | Stage | Wall time | CPU s | Result |
 |---|---|---|---|
@@ -313,4 +316,4 @@ The bench was run once on the present RTL, on 21 December 2026, with `signoff si
 | global route | 11 min 18 s | 2,612 | pin access 612 s of it, over 1,847 unique instance patterns |
 | detailed route | more than 27 min | more than 6,400 | pin access 9 min 45 s, first pass 17 min 24 s ending with 22,147 violations |
 
-The logic now meets timing before routing, and the run time goes to pin access and detailed routing. The first pass of detailed routing put 1,124 mm of the 1,175 mm of wire on Metal2 and Metal3 and left Metal4 and Metal5 nearly empty. Its violations were mostly Metal2 spacing (10,850) and shorts (6,764). The platform's Metal5 tracks have a pitch of 3.48 um in x. A flow run that finishes within the time-out was not reached, so the routed slack, the route violations and the extracted timing remain open. The architecture's run budget (Run budget, 10 CPU minutes for the logic, flow and channel benches together) is out of reach for the flow at this size.
+The logic now meets timing before routing, and the run time goes to pin access and detailed routing. The first pass of detailed routing put 1,124 mm of the 1,175 mm of wire on Metal2 and Metal3 and left Metal4 and Metal5 nearly empty. Its violations were mostly Metal2 spacing (10,850) and shorts (6,764). The platform's Metal5 tracks have a pitch of 3.48 um in x. That run gave no routed slack or violation count. The architecture's run budget (Run budget, 10 CPU minutes for the logic, flow and channel benches together) is out of reach for the flow at this size.
