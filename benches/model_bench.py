@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hawserclock import model_blocks as blocks  # noqa: E402
-from hawserclock.fingers import FingerError, simulation_netlist  # noqa: E402
+from hawserclock.spice import BenchError as NetlistError, merged_netlist  # noqa: E402
 from hawserclock.wave import WaveError, read_wrdata  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
@@ -56,16 +56,6 @@ def figure(name, value):
     print(f"{PREFIX}{name} = {value:.6g}", flush=True)
 
 
-def merged_netlist(cells, folder):
-    """The netlist that ngspice reads, with the extracted fingers of a device merged."""
-    try:
-        path, before, after = simulation_netlist(cells, folder)
-    except FingerError as failure:
-        raise BenchError(f"{cells}: {failure}") from None
-    print(f"netlist: {before} plain MOS lines given to ngspice as {after}, parallel fingers merged", flush=True)
-    return path
-
-
 class Spice:
     def __init__(self, folder):
         self.folder = folder
@@ -81,7 +71,10 @@ class Spice:
         if missing:
             raise BenchError("not in the netlist: " + " ".join(missing))
         self.netlist = text
-        self.simulated = merged_netlist(self.cells, folder)
+        try:
+            self.simulated = merged_netlist(self.cells, folder)
+        except NetlistError as failure:
+            raise BenchError(str(failure)) from None
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         self.cpu = {}

@@ -52,7 +52,7 @@ The `model` bench runs this on the real-number model at each corner, with the mo
 
 ## Results
 
-Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads, and extracted means that pll_ring is simulated as the netlist extracted from its drawn layout (capacitance only), which every bench holding the ring now does. The command benches hand ngspice that netlist with the parallel fingers of each device merged into one device with `m`, which leaves currents, charges and junction capacitances as extracted and costs a third of the time (doc/ring.md, Simulating the extracted ring). Model means the real-number model with parameters from block runs of the same corner in the same run. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters), and error rates come only from the link budget, as estimates (doc/link-budget.md).
+Sources: schematic means hand-written SPICE with the kit's models and estimated wire loads, and extracted means that pll_ring is simulated as the netlist extracted from its drawn layout (capacitance only), which every bench holding the ring now does. The command benches hand ngspice that netlist with the parallel fingers of each device merged into one device with `m`, which leaves currents, charges and junction capacitances as extracted and cost a third of the CPU time in the band deck at tt on 2026-12-21 (extracted ring, doc/ring.md, Simulating the extracted ring). Model means the real-number model with parameters from block runs of the same corner in the same run. ngspice devices are silent in transient and the bench clocks carry no jitter, so a transistor run shows no low error rate, and its eye width is an upper bound. The model carries 1 mV rms of noise at the preamp input and 2 ps rms of sampling jitter (nominal parameters), and error rates come only from the link budget, as estimates (doc/link-budget.md).
 
 The table below and the full table of the datasheet (doc/datasheet.md, Results), with every corner, source and the bits simulated, are written by `scripts/datasheet_tables.py` from the named run.
 
