@@ -15,31 +15,31 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-lane: setup
+lane: setup layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-lane-corners: setup
+lane-corners: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lane --corner $$corner || exit 1; done
 
-driver: setup
+driver: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) driver --corner $$corner || exit 1; done
 
 channel: setup
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-offset: setup
+offset: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 20 || exit 1; done
 
-steering: setup
+steering: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) steering --corner $$corner || exit 1; done
 
-pll-detector: setup
+pll-detector: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) pll_detector --corner $$corner || exit 1; done
 
-model: setup
+model: setup layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
-model-corners: setup
+model-corners: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; done
 
 logic: setup
@@ -62,13 +62,13 @@ BAND_ss_hot := 4
 BAND_ss_cold := 5
 BAND_ff_cold := 13
 
-blocks: setup
+blocks: setup layout
 	for bench in $(BLOCK_BENCHES); do \
 	  case $$bench in ring_start) at="--at bsel=$(BAND_$(CORNER))" ;; *) at="" ;; esac; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) $$at || exit 1; \
 	done
 
-block-corners: setup
+block-corners: setup layout
 	for corner in $(CORNERS); do $(MAKE) blocks CORNER=$$corner || exit 1; done
 
 plots: setup
@@ -79,7 +79,7 @@ plots: setup
 	$(MAKE) layout
 	$$PYTHON_EXE layout/plot.py build/layout/pll_ring.gds doc/plots/ring_layout.png
 
-signoff: setup
+signoff: setup layout
 	$(SIGNOFF) run $(CONFIG)
 
 # link budget on a model run folder, which the model bench fills first when it holds no run of the corner
@@ -87,7 +87,7 @@ BUDGET_RUN ?= build/budget/$(CORNER)
 
 .PHONY: budget
 
-budget: setup
+budget: setup layout
 	test -f $(BUDGET_RUN)/spec/model/$(CORNER)/model.params || \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(BUDGET_RUN)
 	$(PYTHON) -m hawserclock.link_budget $(BUDGET_RUN) --corner $(CORNER)

@@ -135,10 +135,10 @@ Two commands do all the set-up on a fresh machine of this project's kind (ngspic
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages and runs the transistor lane at the typical corner |
+| `make lane` | installs the Python packages, draws the ring into `build/layout/` and runs the transistor lane at the typical corner |
 | `make test` | installs the Python packages and runs every test: measurement code, logic unit benches and lint, training code unit tests, model self-check (pytest) |
 
-Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make flow` (the logic through the stock OpenROAD flow), `make layout` (the ring's GDS from layout/pll_ring.tcl), `make budget CORNER=ss_cold` (the link budget on a model run), `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run of the lane's configuration) and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), checks for ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the flow, builds the training code, runs `make test`, draws the ring (`make layout`) and then runs `signoff run` on each configuration in `signoff/`.
+Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make flow` (the logic through the stock OpenROAD flow), `make layout` (the ring's GDS from layout/pll_ring.tcl, which every target that simulates the ring builds first), `make budget CORNER=ss_cold` (the link budget on a model run), `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run of the lane's configuration) and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), checks for ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the flow, builds the training code, runs `make test`, draws the ring (`make layout`) and then runs `signoff run` on each configuration in `signoff/`.
 
 The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 
