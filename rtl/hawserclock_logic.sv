@@ -191,7 +191,7 @@ module hawserclock_logic #(
       .errors(scan_errors[16*lane +: 16]), .done(scan_done[lane])
     );
 
-    word_aligner #(.DELAY_MIN(DELAY_MIN)) aligner (
+    word_aligner #(.DELAY_MIN(DELAY_MIN), .INVERT(lane % 2 == 1)) aligner (
       .clk(clk_core), .rst_n(core_rst_n),
       .sent_word(sent[8*lane +: 8]), .sent_valid, .received_word(received[8*lane +: 8]),
       .clear(aligner_clear), .search_enable(aligner_search), .run_clear,

@@ -22,14 +22,30 @@ module aligner_test;
   logic [15:0] errors;
   logic        done;
 
+  logic [7:0]  odd_sent_word;
+  logic        odd_found;
+  logic [7:0]  odd_delay;
+  logic [3:0]  odd_cycle_errors;
+  logic        odd_clean;
+  logic [15:0] odd_errors;
+  logic        odd_done;
+
   int checks = 0;
   int failures = 0;
 
   prbs7_generator #(.SEED(7'h7F)) generator (.clk, .rst_n, .enable, .word(sent_word));
+  prbs7_generator #(.SEED(7'h7F), .INVERT(1'b1)) odd_generator (.clk, .rst_n, .enable, .word(odd_sent_word));
 
   word_aligner #(.DELAY_MIN(DELAY_MIN)) aligner (
     .clk, .rst_n, .sent_word, .sent_valid, .received_word, .clear, .search_enable, .run_clear,
     .count_start, .count_bits, .found, .delay, .cycle_errors, .clean, .errors, .done
+  );
+
+  // an odd lane sends and receives the complement, and must keep in step
+  word_aligner #(.DELAY_MIN(DELAY_MIN), .INVERT(1'b1)) odd_aligner (
+    .clk, .rst_n, .sent_word(odd_sent_word), .sent_valid, .received_word(~received_word), .clear,
+    .search_enable, .run_clear, .count_start, .count_bits, .found(odd_found), .delay(odd_delay),
+    .cycle_errors(odd_cycle_errors), .clean(odd_clean), .errors(odd_errors), .done(odd_done)
   );
 
   always #5 clk = !clk;
@@ -68,6 +84,11 @@ module aligner_test;
     received_word = complement ? ~next : next;
     cycle++;
   end
+
+  int odd_apart = 0;
+  always @(negedge clk)
+    if ({odd_found, odd_delay, odd_cycle_errors, odd_clean, odd_errors, odd_done} !=
+        {found, delay, cycle_errors, clean, errors, done}) odd_apart++;
 
   task automatic align(input int bits_late, output logic ok, output int cycles);
     latency = bits_late;
@@ -172,11 +193,62 @@ module aligner_test;
     flip_from = -1;
     flip_to = -1;
 
+    // 1,003 cycles of idle between runs of pattern leave the alignment and
+    // the count exact
+    @(negedge clk);
+    count_bits  = 16'd0;
+    count_start = 1'b1;
+    @(negedge clk);
+    count_start = 1'b0;
+    enable = 1'b0;
+    flip_from = 8 * cycle;
+    flip_to = flip_from + 8 * 1003;
+    repeat (1003) @(negedge clk);
+    enable = 1'b1;
+    repeat (20) @(negedge clk);
+    count_bits  = 16'd2048;
+    count_start = 1'b1;
+    @(negedge clk);
+    count_start = 1'b0;
+    cycles = 0;
+    while (!done && cycles < 400) begin
+      @(negedge clk);
+      cycles++;
+    end
+    check(done && errors == 0 && found && clean && delay == 8'd93,
+          $sformatf("after 1003 idle cycles: done %b errors %0d found %b clean %b delay %0d", done, errors, found, clean, delay));
+    flip_from = -1;
+    flip_to = -1;
+
+    // the rx_div2 start state moves the demux words by one ring cycle (2 bits)
+    // and the 4:8 pairing by one demux word (4 bits), so the delay follows
+    for (int start_state = 0; start_state < 2; start_state++)
+      for (int pairing = 0; pairing < 2; pairing++) begin
+        int bits_late;
+        bits_late = 58 + 2 * start_state + 4 * pairing;
+        align(bits_late, ok, cycles);
+        search_enable = 1'b0;
+        @(negedge clk);
+        count_bits  = 16'd2048;
+        count_start = 1'b1;
+        @(negedge clk);
+        count_start = 1'b0;
+        cycles = 0;
+        while (!done && cycles < 400) begin
+          @(negedge clk);
+          cycles++;
+        end
+        check(ok && delay == 8'(bits_late) && done && errors == 0,
+              $sformatf("start state %0d, pairing %0d: delay %0d, %0d errors", start_state, pairing, delay, errors));
+      end
+
     // a complemented lane never aligns
     complement = 1'b1;
     align(60, ok, cycles);
     check(!found, $sformatf("complemented lane aligned at %0d", delay));
     complement = 1'b0;
+
+    check(odd_apart == 0, $sformatf("the odd lane's aligner differed in %0d cycles", odd_apart));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
