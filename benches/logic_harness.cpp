@@ -267,7 +267,7 @@ void case_scan_fifo() {
     std::printf("fifo_lowest = %u\n", lowest);
     std::printf("fifo_highest = %u\n", highest);
     expect(result.points_measured == HAWSERCLOCK_SETTINGS * HAWSERCLOCK_POINTS, "scan did not measure 80 points");
-    expect(lowest >= 3 && highest <= 6, "FIFO level left 3 to 6 during the scan");
+    expect(lowest <= highest && highest <= 1, "FIFO level left 0 to 1 during the scan");
     if (!trained(result)) return;
     keep_tracking(8192, "errors in tracking");
 }

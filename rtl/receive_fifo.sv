@@ -12,7 +12,8 @@ module receive_fifo #(
   output logic [2:0]       level
 );
 
-  logic [WIDTH-1:0] entries [8];
+  // four entries, with pointers one bit wider so that a full FIFO reads level 4
+  logic [WIDTH-1:0] entries [4];
   logic [2:0]       write_pointer;
   logic [2:0]       write_gray;
   logic [2:0]       gray_meta;
@@ -33,9 +34,9 @@ module receive_fifo #(
 
   always_ff @(posedge rx_clk200 or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
-      for (int k = 0; k < 8; k++) entries[k] <= '0;
+      for (int k = 0; k < 4; k++) entries[k] <= '0;
     end else if (write_enable) begin
-      entries[write_pointer] <= write_word;
+      entries[write_pointer[1:0]] <= write_word;
     end
   end
 
@@ -52,14 +53,16 @@ module receive_fifo #(
 
   assign write_synced = {gray_sync[2], gray_sync[2] ^ gray_sync[1], gray_sync[2] ^ gray_sync[1] ^ gray_sync[0]};
 
-  // read side, one entry every core cycle
+  // read side, one entry every core cycle. the synchronised pointer lags the
+  // writes by two core cycles, so reading at it takes each entry 20 to 30 ns
+  // after its write and 10 to 20 ns before it is written again.
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
       read_pointer <= '0;
       read_word    <= '0;
     end else begin
-      read_pointer <= recentre ? write_synced - 3'd4 : read_pointer + 3'd1;
-      read_word    <= entries[read_pointer];
+      read_pointer <= recentre ? write_synced : read_pointer + 3'd1;
+      read_word    <= entries[read_pointer[1:0]];
     end
   end
 

@@ -53,6 +53,14 @@ module fifo_test;
     end
   end
 
+  // age of every entry as it is read, against the time of its write. the
+  // FIFO holds four entries written 10 ns apart, so an age near 0 or 40 ns is
+  // a read that races its write.
+  realtime written [4];
+  realtime age_min = 1.0e9;
+  realtime age_max = 0.0;
+  always @(posedge rx_clk200) if (write_enable) written[fifo.write_pointer[1:0]] = $realtime;
+
   // read words must follow each other, except around a re-centring
   int          quiet = 0;
   int          slips = 0;
@@ -66,6 +74,8 @@ module fifo_test;
       if (read_word[31:0] != last_word + 32'd1) slips++;
       if (int'(level) < lowest) lowest = int'(level);
       if (int'(level) > highest) highest = int'(level);
+      if ($realtime - written[fifo.read_pointer[1:0]] < age_min) age_min = $realtime - written[fifo.read_pointer[1:0]];
+      if ($realtime - written[fifo.read_pointer[1:0]] > age_max) age_max = $realtime - written[fifo.read_pointer[1:0]];
     end
     last_word = read_word[31:0];
   end
@@ -88,23 +98,30 @@ module fifo_test;
       slips = 0;
       lowest = 7;
       highest = 0;
+      age_min = 1.0e9;
+      age_max = 0.0;
       repeat (1000) @(posedge clk_core);
       check(slips == 0, $sformatf("phase step %0d: %0d words dropped or repeated", step, slips));
-      check(lowest >= 3 && highest <= 6, $sformatf("phase step %0d: level %0d to %0d", step, lowest, highest));
+      check(lowest <= highest && highest <= 1, $sformatf("phase step %0d: level %0d to %0d", step, lowest, highest));
+      check(age_min >= 15.0 && age_max <= 35.0, $sformatf("phase step %0d: entries read %0.2f to %0.2f ns after their write", step, age_min, age_max));
     end
 
     // a scan of 80 steer writes, the ring 156 ps later after each
     slips = 0;
     lowest = 7;
     highest = 0;
+    age_min = 1.0e9;
+    age_max = 0.0;
     for (int point = 0; point < 80; point++) begin
       pulse_recentre();
       delay_step = 0.156;
       repeat (70) @(posedge clk_core);
     end
     check(slips == 0, $sformatf("scan with re-centring: %0d words dropped or repeated", slips));
-    check(lowest >= 3 && highest <= 6, $sformatf("scan with re-centring: level %0d to %0d", lowest, highest));
-    $display("scan with re-centring: %0d slips, level %0d to %0d", slips, lowest, highest);
+    check(lowest <= highest && highest <= 1, $sformatf("scan with re-centring: level %0d to %0d", lowest, highest));
+    check(age_min >= 15.0 && age_max <= 35.0, $sformatf("scan with re-centring: entries read %0.2f to %0.2f ns after their write", age_min, age_max));
+    $display("scan with re-centring: %0d slips, level %0d to %0d, entries read %0.2f to %0.2f ns after their write",
+             slips, lowest, highest, age_min, age_max);
 
     // ten times the move without re-centring loses words
     pulse_recentre();
