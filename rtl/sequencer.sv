@@ -46,10 +46,18 @@ module sequencer #(
   logic [13:0] timer;
   logic [3:0]  next_state;
   logic [2:0]  next_cause;
-  logic        spread_ok;
-  logic        spread_now;
+  logic [2:0]  rank_lane;
+  logic [2:0]  other_lane;
+  logic [3:0]  rank;
+  logic [3:0]  rank_now;
+  logic [7:0]  delay_i;
+  logic [7:0]  delay_j;
+  logic        below;
   logic [7:0]  median;
-  logic [7:0]  median_now;
+  logic [7:0]  distance;
+  logic        ranked;
+  logic        spread_ok;
+  logic        spread_ready;
   logic [6:0]  tracked_errors;
   logic [4:0]  window_cycle;
   logic [11:0] window_errors;
@@ -64,37 +72,50 @@ module sequencer #(
   end
 
   // every lane shares the clock and the pipelines, so a delay far from the
-  // lower median means a lane aligned to another lane's pattern. the median and
-  // the verdict are registered in turn, because together they make a long path.
-  // a delay is written only as its lane is found, and a lane is clean 128 words
-  // later, so the verdict is that of the present delays whenever it is used.
-  always @* begin
-    int rank;
-    median_now = '0;
-    for (int i = 0; i < 8; i++) begin
-      rank = 0;
-      for (int j = 0; j < 8; j++)
-        if (delays[8*j +: 8] < delays[8*i +: 8] || (delays[8*j +: 8] == delays[8*i +: 8] && j < i)) rank++;
-      if (rank == 3) median_now = delays[8*i +: 8];
-    end
-  end
-
-  always @* begin
-    logic [7:0] distance;
-    spread_now = 1'b1;
-    for (int i = 0; i < 8; i++) begin
-      distance = (delays[8*i +: 8] > median) ? delays[8*i +: 8] - median : median - delays[8*i +: 8];
-      if (distance > 8'(DELAY_SPREAD)) spread_now = 1'b0;
-    end
-  end
+  // lower median means a lane aligned to another lane's pattern. the rule is
+  // evaluated serially, one comparison a cycle: first the rank of each delay in
+  // turn until the one of rank 3 (ties broken by lane) is met, then the distance
+  // of every delay from it, 72 cycles at most. a delay is written only in the
+  // cycle its lane is found, so the evaluation starts again in every cycle in
+  // which a lane is not found, and its verdict is that of the present delays.
+  assign delay_i = delays[8*rank_lane +: 8];
+  assign delay_j = delays[8*other_lane +: 8];
+  assign below   = delay_j < delay_i || (delay_j == delay_i && other_lane < rank_lane);
+  assign rank_now = rank + {2'd0, below};
+  assign distance = (delay_j > median) ? delay_j - median : median - delay_j;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      median    <= '0;
-      spread_ok <= 1'b1;
-    end else begin
-      median    <= median_now;
-      spread_ok <= spread_now;
+      rank_lane    <= '0;
+      other_lane   <= '0;
+      rank         <= '0;
+      median       <= '0;
+      ranked       <= 1'b0;
+      spread_ok    <= 1'b1;
+      spread_ready <= 1'b0;
+    end else if (!(&lanes_found)) begin
+      rank_lane    <= '0;
+      other_lane   <= '0;
+      rank         <= '0;
+      ranked       <= 1'b0;
+      spread_ok    <= 1'b1;
+      spread_ready <= 1'b0;
+    end else if (!ranked) begin
+      other_lane <= other_lane + 3'd1;
+      if (other_lane == 3'd7) begin
+        rank      <= '0;
+        rank_lane <= rank_lane + 3'd1;
+        if (rank_now == 4'd3) begin
+          median <= delay_i;
+          ranked <= 1'b1;
+        end
+      end else begin
+        rank <= rank_now;
+      end
+    end else if (!spread_ready) begin
+      other_lane <= other_lane + 3'd1;
+      if (distance > 8'(DELAY_SPREAD)) spread_ok <= 1'b0;
+      if (other_lane == 3'd7) spread_ready <= 1'b1;
     end
   end
 
@@ -136,7 +157,7 @@ module sequencer #(
         if (lock_lost) begin
           next_state = FAIL;
           next_cause = LOCK_FAILED;
-        end else if (timer > 14'(CHECK_SETTLE) && &lanes_found && &lanes_clean) begin
+        end else if (timer > 14'(CHECK_SETTLE) && &lanes_found && &lanes_clean && spread_ready) begin
           next_state = spread_ok ? TRACKING : FAIL;
           next_cause = spread_ok ? fail_cause : NOT_ALIGNED;
         end else if (timer >= 14'(CHECK_TIMEOUT)) begin

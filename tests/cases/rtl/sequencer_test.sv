@@ -106,6 +106,37 @@ module sequencer_test;
     send_command(3);
   endtask
 
+  // check with one lane's delay set, every lane found and clean
+  task automatic spread_case(input logic [63:0] values, input int lane, input logic [7:0] value,
+                             input logic pass, input string name);
+    int cycles;
+    delays = values;
+    delays[8*lane +: 8] = value;
+    reach(CHECK);
+    lanes_found = '1;
+    lanes_clean = '1;
+    wait_state(pass ? TRACKING : FAIL, 2000, cycles);
+    check(pass ? state == 4'(TRACKING) : (state == 4'(FAIL) && fail_cause == 3'd6),
+          $sformatf("%s: state %0d cause %0d", name, state, fail_cause));
+  endtask
+
+  // one lane lost and found again with a new delay, some cycles into check
+  task automatic refound_case(input int after, input int lane, input logic [7:0] value, input logic pass);
+    int cycles;
+    reach(CHECK);
+    lanes_found = '1;
+    lanes_clean = '1;
+    repeat (after) @(negedge clk);
+    check(state == 4'(CHECK), $sformatf("left check within %0d cycles", after));
+    lanes_found[lane] = 1'b0;
+    @(negedge clk);
+    delays[8*lane +: 8] = value;
+    lanes_found[lane] = 1'b1;
+    wait_state(pass ? TRACKING : FAIL, 2000, cycles);
+    check(pass ? state == 4'(TRACKING) : (state == 4'(FAIL) && fail_cause == 3'd6),
+          $sformatf("delay %0d found after %0d cycles: state %0d cause %0d", value, after, state, fail_cause));
+  endtask
+
   initial begin
     int next_of [8][7];
     int cycles;
@@ -186,10 +217,28 @@ module sequencer_test;
     lanes_clean = '1;
     wait_state(FAIL, 2000, cycles);
     check(state == 4'(FAIL) && fail_cause == 3'd6, $sformatf("spread delays: state %0d cause %0d", state, fail_cause));
-    delays[8*2 +: 8] = 8'd98;
-    reach(TRACKING);
-    check(state == 4'(TRACKING), "8 bits from the median did not pass");
-    delays[8*2 +: 8] = 8'd90;
+
+    // within 8 bits of the lower median passes, 9 bits fails, on either side
+    spread_case({8{8'd90}}, 5, 8'd98, 1'b1, "lane 5 8 bits above");
+    spread_case({8{8'd90}}, 5, 8'd99, 1'b0, "lane 5 9 bits above");
+    spread_case({8{8'd90}}, 0, 8'd82, 1'b1, "lane 0 8 bits below");
+    spread_case({8{8'd90}}, 7, 8'd81, 1'b0, "lane 7 9 bits below");
+    spread_case({{4{8'd88}}, {4{8'd80}}}, 0, 8'd80, 1'b1, "four lanes 8 bits above the lower median");
+    spread_case({{4{8'd89}}, {4{8'd80}}}, 0, 8'd80, 1'b0, "four lanes 9 bits above the lower median");
+    spread_case({{3{8'd80}}, {5{8'd89}}}, 7, 8'd80, 1'b0, "three lanes 9 bits below the lower median");
+    spread_case({{8'd91}, {8'd92}, {8'd98}, {8'd90}, {8'd91}, {8'd90}, {8'd91}, {8'd90}}, 0, 8'd90, 1'b1, "mixed delays");
+
+    // a lane found again during check with another delay: the verdict is that
+    // of the new delays, also when it is found again just before the settle ends
+    for (int k = 0; k < 8; k++) delays[8*k +: 8] = 8'd90;
+    refound_case(200, 3, 8'd99, 1'b0);
+    refound_case(505, 3, 8'd99, 1'b0);
+    for (int k = 0; k < 8; k++) delays[8*k +: 8] = 8'd90;
+    delays[8*3 +: 8] = 8'd99;
+    refound_case(200, 3, 8'd90, 1'b1);
+    delays[8*3 +: 8] = 8'd99;
+    refound_case(505, 3, 8'd90, 1'b1);
+    for (int k = 0; k < 8; k++) delays[8*k +: 8] = 8'(90 + k % 3);
 
     // lock lost in scan, check and tracking
     foreach (next_of[target]) begin
