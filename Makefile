@@ -45,6 +45,10 @@ model-corners: setup
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
 
+.PHONY: logic-area
+logic-area:
+	$(PYTHON) scripts/logic_area.py $(if $(COMMIT),--commit $(COMMIT))
+
 .PHONY: flow
 # not in the sign-off configuration until its run ends inside the bench's time-out
 flow: setup
