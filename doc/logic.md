@@ -10,7 +10,7 @@
 | frequency_acquisition | ring_div16 counter, band search, lock detector |
 | prbs7_generator | one lane's pattern, eight bits a core cycle |
 | stage_8to4, stage_4to8 | transmit split and receive pairing |
-| receive_fifo | 8-entry FIFO with a Gray write pointer |
+| receive_fifo | 4-entry FIFO with a Gray write pointer |
 | scan_checker | self-seeded checker of one lane |
 | word_aligner | delay search and aligned checker of one lane |
 | digital_filter | Alexander votes, second-order loop, steer code |
@@ -95,7 +95,7 @@ Each lane has a PRBS7 generator (x^7 + x^6 + 1, next bit b(n-6) xor b(n-7)) that
 
 The 8:4 stage sends bits 3..0 of each lane's word first and bits 7..4 on the next tx_clk200 cycle. On the receive side the 4:8 stage pairs two 4-bit words of data and edges into 16 bits a lane, the earlier word in the low half, and writes them into the FIFO every second rx_clk200 cycle. Which two words pair up depends on reset release, and the word aligner removes it together with the rx_div2 start state.
 
-The FIFO has 8 entries of 128 bits. Its write pointer crosses to the core domain in Gray code through two flops, and it is read every core cycle. On a STEER write, and throughout the reset state, the read pointer is set four entries behind the synchronised write pointer, which leaves five entries written and not yet read. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. The scan's five passes would move the ring 12.5 ns (1.3 entries) in all, and each steer write moves it by 2 to 4 codes, so the level stays where the last re-centring put it.
+The FIFO has 4 entries of 128 bits. Its pointers are one bit wider than the entry address, so a full FIFO reads level 4. The write pointer crosses to the core domain in Gray code through two flops, and the FIFO is read every core cycle. On a STEER write, and throughout the reset state, the read pointer is set to the synchronised write pointer. That pointer lags the writes by two core cycles, so each entry is read 20 to 30 ns after it was written and 10 to 20 ns before it is written again (fifo_test under Icarus, at eight phases and over 80 moves of 156 ps). The level then reads 1, or 0 at some phases of the receive clock. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. Each steer write moves the ring by 2 to 4 codes (at most 160 ps) and re-centres the FIFO, so the level stays where the last re-centring put it.
 
 ## Checkers
 
@@ -105,9 +105,11 @@ COUNT with N starts a count on every lane. In reset, band search, lock wait, sca
 
 ## Word alignment
 
-Each lane keeps the last 32 words that it sent, with a flag for each word that held pattern rather than the zeros of idle. DELAY is the number of bit times from bit 0 of a generator word to the same bit leaving the FIFO. For each candidate delay from DELAY_MIN to DELAY_MIN + 126, one a cycle, the aligner compares the last two received words with the sent bits of that age and keeps the first delay that matches. Any 16-bit window of PRBS7 occurs once a period, so exactly one delay in the window matches an error-free stream. After alignment the aligned checker compares every received word with the sent bits of age DELAY.
+DELAY is the number of bit times from bit 0 of a generator word to the same bit leaving the FIFO. Each lane keeps a reference PRBS7 state of 7 bits and a flag for each of the last 23 sent words that tells whether it held pattern or the zeros of idle. The reference is the pattern state just before the previous received word at the candidate delay, so the 16 bits that it predicts are the previous and the present received word (complemented on odd lanes). It is seeded from the present sent word, taken back to the uncomplemented pattern and rewound by DELAY_MIN + 8 bits, once the last seven sent words all held pattern. Every cycle it then advances by the number of pattern bits in the previous received word at the candidate delay. That is 8 while pattern flows and fewer at the edges of an idle gap, so the reference stays in place over a gap of any length.
 
-DELAY_MIN must lie below the least latency of the lane and no lower than the greatest latency less 126, and at most 113 so that the compared words stay within the history. The logic bench found delays of 88 to 92 bits on the nominal model over both rx_div2 start states and several re-centrings, so DELAY_MIN = 40 leaves 48 bits below the least of them and 74 bits above the greatest. A latency below the window aliases to 127 bits more and still checks clean.
+For each candidate delay from DELAY_MIN to DELAY_MIN + 126, one a cycle, the aligner compares the last two received words with the 16 predicted bits and keeps the first delay that matches. A failed candidate advances the reference by 7 bits instead of 8, which moves it on to the next delay. After the last candidate the reference is seeded again rather than stepped back, because an idle gap may lie between the two ends of the window, so a full pass takes 128 cycles. Any 16-bit window of PRBS7 occurs once a period, so exactly one delay in the window matches an error-free stream. After alignment the aligned checker compares every received word with the predicted bits at DELAY. Received words are compared only when the three sent words that they span all held pattern.
+
+DELAY_MIN must lie below the least latency of the lane, no lower than the greatest latency less 126, and at most 129 so that DELAY fits 8 bits. The logic bench found delays of 56 to 60 bits on the nominal model over both rx_div2 start states and several re-centrings, so DELAY_MIN = 40 leaves 16 bits below the least of them and 106 bits above the greatest. A latency below the window aliases to 127 bits more and still checks clean. Either rx_div2 start state and either pairing of the 4:8 stage only shift the received stream by whole bits (2 bits for the start state, 4 for the pairing), which the delay absorbs.
 
 The aligner runs in check only. It is held for 64 cycles after entry, so that the PLL settles after the last steer write, and then searches. While check lasts, an aligned lane that counts an error searches again from DELAY_MIN, so a search that started inside a settling or met a single error is repeated. In idle and tracking the delay is kept and no search runs. Errors are never counted against the zeros sent in idle, so the first words after a wake are compared exactly.
 
@@ -143,9 +145,9 @@ steer moves by at most one code a window, so the loop slews at most 39 ps in 320
 | idle | idle command | wake command, to tracking | none |
 | fail | any time-out or failure, fail command | restart command, to reset | none |
 
-Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median, because every lane shares the clock and the pipelines. The median and the verdict are registered in turn, so the verdict follows a change of the delays by two cycles. A delay is written only as its lane is found and the lane is clean only 128 words later, so check always reads the verdict of the present delays. A healthy check therefore takes at least 640 cycles.
+Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median (the fourth smallest, ties broken by lane number), because every lane shares the clock and the pipelines. The rule is evaluated serially with one comparison a cycle. The rank of each delay is counted in turn until the delay of rank 3 is met, and then the distance of every delay from it is checked, 72 cycles at most. A delay is written only in the cycle in which its lane is found, so the evaluation starts again in every cycle in which a lane is not found, and check decides only on a finished evaluation. A lane is clean only 128 words after it was found, so the evaluation has always finished when the lanes are clean, and check reads the verdict of the present delays. A healthy check therefore takes at least 640 cycles.
 
-In tracking a monitor sums the aligned errors of all lanes over 32-cycle windows and moves to fail with cause 7 when four windows in a row each hold more than 64. The lane error sum is registered before it enters the window, so the monitor counts the errors of the tracking cycles one cycle late and trips one cycle after the fourth bad window. Idle stops the generators (they send zeros) and freezes the filter. The FIFO, the 4:8 stage, the sent-word history and the aligned comparison keep running and the PLL keeps its lock, so wake goes straight into tracking with the kept alignment.
+In tracking a monitor sums the aligned errors of all lanes over 32-cycle windows and moves to fail with cause 7 when four windows in a row each hold more than 64. The lane error sum is registered before it enters the window, so the monitor counts the errors of the tracking cycles one cycle late and trips one cycle after the fourth bad window. Idle stops the generators (they send zeros) and freezes the filter. The FIFO, the 4:8 stage, the sent-word flags and the aligned comparison keep running and the PLL keeps its lock. The aligners' reference states do not advance over the idle words, so wake goes straight into tracking with the kept alignment.
 
 | Command | reset | band search | lock wait | scan | check | tracking | idle | fail |
 |---|---|---|---|---|---|---|---|---|
@@ -165,7 +167,7 @@ An empty cell means the command is ignored. Restart clears the fail cause and th
 | 3 | scan timed out |
 | 4 | check timed out with every lane aligned |
 | 5 | fail command |
-| 6 | check timed out with a lane not aligned, or a lane's delay lies more than 8 bits from the median |
+| 6 | check timed out with a lane not aligned, or a lane's delay lies more than 8 bits from the lower median |
 | 7 | tracking lost, four successive windows of more than 64 aligned errors |
 
 ## Training
@@ -188,13 +190,13 @@ The unit benches under `tests/cases/rtl/` are self-checking SystemVerilog, run u
 | prbs7_test | generator | first words from seeds 0x7F and 0x01, period of exactly 127 bits, zeros when stopped, complement on odd lanes |
 | checker_test | scan checker | clean at all eight boundaries, single and triple errors counted exactly, counts of 13 and 14 bits, an error in each seed bit, stuck lanes |
 | stages_test | 8:4 and 4:8 | PRBS7 order on the line, round trip at both 4-bit boundaries and both pairings |
-| fifo_test | FIFO | no drop or repeat at eight phases, re-centring through 80 moves of 156 ps, a slip without re-centring |
-| aligner_test | word aligner | DELAY at all eight rotations at both ends of the window, aliasing below it, a noisy search, retry after an error, exact aligned count, idle, a complemented lane |
+| fifo_test | FIFO | no drop or repeat at eight phases, level 0 to 1 and every entry read 15 to 35 ns after its write, re-centring through 80 moves of 156 ps, a slip without re-centring |
+| aligner_test | word aligner | DELAY at all eight rotations at both ends of the window, aliasing below it, a noisy search, retry after an error, exact aligned count, idle of 300 cycles, idle of 1,003 cycles followed by an error-free count of 2,048 bits, the delays of both rx_div2 start states and both pairings, a complemented lane, an odd lane's aligner in step with an even lane's in every cycle |
 | frequency_test | frequency acquisition | bands 0, 4, 7, 11 and 15, the nearer of two bands, bands all slow or fast, lock and its loss on a synthetic ring |
 | filter_test | digital filter | sign (a late clock raises steer), one code a window, wrap from 63 to 0, discarded cycles, vote class, wind-up, hunting and drift in a closed loop |
 | steer_test | steer decoder | worked codes and all 64 codes |
 | register_test | register block, reset synchroniser | map, read timing, scan-only writes, strobes, reset assertion and release |
-| sequencer_test | sequencer | every command in every state, each time-out and cause, the check hold and settle, the median rule, the tracking monitor, a second training |
+| sequencer_test | sequencer | every command in every state, each time-out and cause, the check hold and settle, the median rule at 8 and 9 bits on either side and with tied delays, a lane found again with another delay during check and just before its settle ends, the tracking monitor, a second training |
 | reset_test | top | no output unknown during and after reset in Icarus (`unknown_outputs`) |
 
 The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds under Verilator the logic, the lane model and the C training code, with a C++ harness that drives the register strobes half a core cycle away from the capturing edge. Each case starts from reset with the ring in band 0, which is the wrong band on the nominal model. It prints `failures`, `cases` and `cpu_s`, lists the cases that failed, and then runs the Icarus reset test and prints `unknown_outputs`.
@@ -207,7 +209,7 @@ The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds u
 | drift | under 10 ps/us of late drift for 40 us steer rises 6 to 14 codes with no error, and at lock EXCURSION reads 2 or less over 40 us |
 | noisy_drift | as drift, with 5 mV rms of preamp noise and 10 ps rms of sampling jitter in place of 1 mV and 2 ps |
 | start_state_0, start_state_1 | training reaches tracking at each rx_div2 start state, error-free |
-| scan_fifo | all 80 scan points are measured and the FIFO level stays within 3 to 6 from the first steer write to the track command |
+| scan_fifo | all 80 scan points are measured and the FIFO level stays within 0 to 1 from the first steer write to the track command |
 | wrap_hunt | drift brings the tracking centre to code 0, a forced hunt visits 62, 63, 0 and 1, and no error is counted |
 | track_early | a steer write in the cycle before the track command still gives an error-free tracking |
 | long_walk | with the steering table rotated by 4 codes the walk after the scan is 16 codes, and tracking is error-free |
@@ -218,24 +220,49 @@ The planted fault `tests/faults/vote_sign.patch` reverses the vote sign in the d
 
 ## Results
 
-The logic bench was run on 21 December 2026 on the RTL with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training took about 104 us of simulated time and every case simulated 12 to 200 us.
+The logic bench was run on 22 December 2026 on the RTL and harness of commit 4d3e823 (`signoff sim signoff/hawserclock.toml logic`) with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training took about 104 us of simulated time and every case simulated 12 to 200 us.
 
 | Case | Result | Figures |
 |---|---|---|
-| wrong_band | pass | band 8 found from band 0, de-emphasis 4, steer 42, DELAY 88 on every lane, tracking at 103.9 us, 131,072 aligned bits error-free |
+| wrong_band | pass | band 8 found from band 0, de-emphasis 4, steer 42, DELAY 56 on every lane, tracking at 103.9 us, 131,072 aligned bits error-free |
 | open_line | pass | no setting qualified, fail (cause 5) at 95.8 us |
-| idle_wake | pass | first compared word 320 ns after the wake command, 2,048 bits a lane error-free, DELAY unchanged |
-| drift | pass | 10 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
-| noisy_drift | pass | de-emphasis 2 chosen, 10 steps, EXCURSION 1 code |
-| start_state_0, start_state_1 | pass | DELAY 88 and 92, error-free |
-| scan_fifo | pass | 80 points, FIFO level 5 throughout |
-| wrap_hunt | pass | 6 codes visited across 63 and 0, no error |
-| track_early | pass | DELAY 90, error-free |
-| long_walk | pass | walk from 30 to 14, error-free |
+| idle_wake | pass | first compared word 280 ns after the wake command, 2,048 bits a lane error-free, DELAY 58 unchanged |
+| drift | pass | 9 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
+| noisy_drift | pass | de-emphasis 4 chosen, 10 steps, EXCURSION 1 code |
+| start_state_0, start_state_1 | pass | DELAY 58 and 60, error-free |
+| scan_fifo | pass | 80 points, FIFO level 1 throughout |
+| wrap_hunt | pass | 7 codes visited across 63 and 0, no error |
+| track_early | pass | DELAY 58, error-free |
+| long_walk | pass | walk from 30 to 14, DELAY 57, error-free |
 | bands_slow, bands_fast | pass | fail with cause 1 at 14.6 and 11.7 us |
 | lane_swap | pass | fail with cause 6 |
 
-The bench printed failures = 0, cases = 14 and cpu_s = 46.6 for the case runs, after a Verilator build of 155 CPU seconds, and unknown_outputs = 0 from the Icarus reset test. With the vote sign reversed by the planted fault, 9 of the 13 cases then in the bench failed, each because training ended in fail with cause 6 instead of tracking. Yosys read_slang and synth map the logic to about 26,000 generic cells with about 4,500 flops.
+The bench printed failures = 0, cases = 14 and cpu_s = 44.0 for the case runs, and unknown_outputs = 0 from the Icarus reset test. With the vote sign reversed by the planted fault, 10 of the 14 cases failed, each because training ended in fail with cause 6 instead of tracking.
+
+The 4-entry FIFO holds each word 40 ns less than the 8-entry FIFO of commit bd1c80f, which was run with the same command on the same day. DELAY is therefore 32 bits lower (88 to 92 bits before), the first compared word after a wake comes 40 ns sooner (320 ns before), and the FIFO level reads 1 instead of 5. The loop's delay is shorter by the same 40 ns, and the counted bits of each scan point fall 40 ns later after its steer write. The drift case then took 9 steps instead of 10, the forced hunt visited 7 codes instead of 6, and the noisy drift case chose de-emphasis 4 instead of 2. The other figures were unchanged. The same bench with the new aligner and check rule and the 8-entry FIFO gave exactly the figures of commit bd1c80f.
+
+## Area
+
+The table comes from `make logic-area` (`scripts/logic_area.py`), which runs Yosys 0.69 on `rtl/*.sv` with read_slang and its hierarchy kept, synth -top hawserclock_logic, dfflibmap and abc with the PDK's typical standard cell Liberty (1.20 V, 25 C), and stat -liberty for every module. It was run on 22 December 2026 on the RTL of commit 4d3e823. The figures are those of the synthesised netlist, before placement, buffering and clock tree.
+
+| Module | Instances | Cells | Flops | Area (um2) | Share of area |
+|---|---|---|---|---|---|
+| word_aligner | 8 | 5,010 | 768 | 81,142 | 31.0% |
+| receive_fifo | 1 | 1,330 | 654 | 46,567 | 17.8% |
+| scan_checker | 8 | 2,284 | 328 | 36,036 | 13.8% |
+| digital_filter | 1 | 1,824 | 87 | 22,406 | 8.6% |
+| frequency_acquisition | 1 | 1,027 | 178 | 17,149 | 6.6% |
+| stage_4to8 | 1 | 451 | 258 | 16,128 | 6.2% |
+| register_block | 1 | 544 | 99 | 9,439 | 3.6% |
+| sequencer | 1 | 624 | 72 | 9,295 | 3.6% |
+| prbs7_generator | 8 | 356 | 120 | 8,161 | 3.1% |
+| stage_8to4 | 1 | 195 | 130 | 7,544 | 2.9% |
+| hawserclock_logic | 1 | 317 | 16 | 4,899 | 1.9% |
+| steer_decoder | 1 | 118 | 36 | 2,458 | 0.9% |
+| reset_sync | 3 | 6 | 6 | 294 | 0.1% |
+| total | | 14,086 | 2,752 | 261,519 | |
+
+With the same command the RTL of commit bd1c80f, whose aligners kept 256 bits of sent history, with an 8-entry FIFO and a rank network for the check rule, gave 21,682 cells, 4,668 flops and 444,731 um2. Of these the aligners took 216,694 um2 and 2,184 flops, the FIFO 86,928 um2 and 1,166 flops, and the sequencer 17,028 um2.
 
 ## Flow
 
@@ -305,7 +332,7 @@ Run it with `make flow`, which runs `benches/flow.py` in build/flow. The bench i
 
 The flow script with the settings above, run directly (`NUM_CORES=4 flow/run_flow.sh`, 2026-12-21, 73.4 minutes of wall time and 15,619 CPU s on four cores shared with a CI run for its first 15 minutes), routed the logic with 0 violations after 23 detailed-route iterations and two antenna repairs. The routed design met timing at the slow and fast corners with the 5% derate, with a worst setup slack of +0.394 ns and a worst hold slack of +0.042 ns from the flow's extraction, on a core of 1,098,659 um2. These figures were read from its reports by the bench's readers. They come from the flow script alone, not from the sign-off configuration, which does not run the bench. The runs before it, with the platform's global-route layer script and then with a placement density of 0.60, are in doc/attempts (flow_route-1 to -3).
 
-An earlier run on the present RTL, on 21 December 2026, with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc/flow2/run1` (NUM_CORES 4, the platform's own tracks and global route layer adjustment, ABC speed script), on a machine whose eight cores were shared with other runs. It printed no figure. The run was stopped by the bench's time-out of 3,000 s in the second pass of detailed routing, so every row of the flow is unmeasured. The figures below come from the flow's own logs of that run. The slacks are those of the clock tree stage's repair, with estimated placement parasitics, the derate and both corners, not those of the extraction.
+An earlier run on the RTL of that day (aligners with 256 bits of sent history, an 8-entry FIFO), on 21 December 2026, with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc/flow2/run1` (NUM_CORES 4, the platform's own tracks and global route layer adjustment, ABC speed script), on a machine whose eight cores were shared with other runs. It printed no figure. The run was stopped by the bench's time-out of 3,000 s in the second pass of detailed routing, so every row of the flow is unmeasured. The figures below come from the flow's own logs of that run. The slacks are those of the clock tree stage's repair, with estimated placement parasitics, the derate and both corners, not those of the extraction.
 
 | Stage | Wall time | CPU s | Result |
 |---|---|---|---|
