@@ -28,16 +28,30 @@ CASES = [
     ("bands_slow", ["case=band_failure"], {"ring_band_mhz": "scale 0.4156"}),
     ("bands_fast", ["case=band_failure"], {"ring_band_mhz": "scale 1.978"}),
     ("lane_swap", ["case=alignment_failure", "swap"], {}),
+    ("detector_quarter", ["case=start_state"], {"detector_unit_ua": "scale 0.25"}),
+    ("detector_eighth", ["case=start_state"], {"detector_unit_ua": "scale 0.125"}),
+    ("detector_sixteenth", ["case=lock_failure"], {"detector_unit_ua": "scale 0.0625"}),
+    ("phase_slip", ["case=lock_failure", "slip=500"], {}),
+    ("host_bus_20", ["case=start_state", "bus=20"], {}),
 ]
+
+# cases whose lock time must exceed that of the nominal case
+SLOWER_LOCK = {"detector_quarter": "wrong_band", "detector_eighth": "wrong_band"}
 
 # plain figures worth keeping from each case's log
 SHOWN = {
-    "wrong_band": ["train_us", "bits"],
-    "idle_wake": ["wake_ns"],
+    "wrong_band": ["train_us", "lock_time_us", "bits"],
+    "open_line": ["cause"],
+    "idle_wake": ["wake_ns", "steer_before", "steer_at_wake", "steer_after"],
     "drift": ["drift_steps", "excursion_codes", "phase_error_pp_ps"],
     "noisy_drift": ["excursion_codes", "phase_error_pp_ps"],
     "scan_fifo": ["fifo_lowest", "fifo_highest"],
     "wrap_hunt": ["hunt_codes"],
+    "detector_quarter": ["train_us", "lock_time_us"],
+    "detector_eighth": ["train_us", "lock_time_us"],
+    "detector_sixteenth": ["train_us", "cause"],
+    "phase_slip": ["train_us", "cause"],
+    "host_bus_20": ["train_us", "lock_time_us"],
 }
 
 
@@ -114,6 +128,19 @@ def verdict(code, log):
     return finished, passed, figures
 
 
+def slower_lock(results):
+    """Cases whose lock time is missing or no longer than their reference case's, with the reason."""
+    misses = []
+    for name, reference in SLOWER_LOCK.items():
+        own = results.get(name, {}).get("lock_time_us")
+        base = results.get(reference, {}).get("lock_time_us")
+        if own is None or base is None:
+            misses.append((name, f"no lock_time_us from {name if own is None else reference}"))
+        elif own <= base:
+            misses.append((name, f"lock_time_us {own:g} is not above {reference}'s {base:g}"))
+    return misses
+
+
 def reset_test(folder):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     binary = folder / "reset_test"
@@ -141,8 +168,10 @@ def main():
 
     failed = []
     crashed = []
+    results = {}
     for name, arguments, changes in CASES:
         finished, passed, figures, log = run_case(binary, folder, name, arguments, changes)
+        results[name] = figures
         if not finished:
             crashed.append(name)
             print(f"{name}: simulation did not finish, see {name}.log")
@@ -155,6 +184,11 @@ def main():
         for key in SHOWN.get(name, []):
             if key in figures:
                 print(f"{name}_{key} = {figures[key]:g}")
+
+    for name, reason in slower_lock(results):
+        print(f"{name}: check failed: {reason}")
+        if name not in failed and name not in crashed:
+            failed.append(name)
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)

@@ -20,7 +20,10 @@ module logic_bench_top (
   output real         eye_width_ui,
   output logic        eye_done,
   output logic [5:0]  steer,
-  output logic [2:0]  fifo_level
+  output logic [2:0]  fifo_level,
+  output logic [3:0]  state,
+  output logic [63:0] received,
+  output logic [6:0]  cycle_errors
 );
 
   logic        tx_clk200;
@@ -65,7 +68,10 @@ module logic_bench_top (
   end
 
   // watched by the harness only
-  assign steer      = logic_block.steer;
-  assign fifo_level = logic_block.level;
+  assign steer        = logic_block.steer;
+  assign fifo_level   = logic_block.level;
+  assign state        = logic_block.state;
+  assign received     = logic_block.received;
+  assign cycle_errors = logic_block.cycle_errors;
 
 endmodule

@@ -18,6 +18,9 @@ namespace {
 VerilatedContext *context;
 Vlogic_bench_top *top;
 int failures = 0;
+long core_cycles = 0;
+long bus_cycles = 0;
+double slip_ps_per_us = 0.0;
 
 void fail(const char *what) {
     std::printf("check failed: %s\n", what);
@@ -55,7 +58,10 @@ void record() {
 void edge(int level) {
     while (top->clk_core == level) advance();
     while (top->clk_core != level) advance();
-    if (level == 1) record();
+    if (level != 1) return;
+    core_cycles++;
+    record();
+    if (slip_ps_per_us != 0.0) top->drift_ps_per_us = top->state == HC_STATE_LOCK_WAIT ? slip_ps_per_us : 0.0;
 }
 
 void cycles(long count) {
@@ -95,9 +101,20 @@ struct Watch {
 };
 Watch watch;
 
-uint32_t bus_read(void *, uint32_t address) { return read_register(address); }
+// a slower host bus is padded to its access time, after the access itself
+void pad_access(long start) {
+    while (core_cycles - start < bus_cycles) edge(1);
+}
+
+uint32_t bus_read(void *, uint32_t address) {
+    long start = core_cycles;
+    uint32_t value = read_register(address);
+    pad_access(start);
+    return value;
+}
 
 void bus_write(void *, uint32_t address, uint32_t value) {
+    long start = core_cycles;
     if (address == HC_REG_COMMAND && value == HC_COMMAND_TRACK && watch.scanning) {
         watch.fifo = read_register(HC_REG_FIFO);
         watch.scanning = false;
@@ -109,6 +126,7 @@ void bus_write(void *, uint32_t address, uint32_t value) {
         watch.scanning = true;
         write_register(HC_REG_FIFO, 0);
     }
+    pad_access(start);
 }
 
 hawserclock_result train() {
@@ -125,6 +143,9 @@ hawserclock_result train() {
     std::printf("state = %u\n", result.state);
     std::printf("cause = %u\n", result.cause);
     std::printf("train_us = %.2f\n", read_register(HC_REG_TIMER) / 100.0);
+    uint32_t lock_cycles = read_register(HC_REG_LOCK_TIME) & 0xFFFF;
+    if (lock_cycles != 0) std::printf("lock_time_us = %.2f\n", lock_cycles / 100.0);
+    else std::printf("no lock time, lock wait did not pass\n");
     for (unsigned setting = 0; setting < HAWSERCLOCK_SETTINGS; setting++) {
         std::printf("scan deemph %u:", setting * HAWSERCLOCK_DEEMPH_PITCH);
         for (unsigned point = 0; point < HAWSERCLOCK_POINTS; point++)
@@ -194,32 +215,79 @@ void case_wrong_band() {
     measure_eye();
 }
 
+// lane 0 open fails every scan point, so training finds no window and commands fail
 void case_open_line() {
     hawserclock_result result = train();
-    uint32_t final_state = state();
-    expect(result.status != HAWSERCLOCK_OK, "training reported success on an open line");
-    expect(final_state == HC_STATE_FAIL, "an open line did not end in fail");
+    unsigned lane_zero_points = 0;
+    for (unsigned setting = 0; setting < HAWSERCLOCK_SETTINGS; setting++)
+        for (unsigned point = 0; point < HAWSERCLOCK_POINTS; point++)
+            if (result.scan[setting][point].lanes & 1u) lane_zero_points++;
+    std::printf("lane0_failed_points = %u\n", lane_zero_points);
+    expect(result.status == HAWSERCLOCK_NO_WINDOW, "training did not report that no window qualified");
+    expect(state() == HC_STATE_FAIL, "an open line did not end in fail");
+    expect(cause() == HC_CAUSE_COMMANDED, "an open line did not end with the fail command's cause");
+    expect(lane_zero_points == HAWSERCLOCK_SETTINGS * HAWSERCLOCK_POINTS, "lane 0 counted clean at a scan point");
     expect(read_register(HC_REG_TIMER) < 20000, "fail came later than 200 us");
 }
 
+bool pattern_on_every_lane() {
+    for (int lane = 0; lane < static_cast<int>(HC_LANES); lane++)
+        if (((top->received >> (8 * lane)) & 0xFF) == 0) return false;
+    return true;
+}
+
+// the clock line drifts 10 ps/us through 1,003 cycles of idle, about 100 ps or
+// 2.6 codes late, which the frozen filter must not follow until the wake
 void case_idle_wake() {
     hawserclock_result result = train();
     if (!trained(result)) return;
     uint32_t before[HC_LANES];
     uint32_t after[HC_LANES];
     read_delays(before);
+    uint32_t band = read_register(HC_REG_BAND) & HC_BAND_MASK;
+    uint32_t steer = read_register(HC_REG_STEER) & HC_STEER_MASK;
+    uint32_t deemph = read_register(HC_REG_DEEMPH) & HC_DEEMPH_MASK;
     write_register(HC_REG_COMMAND, HC_COMMAND_IDLE);
     expect(state() == HC_STATE_IDLE, "idle command did not reach idle");
+    top->drift_ps_per_us = 10.0;
     cycles(1003);
+    top->drift_ps_per_us = 0.0;
+    uint32_t steer_idle = read_register(HC_REG_STEER) & HC_STEER_MASK;
+    expect((read_register(HC_REG_BAND) & HC_BAND_MASK) == band, "band changed in idle");
+    expect((read_register(HC_REG_DEEMPH) & HC_DEEMPH_MASK) == deemph, "de-emphasis changed in idle");
+    expect(steer_idle == steer, "steer moved in idle");
+
+    // first word with pattern on every lane that starts 16 error-free cycles
     write_register(HC_REG_COMMAND, HC_COMMAND_WAKE);
     double woken_ps = now_ps();
+    double clean_ps = -1.0;
+    int clean = 0;
+    for (int k = 0; k < 1000 && clean < 16; k++) {
+        edge(1);
+        if (pattern_on_every_lane() && top->cycle_errors == 0) {
+            if (clean++ == 0) clean_ps = now_ps();
+        } else {
+            clean = 0;
+        }
+    }
+    expect(clean >= 16, "no error-free word within 10 us of the wake");
+    if (clean >= 16) std::printf("wake_ns = %.1f\n", (clean_ps - woken_ps) / 1000.0);
+
     long errors = aligned_errors(2048);
-    double wake_ns = (now_ps() - woken_ps) / 1000.0 - 2048 * 1.25;
     std::printf("wake_errors = %ld\n", errors);
-    std::printf("wake_ns = %.1f\n", wake_ns);
     expect(errors == 0, "errors after wake");
     read_delays(after);
     for (uint32_t lane = 0; lane < HC_LANES; lane++) expect(before[lane] == after[lane], "delay changed over idle");
+
+    // after the wake the filter takes up the drift, 0 to 4 codes upwards
+    uint32_t steer_after = read_register(HC_REG_STEER) & HC_STEER_MASK;
+    int steps = signed_steps(steer, steer_after);
+    std::printf("steer_before = %u\n", steer);
+    std::printf("steer_at_wake = %u\n", steer_idle);
+    std::printf("steer_after = %u\n", steer_after);
+    expect((read_register(HC_REG_BAND) & HC_BAND_MASK) == band, "band changed over idle and wake");
+    expect((read_register(HC_REG_DEEMPH) & HC_DEEMPH_MASK) == deemph, "de-emphasis changed over idle and wake");
+    expect(steps >= 0 && steps <= 4, "steer after the wake not 0 to 4 codes above its code before idle");
     keep_tracking(8192, "errors in tracking after wake");
 }
 
@@ -330,6 +398,8 @@ int main(int argc, char **argv) {
         if (std::strcmp(argv[k], "swap") == 0) swap = true;
         if (std::strncmp(argv[k], "case=", 5) == 0) name = argv[k] + 5;
         if (std::strncmp(argv[k], "open=", 5) == 0) open = static_cast<unsigned>(std::strtoul(argv[k] + 5, nullptr, 0));
+        if (std::strncmp(argv[k], "bus=", 4) == 0) bus_cycles = std::strtol(argv[k] + 4, nullptr, 0);
+        if (std::strncmp(argv[k], "slip=", 5) == 0) slip_ps_per_us = std::strtod(argv[k] + 5, nullptr);
         if (std::strncmp(argv[k], "trace=", 6) == 0) {
             trace = std::fopen(argv[k] + 6, "w");
             if (!trace) {
@@ -366,6 +436,7 @@ int main(int argc, char **argv) {
     else if (name == "track_early") case_track_early();
     else if (name == "band_failure") expect_failure(HC_CAUSE_BAND_SEARCH);
     else if (name == "alignment_failure") expect_failure(HC_CAUSE_ALIGNMENT);
+    else if (name == "lock_failure") expect_failure(HC_CAUSE_LOCK);
     else {
         std::printf("unknown case '%s'\n", name.c_str());
         return 2;

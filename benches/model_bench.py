@@ -628,6 +628,11 @@ def report(results):
             if key not in trained:
                 raise BenchError(f"the wrong-band case printed no {key}")
         figure("train_time_us", trained["train_us"])
+        if "lock_time_us" in trained:
+            figure("lock_time_us", trained["lock_time_us"])
+        else:
+            print("the wrong-band case printed no lock_time_us")
+            failed("lock_time_us")
         figure("trained_band", trained["band"])
         figure("trained_steer", trained["steer"])
         figure("trained_deemph", trained["deemph"])
@@ -639,6 +644,7 @@ def report(results):
         print(f"training from a wrong band ended with status {trained.get('train_status', 'none')} "
               f"and {trained.get('errors', 'no count of')} errors in tracking")
         failed("train_time_us")
+        failed("lock_time_us")
 
     if woken.get("wake_errors") == 0 and "wake_ns" in woken:
         figure("wake_time_us", woken["wake_ns"] / 1e3)

@@ -115,9 +115,13 @@ module pll (
         release_ps = now_ps;
       end
       if (lock) waiting = 1'b0;
-      assert (!waiting || now_ps - release_ps <= lock_timeout_ps)
-        else $fatal(1, "model: no lock %.1f ns after release in band %0d, which reaches %.1f MHz",
-                    lock_timeout_ps / 1000.0, band, 1.0e6 / period_ps);
+
+      // reported once and not fatal, so that the logic's own time-out decides the outcome
+      if (waiting && now_ps - release_ps > lock_timeout_ps) begin
+        $display("model: no lock %.1f ns after release in band %0d, which reaches %.1f MHz, at %t",
+                 lock_timeout_ps / 1000.0, band, 1.0e6 / period_ps, $realtime);
+        waiting = 1'b0;
+      end
       last_hold = hold;
       last_band = int'(band);
       last_code = code;

@@ -36,6 +36,8 @@ module hawserclock_logic #(
   logic         locked_status;
   logic         aligned_status;
   logic         search_start;
+  logic         loop_release;
+  logic [15:0]  lock_time;
   logic         data_run;
   logic         filter_enable;
   logic         aligner_clear;
@@ -100,7 +102,7 @@ module hawserclock_logic #(
     .reg_addr, .reg_wdata, .reg_write, .reg_read, .reg_rdata,
     .state, .locked(locked_status), .aligned(aligned_status),
     .count_done(aligned_mode ? &aligned_done : &scan_done), .fail_cause,
-    .band, .steer, .frequency, .integrator, .excursion,
+    .band, .steer, .frequency, .integrator, .excursion, .lock_time,
     .errors(aligned_mode ? aligned_errors : scan_errors), .delays,
     .fifo_status({level_highest, 1'b0, level_lowest, 1'b0, level}),
     .command_valid, .command, .steer_write, .steer_value, .deemph,
@@ -111,9 +113,9 @@ module hawserclock_logic #(
     .clk(clk_core), .rst_n(core_rst_n),
     .command_valid, .command,
     .search_done, .search_failed, .locked, .lock_lost,
-    .lanes_found, .lanes_clean, .delays, .cycle_errors,
-    .state, .fail_cause, .locked_status, .aligned_status,
-    .search_start, .data_enable(data_run), .filter_enable,
+    .lanes_found, .lanes_clean, .delays, .cycle_errors, .steer,
+    .state, .fail_cause, .locked_status, .aligned_status, .lock_time,
+    .search_start, .loop_release, .data_enable(data_run), .filter_enable,
     .aligner_clear, .aligner_search, .run_clear
   );
 
@@ -153,7 +155,7 @@ module hawserclock_logic #(
     .word_data(pair_data), .word_edge(pair_edge), .word_valid(pair_valid)
   );
 
-  assign recentre = steer_write || state == RESET;
+  assign recentre = steer_write || loop_release || state == RESET;
 
   receive_fifo #(.WIDTH(128)) fifo (
     .rx_clk200, .rx_rst_n, .write_enable(pair_valid), .write_word({pair_edge, pair_data}),

@@ -16,6 +16,7 @@ module register_block (
   input  logic [15:0] frequency,
   input  logic signed [4:0] integrator,
   input  logic [5:0]  excursion,
+  input  logic [15:0] lock_time,
   input  logic [127:0] errors,
   input  logic [63:0] delays,
   input  logic [10:0] fifo_status,
@@ -45,6 +46,7 @@ module register_block (
   localparam logic [5:0] FILTER    = 6'h09;
   localparam logic [5:0] EXCURSION = 6'h0A;
   localparam logic [5:0] FIFO      = 6'h0B;
+  localparam logic [5:0] LOCK_TIME = 6'h0C;
 
   logic [31:0] timer;
   logic [31:0] read_value;
@@ -100,6 +102,7 @@ module register_block (
         FILTER:    read_value[15:0]  = {{11{integrator[4]}}, integrator};
         EXCURSION: read_value[5:0]   = excursion;
         FIFO:      read_value[10:0]  = fifo_status;
+        LOCK_TIME: read_value[15:0]  = lock_time;
         default:   read_value        = '0;
       endcase
     end

@@ -1,7 +1,10 @@
 module sequencer #(
   parameter int BAND_TIMEOUT    = 2048,
   parameter int LOCK_TIMEOUT    = 3000,
-  parameter int SCAN_TIMEOUT    = 12000,
+  parameter int LOCK_SETTLE     = 260,
+  parameter int LOCK_STEADY     = 1024,
+  parameter int LOCK_SPAN       = 2,
+  parameter int SCAN_TIMEOUT    = 40000,
   parameter int CHECK_TIMEOUT   = 1000,
   parameter int ALIGN_HOLD      = 64,
   parameter int CHECK_SETTLE    = 512,
@@ -21,11 +24,14 @@ module sequencer #(
   input  logic [7:0]  lanes_clean,
   input  logic [63:0] delays,
   input  logic [6:0]  cycle_errors,
+  input  logic [5:0]  steer,
   output logic [3:0]  state,
   output logic [2:0]  fail_cause,
   output logic        locked_status,
   output logic        aligned_status,
+  output logic [15:0] lock_time,
   output logic        search_start,
+  output logic        loop_release,
   output logic        data_enable,
   output logic        filter_enable,
   output logic        aligner_clear,
@@ -43,7 +49,9 @@ module sequencer #(
                          CHECK_TIMED_OUT = 3'd4, COMMANDED = 3'd5, NOT_ALIGNED = 3'd6,
                          TRACKING_LOST = 3'd7;
 
-  logic [13:0] timer;
+  localparam int STEADY_BITS = $clog2(LOCK_STEADY + 1);
+
+  logic [15:0] timer;
   logic [3:0]  next_state;
   logic [2:0]  next_cause;
   logic        spread_ok;
@@ -55,6 +63,15 @@ module sequencer #(
   logic [11:0] window_errors;
   logic [2:0]  bad_windows;
   logic        monitor_tripped;
+  logic [5:0]  anchor;
+  logic signed [5:0] moved;
+  logic signed [5:0] moved_highest;
+  logic signed [5:0] moved_lowest;
+  logic signed [5:0] above;
+  logic signed [5:0] below;
+  logic        wandered;
+  logic [STEADY_BITS-1:0] steady_cycles;
+  logic        phase_locked;
 
   logic [7:0]  commanded;
 
@@ -98,6 +115,34 @@ module sequencer #(
     end
   end
 
+  // phase lock, steer within a few codes over a whole span of cycles. the
+  // frequency count is still required, because the votes of a ring far off
+  // frequency can cancel over a window and leave steer standing.
+  assign moved  = 6'(steer - anchor);
+  assign above  = (moved > moved_highest) ? moved : moved_highest;
+  assign below  = (moved < moved_lowest) ? moved : moved_lowest;
+  assign wandered = 7'(above) - 7'(below) > 7'(LOCK_SPAN);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      anchor        <= '0;
+      moved_highest <= '0;
+      moved_lowest  <= '0;
+      steady_cycles <= '0;
+    end else if (state != LOCK || wandered) begin
+      anchor        <= steer;
+      moved_highest <= '0;
+      moved_lowest  <= '0;
+      steady_cycles <= '0;
+    end else begin
+      moved_highest <= above;
+      moved_lowest  <= below;
+      if (steady_cycles != STEADY_BITS'(LOCK_STEADY)) steady_cycles <= steady_cycles + 1'b1;
+    end
+  end
+
+  assign phase_locked = locked && steady_cycles == STEADY_BITS'(LOCK_STEADY) && timer >= 16'(LOCK_SETTLE);
+
   // fail and restart apply in every state
   always @* begin
     next_state = state;
@@ -111,14 +156,14 @@ module sequencer #(
           next_cause = BAND_LOST;
         end else if (search_done) begin
           next_state = LOCK;
-        end else if (timer >= 14'(BAND_TIMEOUT)) begin
+        end else if (timer >= 16'(BAND_TIMEOUT)) begin
           next_state = FAIL;
           next_cause = BAND_LOST;
         end
       LOCK:
-        if (locked) begin
+        if (phase_locked) begin
           next_state = SCAN;
-        end else if (timer >= 14'(LOCK_TIMEOUT)) begin
+        end else if (timer >= 16'(LOCK_TIMEOUT)) begin
           next_state = FAIL;
           next_cause = LOCK_FAILED;
         end
@@ -128,7 +173,7 @@ module sequencer #(
           next_cause = LOCK_FAILED;
         end else if (commanded[TRACK]) begin
           next_state = CHECK;
-        end else if (timer >= 14'(SCAN_TIMEOUT)) begin
+        end else if (timer >= 16'(SCAN_TIMEOUT)) begin
           next_state = FAIL;
           next_cause = SCAN_TIMED_OUT;
         end
@@ -136,10 +181,10 @@ module sequencer #(
         if (lock_lost) begin
           next_state = FAIL;
           next_cause = LOCK_FAILED;
-        end else if (timer > 14'(CHECK_SETTLE) && &lanes_found && &lanes_clean) begin
+        end else if (timer > 16'(CHECK_SETTLE) && &lanes_found && &lanes_clean) begin
           next_state = spread_ok ? TRACKING : FAIL;
           next_cause = spread_ok ? fail_cause : NOT_ALIGNED;
-        end else if (timer >= 14'(CHECK_TIMEOUT)) begin
+        end else if (timer >= 16'(CHECK_TIMEOUT)) begin
           next_state = FAIL;
           next_cause = &lanes_found ? CHECK_TIMED_OUT : NOT_ALIGNED;
         end
@@ -174,24 +219,31 @@ module sequencer #(
       fail_cause     <= NO_CAUSE;
       timer          <= '0;
       locked_status  <= 1'b0;
+      lock_time      <= '0;
       aligned_status <= 1'b0;
     end else begin
       state      <= next_state;
       fail_cause <= next_cause;
-      timer      <= (next_state != state) ? '0 : ((timer == '1) ? timer : timer + 14'd1);
-      if (next_state == RESET || next_state == BAND) locked_status <= 1'b0;
-      else if (state == LOCK && next_state == SCAN)  locked_status <= 1'b1;
+      timer      <= (next_state != state) ? '0 : ((timer == '1) ? timer : timer + 16'd1);
+      if (next_state == RESET || next_state == BAND) begin
+        locked_status <= 1'b0;
+        lock_time     <= '0;
+      end else if (state == LOCK && next_state == SCAN) begin
+        locked_status <= 1'b1;
+        lock_time     <= timer + 16'd1;
+      end
       if (next_state != TRACKING && next_state != IDLE) aligned_status <= 1'b0;
       else if (state == CHECK)                          aligned_status <= 1'b1;
     end
   end
 
   assign search_start   = state == RESET && next_state == BAND;
+  assign loop_release   = state == BAND && next_state == LOCK;
   assign data_enable    = state == BAND || state == LOCK || state == SCAN || state == CHECK || state == TRACKING;
-  assign filter_enable  = state == CHECK || state == TRACKING;
+  assign filter_enable  = state == LOCK || state == CHECK || state == TRACKING;
   assign aligner_clear  = state != CHECK && next_state == CHECK;
-  assign aligner_search = state == CHECK && timer >= 14'(ALIGN_HOLD);
-  assign run_clear      = state == CHECK && timer == 14'(CHECK_SETTLE);
+  assign aligner_search = state == CHECK && timer >= 16'(ALIGN_HOLD);
+  assign run_clear      = state == CHECK && timer == 16'(CHECK_SETTLE);
 
   // tracking monitor, aligned errors summed over the lanes in 32-cycle windows.
   // the errors are registered first, because the aligners' compare and the lane

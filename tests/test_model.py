@@ -237,10 +237,16 @@ def test_model_stops_on_a_broken_run(selfcheck, tmp_path, case, arguments, messa
     assert "PASS" not in output
 
 
-def test_model_stops_without_lock_in_the_right_band(selfcheck, tmp_path):
+def test_model_reports_no_lock_and_runs_on(selfcheck, tmp_path):
     params = write_parameters(tmp_path / "weak.params", {"detector_unit_ua": "1e-6"})
     code, output, _ = run(selfcheck, params, "+case=release", f"+band={RIGHT_BAND}", folder=tmp_path)
-    assert code != 0 and "no lock" in output, output[-2000:]
+    assert output.count("model: no lock 5000.0 ns after release") == 1, output[-2000:]
+    assert "no lock 10 us after hold fell" in output and code != 0, output[-2000:]
+
+
+def test_model_locks_after_release_in_the_right_band(selfcheck, tmp_path):
+    code, output, _ = run(selfcheck, NOMINAL, "+case=release", f"+band={RIGHT_BAND}", folder=tmp_path)
+    assert code == 0 and "PASS" in output and "no lock" not in output, output[-2000:]
 
 
 @pytest.mark.parametrize("changes, drop, extra, message", [

@@ -351,8 +351,8 @@ def model_bench():
 
 
 bench = model_bench()
-TRAINED = {"case_failures": 0, "train_status": 0, "errors": 0, "train_us": 105.72, "band": 9, "steer": 32, "deemph": 4,
-           "loop_voltage": -0.0341, "eye_height_mv": 215.02, "eye_width_ui": 0.9766, "eye_bits": 1024}
+TRAINED = {"case_failures": 0, "train_status": 0, "errors": 0, "train_us": 105.72, "lock_time_us": 13.15, "band": 9,
+           "steer": 32, "deemph": 4, "loop_voltage": -0.0341, "eye_height_mv": 215.02, "eye_width_ui": 0.9766, "eye_bits": 1024}
 WOKEN = {"case_failures": 0, "train_status": 0, "errors": 0, "wake_errors": 0, "wake_ns": 320.0}
 
 
@@ -364,6 +364,7 @@ def test_training_figures(capsys):
     bench.report({"wrong_band": TRAINED, "idle_wake": WOKEN})
     figures = printed(capsys)
     assert float(figures["train_time_us"]) == pytest.approx(105.72)
+    assert float(figures["lock_time_us"]) == pytest.approx(13.15)
     assert float(figures["wake_time_us"]) == pytest.approx(0.32)
     assert float(figures["loop_voltage_v"]) == pytest.approx(-0.0341)
     assert float(figures["eye_height_mv"]) == pytest.approx(215.02)
@@ -375,6 +376,7 @@ def test_failed_training_leaves_the_rows_failed(capsys):
     bench.report({"wrong_band": untrained, "idle_wake": untrained})
     figures = printed(capsys)
     assert figures["train_time_us"] == "failed"
+    assert figures["lock_time_us"] == "failed"
     assert figures["wake_time_us"] == "failed"
     assert "eye_height_mv" not in figures
 
@@ -382,6 +384,14 @@ def test_failed_training_leaves_the_rows_failed(capsys):
     figures = printed(capsys)
     assert figures["train_time_us"] == "failed"
     assert figures["wake_time_us"] == "failed"
+
+
+def test_missing_lock_time_fails_its_figure_alone(capsys):
+    unlocked = {key: value for key, value in TRAINED.items() if key != "lock_time_us"}
+    bench.report({"wrong_band": unlocked, "idle_wake": WOKEN})
+    figures = printed(capsys)
+    assert figures["lock_time_us"] == "failed"
+    assert float(figures["train_time_us"]) == pytest.approx(105.72)
 
 
 def test_training_figures_missing():

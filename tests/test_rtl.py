@@ -110,3 +110,17 @@ def test_case_verdict():
     assert bench.verdict(-11, "case_failures = 0\n")[:2] == (False, False)
     assert bench.verdict(2, "simulation stopped at 5 ps\n")[:2] == (False, False)
     assert bench.verdict(0, "case_failures = zero\n")[:2] == (False, False)
+
+
+def test_slower_lock_needs_a_longer_lock_time_in_each_case():
+    bench = bench_module()
+    nominal = {"wrong_band": {"lock_time_us": 14.0}}
+    slower = {"detector_quarter": {"lock_time_us": 18.0}, "detector_eighth": {"lock_time_us": 25.0}}
+    assert bench.slower_lock({**nominal, **slower}) == []
+    same = {**nominal, **slower, "detector_eighth": {"lock_time_us": 14.0}}
+    assert [name for name, _ in bench.slower_lock(same)] == ["detector_eighth"]
+    faster = {**nominal, **slower, "detector_quarter": {"lock_time_us": 9.5}}
+    assert [name for name, _ in bench.slower_lock(faster)] == ["detector_quarter"]
+    missing = {**nominal, "detector_quarter": {}, "detector_eighth": {"lock_time_us": 25.0}}
+    assert [name for name, _ in bench.slower_lock(missing)] == ["detector_quarter"]
+    assert len(bench.slower_lock(slower)) == 2

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAINING = ROOT / "training"
-CASES = 19
+CASES = 20
 
 
 def make(build, target):

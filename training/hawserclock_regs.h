@@ -14,6 +14,7 @@
 #define HC_REG_FILTER     0x09u
 #define HC_REG_EXCURSION  0x0Au
 #define HC_REG_FIFO       0x0Bu
+#define HC_REG_LOCK_TIME  0x0Cu
 #define HC_REG_ERRORS0    0x10u
 #define HC_REG_DELAY0     0x18u
 #define HC_LANES          8u

@@ -94,13 +94,13 @@ int hawserclock_find_window(const struct hawserclock_point *points, struct hawse
     return (int)window->qualifies;
 }
 
-static int settle(const struct hawserclock_bus *bus, const struct hawserclock_limits *limits)
+static int wait_cycles(const struct hawserclock_bus *bus, uint32_t polls, uint32_t cycles)
 {
     uint32_t start = read_register(bus, HC_REG_TIMER);
     uint32_t poll;
 
-    for (poll = 0u; poll < limits->settle_polls; poll++) {
-        if (read_register(bus, HC_REG_TIMER) - start >= HAWSERCLOCK_SETTLE_CYCLES)
+    for (poll = 0u; poll < polls; poll++) {
+        if (read_register(bus, HC_REG_TIMER) - start >= cycles)
             return HAWSERCLOCK_OK;
     }
     return HAWSERCLOCK_POLL_TIMEOUT;
@@ -123,7 +123,7 @@ static int move_steer(const struct hawserclock_bus *bus, const struct hawsercloc
         *present &= HC_STEER_MASK;
 
         write_register(bus, HC_REG_STEER, *present);
-        outcome = settle(bus, limits);
+        outcome = wait_cycles(bus, limits->settle_polls, HAWSERCLOCK_SETTLE_CYCLES);
         if (outcome != HAWSERCLOCK_OK)
             return outcome;
     } while (*present != target);
@@ -151,15 +151,12 @@ static int count_point(const struct hawserclock_bus *bus, const struct hawserclo
 
     write_register(bus, HC_REG_COUNT, HAWSERCLOCK_SCAN_BITS);
 
-    /* done must be seen low first, because the first STATUS reads after the COUNT write can still
-       show the last count's done bit */
-    do {
-        if (polls++ >= limits->count_polls)
-            return HAWSERCLOCK_POLL_TIMEOUT;
-        outcome = scan_status(bus, result, &status);
-        if (outcome != HAWSERCLOCK_OK)
-            return outcome;
-    } while (status & HC_STATUS_COUNT_DONE);
+    /* the first STATUS reads after the COUNT write can still show the last count's done bit, so
+       done is trusted only after a wait on TIMER. done is low for only about 17 cycles, which a
+       slow bus can miss between two reads. */
+    outcome = wait_cycles(bus, limits->count_polls, HAWSERCLOCK_COUNT_CLEAR_CYCLES);
+    if (outcome != HAWSERCLOCK_OK)
+        return outcome;
 
     do {
         if (polls++ >= limits->count_polls)

@@ -9,14 +9,15 @@
 extern "C" {
 #endif
 
-#define HAWSERCLOCK_SETTINGS        5u
-#define HAWSERCLOCK_POINTS          16u
-#define HAWSERCLOCK_SCAN_PITCH      2u
-#define HAWSERCLOCK_DEEMPH_PITCH    2u
-#define HAWSERCLOCK_SCAN_BITS       128u
-#define HAWSERCLOCK_SETTLE_CYCLES   50u
-#define HAWSERCLOCK_MAX_STEP        4u
-#define HAWSERCLOCK_MIN_WIDTH       3u
+#define HAWSERCLOCK_SETTINGS           5u
+#define HAWSERCLOCK_POINTS             16u
+#define HAWSERCLOCK_SCAN_PITCH         2u
+#define HAWSERCLOCK_DEEMPH_PITCH       2u
+#define HAWSERCLOCK_SCAN_BITS          128u
+#define HAWSERCLOCK_SETTLE_CYCLES      50u
+#define HAWSERCLOCK_COUNT_CLEAR_CYCLES 4u
+#define HAWSERCLOCK_MAX_STEP           4u
+#define HAWSERCLOCK_MIN_WIDTH          3u
 
 /* each harness supplies its own register access */
 struct hawserclock_bus {

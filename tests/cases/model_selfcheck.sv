@@ -277,6 +277,7 @@ module model_selfcheck;
       #1000000.0;
       hold = 1'b0;
       #10000000.0;
+      if (!lock) fail("no lock 10 us after hold fell");
     end else $fatal(1, "unknown case %s", name);
 
     if (failures != 0) $fatal(1, "%0d checks failed", failures);

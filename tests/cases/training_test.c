@@ -135,9 +135,10 @@ static void start_count(struct fake *fake)
         fake->errors[(fake->steer / 2) % HC_LANES] = (uint32_t)(mark - '0');
     }
 
-    /* done falls two cycles late, so a read straight after the write still sees the last count */
+    /* done falls two cycles late, so a read straight after the write still sees the last count, and
+       it is low for 17 cycles, a seed word and 16 counted words, as in the logic */
     fake->count_clear = fake->timer + 2;
-    fake->count_end = fake->timer + 2 + 19;
+    fake->count_end = fake->timer + 2 + 17;
 }
 
 static uint32_t fake_read(void *context, uint32_t address)
@@ -521,6 +522,23 @@ static int case_slow_bus(void)
     return trained(&fake, &result, 0, 16, 16);
 }
 
+/* at 20 cycles an access no STATUS read can fall within the 17 cycles that done is low */
+static int case_host_bus_20(void)
+{
+    struct fake fake;
+    struct hawserclock_result result;
+
+    fake_setup(&fake);
+    fake.read_cycles = 20;
+    fake.write_cycles = 20;
+    fake.scan_timeout = 40000;
+    fake.eye[2] = "xxxxx.......xxxx";
+    EXPECT(run(&fake, &result) == HAWSERCLOCK_OK);
+    EXPECT(result.points_measured == SCAN_POINTS);
+    note_trace(&result);
+    return trained(&fake, &result, 2, 16, 16);
+}
+
 static int case_walk_to_scan_start(void)
 {
     struct fake fake;
@@ -585,6 +603,7 @@ static const struct test_case CASES[] = {
     {"scan_timeout", case_scan_timeout},
     {"settle_wait", case_settle_wait},
     {"slow_bus", case_slow_bus},
+    {"host_bus_20", case_host_bus_20},
     {"walk_to_scan_start", case_walk_to_scan_start},
     {"garbled_status", case_garbled_status},
     {"missing_bus", case_missing_bus},

@@ -240,6 +240,19 @@ module filter_test;
     check(steps >= 2 && steps <= 5, $sformatf("%0d steps for 128 ps of drift", steps));
     check(position_ps > -40.0 && position_ps < 40.0, $sformatf("clock left %.1f ps from the centre", position_ps));
 
+    // a phase slipping at 5e-4 (500 ps/us) outruns the loop, so steer moves more
+    // than two codes in every span of 1,024 cycles and lock wait never passes
+    drift_ps_per_cycle = 5.0;
+    for (int span = 0; span < 3; span++) begin
+      excursion_clear <= 1'b1;
+      @(posedge clk);
+      excursion_clear <= 1'b0;
+      run_windows(32, steps);
+      $display("slip of 500 ps/us, span %0d: %0d steps, excursion %0d codes", span, steps, excursion);
+      check(excursion > 6'd2, $sformatf("slipping phase held steer within %0d codes over 1,024 cycles", excursion));
+    end
+    drift_ps_per_cycle = 0.0;
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "filter_test failed");

@@ -20,6 +20,7 @@ module register_test;
   logic [15:0]  frequency = 16'd64;
   logic signed [4:0] integrator = -5'sd3;
   logic [5:0]   excursion = 6'd2;
+  logic [15:0]  lock_time = 16'd1234;
   logic [127:0] errors;
   logic [63:0]  delays;
   logic         command_valid;
@@ -39,7 +40,7 @@ module register_test;
   register_block registers (
     .clk, .rst_n(rst_n_sync), .reg_addr, .reg_wdata, .reg_write, .reg_read, .reg_rdata,
     .state, .locked, .aligned, .count_done, .fail_cause, .band, .steer, .frequency, .integrator,
-    .excursion, .errors, .delays, .command_valid, .command, .steer_write, .steer_value, .deemph,
+    .excursion, .lock_time, .errors, .delays, .command_valid, .command, .steer_write, .steer_value, .deemph,
     .count_start, .count_bits, .excursion_clear
   );
 
@@ -124,7 +125,11 @@ module register_test;
       read(6'(6'h18 + lane), value);
       check(value == 32'(100 + lane), $sformatf("DELAY%0d reads %08h", lane, value));
     end
+    read(6'h0C, value);
+    check(value == 32'd1234, $sformatf("LOCK_TIME reads %08h", value));
     read(6'h0B, value);
+    check(value == 32'd0, $sformatf("unmapped address reads %08h", value));
+    read(6'h0D, value);
     check(value == 32'd0, $sformatf("unmapped address reads %08h", value));
     read(6'h3F, value);
     check(value == 32'd0, $sformatf("unmapped address reads %08h", value));

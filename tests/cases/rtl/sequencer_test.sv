@@ -14,11 +14,14 @@ module sequencer_test;
   logic [7:0]  lanes_clean = '0;
   logic [63:0] delays = '0;
   logic [6:0]  cycle_errors = '0;
+  logic [5:0]  steer = 6'd17;
   logic [3:0]  state;
   logic [2:0]  fail_cause;
   logic        locked_status;
   logic        aligned_status;
+  logic [15:0] lock_time;
   logic        search_start;
+  logic        loop_release;
   logic        data_enable;
   logic        filter_enable;
   logic        aligner_clear;
@@ -30,10 +33,36 @@ module sequencer_test;
 
   sequencer control (
     .clk, .rst_n, .command_valid, .command, .search_done, .search_failed, .locked, .lock_lost,
-    .lanes_found, .lanes_clean, .delays, .cycle_errors, .state, .fail_cause, .locked_status,
-    .aligned_status, .search_start, .data_enable, .filter_enable, .aligner_clear, .aligner_search,
-    .run_clear
+    .lanes_found, .lanes_clean, .delays, .cycle_errors, .steer, .state, .fail_cause, .locked_status,
+    .aligned_status, .lock_time, .search_start, .loop_release, .data_enable, .filter_enable,
+    .aligner_clear, .aligner_search, .run_clear
   );
+
+  // a short steady span, so that the 260-cycle settle is what holds lock back
+  logic [3:0]  quick_state;
+  logic [15:0] quick_lock_time;
+
+  sequencer #(.LOCK_STEADY(128)) quick (
+    .clk, .rst_n, .command_valid, .command, .search_done, .search_failed, .locked, .lock_lost,
+    .lanes_found, .lanes_clean, .delays, .cycle_errors, .steer, .state(quick_state), .fail_cause(),
+    .locked_status(), .aligned_status(), .lock_time(quick_lock_time), .search_start(), .loop_release(),
+    .data_enable(), .filter_enable(), .aligner_clear(), .aligner_search(), .run_clear()
+  );
+
+  // steer patterns seen in lock wait
+  localparam int STILL = 0, WALK = 1, DITHER = 2;
+
+  int steer_mode = STILL;
+  int steer_cycle = 0;
+  int releases = 0;
+
+  always @(negedge clk) begin
+    steer_cycle++;
+    if (steer_mode == WALK && steer_cycle % 32 == 0) steer = steer + 6'd1;
+    if (steer_mode == DITHER && steer_cycle % 32 == 0) steer = (steer == 6'd18) ? 6'd16 : steer + 6'd1;
+  end
+
+  always @(posedge clk) if (loop_release) releases++;
 
   always #5 clk = !clk;
 
@@ -95,7 +124,7 @@ module sequencer_test;
     pulse_search_done(1'b0);
     if (target == LOCK) return;
     locked = 1'b1;
-    wait_state(SCAN, 10, cycles);
+    wait_state(SCAN, 1100, cycles);
     if (target == SCAN) return;
     send_command(2);
     if (target == CHECK) return;
@@ -138,6 +167,8 @@ module sequencer_test;
       end
 
     // outputs by state
+    reach(LOCK);
+    check(data_enable && filter_enable && !locked_status, "lock wait outputs");
     reach(SCAN);
     check(data_enable && !filter_enable && locked_status, "scan outputs");
     reach(IDLE);
@@ -156,8 +187,8 @@ module sequencer_test;
     wait_state(FAIL, 4000, cycles);
     check(fail_cause == 3'd2 && cycles >= 2990 && cycles <= 3002, $sformatf("lock time-out: cause %0d after %0d cycles", fail_cause, cycles));
     reach(SCAN);
-    wait_state(FAIL, 13000, cycles);
-    check(fail_cause == 3'd3 && cycles >= 11990 && cycles <= 12002, $sformatf("scan time-out: cause %0d after %0d cycles", fail_cause, cycles));
+    wait_state(FAIL, 41000, cycles);
+    check(fail_cause == 3'd3 && cycles >= 39990 && cycles <= 40002, $sformatf("scan time-out: cause %0d after %0d cycles", fail_cause, cycles));
     reach(CHECK);
     wait_state(FAIL, 2000, cycles);
     check(fail_cause == 3'd6 && cycles >= 990 && cycles <= 1002, $sformatf("check without alignment: cause %0d after %0d cycles", fail_cause, cycles));
@@ -165,6 +196,61 @@ module sequencer_test;
     lanes_found = '1;
     wait_state(FAIL, 2000, cycles);
     check(fail_cause == 3'd4, $sformatf("check without clean bits: cause %0d", fail_cause));
+
+    // lock with steer standing still, after 1,024 cycles and one FIFO re-centring
+    releases = 0;
+    reach(LOCK);
+    check(releases == 1, $sformatf("%0d release pulses on entry to lock wait", releases));
+    locked = 1'b1;
+    wait_state(SCAN, 2000, cycles);
+    check(state == 4'(SCAN) && cycles >= 1020 && cycles <= 1026, $sformatf("still steer locked after %0d cycles", cycles));
+    check(lock_time >= 16'd1024 && lock_time <= 16'd1028 && locked_status, $sformatf("lock_time %0d", lock_time));
+    check(releases == 1, "FIFO re-centred again after release");
+
+    // no lock sooner than 260 cycles after release, however short the steady span
+    reach(LOCK);
+    locked = 1'b1;
+    wait_state(SCAN, 2000, cycles);
+    check(quick_state == 4'(SCAN) && quick_lock_time >= 16'd260 && quick_lock_time <= 16'd262,
+          $sformatf("short steady span locked after %0d cycles", quick_lock_time));
+
+    // a dither over three codes is lock
+    reach(LOCK);
+    steer_mode = DITHER;
+    locked = 1'b1;
+    wait_state(SCAN, 2000, cycles);
+    check(state == 4'(SCAN) && lock_time <= 16'd1028, $sformatf("dither of two codes: state %0d lock_time %0d", state, lock_time));
+    steer_mode = STILL;
+
+    // a move of three codes restarts the span
+    reach(LOCK);
+    locked = 1'b1;
+    repeat (600) @(negedge clk);
+    steer = steer + 6'd3;
+    wait_state(SCAN, 2000, cycles);
+    check(state == 4'(SCAN) && cycles >= 1020 && cycles <= 1026 && lock_time >= 16'd1620,
+          $sformatf("three codes moved: lock %0d cycles after the move, lock_time %0d", cycles, lock_time));
+    steer = steer - 6'd2;
+    reach(LOCK);
+    locked = 1'b1;
+    repeat (600) @(negedge clk);
+    steer = steer + 6'd2;
+    wait_state(SCAN, 2000, cycles);
+    check(state == 4'(SCAN) && lock_time <= 16'd1028, $sformatf("two codes moved: lock_time %0d", lock_time));
+
+    // a steer still walking, one code a window, is not lock
+    reach(LOCK);
+    steer_mode = WALK;
+    locked = 1'b1;
+    wait_state(FAIL, 4000, cycles);
+    check(state == 4'(FAIL) && fail_cause == 3'd2 && cycles >= 2990, $sformatf("walking steer: state %0d cause %0d after %0d cycles", state, fail_cause, cycles));
+    steer_mode = STILL;
+
+    // steady steer without the frequency count is not lock
+    reach(LOCK);
+    locked = 1'b0;
+    wait_state(FAIL, 4000, cycles);
+    check(state == 4'(FAIL) && fail_cause == 3'd2, $sformatf("no frequency lock: state %0d cause %0d", state, fail_cause));
 
     // check waits 16 windows however early the lanes are clean, and holds the aligner 64 cycles
     reach(CHECK);

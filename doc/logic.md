@@ -6,8 +6,8 @@
 |---|---|
 | hawserclock_logic | top, lane controls, FIFO occupancy record |
 | register_block | register map, write strobes, TIMER |
-| sequencer | states, time-outs, check and tracking monitors |
-| frequency_acquisition | ring_div16 counter, band search, lock detector |
+| sequencer | states, time-outs, lock rule, check and tracking monitors |
+| frequency_acquisition | ring_div16 counter, band search, frequency lock |
 | prbs7_generator | one lane's pattern, eight bits a core cycle |
 | stage_8to4, stage_4to8 | transmit split and receive pairing |
 | receive_fifo | 8-entry FIFO with a Gray write pointer |
@@ -84,6 +84,7 @@ Registers are 32 bits wide at word addresses. Unused bits and unmapped addresses
 | 0x0B | FIFO | read, write | 2..0 | FIFO level, the synchronised write pointer minus the read pointer |
 | | | | 6..4 | lowest level since the last write |
 | | | | 10..8 | highest level since the last write (any write clears both) |
+| 0x0C | LOCK_TIME | read | 15..0 | core cycles from loop release to lock, 0 until lock wait has passed |
 | 0x10 to 0x17 | ERRORS0 to ERRORS7 | read | 15..0 | errors of lane 0 to 7, saturating, see Checkers |
 | 0x18 to 0x1F | DELAY0 to DELAY7 | read | 7..0 | bit delay found by the word aligner for lane 0 to 7 |
 
@@ -95,7 +96,7 @@ Each lane has a PRBS7 generator (x^7 + x^6 + 1, next bit b(n-6) xor b(n-7)) that
 
 The 8:4 stage sends bits 3..0 of each lane's word first and bits 7..4 on the next tx_clk200 cycle. On the receive side the 4:8 stage pairs two 4-bit words of data and edges into 16 bits a lane, the earlier word in the low half, and writes them into the FIFO every second rx_clk200 cycle. Which two words pair up depends on reset release, and the word aligner removes it together with the rx_div2 start state.
 
-The FIFO has 8 entries of 128 bits. Its write pointer crosses to the core domain in Gray code through two flops, and it is read every core cycle. On a STEER write, and throughout the reset state, the read pointer is set four entries behind the synchronised write pointer, which leaves five entries written and not yet read. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. The scan's five passes would move the ring 12.5 ns (1.3 entries) in all, and each steer write moves it by 2 to 4 codes, so the level stays where the last re-centring put it.
+The FIFO has 8 entries of 128 bits. Its write pointer crosses to the core domain in Gray code through two flops, and it is read every core cycle. On a STEER write, at loop release and throughout the reset state, the read pointer is set four entries behind the synchronised write pointer, which leaves five entries written and not yet read. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. The scan's five passes would move the ring 12.5 ns (1.3 entries) in all, and each steer write moves it by 2 to 4 codes, so the level stays where the last re-centring put it.
 
 ## Checkers
 
@@ -115,11 +116,11 @@ The aligner runs in check only. It is held for 64 cycles after entry, so that th
 
 In reset and in band search, hold is high, which sets the ring to the middle of its tuning range. The band is found by successive approximation from the most significant bit. Each trial waits 32 core cycles and then counts ring_div16 edges over 256 cycles, 288 cycles in all. A higher band is slower, so a trial bit stays set while the count is at least 64. The search then also counts the band next to the result (band b + 1 after a successful last trial, band 0 when no trial passed), keeps the band whose count is nearer 64, and fails with cause 1 when that count lies outside 54 to 74. The search takes at most five trials, 1,440 cycles.
 
-After the search hold falls and the counter runs in 256-cycle windows without gaps. Lock is declared when the count over the last four windows (1,024 cycles) is 256 plus or minus 1, which rejects a ring more than 0.4% off frequency. The same sum is watched in scan, check and tracking, and a sum outside that range moves the sequencer to fail with cause 2.
+After the search hold falls (loop release) and the counter runs in 256-cycle windows without gaps. The ring is frequency locked when the count over the last four windows (1,024 cycles) is 256 plus or minus 1, which rejects a ring more than 0.4% off frequency. Lock wait needs this together with the phase rule under Sequencer. The same sum is watched in scan, check and tracking, and a sum outside that range moves the sequencer to fail with cause 2.
 
 ## Digital filter
 
-The filter runs in check and tracking and is frozen in idle. It sums Alexander votes of all eight lanes over windows of 32 core cycles and discards the votes of the first 16 cycles of each window, which fall within the loop delay of a step (PLL settling, slicers, demux, FIFO). Only transitions that follow a run vote, d(i-1) = d(i) and d(i+1) different, because crossings after other patterns sit elsewhere and would make the loop wander between them. For such a transition an edge sample equal to d(i+1) means the clock is late and votes +1, and one equal to d(i) means the clock is early and votes -1. Once a window, with V the vote sum:
+The filter runs in lock wait, check and tracking. It is frozen in scan, where the training code writes steer, and in idle. It sums Alexander votes of all eight lanes over windows of 32 core cycles and discards the votes of the first 16 cycles of each window, which fall within the loop delay of a step (PLL settling, slicers, demux, FIFO). Only transitions that follow a run vote, d(i-1) = d(i) and d(i+1) different, because crossings after other patterns sit elsewhere and would make the loop wander between them. For such a transition an edge sample equal to d(i+1) means the clock is late and votes +1, and one equal to d(i) means the clock is early and votes -1. Once a window, with V the vote sum:
 
 | Quantity | Update | Range | Unit |
 |---|---|---|---|
@@ -136,12 +137,20 @@ steer moves by at most one code a window, so the loop slews at most 39 ps in 320
 |---|---|---|---|
 | reset | reset, restart command | band search command | none |
 | band search | band search command | search done, to lock wait | 2,048, cause 1 |
-| lock wait | search done | locked, to scan | 3,000, cause 2 |
-| scan | locked | track command, to check | 12,000, cause 3 |
+| lock wait | search done | lock, to scan | 3,000, cause 2 |
+| scan | lock | track command, to check | 40,000, cause 3 |
 | check | track command | every lane aligned and clean, to tracking | 1,000, cause 4 or 6 |
 | tracking | check passed, wake command | idle command, to idle | none |
 | idle | idle command | wake command, to tracking | none |
 | fail | any time-out or failure, fail command | restart command, to reset | none |
+
+Lock wait starts at loop release, when the sequencer re-centres the FIFO and starts the digital filter from the reset code. The loop is locked when three conditions hold together:
+
+- steer has stayed within a span of three adjacent codes (it moved at most two codes) for the last 1,024 cycles,
+- at least 260 cycles (2.6 us) have passed since release,
+- the ring is frequency locked (Frequency acquisition).
+
+The steer span restarts from the present code whenever steer leaves it, so a loop that still relaxes after release, or a phase that slips faster than the filter can follow (122 ps/us), never passes. The frequency count is kept because the votes of a ring far off frequency can cancel over a window and leave steer standing. A steer walk from the reset code to the edge of the eye takes up to 16 windows (5.1 us), so a healthy loop locks 10 to 16 us after release. LOCK_TIME holds the cycles from release to lock. A loop that has not locked after 3,000 cycles fails with cause 2, which leaves training from a wrong band within the specification's 150 us even when lock comes at the end of the time-out.
 
 Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median, because every lane shares the clock and the pipelines. The median and the verdict are registered in turn, so the verdict follows a change of the delays by two cycles. A delay is written only as its lane is found and the lane is clean only 128 words later, so check always reads the verdict of the present delays. A healthy check therefore takes at least 640 cycles.
 
@@ -161,7 +170,7 @@ An empty cell means the command is ignored. Restart clears the fail cause and th
 | Cause | Meaning |
 |---|---|
 | 1 | band search timed out, or the chosen band's count lies outside 54 to 74 |
-| 2 | lock wait timed out, or lock was lost in scan, check or tracking |
+| 2 | lock wait timed out (steer never held its span for 1,024 cycles, or the ring never came within the frequency count), or lock was lost in scan, check or tracking |
 | 3 | scan timed out |
 | 4 | check timed out with every lane aligned |
 | 5 | fail command |
@@ -177,7 +186,7 @@ The C training code in `training/` reaches the logic only through a register rea
 3. For each setting, find the widest run of adjacent good points, taken around the circle of the 16 codes. A setting qualifies with at least three, and an all-good setting qualifies with width 16 and centre 0. The centre is taken modulo 64 from the run's first point. Within a setting a tie goes to the run that starts at the lowest code, and across settings the lower de-emphasis wins a tie.
 4. With no qualifying setting, write the fail command. Otherwise write DEEMPH, then walk STEER from the last scan point to whichever of the centre c and c + 32 is nearer, in steps of at most 4 codes with 50 cycles after each write, then write the track command and wait for tracking or fail.
 
-A scan point costs about 93 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 74 us, within the scan time-out of 120 us. With the logic bench's harness, which spends one to two core cycles on each access, training reached tracking 103.9 us after reset release.
+A scan point costs about 93 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 74 us. With 20 core cycles an access a point costs about 340 cycles and the scan about 285 us, and the scan time-out of 400 us is sized for that host.
 
 ## Verification
 
