@@ -200,19 +200,19 @@ The unit benches under `tests/cases/rtl/` are self-checking SystemVerilog, run u
 | fifo_test | FIFO | no drop or repeat at eight phases, re-centring through 80 moves of 156 ps, a slip without re-centring |
 | aligner_test | word aligner | DELAY at all eight rotations at both ends of the window, aliasing below it, a noisy search, retry after an error, exact aligned count, idle, a complemented lane |
 | frequency_test | frequency acquisition | bands 0, 4, 7, 11 and 15, the nearer of two bands, bands all slow or fast, lock and its loss on a synthetic ring |
-| filter_test | digital filter | sign (a late clock raises steer), one code a window, wrap from 63 to 0, discarded cycles, vote class, wind-up, hunting and drift in a closed loop |
+| filter_test | digital filter | sign (a late clock raises steer), one code a window, wrap from 63 to 0, discarded cycles, vote class, wind-up, hunting and drift in a closed loop, and a phase slipping at 500 ps/us that moves steer more than two codes in each of three spans of 1,024 cycles |
 | steer_test | steer decoder | worked codes and all 64 codes |
 | register_test | register block, reset synchroniser | map, read timing, scan-only writes, strobes, reset assertion and release |
-| sequencer_test | sequencer | every command in every state, each time-out and cause, the check hold and settle, the median rule, the tracking monitor, a second training |
+| sequencer_test | sequencer | every command in every state, each time-out and cause, one FIFO re-centring at release, lock after 1,024 cycles of still steer and of steer dithering over three codes, a three-code move that restarts the span and a two-code move that does not, no lock for a steer walking one code a window or without the frequency count, no lock before 260 cycles with a 128-cycle span, the check hold and settle, the median rule, the tracking monitor, a second training |
 | reset_test | top | no output unknown during and after reset in Icarus (`unknown_outputs`) |
 
-The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds under Verilator the logic, the lane model and the C training code, with a C++ harness that drives the register strobes half a core cycle away from the capturing edge. Each case starts from reset with the ring in band 0, which is the wrong band on the nominal model. It prints `failures`, `cases` and `cpu_s`, lists the cases that failed, and then runs the Icarus reset test and prints `unknown_outputs`.
+The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds under Verilator the logic, the lane model and the C training code, with a C++ harness that drives the register strobes half a core cycle away from the capturing edge. Each case starts from reset with the ring in band 0, which is the wrong band on the nominal model. Every training prints `train_us`, and `lock_time_us` from LOCK_TIME when lock wait passed. The bench prints `failures`, `cases` and `cpu_s`, lists the cases that failed, and then runs the Icarus reset test and prints `unknown_outputs`. A case that ends with a simulator stop counts as failed.
 
 | Case | Passes when |
 |---|---|
 | wrong_band | training reaches tracking from band 0 within 150 us, and 131,072 aligned bits are error-free |
-| open_line | with lane 0 open, training writes fail and the logic ends in fail within 200 us |
-| idle_wake | after 1,003 cycles of idle and a wake, 2,048 bits a lane are error-free and DELAY is unchanged |
+| open_line | with lane 0 open, lane 0 fails at all 80 scan points, training reports that no setting qualified, and the logic ends in fail with cause 5 within 200 us |
+| idle_wake | 1,003 cycles of idle under 10 ps/us of late drift (about 100 ps) leave BAND, STEER and DEEMPH unchanged, pattern on every lane followed by 16 error-free cycles is seen within 10 us of the wake, 2,048 bits a lane are then error-free, DELAY, BAND and DEEMPH are unchanged, and steer has risen 0 to 4 codes, which covers the drift of 2.6 codes and one code of hunting |
 | drift | under 10 ps/us of late drift for 40 us steer rises 6 to 14 codes with no error, and at lock EXCURSION reads 2 or less over 40 us |
 | noisy_drift | as drift, with 5 mV rms of preamp noise and 10 ps rms of sampling jitter in place of 1 mV and 2 ps |
 | start_state_0, start_state_1 | training reaches tracking at each rx_div2 start state, error-free |
@@ -222,6 +222,10 @@ The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds u
 | long_walk | with the steering table rotated by 4 codes the walk after the scan is 16 codes, and tracking is error-free |
 | bands_slow, bands_fast | every band 20% slow, or the slowest band 20% fast, ends in fail with cause 1 |
 | lane_swap | receive lanes 0 and 2 exchanged end in fail with cause 6 |
+| detector_quarter, detector_eighth | detector_unit_ua divided by 4 or 8, training reaches tracking error-free and the lock time exceeds that of wrong_band |
+| detector_sixteenth | detector_unit_ua divided by 16, training reports failure and the logic ends in fail with cause 2 |
+| phase_slip | the forwarded clock drifts 500 ps/us (a frequency offset of 5e-4) while the sequencer is in lock wait, training reports failure and the logic ends in fail with cause 2 |
+| host_bus_20 | every register access of the training code takes 20 core cycles, training reaches tracking error-free |
 
 The planted fault `tests/faults/vote_sign.patch` reverses the vote sign in the digital filter. Check then fails, because the loop walks off the eye centre during its 16 windows, and the logic bench counts failed cases.
 

@@ -167,13 +167,14 @@ Each check stops the run with `$fatal` and a message that starts with `model:`.
 |---|---|
 | steer weights form a legal code | every ring cycle with hold low, from the first clk_core edge |
 | band, hold and deemph are known | every ring cycle and every word, from the first clk_core edge for band and hold |
-| lock within lock_timeout_ns | after hold falls, or the band or the code changes before lock, in a band that reaches the reference with a tenth of its tuning and of the pump's range to spare |
 | a word lies on the bit grid | every word |
 | a sample needs only launched bits, and those are still in the history of 4096 bits | every slicer decision and eye point |
 | the demux clock edge falls within its ring cycle, and every computed delay is positive | every ring cycle |
 | data_enable is high at the start and end of an eye measurement, which ends within twice its own length | every eye measurement |
 
 The logic must therefore keep hold high whenever its weights are not a legal code, for example in reset.
+
+The lock monitor does not stop the run. When the loop has not locked lock_timeout_ns after hold falls, or after the band or the code changed before lock, in a band that reaches the reference with a tenth of its tuning and of the pump's range to spare, the model prints a line that starts with `model: no lock` once and runs on. The logic's own lock time-out then decides the outcome, and a weak loop ends as a failed training rather than a stopped simulation.
 
 ## Building and running
 
@@ -193,7 +194,8 @@ tests/cases/model_selfcheck.sv drives the model alone. Its PRBS7 generators (x^7
 | wrong band, band 5 | With hold high the ring runs at the band centre. With hold low it does not lock and stays at its lowest reachable frequency. |
 | faults, 1000 bits a lane | An open line 5, a preamp offset of -500 mV on lane 6 and a slicer offset of 2 V on the phase 0 slicer of lane 3 give errors on that lane only. The same offset on the phase 2 slicer of lane 3 leaves the data clean and puts edge samples off their runs on lane 3 only. Noise of 300 mV rms or jitter of 600 ps rms gives errors on every lane. |
 | eye, ideal channel | A trapezoid pulse of one UI gives 400 mVppd and a width of one UI, half the swing gives 200 mVppd, a post cursor of 0.25 gives 300 mVppd, and the same cursor at deemph 8 gives 250 mVppd. A ramp pulse across one UI, rising to its peak or falling from it, gives 400 mVppd, where the opening at the middle of its span is about 200 mVppd. An open lane 0 or lane 7 is reported as the worst lane. |
-| broken runs | No parameter file, a missing file, a missing, garbled, repeated, empty, miscounted or unknown parameter, illegal weights with hold low, no lock in the right band with weak detectors, and an eye measurement with data_enable low each stop the run with their own message. |
+| release, band 8 | With nominal detectors the loop locks within 10 us after hold falls and the model reports nothing. With a detector unit of 1e-6 uA the model reports no lock exactly once, runs on to the end, and the self-check fails its own lock check. |
+| broken runs | No parameter file, a missing file, a missing, garbled, repeated, empty, miscounted or unknown parameter, illegal weights with hold low, and an eye measurement with data_enable low each stop the run with their own message. |
 
 The test also requires the model to be lint-clean and the nominal file to match its script.
 
@@ -251,12 +253,13 @@ The divider delays, tuning range, pump limit, offsets, noise and jitter are the 
 
 The bench then builds the logic bench's harness once (`benches/logic_bench.py`) and runs its `wrong_band` and `idle_wake` cases with the new parameter file. The wrong band is band 0, where the logic leaves the ring out of reset. It is the band farthest from the right one at tt and ff_cold, while at ss_hot and ss_cold band 15 is farther, and the harness has no way to start from it. In the wrong-band case the harness reads loop_voltage after 16,384 clean bits a lane of tracking and then raises eye_start, so the eye at the receive pins is taken at the band, steer and de-emphasis that training found, with the loop running.
 
-A case that does not end in error-free tracking prints its row as `train_time_us = failed` or `wake_time_us = failed`, which is read as an unmet row, and the bench still exits 0. A model run that stops before its end is a failed simulation and stops the bench. The model accepts a Kvco of either sign. With the ring's control inputs exchanged (Kvco of -159.5 MHz/V at tt, run on a patched copy on 2026-12-21) every XOR detector locks on its other zero, the lock phase moves by half a period, and training on the model still reached tracking in 105.72 us, so that slip moves no row and is not used as a planted fault.
+A case that does not end in error-free tracking prints its row as `train_time_us = failed` or `wake_time_us = failed`, which is read as an unmet row, and the bench still exits 0. A wrong-band case that trains but prints no lock time prints `lock_time_us = failed`. A model run that stops before its end is a failed simulation and stops the bench. The model accepts a Kvco of either sign. With the ring's control inputs exchanged (Kvco of -159.5 MHz/V at tt, run on a patched copy on 2026-12-21) every XOR detector locks on its other zero, the lock phase moves by half a period, and training on the model still reached tracking in 105.72 us, so that slip moves no row and is not used as a planted fault.
 
 | Figure | Meaning |
 |---|---|
 | train_time_us | reset release to tracking after a clean check on all eight lanes, from band 0 |
-| wake_time_us | wake command to the end of a clean 2048-bit count, less the count itself |
+| lock_time_us | loop release to lock in the wrong-band case, read from the logic's LOCK_TIME register |
+| wake_time_us | wake command to the first received word with pattern on every lane that starts 16 error-free cycles, after 1,003 cycles of idle under 10 ps/us of drift |
 | trained_band, trained_steer, trained_deemph | codes that training wrote |
 | loop_voltage_v | vcp - vcn of the model after 20 us of tracking |
 | eye_height_mv, eye_width_ui | worst lane at the receive pins over 1024 bits a lane while tracking, no noise, jitter or offset |

@@ -19,7 +19,7 @@ The logic must be in reset (state 0) when `hawserclock_train` is called, because
 ## Flow
 
 1. The band search command is written and STATUS is polled until the state reads scan. Reset, band search and lock wait are passed through. Fail ends training with the logic's own cause.
-2. For de-emphasis 0, 2, 4, 6 and 8, DEEMPH is written and then 16 steer codes (0, 2, 4 to 30) are measured. At each point STEER is written, TIMER is polled until 50 core cycles (500 ns) have passed since a TIMER read taken after the write, COUNT is written with 128, and the eight error counters are read once count done is set. A point is good when every lane counted no error.
+2. For de-emphasis 0, 2, 4, 6 and 8, DEEMPH is written and then 16 steer codes (0, 2, 4 to 30) are measured. At each point STEER is written, TIMER is polled until 50 core cycles (500 ns) have passed since a TIMER read taken after the write, COUNT is written with 128, TIMER is polled until 4 more cycles have passed, and the eight error counters are read once count done is set. A point is good when every lane counted no error.
 3. In each setting the widest run of adjacent good points is found, with the circle of codes closing from 30 back to 0. A setting qualifies with a run of at least three points. The widest qualifying run wins, and the lower de-emphasis wins a tie between settings.
 4. With no qualifying setting the fail command is written and training returns once STATUS shows fail.
 5. Otherwise DEEMPH is written with the chosen setting, steer is walked from the last scan point to whichever of the centre c and c + 32 is nearer, and the track command is written. Training returns when STATUS shows tracking or fail.
@@ -40,7 +40,7 @@ The centre is counted from the run's first point, so a run across the wrap keeps
 
 Steer never moves by more than 4 codes in one write, and every write is followed by the 50-cycle wait. A longer move is split into steps of 4 codes along the shorter way round. A step of 32 codes reverses the sign of every detector weight, which leaves the PLL on its unstable zero, and steps close to 32 start the loop near it. The scan therefore runs upwards at de-emphasis 0, 4 and 8 and downwards at 2 and 6, so every scan write is a 2-code step and the jump from 30 back to 0 is never written. If STEER does not read 0 when the scan starts, steer is first walked to 0. The final walk covers at most 16 codes, which is four writes.
 
-Note that the first STATUS reads after a COUNT write can still show the done bit of the previous count, because the logic clears it a cycle or two after the write. Training therefore waits for count done to read low before it waits for it to read high.
+Note that the first STATUS reads after a COUNT write can still show the done bit of the previous count, because the logic clears it a cycle or two after the write. Training therefore waits 4 cycles on TIMER after the write before it trusts count done. It does not wait for done to read low, because done is low for only about 17 cycles, which a host bus of 20 cycles an access misses between two reads.
 
 ## Result
 
@@ -78,34 +78,35 @@ Every wait is bounded by a count of register reads. The defaults lie above the l
 |---|---|---|
 | `start_polls` | 16,384 | band search and lock wait (time-outs 2,048 and 3,000 cycles) |
 | `settle_polls` | 1,024 | one 50-cycle TIMER wait |
-| `count_polls` | 1,024 | one 128-bit count, done low and then high |
+| `count_polls` | 1,024 | the 4-cycle TIMER wait after the COUNT write, then the 128-bit count |
 | `track_polls` | 16,384 | check (time-out 1,000 cycles), or fail after the fail command |
 
 ## Time budget
 
-The cost of a scan point depends on the bus. With reads of r core cycles and writes of w, a point takes the STEER write (w), the first TIMER read (r), the wait (50 cycles, rounded up to whole reads), the COUNT write (w), the count (about 19 cycles of seeding, 128 bits at 8 bits a cycle and pipeline, plus one read) and eight error reads (8r).
+The cost of a scan point depends on the bus. With reads of r core cycles and writes of w, a point takes the STEER write (w), the first TIMER read (r), the wait (50 cycles, rounded up to whole reads), the COUNT write (w), a TIMER read and the 4-cycle wait, STATUS reads until the count is done (about 19 cycles after the write: seeding, 128 bits at 8 bits a cycle and pipeline) and eight error reads (8r).
 
 | Phase | Core cycles | Arithmetic |
 |---|---|---|
 | band search | 1,440 | five trials of 32 + 256 cycles (four bits, then band b + 1) |
-| lock wait | 1,024 and the PLL's pull-in | lock is judged on a count over four 256-cycle windows |
-| scan, r = 2, w = 1 | 7,360 | 80 x (1 + 2 + 50 + 1 + 22 + 16) |
-| scan, r = w = 4 | 9,600 | 80 x (4 + 4 + 52 + 4 + 24 + 32) |
+| lock wait | 1,024 to 3,000 | steer steady for 1,024 cycles after the filter's walk and the PLL's pull-in |
+| scan, r = 2, w = 1 | about 7,200 | 80 points of about 90 cycles |
+| scan, r = w = 20 | about 27,400 | 80 points of 17 accesses, about 340 cycles |
 | walk | 212 at most | 4 x (1 + 2 + 50) |
 | check | 512 at least | 16 filter windows of 32 cycles, within which the aligner's 64-cycle hold and 1,024 error-free bits (128 cycles) fit |
 
-With r = 2 and w = 1 this adds up to about 10,550 cycles (106 us) and the PLL's pull-in, within the 150 us from reset release to error-free data. A bus of 4 cycles an access gives about 12,800 cycles (128 us), and its scan uses 80% of the scan time-out of 12,000 cycles, so a slower bus must not be used.
+With r = 2, w = 1 and a lock wait of 1,315 cycles (the logic bench's nominal case) this adds up to about 10,700 cycles (107 us), within the 150 us from reset release to error-free data. A lock that comes only at the lock time-out adds 16.9 us. A bus of 20 cycles an access takes about 30,700 cycles (307 us) and uses 68% of the scan time-out of 40,000 cycles, so it trains but misses the 150 us.
 
-The trace below comes from the test program `tests/cases/training_test.c` run on 2026-12-21 against its fake register block in C, not against the logic or the model, so no process corner applies. The times are core cycles counted by the fake. The fake takes 1,440 cycles for the band search, 650 for lock wait, 21 for a count and 700 for check.
+The trace below comes from the test program `tests/cases/training_test.c` run on 2026-12-22 against its fake register block in C, not against the logic or the model, so no process corner applies. The times are core cycles counted by the fake. The fake takes 1,440 cycles for the band search, 650 for lock wait, 19 for a count and 700 for check.
 
 | Case | Bus | Scan entered | Walk | Track written | Tracking | Scan length |
 |---|---|---|---|---|---|---|
-| normal_middle | r = 2, w = 1 | 2,095 | 9,466 | 9,681 | 10,386 | 7,371 |
-| slow_bus | r = w = 4 | 2,100 | 11,732 | 11,980 | 12,688 | 9,632 |
+| normal_middle | r = 2, w = 1 | 2,095 | 9,306 | 9,521 | 10,226 | 7,211 |
+| slow_bus | r = w = 4 | 2,100 | 11,412 | 11,660 | 12,368 | 9,312 |
+| host_bus_20 | r = w = 20 | 2,140 | 29,500 | 29,940 | 30,680 | 27,360 |
 
 ## Tests
 
-`tests/test_training.py` builds the test program with the flags above in a temporary folder, runs it, and fails on a build error or any failed case. It also checks that the object file holds no writable data and calls no library function but `memset`, and that the source compiles as C++. The fake register block follows the sequencer of the logic reference, starts every count's done bit two cycles late, and returns errors from an eye map that each case gives. A count started less than 50 cycles after a STEER or DEEMPH write reads as errored. Every case that scans also checks that no steer write moved more than 4 codes, that every count started at least 50 cycles after the last STEER write, and that the track command came at least 50 cycles after it.
+`tests/test_training.py` builds the test program with the flags above in a temporary folder, runs it, and fails on a build error or any failed case. It also checks that the object file holds no writable data and calls no library function but `memset`, and that the source compiles as C++. The fake register block follows the sequencer of the logic reference, clears every count's done bit two cycles after the COUNT write and holds it low for 17 cycles, as the logic does, and returns errors from an eye map that each case gives. A count started less than 50 cycles after a STEER or DEEMPH write reads as errored. Every case that scans also checks that no steer write moved more than 4 codes, that every count started at least 50 cycles after the last STEER write, and that the track command came at least 50 cycles after it.
 
 | Case | Checks |
 |---|---|
@@ -123,6 +124,7 @@ The trace below comes from the test program `tests/cases/training_test.c` run on
 | scan_timeout | the logic's scan time-out ends training with cause 3 |
 | settle_wait | one-cycle reads, every count starts 50 to 53 cycles after its STEER write, scan order and DEEMPH per point |
 | slow_bus | four-cycle accesses, scan within the scan time-out |
+| host_bus_20 | 20-cycle accesses, so no STATUS read falls within the done bit's low phase, training still reaches tracking |
 | walk_to_scan_start | STEER reads 40 at scan entry and is walked to 0 in 4-code steps |
 | garbled_status | STATUS reads all ones, training returns a bad state before any write |
 | missing_bus | null bus or write function is refused with no register access |
