@@ -233,26 +233,35 @@ The planted fault `tests/faults/vote_sign.patch` reverses the vote sign in the d
 
 ## Results
 
-The logic bench was run on 22 December 2026 on the RTL and harness of commit 4d3e823 (`signoff sim signoff/hawserclock.toml logic`) with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training took about 104 us of simulated time and every case simulated 12 to 200 us.
+The logic bench was run on 22 December 2026 on commit 3a55e13 (`signoff sim signoff/hawserclock.toml logic`) with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training from band 0 took 107.4 us of simulated time, of which lock wait took 13.15 us, and every case simulated 12 to 321 us.
 
 | Case | Result | Figures |
 |---|---|---|
-| wrong_band | pass | band 8 found from band 0, de-emphasis 4, steer 42, DELAY 56 on every lane, tracking at 103.9 us, 131,072 aligned bits error-free |
-| open_line | pass | no setting qualified, fail (cause 5) at 95.8 us |
-| idle_wake | pass | first compared word 280 ns after the wake command, 2,048 bits a lane error-free, DELAY 58 unchanged |
-| drift | pass | 9 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
+| wrong_band | pass | band 8 found from band 0, lock 13.15 us after release, de-emphasis 4, steer 42, DELAY 56 on every lane, tracking at 107.38 us, 131,072 aligned bits error-free |
+| open_line | pass | lane 0 failed at all 80 scan points, no setting qualified, fail with cause 5 at 99.24 us |
+| idle_wake | pass | BAND 8, DEEMPH 4 and STEER 41 unchanged over idle, first error-free word 85 ns after the wake command, steer 44 after 2,048 bits a lane error-free, DELAY 58 unchanged |
+| drift | pass | 10 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
 | noisy_drift | pass | de-emphasis 4 chosen, 10 steps, EXCURSION 1 code |
 | start_state_0, start_state_1 | pass | DELAY 58 and 60, error-free |
 | scan_fifo | pass | 80 points, FIFO level 1 throughout |
 | wrap_hunt | pass | 7 codes visited across 63 and 0, no error |
 | track_early | pass | DELAY 58, error-free |
-| long_walk | pass | walk from 30 to 14, DELAY 57, error-free |
+| long_walk | pass | lock 14.11 us after release, walk from 30 to 14, DELAY 57, error-free |
 | bands_slow, bands_fast | pass | fail with cause 1 at 14.6 and 11.7 us |
 | lane_swap | pass | fail with cause 6 |
+| detector_quarter | pass | lock 14.75 us after release, tracking at 108.96 us, error-free |
+| detector_eighth | pass | lock 22.11 us after release, tracking at 116.32 us, error-free |
+| detector_sixteenth | pass | no lock, fail with cause 2 at 41.74 us |
+| phase_slip | pass | no lock, fail with cause 2 at 41.74 us |
+| host_bus_20 | pass | lock 13.15 us after release, tracking at 310.52 us, error-free |
 
-The bench printed failures = 0, cases = 14 and cpu_s = 44.0 for the case runs, and unknown_outputs = 0 from the Icarus reset test. With the vote sign reversed by the planted fault, 10 of the 14 cases failed, each because training ended in fail with cause 6 instead of tracking.
+The bench printed failures = 0, cases = 19 and cpu_s = 62.9 for the case runs, and unknown_outputs = 0 from the Icarus reset test.
 
-The 4-entry FIFO holds each word 40 ns less than the 8-entry FIFO of commit bd1c80f, which was run with the same command on the same day. DELAY is therefore 32 bits lower (88 to 92 bits before), the first compared word after a wake comes 40 ns sooner (320 ns before), and the FIFO level reads 1 instead of 5. The loop's delay is shorter by the same 40 ns, and the counted bits of each scan point fall 40 ns later after its steer write. The drift case then took 9 steps instead of 10, the forced hunt visited 7 codes instead of 6, and the noisy drift case chose de-emphasis 4 instead of 2. The other figures were unchanged. The same bench with the new aligner and check rule and the 8-entry FIFO gave exactly the figures of commit bd1c80f.
+Before lock wait was judged on steer, the same bench on commit bd1c80f (8-entry FIFO, run on the same day) reached tracking at 103.92 us in wrong_band. The filter now walks steer from code 0 to code 9 in the first 3 us after release and lock follows 10.24 us after the walk ends, which adds 3.5 us to training. The drift case took 10 steps, against 9 with the old lock wait and the same 4-entry FIFO. The wake time is now read at the first error-free word, where it was read before as the length of a 2,048-bit count less the count itself (320 ns on commit bd1c80f and 280 ns with the 4-entry FIFO).
+
+The detector gain moves the lock time, 13.15, 14.75 and 22.11 us at the nominal gain and at a quarter and an eighth of it, because a weaker loop pulls the ring in from its band's centre more slowly. At an eighth of the gain the ring stayed about 3% fast for 7 us after release (under 0.5 us at the nominal gain), and steer wandered down to code 58 before it walked back up to code 8 once the ring was on frequency. At a sixteenth the loop did not hold steer within three codes for 1,024 cycles inside the time-out. On commit a7d9910 with the 8-entry FIFO it locked 38.43 us after release when the time-out was briefly 4,000 cycles, and at 3,000 it fails. The slip of 500 ps/us outruns the filter's 122 ps/us, so steer never settles, while the frequency count (an offset of 5e-4) stays within its tolerance.
+
+With the vote sign reversed by the planted fault (commit 3a55e13, the bench run directly on a patched copy), 13 of the 19 cases failed. Lock wait still passed at 13.15 us, because the reversed loop also comes to rest, and each training then ended in fail with cause 6 in check. The cases that expect fail (bands_slow, bands_fast, lane_swap, detector_sixteenth, phase_slip) and open_line still passed.
 
 ## Area
 

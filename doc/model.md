@@ -328,6 +328,19 @@ The steer steps are those of the derived table, not of a closed loop, and the st
 
 The block runs take 81 to 130 CPU s a corner. With a build of the logic harness and one of the model's self-check at every corner, the model part took 264 to 296 CPU s, so the bench used about 6 CPU minutes a corner, twice the 3 minutes that the run budget gives it. With one build, two runs at tt on 2026-12-21 took 146.5 and 187.3 CPU s in all: 96.3 and 125.3 s of block runs, 39.5 and 48.9 s of build, and 50.2 and 62.0 s for the build and both model runs. Both ran the same decks, so the spread is that of the shared machine, and the bench stays near the 3 minutes rather than safely under them.
 
+### Lock time against detector gain
+
+The logic judges lock on the steer code that its digital filter moves, so the loop's own gain shows in the lock time. The logic bench ran the nominal parameter file with detector_unit_ua scaled down (`signoff sim signoff/hawserclock.toml logic`, commit 3a55e13, 2026-12-22, model with nominal parameters, not block runs). Lock time is counted from loop release to lock and read from the logic's LOCK_TIME register.
+
+| detector_unit_ua | lock_time_us | train_us | Outcome |
+|---|---|---|---|
+| 5 (nominal) | 13.15 | 107.38 | tracking, error-free |
+| 1.25 (a quarter) | 14.75 | 108.96 | tracking, error-free |
+| 0.625 (an eighth) | 22.11 | 116.32 | tracking, error-free |
+| 0.3125 (a sixteenth) | none | 41.74 | fail with cause 2 at the lock time-out |
+
+A weaker loop pulls the ring in from its band's centre more slowly, and steer wanders until the ring is on frequency. Before the logic judged lock on steer, train_us read 102.84 at the nominal gain, at a quarter of it, at half the ring gain and with both, and the model stopped with a fatal no-lock at a sixteenth. The model now reports that case once and runs on.
+
 ### Run cost
 
 The ring runs set the band lines and control voltages of each run with `alter`, so each ring deck is parsed once and not once a run, and they give the same band frequencies, Kvco and converter delay to eight digits. The detector run takes 20 ps steps at most and the transmit run 10 ps, which halves their time points. Against 10 ps and 5 ps steps this moves the steer table by at most 0.21 ps, the clock receiver delay by 0.7 ps and the serializer latency by 0.5 ps, and training at tt chose the same codes in the same 106.26 us, with the same loop voltage, eye and wake time. The bench then took 213.2 CPU s at tt (140.0 s of block runs, 55.4 s of build and 17.8 s of model runs) on a machine at a load average of 8 to 9, against 254.2 s (162.1, 71.2 and 20.8 s) before the change at a load average below 1 (`signoff sim signoff/hawserclock.toml model --corner tt`, 2026-12-21, schematic). The two are not a paired comparison, and the build alone took 43.6 to 71.2 s in the runs of that day. The fault rerun with the preamp outputs swapped took 197.9 s and still left training_time unmeasured.
