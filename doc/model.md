@@ -339,7 +339,7 @@ The logic judges lock on the steer code that its digital filter moves, so the lo
 | 0.625 (an eighth) | 22.11 | 116.32 | tracking, error-free |
 | 0.3125 (a sixteenth) | none | 41.74 | fail with cause 2 at the lock time-out |
 
-A weaker loop pulls the ring in from its band's centre more slowly, and steer wanders until the ring is on frequency. Before the logic judged lock on steer, train_us read 102.84 at the nominal gain, at a quarter of it, at half the ring gain and with both, and the model stopped with a fatal no-lock at a sixteenth. The model now reports that case once and runs on.
+A weaker loop pulls the ring in from its band's centre more slowly, and steer wanders until the ring is on frequency. The same cases on commit bd1c80f, where lock wait waited on the frequency count alone (its logic bench build run directly on a copy, 2026-12-22, model with nominal parameters), gave train_us 103.92 at the nominal gain and 103.90 at a quarter of it, so the gain moved no figure. At an eighth and at a sixteenth the model stopped with its then fatal no-lock assertion 5 us after release. The model now reports that case once and runs on.
 
 ### Run cost
 
