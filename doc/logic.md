@@ -146,7 +146,7 @@ steer moves by at most one code a window, so the loop slews at most 39 ps in 320
 | idle | idle command | wake command, to tracking | none |
 | fail | any time-out or failure, fail command | restart command, to reset | none |
 
-Lock wait starts at loop release, when the sequencer re-centres the FIFO and starts the digital filter from the reset code. The loop is locked when three conditions hold together:
+Lock wait starts at loop release, when the sequencer re-centres the FIFO and starts the digital filter from the code that steer holds (0 after reset). The loop is locked when three conditions hold together:
 
 - steer has stayed within a span of three adjacent codes (it moved at most two codes) for the last 1,024 cycles,
 - at least 260 cycles (2.6 us) have passed since release,
@@ -184,7 +184,7 @@ An empty cell means the command is ignored. Restart clears the fail cause and th
 The C training code in `training/` reaches the logic only through a register read and a register write function that each harness provides. Every wait polls a register a bounded number of times.
 
 1. Write the band search command, and wait for scan (state 3) or fail.
-2. For de-emphasis 0, 2, 4, 6 and 8, write DEEMPH, then for steer 0, 2, 4 to 30 (from 30 down to 0 at the second and fourth setting, so every write is a 2-code step): write STEER, wait 50 core cycles on TIMER (500 ns), write COUNT with 128, wait for count done, and read the eight error counters. A point is good when every lane counted no error. Codes 32 to 62 are not scanned, because they sample like codes 0 to 30.
+2. For de-emphasis 0, 2, 4, 6 and 8, write DEEMPH, then for steer 0, 2, 4 to 30 (from 30 down to 0 at the second and fourth setting, so every write is a 2-code step): write STEER, wait 50 core cycles on TIMER (500 ns), write COUNT with 128, wait 4 cycles on TIMER, wait for count done, and read the eight error counters. A point is good when every lane counted no error. Codes 32 to 62 are not scanned, because they sample like codes 0 to 30.
 3. For each setting, find the widest run of adjacent good points, taken around the circle of the 16 codes. A setting qualifies with at least three, and an all-good setting qualifies with width 16 and centre 0. The centre is taken modulo 64 from the run's first point. Within a setting a tie goes to the run that starts at the lowest code, and across settings the lower de-emphasis wins a tie.
 4. With no qualifying setting, write the fail command. Otherwise write DEEMPH, then walk STEER from the last scan point to whichever of the centre c and c + 32 is nearer, in steps of at most 4 codes with 50 cycles after each write, then write the track command and wait for tracking or fail.
 
@@ -257,7 +257,7 @@ The logic bench was run on 22 December 2026 on commit 3a55e13 (`signoff sim sign
 
 The bench printed failures = 0, cases = 19 and cpu_s = 62.9 for the case runs, and unknown_outputs = 0 from the Icarus reset test.
 
-Before lock wait was judged on steer, the same bench on commit bd1c80f (8-entry FIFO, run on the same day) reached tracking at 103.92 us in wrong_band. The filter now walks steer from code 0 to code 9 in the first 3 us after release and lock follows 10.24 us after the walk ends, which adds 3.5 us to training. The drift case took 10 steps, against 9 with the old lock wait and the same 4-entry FIFO. The wake time is now read at the first error-free word, where it was read before as the length of a 2,048-bit count less the count itself (320 ns on commit bd1c80f and 280 ns with the 4-entry FIFO).
+Before lock wait was judged on steer, the same bench on commit bd1c80f (8-entry FIFO, the bench run directly on an exported copy on the same day) reached tracking at 103.92 us in wrong_band. The filter now walks steer from code 0 to code 9 in the first 3 us after release and lock follows 10.24 us after the walk ends, which adds 3.5 us to training. The drift case took 10 steps, against 9 on commit 4d3e823 with the old lock wait and the same 4-entry FIFO. The wake time is now read at the first error-free word, where it was read before as the length of a 2,048-bit count less the count itself (320 ns on commit bd1c80f and 280 ns with the 4-entry FIFO).
 
 The detector gain moves the lock time, 13.15, 14.75 and 22.11 us at the nominal gain and at a quarter and an eighth of it, because a weaker loop pulls the ring in from its band's centre more slowly. At an eighth of the gain the ring stayed about 3% fast for 7 us after release (under 0.5 us at the nominal gain), and steer wandered down to code 58 before it walked back up to code 8 once the ring was on frequency. At a sixteenth the loop did not hold steer within three codes for 1,024 cycles inside the time-out. On commit a7d9910 with the 8-entry FIFO it locked 38.43 us after release when the time-out was briefly 4,000 cycles, and at 3,000 it fails. The slip of 500 ps/us outruns the filter's 122 ps/us, so steer never settles, while the frequency count (an offset of 5e-4) stays within its tolerance.
 
