@@ -328,6 +328,8 @@ The steer steps are those of the derived table, not of a closed loop, and the st
 
 The block runs take 81 to 130 CPU s a corner. With a build of the logic harness and one of the model's self-check at every corner, the model part took 264 to 296 CPU s, so the bench used about 6 CPU minutes a corner, twice the 3 minutes that the run budget gives it. With one build, two runs at tt on 2026-12-21 took 146.5 and 187.3 CPU s in all: 96.3 and 125.3 s of block runs, 39.5 and 48.9 s of build, and 50.2 and 62.0 s for the build and both model runs. Both ran the same decks, so the spread is that of the shared machine, and the bench stays near the 3 minutes rather than safely under them.
 
+The model bench at tt on commit 966ebc3 (`signoff sim signoff/hawserclock.toml model --corner tt`, 2026-12-22, block runs on the ring's extracted netlist and every other block's schematic), with lock wait judged on steer, trained from band 0 to band 8, steer 32 and de-emphasis 4 in 105.34 us. Lock came 12.19 us after release. The loop voltage was -0.0471 V and the eye 225.51 mVppd and 0.977 UI. After idle under drift the first error-free word came 85 ns after the wake, and steer read 40 before idle and at the wake and 42 after the wake count. The block runs took 43.3 CPU s and the build and both model runs 32.5 s.
+
 ### Lock time against detector gain
 
 The logic judges lock on the steer code that its digital filter moves, so the loop's own gain shows in the lock time. The logic bench ran the nominal parameter file with detector_unit_ua scaled down (`signoff sim signoff/hawserclock.toml logic`, commit 3a55e13, 2026-12-22, model with nominal parameters, not block runs). Lock time is counted from loop release to lock and read from the logic's LOCK_TIME register.
