@@ -286,7 +286,7 @@ The table comes from `make logic-area` (`scripts/logic_area.py`), which runs Yos
 
 With the same command the RTL of commit bd1c80f, whose aligners kept 256 bits of sent history, with an 8-entry FIFO and a rank network for the check rule, gave 21,682 cells, 4,668 flops and 444,731 um2. Of these the aligners took 216,694 um2 and 2,184 flops, the FIFO 86,928 um2 and 1,166 flops, and the sequencer 17,028 um2.
 
-The lock rule and LOCK_TIME add 47 flops to the sequencer. On commit 966ebc3 the same command gave the sequencer 901 cells, 119 flops and 13,629 um2, the register block 9,599 um2, and the whole logic 14,174 cells, 2,799 flops and 265,000 um2. The other modules stayed within 1% of the table, which is the spread of the mapping between the two runs.
+The lock rule and LOCK_TIME add 47 flops to the sequencer. On commit 966ebc3 the same command gave the sequencer 901 cells, 119 flops and 13,629 um2, the register block 9,599 um2, and the whole logic 14,174 cells, 2,799 flops and 265,000 um2. The other modules moved by at most 1.1% against the table.
 
 ## Flow
 
