@@ -188,7 +188,7 @@ The C training code in `training/` reaches the logic only through a register rea
 3. For each setting, find the widest run of adjacent good points, taken around the circle of the 16 codes. A setting qualifies with at least three, and an all-good setting qualifies with width 16 and centre 0. The centre is taken modulo 64 from the run's first point. Within a setting a tie goes to the run that starts at the lowest code, and across settings the lower de-emphasis wins a tie.
 4. With no qualifying setting, write the fail command. Otherwise write DEEMPH, then walk STEER from the last scan point to whichever of the centre c and c + 32 is nearer, in steps of at most 4 codes with 50 cycles after each write, then write the track command and wait for tracking or fail.
 
-A scan point costs about 93 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 74 us. With 20 core cycles an access a point costs about 340 cycles and the scan about 285 us, and the scan time-out of 400 us is sized for that host.
+A scan point costs about 90 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 72 us. With 20 core cycles an access a point costs about 340 cycles and the scan about 285 us, and the scan time-out of 400 us is sized for that host.
 
 ## Verification
 
