@@ -6,8 +6,8 @@
 |---|---|
 | hawserclock_logic | top, lane controls, FIFO occupancy record |
 | register_block | register map, write strobes, TIMER |
-| sequencer | states, time-outs, check and tracking monitors |
-| frequency_acquisition | ring_div16 counter, band search, lock detector |
+| sequencer | states, time-outs, lock rule, check and tracking monitors |
+| frequency_acquisition | ring_div16 counter, band search, frequency lock |
 | prbs7_generator | one lane's pattern, eight bits a core cycle |
 | stage_8to4, stage_4to8 | transmit split and receive pairing |
 | receive_fifo | 4-entry FIFO with a Gray write pointer |
@@ -84,6 +84,7 @@ Registers are 32 bits wide at word addresses. Unused bits and unmapped addresses
 | 0x0B | FIFO | read, write | 2..0 | FIFO level, the synchronised write pointer minus the read pointer |
 | | | | 6..4 | lowest level since the last write |
 | | | | 10..8 | highest level since the last write (any write clears both) |
+| 0x0C | LOCK_TIME | read | 15..0 | core cycles from loop release to lock, 0 until lock wait has passed |
 | 0x10 to 0x17 | ERRORS0 to ERRORS7 | read | 15..0 | errors of lane 0 to 7, saturating, see Checkers |
 | 0x18 to 0x1F | DELAY0 to DELAY7 | read | 7..0 | bit delay found by the word aligner for lane 0 to 7 |
 
@@ -95,7 +96,7 @@ Each lane has a PRBS7 generator (x^7 + x^6 + 1, next bit b(n-6) xor b(n-7)) that
 
 The 8:4 stage sends bits 3..0 of each lane's word first and bits 7..4 on the next tx_clk200 cycle. On the receive side the 4:8 stage pairs two 4-bit words of data and edges into 16 bits a lane, the earlier word in the low half, and writes them into the FIFO every second rx_clk200 cycle. Which two words pair up depends on reset release, and the word aligner removes it together with the rx_div2 start state.
 
-The FIFO has 4 entries of 128 bits. Its pointers are one bit wider than the entry address, so a full FIFO reads level 4. The write pointer crosses to the core domain in Gray code through two flops, and the FIFO is read every core cycle. On a STEER write, and throughout the reset state, the read pointer is set to the synchronised write pointer. That pointer lags the writes by two core cycles, so each entry is read 20 to 30 ns after it was written and 10 to 20 ns before it is written again (fifo_test under Icarus, at eight phases and over 80 moves of 156 ps). The level then reads 1, or 0 at some phases of the receive clock. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. Each steer write moves the ring by 2 to 4 codes (at most 160 ps) and re-centres the FIFO, so the level stays where the last re-centring put it.
+The FIFO has 4 entries of 128 bits. Its pointers are one bit wider than the entry address, so a full FIFO reads level 4. The write pointer crosses to the core domain in Gray code through two flops, and the FIFO is read every core cycle. On a STEER write, at loop release and throughout the reset state, the read pointer is set to the synchronised write pointer. That pointer lags the writes by two core cycles, so each entry is read 20 to 30 ns after it was written and 10 to 20 ns before it is written again (fifo_test under Icarus, at eight phases and over 80 moves of 156 ps). The level then reads 1, or 0 at some phases of the receive clock. The words around a re-centring drop or repeat, so the software waits 500 ns after each steer write before it counts. Steps of the digital filter, a wrap from 63 to 0 included, move the ring by one code and never touch the pointers or the words. Each steer write moves the ring by 2 to 4 codes (at most 160 ps) and re-centres the FIFO, so the level stays where the last re-centring put it.
 
 ## Checkers
 
@@ -117,11 +118,11 @@ The aligner runs in check only. It is held for 64 cycles after entry, so that th
 
 In reset and in band search, hold is high, which sets the ring to the middle of its tuning range. The band is found by successive approximation from the most significant bit. Each trial waits 32 core cycles and then counts ring_div16 edges over 256 cycles, 288 cycles in all. A higher band is slower, so a trial bit stays set while the count is at least 64. The search then also counts the band next to the result (band b + 1 after a successful last trial, band 0 when no trial passed), keeps the band whose count is nearer 64, and fails with cause 1 when that count lies outside 54 to 74. The search takes at most five trials, 1,440 cycles.
 
-After the search hold falls and the counter runs in 256-cycle windows without gaps. Lock is declared when the count over the last four windows (1,024 cycles) is 256 plus or minus 1, which rejects a ring more than 0.4% off frequency. The same sum is watched in scan, check and tracking, and a sum outside that range moves the sequencer to fail with cause 2.
+After the search hold falls (loop release) and the counter runs in 256-cycle windows without gaps. The ring is frequency locked when the count over the last four windows (1,024 cycles) is 256 plus or minus 1, which rejects a ring more than 0.4% off frequency. Lock wait needs this together with the phase rule under Sequencer. The same sum is watched in scan, check and tracking, and a sum outside that range moves the sequencer to fail with cause 2.
 
 ## Digital filter
 
-The filter runs in check and tracking and is frozen in idle. It sums Alexander votes of all eight lanes over windows of 32 core cycles and discards the votes of the first 16 cycles of each window, which fall within the loop delay of a step (PLL settling, slicers, demux, FIFO). Only transitions that follow a run vote, d(i-1) = d(i) and d(i+1) different, because crossings after other patterns sit elsewhere and would make the loop wander between them. For such a transition an edge sample equal to d(i+1) means the clock is late and votes +1, and one equal to d(i) means the clock is early and votes -1. Once a window, with V the vote sum:
+The filter runs in lock wait, check and tracking. It is frozen in scan, where the training code writes steer, and in idle. It sums Alexander votes of all eight lanes over windows of 32 core cycles and discards the votes of the first 16 cycles of each window, which fall within the loop delay of a step (PLL settling, slicers, demux, FIFO). Only transitions that follow a run vote, d(i-1) = d(i) and d(i+1) different, because crossings after other patterns sit elsewhere and would make the loop wander between them. For such a transition an edge sample equal to d(i+1) means the clock is late and votes +1, and one equal to d(i) means the clock is early and votes -1. Once a window, with V the vote sum:
 
 | Quantity | Update | Range | Unit |
 |---|---|---|---|
@@ -138,12 +139,20 @@ steer moves by at most one code a window, so the loop slews at most 39 ps in 320
 |---|---|---|---|
 | reset | reset, restart command | band search command | none |
 | band search | band search command | search done, to lock wait | 2,048, cause 1 |
-| lock wait | search done | locked, to scan | 3,000, cause 2 |
-| scan | locked | track command, to check | 12,000, cause 3 |
+| lock wait | search done | lock, to scan | 3,000, cause 2 |
+| scan | lock | track command, to check | 40,000, cause 3 |
 | check | track command | every lane aligned and clean, to tracking | 1,000, cause 4 or 6 |
 | tracking | check passed, wake command | idle command, to idle | none |
 | idle | idle command | wake command, to tracking | none |
 | fail | any time-out or failure, fail command | restart command, to reset | none |
+
+Lock wait starts at loop release, when the sequencer re-centres the FIFO and starts the digital filter from the code that steer holds (0 after reset). The loop is locked when three conditions hold together:
+
+- steer has stayed within a span of three adjacent codes (it moved at most two codes) for the last 1,024 cycles,
+- at least 260 cycles (2.6 us) have passed since release,
+- the ring is frequency locked (Frequency acquisition).
+
+The steer span restarts from the present code whenever steer leaves it, so a loop that still relaxes after release, or a phase that slips faster than the filter can follow (122 ps/us), never passes. The frequency count is kept because the votes of a ring far off frequency can cancel over a window and leave steer standing. A steer walk from the reset code to the edge of the eye takes up to 16 windows (5.1 us), so a healthy loop locks 10 to 16 us after release. LOCK_TIME holds the cycles from release to lock. A loop that has not locked after 3,000 cycles fails with cause 2, which leaves training from a wrong band within the specification's 150 us even when lock comes at the end of the time-out.
 
 Check passes when at least 512 cycles (16 filter windows) have passed since entry and every lane has since counted 1,024 error-free aligned bits. Because the filter runs during those windows, a loop that walks away from the eye centre fails check. The delays of the lanes must also lie within 8 bits of their lower median (the fourth smallest, ties broken by lane number), because every lane shares the clock and the pipelines. The rule is evaluated serially with one comparison a cycle. The rank of each delay is counted in turn until the delay of rank 3 is met, and then the distance of every delay from it is checked, 72 cycles at most. A delay is written only in the cycle in which its lane is found, so the evaluation starts again in every cycle in which a lane is not found, and check decides only on a finished evaluation. A lane is clean only 128 words after it was found, so the evaluation has always finished when the lanes are clean, and check reads the verdict of the present delays. A healthy check therefore takes at least 640 cycles.
 
@@ -163,7 +172,7 @@ An empty cell means the command is ignored. Restart clears the fail cause and th
 | Cause | Meaning |
 |---|---|
 | 1 | band search timed out, or the chosen band's count lies outside 54 to 74 |
-| 2 | lock wait timed out, or lock was lost in scan, check or tracking |
+| 2 | lock wait timed out (steer never held its span for 1,024 cycles, or the ring never came within the frequency count), or lock was lost in scan, check or tracking |
 | 3 | scan timed out |
 | 4 | check timed out with every lane aligned |
 | 5 | fail command |
@@ -175,11 +184,11 @@ An empty cell means the command is ignored. Restart clears the fail cause and th
 The C training code in `training/` reaches the logic only through a register read and a register write function that each harness provides. Every wait polls a register a bounded number of times.
 
 1. Write the band search command, and wait for scan (state 3) or fail.
-2. For de-emphasis 0, 2, 4, 6 and 8, write DEEMPH, then for steer 0, 2, 4 to 30 (from 30 down to 0 at the second and fourth setting, so every write is a 2-code step): write STEER, wait 50 core cycles on TIMER (500 ns), write COUNT with 128, wait for count done, and read the eight error counters. A point is good when every lane counted no error. Codes 32 to 62 are not scanned, because they sample like codes 0 to 30.
+2. For de-emphasis 0, 2, 4, 6 and 8, write DEEMPH, then for steer 0, 2, 4 to 30 (from 30 down to 0 at the second and fourth setting, so every write is a 2-code step): write STEER, wait 50 core cycles on TIMER (500 ns), write COUNT with 128, wait 4 cycles on TIMER, wait for count done, and read the eight error counters. A point is good when every lane counted no error. Codes 32 to 62 are not scanned, because they sample like codes 0 to 30.
 3. For each setting, find the widest run of adjacent good points, taken around the circle of the 16 codes. A setting qualifies with at least three, and an all-good setting qualifies with width 16 and centre 0. The centre is taken modulo 64 from the run's first point. Within a setting a tie goes to the run that starts at the lowest code, and across settings the lower de-emphasis wins a tie.
 4. With no qualifying setting, write the fail command. Otherwise write DEEMPH, then walk STEER from the last scan point to whichever of the centre c and c + 32 is nearer, in steps of at most 4 codes with 50 cycles after each write, then write the track command and wait for tracking or fail.
 
-A scan point costs about 93 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 74 us, within the scan time-out of 120 us. With the logic bench's harness, which spends one to two core cycles on each access, training reached tracking 103.9 us after reset release.
+A scan point costs about 90 core cycles with a register access of one cycle for a write and two for a read, so the 80 points take about 72 us. With 20 core cycles an access a point costs about 340 cycles and the scan about 285 us, and the scan time-out of 400 us is sized for that host.
 
 ## Verification
 
@@ -193,19 +202,19 @@ The unit benches under `tests/cases/rtl/` are self-checking SystemVerilog, run u
 | fifo_test | FIFO | no drop or repeat at eight phases, level 0 to 1 and every entry read 15 to 35 ns after its write, re-centring through 80 moves of 156 ps, a slip without re-centring |
 | aligner_test | word aligner | DELAY at all eight rotations at both ends of the window, aliasing below it, a noisy search, retry after an error, exact aligned count, idle of 300 cycles, idle of 1,003 cycles followed by an error-free count of 2,048 bits, the delays of both rx_div2 start states and both pairings, a complemented lane, an odd lane's aligner in step with an even lane's in every cycle |
 | frequency_test | frequency acquisition | bands 0, 4, 7, 11 and 15, the nearer of two bands, bands all slow or fast, lock and its loss on a synthetic ring |
-| filter_test | digital filter | sign (a late clock raises steer), one code a window, wrap from 63 to 0, discarded cycles, vote class, wind-up, hunting and drift in a closed loop |
+| filter_test | digital filter | sign (a late clock raises steer), one code a window, wrap from 63 to 0, discarded cycles, vote class, wind-up, hunting and drift in a closed loop, and a phase slipping at 500 ps/us that moves steer more than two codes in each of three spans of 1,024 cycles |
 | steer_test | steer decoder | worked codes and all 64 codes |
 | register_test | register block, reset synchroniser | map, read timing, scan-only writes, strobes, reset assertion and release |
-| sequencer_test | sequencer | every command in every state, each time-out and cause, the check hold and settle, the median rule at 8 and 9 bits on either side and with tied delays, a lane found again with another delay during check and just before its settle ends, the tracking monitor, a second training |
+| sequencer_test | sequencer | every command in every state, each time-out and cause, one FIFO re-centring at release, lock after 1,024 cycles of still steer and of steer dithering over three codes, a three-code move that restarts the span and a two-code move that does not, no lock for a steer walking one code a window or without the frequency count, no lock before 260 cycles with a 128-cycle span, the check hold and settle, the median rule at 8 and 9 bits on either side and with tied delays, a lane found again with another delay during check and just before its settle ends, the tracking monitor, a second training |
 | reset_test | top | no output unknown during and after reset in Icarus (`unknown_outputs`) |
 
-The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds under Verilator the logic, the lane model and the C training code, with a C++ harness that drives the register strobes half a core cycle away from the capturing edge. Each case starts from reset with the ring in band 0, which is the wrong band on the nominal model. It prints `failures`, `cases` and `cpu_s`, lists the cases that failed, and then runs the Icarus reset test and prints `unknown_outputs`.
+The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds under Verilator the logic, the lane model and the C training code, with a C++ harness that drives the register strobes half a core cycle away from the capturing edge. Each case starts from reset with the ring in band 0, which is the wrong band on the nominal model. Every training prints `train_us`, and `lock_time_us` from LOCK_TIME when lock wait passed. The bench prints `failures`, `cases` and `cpu_s`, lists the cases that failed, and then runs the Icarus reset test and prints `unknown_outputs`. A case that ends with a simulator stop counts as failed.
 
 | Case | Passes when |
 |---|---|
 | wrong_band | training reaches tracking from band 0 within 150 us, and 131,072 aligned bits are error-free |
-| open_line | with lane 0 open, training writes fail and the logic ends in fail within 200 us |
-| idle_wake | after 1,003 cycles of idle and a wake, 2,048 bits a lane are error-free and DELAY is unchanged |
+| open_line | with lane 0 open, lane 0 fails at all 80 scan points, training reports that no setting qualified, and the logic ends in fail with cause 5 within 200 us |
+| idle_wake | 1,003 cycles of idle under 10 ps/us of late drift (about 100 ps) leave BAND, STEER and DEEMPH unchanged, pattern on every lane followed by 16 error-free cycles is seen within 10 us of the wake, 2,048 bits a lane are then error-free, DELAY, BAND and DEEMPH are unchanged, and steer has risen 0 to 4 codes, which covers the drift of 2.6 codes and one code of hunting |
 | drift | under 10 ps/us of late drift for 40 us steer rises 6 to 14 codes with no error, and at lock EXCURSION reads 2 or less over 40 us |
 | noisy_drift | as drift, with 5 mV rms of preamp noise and 10 ps rms of sampling jitter in place of 1 mV and 2 ps |
 | start_state_0, start_state_1 | training reaches tracking at each rx_div2 start state, error-free |
@@ -215,31 +224,44 @@ The logic bench (`benches/logic_bench.py`, configuration entry `logic`) builds u
 | long_walk | with the steering table rotated by 4 codes the walk after the scan is 16 codes, and tracking is error-free |
 | bands_slow, bands_fast | every band 20% slow, or the slowest band 20% fast, ends in fail with cause 1 |
 | lane_swap | receive lanes 0 and 2 exchanged end in fail with cause 6 |
+| detector_quarter, detector_eighth | detector_unit_ua divided by 4 or 8, training reaches tracking error-free and the lock time exceeds that of wrong_band |
+| detector_sixteenth | detector_unit_ua divided by 16, training reports failure and the logic ends in fail with cause 2 |
+| phase_slip | the forwarded clock drifts 500 ps/us (a frequency offset of 5e-4) while the sequencer is in lock wait, training reports failure and the logic ends in fail with cause 2 |
+| host_bus_20 | every register access of the training code takes 20 core cycles, training reaches tracking error-free |
 
 The planted fault `tests/faults/vote_sign.patch` reverses the vote sign in the digital filter. Check then fails, because the loop walks off the eye centre during its 16 windows, and the logic bench counts failed cases.
 
 ## Results
 
-The logic bench was run on 22 December 2026 on the RTL and harness of commit 4d3e823 (`signoff sim signoff/hawserclock.toml logic`) with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training took about 104 us of simulated time and every case simulated 12 to 200 us.
+The logic bench was run on 22 December 2026 on commit 3a55e13 (`signoff sim signoff/hawserclock.toml logic`) with the lane model's nominal parameters (model, not transistors), seed 1, each case from reset. Training from band 0 took 107.4 us of simulated time, of which lock wait took 13.15 us, and every case simulated 12 to 321 us.
 
 | Case | Result | Figures |
 |---|---|---|
-| wrong_band | pass | band 8 found from band 0, de-emphasis 4, steer 42, DELAY 56 on every lane, tracking at 103.9 us, 131,072 aligned bits error-free |
-| open_line | pass | no setting qualified, fail (cause 5) at 95.8 us |
-| idle_wake | pass | first compared word 280 ns after the wake command, 2,048 bits a lane error-free, DELAY 58 unchanged |
-| drift | pass | 9 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
+| wrong_band | pass | band 8 found from band 0, lock 13.15 us after release, de-emphasis 4, steer 42, DELAY 56 on every lane, tracking at 107.38 us, 131,072 aligned bits error-free |
+| open_line | pass | lane 0 failed at all 80 scan points, no setting qualified, fail with cause 5 at 99.24 us |
+| idle_wake | pass | BAND 8, DEEMPH 4 and STEER 41 unchanged over idle, first error-free word 85 ns after the wake command, steer 44 after 2,048 bits a lane error-free, DELAY 58 unchanged |
+| drift | pass | 10 steps up for 400 ps of late drift with no error, EXCURSION 1 code and sampling phase within 50.7 ps peak to peak at lock |
 | noisy_drift | pass | de-emphasis 4 chosen, 10 steps, EXCURSION 1 code |
 | start_state_0, start_state_1 | pass | DELAY 58 and 60, error-free |
 | scan_fifo | pass | 80 points, FIFO level 1 throughout |
 | wrap_hunt | pass | 7 codes visited across 63 and 0, no error |
 | track_early | pass | DELAY 58, error-free |
-| long_walk | pass | walk from 30 to 14, DELAY 57, error-free |
+| long_walk | pass | lock 14.11 us after release, walk from 30 to 14, DELAY 57, error-free |
 | bands_slow, bands_fast | pass | fail with cause 1 at 14.6 and 11.7 us |
 | lane_swap | pass | fail with cause 6 |
+| detector_quarter | pass | lock 14.75 us after release, tracking at 108.96 us, error-free |
+| detector_eighth | pass | lock 22.11 us after release, tracking at 116.32 us, error-free |
+| detector_sixteenth | pass | no lock, fail with cause 2 at 41.74 us |
+| phase_slip | pass | no lock, fail with cause 2 at 41.74 us |
+| host_bus_20 | pass | lock 13.15 us after release, tracking at 310.52 us, error-free |
 
-The bench printed failures = 0, cases = 14 and cpu_s = 44.0 for the case runs, and unknown_outputs = 0 from the Icarus reset test. With the vote sign reversed by the planted fault, 10 of the 14 cases failed, each because training ended in fail with cause 6 instead of tracking.
+The bench printed failures = 0, cases = 19 and cpu_s = 62.9 for the case runs, and unknown_outputs = 0 from the Icarus reset test.
 
-The 4-entry FIFO holds each word 40 ns less than the 8-entry FIFO of commit bd1c80f, which was run with the same command on the same day. DELAY is therefore 32 bits lower (88 to 92 bits before), the first compared word after a wake comes 40 ns sooner (320 ns before), and the FIFO level reads 1 instead of 5. The loop's delay is shorter by the same 40 ns, and the counted bits of each scan point fall 40 ns later after its steer write. The drift case then took 9 steps instead of 10, the forced hunt visited 7 codes instead of 6, and the noisy drift case chose de-emphasis 4 instead of 2. The other figures were unchanged. The same bench with the new aligner and check rule and the 8-entry FIFO gave exactly the figures of commit bd1c80f.
+Before lock wait was judged on steer, the same bench on commit bd1c80f (8-entry FIFO, the bench run directly on an exported copy on the same day) reached tracking at 103.92 us in wrong_band. The filter now walks steer from code 0 to code 9 in the first 3 us after release and lock follows 10.24 us after the walk ends, which adds 3.5 us to training. The drift case took 10 steps, against 9 on commit 4d3e823 with the old lock wait and the same 4-entry FIFO. The wake time is now read at the first error-free word, where it was read before as the length of a 2,048-bit count less the count itself (320 ns on commit bd1c80f and 280 ns with the 4-entry FIFO).
+
+The detector gain moves the lock time, 13.15, 14.75 and 22.11 us at the nominal gain and at a quarter and an eighth of it, because a weaker loop pulls the ring in from its band's centre more slowly. At an eighth of the gain the ring stayed about 3% fast for 7 us after release (under 0.5 us at the nominal gain), and steer wandered down to code 58 before it walked back up to code 8 once the ring was on frequency. At a sixteenth the loop did not hold steer within three codes for 1,024 cycles inside the time-out. On commit a7d9910 with the 8-entry FIFO it locked 38.43 us after release when the time-out was briefly 4,000 cycles, and at 3,000 it fails. The slip of 500 ps/us outruns the filter's 122 ps/us, so steer never settles, while the frequency count (an offset of 5e-4) stays within its tolerance.
+
+With the vote sign reversed by the planted fault (commit 3a55e13, the bench run directly on a patched copy), 13 of the 19 cases failed. Lock wait still passed at 13.15 us, because the reversed loop also comes to rest, and each training then ended in fail with cause 6 in check. The cases that expect fail (bands_slow, bands_fast, lane_swap, detector_sixteenth, phase_slip) and open_line still passed.
 
 ## Area
 
@@ -263,6 +285,8 @@ The table comes from `make logic-area` (`scripts/logic_area.py`), which runs Yos
 | total | | 14,086 | 2,752 | 261,519 | |
 
 With the same command the RTL of commit bd1c80f, whose aligners kept 256 bits of sent history, with an 8-entry FIFO and a rank network for the check rule, gave 21,682 cells, 4,668 flops and 444,731 um2. Of these the aligners took 216,694 um2 and 2,184 flops, the FIFO 86,928 um2 and 1,166 flops, and the sequencer 17,028 um2.
+
+The lock rule and LOCK_TIME add 47 flops to the sequencer. On commit 966ebc3 the same command gave the sequencer 901 cells, 119 flops and 13,629 um2, the register block 9,599 um2, and the whole logic 14,174 cells, 2,799 flops and 265,000 um2. The other modules moved by at most 1.1% against the table.
 
 ## Flow
 
