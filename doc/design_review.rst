@@ -364,8 +364,9 @@ T10 the new steering law. B1 and B2 were found while the training code was built
    * - A9
      - DELAY_MIN was not given, and a latency outside the search window aliases by 127 bits.
      - minor
-     - DELAY_MIN is 40 bits against 88 to 92 bits measured on the model, within L_max - 126 to min(L_min,
-       113); D is defined from a sent word's first bit to the same bit leaving the FIFO.
+     - DELAY_MIN is 40 bits against 56 to 60 bits measured on the model with the 4-entry FIFO (88 to 92
+       with 8 entries), within L_max - 126 to min(L_min, 113); D is defined from a sent word's first bit to
+       the same bit leaving the FIFO.
      - aligner unit bench; logic bench start-state cases print DELAY
    * - A10
      - EXCURSION as the maximum minus the minimum of a wrapping code read 63 for a one-code hunt across 63
