@@ -9,19 +9,30 @@ read_db $results/6_final.odb
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
-# one extraction of the routed design serves both corners
-read_spef -corner slow $results/6_final.spef
-read_spef -corner fast $results/6_final.spef
+read_spef -corner slow $results/6_final_slow.spef
+read_spef -corner fast $results/6_final_fast.spef
 
 # the constraints carry the same derate, set here again so that the sign-off never depends on them
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set core [[ord::get_db_block] getCoreArea]
-set micron [[ord::get_db_block] getDbUnitsPerMicron]
+# core area and cells, fill excluded
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set micron [$block getDbUnitsPerMicron]
 set area [expr {double([$core dx]) * [$core dy] / ($micron * $micron)}]
 set channel [open $reports/core_area.rpt w]
 puts $channel [format "core_area_um2 %.1f" $area]
+close $channel
+
+set cells 0
+foreach inst [$block getInsts] {
+  if { ![[$inst getMaster] isFiller] } {
+    incr cells
+  }
+}
+set channel [open $reports/cells.rpt w]
+puts $channel "cells $cells"
 close $channel
 
 report_checks -corner slow -path_delay max -group_path_count 3 -digits 4 > $reports/timing.rpt

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from hawserclock.flow import ReportError, core_area, paths, report, route_violations, worst_slacks
+from hawserclock.flow import (ReportError, cell_count, core_area, core_size, log_cpu, paths, report,
+                              route_iterations, route_violations, stage_cpu, unique_instances, worst_slacks)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -91,3 +92,95 @@ def test_core_area():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(ReportError, match="missing report"):
         report(tmp_path / "timing.rpt")
+
+
+def test_cell_count():
+    assert cell_count(text("cells.rpt")) == 14873
+    for bad in ["", "cells 0\n", "cells 12.5\n", "cells 3\ncells 4\n", "instances 5\n"]:
+        with pytest.raises(ReportError):
+            cell_count(bad)
+
+
+def test_core_size_reads_cells_and_areas():
+    size = core_size(text("core_size.rpt"))
+    assert size["synthesised_cells"] == 31045
+    assert size["abc_buffers"] == 10109
+    assert size["unbuffered_area_um2"] == pytest.approx(471203.9)
+    assert size["synthesised_area_um2"] == pytest.approx(550787.4)
+
+
+def test_core_size_missing_or_garbled_fails():
+    lines = text("core_size.rpt").splitlines()
+    with pytest.raises(ReportError, match="lacks abc_buffers"):
+        core_size("\n".join(line for line in lines if not line.startswith("abc_buffers")))
+    with pytest.raises(ReportError, match="unread"):
+        core_size(text("core_size.rpt").replace("abc_buffers 10109", "abc_buffers ten"))
+    with pytest.raises(ReportError, match="twice"):
+        core_size(text("core_size.rpt") + "abc_buffers 3\n")
+    swapped = text("core_size.rpt").replace("550787.4", "X").replace("471203.9", "550787.4").replace("X", "471203.9")
+    with pytest.raises(ReportError, match="more area without buffers"):
+        core_size(swapped)
+
+
+def test_unique_instances_and_iterations_of_a_route_log():
+    log = text("route_gcd.log")
+    assert unique_instances(log) == 41
+    assert route_iterations(log) == 4
+
+
+def test_iterations_count_every_router_run():
+    log = text("route_gcd.log")
+    rerun = "[INFO DRT-0195] Start 0th optimization iteration.\n[INFO DRT-0195] Start 1st optimization iteration.\n"
+    assert route_iterations(log + rerun) == 6
+
+
+def test_route_log_missing_or_garbled_fails():
+    log = text("route_gcd.log")
+    with pytest.raises(ReportError, match="no count of unique instances"):
+        unique_instances(log.replace("Number of unique instances", "Number of instances"))
+    with pytest.raises(ReportError, match="unread unique-instance"):
+        unique_instances(log.replace("unique instances = 41", "unique instances = forty"))
+    with pytest.raises(ReportError, match="no detailed-route iteration"):
+        route_iterations("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(ReportError, match="unread iteration"):
+        route_iterations(log.replace("Start 2nd optimization", "Start 2nd optimisation"))
+    with pytest.raises(ReportError, match="follows iteration"):
+        route_iterations(log.replace("Start 2nd optimization", "Start 5th optimization"))
+
+
+def test_log_cpu_adds_user_and_system_time():
+    assert log_cpu(text("route_gcd.log")) == pytest.approx(34.37 + 0.88)
+    with pytest.raises(ReportError, match="0 time lines"):
+        log_cpu("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(ReportError, match="0 time lines"):
+        log_cpu(text("route_gcd.log").replace("user 34.37", "user 34,37"))
+    with pytest.raises(ReportError, match="2 time lines"):
+        log_cpu(text("route_gcd.log") * 2)
+
+
+def logs():
+    return {path.name: path.read_text() for path in sorted((CASES / "logs").glob("*.log"))}
+
+
+def test_stage_cpu_groups_logs_by_stage():
+    totals = stage_cpu(logs())
+    assert totals["synth"] == pytest.approx(0.15 + 0.90)
+    assert totals["place"] == pytest.approx(1.54 + 0.51)
+    assert totals["grt"] == pytest.approx(9.47)
+    assert totals["route"] == pytest.approx(35.25)
+    assert totals["finish"] == pytest.approx(0.27 + 2.68)
+    assert totals["timing"] == pytest.approx(1.30)
+    assert list(totals) == ["synth", "floorplan", "place", "cts", "grt", "route", "finish", "timing"]
+
+
+def test_stage_cpu_missing_or_garbled_fails():
+    found = logs()
+    del found["4_1_cts.log"]
+    with pytest.raises(ReportError, match="no logs for cts"):
+        stage_cpu(found)
+    found = logs()
+    found["5_1_grt.log"] = "[INFO GRT-0018] Total wirelength: 10 um\n"
+    with pytest.raises(ReportError, match="log 5_1_grt.log: 0 time lines"):
+        stage_cpu(found)
+    with pytest.raises(ReportError, match="belongs to no stage"):
+        stage_cpu(dict(logs(), **{"8_lvs.log": text("route_gcd.log")}))
