@@ -13,7 +13,7 @@ BOX = re.compile(r"^\s*bbox = \( *-?[\d.]+, *-?[\d.]+ \) - \( *-?[\d.]+, *-?[\d.
 AREA = re.compile(r"^core_area_um2 (\d+(?:\.\d+)?)$")
 CELLS = re.compile(r"^cells (\d+)$")
 UNIQUE = re.compile(r"^\[INFO DRT-0164\] Number of unique instances = (\d+)\.\s*$")
-ITERATION = re.compile(r"^\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) (?:optimization|guides tiles) iteration\.\s*$")
+ITERATION = re.compile(r"^\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) (?:[a-z]+ )+iteration\.\s*$")
 TIME = re.compile(r"^Elapsed time: [\d:.]+\[h:\]min:sec\. CPU time: user (\d+\.\d+) sys (\d+\.\d+) \(\d+%\)\.")
 SIZE_KEYS = ("synthesised_cells", "synthesised_area_um2", "abc_buffers", "unbuffered_area_um2")
 

@@ -132,6 +132,8 @@ def test_iterations_count_every_router_run():
     log = text("route_gcd.log")
     rerun = "[INFO DRT-0195] Start 0th optimization iteration.\n[INFO DRT-0195] Start 1st optimization iteration.\n"
     assert route_iterations(log + rerun) == 6
+    stubborn = "[INFO DRT-0195] Start 4th stubborn tiles iteration.\n"
+    assert route_iterations(log + stubborn) == 5
 
 
 def test_route_log_missing_or_garbled_fails():
@@ -143,7 +145,7 @@ def test_route_log_missing_or_garbled_fails():
     with pytest.raises(ReportError, match="no detailed-route iteration"):
         route_iterations("[INFO DRT-0198] Complete detail routing.\n")
     with pytest.raises(ReportError, match="unread iteration"):
-        route_iterations(log.replace("Start 2nd optimization", "Start 2nd optimisation"))
+        route_iterations(log.replace("Start 2nd optimization", "Start second optimization"))
     with pytest.raises(ReportError, match="follows iteration"):
         route_iterations(log.replace("Start 2nd optimization", "Start 5th optimization"))
 
