@@ -266,7 +266,14 @@ With the same command the RTL of commit bd1c80f, whose aligners kept 256 bits of
 
 ## Flow
 
-`flow/run_flow.sh` takes the RTL through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platform ihp-sg13g2). It runs the flow's Makefile with `flow/config.mk` as the design configuration, from Yosys with read_slang up to the final report, which writes the routed database (6_final.odb) and its OpenRCX extraction (6_final.spef). It then times the routed design in an OpenROAD session of its own (`flow/timing.tcl`). Every output is written under `build/flow/`. A run starts by clearing that folder and holds a lock on `build/flow.lock`, so a second run started meanwhile stops at once. The flow's `make lvs` fails as installed and is not run, and no GDS is merged.
+`flow/run_flow.sh` takes the RTL through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platform ihp-sg13g2) with `flow/config.mk` as the design configuration. A run has four steps:
+
+1. synthesis by Yosys with read_slang (`make synth`),
+2. the core size, from the synthesised netlist without its ABC buffers (`flow/core_size.tcl`, through the flow's `make run`),
+3. the flow from floorplan to the final report with that core, which writes the routed database 6_final.odb,
+4. extraction of the routed design at the slow and at the fast corner (`flow/extract.tcl`), and the timing session (`flow/timing.tcl`).
+
+Every output is written under `build/flow/`. A run starts by clearing that folder and holds a lock on `build/flow.lock`, so a second run started meanwhile stops at once. Every step ends its log with the flow's time line, from which the bench reads the CPU time of each stage. The flow's `make lvs` fails as installed and is not run.
 
 ### Constraints
 
@@ -296,25 +303,51 @@ Inputs are driven by sg13g2_buf_4 and every output is loaded with 10 fF.
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
 | ABC | speed script (the flow's default) | area mapping made the filter's longest path 2.5 times slower |
-| REMOVE_ABC_BUFFERS | 1 | removes about 10,100 ABC buffers at floorplan, which repair_design replaces where needed |
-| CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.45 | at 0.60 detailed route was left with Metal2 spacing at the pin escapes |
+| DIE_AREA, CORE_AREA | a square core at 50% of the synthesised area without ABC buffers (UNBUFFERED_UTILIZATION), in whole sites, inside the platform's margin of 17.5 um | CORE_UTILIZATION counts the ABC buffers that global placement removes, and REMOVE_ABC_BUFFERS is deprecated in this flow |
+| GPL_TIMING_DRIVEN | 1 (the flow's default) | removes the ABC buffers before global placement and places for timing |
+| MAKE_TRACKS | flow/tracks.tcl | tracks at the technology LEF's pitches, on the cell grid |
+| PLACE_DENSITY | 0.65 (the platform's) | lower density or utilisation made routing no cheaper in trial runs |
+| FASTROUTE_TCL | the platform's script, 95% of the tracks of Metal2 to Metal5 to global route | no run has needed layer capacities of the project's own |
+| clock tree | the flow's defaults | timing met with them (doc/attempts/flow_route-5) |
 | CORNERS | slow fast | repair at both Liberty corners that are timed |
-| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
-| FASTROUTE_TCL | flow/fastroute.tcl: global route gets 20% of the Metal2 tracks, 40% of Metal3 and 80% of Metal4 and Metal5 | the platform's script leaves 95% of every layer to global route, which put half of the wiring on Metal2 over the pin escapes and left 22,147 violations after the first detailed-route pass (9038 with the project's script) |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | |
-| GPL_TIMING_DRIVEN | 0 | short run |
-| GPL_ROUTABILITY_DRIVEN | 1 | spreads the cells where the pin escapes crowd |
-| SKIP_LAST_GASP, SKIP_INCREMENTAL_REPAIR, SKIP_REPORT_METRICS | 1 | short run |
+| SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP | 0 (the flow's defaults) | repair after global route, on global-route parasitics |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | fill without decap cells |
+| SKIP_REPORT_METRICS | 1 | shorter run |
 | PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR drop analysis |
-| DETAILED_ROUTE_END_ITERATION | 30 | |
+| DETAILED_ROUTE_END_ITERATION | 30 | bounds a run that does not converge |
 | OR_SEED | 7 | |
 | NUM_CORES | 4, or fewer on a smaller machine | set by the bench and the script |
 
-### Timing and figures
+The cell site is 0.48 um by 3.78 um (9 times 0.42 um). The platform's track script puts Metal2 at 0.42 um and Metal3 at 0.48 um, the technology LEF the other way round, and tracks off the site grid make every placed cell a pin-access pattern of its own. `flow/tracks.tcl` makes the tracks of the technology LEF, in both directions on every layer. The flow's maintainers made the same change upstream after the installed flow was released.
 
-The timing session reads the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) standard cell Liberty of the platform as two corners, the routed database and the constraints. It annotates both corners with the flow's extraction, made with the platform's nominal RC rules, propagates the clocks and sets the derate again. It writes `timing.rpt` (report_checks for max and min paths at each corner, three paths a path group), `check_setup.rpt` and `core_area.rpt` into the flow's report folder.
+| Layer | Direction | Pitch (um) | Offset (um) |
+|---|---|---|---|
+| Metal1, Metal3, Metal5 | horizontal | 0.42 | 0 |
+| Metal2, Metal4 | vertical | 0.48 | 0 |
+| TopMetal1 | vertical | 2.28 | 1.64 |
+| TopMetal2 | horizontal | 4 | 2 |
 
-The bench `benches/flow.py` (configuration entry `flow`, no corners) runs the script and reads the reports through `hawserclock/flow.py`.
+The floorplan puts the core's lower left corner on the site grid (17.76 um, 18.90 um), so the site columns lie on the Metal2 tracks.
+
+`flow/core_size.tcl` loads the synthesised database, removes the buffers as global placement does (remove_buffers), and sizes a square core of the remaining cell area divided by UNBUFFERED_UTILIZATION, rounded up to whole sites. It writes `core_size.rpt` (synthesised cells and area, ABC buffers, area without them, core and die boxes), and the script passes the boxes to the flow as CORE_AREA and DIE_AREA.
+
+### Extraction and timing
+
+The kit ships one set of OpenRCX rules from a reference extractor, nominal only, which the platform uses. Its open-source rules at min, nominal and max give about 2.6 times the reference capacitance on this design, so they are used only for their spread. Each corner is extracted with the reference rules and then scaled by adjust_rc:
+
+| Corner | Liberty | Resistance factor | Capacitance factor, ground and coupling |
+|---|---|---|---|
+| slow | 1.08 V, 125 C | 1.016 | 1.115 |
+| fast | 1.32 V, -40 C | 0.984 | 0.876 |
+
+The factors are the open-source max and min rules against their own nominal on the flow's gcd example. On the routed logic of doc/attempts/flow_route-4 the same rules gave 1.114 and 0.877 times the nominal capacitance and 1.017 and 0.983 times the nominal resistance, and the reference rules gave 87.3 pF of net capacitance against 229.6 pF. adjust_rc compounds over the extractions of one session, so each corner runs in a session of its own and writes 6_final_slow.spef or 6_final_fast.spef.
+
+The timing session reads the slow and fast standard cell Liberty of the platform as two corners, the routed database, the constraints and each corner's extraction, propagates the clocks and sets the derate again. It writes `timing.rpt` (report_checks for max and min paths at each corner, three paths a path group), `check_setup.rpt`, `core_area.rpt` and `cells.rpt` into the flow's report folder.
+
+### Bench
+
+The bench `benches/flow.py` runs the script and reads its reports and logs through `hawserclock/flow.py`. It is the first bench of `signoff/hawserclock.toml` (entry `flow`, no corners, 55 minutes), so it starts first, and its rows are judged at tt. Its guard of 3,000 s is about three times the wall time of a run on four free cores.
 
 | Figure | Source | Specification row |
 |---|---|---|
@@ -322,25 +355,38 @@ The bench `benches/flow.py` (configuration entry `flow`, no corners) runs the sc
 | hold_slack_ns | worst min path slack in timing.rpt over both corners | hold_slack, at least 0 |
 | route_violations | violations listed in 5_route_drc.rpt, which must equal the last count in the route log | route_violations, at most 0 |
 | core_area_um2 | core box of the routed design | logic_area, stretch |
+| cells | cells of the routed design, fill excluded | |
+| synthesised_cells, abc_buffers, unbuffered_area_um2 | core_size.rpt | |
+| unique_instances | first count of unique instances in the detailed-route log | |
+| route_iterations | detailed-route iterations in its log, those after an antenna repair included | |
+| cpu_synth_s to cpu_timing_s | user and system time from the time line of each stage log (synth, floorplan, place, cts, grt, route, finish, timing) | |
 | cpu_s | user and system time of every child process | |
+| load_start, load_end | one-minute load average at the start and at the end | |
 
-The bench fails and prints no figure when the script exits non-zero or runs longer than 6,000 s, when a report is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines, or when it disagrees with the route log. `tests/test_flow.py` checks the readers on the reports in `tests/cases/flow/`.
-
-Run it with `make flow`, which runs `benches/flow.py` in build/flow. The bench is not in the sign-off configuration, because one run costs about 260 CPU minutes against the 10 that the run budget gives the logic, the channel and the flow together, so the flow rows stay in `signoff/pending` and CI does not spend the run on them.
+The bench fails and prints no figure when the script exits non-zero or runs longer than its guard, when a report or log is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines or disagrees with the route log, when a count, iteration or time line cannot be read, or when a log belongs to no stage. `tests/test_flow.py` checks the readers on the reports and logs in `tests/cases/flow/`. `make flow` runs the bench alone.
 
 ### Results
 
-The flow script with the settings above, run directly (`NUM_CORES=4 flow/run_flow.sh`, 2026-12-21, 73.4 minutes of wall time and 15,619 CPU s on four cores shared with a CI run for its first 15 minutes), routed the logic with 0 violations after 23 detailed-route iterations and two antenna repairs. The routed design met timing at the slow and fast corners with the 5% derate, with a worst setup slack of +0.394 ns and a worst hold slack of +0.042 ns from the flow's extraction, on a core of 1,098,659 um2. These figures were read from its reports by the bench's readers. They come from the flow script alone, not from the sign-off configuration, which does not run the bench. The runs before it, with the platform's global-route layer script and then with a placement density of 0.60, are in doc/attempts (flow_route-1 to -3).
+The bench was run in the sign-off configuration with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc-flow/run5` at commit 1a5e66e on 22 December 2026, on four cores of the project's machine shared with other jobs (doc/attempts/flow_route-5). The slacks come from the routed layout with each corner's extraction.
 
-An earlier run on the RTL of that day (aligners with 256 bits of sent history, an 8-entry FIFO), on 21 December 2026, with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc/flow2/run1` (NUM_CORES 4, the platform's own tracks and global route layer adjustment, ABC speed script), on a machine whose eight cores were shared with other runs. It printed no figure. The run was stopped by the bench's time-out of 3,000 s in the second pass of detailed routing, so every row of the flow is unmeasured. The figures below come from the flow's own logs of that run. The slacks are those of the clock tree stage's repair, with estimated placement parasitics, the derate and both corners, not those of the extraction.
+| Figure | Value |
+|---|---|
+| setup_slack_ns (worst of slow and fast) | +0.663 |
+| hold_slack_ns (worst of slow and fast) | +0.052 |
+| route_violations | 0 |
+| core_area_um2 | 515,380 |
+| synthesised cells, ABC buffers | 16,652, 2,420 |
+| area without ABC buffers | 257,333 um2 |
+| cells after routing, fill excluded | 16,344 |
+| unique instances | 82 |
+| detailed-route iterations | 10 (7, then 3 after an antenna repair of 2 nets) |
+| CPU: synthesis, floorplan, placement, clock tree | 32.5, 6.3, 78.7, 12.4 s |
+| CPU: global route, detailed route | 195.7, 2,619.4 s |
+| CPU: fill and final report, extraction and timing | 15.8, 12.2 s |
+| cpu_s | 2,996.1 s (49.9 CPU minutes) |
+| wall time | 14.7 minutes |
+| load average at start and end | 1.17, 2.72 |
 
-| Stage | Wall time | CPU s | Result |
-|---|---|---|---|
-| synthesis | 2 min 23 s | 147 | 31,045 cells, 550,787 um2 |
-| floorplan | 12 s | 16 | core 1,098,659 um2, 10,109 ABC buffers removed |
-| placement | 2 min 19 s | 191 | 3,281 buffers inserted by repair_design |
-| clock tree and repair | 1 min 7 s | 138 | 1,099 clock buffers, worst setup slack +0.038 ns (below the 0.05 ns margin at 4 endpoints), hold repaired to +0.050 ns with 335 buffers |
-| global route | 11 min 18 s | 2,612 | pin access 612 s of it, over 1,847 unique instance patterns |
-| detailed route | more than 27 min | more than 6,400 | pin access 9 min 45 s, first pass 17 min 24 s ending with 22,147 violations |
+Detailed route takes 87% of the CPU. Its first iteration left 7,365 violations, mostly Metal2 shorts and spacing, which six more iterations cleared. The worst setup path runs at the slow corner from the FIFO's read word into the digital filter's vote count (filter.highest), and the worst hold path between the two flops of the tx_clk200 reset synchroniser at the fast corner. The same settings had given the same figures in the run before (doc/attempts/flow_route-4), whose bench failed on a reader only (doc/failures/flow-route-iteration-kinds).
 
-The logic now meets timing before routing, and the run time goes to pin access and detailed routing. The first pass of detailed routing put 1,124 mm of the 1,175 mm of wire on Metal2 and Metal3 and left Metal4 and Metal5 nearly empty. Its violations were mostly Metal2 spacing (10,850) and shorts (6,764). The platform's Metal5 tracks have a pitch of 3.48 um in x. That run gave no routed slack or violation count. The architecture's run budget (Run budget, 10 CPU minutes for the logic, flow and channel benches together) is out of reach for the flow at this size.
+On the logic before the cut (31,045 synthesised cells) the flow routed clean only with placement density 0.45 and layer capacities of the project's own, in 15,619 CPU s and 73 minutes on a core of 1,098,659 um2, after two runs stopped by the bench's time-out (doc/attempts/flow_route-1 to -3). Pin access alone took about 40% of those runs, over 1,847 unique instances on the platform's tracks.
