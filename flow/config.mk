@@ -17,6 +17,10 @@ export HOLD_SLACK_MARGIN = 0.05
 # sizes the core from the unbuffered netlist and passes DIE_AREA and CORE_AREA instead.
 export UNBUFFERED_UTILIZATION = 50
 
+# clock tree inside Liberty's fanout limit of 8, which the flow's default clusters break
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
 # tracks on the cell grid
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/tracks.tcl
 
