@@ -3,8 +3,8 @@ set results $::env(FLOW_RESULTS)
 set corner $::env(FLOW_CORNER)
 
 # The kit's reference rules are nominal only. Each corner scales them by the spread of the kit's
-# open-source max and min rules around their own nominal, because those rules alone give about
-# twice the reference capacitance. adjust_rc compounds within a session, so each corner runs
+# open-source max and min rules around their own nominal, because those rules alone give two to
+# three times the reference capacitance. adjust_rc compounds within a session, so each corner runs
 # in a session of its own.
 set scale(slow) {1.016 1.115}
 set scale(fast) {0.984 0.876}

@@ -154,7 +154,7 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | driver, and its fault's rerun | 3 a corner each |
 | model, and its fault's rerun | 3 a corner each |
 | logic and channel | 10 in all |
-| flow | 60, measured at 49.9 (16,652 synthesised cells, 82 unique instances, 10 detailed-route iterations, 14.7 minutes of wall time on 4 cores, `signoff sim` at commit 1a5e66e on 2026-12-22, to be restated by the next CI run) |
+| flow | 60, measured at 51.6 (16,652 synthesised cells, 82 unique instances, 7 detailed-route iterations, 15.2 minutes of wall time on 4 cores, `signoff sim` at commit bb64d7e on 2026-12-22, to be restated by the next CI run) |
 
 The lane and steering benches, the model bench at ff_cold, and in the run above the driver and offset benches are over their shares, which is listed in `signoff/pending` with the attempts made. The flow bench is the first bench of the sign-off configuration, because it runs longest, and detailed route takes 87% of its CPU time (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 

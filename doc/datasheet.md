@@ -165,7 +165,7 @@ Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fin
 | pll_loopfilter | 18,000 of MIM plates (22.7 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
 | tx_replica compensation | 3,100 of MIM plate (4.7 pF) | estimated from the drawn size |
 | clk_receiver and four pll_xorpd coupling capacitors | 1,090 of MIM plates | estimated from the drawn sizes |
-| routed logic | 515,380 (core at 50% utilisation without ABC buffers) | routed core of the stock flow, `signoff sim signoff/hawserclock.toml flow --corner tt` at commit 1a5e66e, 2026-12-22 (doc/logic.md, Flow) |
+| routed logic | 515,380 (core at 50% utilisation without ABC buffers) | routed core of the stock flow, `signoff sim signoff/hawserclock.toml flow --corner tt` at commit bb64d7e, 2026-12-22 (doc/logic.md, Flow) |
 
 ## Plots
 

@@ -308,7 +308,7 @@ Inputs are driven by sg13g2_buf_4 and every output is loaded with 10 fF.
 | MAKE_TRACKS | flow/tracks.tcl | tracks at the technology LEF's pitches, on the cell grid |
 | PLACE_DENSITY | 0.65 (the platform's) | lower density or utilisation made routing no cheaper in trial runs |
 | FASTROUTE_TCL | the platform's script, 95% of the tracks of Metal2 to Metal5 to global route | no run has needed layer capacities of the project's own |
-| clock tree | the flow's defaults | timing met with them (doc/attempts/flow_route-5) |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too, and the flow's default clusters drove up to 28 sinks (doc/attempts/flow_route-5) |
 | CORNERS | slow fast | repair at both Liberty corners that are timed |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | |
 | SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP | 0 (the flow's defaults) | repair after global route, on global-route parasitics |
@@ -367,26 +367,27 @@ The bench fails and prints no figure when the script exits non-zero or runs long
 
 ### Results
 
-The bench was run in the sign-off configuration with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc-flow/run5` at commit 1a5e66e on 22 December 2026, on four cores of the project's machine shared with other jobs (doc/attempts/flow_route-5). The slacks come from the routed layout with each corner's extraction.
+The bench was run in the sign-off configuration with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc-flow/run6` at commit bb64d7e on 22 December 2026, on four cores of the project's machine shared with other jobs (doc/attempts/flow_route-6). The slacks come from the routed layout with each corner's extraction.
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns (worst of slow and fast) | +0.663 |
-| hold_slack_ns (worst of slow and fast) | +0.052 |
+| setup_slack_ns (worst of slow and fast) | +0.576 |
+| hold_slack_ns (worst of slow and fast) | +0.058 |
 | route_violations | 0 |
 | core_area_um2 | 515,380 |
 | synthesised cells, ABC buffers | 16,652, 2,420 |
 | area without ABC buffers | 257,333 um2 |
-| cells after routing, fill excluded | 16,344 |
+| cells after routing, fill excluded | 16,737 |
+| clock buffers | 527 |
 | unique instances | 82 |
-| detailed-route iterations | 10 (7, then 3 after an antenna repair of 2 nets) |
-| CPU: synthesis, floorplan, placement, clock tree | 32.5, 6.3, 78.7, 12.4 s |
-| CPU: global route, detailed route | 195.7, 2,619.4 s |
-| CPU: fill and final report, extraction and timing | 15.8, 12.2 s |
-| cpu_s | 2,996.1 s (49.9 CPU minutes) |
-| wall time | 14.7 minutes |
-| load average at start and end | 1.17, 2.72 |
+| detailed-route iterations | 7 (5, then 2 after an antenna repair of 2 nets) |
+| CPU: synthesis, floorplan, placement, clock tree | 32.0, 6.4, 78.0, 13.2 s |
+| CPU: global route, detailed route | 214.3, 2,700.2 s |
+| CPU: fill and final report, extraction and timing | 16.4, 12.5 s |
+| cpu_s | 3,096.0 s (51.6 CPU minutes) |
+| wall time | 15.2 minutes |
+| load average at start and end | 0.47, 2.87 |
 
-Detailed route takes 87% of the CPU. Its first iteration left 7,365 violations, mostly Metal2 shorts and spacing, which six more iterations cleared. The worst setup path runs at the slow corner from the FIFO's read word into the digital filter's vote count (filter.highest), and the worst hold path between the two flops of the tx_clk200 reset synchroniser at the fast corner. The same settings had given the same figures in the run before (doc/attempts/flow_route-4), whose bench failed on a reader only (doc/failures/flow-route-iteration-kinds).
+Detailed route takes 87% of the CPU. Its first iteration left 7,330 violations, mostly Metal2 shorts and spacing, which four more iterations cleared. The worst setup path runs at the slow corner from the FIFO's read word into the digital filter's vote count (filter.highest), and the worst hold path between the two flops of the tx_clk200 reset synchroniser at the fast corner. No slew or capacitance limit of the Liberty is broken, and one net exceeds its fanout limit of 8, the root buffer of the tx_clk200 tree with 16 sinks (report_check_types with the same extractions). With the flow's default clock-tree clusters the same logic met its rows in 2,996 CPU s with +0.663 ns and +0.052 ns, but 134 clock leaf buffers drove 11 to 28 sinks (doc/attempts/flow_route-4 and -5).
 
 On the logic before the cut (31,045 synthesised cells) the flow routed clean only with placement density 0.45 and layer capacities of the project's own, in 15,619 CPU s and 73 minutes on a core of 1,098,659 um2, after two runs stopped by the bench's time-out (doc/attempts/flow_route-1 to -3). Pin access alone took about 40% of those runs, over 1,847 unique instances on the platform's tracks.

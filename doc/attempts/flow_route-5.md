@@ -18,4 +18,6 @@ Figure: the bench printed setup_slack_ns = 0.6626, hold_slack_ns = 0.0516, route
 
 The bench took 49.9 CPU minutes and 14.7 minutes of wall time on 4 cores, 11.7 minutes of it in detailed route. The load average was 1.17 at its start and 2.72 at its end.
 
+The routed design was then checked against Liberty's slew, capacitance and fanout limits with the same extractions (report_check_types in an OpenROAD session of its own). No slew or capacitance limit was broken, but 135 nets exceeded the fanout limit of 8. Of these, 134 were leaf buffers of the clock trees of clk_core and rx_clk200 with 11 to 28 sinks each, because the flow's default clustering does not follow that limit. Attempt 6 builds the trees with clusters of 8.
+
 Run: `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc-flow/run5` at commit 1a5e66e, 2026-12-22, 05:26 to 05:41 UTC, NUM_CORES 4 on the project's 8-core machine shared with other jobs.
