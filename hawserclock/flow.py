@@ -1,4 +1,4 @@
-"""Readers of the flow's reports: OpenSTA path reports, the detailed router's violations and the core area."""
+"""Readers of the flow's reports and logs."""
 
 import re
 from pathlib import Path

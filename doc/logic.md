@@ -330,6 +330,8 @@ The cell site is 0.48 um by 3.78 um (9 times 0.42 um). The platform's track scri
 
 The floorplan puts the core's lower left corner on the site grid (17.76 um, 18.90 um), so the site columns lie on the Metal2 tracks.
 
+On the flow's gcd example (`make -C $FLOW_HOME DESIGN_CONFIG=./designs/ihp-sg13g2/gcd/config.mk MAKE_TRACKS=flow/tracks.tcl`, 22 December 2026) the script gave 41 unique instances and 0 violations after four detailed-route iterations, which took 35 CPU s.
+
 `flow/core_size.tcl` loads the synthesised database, removes the buffers as global placement does (remove_buffers), and sizes a square core of the remaining cell area divided by UNBUFFERED_UTILIZATION, rounded up to whole sites. It writes `core_size.rpt` (synthesised cells and area, ABC buffers, area without them, core and die boxes), and the script passes the boxes to the flow as CORE_AREA and DIE_AREA.
 
 ### Extraction and timing
@@ -388,6 +390,6 @@ The bench was run in the sign-off configuration with `signoff sim signoff/hawser
 | wall time | 15.2 minutes |
 | load average at start and end | 0.47, 2.87 |
 
-Detailed route takes 87% of the CPU. Its first iteration left 7,330 violations, mostly Metal2 shorts and spacing, which four more iterations cleared. The worst setup path runs at the slow corner from the FIFO's read word into the digital filter's vote count (filter.highest), and the worst hold path between the two flops of the tx_clk200 reset synchroniser at the fast corner. No slew or capacitance limit of the Liberty is broken, and one net exceeds its fanout limit of 8, the root buffer of the tx_clk200 tree with 16 sinks (report_check_types with the same extractions). With the flow's default clock-tree clusters the same logic met its rows in 2,996 CPU s with +0.663 ns and +0.052 ns, but 134 clock leaf buffers drove 11 to 28 sinks (doc/attempts/flow_route-4 and -5).
+Detailed route takes 87% of the CPU. Its first iteration left 7,330 violations, mostly Metal2 shorts and spacing, which four more iterations cleared. The worst setup path runs at the slow corner from the FIFO's read word into the digital filter's excursion record (filter.highest), and the worst hold path between the two flops of the tx_clk200 reset synchroniser at the fast corner. No slew or capacitance limit of the Liberty is broken, and one net exceeds its fanout limit of 8, the root buffer of the tx_clk200 tree with 16 sinks (report_check_types with the same extractions). With the flow's default clock-tree clusters the same logic met its rows in 2,996 CPU s with +0.663 ns and +0.052 ns, but 134 clock leaf buffers drove 11 to 28 sinks (doc/attempts/flow_route-4 and -5).
 
 On the logic before the cut (31,045 synthesised cells) the flow routed clean only with placement density 0.45 and layer capacities of the project's own, in 15,619 CPU s and 73 minutes on a core of 1,098,659 um2, after two runs stopped by the bench's time-out (doc/attempts/flow_route-1 to -3). Pin access alone took about 40% of those runs, over 1,847 unique instances on the platform's tracks.
