@@ -330,7 +330,7 @@ The cell site is 0.48 um by 3.78 um (9 times 0.42 um). The platform's track scri
 
 The floorplan puts the core's lower left corner on the site grid (17.76 um, 18.90 um), so the site columns lie on the Metal2 tracks.
 
-On the flow's gcd example (`make -C $FLOW_HOME DESIGN_CONFIG=./designs/ihp-sg13g2/gcd/config.mk MAKE_TRACKS=flow/tracks.tcl`, 22 December 2026) the script gave 41 unique instances and 0 violations after four detailed-route iterations, which took 35 CPU s.
+On the flow's gcd example (`make -C $FLOW_HOME DESIGN_CONFIG=./designs/ihp-sg13g2/gcd/config.mk MAKE_TRACKS=$PWD/flow/tracks.tcl` from the project root, 22 December 2026) the script gave 41 unique instances and 0 violations after four detailed-route iterations, which took 35 CPU s.
 
 `flow/core_size.tcl` loads the synthesised database, removes the buffers as global placement does (remove_buffers), and sizes a square core of the remaining cell area divided by UNBUFFERED_UTILIZATION, rounded up to whole sites. It writes `core_size.rpt` (synthesised cells and area, ABC buffers, area without them, core and die boxes), and the script passes the boxes to the flow as CORE_AREA and DIE_AREA.
 
