@@ -630,3 +630,97 @@ cause or listed in signoff/pending with its reason.
      - minor
      - The model reads the largest opening too.
      - model eye tests on rising and falling ramps; lane height_error_pct
+
+Review of the closed lane
+-------------------------
+
+The closed lane was reviewed by readers of its netlists, benches, logic, model and documents, one area
+each, who ran short decks, synthesis and model runs of their own. The rows below are those of the logic,
+the lock wait and the flow. Logic figures are from the logic bench (Verilator, nominal model parameters)
+and from `make logic-area` (Yosys with the typical Liberty).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Each lane's word aligner kept 256 bits of sent history and selected 16 expected bits over 128
+       positions. The eight aligners were 216,694 of 444,731 um2 (48.7%) and 2,184 of 4,668 flops, and one
+       flow run of the logic cost 15,619 CPU s on a 1.10 mm2 core.
+     - serious
+     - One 7-bit PRBS7 reference state a lane, seeded from the un-inverted sent word rewound by DELAY_MIN
+       plus 8 bits, advanced only by valid pattern bits, so idle gaps do not move it, and slipped one bit a
+       failed candidate. The receive FIFO is cut to 4 entries. The logic maps to 14,086 cells, 2,752 flops
+       and 261,519 um2 (aligners 81,142 um2 and 768 flops).
+     - aligner unit bench (1003-cycle idle gap with an exact 2,048-bit count, start-state and pairing
+       shifts, odd lane in step); logic bench; make logic-area; flow bench
+   * - M2
+     - The platform's track script put Metal2 at 0.42 um and Metal3 at 0.48 um, the technology LEF the
+       other way round, so on the 0.48 by 3.78 um site every placed cell became its own pin-access pattern
+       (1,847 unique instances), and pin access took about 40% of a flow run.
+     - serious
+     - flow/tracks.tcl, through the stock variable MAKE_TRACKS, lays Metal1 to Metal5 at 0.48 um in x and
+       0.42 um in y, TopMetal1 at 2.28 um (offset 1.64) and TopMetal2 at 4 um (offset 2), as in the
+       technology LEF, and the core corner is snapped to the tracks. The cut logic routes with 82 unique
+       instances.
+     - flow bench unique_instances and route_violations
+   * - M3
+     - The core was sized at 50% of a netlist whose ABC buffers were removed afterwards, placement density
+       0.45 and layer limits of the project's own spread the wiring, both corners were timed from one
+       nominal extraction with post-route repair skipped, and hold slack (+0.042 ns) sat under the
+       0.05 ns margin.
+     - serious
+     - The core is sized at 50% of the synthesised area without ABC buffers (flow/core_size.tcl), with
+       the platform's density and global-route script and repair after global route. Clock clusters are 8
+       with a buffer every 100 um, because the default clusters left 134 leaf buffers over Liberty's fanout
+       limit of 8. Each corner is extracted with the kit's reference rules scaled by the spread of its max
+       and min rules, and timed with the 5% derate. The flow bench is in the sign-off configuration.
+     - flow rows setup_slack, hold_slack and route_violations in the sign-off run
+   * - M5
+     - Lock wait counted frequency alone, so training_time measured the bus and not the loop. With the
+       detector gain divided by 4 train_us stayed at 103.90 against 103.92, and at 8 and 16 the model
+       stopped with a fatal "no lock" instead of failing training.
+     - serious
+     - Lock is judged on the steer code that the digital filter moves (N2). The time from loop release to
+       lock is kept in LOCK_TIME and printed as lock_time_us. The model reports a missing lock once and runs
+       on, so a loop that cannot lock ends in fail with cause 2 at the 3,000-cycle time-out.
+     - logic bench detector_quarter and detector_eighth (lock 14.75 and 22.11 us against 13.15 us),
+       detector_sixteenth (fail, cause 2); model bench lock_time_us; model self-check
+   * - M13
+     - The check rule's 8-by-8 median cost 17,028 um2. idle_wake never compared the codes across idle,
+       open_line accepted any failed status, and training waited on a done bit that is low for about 17
+       core cycles, so a slower host bus timed out every scan point.
+     - minor
+     - The same median rule evaluated serially, one comparison a cycle (72 cycles at most), restarted in
+       every cycle a lane is not found, and judged only when finished (sequencer 9,295 um2 before the
+       LOCK_TIME register). idle_wake drifts 10 ps/us during idle, compares band, de-emphasis and steer
+       and reads wake_ns at the first error-free word. open_line requires cause 5 with lane 0 failing at
+       every scan point. Training waits on TIMER after COUNT, and the scan time-out is 40,000 cycles.
+     - sequencer unit bench (8 and 9 bits off on each side, tied splits, a lane found again 200 and 505
+       cycles into check); logic bench idle_wake, open_line, host_bus_20, lane_swap; training unit test
+       host_bus_20, which fails on the old training code
+   * - N2
+     - In lock wait steer stayed at its reset code, so a vote rule could neither pass healthy lanes
+       reliably nor reject a slow slip or the relaxation after release.
+     - serious
+     - The FIFO is re-centred at loop release and the digital filter runs in lock wait. Lock is declared
+       when steer has stayed within three adjacent codes for 1,024 core cycles, no sooner than 2.6 us after
+       release, with the frequency count still passing.
+     - sequencer unit bench lock cases (still, dither, moves of two and three codes, walking steer, no
+       frequency lock, 2.6 us floor); filter unit bench slip at 500 ps/us; logic bench phase_slip (fail,
+       cause 2)
+   * - N5
+     - The gcd example (443 cells) routed in 48 CPU s on LEF tracks, which scales to about 34 CPU minutes
+       at 19,011 cells, and synthesis to clock tree took 492 CPU s at 31,045 cells, so the flow did not
+       fit a 10-minute share.
+     - serious
+     - The logic is cut to 16,652 synthesised cells (M1), and the flow is budgeted at 60 CPU minutes from
+       a measured run of 51.6 CPU minutes and 15.2 minutes of wall time on 4 cores. The flow bench is
+       placed first in the sign-off configuration, with a guard of 3,000 s.
+     - flow bench cpu_s, CPU by stage, cells, unique instances, iterations and load average; run-budget
+       table in the README
