@@ -58,7 +58,7 @@ The table below and the full table of the datasheet (doc/datasheet.md, Results),
 
 <!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fingers merged for ngspice), 63 minutes of wall time, SIGNOFF OPEN for hawserclock with only the flow rows open and SIGNOFF PASS for ring. Worst value over the corners of each row.
+Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fingers merged for ngspice), 32 minutes of wall time with the load average between 3.1 and 11.7 on 8 cores, SIGNOFF PASS for hawserclock and for ring. Worst value over the corners of each row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -81,14 +81,14 @@ Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fin
 | energy | at most 70 pJ/bit | 19.13 | tt | met |
 | model_eye_height | at most 20 % | 1.953 | ss_cold | met |
 | model_eye_width | at most 20 % | 1.625 | ss_cold | met |
-| training_time | at most 150 us | 106.8 | ss_cold | met |
-| wake_time | at most 1 us | 0.32 | tt | stretch, met |
+| training_time | at most 150 us | 109.3 | ss_cold | met |
+| wake_time | at most 1 us | 0.085 | tt | stretch, met |
 | logic_bench | at most 0 | 0 | tt | met |
-| logic_cases | at least 3 | 14 | tt | met |
+| logic_cases | at least 3 | 19 | tt | met |
 | reset_unknowns | at most 0 | 0 | tt | met |
-| setup_slack | at least 0 ns | | | pending |
-| hold_slack | at least 0 ns | | | pending |
-| route_violations | at most 0 | | | pending |
+| setup_slack | at least 0 ns | 0.5947 | tt | met |
+| hold_slack | at least 0 ns | 0.0589 | tt | met |
+| route_violations | at most 0 | 0 | tt | met |
 | logic_area | printed | | | not measured |
 | ring_phase_spacing | at most 10 ps | 2.811 | ss_hot | met |
 
@@ -96,17 +96,18 @@ CPU time of the same run, from the cpu_s line that every bench prints:
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 137 to 174 | 10.4 |
-| hawserclock: model, fault rerun | 4 | 137 to 164 | 9.9 |
-| hawserclock: logic, fault rerun | 1 | 49 | 0.8 |
-| hawserclock: driver | 4 | 341 to 396 | 24.5 |
-| hawserclock: lane | 4 | 1979 to 2092 | 135.8 |
-| hawserclock: logic | 1 | 101 | 1.7 |
-| hawserclock: model | 4 | 173 to 218 | 12.4 |
-| hawserclock: offset | 80 | 30 to 55 | 52.4 |
-| hawserclock: steering | 4 | 1780 to 2165 | 127.1 |
-| ring: ring | 4 | 46 to 52 | 3.3 |
-| sum | | | 378.2 |
+| hawserclock: driver, fault rerun | 4 | 64 to 68 | 4.4 |
+| hawserclock: model, fault rerun | 4 | 71 to 75 | 4.9 |
+| hawserclock: logic, fault rerun | 1 | 53 | 0.9 |
+| hawserclock: driver | 4 | 62 to 66 | 4.2 |
+| hawserclock: flow | 1 | 3116 | 51.9 |
+| hawserclock: lane | 4 | 780 to 820 | 53.0 |
+| hawserclock: logic | 1 | 63 | 1.0 |
+| hawserclock: model | 4 | 77 to 81 | 5.3 |
+| hawserclock: offset | 80 | 7 to 8 | 10.0 |
+| hawserclock: steering | 4 | 608 to 747 | 43.6 |
+| ring: ring | 4 | 22 to 23 | 1.5 |
+| sum | | | 180.8 |
 
 <!-- end of short results -->
 
@@ -120,8 +121,9 @@ The benches' own logs of the same run give these figures for every corner (trans
 | steering steps, largest and least (ps) | 40.7, 38.3 | 41.9, 38.3 | 43.1, 39.2 | 39.0, 38.5 |
 | one-code step overshoot (%), settle within 2 ps (ns) | 39.2, 75.1 | 40.8, 80.2 | 33.8, 60.5 | 37.1, 97.4 |
 | trained band, steer, de-emphasis (model) | 8, 32, 4 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
+| lock after loop release, training from a wrong band (model, us) | 12.19, 105.34 | 12.19, 105.88 | 12.19, 109.30 | 11.23, 107.26 |
 
-In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The CPU times above were taken with up to twelve ngspice runs on the machine's eight cores, and the same driver deck took 137 to 174 s in its fault reruns, which ran after the other benches had ended.
+The transistor figures are the same as in the CI run on commit 59d9f49 to the printed digit, because training found the same codes. In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The flow bench printed setup and hold slack of +0.595 and +0.059 ns, 0 route violations and a core of 524,289 um2 at tt. The stretch row logic_area shows no value, because the locked row names no corners, so `signoff` starts the flow bench, which has no corners of its own, at all four corners at once; the tt run measured the core, and the other three stopped at once on the flow's run lock. The one-minute load average, read every minute from 06:06 to 06:33 UTC, was 7.1 to 11.7 for the first 15 minutes, while the flow and the ngspice runs shared the cores, and 3.1 to 5.5 afterwards.
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 
@@ -154,9 +156,9 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | driver, and its fault's rerun | 3 a corner each |
 | model, and its fault's rerun | 3 a corner each |
 | logic and channel | 10 in all |
-| flow | 60, measured at 51.6 (16,652 synthesised cells, 82 unique instances, 7 detailed-route iterations, 15.2 minutes of wall time on 4 cores, `signoff sim` at commit bb64d7e on 2026-12-22, to be restated by the next CI run) |
+| flow | 60, measured at 51.9 in the CI run named under Results (16,796 synthesised cells, 91 unique instances, 7 detailed-route iterations, 15.7 minutes of wall time on 4 cores, load average 9.7 at its start and 2.7 at its end) |
 
-The lane and steering benches, the model bench at ff_cold, and in the run above the driver and offset benches are over their shares, which is listed in `signoff/pending` with the attempts made. The flow bench is the first bench of the sign-off configuration, because it runs longest, and detailed route takes 87% of its CPU time (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+In the run named under Results the whole of CI took 32 minutes of wall time and the benches 180.8 CPU minutes, and only the steering bench was over its share (608 to 747 CPU s a corner for 1930 to 2122 simulated ns), which is listed in `signoff/pending` with the attempts made. The CPU time of the same benches was two to five times higher in the CI run on commit 59d9f49 on a more heavily loaded machine, so a bench's cost is judged by its counts as well. The flow bench is listed first in the sign-off configuration, but `signoff` started it 12 minutes into the run, and it was the last bench to end. Detailed route takes 87% of its CPU time (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 

@@ -95,7 +95,7 @@ Every row of the specification is judged by the `signoff` command at four corner
 
 <!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fingers merged for ngspice), 63 minutes of wall time, SIGNOFF OPEN for hawserclock with only the flow rows open and SIGNOFF PASS for ring.
+Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fingers merged for ngspice), 32 minutes of wall time with the load average between 3.1 and 11.7 on 8 cores, SIGNOFF PASS for hawserclock and for ring.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -118,14 +118,14 @@ Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fin
 | energy | at most 70 pJ/bit | 19.13 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
 | model_eye_height | at most 20 % | 0.1215 | 0.02986 | 1.953 | 0.05037 | model against schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
 | model_eye_width | at most 20 % | 0.7495 | 1.443 | 1.625 | 0.391 | model against schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| training_time | at most 150 us | 102.8 | 103.4 | 106.8 | 106.3 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
-| wake_time | at most 1 us | 0.32 | 0.32 | 0.32 | 0.32 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
+| training_time | at most 150 us | 105.3 | 105.9 | 109.3 | 107.3 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
+| wake_time | at most 1 us | 0.085 | 0.085 | 0.085 | 0.085 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
-| logic_cases | at least 3 | 14 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
+| logic_cases | at least 3 | 19 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
 | reset_unknowns | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
-| setup_slack | at least 0 ns |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
-| hold_slack | at least 0 ns |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
-| route_violations | at most 0 |  |  |  |  |  | one run of the stock flow, slow and fast corners | pending |
+| setup_slack | at least 0 ns | 0.5947 |  |  |  | routed logic | one run of the stock flow, slow and fast corners | met |
+| hold_slack | at least 0 ns | 0.0589 |  |  |  | routed logic | one run of the stock flow, slow and fast corners | met |
+| route_violations | at most 0 | 0 |  |  |  | routed logic | one run of the stock flow, slow and fast corners | met |
 | logic_area | printed |  |  |  |  |  | one run of the stock flow, slow and fast corners | not measured |
 | ring_phase_spacing | at most 10 ps | 0.9972 | 2.811 | 2.543 | 0.3545 | extracted ring | ring with its lane loads, 12 ns settled a corner | met |
 
@@ -143,17 +143,18 @@ Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fin
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 137 to 174 | 10.4 |
-| hawserclock: model, fault rerun | 4 | 137 to 164 | 9.9 |
-| hawserclock: logic, fault rerun | 1 | 49 | 0.8 |
-| hawserclock: driver | 4 | 341 to 396 | 24.5 |
-| hawserclock: lane | 4 | 1979 to 2092 | 135.8 |
-| hawserclock: logic | 1 | 101 | 1.7 |
-| hawserclock: model | 4 | 173 to 218 | 12.4 |
-| hawserclock: offset | 80 | 30 to 55 | 52.4 |
-| hawserclock: steering | 4 | 1780 to 2165 | 127.1 |
-| ring: ring | 4 | 46 to 52 | 3.3 |
-| sum | | | 378.2 |
+| hawserclock: driver, fault rerun | 4 | 64 to 68 | 4.4 |
+| hawserclock: model, fault rerun | 4 | 71 to 75 | 4.9 |
+| hawserclock: logic, fault rerun | 1 | 53 | 0.9 |
+| hawserclock: driver | 4 | 62 to 66 | 4.2 |
+| hawserclock: flow | 1 | 3116 | 51.9 |
+| hawserclock: lane | 4 | 780 to 820 | 53.0 |
+| hawserclock: logic | 1 | 63 | 1.0 |
+| hawserclock: model | 4 | 77 to 81 | 5.3 |
+| hawserclock: offset | 80 | 7 to 8 | 10.0 |
+| hawserclock: steering | 4 | 608 to 747 | 43.6 |
+| ring: ring | 4 | 22 to 23 | 1.5 |
+| sum | | | 180.8 |
 
 <!-- end of results -->
 
@@ -165,7 +166,7 @@ Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fin
 | pll_loopfilter | 18,000 of MIM plates (22.7 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
 | tx_replica compensation | 3,100 of MIM plate (4.7 pF) | estimated from the drawn size |
 | clk_receiver and four pll_xorpd coupling capacitors | 1,090 of MIM plates | estimated from the drawn sizes |
-| routed logic | 515,380 (core at 50% utilisation without ABC buffers) | routed core of the stock flow, `signoff sim signoff/hawserclock.toml flow --corner tt` at commit bb64d7e, 2026-12-22 (doc/logic.md, Flow) |
+| routed logic | 524,289 (core at 50% utilisation without ABC buffers, 16,880 cells) | routed core of the stock flow, flow bench of the clean-clone CI run of 2026-12-22 on commit 754775d (doc/logic.md, Flow) |
 
 ## Plots
 
@@ -175,5 +176,5 @@ Run: clean-clone CI run of 2026-12-21 on commit 59d9f49 (extracted ring, its fin
 | eyes at the receive pins, ss_hot and ss_cold | doc/plots/eye_ss_hot.png, doc/plots/eye_ss_cold.png | lane bench of the CI run on commit 59d9f49, extracted ring, 276 and 260 bits |
 | eye at the receive pins, tt | doc/plots/eye_tt.png | lane bench of the CI run on commit 59d9f49, extracted ring, 276 bits |
 | bathtub at ss_cold | doc/plots/bathtub_ss_cold.png | link budget on a model run, estimate (doc/link-budget.md) |
-| training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 59d9f49 (the same trace as the run on commit 7aa0cbb) |
+| training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 754775d |
 | ring layout | doc/plots/ring_layout.png | GDS of `make layout` |

@@ -389,31 +389,30 @@ The bench `benches/flow.py` runs the script and reads its reports and logs throu
 | cpu_s | user and system time of every child process | |
 | load_start, load_end | one-minute load average at the start and at the end | |
 
-The bench fails and prints no figure when the script exits non-zero or runs longer than its guard, when a report or log is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines or disagrees with the route log, when a count, iteration or time line cannot be read, or when a log belongs to no stage. `tests/test_flow.py` checks the readers on the reports and logs in `tests/cases/flow/`. `make flow` runs the bench alone.
+The bench fails and prints no figure when the script exits non-zero or runs longer than its guard, when a report or log is missing, when a path lacks its type, corner or slack, when a slack's sign disagrees with MET or VIOLATED, when a corner lacks max or min paths, when the violation report is not in groups of three lines or disagrees with the route log, when a count, iteration or time line cannot be read, or when a log belongs to no stage. `tests/test_flow.py` checks the readers on the reports and logs in `tests/cases/flow/`. `make flow` runs the bench alone. The stretch row logic_area names no corners in the locked limits, so a whole `signoff run` starts the bench at all four corners at once. The tt run measures the design, and the other three stop at once on the flow's run lock and print no figure, so the row is printed as not measured while the core area is in the tt run's log (listed in signoff/pending).
 
 ### Results
 
-The bench was run in the sign-off configuration with `signoff sim signoff/hawserclock.toml flow --corner tt --out /tmp/hc-flow/run6` at commit bb64d7e on 22 December 2026, on four cores of the project's machine shared with other jobs (doc/attempts/flow_route-6). The slacks come from the routed layout with each corner's extraction.
+The figures below are from the flow bench of the clean-clone CI run of 22 December 2026 on commit 754775d (`signoff run signoff/hawserclock.toml`, SIGNOFF PASS), which ran on four cores beside the ngspice benches of the same run. The slacks come from the routed layout with each corner's extraction. The run at commit bb64d7e with `signoff sim signoff/hawserclock.toml flow --corner tt` (doc/attempts/flow_route-6), on the logic before the LOCK_TIME register, is given beside it.
 
-| Figure | Value |
-|---|---|
-| setup_slack_ns (worst of slow and fast) | +0.576 |
-| hold_slack_ns (worst of slow and fast) | +0.058 |
-| route_violations | 0 |
-| core_area_um2 | 515,380 |
-| synthesised cells, ABC buffers | 16,652, 2,420 |
-| area without ABC buffers | 257,333 um2 |
-| cells after routing, fill excluded | 16,737 |
-| clock buffers | 527 |
-| unique instances | 82 |
-| detailed-route iterations | 7 (5, then 2 after an antenna repair of 2 nets) |
-| CPU: synthesis, floorplan, placement, clock tree | 32.0, 6.4, 78.0, 13.2 s |
-| CPU: global route, detailed route | 214.3, 2,700.2 s |
-| CPU: fill and final report, extraction and timing | 16.4, 12.5 s |
-| cpu_s | 3,096.0 s (51.6 CPU minutes) |
-| wall time | 15.2 minutes |
-| load average at start and end | 0.47, 2.87 |
+| Figure | CI run, 754775d | signoff sim, bb64d7e |
+|---|---|---|
+| setup_slack_ns (worst of slow and fast) | +0.595 | +0.576 |
+| hold_slack_ns (worst of slow and fast) | +0.059 | +0.058 |
+| route_violations | 0 | 0 |
+| core_area_um2 | 524,289 | 515,380 |
+| synthesised cells, ABC buffers | 16,796, 2,466 | 16,652, 2,420 |
+| area without ABC buffers | 260,822 um2 | 257,333 um2 |
+| cells after routing, fill excluded | 16,880 | 16,737 |
+| unique instances | 91 | 82 |
+| detailed-route iterations | 7 | 7 (5, then 2 after an antenna repair of 2 nets) |
+| CPU: synthesis, floorplan, placement, clock tree | 33.2, 6.6, 93.1, 14.4 s | 32.0, 6.4, 78.0, 13.2 s |
+| CPU: global route, detailed route | 221.6, 2,695.2 s | 214.3, 2,700.2 s |
+| CPU: fill and final report, extraction and timing | 16.2, 13.0 s | 16.4, 12.5 s |
+| cpu_s | 3,115.8 s (51.9 CPU minutes) | 3,096.0 s (51.6 CPU minutes) |
+| wall time | 15.7 minutes | 15.2 minutes |
+| load average at start and end | 9.72, 2.74 | 0.47, 2.87 |
 
-Detailed route takes 87% of the CPU. Its first iteration left 7,330 violations, mostly Metal2 shorts and spacing, which four more iterations cleared. The worst setup path runs at the slow corner from the FIFO's read word into the digital filter's excursion record (filter.highest), and the worst hold path between the two flops of the tx_clk200 reset synchroniser at the fast corner. No slew or capacitance limit of the Liberty is broken, and one net exceeds its fanout limit of 8, the root buffer of the tx_clk200 tree with 16 sinks (report_check_types with the same extractions). With the flow's default clock-tree clusters the same logic met its rows in 2,996 CPU s with +0.663 ns and +0.052 ns, but 134 clock leaf buffers drove 11 to 28 sinks (doc/attempts/flow_route-4 and -5).
+Detailed route takes 87% of the CPU. In the run at bb64d7e its first iteration left 7,330 violations, mostly Metal2 shorts and spacing, which four more iterations cleared. In that run the worst setup path ran at the slow corner from the FIFO's read word into the digital filter's excursion record (filter.highest), and the worst hold path lay between the two flops of the tx_clk200 reset synchroniser at the fast corner. No slew or capacitance limit of the Liberty is broken, and one net exceeds its fanout limit of 8, the root buffer of the tx_clk200 tree with 16 sinks (report_check_types with the same extractions). With the flow's default clock-tree clusters the same logic met its rows in 2,996 CPU s with +0.663 ns and +0.052 ns, but 134 clock leaf buffers drove 11 to 28 sinks (doc/attempts/flow_route-4 and -5).
 
 On the logic before the cut (31,045 synthesised cells) the flow routed clean only with placement density 0.45 and layer capacities of the project's own, in 15,619 CPU s and 73 minutes on a core of 1,098,659 um2, after two runs stopped by the bench's time-out (doc/attempts/flow_route-1 to -3). Pin access alone took about 40% of those runs, over 1,847 unique instances on the platform's tracks.

@@ -330,6 +330,16 @@ The block runs take 81 to 130 CPU s a corner. With a build of the logic harness 
 
 The model bench at tt on commit 966ebc3 (`signoff sim signoff/hawserclock.toml model --corner tt`, 2026-12-22, block runs on the ring's extracted netlist and every other block's schematic), with lock wait judged on steer, trained from band 0 to band 8, steer 32 and de-emphasis 4 in 105.34 us. Lock came 12.19 us after release. The loop voltage was -0.0471 V and the eye 225.51 mVppd and 0.977 UI. After idle under drift the first error-free word came 85 ns after the wake, and steer read 40 before idle and at the wake and 42 after the wake count. The block runs took 43.3 CPU s and the build and both model runs 32.5 s.
 
+In the clean-clone CI run of 2026-12-22 on commit 754775d the model bench gave these figures (model, parameters from block runs of the corner's schematic with the extracted ring):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lock_time_us | 12.19 | 12.19 | 12.19 | 11.23 |
+| train_time_us | 105.34 | 105.88 | 109.30 | 107.26 |
+| wake_time_us | 0.085 | 0.085 | 0.085 | 0.085 |
+| trained band, steer, deemph | 8, 32, 4 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
+| cpu_s | 79.7 | 77.0 | 81.0 | 78.5 |
+
 ### Lock time against detector gain
 
 The logic judges lock on the steer code that its digital filter moves, so the loop's own gain shows in the lock time. The logic bench ran the nominal parameter file with detector_unit_ua scaled down (`signoff sim signoff/hawserclock.toml logic`, commit 3a55e13, 2026-12-22, model with nominal parameters, not block runs). Lock time is counted from loop release to lock and read from the logic's LOCK_TIME register.
