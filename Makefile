@@ -60,6 +60,10 @@ rtl: setup
 training:
 	$(MAKE) -C training all BUILD=$(CURDIR)/build/training
 
+.PHONY: ring-mirror
+ring-mirror: setup layout
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ring_mirror --corner $$corner || exit 1; done
+
 # ring band nearest 400 MHz at each corner, for the start-up bench
 BAND_tt := 8
 BAND_ss_hot := 4
