@@ -55,11 +55,14 @@ def merge_block(lines):
         ad, area_s, pd, ps = (number(parameters[key]) for key in AREAS)
         sides = (ad, pd, area_s, ps) if drain == first else (area_s, ps, ad, pd)
         if key not in groups:
-            groups[key] = {"name": name, "model": model, "rest": rest, "count": 0.0, "sums": [0.0] * 4}
+            groups[key] = {"name": name, "model": model, "rest": rest, "count": 0.0, "sums": [0.0] * 4,
+                           "sourced": False, "line": line, "fingers": 0}
             order.append(key)
             kept.append(key)
         group = groups[key]
         group["count"] += count
+        group["fingers"] += 1
+        group["sourced"] = group["sourced"] or area_s != 0
         group["sums"] = [total + count * value for total, value in zip(group["sums"], sides)]
 
     text = []
@@ -68,6 +71,9 @@ def merge_block(lines):
             text.append(item)
             continue
         group = groups[item]
+        # the model gives a device with as=0 a source junction of its own, which a mean area would not keep
+        if group["fingers"] > 1 and not group["sourced"]:
+            raise FingerError(f"every finger has zero source area: {group['line']}")
         _, gate, bulk, first, second, rest = item
         ad, pd, area_s, ps = (total / group["count"] for total in group["sums"])
         words = [group["name"], first, gate, second, bulk, group["model"]]

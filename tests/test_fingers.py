@@ -91,3 +91,26 @@ def test_garbled_netlists_fail():
         merge_fingers(".subckt cell a\nX0 a b c vss sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=4u l=0.2u")
     with pytest.raises(FingerError):
         merge_fingers("X0 a b c vss sg13_lv_nmos w=4u\n.ends cell")
+
+
+def test_fingers_without_source_area_refused():
+    with pytest.raises(FingerError, match="zero source area"):
+        merge_fingers(block(
+            "X0 a b c vss sg13_lv_nmos ad=1p pd=1u as=0 ps=0 w=4u l=0.2u",
+            "X1 c b a vss sg13_lv_nmos ad=2p pd=2u as=0 ps=0 w=4u l=0.2u"))
+
+
+def test_one_finger_with_source_area_merges_in_both_orders():
+    sourced = "X0 a b c vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=4u l=0.2u"
+    bare = "X1 a b c vss sg13_lv_nmos ad=3p pd=3u as=0 ps=0 w=4u l=0.2u"
+    for lines in ((sourced, bare), (bare, sourced)):
+        (line,) = merged_lines(block(*lines))
+        values = parameters(line)
+        assert float(values["m"]) == 2
+        assert float(values["ad"]) == pytest.approx(2e-12)
+        assert float(values["as"]) == pytest.approx(1e-12)
+
+
+def test_lone_device_without_source_area_kept():
+    (line,) = merged_lines(block("X0 a b c vss sg13_lv_nmos ad=1p pd=1u as=0 ps=0 w=4u l=0.2u"))
+    assert float(parameters(line)["as"]) == 0
