@@ -724,3 +724,74 @@ and from `make logic-area` (Yosys with the typical Liberty).
        placed first in the sign-off configuration, with a guard of 3,000 s.
      - flow bench cpu_s, CPU by stage, cells, unique instances, iterations and load average; run-budget
        table in the README
+
+Review of the clock path changes
+--------------------------------
+
+Two changes to the clock path were each worked through by a reviewer who was given only the
+specification and the change: a damped PLL loop (2:1 ring tuning mirrors, a zero resistor sized at
+ss_cold and a zero far below crossover, either by a single 272 pF capacitor or by a dual-path pump) and
+a bias for the clock driver that does not depend on vdd_tx. The reviewers ran a linear model of the
+loop, AC runs of the tuning path, Monte Carlo runs of a split pump cascode with the kit's mismatch, and
+DC and short transient runs of the driver with its supply moved. None of these changes is built yet.
+The rows give what must hold when they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With 1.8 kohm and 272 pF the integrator tail has a time constant of 490 ns. A start error of
+       0.5 mV across the zero resistor is 3.8 ps of lock phase at tt, which the linear model leaves 3.2 ps
+       off at 100 ns and 2.1 ps off at 300 ns, while two 10-ns means of it differ by 0.05 to 0.1 ps. A
+       settle rule on 0.5 mV and on two means within 0.5 ps would pass it, and a one-code step from that
+       start reads 300 ns of settling instead of about 45 ns.
+     - serious
+     - The integrator start is repeated until the mean across the zero resistor is under 0.1 mV (0.77 ps
+       at tt), with a count limit, and each step is judged against the phase that the measured resistor
+       voltage predicts.
+     - synthetic trace started 0.5 mV off, which the settle rule must reject; steering bench at four
+       corners
+   * - C2
+     - A 1/16 integral branch split off the pump's input cascode matches to 51 to 104 nA (one sigma) in
+       200-seed runs and by estimate from the kit's mismatch coefficient, against the 12 nA that the
+       plan allows, which is 15 to 23 ps of lock phase. A nominal pump DC sweep cannot show it.
+     - serious
+     - The single-path filter is taken. A dual-path pump would need its split after matched, chopped or
+       trimmed branches sized for 12 nA at three sigma.
+     - pump mismatch run with fixed seeds, if a dual path is ever built
+   * - C3
+     - The single-path filter settles a one-code step within 2 ps in 45 ns at 0.76 times the tt loop
+       gain and in 50 ns at 0.70 times, and the detector gain was measured at code 0 and tt only.
+     - minor
+     - The detector gain is measured in every code sector at four corners before the resistor and
+       capacitor are fixed, and the zero moved lower if the least loop gain falls under 0.7 times tt.
+     - loop gain bench at four corners; small-signal run of the loop printing peaking and bandwidth
+   * - C4
+     - The 2:1 tuning mirrors keep the corner spread of the pole, 42 to 71 MHz becoming 181 to 301 MHz in
+       one reviewer's AC runs of the scaled path, with the gain within 1% and about 0.1 pJ/bit more.
+     - minor
+     - none needed, the spread is harmless to the loop in the linear model (4.2% overshoot at 155 MHz and
+       133 MHz/V)
+     - ring tuning mirror AC bench at four corners (today 51.6 MHz at tt on the extracted ring)
+   * - C5
+     - A PMOS diode on vdd_clock fed from the bias block cannot set vbp, because the bias block only
+       sources current, so the clock tail turns off (0.0001 mVppd at tt). With an NMOS sink added and no
+       loop, the swing reads 351.8 mVppd at ss_hot with vdd_clock 20 mV low and spans 71 mV over the
+       corners, which leaves nothing for mismatch.
+     - serious
+     - A replica loop of the clock driver's own on vdd_clock, full size or a quarter, fed from an eleventh
+       bias output. In the reviewers' runs it holds 391 to 414 mVppd at four corners with vdd_clock 20 mV
+       and 60 mV either side of vdd_tx, with at least 53.7 degrees of loop phase margin.
+     - driver deck with its own vdd_clock, printing the clock swing at 20 mV either side
+   * - C6
+     - The driver deck has one supply and prints the data pads only, so it cannot show the clock swing.
+       The bias block's ten outputs are all used.
+     - minor
+     - The deck gets a vdd_clock and records the clock pads, and the bias block an eleventh output.
+     - driver deck
