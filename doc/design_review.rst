@@ -724,6 +724,35 @@ and from `make logic-area` (Yosys with the typical Liberty).
        placed first in the sign-off configuration, with a guard of 3,000 s.
      - flow bench cpu_s, CPU by stage, cells, unique instances, iterations and load average; run-budget
        table in the README
+   * - M6, N1, N3, N4
+     - A one-code step overshoots 34% to 41% and settles within 2 ps 60 to 97 ns after it, with about
+       +3.1 dB of jitter peaking at 9.5 MHz. The ring's tuning mirror pole (51.6 MHz at tt on the
+       extracted ring) is the largest removable lag, and 2.4 kohm leaves ss_cold the least damped.
+     - serious
+     - Open. The plan is 2:1 tuning mirrors, the zero resistor sized at ss_cold and a single 272 pF
+       integrating capacitor (the dual path fails its error budget, row C2), with the integrator start
+       of row C1. None of it is on the committed netlists, and pll_loop_damping stays in
+       signoff/pending.
+     - ring tuning mirror bench at tt (the figure above); steering bench overshoot and settle at four
+       corners once built
+   * - M7
+     - The steering bench's 2 ps rule passed a phase still drifting at ss_cold, and the step from 0 to 1
+       read 43.07 ps against 39.2 to 39.6 ps for the other sector starts.
+     - serious
+     - Open. The committed steering bench still reads each code on the 2 ps rule over 20 ns.
+     - steering bench at ss_cold once the rule of row C1 is in
+   * - M10
+     - The clock driver takes vbp from the data replica on vdd_tx, so the clock swing follows the
+       difference between vdd_clock and vdd_tx (357 and 457 mVppd at 20 mV either way).
+     - serious
+     - Open. The fix is the replica of row C5, which is not built.
+     - driver deck with a vdd_clock of its own, once built
+   * - M14
+     - The ring bench runs the ring free, the finger merge would accept a group of fingers with no
+       source area, and the replica loop-gain figures in this record do not match the runs at X3.
+     - minor
+     - The finger merge now refuses such a group. The ring bench and the replica record are open.
+     - tests/test_fingers.py
 
 Review of the clock path changes
 --------------------------------

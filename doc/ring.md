@@ -212,7 +212,7 @@ Every bench places the ring with the lane's load on every phase: 16 cml2cmos inp
 | start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 | tuning mirror | benches/ring_mirror.spice | none (the deck prints) | mirror_pole_mhz (least of the fast and slow -3 dB frequencies), and at vcp - vcn of -100, 0 and 100 mV the tail currents, the low-frequency gains in uA/V and the poles of each mirror |
 
-The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. On the extracted ring at tt the least pole is 51.6 MHz (fast mirror at -100 mV), with 52.3 to 58.2 MHz over the three points and 264 to 302 uA/V of tail current gain a stage (`signoff sim signoff/hawserclock.toml ring_mirror --corner tt`, commit 87e38b9, 2026-12-22, 201 frequency points a point). This pole is the largest lag of the tuning path that can be removed. The other corners were not run with this deck.
+The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. On the extracted ring at tt the six poles (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV) lie between 51.6 MHz (fast mirror at -100 mV) and 58.2 MHz, and the tail current gain is 264 to 302 uA/V a stage (`signoff sim signoff/hawserclock.toml ring_mirror --corner tt`, commit ec44236, 2026-12-22, three operating points and 201 frequency points each, 9.0 CPU s with the load average 0.00 at its start and 0.15 at its end, timed by /usr/bin/time because the deck prints no CPU figure). This pole is the largest lag of the tuning path that can be removed. The other corners were not run with this deck.
 
 The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
