@@ -60,6 +60,10 @@ rtl: setup
 training:
 	$(MAKE) -C training all BUILD=$(CURDIR)/build/training
 
+.PHONY: clock-replica
+clock-replica: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) clock_replica_ac --corner $$corner || exit 1; done
+
 .PHONY: ring-mirror
 ring-mirror: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ring_mirror --corner $$corner || exit 1; done

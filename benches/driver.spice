@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 xclk ck ckb vdd 0 bench_tx_clock
 
 * bias block, unused outputs to ground
+* the clock copies 20 mv below and above take the preamp and clock_receiver legs, equal to the clock_replica leg
 xref iref 0 bench_iref
-xbias iref ibias 0 0 0 0 0 0 0 0 vdd 0 bias
+xbias iref ibias ibias_clock_low ibias_clock_high 0 0 0 0 0 0 ibias_clock vdd 0 bias
 
 * transmit path
 xdiv ckb ck clk clkb vdd 0 tx_div2
@@ -50,18 +51,29 @@ xrxen rxn vdd 0 pad_esd
 xrxtp rxp vdd 0 term50
 xrxtn rxn vdd 0 term50
 
-* clock driver on the same vbp, with its own pads
-xck ck ckb vbp ctxp ctxn vdd 0 clk_driver
-xctp ctxp vdd 0 term50
-xctn ctxn vdd 0 term50
-xcep ctxp vdd 0 pad_esd
-xcen ctxn vdd 0 pad_esd
-xcwp ctxp crxp bench_wire
-xcwn ctxn crxn bench_wire
-xcrep crxp vdd 0 pad_esd
-xcren crxn vdd 0 pad_esd
-xcrtp crxp vdd 0 term50
-xcrtn crxn vdd 0 term50
+* clock driver and its replica, at vdd_clock equal to vdd and 20 mv either side
+vclock vdd_clock 0 {vdd}
+vclocklow vdd_clock_low 0 {vdd - 0.02}
+vclockhigh vdd_clock_high 0 {vdd + 0.02}
+xck ck ckb ibias_clock ctxp ctxn vdd_clock vdd bench_clock_path
+xcklow ck ckb ibias_clock_low clowp clown vdd_clock_low vdd bench_clock_path
+xckhigh ck ckb ibias_clock_high chighp chighn vdd_clock_high vdd bench_clock_path
+
+* clock driver, its pads and the far end of a short wire
+.subckt bench_clock_path ck ckb ibias padp padn vdd_clock vdd
+xrep ibias vbp vdd_clock 0 tx_replica
+xdrv ck ckb vbp padp padn vdd_clock 0 clk_driver
+xtp padp vdd_clock 0 term50
+xtn padn vdd_clock 0 term50
+xep padp vdd_clock 0 pad_esd
+xen padn vdd_clock 0 pad_esd
+xwp padp farp bench_wire
+xwn padn farn bench_wire
+xfep farp vdd 0 pad_esd
+xfen farn vdd 0 pad_esd
+xftp farp vdd 0 term50
+xftn farn vdd 0 term50
+.ends bench_clock_path
 
 * short bench wire, 70 ohm and 14 ps
 .subckt bench_wire a b
@@ -79,6 +91,7 @@ iprobeamp 0 xdrv.xrep.amp dc 0 ac 0
 
 .control
 set num_threads=1
+shell cat /proc/loadavg
 
 * replica operating point
 op
@@ -115,7 +128,7 @@ echo "replica_phase_margin_deg = $&pm"
 alter @iprobeamp[acmag] = 0
 
 * code sweep
-save txp txn rxp rxn ck ss0 ss1 ss2 ss3 vdd
+save txp txn rxp rxn ck ss0 ss1 ss2 ss3 vdd ctxp ctxn clowp clown chighp chighn
 + xdrv.xseg0.tail xdrv.xseg1.tail xdrv.xseg2.tail xdrv.xseg3.tail xdrv.xsegmain.tail
 + @n.xdrv.xseg0.xtail.nsg13_lv_pmos[vdss] @n.xdrv.xseg1.xtail.nsg13_lv_pmos[vdss]
 + @n.xdrv.xseg2.xtail.nsg13_lv_pmos[vdss] @n.xdrv.xseg3.xtail.nsg13_lv_pmos[vdss]
@@ -125,6 +138,9 @@ let tx = v(txp) - v(txn)
 let rx = v(rxp) - v(rxn)
 let code = (v(ss0) + 2 * v(ss1) + 4 * v(ss2) + 8 * v(ss3)) / v(vdd)
 let ck_rel = v(ck) / v(vdd)
+let clock = v(ctxp) - v(ctxn)
+let clock_low = v(clowp) - v(clown)
+let clock_high = v(chighp) - v(chighn)
 let margin0 = v(vdd) - v(xdrv.xseg0.tail) - @n.xdrv.xseg0.xtail.nsg13_lv_pmos[vdss]
 let margin1 = v(vdd) - v(xdrv.xseg1.tail) - @n.xdrv.xseg1.xtail.nsg13_lv_pmos[vdss]
 let margin2 = v(vdd) - v(xdrv.xseg2.tail) - @n.xdrv.xseg2.xtail.nsg13_lv_pmos[vdss]
@@ -132,7 +148,11 @@ let margin3 = v(vdd) - v(xdrv.xseg3.tail) - @n.xdrv.xseg3.xtail.nsg13_lv_pmos[vd
 let marginmain = v(vdd) - v(xdrv.xsegmain.tail) - @n.xdrv.xsegmain.xtail.nsg13_lv_pmos[vdss]
 set wr_vecnames
 set wr_singlescale
-wrdata driver_wave.txt tx rx ck_rel code margin0 margin1 margin2 margin3 marginmain
+wrdata driver_wave.txt tx rx ck_rel code clock clock_low clock_high margin0 margin1 margin2 margin3 marginmain
+let simulated_ns = 1e9 * time[length(time) - 1]
+let time_points = length(time)
+echo "simulated_ns = $&simulated_ns"
+echo "time_points = $&time_points"
 rusage time
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hawserclock.deemphasis import CLASSES, NAMES, least_margin, summary, sweep  # noqa: E402
+from hawserclock.deemphasis import CLASSES, NAMES, clock_swing, least_margin, summary, sweep  # noqa: E402
 from hawserclock.wave import read_wrdata  # noqa: E402
 
 UI = 1.25e-9
@@ -13,7 +13,9 @@ PATTERN = [1, 0, 0, 1, 1, 1, 0, 0]
 SETTLE = 8e-9
 CODES = 16
 MARGINS = ["margin0", "margin1", "margin2", "margin3", "marginmain"]
+CLOCKS = {"clock_swing_mvppd": "clock", "clock_swing_low_mvppd": "clock_low", "clock_swing_high_mvppd": "clock_high"}
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+LOAD = re.compile(r"^([0-9.]+) [0-9.]+ [0-9.]+ \d+/\d+ \d+\s*$", re.MULTILINE)
 
 
 def analysis_seconds(log):
@@ -27,11 +29,36 @@ def analysis_seconds(log):
     return seconds
 
 
+def logged_figure(log, name):
+    """A figure that the deck echoed, which must appear exactly once and be positive."""
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines of {name} in the ngspice log")
+    value = float(found[0])
+    if not value > 0:
+        raise ValueError(f"{name} {value} is not positive")
+    return value
+
+
+def load_at_start(log):
+    """One-minute load average that the deck read from /proc/loadavg before its first analysis."""
+    found = LOAD.search(log)
+    if not found:
+        raise ValueError("no load average line in the ngspice log")
+    return float(found.group(1))
+
+
 def print_cpu(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise SystemExit(f"{log} is missing, so the CPU time is unknown")
-    print(f"cpu_s = {analysis_seconds(log.read_text(errors='replace')):.1f}")
+    text = log.read_text(errors="replace")
+    seconds = analysis_seconds(text)
+    simulated = logged_figure(text, "simulated_ns")
+    print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_per_simulated_ns_s = {seconds / simulated:.3f}")
+    print(f"load_start = {load_at_start(text):.2f}")
+    print(f"load_end = {os.getloadavg()[0]:.2f}")
 
 
 def main():
@@ -47,7 +74,7 @@ def main():
     if sys.argv[1:]:
         raise SystemExit(f"unknown arguments {sys.argv[1:]}")
 
-    traces = read_wrdata(folder / "driver_wave.txt", ["tx", "rx", "ck_rel", "code"] + MARGINS)
+    traces = read_wrdata(folder / "driver_wave.txt", ["tx", "rx", "ck_rel", "code"] + list(CLOCKS.values()) + MARGINS)
     if round(traces.code[-1]) != CODES - 1:
         raise SystemExit(f"code sweep ends at {traces.code[-1]:.2f}, not {CODES - 1}")
 
@@ -72,6 +99,10 @@ def main():
     # driver tails through every edge
     margin = least_margin(traces.time, [traces[name] for name in MARGINS], SETTLE)
     print(f"tail_margin_least_mv = {1000 * margin:.1f}")
+
+    # clock pads, vdd_clock equal to vdd_tx and 20 mv either side
+    for name, trace in CLOCKS.items():
+        print(f"{name} = {1000 * clock_swing(traces.time, traces[trace], UI, SETTLE):.2f}")
 
     print_cpu(folder)
 

@@ -31,6 +31,7 @@ xt8 npost vdd 0 term50
 
 .control
 set num_threads=1
+shell cat /proc/loadavg
 tran 2p 12n
 let ck_rel = v(ck) / v(vdd)
 let main_rel = v(main) / v(vdd)
@@ -62,6 +63,10 @@ echo "pad_skew_rise_ps = $&pad_rise"
 echo "pad_skew_fall_ps = $&pad_fall"
 echo "ck_to_pad_rise_ps = $&delay_rise"
 echo "ck_to_pad_fall_ps = $&delay_fall"
+let simulated_ns = 1e9 * time[length(time) - 1]
+let time_points = length(time)
+echo "simulated_ns = $&simulated_ns"
+echo "time_points = $&time_points"
 rusage time
 .endc
 .end

@@ -269,9 +269,9 @@ class Lane:
         deck += ["xclk ck ckb vdd_bench 0 bench_tx_clock", "xiref ibias 0 bench_iref"]
         deck += self.codes()
         deck += ["xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2",
-                 "+ ibias_pd3 ibias_pump ibias_ring vdd_pll 0 bias",
-                 "xrep ibias_replica vbp vdd_tx 0 tx_replica",
-                 "xclkdrv ck ckb vbp ctxp ctxn vdd_clock 0 clk_driver",
+                 "+ ibias_pd3 ibias_pump ibias_ring ibias_clock vdd_pll 0 bias",
+                 "xclkrep ibias_clock vbp_clock vdd_clock 0 tx_replica",
+                 "xclkdrv ck ckb vbp_clock ctxp ctxn vdd_clock 0 clk_driver",
                  "xchannel txp txn rxp rxn ctxp ctxn crxp crxn lnp lnn lfp lfn rnp rnn rfp rfn 0 channel"]
         for pad in ["crxp", "crxn", "ctxp", "ctxn", "txp", "txn", "rxp", "rxn", "lnp", "lnn", "lfp", "lfn",
                     "rnp", "rnn", "rfp", "rfn"]:

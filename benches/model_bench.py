@@ -201,7 +201,7 @@ def driver_deck(spice):
     lines += [
         "vdd vdd 0 {vdd}",
         "xref iref 0 bench_iref",
-        "xbias iref replica 0 0 0 0 0 0 0 0 vdd 0 bias",
+        "xbias iref replica 0 0 0 0 0 0 0 0 0 vdd 0 bias",
         "vstate state 0 dc 0",
         f"bmain main 0 v = {{vdd}} * (abs({pattern}) < 0.5 || abs({pattern} - 2) < 0.5 ? 1 : 0)",
         f"bpost post 0 v = {{vdd}} * (abs({pattern} - 1) < 0.5 || abs({pattern} - 2) < 0.5 ? 1 : 0)",
@@ -225,7 +225,7 @@ def receiver_deck(spice):
     lines += [
         "vdd vdd 0 {vdd}",
         "xref iref 0 bench_iref",
-        "xbias iref 0 preamp 0 0 0 0 0 0 0 vdd 0 bias",
+        "xbias iref 0 preamp 0 0 0 0 0 0 0 0 vdd 0 bias",
         "* pins driven from 50 ohm at 100 mV common mode, preamp loaded with its four slicers",
         "vsp srcp 0 dc 0.2 ac 0.5",
         "vsn srcn 0 dc 0.2 ac -0.5",
@@ -294,13 +294,14 @@ def transmit_deck(spice):
     lines += [
         "vdd vdd 0 {vdd}",
         "xref iref 0 bench_iref",
-        "xbias iref replica 0 0 0 0 0 0 0 0 vdd 0 bias",
+        "xbias iref replica 0 0 0 0 0 0 0 0 clock_replica vdd 0 bias",
         "xclk ck ckb vdd 0 bench_tx_clock",
         "* alternating data, so that every ck edge starts a bit at the pads",
         "xmain vdd 0 ck ckb main vdd 0 tx_mux21",
         "xpost 0 vdd ck ckb post vdd 0 tx_mux21",
         "xdrv main post 0 0 0 0 replica txp txn vbp vdd 0 tx_driver",
-        "xclkdrv ck ckb vbp ctxp ctxn vdd 0 clk_driver",
+        "xclkrep clock_replica vbp_clock vdd 0 tx_replica",
+        "xclkdrv ck ckb vbp_clock ctxp ctxn vdd 0 clk_driver",
     ]
     # each pad carries its own termination and esd, and the line is a second 50 ohm
     for pad in ("txp", "txn", "ctxp", "ctxn"):
@@ -331,7 +332,7 @@ def detector_deck(spice):
     lines += [
         "vdd vdd 0 {vdd}",
         "xiref iref 0 bench_iref",
-        "xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring vdd 0 bias",
+        "xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring 0 vdd 0 bias",
         "vreplica replica 0 0.6",
         "vpreamp preamp 0 0.6",
         "vring ring 0 0.6",

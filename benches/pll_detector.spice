@@ -1,9 +1,9 @@
 * the script adds the phase control phi, the code lines and the analysis
 vdd vdd 0 {vdd}
 
-* bias
+* bias, clock replica leg to ground
 xiref iref 0 bench_iref
-xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring vdd 0 bias
+xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring 0 vdd 0 bias
 vreplica replica 0 0.6
 vpreamp preamp 0 0.6
 vring ring 0 0.6

@@ -17,9 +17,9 @@ xep inp vdd 0 pad_esd
 xtn inn vdd 0 term50
 xen inn vdd 0 pad_esd
 
-* bias
+* bias, clock replica leg to ground
 xiref iref 0 bench_iref
-xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring vdd 0 bias
+xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring 0 vdd 0 bias
 vreplica replica 0 0.6
 vpreamp preamp 0 0.6
 

@@ -5,9 +5,9 @@ pump dc sweep of vcp - vcn with the four detectors as its load, and a common-mod
 
 vdd vdd 0 {vdd}
 
-* bias
+* bias, clock replica leg to ground
 xiref iref 0 bench_iref
-xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring vdd 0 bias
+xbias iref replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring 0 vdd 0 bias
 vreplica replica 0 0.6
 vpreamp preamp 0 0.6
 vclock clock_receiver 0 0.6

@@ -4,7 +4,7 @@ bias output currents at 0.2 v and 0.7 v
 vdd vdd 0 {vdd}
 xref ibsrc 0 bench_iref
 vref ibsrc ib dc 0
-xbias ib o1 o2 o3 o4 o5 o6 o7 o8 o9 vdd 0 bias
+xbias ib o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 vdd 0 bias
 
 * every output held at the compliance voltage
 vo1 o1 0 dc 0.2
@@ -16,12 +16,13 @@ vo6 o6 0 dc 0.2
 vo7 o7 0 dc 0.2
 vo8 o8 0 dc 0.2
 vo9 o9 0 dc 0.2
+vo10 o10 0 dc 0.2
 
 .control
 set num_threads=1
 op
 let iref = i(vref)
-let lo = vector(9)
+let lo = vector(10)
 let lo[0] = i(vo1)
 let lo[1] = i(vo2)
 let lo[2] = i(vo3)
@@ -31,6 +32,7 @@ let lo[5] = i(vo6)
 let lo[6] = i(vo7)
 let lo[7] = i(vo8)
 let lo[8] = i(vo9)
+let lo[9] = i(vo10)
 alter vo1 dc = 0.7
 alter vo2 dc = 0.7
 alter vo3 dc = 0.7
@@ -40,8 +42,9 @@ alter vo6 dc = 0.7
 alter vo7 dc = 0.7
 alter vo8 dc = 0.7
 alter vo9 dc = 0.7
+alter vo10 dc = 0.7
 op
-let hi = vector(9)
+let hi = vector(10)
 let hi[0] = i(vo1)
 let hi[1] = i(vo2)
 let hi[2] = i(vo3)
@@ -51,6 +54,7 @@ let hi[5] = i(vo6)
 let hi[6] = i(vo7)
 let hi[7] = i(vo8)
 let hi[8] = i(vo9)
+let hi[9] = i(vo10)
 let iref_ua = op1.iref * 1e6
 let low_min_ua = vecmin(op1.lo) * 1e6
 let low_max_ua = vecmax(op1.lo) * 1e6

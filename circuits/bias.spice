@@ -1,5 +1,5 @@
 * bias
-.subckt bias ibias replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring vdd vss
+.subckt bias ibias replica preamp clock_receiver xorpd0 xorpd1 xorpd2 xorpd3 charge_pump ring clock_replica vdd vss
 
 * reference into an nmos diode, copied once to the pmos diode
 xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=4
@@ -17,4 +17,5 @@ xm9 xorpd2 pgate vdd vdd sg13_lv_pmos w=96u l=2u ng=16
 xm10 xorpd3 pgate vdd vdd sg13_lv_pmos w=96u l=2u ng=16
 xm11 charge_pump pgate vdd vdd sg13_lv_pmos w=96u l=2u ng=16
 xm12 ring pgate vdd vdd sg13_lv_pmos w=96u l=2u ng=16
+xm13 clock_replica pgate vdd vdd sg13_lv_pmos w=96u l=2u ng=16  $ equal to the data replica leg
 .ends bias

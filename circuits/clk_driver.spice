@@ -14,7 +14,7 @@ xgn2h gnh gp vdd vdd sg13_lv_pmos w=1u l=0.13u m=32
 xgn2p gn gnb gnh vdd sg13_lv_pmos w=1u l=0.13u m=32
 
 * output stage, 32 data segments in one
-xtail tail vbp vdd vdd sg13_lv_pmos w=24u l=0.35u ng=4 m=32  $ 8 ma from the data replica bias
+xtail tail vbp vdd vdd sg13_lv_pmos w=24u l=0.35u ng=4 m=32  $ 8 ma, 32 replica tails from the clock replica on the same supply
 xswp padp gp tail tail sg13_lv_pmos w=12u l=0.13u ng=2 m=32
 xswn padn gn tail tail sg13_lv_pmos w=12u l=0.13u ng=2 m=32
 .ends clk_driver

@@ -23,8 +23,9 @@ xt_ctxn ctxn vdd_clock vss term50
 xe_ctxn ctxn vdd_clock vss pad_esd
 
 * forwarded clock
-* the clock driver runs from the data replica, so both lines carry the same 8 ma
-xclkdrv ck ckb vbp ctxp ctxn vdd_clock vss clk_driver
+* a replica of its own on vdd_clock, so the clock swing does not follow vdd_clock less vdd_tx
+xclkrep ibias_clock vbp_clock vdd_clock vss tx_replica
+xclkdrv ck ckb vbp_clock ctxp ctxn vdd_clock vss clk_driver
 
 * board, neighbours at the connectors
 xchannel txp txn rxp rxn ctxp ctxn crxp crxn left_p left_n left_far_p left_far_n
@@ -60,7 +61,7 @@ xe_right_far_n right_far_n vdd_other vss pad_esd
 
 * bias
 xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2 ibias_pd3 ibias_pump ibias_ring
-+ vdd_pll vss bias
++ ibias_clock vdd_pll vss bias
 
 * clock path
 xpll crxp crxn pd0_w0 pd0_w1 pd0_w2 pd0_w3 pd0_w4 pd0_w5 pd0_w6 pd0_w7 pd1_w0 pd1_w1 pd1_w2 pd1_w3

@@ -21,7 +21,7 @@ xrep ibias vbp vdd vss tx_replica
 * estimated wire loads
 cmain main vss 60f  $ main across 32 predrivers, about 300 um
 cpost post vss 60f  $ post, routed beside main
-cvbp vbp vss 100f  $ vbp over the segments and on to clk_driver
+cvbp vbp vss 60f  $ vbp over the segments, routed beside main
 cpadp padp vss 50f  $ segment outputs to the pad
 cpadn padn vss 50f
 .ends tx_driver

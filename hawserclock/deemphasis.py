@@ -243,3 +243,29 @@ def sweep(time, differential, clock, code, ui, pattern, settle=0.0, guard=0.3):
         kicks.append(wrong_way_kick(time, differential, starts, bits, ui, chosen[1:]))
     figures = [deemphasis_db(*arrays) for arrays in per_code]
     return Sweep(figures, swing(per_code[0][0], per_code[0][1]), max(kicks))
+
+
+def clock_swing(time, value, half_period, start):
+    """Steady peak-to-peak of a square clock, the mean level midway between zero crossings, high less low.
+
+    Crossings after ``start`` must follow each other every half period within a quarter of
+    it, so a stuck clock, a missed edge or a glitch through zero is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or not np.all(np.isfinite(value)):
+        raise DeemphasisError("clock trace does not match the time axis or is not finite")
+    edges = crossings(time, value, 0.0)
+    edges = edges[edges >= start]
+    if edges.size < 9:
+        raise DeemphasisError(f"only {edges.size} clock crossings after {start:.4g}")
+    gaps = np.diff(edges)
+    if np.any(np.abs(gaps - half_period) > 0.25 * half_period):
+        worst = gaps[np.argmax(np.abs(gaps - half_period))]
+        raise DeemphasisError(f"clock crossings {worst:.4g} apart, not {half_period:.4g}")
+    levels = sample(time, value, (edges[1:] + edges[:-1]) / 2)
+    high = levels[levels > 0]
+    low = levels[levels < 0]
+    if high.size < 4 or low.size < 4:
+        raise DeemphasisError("fewer than four high or four low clock levels")
+    return float(high.mean() - low.mean())

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from hawserclock.deemphasis import (
-    CLASSES, DeemphasisError, align, amplitudes, deemphasis_db, least_margin, parities, summary, sweep,
-    swing, wrong_way_kick)
+    CLASSES, DeemphasisError, align, amplitudes, clock_swing, deemphasis_db, least_margin, parities, summary,
+    sweep, swing, wrong_way_kick)
 from hawserclock.wave import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -324,3 +324,72 @@ def test_planted_fault_still_applies():
     assert result.returncode == 0, result.stdout + result.stderr
     assert Path(ROOT / "tests/faults/inverted_post_select.patch").read_text().lower().startswith(
         "deliberate test bug")
+
+
+def square_clock(high=0.21, low=-0.19, half_period=UI, stop=40e-9, edge=40e-12, step=5e-12):
+    """Differential clock pads: high while the 400 MHz clock is high, with linear edges."""
+    time = np.arange(0, stop, step)
+    phase = (time % (2 * half_period)) / half_period
+    rising = np.clip(phase / (edge / half_period), 0, 1)
+    falling = np.clip((phase - 1) / (edge / half_period), 0, 1)
+    level = np.where(phase < 1, rising, 1 - falling)
+    return time, low + (high - low) * level
+
+
+def test_clock_swing_known_answer():
+    time, value = square_clock()
+    assert clock_swing(time, value, UI, 8e-9) == pytest.approx(0.400, abs=1e-6)
+
+
+def test_clock_swing_is_high_less_low_in_both_polarities():
+    time, value = square_clock(high=0.25, low=-0.10)
+    assert clock_swing(time, value, UI, 8e-9) == pytest.approx(0.35, abs=1e-6)
+    assert clock_swing(time, -value, UI, 8e-9) == pytest.approx(0.35, abs=1e-6)
+
+
+def test_clock_swing_refuses_a_stuck_clock_or_wrong_rate():
+    time, value = square_clock()
+    with pytest.raises(DeemphasisError):
+        clock_swing(time, np.full(time.size, 0.2), UI, 8e-9)
+    with pytest.raises(DeemphasisError):
+        clock_swing(time, value, 2 * UI, 8e-9)
+    with pytest.raises(DeemphasisError):
+        clock_swing(time, value, UI, 39e-9)
+
+
+def test_clock_swing_refuses_a_glitch_or_garbled_trace():
+    time, value = square_clock()
+    glitch = value.copy()
+    glitch[(time > 20.5e-9) & (time < 20.55e-9)] = -0.2
+    with pytest.raises(DeemphasisError):
+        clock_swing(time, glitch, UI, 8e-9)
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises(DeemphasisError):
+        clock_swing(time, garbled, UI, 8e-9)
+    with pytest.raises(DeemphasisError):
+        clock_swing(time, value[:-1], UI, 8e-9)
+
+
+def test_cpu_figures_from_a_driver_log(capsys):
+    driver_post().print_cpu(ROOT / "tests" / "cases" / "driver")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cpu_s"]) == pytest.approx(91.7)
+    assert float(printed["cpu_per_simulated_ns_s"]) == pytest.approx(91.7281 / 192.5, abs=1e-3)
+    assert float(printed["load_start"]) == pytest.approx(4.22)
+    assert float(printed["load_end"]) >= 0
+
+
+def test_cpu_figures_need_their_log_lines(tmp_path):
+    post = driver_post()
+    log = (ROOT / "tests" / "cases" / "driver" / "run.log").read_text()
+    with pytest.raises(ValueError):
+        post.logged_figure(log.replace("simulated_ns = 192.5\n", ""), "simulated_ns")
+    with pytest.raises(ValueError):
+        post.logged_figure(log + "simulated_ns = 12\n", "simulated_ns")
+    with pytest.raises(ValueError):
+        post.logged_figure(log.replace("simulated_ns = 192.5", "simulated_ns = 0"), "simulated_ns")
+    with pytest.raises(ValueError):
+        post.load_at_start(log.replace("4.22 1.95 0.93 7/287 17195", "4.22 1.95"))
+    with pytest.raises(SystemExit):
+        post.print_cpu(tmp_path)
