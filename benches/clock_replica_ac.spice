@@ -34,6 +34,7 @@ let vbp_v = v(vbp)
 let vsd_tail = v(vdd_clock) - v(xrep.tail)
 let vdsat_tail = @n.xrep.xtail.nsg13_lv_pmos[vdss]
 let pad_mv = 1000 * (v(padp) - v(padn))
+let nominal_supply = v(vdd_clock)
 echo "clock_replica_mv = $&rep_mv"
 echo "clock_replica_reference_mv = $&ref_mv"
 echo "clock_vbp_v = $&vbp_v"
@@ -62,6 +63,32 @@ echo "clock_replica_loop_db = $&dc_db"
 echo "clock_replica_unity_mhz = $&unity_mhz"
 echo "clock_replica_phase_margin_deg = $&pm"
 echo "frequency_points = $&points"
+
+* static pad level with vdd_clock 60 and 20 mv either side of vdd
+let supply = op1.nominal_supply - 0.06
+alter vclock dc = $&supply
+op
+let level_mv = 1000 * (v(padp) - v(padn))
+echo "clock_pad_static_low60_mv = $&level_mv"
+
+let supply = op1.nominal_supply - 0.02
+alter vclock dc = $&supply
+op
+let level_mv = 1000 * (v(padp) - v(padn))
+echo "clock_pad_static_low20_mv = $&level_mv"
+
+let supply = op1.nominal_supply + 0.02
+alter vclock dc = $&supply
+op
+let level_mv = 1000 * (v(padp) - v(padn))
+echo "clock_pad_static_high20_mv = $&level_mv"
+
+let supply = op1.nominal_supply + 0.06
+alter vclock dc = $&supply
+op
+let level_mv = 1000 * (v(padp) - v(padn))
+echo "clock_pad_static_high60_mv = $&level_mv"
+
 rusage time
 shell cat /proc/loadavg
 .endc
