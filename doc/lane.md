@@ -7,7 +7,7 @@ The lane is one data bit and the clock path of hawserclock at transistor level, 
 | Group | Instances |
 |---|---|
 | transmit bit | tx_div2 (on the falling edge of ck), tx_ser42, tx_mux21 main and post, tx_driver (32 segments and its replica) |
-| forwarded clock | clk_driver, biased from the data replica (`vbp`) |
+| forwarded clock | clk_driver, biased from a tx_replica of its own on vdd_clock (`vbp_clock`) |
 | pads | term50 and pad_esd on every transmit and receive pad of data, clock and both neighbours |
 | board | channel, with the left and right neighbours at the connectors |
 | bias | bias, fed from the bench reference |
@@ -36,7 +36,7 @@ The seven other bits appear only as ring loads. Their slicer and demux clock con
 | q0 to q3, e0 to e3 | out | data and edge demux outputs in line order |
 | vdd_tx, vdd_rx, vdd_clock, vdd_pll, vdd_other, vss | supply | separate supplies, all at the corner's vdd |
 
-Supplies are split so that energy per bit can be read from the bench. vdd_tx feeds the transmit bit and its pads, vdd_rx the receive bit, vdd_clock the clock driver and its pads, and vdd_pll the bias block, the pll, the clock receive pads and the dummy converters, which are PLL load. The bias block's legs for the replica and the preamp belong to the bit although they sit on vdd_pll, so the bench reads their drain currents and moves their power from the PLL to the bit. vdd_other feeds the other bits' converters and 4:8 loads and the neighbours' pads, and is not counted.
+Supplies are split so that energy per bit can be read from the bench. vdd_tx feeds the transmit bit and its pads, vdd_rx the receive bit, vdd_clock the clock driver, its replica and its pads, and vdd_pll the bias block, the pll, the clock receive pads and the dummy converters, which are PLL load. The bias block's legs for the replica and the preamp belong to the bit although they sit on vdd_pll, so the bench reads their drain currents and moves their power from the PLL to the bit. vdd_other feeds the other bits' converters and 4:8 loads and the neighbours' pads, and is not counted.
 
 ## Bench
 

@@ -81,7 +81,7 @@ The bench reference current enters an NMOS diode at the ibias pin. An NMOS copy 
 | Port | Direction | Description |
 |---|---|---|
 | ibias | in | bench reference, 100 uA at tt into the pin |
-| replica, preamp, clock_receiver, xorpd0 to xorpd3, charge_pump, ring | out | 100 uA at tt each, compliance 0 to vdd minus 0.3 V |
+| replica, preamp, clock_receiver, xorpd0 to xorpd3, charge_pump, ring, clock_replica | out | 100 uA at tt each, compliance 0 to vdd minus 0.3 V |
 | vdd, vss | supply | |
 
 ## Benches

@@ -1,6 +1,6 @@
 # Steering bench
 
-The steering bench measures how far the PLL lock phase moves for each steer code. It holds the receive end of the clock path alone. Each clock pad is driven through 50 ohm from a source of 220 mVppd differential at 100 mV common mode with about 45 ps edges, the level and edges that the lane delivers at the receive clock pads, and carries its own term50 and pad_esd. The pll parent (clk_receiver, four pll_xorpd, pll_chargepump, pll_loopfilter and pll_ring) follows. Every ring phase carries the lane's load, which is the shared `ring_wire` element (100 fF a phase) and sixteen cml2cmos inputs grouped by phase pair with `m`, each converter output loaded with 53 fF. The bias block feeds every bias input from the bench reference, and its replica and preamp legs end in 0.6 V sources.
+The steering bench measures how far the PLL lock phase moves for each steer code. It holds the receive end of the clock path alone. Each clock pad is driven through 50 ohm from a source of 220 mVppd differential at 100 mV common mode with about 45 ps edges, the level and edges that the lane delivers at the receive clock pads, and carries its own term50 and pad_esd. The pll parent (clk_receiver, four pll_xorpd, pll_chargepump, pll_loopfilter and pll_ring) follows. Every ring phase carries the lane's load, which is the shared `ring_wire` element (100 fF a phase) and sixteen cml2cmos inputs grouped by phase pair with `m`, each converter output loaded with 53 fF. The bias block feeds every bias input from the bench reference, and its replica and preamp legs end in 0.6 V sources and its clock replica leg in a 0.2 V source.
 
 The lock phase is the delay of the rising crossing of a slicer clock copy (the cml2cmos on ph0 and ph4, as the slicers see it) after the rising zero crossing of the forwarded clock at the receive clock pads (v(crxp) - v(crxn)). The lock phase of ph0 falls as the code rises, because each step hands one detector unit to a later ring phase. A forward step is therefore a fall of this delay, and every step and the span are printed with that sign, so nominal steering reads +39.06 ps a code and +2460.9 ps from code 0 to code 63.
 
