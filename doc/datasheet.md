@@ -38,7 +38,7 @@ The sign-off corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 110 C, worst-case
 | b0 to b3, hold | in | ring band and loop filter hold |
 | pd0_w0 to pd3_w7, pd0_sign to pd3_sign | in | detector weights and signs from the steer code |
 | q0 to q3, e0 to e3 | out | data and edge demux outputs in line order |
-| vdd_tx, vdd_rx, vdd_clock, vdd_pll, vss | supply | transmit bit, receive bit, clock driver, bias and PLL, ground |
+| vdd_tx, vdd_rx, vdd_clock, vdd_pll, vss | supply | transmit bit, receive bit, clock driver and its replica, bias and PLL, ground |
 
 ## Logic ports
 
@@ -164,7 +164,7 @@ Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fin
 |---|---|---|
 | pll_ring, drawn | 25,924 (217.9 um by 119.0 um) | extracted layout, `signoff run signoff/ring.toml` |
 | pll_loopfilter | 18,000 of MIM plates (22.7 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
-| tx_replica compensation | 3,100 of MIM plate (4.7 pF) | estimated from the drawn size |
+| tx_replica compensation, data and clock replicas | 6,200 of MIM plates (2 x 4.7 pF) | estimated from the drawn size |
 | clk_receiver and four pll_xorpd coupling capacitors | 1,090 of MIM plates | estimated from the drawn sizes |
 | routed logic | 524,289 (core at 50% utilisation without ABC buffers, 16,880 cells) | routed core of the stock flow, flow bench of the clean-clone CI run of 2026-12-22 on commit 754775d (doc/logic.md, Flow) |
 
