@@ -55,7 +55,7 @@ clk_driver is the data driver without segmentation. Its tail and switches are th
 
 The clock driver and its bias sit on vdd_clock. Its tail gate (vbp_clock in the lane) is set by a second tx_replica on vdd_clock, placed beside the driver and fed from the clock_replica output of the bias block. Because the replica tail and the driver tail have their sources on the same supply, the clock swing does not follow the difference between vdd_clock and vdd_tx. Taken from the data replica on vdd_tx, vbp moved the clock swing by about 6% per 10 mV between the rails (design review of the closed lane, M10). A PMOS diode on vdd_clock cannot be fed from the bias block alone, because every bias output sources current.
 
-The clock replica is the data replica unchanged, one segment into 800 ohm of rppd, so the clock driver carries exactly 32 replica tails. Its loop has the same OTA, compensation and diode. The load on vbp_clock is the 32 tail units of clk_driver, as the data vbp carries 32 segment tails, so the loop figures of the two replicas agree within a few degrees. The bias block gained an output (clock_replica, xm13) equal to the data replica's leg. In the lane it comes from vdd_pll, like every other bias output. By its design currents the replica draws about 0.31 mA from vdd_clock at tt (250 uA in the segment, 60 uA in the diode and 3 uA in the OTA) and its leg 100 uA from vdd_pll, which at the one-eighth share of the energy row adds about 0.06 pJ/bit. This is an estimate, and the lane bench has not been run with the clock replica.
+The clock replica is the data replica unchanged, one segment into 800 ohm of rppd, so the clock driver carries exactly 32 replica tails. Its loop has the same OTA, compensation and diode. The load on vbp_clock is the 32 tail units of clk_driver, as the data vbp carries 32 segment tails, so the loop figures of the two replicas agree within a few degrees. The bias block gained an output (clock_replica, xm13) equal to the data replica's leg. In the lane it comes from vdd_pll, like every other bias output. By its design currents the replica draws about 0.31 mA from vdd_clock at tt (250 uA in the segment, 60 uA in the diode and 3 uA in the OTA) and its leg 100 uA from vdd_pll, which at the one-eighth share of the energy row adds about 0.08 pJ/bit at 0.8 Gb/s. This is an estimate, and the lane bench has not been run with the clock replica.
 
 | Corner | Loop gain | Crossover | Phase margin | Replica node | Reference | vbp | Tail VSD | Tail vdss |
 |---|---|---|---|---|---|---|---|---|
