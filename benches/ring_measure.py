@@ -134,6 +134,12 @@ def delay(time, difference, output, supply):
 
 
 def ring_figures(table, supply):
+    figures = phase_figures(table, supply)
+    figures["ring_ma"] = -1e3 * float(np.mean(table["i(vring)"]))
+    return figures
+
+
+def phase_figures(table, supply):
     phases = [table[f"v(ph{j})"] for j in range(8)]
     time = table["time"]
     errors, cycle = spacing_errors(time, phases)
@@ -145,7 +151,6 @@ def ring_figures(table, supply):
         "low_v": low,
         "cm_v": middle,
         "swing_v": high - low,
-        "ring_ma": -1e3 * float(np.mean(table["i(vring)"])),
     }
     converters = []
     for name, difference in (("c0", phases[0] - phases[4]), ("c4", phases[4] - phases[0]),

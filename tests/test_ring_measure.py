@@ -294,15 +294,23 @@ def test_band_report_needs_every_band(tmp_path):
         rm.band_report(str(tmp_path), SUPPLY)
 
 
-def test_layout_bench_takes_the_phase_deck_without_its_includes():
+def test_layout_bench_includes_every_block_of_the_locked_deck():
     sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
     import ring_layout
+    import ring_phase
 
-    lines = ring_layout.body(ring_layout.PHASE_DECK.read_text())
-    text = "\n".join(lines)
-    assert ".include" not in text
-    assert ".param bsel" not in text
-    assert ".control\nset num_threads=1" in text
-    assert "wrdata phase.txt" in text
-    with pytest.raises(ring_layout.BenchError):
-        ring_layout.body("title\n.tran 1p 1n\n.end\n")
+    root = os.path.join(os.path.dirname(__file__), "..")
+    names = {os.path.basename(path)[:-len(".spice")] for path in ring_layout.BLOCKS}
+    assert names | {"pll_ring"} == set(ring_phase.LEAVES)
+    for path in ring_layout.BLOCKS + ring_phase.INCLUDES:
+        assert os.path.isfile(os.path.join(root, path))
+
+
+def test_phase_figures_need_no_ring_current():
+    columns = ring_table(400e6)
+    del columns["i(vring)"]
+    figures = rm.phase_figures(columns, SUPPLY)
+    assert figures["freq_mhz"] == pytest.approx(400, rel=1e-3)
+    assert "ring_ma" not in figures
+    with pytest.raises(KeyError):
+        rm.ring_figures(columns, SUPPLY)
