@@ -157,9 +157,10 @@ path and PLL, lane bench). Figures in the failing cases are schematic.
        110 C, wcs resistors: loop gain 9 dB and 451.5 mVppd.
      - serious
      - The OTA drives a wide NMOS into a quarter-size PMOS diode on vbp, with 4.7 pF on the OTA output as
-       the dominant pole. Loop gain 37 to 43 dB at the four corners and the crossings, 413.2 mVppd at the
-       failing crossing.
-     - driver bench (loop gain, swing) at four corners; driver deck at the crossings, doc/corners.md
+       the dominant pole. Loop gain 38.2 to 42.3 dB at the four corners and 35.2 to 42.8 dB at the
+       crossings X1 to X5, the least at X3, 413.2 mVppd at the failing crossing.
+     - driver bench (loop gain, swing) at four corners (doc/driver.md); driver deck at the crossings
+       (doc/corners.md), X3 run again on commit 7d7f580 (35.19 dB)
    * - L5
      - gp and gn crossed at 0.23 to 0.36 V, where neither switch carried half the tail, so the tail went
        into triode on every edge and the pads kicked about 10% the wrong way.
@@ -751,8 +752,12 @@ and from `make logic-area` (Yosys with the typical Liberty).
      - The ring bench runs the ring free, the finger merge would accept a group of fingers with no
        source area, and the replica loop-gain figures in this record do not match the runs at X3.
      - minor
-     - The finger merge now refuses such a group. The ring bench and the replica record are open.
-     - tests/test_fingers.py
+     - The finger merge now refuses such a group. The ring bench locks the ring to the forwarded clock
+       at code 0 and judges the spacing over the last 20 ns of the locked run (0.663 ps at tt and
+       0.574 ps at ss_cold, against 0.997 and 2.543 ps free). The loop gain of row L4 is restated from
+       the runs.
+     - ring_phase bench and the drawn ring's ring bench (doc/ring.md, Phase spacing in lock), run at tt
+       and ss_cold; tests/test_fingers.py; driver deck at X3 on commit 7d7f580 (doc/corners.md)
 
 Review of the clock path changes
 --------------------------------

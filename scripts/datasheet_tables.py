@@ -35,7 +35,7 @@ SIMULATED = {
     "model": "one training from a wrong band, eye over 1024 bits a lane",
     "logic": "RTL cases on the model, reset test in Icarus",
     "flow": "one run of the stock flow, slow and fast corners",
-    "ring": "ring with its lane loads, 12 ns settled a corner",
+    "ring": "ring locked to the forwarded clock with its lane loads, 20 ns judged after 166 ns a corner",
 }
 MODEL_ROWS = {"training_time", "wake_time"}
 COMPARED_ROWS = {"model_eye_height", "model_eye_width"}

@@ -83,7 +83,9 @@ These columns come from the preamp with its replica-set output sinks, run again 
 | least hold (ps) | 156 | 122 | 88 | 114 | 97 | 88 | 166 | 166 |
 | divider start faults | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-### Ring phases and converters (ring_phase, band 10)
+### Ring phases and converters (free ring, band 10)
+
+These runs used the free-ring deck, since renamed `ring_free`, at vcp = vcn.
 
 | Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
 |---|---|---|---|---|---|---|---|---|
@@ -171,7 +173,7 @@ The driver, receive path, pump and detector circuits were being changed in the w
 | vbp (V) | 0.421 | 0.542 | 0.614 | 0.518 | 0.638 | 0.641 | 0.444 | 0.412 |
 | ngspice CPU time (s) | 166 | 114 | 126 | 167 | 145 | 162 | 127 | 144 |
 
-Every swing is inside 360 to 440 mVppd and the de-emphasis steps stay monotonic at every crossing. X5 gives the lowest swing (387.6 mVppd), in line with its bias outputs sitting 4 to 6% below their reference, and the least tail margin during edges (83 mV, against 124 mV at ss_hot).
+The X3 column was run again on 2026-12-22 on commit 7d7f580 (`signoff sim signoff/hawserclock.toml driver --corner ff_cold --at temp=110`, schematic, 192.5 ns, 81.5 CPU s, load average 7.5 at its start and 9.0 at its end). It read a loop gain of 35.19 dB, 70.2 deg of phase margin, 412.07 mVppd at the transmit pads, a tail VSD of 0.682 V and vbp of 0.638 V, as in the table, so the column holds for the committed driver. Every swing is inside 360 to 440 mVppd and the de-emphasis steps stay monotonic at every crossing. X5 gives the lowest swing (387.6 mVppd), in line with its bias outputs sitting 4 to 6% below their reference, and the least tail margin during edges (83 mV, against 124 mV at ss_hot).
 
 ### Charge pump (pump_dc)
 

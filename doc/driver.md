@@ -106,7 +106,7 @@ The four classes agree within 0.05 dB at codes 8 and 15 at every corner. The rec
 | ss_cold | 42.3 dB | 1.6 MHz | 76 deg | 197.3 mV | 197.8 mV | 421 mV | 407 mV | 248 mV |
 | ff_cold | 41.8 dB | 3.4 MHz | 63 deg | 204.5 mV | 204.0 mV | 614 mV | 630 mV | 263 mV |
 
-The replica node stays within 0.6 mV of the reference at every corner. The same testbench on the same date gave 37.0 to 42.6 dB of loop gain at the crossed corners (ff at 1.26 V with wcs resistors at -10 and 110 C, ss at 1.14 V with bcs resistors at -10 and 110 C), cut to its operating point and AC analysis, and a swing of 413.2 mVppd over the whole run at ff, 1.26 V, 110 C with wcs resistors.
+The replica node stays within 0.6 mV of the reference at every corner. The same testbench on the same date gave 37.0 to 42.6 dB of loop gain at the crossed corners (ff at 1.26 V with wcs resistors at -10 and 110 C, ss at 1.14 V with bcs resistors at -10 and 110 C), cut to its operating point and AC analysis, and a swing of 413.2 mVppd over the whole run at ff, 1.26 V, 110 C with wcs resistors. At the crossings X1 to X5 of the crossed-corner page the loop gain is 35.2 to 42.8 dB, the least at X3 (ff, bcs resistors, 1.26 V, 110 C). X3 was run again on the committed netlists (`signoff sim signoff/hawserclock.toml driver --corner ff_cold --at temp=110`, commit 7d7f580, 2026-12-22, schematic, 192.5 ns) and read 35.19 dB, a crossover of 2.32 MHz, 70.2 deg of phase margin and 412.07 mVppd, for 81.5 CPU s (0.42 CPU s a simulated ns) with the load average at 7.5 at its start and 9.0 at its end.
 
 The skew figures are schematic, from `signoff sim signoff/hawserclock.toml driver_skew` on 2026-12-21, 12 ns per corner.
 

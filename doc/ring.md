@@ -65,13 +65,13 @@ Tuning at tt, band 10 (ring_tune, run 2026-12-21):
 
 Kvco is 161 MHz/V at the centre. The range is -15.4 % and +25.8 % at plus or minus 0.6 V, and the curve is monotonic. The lower end approaches its limit, where the fast reference is empty. The least swing on the curve is 0.386 V, at +0.6 V. Kvco and the range were run at tt only.
 
-Phase spacing at tt, band 10, measured from 28 ns to 40 ns after the keepers have settled (ring_phase, run 2026-12-21). The period is 2555 ps (391.3 MHz), so a period/8 is 319.4 ps, which becomes 312.5 ps at 400 MHz.
+Phase spacing of the free ring at tt, band 10, measured from 28 ns to 40 ns after the keepers have settled (the free-ring deck, since renamed `ring_free`, run 2026-12-21). The period is 2555 ps (391.3 MHz), so a period/8 is 319.4 ps, which becomes 312.5 ps at 400 MHz.
 
 | Spacing | ph0-ph1 | ph1-ph2 | ph2-ph3 | ph3-ph4 | ph4-ph5 | ph5-ph6 | ph6-ph7 | ph7-ph0 |
 |---|---|---|---|---|---|---|---|---|
 | ps | 319.4 | 319.1 | 318.9 | 319.6 | 319.5 | 319.8 | 320.0 | 319.4 |
 
-The worst spacing error is 0.56 ps. In the same run the worst converter duty is 50.80 % and its delay 339 ps. Before the keepers settle (the band runs, which end at 21 ns) the spacing error at the band nearest 400 MHz reaches 3.3 ps at tt and 5.8 ps at ss_cold. The phase bench was run at tt only.
+The worst spacing error is 0.56 ps. In the same run the worst converter duty is 50.80 % and its delay 339 ps. Before the keepers settle (the band runs, which end at 21 ns) the spacing error at the band nearest 400 MHz reaches 3.3 ps at tt and 5.8 ps at ss_cold. The free-ring deck was run at tt only on the schematic. The spacing of the locked ring is given under Phase spacing in lock.
 
 Start-up at vcp = vcn, each corner at its band nearest 400 MHz (ring_start, `signoff sim signoff/hawserclock.toml ring_start --corner C --at bsel=N`, runs of 2026-12-21, schematic). Every case of every run ends in the correct mode. The settling time is the last time at which a half cycle of ph0 - ph4 peaks below 90 % of its final amplitude, and each case is judged over its last 5.5 periods.
 
@@ -100,7 +100,7 @@ The operating point of the loaded ring at ss_cold (1.14 V, -10 C, band 7, vcp = 
 
 ## Layout
 
-`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-21 with the fixed capacitor of 152 fF (`make layout`, then `signoff run signoff/ring.toml -j 1`, verdict pass) DRC found no violation, LVS matched 163 devices and 17 ports, the phase spacing row was met at four corners (worst 2.81 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 792 s of user time.
+`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-21 with the fixed capacitor of 152 fF (`make layout`, then `signoff run signoff/ring.toml -j 1`, verdict pass) DRC found no violation, LVS matched 163 devices and 17 ports, the phase spacing row was met at four corners with the ring free at vcp = vcn, as the ring bench then ran it (worst 2.81 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 792 s of user time.
 
 ![pll_ring layout](plots/ring_layout.png)
 
@@ -168,7 +168,7 @@ The band table of the drawn ring comes from the band bench on the extracted netl
 
 In the extracted ring band 8 is the nearest to 400 MHz, 1.7 % above it, and the extracted ring runs 9.3 % (band 15) to 21.2 % (band 0) slower than the schematic in the same band. The steps are monotonic and run from 5.9 % to 3.1 %. At band 8 the swing is 0.478 V and the ring current 4.51 mA. The run cost 1618 s of user time, so the table was run at tt only.
 
-The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at vcp = vcn, and fails when its band is more than 5 % from 400 MHz unless the band is given with `--at bsel=N`. Each run simulates 40 ns and measures the last 12 ns, after the band keepers have settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above.
+Until the locked bench (Phase spacing in lock), the `ring` bench of `signoff/ring.toml` ran each corner at the band below with the ring free at vcp = vcn, and failed when its band was more than 5 % from 400 MHz unless the band was given with `--at bsel=N`. Each run simulated 40 ns and measured the last 12 ns, after the band keepers had settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above.
 
 | Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -189,6 +189,42 @@ Magic extracts every finger as a device of its own, so the drawn ring reaches ng
 
 In the band deck at tt, band 8, 21 ns, on 2026-12-21, the merged netlist gave 406.968 MHz against 406.968 MHz from the netlist as extracted, with the last ph0 crossing 0.0005 ps apart, for 28.0 s of ngspice CPU against 93.9 s.
 
+## Phase spacing in lock
+
+The phase spacing row is judged on the ring locked to the forwarded clock. In lock the loop holds vcp - vcn away from zero, and the detectors and the pump ripple the control lines at the clock rate, which a free ring at vcp = vcn does not see. The `ring_phase` bench (benches/ring_phase.py) places the pll of the lane (circuits/pll.spice) at steer code 0 and locks it to a 400 MHz forwarded clock of 220 mVppd at a 100 mV common mode with about 45 ps edges, which reaches the receive pads through 50 ohm sources and sees their term50 and pad_esd. Every phase carries the lane's load as in the other ring benches (64 cml2cmos converters with 53 fF on each output, c0, c4 and cd alone so that they can be measured, and `ring_wire`), except that the pll's own detectors take the place of the half-weight detector inputs of the free decks. The ring shares the pll supply, so no ring current is printed.
+
+Each corner runs three transients with a 10 ps step:
+
+| Run | Length (ns) | Loop | Result |
+|---|---|---|---|
+| held | 26 | hold asserted, vcp shorted to vcn | band frequency at vcp = vcn, pump common mode, receiver delay, ring states for the later starts |
+| settle | 70 | closed, vcp and vcn held by the bench for the first 10 ns | mean vcp - vcn and lock phase over the last 20 ns |
+| locked | 90 | as settle | lock check, spacing, levels and converter figures over the last 20 ns |
+
+The settle run starts the filter at the vcp - vcn that a Kvco of 130 MHz/V gives from the held frequency, and the ring a quarter period before the received clock. The locked run starts the filter at the mean vcp - vcn of the settle run and the ring at its lock phase. The integrating capacitor's tail lasts about 490 ns, so a filter started from the estimate alone would leave the lock phase drifting through the judged window. Frequencies are read after the band keepers have settled (15 ns). The locked run fails as not locked when ph0 moves more than 2 ps against the pads over its last 20 ns (eight periods), and the settle run when it moves more than 20 ps. Each corner runs at the drawn ring's band nearest 400 MHz (8, 4, 5 and 13 at tt, ss_hot, ss_cold and ff_cold), and the held frequency must lie within 5 % of 400 MHz unless a band is given with `--at bsel=N`. The spacing figures come from the functions of benches/ring_measure.py, applied to the judged window. The bench prints runs, simulated_ns, cpu_s, cpu_s_per_ns and the one-minute load average at its start and end (load_start, load_end). The drawn ring's configuration runs the same bench through benches/ring_layout.py, which includes the other clock-path blocks from their schematics because that configuration holds pll_ring alone.
+
+The table compares the locked ring with the free deck (`ring_free`, 40 ns at vcp = vcn, judged from 28 to 40 ns) at the same band. Both are extracted runs of `signoff sim signoff/hawserclock.toml ring_phase --corner C` and `signoff sim signoff/hawserclock.toml ring_free --corner C` (with `--at bsel=5` at ss_cold) on commit 7d7f580, 2026-12-22, on a machine shared with other runs.
+
+| Figure, extracted | tt, locked | tt, free | ss_cold, locked | ss_cold, free |
+|---|---|---|---|---|
+| band | 8 | 8 | 5 | 5 |
+| frequency (MHz) | 399.991 | 407.1 | 400.023 | 401.8 |
+| vcp - vcn at lock (mV) | -54.58 | 0 | -2.04 | 0 |
+| ph0 movement against the pads, last 20 ns (ps) | 0.38 | | 1.06 | |
+| spacing error (ps) | 0.663 | 0.997 | 0.574 | 2.543 |
+| largest spacing (ps) | ph6-ph7, 313.17 | ph6-ph7, 308.05 | ph6-ph7, 313.06 | ph6-ph7, 313.61 |
+| single-ended swing (V) | 0.487 | 0.477 | 0.419 | 0.425 |
+| cml2cmos duty, worst of three (%) | 50.78 | 50.83 | 49.61 | 49.50 |
+| cml2cmos delay, worst of three (ps) | 337 | 337 | 462 | 465 |
+| simulated (ns) | 186 | 40 | 186 | 40 |
+| CPU (s) | 132.3 | 69.8 | 143.3 | 67.1 |
+| CPU per simulated ns (s) | 0.71 | 1.75 | 0.77 | 1.68 |
+| load average, start and end | 7.75, 8.34 | 7.39, 7.78 | 7.82, 7.68 | 7.78, 7.53 |
+
+The locked CPU is the bench's own cpu_s, and the free CPU is the user time of the sign-off command, because the free deck prints none. The locked decks use KLU, the free deck does not. The drawn ring's configuration gave the same tt figures to the printed digit (`signoff sim signoff/ring.toml ring --corner tt`, 136.5 CPU s, load 8.23 and 7.39), and its row read met. ss_hot and ff_cold were not run with the locked bench.
+
+The free ring does not give the locked spacing. At tt it reads 0.997 ps against 0.663 ps, and at ss_cold 2.543 ps against 0.574 ps. In the free run at ss_cold the spacings rise steadily from ph2-ph3 (309.15 ps) to ph6-ph7 (313.61 ps), while the locked spacings alternate within 312.14 to 313.06 ps, and the cause of that trend was not looked into. The earlier free figures of the drawn ring (Extracted against schematic) are therefore not figures of the row.
+
 ## Slicer clock converter
 
 `cml2cmos` turns one ring phase pair into a full-swing clock for one slicer. A w=1u NMOS pair with a PMOS mirror load and an rppd tail of about 4 kohm drives an sg13g2_inv_1 and an sg13g2_inv_2. The output rises when inp - inn crosses zero going up. The block has no bias pin, so its tail current follows the ring common mode (38 uA at tt and 25 uA at ss_cold, at vcp = vcn in the operating point). At ss_cold every device of the converter has at least 0.26 V of VDS above VDSAT.
@@ -201,20 +237,21 @@ In the band deck at tt, band 8, 21 ns, on 2026-12-21, the merged netlist gave 40
 
 ## Benches
 
-Every bench places the ring with the lane's load on every phase: 16 cml2cmos inputs (eight converters each way per phase pair, standing for the slicer, demux and dummy converters of the lane), one pll_xorpd VCO input held at half weight, and the estimated clock wire. Each converter output carries 53 fF (a slicer clock pin of 33 fF at its worst corner and 20 fF of wire). Converters on one phase pair are one instance with `m`, except the three whose outputs are measured (c0, c4 and cd). The wire is the subcircuit `ring_wire` (benches/ring_wire.spice, 100 fF a phase), which the lane and every clock deck place as well. The ring has its own supply source so that its current is measured apart from the converters. The decks only write waveforms, and `benches/ring_measure.py` computes every figure from them and fails on a missing, short or garbled file, a ring that does not run, or phases out of order.
+Every deck places the ring with the lane's load on every phase: 16 cml2cmos inputs (eight converters each way per phase pair, standing for the slicer, demux and dummy converters of the lane), one pll_xorpd VCO input held at half weight, and the estimated clock wire. Each converter output carries 53 fF (a slicer clock pin of 33 fF at its worst corner and 20 fF of wire). Converters on one phase pair are one instance with `m`, except the three whose outputs are measured (c0, c4 and cd). The wire is the subcircuit `ring_wire` (benches/ring_wire.spice, 100 fF a phase), which the lane and every clock deck place as well. The ring has its own supply source so that its current is measured apart from the converters. The decks only write waveforms, and `benches/ring_measure.py` computes every figure from them and fails on a missing, short or garbled file, a ring that does not run, or phases out of order.
 
 | Bench | Deck | Post script mode | Figures |
 |---|---|---|---|
 | band table | benches/ring_band.spice | band | freq_mhz_b0 to freq_mhz_b15, band_step_max_pct, band_step_min_pct, band_nearest, band_nearest_offset_pct (from 400 MHz), and high_v, low_v, cm_v, swing_v, ring_ma at band_nearest |
 | tuning curve | benches/ring_tune.spice | tune | freq_mhz_centre, kvco_mhz_per_v (fit over vcp - vcn from -0.1 V to 0.1 V), tune_low_pct and tune_high_pct (at -0.6 V and 0.6 V), tune_least_step_mhz, freq_mhz_vd_* |
-| phase spacing and converter | benches/ring_phase.spice | phase | spacing_ps_01 to spacing_ps_70, phase_error_ps (largest absolute spacing error from a period/8), phase_skew_ps (the same error with its sign), c2c_duty_pct (worst of three converters), c2c_delay_ps, levels |
-| drawn ring (signoff/ring.toml) | benches/ring_phase.spice, run by benches/ring_layout.py | phase | the phase figures, band, freq_offset_pct (from 400 MHz) and cpu_s |
+| phase spacing in lock (ring_phase) | benches/ring_phase.py, a command bench | none, the bench calls the phase functions | spacing_ps_01 to spacing_ps_70, phase_error_ps (largest absolute spacing error from a period/8), phase_skew_ps (the same error with its sign), freq_mhz, levels, c2c_duty_pct (worst of three converters), c2c_delay_ps, the lock figures and the run cost (Phase spacing in lock) |
+| drawn ring (signoff/ring.toml) | benches/ring_phase.py, run by benches/ring_layout.py | none | the figures of ring_phase |
+| free phase spacing (ring_free) | benches/ring_free.spice | phase | the spacing, converter and level figures of the free ring at vcp = vcn, and ring_ma |
 | start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 | tuning mirror | benches/ring_mirror.spice | none (the deck prints) | mirror_pole_mhz (least of the fast and slow -3 dB frequencies), and at vcp - vcn of -100, 0 and 100 mV the tail currents, the low-frequency gains in uA/V and the poles of each mirror |
 
 The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. On the extracted ring at tt the six poles (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV) lie between 51.6 MHz (fast mirror at -100 mV) and 58.2 MHz, and the tail current gain is 264 to 302 uA/V a stage (`signoff sim signoff/hawserclock.toml ring_mirror --corner tt`, commit ec44236, 2026-12-22, three operating points and 201 frequency points each, 9.0 CPU s with the load average 0.00 at its start and 0.15 at its end, timed by /usr/bin/time because the deck prints no CPU figure). This pole is the largest lag of the tuning path that can be removed. The other corners were not run with this deck.
 
-The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
+The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, free-phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
     [[bench]]
     name = "ring_band"
