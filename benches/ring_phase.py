@@ -109,11 +109,8 @@ def pll_line(ports):
 
 
 def clamp_lines(levels, release):
-    """Bench conductances that hold vcp and vcn at their start levels, let go at ``release`` if given."""
-    if release is None:
-        lines = ["vclamp clamp 0 1"]
-    else:
-        lines = [f"vclamp clamp 0 pwl(0 1 {release:.6g} 1 {release + CLAMP_RAMP:.6g} 0)"]
+    """Bench conductances that hold vcp and vcn at their start levels until ``release``."""
+    lines = [f"vclamp clamp 0 pwl(0 1 {release:.6g} 1 {release + CLAMP_RAMP:.6g} 0)"]
     for node in ("vcp", "vcn"):
         lines.append(f"bclamp{node} {node} 0 i = {CLAMP_SIEMENS:g} * v(clamp) * (v({node}) - {levels[node]:.6g})")
     return lines
