@@ -756,8 +756,9 @@ and from `make logic-area` (Yosys with the typical Liberty).
        at code 0 and judges the spacing over the last 20 ns of the locked run (0.663 ps at tt and
        0.574 ps at ss_cold, against 0.997 and 2.543 ps free). The loop gain of row L4 is restated from
        the runs.
-     - ring_phase bench and the drawn ring's ring bench (doc/ring.md, Phase spacing in lock), run at tt
-       and ss_cold; tests/test_fingers.py; driver deck at X3 on commit 7d7f580 (doc/corners.md)
+     - ring_phase bench at tt and ss_cold and the drawn ring's ring bench at four corners (doc/ring.md,
+       Phase spacing in lock); tests/test_fingers.py; driver deck at X3 on commit 7d7f580
+       (doc/corners.md)
 
 Review of the clock path changes
 --------------------------------

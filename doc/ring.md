@@ -221,7 +221,7 @@ The table compares the locked ring with the free deck (`ring_free`, 40 ns at vcp
 | CPU per simulated ns (s) | 0.71 | 1.75 | 0.77 | 1.68 |
 | load average, start and end | 7.75, 8.34 | 7.39, 7.78 | 7.82, 7.68 | 7.78, 7.53 |
 
-The locked CPU is the bench's own cpu_s, and the free CPU is the user time of the sign-off command, because the free deck prints none. The locked decks use KLU, the free deck does not. The drawn ring's configuration gave the same tt figures to the printed digit (`signoff sim signoff/ring.toml ring --corner tt`, 136.5 CPU s, load 8.23 and 7.39), and its row read met. ss_hot and ff_cold were not run with the locked bench.
+The locked CPU is the bench's own cpu_s, and the free CPU is the user time of the sign-off command, because the free deck prints none. The locked decks use KLU, the free deck does not. The drawn ring's configuration gave the same tt figures to the printed digit (`signoff sim signoff/ring.toml ring --corner tt`, 136.5 CPU s, load 8.23 and 7.39), and its row read met. The same configuration locked at the other two corners on commit 84917aa, which changes no figure of the bench (`signoff sim signoff/ring.toml ring --corner C`, 2026-12-22): at ss_hot band 4 gave a spacing error of 0.672 ps with ph0 moving 0.52 ps over the judged window and vcp - vcn at -49.3 mV (137.5 CPU s, load 6.36 and 6.59), and at ff_cold band 13 gave 0.573 ps, 0.36 ps and -81.9 mV (129.9 CPU s, load 6.54 and 6.96). The free ring was not run again at those corners.
 
 The free ring does not give the locked spacing. At tt it reads 0.997 ps against 0.663 ps, and at ss_cold 2.543 ps against 0.574 ps. In the free run at ss_cold the spacings rise steadily from ph2-ph3 (309.15 ps) to ph6-ph7 (313.61 ps), while the locked spacings alternate within 312.14 to 313.06 ps, and the cause of that trend was not looked into. The earlier free figures of the drawn ring (Extracted against schematic) are therefore not figures of the row.
 
