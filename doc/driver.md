@@ -150,7 +150,7 @@ The wrong-way kick is about 10% larger than when clk_driver shared the data vbp 
 | ss_cold | 42.3 dB | 1.59 MHz | 79.4 deg | 197.3 mV | 197.8 mV | 421 mV | 407 mV | 248 mV |
 | ff_cold | 41.8 dB | 3.49 MHz | 69.9 deg | 204.5 mV | 204.0 mV | 614 mV | 630 mV | 263 mV |
 
-The replica node stays within 0.6 mV of the reference at every corner. With half the load on vbp the phase margin is 3 to 7 degrees higher than with clk_driver on the same net. On 2026-12-21, with clk_driver still on the data vbp, the same testbench gave 37.0 to 42.6 dB of loop gain at the crossed corners (ff at 1.26 V with wcs resistors at -10 and 110 C, ss at 1.14 V with bcs resistors at -10 and 110 C), cut to its operating point and AC analysis, and a swing of 413.2 mVppd over the whole run at ff, 1.26 V, 110 C with wcs resistors. The crossed corners were not run again.
+The replica node stays within 0.6 mV of the reference at every corner. With half the load on vbp the phase margin is 3 to 7 degrees higher than with clk_driver on the same net. On 2026-12-21, with clk_driver still on the data vbp, the same testbench gave 37.0 to 42.6 dB of loop gain at the crossed corners (ff at 1.26 V with wcs resistors at -10 and 110 C, ss at 1.14 V with bcs resistors at -10 and 110 C), cut to its operating point and AC analysis, and a swing of 413.2 mVppd over the whole run at ff, 1.26 V, 110 C with wcs resistors. At the crossings X1 to X5 of the crossed-corner page the loop gain is 35.2 to 42.8 dB, the least at X3 (ff, bcs resistors, 1.26 V, 110 C). X3 was run again with clk_driver still on the data vbp (`signoff sim signoff/hawserclock.toml driver --corner ff_cold --at temp=110`, commit 7d7f580, 2026-12-22, schematic, 192.5 ns) and read 35.19 dB, a crossover of 2.32 MHz, 70.2 deg of phase margin and 412.07 mVppd, for 81.5 CPU s (0.42 CPU s a simulated ns) with the load average at 7.5 at its start and 9.0 at its end. The crossed corners were not run with the clock replica.
 
 The skew figures are schematic, from `signoff sim signoff/hawserclock.toml driver_skew` on 2026-12-21, 12 ns per corner.
 
