@@ -81,11 +81,11 @@ def supply_lines():
 
 
 def bias_lines():
-    # neither replica nor preamp in this deck, so their legs end in sources at their usual gate level
+    # no replicas or preamp in this deck, so their legs end in sources at their usual gate level
     return ["xiref ibias 0 bench_iref",
             "xbias ibias ibias_replica ibias_preamp ibias_receiver ibias_pd0 ibias_pd1 ibias_pd2",
-            "+ ibias_pd3 ibias_pump ibias_ring vdd_pll 0 bias",
-            "vreplica ibias_replica 0 0.6", "vpreamp ibias_preamp 0 0.6"]
+            "+ ibias_pd3 ibias_pump ibias_ring ibias_clock vdd_pll 0 bias",
+            "vreplica ibias_replica 0 0.6", "vpreamp ibias_preamp 0 0.6", "vclock_replica ibias_clock 0 0.2"]
 
 
 def code_lines(band, hold):
