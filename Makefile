@@ -64,6 +64,10 @@ training:
 ring-mirror: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ring_mirror --corner $$corner || exit 1; done
 
+.PHONY: pll-supply
+pll-supply: setup layout
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) pll_supply --corner $$corner || exit 1; done
+
 # ring band nearest 400 MHz at each corner, for the start-up bench
 BAND_tt := 8
 BAND_ss_hot := 4
