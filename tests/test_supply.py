@@ -1,8 +1,26 @@
+import importlib.util
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from hawserclock.supply import (SupplyError, kick, kvdd_pct_per_v, period_means, ring_frequency,
                                 zero_current_phases)
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+script("steering")
+bench = script("supply")
 
 PERIOD = 2500.0
 WINDOWS = [(50e3, 130e3), (210e3, 290e3)]
@@ -154,3 +172,18 @@ def test_runs_share_the_slope():
     assert other == pytest.approx(1003.0, abs=0.2)
     assert before == pytest.approx(1000.0, abs=0.6)
     assert slope == pytest.approx(7.7, rel=0.15)
+
+
+# bench decks
+
+def test_step_raises_only_vdd_pll_by_10_mv():
+    pll, other = bench.supply_lines(120e3)
+    assert pll == "vpll vdd_pll 0 pwl(0 {vdd} 120000p {vdd} 120100p {vdd + 0.01})"
+    assert other == "vother vdd_other 0 {vdd}"
+    assert bench.supply_lines()[0] == "vpll vdd_pll 0 {vdd + 0.01}"
+
+
+def test_clock_pads_sit_on_vdd_pll_as_in_the_lane():
+    pads = [line for line in bench.CLOCK if "term50" in line or "pad_esd" in line]
+    assert len(pads) == 4
+    assert all(" vdd_pll 0 " in line for line in pads)
