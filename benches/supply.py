@@ -25,7 +25,7 @@ STEP_EDGE = 100.0
 FREE_NS = 40.0
 FREE_SKIP = 10e3
 
-# locked runs in ps: seat, step and raised
+# locked runs in ps: seat, step, then nominal and raised throughout
 SEAT_STOP = 100e3
 SEAT_WINDOW = (70e3, 100e3)
 STEP_AT = 120e3
@@ -33,8 +33,8 @@ STEP_STOP = 280e3
 BEFORE = (60e3, STEP_AT)
 AFTER = (200e3, STEP_STOP)
 JUST_BEFORE = 10e3
-RAISED_STOP = 140e3
-RAISED_WINDOW = (80e3, RAISED_STOP)
+QUIET_STOP = 140e3
+QUIET_WINDOW = (80e3, QUIET_STOP)
 CLOCKS = ("ring", "slicer")
 
 # pads on vdd_pll as in the lane, so the step reaches their diodes too
@@ -136,11 +136,11 @@ def measure(bench):
     figure("vdiff_400_mv", volts * 1e3)
 
     # free ring at the tuned control voltages
-    nominal = bench.free_frequency("free_nominal", band, volts, common, False)
-    raised = bench.free_frequency("free_raised", band, volts, common, True)
-    figure("free_nominal_mhz", nominal)
-    figure("free_raised_mhz", raised)
-    figure("kvdd_pct_per_v", kvdd_pct_per_v(nominal, raised, STEP_VOLTS))
+    nominal_mhz = bench.free_frequency("free_nominal", band, volts, common, False)
+    raised_mhz = bench.free_frequency("free_raised", band, volts, common, True)
+    figure("free_nominal_mhz", nominal_mhz)
+    figure("free_raised_mhz", raised_mhz)
+    figure("kvdd_pct_per_v", kvdd_pct_per_v(nominal_mhz, raised_mhz, STEP_VOLTS))
 
     # seat run, which finds the integrator voltage that the tuned start misses
     predicted = receiver + steering.QUADRATURE + steering.QUADRATURE_SHIFT
@@ -149,28 +149,34 @@ def measure(bench):
     figure("seat_resistor_mv", seat.resistor_mv(SEAT_WINDOW))
     phase = seat.mean_phase("ring", SEAT_WINDOW)
 
-    # nominal run with the 10 mv step, and a run raised throughout from the control voltages it ends at
+    # nominal run with the 10 mv step
     start, vdiff = seat.seat(SEAT_WINDOW, pads, phase)
-    figure("lock_vdiff_nominal_mv", vdiff)
     step = bench.locked("step", start, STEP_STOP, STEP_AT)
     figure("before_resistor_mv", step.resistor_mv(BEFORE))
     figure("after_resistor_mv", step.resistor_mv(AFTER))
-    (_, phase), _, _ = zero_current_phases(step.segments("ring", BEFORE, AFTER))
+
+    # each supply held throughout, started from the control voltages the step run had at that supply
+    start, vdiff = step.seat(BEFORE, pads, step.mean_phase("ring", BEFORE))
+    figure("lock_vdiff_nominal_mv", vdiff)
+    nominal = bench.locked("nominal", start, QUIET_STOP, "nominal")
+    figure("nominal_resistor_mv", nominal.resistor_mv(QUIET_WINDOW))
+    (phase,), _, _ = zero_current_phases(step.segments("ring", AFTER))
     start, vdiff = step.seat(AFTER, pads, phase)
     figure("lock_vdiff_raised_mv", vdiff)
-    raised = bench.locked("raised", start, RAISED_STOP, "raised")
-    figure("raised_resistor_mv", raised.resistor_mv(RAISED_WINDOW))
+    raised = bench.locked("raised", start, QUIET_STOP, "raised")
+    figure("raised_resistor_mv", raised.resistor_mv(QUIET_WINDOW))
 
     for clock in CLOCKS:
         label = "" if clock == "ring" else f"{clock}_"
-        segments = step.segments(clock, BEFORE, AFTER) + raised.segments(clock, RAISED_WINDOW)
-        (before, after, settled), slope, residual = zero_current_phases(segments)
-        figure(f"{label}lock_phase_nominal_ps", np.mod(before, PERIOD))
-        figure(f"{label}lock_phase_ps_per_mv", (settled - before) / (STEP_VOLTS * 1e3))
-        figure(f"{label}step_phase_ps_per_mv", (after - before) / (STEP_VOLTS * 1e3))
+        segments = step.segments(clock, AFTER) + nominal.segments(clock, QUIET_WINDOW)
+        segments += raised.segments(clock, QUIET_WINDOW)
+        (after, held, settled), slope, residual = zero_current_phases(segments)
+        figure(f"{label}lock_phase_nominal_ps", np.mod(held, PERIOD))
+        figure(f"{label}lock_phase_ps_per_mv", (settled - held) / (STEP_VOLTS * 1e3))
+        figure(f"{label}step_phase_ps_per_mv", (after - held) / (STEP_VOLTS * 1e3))
         figure(f"{label}tail_ps_per_mv", slope)
         figure(f"{label}fit_residual_ps", residual)
-        figure(f"{label}late_offset_ps", step.mean_phase(clock, AFTER) - before)
+        figure(f"{label}late_offset_ps", step.mean_phase(clock, AFTER) - held)
         times, delays = step.delays[clock]
         last = step.mean_phase(clock, (STEP_AT - JUST_BEFORE, STEP_AT))
         figure(f"{label}kick_ps", kick(times, delays, STEP_AT, AFTER[0], last))
