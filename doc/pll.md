@@ -271,7 +271,7 @@ The lock phase is the delay of the rising zero crossing of ph0 - ph4 after that 
 
 A later run starts with the ring at the state its source run had, placed at the phase read there (the window mean, or for the raised run the fitted settled phase of the step run's late window), and with both sides of the integrating capacitor at the mean vcp and vcn of the window, so no current flows in the zero resistors at the start. The filter's integrator tail has a time constant near 490 ns, which no run here waits for. Note that the tuned state of the steering bench misses the integrator voltage by up to a few tenths of a percent of the frequency (9.4 mV across the zero resistors in the seat run at ss_cold), and at about 7.5 ps a millivolt that is a phase offset of tens of ps that still looks flat over a 20 ns window. The seat and step runs carry the integrator to the voltage that each supply needs, so the nominal and raised runs hold at most 0.34 mV across the zero resistors.
 
-The settled phase is read where the integrator current would be zero. In the slow tail the phase stands off its settled value in proportion to the current that still charges the capacitor, and the voltage across the two zero resistors (mean over each reference period) stands for that current. One straight line of lock delay against that voltage is fitted over the late window of the step run and the windows of the nominal and raised runs, with a slope shared by all three and an offset of its own in each, and each offset is that window's settled phase. The slope (tail_ps_per_mv) came out at 6.6 to 7.6 ps/mV, close to 1/(R Kpd) = 7.7 ps/mV of the 1.8 kohm and the detector gain of 0.0725 uA/ps at tt. Because the nominal and raised runs hold so little across the resistors, a slope error of 1 ps/mV would move the lock phase figure by at most 0.04 ps/mV. The offset of the step run's late window extrapolates over 3.4 to 5.4 mV and gives step_phase_ps_per_mv, a check that agrees with the main figure within about 0.1 ps/mV. An earlier version of the bench read the nominal phase in the step run before the step, where at ss_cold the start had not settled, and it gave +0.08 ps/mV against -0.56 ps/mV from the check.
+The settled phase is read where the integrator current would be zero. In the slow tail the phase stands off its settled value in proportion to the current that still charges the capacitor, and the voltage across the two zero resistors (mean over each reference period) stands for that current. One straight line of lock delay against that voltage is fitted over the late window of the step run and the windows of the nominal and raised runs, with a slope shared by all three and an offset of its own in each, and each offset is that window's settled phase. The slope (tail_ps_per_mv) came out at 6.6 to 7.6 ps/mV, close to 1/(R Kpd) = 7.7 ps/mV of the 1.8 kohm and the detector gain of 0.0725 uA/ps at tt. Because the nominal and raised runs hold so little across the resistors, a slope error of 1 ps/mV would move the lock phase figure by at most 0.04 ps/mV. The offset of the step run's late window extrapolates over 3.4 to 5.4 mV and gives step_phase_ps_per_mv, a check that agrees with the main figure within about 0.1 ps/mV. An earlier version of the bench read the nominal phase in the step run before the step, where at ss_cold the start had not settled, and in its development run (commit 0b64095, 2026-12-22) it gave +0.08 ps/mV against -0.56 ps/mV from the check.
 
 The kick is the largest excursion of the lock delay, within 80 ns after the step, from its mean over the 10 ns before it.
 
