@@ -746,8 +746,11 @@ and from `make logic-area` (Yosys with the typical Liberty).
      - The clock driver takes vbp from the data replica on vdd_tx, so the clock swing follows the
        difference between vdd_clock and vdd_tx (357 and 457 mVppd at 20 mV either way).
      - serious
-     - Open. The fix is the replica of row C5, which is not built.
-     - driver deck with a vdd_clock of its own, once built
+     - Done. clk_driver takes vbp from a second tx_replica on vdd_clock, fed by the bias block's
+       clock_replica output. The driver testbench holds three clock paths at vdd_clock equal to vdd_tx and
+       20 mV either side: 393.6 to 412.7 mVppd at four corners, moving under 0.04% per 10 mV
+       (`signoff sim signoff/hawserclock.toml driver`, 2026-12-22, schematic, 192.5 ns a corner).
+     - rows clock_swing_low and clock_swing_high (360 to 440 mVppd, four corners); clock_replica_ac
    * - M14
      - The ring bench runs the ring free, the finger merge would accept a group of fingers with no
        source area, and the replica loop-gain figures in this record do not match the runs at X3.
