@@ -4,28 +4,28 @@
 * bias
 xmref ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u m=16  $ 6.25 ua a unit, l=0.5u for mirror accuracy
 xmpsink pref ibias vss vss sg13_lv_nmos w=1u l=0.5u m=16
-xmpref pref pref vdd vdd sg13_lv_pmos w=1u l=0.5u m=16  $ pmos copy of ibias for the fixed split
+xmpref pref pref vdd vdd sg13_lv_pmos w=4u l=0.5u m=4  $ pmos copy of ibias, in the 4u fingers of its copies
 
 * fixed split
-xmfixf fast pref vdd vdd sg13_lv_pmos w=1u l=0.5u m=3  $ 3/16 of the stage current on the fast path at vcp = vcn
-xmfixs slow pref vdd vdd sg13_lv_pmos w=1u l=0.5u m=13  $ 13/16 on the slow path
+xmfixf fast pref vdd vdd sg13_lv_pmos w=4u l=0.5u m=3  $ 75 ua, 3/16 of the stage current on the fast path at vcp = vcn
+xmfixs slow pref vdd vdd sg13_lv_pmos w=4u l=0.5u m=13  $ 325 ua, 13/16 on the slow path
 
 * control voltage to current
-* A tail under a pair biased at vdd/2 has no headroom at ss_cold, so each control input drives its own degenerated device. A quarter-size replica of the opposite side removes the common mode, and the fast and slow references always add up to ibias.
+* A tail under a pair biased at vdd/2 has no headroom at ss_cold, so each control input drives its own degenerated device. A replica of the opposite side removes the common mode, and the fast and slow references always add up to four times ibias.
 xmvp dp vcp sp vss sg13_lv_nmos w=2u l=1u m=4  $ l=1u against channel-length modulation, source at about 0.15 v
 xrvp sp vss vss rppd w=1u l=14u b=0  $ about 3.7 kohm, sets kvco near 200 mhz/v
-xmdp dp dp vdd vdd sg13_lv_pmos w=2u l=0.5u m=4  $ four units, so the copies into fast and slow are a quarter
+xmdp dp dp vdd vdd sg13_lv_pmos w=2u l=0.5u m=4  $ four units, l=0.5u like the copies
 xmvn dn vcn sn vss sg13_lv_nmos w=2u l=1u m=4
 xrvn sn vss vss rppd w=1u l=14u b=0
 xmdn dn dn vdd vdd sg13_lv_pmos w=2u l=0.5u m=4
-xmaddf fast dp vdd vdd sg13_lv_pmos w=2u l=0.5u m=1
-xmadds slow dn vdd vdd sg13_lv_pmos w=2u l=0.5u m=1
-xmsubf fast vcn rf vss sg13_lv_nmos w=2u l=1u m=1  $ quarter-size replica of xmvn
-xrsubf rf vss vss rppd w=0.5u l=28u b=0  $ four times xrvn
-xmsubs slow vcp rs vss sg13_lv_nmos w=2u l=1u m=1
-xrsubs rs vss vss rppd w=0.5u l=28u b=0
-xmfast fast fast vss vss sg13_lv_nmos w=2.5u l=0.5u m=3  $ 1/8 of the fast tails
-xmslow slow slow vss vss sg13_lv_nmos w=2.5u l=0.5u m=13  $ 1/8 of the slow tails
+xmaddf fast dp vdd vdd sg13_lv_pmos w=2u l=0.5u m=4  $ full copy of xmdp, because the tails are only twice their diode
+xmadds slow dn vdd vdd sg13_lv_pmos w=2u l=0.5u m=4
+xmsubf fast vcn rf vss sg13_lv_nmos w=2u l=1u m=4  $ full-size replica of xmvn
+xrsubf rf vss vss rppd w=1u l=14u b=0  $ equal to xrvn
+xmsubs slow vcp rs vss sg13_lv_nmos w=2u l=1u m=4
+xrsubs rs vss vss rppd w=1u l=14u b=0
+xmfast fast fast vss vss sg13_lv_nmos w=2.5u l=0.5u m=12  $ half a fast tail for a pole near 200 mhz, in 2.5u fingers because 5u ones set 11 % less tail current
+xmslow slow slow vss vss sg13_lv_nmos w=2.5u l=0.5u m=52  $ half a slow tail
 
 * Every stage mixes the previous stage (slow pair) with the one before it (fast pair), and vcp - vcn sets the share of the fast tail. Inputs that wrap past stage 0 come from the opposite phase, which gives the ring its inversion.
 

@@ -400,8 +400,9 @@ for {set k 0} {$k <= 4} {incr k} {
 # Every bias pin drops a metal4 line to its net's metal3 line in the channel between the nmos and pmos rows.
 set channel {ibias vcp vcn sp sn rf rs pref fast slow dp dn}
 set nmos_y 6.0
-set pmos_y 29.0
-set ntap_y 31.5
+set pmos_y 29.5
+set ntap_y 33.0
+set upper_y 41.0
 set reach [dict create]
 set drops {}
 set clashes 0
@@ -437,19 +438,18 @@ set bias_nmos {
     {xmpsink 25.0 1 0.5 16 pref ibias vss}
     {xmvp 37.0 2 1 4 dp vcp sp}
     {xmvn 44.0 2 1 4 dn vcn sn}
-    {xmsubf 50.0 2 1 1 fast vcn rf}
-    {xmsubs 54.0 2 1 1 slow vcp rs}
-    {xmfast 58.5 2.5 0.5 3 fast fast vss}
-    {xmslow 67.0 2.5 0.5 13 slow slow vss}
+    {xmsubf 51.0 2 1 4 fast vcn rf}
+    {xmsubs 58.0 2 1 4 slow vcp rs}
+    {xmfast 68.0 2.5 0.5 12 fast fast vss}
 }
 set bias_pmos {
-    {xmpref 9.0 1 0.5 16 pref pref vdd}
-    {xmfixf 19.5 1 0.5 3 fast pref vdd}
-    {xmfixs 28.0 1 0.5 13 slow pref vdd}
-    {xmdp 38.0 2 0.5 4 dp dp vdd}
-    {xmdn 44.0 2 0.5 4 dn dn vdd}
-    {xmaddf 50.0 2 0.5 1 fast dp vdd topc 0}
-    {xmadds 54.0 2 0.5 1 slow dn vdd topc 0}
+    {xmpref 4.0 4 0.5 4 pref pref vdd}
+    {xmfixf 10.0 4 0.5 3 fast pref vdd}
+    {xmfixs 19.0 4 0.5 13 slow pref vdd}
+    {xmdp 31.0 2 0.5 4 dp dp vdd}
+    {xmdn 37.0 2 0.5 4 dn dn vdd}
+    {xmaddf 43.0 2 0.5 4 fast dp vdd}
+    {xmadds 49.0 2 0.5 4 slow dn vdd}
 }
 
 foreach device $bias_nmos {
@@ -463,7 +463,7 @@ foreach device $bias_nmos {
     drop $source [expr {$x + 1.0}] [strap $name s [expr {$x + 1.0}]]
 }
 
-r nwell 0.5 [expr {$pmos_y - 2.5}] 56.0 [expr {$ntap_y + 0.8}]
+r nwell 0.5 [expr {$pmos_y - 3.0}] 56.0 [expr {$ntap_y + 0.8}]
 tap n 1.2 55.3 $ntap_y
 h metal3 $ntap_y 1.0 55.5 0.8
 foreach device $bias_pmos {
@@ -477,10 +477,22 @@ foreach device $bias_pmos {
     drop $source [expr {$x + 1.0}] [strap $name s [expr {$x + 1.0}]]
 }
 
+# slow diode above the n-well, its source up to the bank's vss rail
+mos xmslow n 26.0 $upper_y 2.5 0.5 52
+set top [expr {$upper_y + 1.25 + 0.67}]
+set gx [gate xmslow $top]
+h metal3 $top $gx 25.0
+drop slow 25.0 $top
+drop slow 26.0 [strap xmslow d 26.0]
+set sy [strap xmslow s 27.0]
+vt metal4 27.0 $sy $rail_bank
+v 3 27.0 $sy
+v 3 27.0 $rail_bank
+
 # degeneration resistors above the banks' rails, vss at the top
 set resistor_low [expr {$cap_y + 3.0}]
-set top_vss [expr {$resistor_low + 30.5}]
-foreach item {{xrvp 61.0 1 14 sp} {xrvn 62.9 1 14 sn} {xrsubf 64.8 0.5 28 rf} {xrsubs 69.5 0.5 28 rs}} {
+set top_vss [expr {$resistor_low + 16.5}]
+foreach item {{xrvp 61.0 1 14 sp} {xrvn 62.9 1 14 sn} {xrsubf 64.8 1 14 rf} {xrsubs 69.5 1 14 rs}} {
     lassign $item name x w l net
     set y [expr {$resistor_low + $l / 2.0 + 0.26}]
     place $name sg13g2::rppd $x $y w $w l $l bar 0 guard 0
