@@ -12,7 +12,7 @@
 | ph0 to ph7 | out | CML | eight phases, ph(k) and ph(k+4) are one differential pair |
 | vdd, vss | supply | 1.2 V | |
 
-The stage tails are copies of two reference currents. Of ibias, 3/16 goes to the fast reference and 13/16 to the slow one when vcp equals vcn. The control voltages are not applied to a tailed pair, because a tail under a pair at vdd/2 has no headroom at ss_cold. Each of vcp and vcn drives its own source-degenerated NMOS, and a quarter of that current is added to one reference while a quarter-size replica of the opposite side subtracts from it. The two references therefore always sum to ibias. The product of stage current and load resistance does not depend on the corner, because ibias scales as 1/R. Each stage tail is eight times its reference, so a stage draws 800 uA at tt. When vcn is well above vcp the fast reference falls to zero, and the ring is then a plain four-stage ring at its lowest frequency.
+The stage tails are copies of two reference currents, which together carry four times ibias. At vcp = vcn the fast reference takes 3/16 of that (75 uA at tt) and the slow one 13/16 (325 uA). The control voltages are not applied to a tailed pair, because a tail under a pair at vdd/2 has no headroom at ss_cold. Each of vcp and vcn drives its own source-degenerated NMOS, whose full current is copied into one reference while an equal replica of the opposite side subtracts from it. The two references therefore always sum to four times ibias. The product of stage current and load resistance does not depend on the corner, because ibias scales as 1/R. Each reference is a diode of half the size of one stage tail, so every tail carries twice its reference and a stage draws 800 uA at tt. The 2:1 ratio puts the pole of the tuning mirrors near 200 MHz (see Benches), where a ratio of 8:1 left it at 52 MHz, the largest lag in the loop that could be removed. The diodes are drawn in 2.5 um fingers, because diodes in the 5 um fingers of the tails set 11 % less tail current (schematic, tt). When vcn is well above vcp the fast reference falls to zero, and the ring is then a plain four-stage ring at its lowest frequency.
 
 ## Band bank
 
@@ -86,21 +86,25 @@ The frequency is that of the slowest of the five cases, and the CPU time is the 
 
 ## Headroom
 
-The operating point of the loaded ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS.
+The operating point of the ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS. The table holds the schematic with 2:1 tuning mirrors and both control inputs at 0.56 vdd, the pump's common mode (development run of 2026-12-22, one operating point in ngspice, commit ea4d3a7). The phase loads carry no DC current, so the operating point is that of the loaded ring.
 
 | Device | VDS (V) | VDSAT (V) | Margin (V) |
 |---|---|---|---|
-| slow tail (xmts0) | 0.232 | 0.124 | 0.108 |
-| fast tail (xmtf0) | 0.251 | 0.124 | 0.127 |
-| slow pair (xms0a) | 0.538 | 0.129 | 0.409 |
+| slow tail (xmts0) | 0.233 | 0.124 | 0.109 |
+| fast tail (xmtf0) | 0.252 | 0.124 | 0.128 |
+| slow pair (xms0a) | 0.538 | 0.128 | 0.410 |
 | fast pair (xmf0a) | 0.520 | 0.120 | 0.400 |
-| control device (xmvp) | 0.416 | 0.150 | 0.266 |
-| replica (xmsubf) | 0.305 | 0.151 | 0.154 |
-| pmos copies (xmaddf, xmfixf) | 0.728 | 0.219 | 0.509 |
+| diodes (xmfast, xmslow) | 0.412 | 0.119 | 0.293 |
+| control device (xmvp) | 0.347 | 0.164 | 0.183 |
+| replica (xmsubf) | 0.266 | 0.166 | 0.101 |
+| reference copy (xmfixf) | 0.728 | 0.225 | 0.503 |
+| control copy (xmaddf) | 0.728 | 0.206 | 0.522 |
+
+The replica has the least margin outside the tails. Its VDS and VDSAT are those of the 8:1 design within 1 mV in the same run, because the replica keeps its current density and its drain sits on the same diode voltage.
 
 ## Layout
 
-`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-21 with the fixed capacitor of 152 fF (`make layout`, then `signoff run signoff/ring.toml -j 1`, verdict pass) DRC found no violation, LVS matched 163 devices and 17 ports, the phase spacing row was met at four corners (worst 2.81 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 792 s of user time.
+`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-22 on the circuit and layout of commit ea4d3a7, with the 2:1 tuning mirrors (`make layout`, then `signoff run signoff/ring.toml -j 1 --out /tmp/hc/ring/signoff1`, verdict pass), DRC found no violation, LVS matched 180 devices and 17 ports, the phase spacing row was met at four corners (worst 2.85 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 145 s of user time and 149 s of wall time, with the load average at 2.2 when it started and 6.3 when it ended.
 
 ![pll_ring layout](plots/ring_layout.png)
 
@@ -120,7 +124,7 @@ The block is 217.9 um wide and 119.0 um high (25,924 um2). The bias block fills 
 | keepers | 61.4 | one n-well across the block, tied to vdd at 63.4 |
 | capacitors | 65.8 to 119.2 | a 17.5 um column a phase holding b3, b2, b1 beside the upper b0 capacitor, the lower b0 capacitor and the fixed one |
 
-Each phase reaches its load, its capacitor column and the pair gates of the two following stages on Metal4 drops from its track. The capacitor tops of a phase share one TopMetal1 strip, and every bottom plate goes down to its switch on Metal4. In the bias block the NMOS row lies under twelve Metal3 lines that carry its nets, the PMOS row above them sits in its own n-well, and the four degeneration resistors stand upright above the bank rails.
+Each phase reaches its load, its capacitor column and the pair gates of the two following stages on Metal4 drops from its track. The capacitor tops of a phase share one TopMetal1 strip, and every bottom plate goes down to its switch on Metal4. In the bias block the NMOS row lies under twelve Metal3 lines that carry its nets, the PMOS row above them sits in its own n-well, and the four degeneration resistors stand upright above the bank rails. The slow diode (52 fingers of 2.5 um) has a row of its own above the n-well, and its source goes up to the bank's vss rail on Metal4.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -137,7 +141,7 @@ The extraction of 2026-12-21 (`signoff extract signoff/ring.toml pll_ring`) give
 |---|---|---|---|---|---|---|---|---|
 | wiring (fF) | 86.9 | 87.8 | 88.2 | 88.5 | 89.0 | 89.1 | 89.3 | 89.1 |
 
-Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1850.6 fF of wiring (pll_ring.wiring_fF).
+Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1906.0 fF of wiring (pll_ring.wiring_fF, sign-off run of 2026-12-22). The phase figures above come from the extraction of 2026-12-21, before the tuning mirrors were redrawn. The stages were not changed, and the extra wiring lies in the bias block.
 
 `ring_wire` adds 100 fF a phase for the route from the ring to the slicer clock converters. The phase ports sit on the right edge of the ring, and the tracks inside it, about 140 um a phase, are part of the extracted figures above. No part of `ring_wire` lies inside the ring, so it stays as it is in every deck.
 
@@ -168,24 +172,25 @@ The band table of the drawn ring comes from the band bench on the extracted netl
 
 In the extracted ring band 8 is the nearest to 400 MHz, 1.7 % above it, and the extracted ring runs 9.3 % (band 15) to 21.2 % (band 0) slower than the schematic in the same band. The steps are monotonic and run from 5.9 % to 3.1 %. At band 8 the swing is 0.478 V and the ring current 4.51 mA. The run cost 1618 s of user time, so the table was run at tt only.
 
-The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at vcp = vcn, and fails when its band is more than 5 % from 400 MHz unless the band is given with `--at bsel=N`. Each run simulates 40 ns and measures the last 12 ns, after the band keepers have settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above.
+The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at vcp = vcn, and fails when its band is more than 5 % from 400 MHz unless the band is given with `--at bsel=N`. Each run simulates 40 ns and measures the last 12 ns, after the band keepers have settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above (extracted, 40 ns a corner).
 
 | Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | band | 8 | 4 | 5 | 13 |
-| frequency (MHz) | 407.1 | 407.2 | 401.8 | 405.0 |
-| offset from 400 MHz (%) | 1.77 | 1.79 | 0.46 | 1.26 |
-| spacing error (ps) | 1.00 | 2.81 | 2.54 | 0.35 |
-| swing (V) | 0.477 | 0.441 | 0.425 | 0.525 |
-| ring current (mA) | 4.55 | 3.79 | 3.65 | 5.56 |
-| cml2cmos duty, worst of three (%) | 50.83 | 50.68 | 49.50 | 51.31 |
-| ngspice CPU (s) | 192.8 | 159.4 | 177.2 | 204.0 |
+| frequency (MHz) | 407.4 | 407.3 | 402.0 | 405.4 |
+| offset from 400 MHz (%) | 1.84 | 1.82 | 0.50 | 1.36 |
+| spacing error (ps) | 1.01 | 2.85 | 2.59 | 0.34 |
+| swing (V) | 0.475 | 0.440 | 0.423 | 0.523 |
+| ring current (mA) | 4.93 | 4.11 | 3.96 | 6.02 |
+| cml2cmos duty, worst of three (%) | 50.83 | 50.68 | 49.49 | 51.31 |
+| ngspice CPU (s) | 29.0 | 27.9 | 27.9 | 29.7 |
+| CPU per simulated ns (s) | 0.73 | 0.70 | 0.70 | 0.74 |
 
-The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 661 wiring capacitors. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine.
+The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 663 wiring capacitors, and its 692 MOS lines reach ngspice as 103 after the fingers are merged. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine. Against the run of 2026-12-21 with 8:1 tuning mirrors, every frequency moved by 0.13 % or less and every spacing error by 0.06 ps or less. The ring current is 0.31 to 0.46 mA higher, because the references now carry four times ibias, and at tt the extra 0.38 mA is 0.46 mW. The energy row counts an eighth of the PLL for each bit of 0.8 Gb/s, so it grows by 0.07 pJ/bit.
 
 ### Simulating the extracted ring
 
-Magic extracts every finger as a device of its own, so the drawn ring reaches ngspice as 680 MOS lines against about 100 in the schematic, where the fingers are one line with `m` or `ng`. The command benches (lane, steering, model and ring) therefore give ngspice a copy of the corner's netlist in their run folder in which fingers that share model, gate, bulk, both channel nets, W and L are one device with their summed `m`. The merged device carries the m-weighted mean junction area and perimeter of each side, taken with every finger's drain on the same net, so its current, charge and junction capacitance are those of the fingers together. The wiring capacitors are kept as extracted. `hawserclock/fingers.py` does this and is tested in `tests/test_fingers.py`. Each bench prints the number of MOS lines before and after.
+Magic extracts every finger as a device of its own, so the drawn ring reaches ngspice as 692 MOS lines against about 100 in the schematic, where the fingers are one line with `m` or `ng`. The command benches (lane, steering, model and ring) therefore give ngspice a copy of the corner's netlist in their run folder in which fingers that share model, gate, bulk, both channel nets, W and L are one device with their summed `m`. The merged device carries the m-weighted mean junction area and perimeter of each side, taken with every finger's drain on the same net, so its current, charge and junction capacitance are those of the fingers together. The wiring capacitors are kept as extracted. `hawserclock/fingers.py` does this and is tested in `tests/test_fingers.py`. Each bench prints the number of MOS lines before and after.
 
 In the band deck at tt, band 8, 21 ns, on 2026-12-21, the merged netlist gave 406.968 MHz against 406.968 MHz from the netlist as extracted, with the last ph0 crossing 0.0005 ps apart, for 28.0 s of ngspice CPU against 93.9 s.
 
@@ -212,7 +217,22 @@ Every bench places the ring with the lane's load on every phase: 16 cml2cmos inp
 | start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 | tuning mirror | benches/ring_mirror.spice | none (the deck prints) | mirror_pole_mhz (least of the fast and slow -3 dB frequencies), and at vcp - vcn of -100, 0 and 100 mV the tail currents, the low-frequency gains in uA/V and the poles of each mirror |
 
-The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. On the extracted ring at tt the six poles (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV) lie between 51.6 MHz (fast mirror at -100 mV) and 58.2 MHz, and the tail current gain is 264 to 302 uA/V a stage (`signoff sim signoff/hawserclock.toml ring_mirror --corner tt`, commit ec44236, 2026-12-22, three operating points and 201 frequency points each, 9.0 CPU s with the load average 0.00 at its start and 0.15 at its end, timed by /usr/bin/time because the deck prints no CPU figure). This pole is the largest lag of the tuning path that can be removed. The other corners were not run with this deck.
+The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. The table gives the extracted ring with its 2:1 tuning mirrors at four corners (`signoff sim signoff/hawserclock.toml ring_mirror --corner C --out /tmp/hc/ring/ring_mirror_C`, commit ea4d3a7, 2026-12-22, three operating points and 201 frequency points each). The 8:1 rows come from the same deck on the extracted ring of commit 52b2578, run the same day in an export of that commit. The pole is the least of the six (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV), and the gain is the range of the six tail current gains a stage. The CPU time is the user time of the sign-off command, ngspice included, from /usr/bin/time, because the deck prints no CPU figure and runs no transient.
+
+| Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| least pole, 2:1 (MHz) | 190.9 | 145.2 | 166.4 | 238.1 |
+| where | slow, -100 mV | fast, -100 mV | fast, -100 mV | slow, -100 mV |
+| highest pole, 2:1 (MHz) | 209.9 | 159.5 | 204.8 | 282.1 |
+| least pole, 8:1 (MHz) | 51.6 | 39.7 | 46.9 | 61.2 |
+| tail current gain, 2:1 (uA/V) | 261.4 to 299.4 | 205.7 to 229.9 | 270.2 to 278.7 | 269.8 to 337.8 |
+| tail current gain, 8:1 (uA/V) | 263.5 to 301.9 | 207.2 to 231.4 | 272.3 to 281.2 | 271.8 to 340.8 |
+| fast and slow tail at 0 mV, 2:1 (uA) | 196.1, 815.1 | 164.2, 684.2 | 154.7, 653.2 | 245.2, 995.0 |
+| fast and slow tail at 0 mV, 8:1 (uA) | 195.5, 817.2 | 163.9, 686.1 | 154.3, 655.0 | 244.1, 997.5 |
+| CPU, 2:1 (s) | 8.5 | 7.7 | 8.3 | 7.8 |
+| load average, start and end | 4.49, 4.57 | 4.57, 4.60 | 4.60, 4.66 | 4.66, 4.64 |
+
+The 2:1 mirrors raise the least pole by 3.5 to 3.9 times at every corner, and the least pole over the corners is 145.2 MHz at ss_hot. The gain stays within 0.7 to 0.9 % of the 8:1 mirrors and every tail current at 0 mV within 0.5 %. The pole rises by less than the fourfold diode current, because the diode adds half a stage tail of gate capacitance to its node and the copies into it are four times as wide.
 
 The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
