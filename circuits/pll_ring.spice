@@ -13,17 +13,17 @@ xmfixs slow pref vdd vdd sg13_lv_pmos w=4u l=0.5u m=13  $ 325 ua, 13/16 on the s
 * control voltage to current
 * A tail under a pair biased at vdd/2 has no headroom at ss_cold, so each control input drives its own degenerated device. A replica of the opposite side removes the common mode, and the fast and slow references always add up to four times ibias.
 xmvp dp vcp sp vss sg13_lv_nmos w=2u l=1u m=4  $ l=1u against channel-length modulation, source at about 0.15 v
-xrvp sp vss vss rppd w=1u l=14u b=0  $ about 3.7 kohm, sets kvco near 200 mhz/v
+xrvp sp vss vss rppd w=1u l=13.7u b=0  $ about 3.6 kohm sets kvco, and l=13.7u holds it with the full-size replicas
 xmdp dp dp vdd vdd sg13_lv_pmos w=2u l=0.5u m=4  $ four units, l=0.5u like the copies
 xmvn dn vcn sn vss sg13_lv_nmos w=2u l=1u m=4
-xrvn sn vss vss rppd w=1u l=14u b=0
+xrvn sn vss vss rppd w=1u l=13.7u b=0
 xmdn dn dn vdd vdd sg13_lv_pmos w=2u l=0.5u m=4
 xmaddf fast dp vdd vdd sg13_lv_pmos w=2u l=0.5u m=4  $ full copy of xmdp, because the tails are only twice their diode
 xmadds slow dn vdd vdd sg13_lv_pmos w=2u l=0.5u m=4
 xmsubf fast vcn rf vss sg13_lv_nmos w=2u l=1u m=4  $ full-size replica of xmvn
-xrsubf rf vss vss rppd w=1u l=14u b=0  $ equal to xrvn
+xrsubf rf vss vss rppd w=1u l=13.7u b=0  $ equal to xrvn
 xmsubs slow vcp rs vss sg13_lv_nmos w=2u l=1u m=4
-xrsubs rs vss vss rppd w=1u l=14u b=0
+xrsubs rs vss vss rppd w=1u l=13.7u b=0
 xmfast fast fast vss vss sg13_lv_nmos w=2.5u l=0.5u m=12  $ half a fast tail for a pole near 200 mhz, in 2.5u fingers because 5u ones set 11 % less tail current
 xmslow slow slow vss vss sg13_lv_nmos w=2.5u l=0.5u m=52  $ half a slow tail
 

@@ -492,7 +492,7 @@ v 3 27.0 $rail_bank
 # degeneration resistors above the banks' rails, vss at the top
 set resistor_low [expr {$cap_y + 3.0}]
 set top_vss [expr {$resistor_low + 16.5}]
-foreach item {{xrvp 61.0 1 14 sp} {xrvn 62.9 1 14 sn} {xrsubf 64.8 1 14 rf} {xrsubs 69.5 1 14 rs}} {
+foreach item {{xrvp 61.0 1 13.7 sp} {xrvn 62.9 1 13.7 sn} {xrsubf 64.8 1 13.7 rf} {xrsubs 69.5 1 13.7 rs}} {
     lassign $item name x w l net
     set y [expr {$resistor_low + $l / 2.0 + 0.26}]
     place $name sg13g2::rppd $x $y w $w l $l bar 0 guard 0
