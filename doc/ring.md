@@ -86,7 +86,7 @@ The frequency is that of the slowest of the five cases, and the CPU time is the 
 
 ## Headroom
 
-The operating point of the ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS. The table holds the schematic with 2:1 tuning mirrors and both control inputs at 0.56 vdd, the pump's common mode (development run of 2026-12-22, one operating point in ngspice, commit ea4d3a7). The phase loads carry no DC current, so the operating point is that of the loaded ring.
+The operating point of the ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS. The table holds the schematic with 2:1 tuning mirrors and both control inputs at 0.56 vdd, the pump's common mode (development run of 2026-12-22, one operating point in ngspice, commit aa6d33a). The phase loads carry no DC current, so the operating point is that of the loaded ring.
 
 | Device | VDS (V) | VDSAT (V) | Margin (V) |
 |---|---|---|---|
@@ -95,16 +95,16 @@ The operating point of the ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is
 | slow pair (xms0a) | 0.538 | 0.128 | 0.410 |
 | fast pair (xmf0a) | 0.520 | 0.120 | 0.400 |
 | diodes (xmfast, xmslow) | 0.412 | 0.119 | 0.293 |
-| control device (xmvp) | 0.347 | 0.164 | 0.183 |
-| replica (xmsubf) | 0.266 | 0.166 | 0.101 |
+| control device (xmvp) | 0.347 | 0.165 | 0.182 |
+| replica (xmsubf) | 0.267 | 0.166 | 0.101 |
 | reference copy (xmfixf) | 0.728 | 0.225 | 0.503 |
-| control copy (xmaddf) | 0.728 | 0.206 | 0.522 |
+| control copy (xmaddf) | 0.728 | 0.207 | 0.521 |
 
 The replica has the least margin outside the tails. Its VDS and VDSAT are those of the 8:1 design within 1 mV in the same run, because the replica keeps its current density and its drain sits on the same diode voltage.
 
 ## Layout
 
-`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-22 on the circuit and layout of commit ea4d3a7, with the 2:1 tuning mirrors (`make layout`, then `signoff run signoff/ring.toml -j 1 --out /tmp/hc/ring/signoff1`, verdict pass), DRC found no violation, LVS matched 180 devices and 17 ports, the phase spacing row was met at four corners (worst 2.85 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 145 s of user time and 149 s of wall time, with the load average at 2.2 when it started and 6.3 when it ended.
+`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-22 on the circuit and layout of commit aa6d33a, with the 2:1 tuning mirrors (`make layout`, then `signoff run signoff/ring.toml -j 1 --out /tmp/hc/ring/signoff2`, verdict pass), DRC found no violation, LVS matched 180 devices and 17 ports, the phase spacing row was met at four corners (worst 2.85 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 125 s of user time and 127 s of wall time, with the load average at 3.0 when it started and 3.1 when it ended.
 
 ![pll_ring layout](plots/ring_layout.png)
 
@@ -141,7 +141,7 @@ The extraction of 2026-12-21 (`signoff extract signoff/ring.toml pll_ring`) give
 |---|---|---|---|---|---|---|---|---|
 | wiring (fF) | 86.9 | 87.8 | 88.2 | 88.5 | 89.0 | 89.1 | 89.3 | 89.1 |
 
-Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1906.0 fF of wiring (pll_ring.wiring_fF, sign-off run of 2026-12-22). The phase figures above come from the extraction of 2026-12-21, before the tuning mirrors were redrawn. The stages were not changed, and the extra wiring lies in the bias block.
+Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1905.8 fF of wiring (pll_ring.wiring_fF, sign-off run of 2026-12-22). The phase figures above come from the extraction of 2026-12-21, before the tuning mirrors were redrawn. The stages were not changed, and the extra wiring lies in the bias block.
 
 `ring_wire` adds 100 fF a phase for the route from the ring to the slicer clock converters. The phase ports sit on the right edge of the ring, and the tracks inside it, about 140 um a phase, are part of the extracted figures above. No part of `ring_wire` lies inside the ring, so it stays as it is in every deck.
 
@@ -177,16 +177,16 @@ The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at v
 | Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | band | 8 | 4 | 5 | 13 |
-| frequency (MHz) | 407.4 | 407.3 | 402.0 | 405.4 |
-| offset from 400 MHz (%) | 1.84 | 1.82 | 0.50 | 1.36 |
+| frequency (MHz) | 407.4 | 407.3 | 402.0 | 405.5 |
+| offset from 400 MHz (%) | 1.84 | 1.82 | 0.50 | 1.37 |
 | spacing error (ps) | 1.01 | 2.85 | 2.59 | 0.34 |
 | swing (V) | 0.475 | 0.440 | 0.423 | 0.523 |
-| ring current (mA) | 4.93 | 4.11 | 3.96 | 6.02 |
+| ring current (mA) | 4.93 | 4.11 | 3.96 | 6.03 |
 | cml2cmos duty, worst of three (%) | 50.83 | 50.68 | 49.49 | 51.31 |
-| ngspice CPU (s) | 29.0 | 27.9 | 27.9 | 29.7 |
-| CPU per simulated ns (s) | 0.73 | 0.70 | 0.70 | 0.74 |
+| ngspice CPU (s) | 24.0 | 24.8 | 25.1 | 26.5 |
+| CPU per simulated ns (s) | 0.60 | 0.62 | 0.63 | 0.66 |
 
-The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 663 wiring capacitors, and its 692 MOS lines reach ngspice as 103 after the fingers are merged. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine. Against the run of 2026-12-21 with 8:1 tuning mirrors, every frequency moved by 0.13 % or less and every spacing error by 0.06 ps or less. The ring current is 0.31 to 0.46 mA higher, because the references now carry four times ibias, and at tt the extra 0.38 mA is 0.46 mW. The energy row counts an eighth of the PLL for each bit of 0.8 Gb/s, so it grows by 0.07 pJ/bit.
+The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 663 wiring capacitors, and its 692 MOS lines reach ngspice as 103 after the fingers are merged. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine. Against the run of 2026-12-21 with 8:1 tuning mirrors, every frequency moved by 0.13 % or less and every spacing error by 0.06 ps or less. The ring current is 0.31 to 0.47 mA higher, because the references now carry four times ibias, and at tt the extra 0.38 mA is 0.46 mW. The energy row counts an eighth of the PLL for each bit of 0.8 Gb/s, so it grows by 0.07 pJ/bit.
 
 ### Simulating the extracted ring
 
@@ -217,22 +217,22 @@ Every bench places the ring with the lane's load on every phase: 16 cml2cmos inp
 | start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 | tuning mirror | benches/ring_mirror.spice | none (the deck prints) | mirror_pole_mhz (least of the fast and slow -3 dB frequencies), and at vcp - vcn of -100, 0 and 100 mV the tail currents, the low-frequency gains in uA/V and the poles of each mirror |
 
-The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. The table gives the extracted ring with its 2:1 tuning mirrors at four corners (`signoff sim signoff/hawserclock.toml ring_mirror --corner C --out /tmp/hc/ring/ring_mirror_C`, commit ea4d3a7, 2026-12-22, three operating points and 201 frequency points each). The 8:1 rows come from the same deck on the extracted ring of commit 52b2578, run the same day in an export of that commit. The pole is the least of the six (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV), and the gain is the range of the six tail current gains a stage. The CPU time is the user time of the sign-off command, ngspice included, from /usr/bin/time, because the deck prints no CPU figure and runs no transient.
+The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. The table gives the extracted ring with its 2:1 tuning mirrors at four corners (`signoff sim signoff/hawserclock.toml ring_mirror --corner C --out /tmp/hc/ring/ring_mirror_C`, commit aa6d33a, 2026-12-22, three operating points and 201 frequency points each). The 8:1 rows come from the same deck on the extracted ring of commit 52b2578, run the same day in an export of that commit. The pole is the least of the six (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV), and the gain is the range of the six tail current gains a stage. The CPU time is the user time of the sign-off command, ngspice included, from /usr/bin/time, because the deck prints no CPU figure and runs no transient.
 
 | Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| least pole, 2:1 (MHz) | 190.9 | 145.2 | 166.4 | 238.1 |
+| least pole, 2:1 (MHz) | 190.8 | 144.9 | 166.1 | 237.4 |
 | where | slow, -100 mV | fast, -100 mV | fast, -100 mV | slow, -100 mV |
-| highest pole, 2:1 (MHz) | 209.9 | 159.5 | 204.8 | 282.1 |
+| highest pole, 2:1 (MHz) | 210.2 | 159.7 | 205.2 | 280.5 |
 | least pole, 8:1 (MHz) | 51.6 | 39.7 | 46.9 | 61.2 |
-| tail current gain, 2:1 (uA/V) | 261.4 to 299.4 | 205.7 to 229.9 | 270.2 to 278.7 | 269.8 to 337.8 |
+| tail current gain, 2:1 (uA/V) | 266.0 to 304.4 | 209.1 to 233.4 | 274.6 to 283.5 | 274.7 to 343.9 |
 | tail current gain, 8:1 (uA/V) | 263.5 to 301.9 | 207.2 to 231.4 | 272.3 to 281.2 | 271.8 to 340.8 |
-| fast and slow tail at 0 mV, 2:1 (uA) | 196.1, 815.1 | 164.2, 684.2 | 154.7, 653.2 | 245.2, 995.0 |
+| fast and slow tail at 0 mV, 2:1 (uA) | 196.2, 815.1 | 164.2, 684.2 | 154.7, 653.2 | 245.3, 995.1 |
 | fast and slow tail at 0 mV, 8:1 (uA) | 195.5, 817.2 | 163.9, 686.1 | 154.3, 655.0 | 244.1, 997.5 |
-| CPU, 2:1 (s) | 8.5 | 7.7 | 8.3 | 7.8 |
-| load average, start and end | 4.49, 4.57 | 4.57, 4.60 | 4.60, 4.66 | 4.66, 4.64 |
+| CPU, 2:1 (s) | 8.7 | 7.8 | 8.0 | 7.5 |
+| load average, start and end | 2.64, 2.63 | 2.63, 2.66 | 2.66, 2.71 | 2.71, 2.75 |
 
-The 2:1 mirrors raise the least pole by 3.5 to 3.9 times at every corner, and the least pole over the corners is 145.2 MHz at ss_hot. The gain stays within 0.7 to 0.9 % of the 8:1 mirrors and every tail current at 0 mV within 0.5 %. The pole rises by less than the fourfold diode current, because the diode adds half a stage tail of gate capacitance to its node and the copies into it are four times as wide.
+The 2:1 mirrors raise the least pole by 3.5 to 3.9 times at every corner, and the least pole over the corners is 144.9 MHz at ss_hot. The gain is 0.8 to 1.1 % above that of the 8:1 mirrors and every tail current at 0 mV within 0.5 %. The degeneration resistors are 13.7 um long rather than 14 um, because with full-size replicas and 14 um the gain was 0.7 to 0.9 % below and Kvco at tt 1.6 % below (see Block benches). The pole rises by less than the fourfold diode current, because the diode adds half a stage tail of gate capacitance to its node and the copies into it are four times as wide.
 
 The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
