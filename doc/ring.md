@@ -104,7 +104,7 @@ The replica has the least margin outside the tails. Its VDS and VDSAT are those 
 
 ## Layout
 
-`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-22 on the circuit and layout of commit aa6d33a, with the 2:1 tuning mirrors (`make layout`, then `signoff run signoff/ring.toml -j 1 --out /tmp/hc/ring/signoff2`, verdict pass), DRC found no violation, LVS matched 180 devices and 17 ports, the phase spacing row was met at four corners (worst 2.85 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 125 s of user time and 127 s of wall time, with the load average at 3.0 when it started and 3.1 when it ended.
+`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-22 on commit e26e869, with the 2:1 tuning mirrors and the ring bench locked (`make layout`, then `signoff run signoff/ring.toml -j 2 --out /tmp/hc/main/ringso`, verdict pass), DRC found no violation, LVS matched, the phase spacing row was met at four corners with the ring locked (0.588 ps at ss_cold to 0.696 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The four locked runs took 135 to 158 CPU s each for 186 simulated ns (0.73 to 0.85 CPU s a simulated ns), with the load average between 5.2 and 6.9. The same sign-off run on commit aa6d33a, before the ring bench was locked, matched 180 devices and 17 ports in LVS and took 125 s of user time.
 
 ![pll_ring layout](plots/ring_layout.png)
 
