@@ -64,6 +64,10 @@ training:
 ring-mirror: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ring_mirror --corner $$corner || exit 1; done
 
+.PHONY: loop-gain
+loop-gain: setup layout
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loop_gain --corner $$corner || exit 1; done
+
 # ring band nearest 400 MHz at each corner, for the start-up bench
 BAND_tt := 8
 BAND_ss_hot := 4

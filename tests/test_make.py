@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # targets whose benches hold the drawn ring
 RING_TARGETS = ["lane", "lane-corners", "driver", "offset", "steering", "model", "model-corners", "blocks",
-                "block-corners", "budget", "signoff"]
+                "block-corners", "budget", "signoff", "loop-gain"]
 
 
 def tool(name):
