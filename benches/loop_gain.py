@@ -36,7 +36,7 @@ TUNE_VOLTS = (-0.1, 0.0, 0.1)
 TUNE_ENDS = (20.0, 40.0, 64.0)
 COUNT_NS = 8.0
 LAG_AFTER_NS = 8.0
-BAND_NS = 16.0
+BAND_NS = 20.0
 TARGET_MHZ = 400.0
 
 AC_POINTS = 20
@@ -242,8 +242,8 @@ def measure(bench):
     coarse_job = pool.submit(bench.detector_deck, "coarse", coarse, True)
 
     def band_ends():
-        low = bench.frequency(bench.ring_deck("band0", 0, 0.56 * bench.corner.vdd, BAND_NS), BAND_NS / 2, BAND_NS)
-        high = bench.frequency(bench.ring_deck("band15", 15, 0.56 * bench.corner.vdd, BAND_NS), BAND_NS / 2,
+        low = bench.frequency(bench.ring_deck("band0", 0, 0.56 * bench.corner.vdd, BAND_NS), BAND_NS / 4, BAND_NS)
+        high = bench.frequency(bench.ring_deck("band15", 15, 0.56 * bench.corner.vdd, BAND_NS), BAND_NS / 4,
                                BAND_NS)
         return low, high, bench.filter_impedance(), bench.mirror_pole()
 

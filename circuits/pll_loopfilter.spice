@@ -2,9 +2,9 @@
 .subckt pll_loopfilter vcp vcn hold vdd vss
 
 * zero, split across both sides
-xrzerop vcp zerop vss rppd w=2u l=6.7u b=0  $ 0.9 kohm a side, 1.8 kohm in all
-xrzeron vcn zeron vss rppd w=2u l=6.7u b=0
-xcint zerop zeron cap_cmim w=70u l=72u m=36  $ 272 pf, 181,000 um2, zero at 0.33 mhz so the slow tail of a step stays under 2 ps
+xrzerop vcp zerop vss rppd w=2u l=7.25u b=0  $ 0.97 kohm a side, 1.94 kohm in all, so the overshoot of a one-code step stays under 2 ps at ss_hot
+xrzeron vcn zeron vss rppd w=2u l=7.25u b=0
+xcint zerop zeron cap_cmim w=70u l=72u m=36  $ 272 pf, 181,000 um2, zero at 0.29 mhz so the slow tail of a step at ff_cold stays under 2 ps
 
 * ripple and common-mode capacitors
 xcripp vcp vss cap_cmim w=38u l=38u  $ 2.2 pf a side, 1.1 pf differential
