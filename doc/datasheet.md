@@ -163,7 +163,7 @@ Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fin
 | Part | Area (um2) | Source |
 |---|---|---|
 | pll_ring, drawn | 25,924 (217.9 um by 119.0 um) | extracted layout, `signoff run signoff/ring.toml` |
-| pll_loopfilter | 18,000 of MIM plates (22.7 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
+| pll_loopfilter | 184,000 of MIM plates (272 pF integrating, 2 x 2.2 pF ripple) | estimated from the drawn sizes of the schematic |
 | tx_replica compensation | 3,100 of MIM plate (4.7 pF) | estimated from the drawn size |
 | clk_receiver and four pll_xorpd coupling capacitors | 1,090 of MIM plates | estimated from the drawn sizes |
 | routed logic | 524,289 (core at 50% utilisation without ABC buffers, 16,880 cells) | routed core of the stock flow, flow bench of the clean-clone CI run of 2026-12-22 on commit 754775d (doc/logic.md, Flow) |
@@ -178,3 +178,4 @@ Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fin
 | bathtub at ss_cold | doc/plots/bathtub_ss_cold.png | link budget on a model run, estimate (doc/link-budget.md) |
 | training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 754775d |
 | ring layout | doc/plots/ring_layout.png | GDS of `make layout` |
+| jitter transfer at four corners | doc/plots/jitter_transfer.png | small-signal loop of the loop gain bench, extracted ring (doc/pll.md, Loop parameters) |
