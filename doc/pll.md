@@ -210,7 +210,7 @@ With the 1:8 tuning mirrors (pole 39.7 to 61.2 MHz) and the 1.8 kohm, 272 pF fil
 
 Development run (a) is the deck of benches/pll_detector.spice with code 0 and the ring phase stepped from 625 ps to 665 ps at 20 ns, with the pump current read through the 0 V source across the filter and averaged over the period that ends at each time. It was run on 2026-12-21 at tt on the schematics. Its fit of a 200 MHz pole and 1.7 ns (2.5 ns of lag in all) agrees with the 135 MHz pole and 2.5 to 2.9 ns of lag that the bench measures at tt.
 
-The closed loop on transistors is the steering bench. It was run once at ss_hot with this filter and ring (`signoff sim signoff/hawserclock.toml steering --corner ss_hot`, 2026-12-22, in the same copy, extracted ring). Its first pair stepped from code 0 to code 1 by 40.1 ps with 0.2% overshoot, and the lock phase last lay more than 2 ps from its final value 37.7 ns after the step (40.2 ns by the bench's rule of 2 ps over 20 ns), against 4.9% and 38.9 ns in the model. The run then stopped in pair 6-7 on a time step too small at its stop time of 200 ns, so it printed no overshoot, step or span figures. It cost 257 CPU s for 714 simulated ns (0.36 CPU s a simulated ns, load average not recorded by that bench), and the other corners and pairs were not run. The model's overshoot is the larger of the two because it takes the largest detector lag and the worst pairing of Kpd and Kvco.
+The closed loop on transistors is the steering bench. It was run once at ss_hot with this filter and ring (`signoff sim signoff/hawserclock.toml steering --corner ss_hot`, 2026-12-22, in the same copy, extracted ring). Its first pair stepped from code 0 to code 1 by 40.1 ps with 0.2% overshoot, and the lock phase last lay more than 2 ps from its final value 37.7 ns after the step (40.2 ns by the bench's rule of 2 ps over 20 ns), against 4.9% and 38.9 ns in the model. The run then stopped in pair 6-7 on a time step too small at its stop time of 200 ns, so it printed no overshoot, step or span figures. It cost 257 CPU s for 714 simulated ns (0.36 CPU s a simulated ns, load average not recorded by that bench), and the other corners and pairs were not run. The model takes the largest detector lag and the worst pairing of Kpd and Kvco, which accounts for part of its larger overshoot. The rest of the difference was not isolated.
 
 ## Starting the loop near lock
 
