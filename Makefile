@@ -72,6 +72,10 @@ ring-mirror: setup layout
 pll-supply: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) pll_supply --corner $$corner || exit 1; done
 
+.PHONY: loop-gain
+loop-gain: setup layout
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loop_gain --corner $$corner || exit 1; done
+
 # ring band nearest 400 MHz at each corner, for the start-up bench
 BAND_tt := 8
 BAND_ss_hot := 4
