@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 from hawserclock import codes  # noqa: E402
 from hawserclock.lane_netlist import NetlistError, subckt_ports  # noqa: E402
 from hawserclock.spice import BenchError, Corner, figure, level, run, wrap  # noqa: E402
-from hawserclock.steering import (SteeringError, lock_delays, segment_length, settled_phase,  # noqa: E402
-                                  start_offset, step_response, steering_figures, window_phase)
+from hawserclock.steering import (SteeringError, integrator_settle, lock_delays, phase_per_volt,  # noqa: E402
+                                  resistor_volts, segment_length, settled_phase, start_offset, step_response,
+                                  steering_figures, trace_mean, window_phase)
 from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 2500.0
@@ -25,7 +26,13 @@ NOMINAL = PERIOD / codes.STEER_CODES
 TARGET_MHZ = 400.0
 PAIRS = [(0, 1), (6, 7), (16, 17), (22, 23), (32, 33), (38, 39), (56, 57), (62, 63)]
 TOLERANCE = 2.0
-WINDOW = 20e3
+WINDOW = 10e3
+AGREE = 0.5
+RESISTOR_VOLTS = 1e-4
+LIMITS = {"window": WINDOW, "agree": AGREE, "volts": RESISTOR_VOLTS, "tolerance": TOLERANCE}
+# the fit of phase against resistor voltage starts after the ring's first jump and needs a real swing
+FIT_SKIP = 10e3
+FIT_RANGE = 1e-3
 EDGE = 50.0
 FILTER_NODES = ["vcp", "vcn", "xpll.xfilter.zerop", "xpll.xfilter.zeron"]
 LEAVES = ["term50", "pad_esd", "bias", "cml2cmos", "clk_receiver", "pll_xorpd", "pll_chargepump",
@@ -39,12 +46,16 @@ QUADRATURE = 3 * PERIOD / 4
 QUADRATURE_SHIFT = 10.0
 
 # segment lengths in ns
-CODE0_NS = 150.0
-STEP0_NS = 200.0
-FIRST_NS = 100.0
+RELEASE_NS = 70.0
+RELEASE_TRIES = 5
+CODE0_NS = 80.0
+# a step leaves the integrator a tail of about 0.2 mV, which takes some 260 ns to fall under 0.1 mV
+STEP0_NS = 340.0
+FIRST_NS = 80.0
 STEP_MARGIN = 1.15
 STEP_SHORTEST_NS = 100.0
-STEP_LONGEST_NS = 260.0
+STEP_LONGEST_NS = 450.0
+SWEEP_NS = 300.0
 RETRY_FIRST_NS = 60.0
 RETRY_STEP = 1.3
 WORKERS = 2
@@ -139,15 +150,17 @@ def control(stop, vectors, output):
 
 
 class Reading:
-    """One code's segment of a pair run: its phase once settled, or why it was not read."""
+    """One code's segment of a run: its phase once settled, or why it was not read."""
 
-    def __init__(self, times, delays, begin, end):
+    def __init__(self, times, delays, resistor, begin, end, slope):
         self.last, self.spread = window_phase(times, delays, end, WINDOW)
+        self.across = trace_mean(*resistor, end - WINDOW, end)
         try:
-            self.phase, self.settle = settled_phase(times, delays, begin, end, TOLERANCE, WINDOW)
+            self.phase, self.settle, _ = settled_phase(times, delays, *resistor, begin, end, slope, LIMITS)
+            self.integrator = integrator_settle(*resistor, begin, end, WINDOW, RESISTOR_VOLTS)
             self.failure = None
         except SteeringError as failure:
-            self.phase = self.settle = None
+            self.phase = self.settle = self.integrator = None
             self.failure = str(failure)
 
 
@@ -160,6 +173,7 @@ class Bench:
         self.cpu = 0.0
         self.runs = 0
         self.simulated = 0.0
+        self.points = 0
         self.pll = ROOT / "circuits" / "pll.spice"
         self.pll_ports = subckt_ports(self.pll.read_text(), "pll")
 
@@ -180,6 +194,8 @@ class Bench:
         traces = Traces(raw.time * 1e12, dict(zip(vectors, raw.values())))
         if traces.time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name}: transient ended at {traces.time[-1]:.6g} ps, not {stop:.6g} ps")
+        with self.lock:
+            self.points += traces.time.size
         return traces
 
     def free_ring(self, name, band, volts, common, stop_ns):
@@ -262,26 +278,44 @@ class Bench:
             volts = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         raise BenchError(f"no vcp - vcn within {TUNE_TOLERANCE:.1%} of 400 MHz after {TUNE_TRIES} runs")
 
-    def pair(self, first, second, start, hold, step_hold, name=None):
-        """One pair run from a start state: the first code for ``hold`` ns, then the second code."""
-        name = name or f"pair{first}_{second}"
-        switch = hold * 1e3
-        stop = switch + step_hold * 1e3
-        deck = supplies() + bias_lines() + CLOCK + band_lines(self.band) + steer_lines(first, second, switch)
+    def closed(self, name, steer, start, stop):
+        """The whole pll released from a start state, with the steer lines given."""
+        deck = supplies() + bias_lines() + CLOCK + band_lines(self.band) + steer
         deck += ["vhold hold 0 0", pll_instance(self.pll_ports)] + ring_loads()
         deck += [wrap(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))]
         deck += clamp_lines(start)
         vectors = ["v(crxp)", "v(crxn)", "v(load0)"] + [f"v(ph{k})" for k in range(8)]
         vectors += [f"v({node})" for node in FILTER_NODES]
         traces = self.run(name, deck, vectors, stop)
-
         reference = traces["v(crxp)"] - traces["v(crxn)"]
-        readings = {"traces": traces, "switch": switch, "hold": hold, "step_hold": step_hold}
-        for label, clock, threshold in (("slicer", traces["v(load0)"], self.vdd / 2),
-                                        ("ring", traces["v(ph0)"] - traces["v(ph4)"], 0.0)):
-            times, delays = lock_delays(traces.time, reference, clock, PERIOD, threshold)
-            readings[label] = [Reading(times, delays, begin, end) for begin, end in ((0.0, switch), (switch, stop))]
-            readings[label + "_trace"] = (times, delays)
+        clocks = {"slicer": lock_delays(traces.time, reference, traces["v(load0)"], PERIOD, self.vdd / 2),
+                  "ring": lock_delays(traces.time, reference, traces["v(ph0)"] - traces["v(ph4)"], PERIOD, 0.0)}
+        return traces, clocks, (traces.time, resistor_volts(traces, FILTER_NODES))
+
+    def release(self, start, name):
+        """Code 0 released from a start state, and the start that its last window gives the integrator."""
+        stop = RELEASE_NS * 1e3
+        traces, clocks, resistor = self.closed(name, steer_lines(0, 0, 0.0), start, stop)
+        across = trace_mean(*resistor, stop - WINDOW, stop)
+        phase, _ = window_phase(*clocks["ring"], stop, WINDOW)
+        edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
+        return across, traces, edges, phase, settled_levels(traces, stop - WINDOW, stop)
+
+    def pair(self, first, second, start, hold, step_hold, name=None, slope=None):
+        """One pair run from a start state: the first code for ``hold`` ns, then the second code.
+
+        Without a slope, the phase against resistor voltage is fitted on the second code.
+        """
+        name = name or f"pair{first}_{second}"
+        switch = hold * 1e3
+        stop = switch + step_hold * 1e3
+        traces, clocks, resistor = self.closed(name, steer_lines(first, second, switch), start, stop)
+        if slope is None:
+            slope = phase_per_volt(*clocks["slicer"], *resistor, switch + FIT_SKIP, stop, WINDOW, FIT_RANGE)
+        readings = {"traces": traces, "switch": switch, "hold": hold, "step_hold": step_hold, "slope": slope}
+        for label, trace in clocks.items():
+            readings[label] = [Reading(*trace, resistor, begin, end, slope) for begin, end in ((0.0, switch), (switch, stop))]
+            readings[label + "_trace"] = trace
         return readings
 
     @staticmethod
@@ -310,6 +344,16 @@ def filter_levels(volts, common):
     return dict(zip(FILTER_NODES, (common + volts / 2, common - volts / 2) * 2))
 
 
+def settled_levels(traces, begin, end):
+    """Filter levels whose integrator holds the mean of vcp - vcn over a window, so that no current flows in the zero resistor.
+
+    The mean of vcp - vcn is the capacitor's mean plus the mean across the zero resistor.
+    """
+    volts = trace_mean(traces.time, traces["v(vcp)"] - traces["v(vcn)"], begin, end)
+    common = trace_mean(traces.time, (traces["v(vcp)"] + traces["v(vcn)"]) / 2, begin, end)
+    return filter_levels(volts, common)
+
+
 class Job:
     """One pair run to make: its codes, its segment lengths in ns and its attempt."""
 
@@ -330,6 +374,7 @@ def report(job, readings, predicted):
     ring, slicer = readings["ring"], readings["slicer"]
     for code, reading in zip((job.first, job.second), slicer):
         figure(f"spread_{code}_ps", reading.spread)
+        figure(f"resistor_{code}_mv", reading.across * 1e3)
         if not reading.failure:
             figure(f"lock_phase_{code}_ps", np.mod(reading.phase, PERIOD))
             figure(f"settle_{code}_ns", reading.settle / 1e3)
@@ -340,20 +385,32 @@ def report(job, readings, predicted):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser.add_argument("--sweep", action="store_true", help="lock phase of all 64 codes from one closed-loop run")
+    parser.add_argument("--sweep-ns", type=float, default=SWEEP_NS, help="segment of each code in the sweep")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
+    load = os.getloadavg()[0]
     bench = Bench(folder, Corner(LEAVES))
     try:
-        return measure(bench)
+        return sweep(bench, arguments.sweep_ns) if arguments.sweep else measure(bench)
     finally:
         # the cost is printed on a failed run too
         figure("runs", bench.runs)
         figure("simulated_ns", bench.simulated)
+        figure("time_points", bench.points)
         figure("cpu_s", bench.cpu)
+        if bench.simulated > 0:
+            figure("cpu_per_ns", bench.cpu / bench.simulated)
+        figure("load_start", load)
+        figure("load_end", os.getloadavg()[0])
 
 
-def measure(bench):
-    # start state: band, held pump, ring tuned alone
+def locked_start(bench):
+    """Band, held pump, ring tuned alone, then code 0 released until its integrator starts at its lock.
+
+    Each released run gives the next one its ring phases at its last lock phase and its integrator at the
+    mean of vcp - vcn over its last window, until the mean across the zero resistor is under 0.1 mV.
+    """
     band, _ = bench.band_search()
     bench.band = band
     figure("band", band)
@@ -364,16 +421,31 @@ def measure(bench):
     volts, traces, edges = bench.tune(band, common, loaded)
     figure("vdiff_400_mv", volts * 1e3)
 
+    predicted = receiver + QUADRATURE + QUADRATURE_SHIFT
+    start = bench.start_state((traces, edges, pads), filter_levels(volts, common), predicted)
+    for attempt in range(1, RELEASE_TRIES + 1):
+        across, traces, edges, phase, levels = bench.release(start, f"release{attempt}")
+        figure(f"release{attempt}_resistor_mv", across * 1e3)
+        figure(f"release{attempt}_vdiff_mv", (levels["vcp"] - levels["vcn"]) * 1e3)
+        start = bench.start_state((traces, edges, pads), levels, phase)
+        if abs(across) < RESISTOR_VOLTS:
+            figure("release_runs", attempt)
+            return pads, phase, start
+    raise BenchError(f"the integrator of code 0 is still {across * 1e3:.3g} mV off across the zero resistor "
+                     f"after {RELEASE_TRIES} released runs, more than {RESISTOR_VOLTS * 1e3:g} mV")
+
+
+def measure(bench):
+    pads, predicted, start = locked_start(bench)
+
     def attach_offset(readings):
         times, delays = readings["ring_trace"]
         readings["start_offset"] = start_offset(times, delays, 0.0, readings["ring"][0].last, EARLY_SKIP,
                                                 EARLY_SPAN)
         return readings
 
-    # pair 0-1 from the quadrature estimate, with a long second code to measure the settle time
+    # pair 0-1 from the released code 0, with a long second code to measure the settle time
     first_pair = Job(0, 1, CODE0_NS, STEP0_NS)
-    predicted = receiver + QUADRATURE + QUADRATURE_SHIFT
-    start = bench.start_state((traces, edges, pads), filter_levels(volts, common), predicted)
     readings = attach_offset(bench.pair(0, 1, start, first_pair.hold, first_pair.step_hold))
     retries = 0
     missed = failures(first_pair, readings)
@@ -384,26 +456,31 @@ def measure(bench):
                          first_pair.step_hold * (RETRY_STEP if readings["slicer"][1].failure else 1.0), attempt=1)
         readings = attach_offset(bench.pair(0, 1, start, first_pair.hold, first_pair.step_hold, first_pair.name))
         retries += 1
+    slope = readings["slope"]
+    figure("phase_per_mv_ps", slope / 1e3)
     report(first_pair, readings, predicted)
     unsettled = failures(first_pair, readings)
     ring, slicer = readings["ring"], readings["slicer"]
     if ring[0].failure:
-        raise BenchError(f"code 0 did not lock from its quadrature estimate: {ring[0].failure}")
+        raise BenchError(f"code 0 did not lock from its released start: {ring[0].failure}")
     results = {(0, 1): readings}
 
-    # every other pair starts from code 0's locked ring, moved by the codes between
+    # every other pair starts from code 0's locked ring, moved by the codes between, with its integrator
     base = ring[0].phase
     traces, switch = readings["traces"], readings["switch"]
-    window = (traces.time >= switch - WINDOW) & (traces.time < switch)
-    levels = {node: float(np.mean(traces[f"v({node})"][window])) for node in FILTER_NODES}
+    levels = settled_levels(traces, switch - WINDOW, switch)
     edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
     orbit = (traces, edges[edges < switch], pads)
     figure("lock_vdiff_mv", (levels["vcp"] - levels["vcn"]) * 1e3)
     figure("lock_common_mv", (levels["vcp"] + levels["vcn"]) / 2 * 1e3)
 
     # the second code of pair 0-1 sets the step segment of the others
-    settle = slicer[1].settle if not slicer[1].failure else STEP0_NS * 1e3
-    step_ns = segment_length(settle, WINDOW, STEP_MARGIN, STEP_SHORTEST_NS * 1e3, STEP_LONGEST_NS * 1e3) / 1e3
+    if slicer[1].failure:
+        settle = STEP0_NS * 1e3
+    else:
+        settle = max(slicer[1].settle, slicer[1].integrator)
+        figure("integrator_settle_1_ns", slicer[1].integrator / 1e3)
+    step_ns = segment_length(settle, 2 * WINDOW, STEP_MARGIN, STEP_SHORTEST_NS * 1e3, STEP_LONGEST_NS * 1e3) / 1e3
     figure("step_segment_ns", step_ns)
 
     # later waves start where the settled first codes of the earlier ones would have wanted
@@ -419,7 +496,7 @@ def measure(bench):
                 start = bench.start_state(orbit, levels, predicted)
                 launched.append((job, predicted, correction,
                                  pool.submit(bench.pair, job.first, job.second, start, job.hold, job.step_hold,
-                                             job.name)))
+                                             job.name, slope)))
             for job, predicted, used, future in launched:
                 readings = attach_offset(future.result())
                 if not readings["ring"][0].failure:
@@ -456,15 +533,64 @@ def measure(bench):
         settles.append(slicer[1].settle)
     figure("retries", retries)
     if unsettled:
-        raise BenchError("lock phase not settled within "
-                         f"{TOLERANCE:g} ps over {WINDOW / 1e3:g} ns: " + "; ".join(unsettled))
+        raise BenchError("lock phase not settled (two 10 ns means within 0.5 ps, under 0.1 mV across the zero "
+                         "resistor): " + "; ".join(unsettled))
 
-    figure("largest_overshoot_pct", 100 * max(overshoots))
-    figure("latest_settle_ns", max(settles) / 1e3)
+    figure("overshoot_pct", 100 * max(overshoots))
+    figure("settle_ns", max(settles) / 1e3)
     result = steering_figures(pairs, PERIOD, NOMINAL)
     figure("span_ps", result["span"])
     figure("largest_step_ps", result["largest_step"])
     figure("least_step_ps", result["least_step"])
+    return 0
+
+
+def sweep_lines(segment):
+    """Steer lines that step through codes 0 to 63, each held for ``segment`` ps."""
+    levels = {}
+    for code in range(codes.STEER_CODES):
+        for name, bit in codes.steer_lines(code).items():
+            levels.setdefault(name, []).append(bit)
+    lines = []
+    for name, bits in levels.items():
+        points = [(0.0, bits[0])]
+        for code in range(1, len(bits)):
+            if bits[code] != bits[code - 1]:
+                at = code * segment
+                points += [(at, bits[code - 1]), (at + EDGE, bits[code])]
+        lines.append(wrap(f"v{name} {name} 0 pwl(" + " ".join(f"{time:.1f}p {level(bit)}" for time, bit in points)
+                          + ")"))
+    return lines
+
+
+def sweep(bench, segment_ns):
+    """Lock phase of every code from one run that steps through them all, each read by the settle rule."""
+    _, _, start = locked_start(bench)
+    segment = segment_ns * 1e3
+    stop = codes.STEER_CODES * segment
+    _, clocks, resistor = bench.closed("sweep", sweep_lines(segment), start, stop)
+    slope = phase_per_volt(*clocks["slicer"], *resistor, segment + FIT_SKIP, 2 * segment, WINDOW, FIT_RANGE)
+    figure("phase_per_mv_ps", slope / 1e3)
+    phases, unsettled = {}, []
+    for code in range(codes.STEER_CODES):
+        reading = Reading(*clocks["slicer"], resistor, code * segment, (code + 1) * segment, slope)
+        figure(f"resistor_{code}_mv", reading.across * 1e3)
+        if reading.failure:
+            unsettled.append(f"code {code}: {reading.failure}")
+            continue
+        phases[code] = reading.phase
+        figure(f"lock_phase_{code}_ps", reading.phase)
+        figure(f"settle_{code}_ns", reading.settle / 1e3)
+    steps = {code: phases[code] - phases[code + 1] for code in range(codes.STEER_CODES - 1)
+             if code in phases and code + 1 in phases}
+    for code, step in steps.items():
+        figure(f"step_{code}_{code + 1}_ps", step)
+    if steps:
+        errors = np.array(list(steps.values())) - NOMINAL
+        figure("largest_step_error_ps", float(errors[np.argmax(np.abs(errors))]))
+    figure("unsettled_codes", len(unsettled))
+    if unsettled:
+        raise BenchError("codes not settled in the sweep: " + "; ".join(unsettled))
     return 0
 
 

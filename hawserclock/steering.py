@@ -46,26 +46,98 @@ def window_phase(times, delays, stop, window, least=4):
     return mean, float(np.max(np.abs(delays[last] - mean)))
 
 
-def settled_phase(times, delays, start, stop, tolerance, window, least=4):
-    """Lock phase of one code held from start to stop, and the time it took to settle.
+def trace_mean(time, values, begin, end):
+    """Time-weighted mean of a sampled trace from ``begin`` to ``end``, the trace interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != values.shape:
+        raise SteeringError("time and values must be equal 1-d traces")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SteeringError("trace holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise SteeringError("time is not increasing")
+    slack = 1e-6 * max(abs(begin), abs(end))
+    if not (end > begin and begin >= time[0] - slack and end <= time[-1] + slack):
+        raise SteeringError(f"window {begin:g} to {end:g} is not inside the trace")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    levels = np.concatenate([[np.interp(begin, time, values)], values[inside], [np.interp(end, time, values)]])
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (end - begin))
 
-    Times and delays are in ps. The phase is the mean over the last ``window`` of the segment. It is
-    read only when every sample in that window lies within ``tolerance`` of it. The settle time is
-    measured from ``start`` to the first sample after which the phase stays within tolerance.
+
+def resistor_volts(traces, nodes):
+    """Differential voltage across the zero resistor, (vcp - zerop) + (zeron - vcn)."""
+    vcp, vcn, zerop, zeron = (np.asarray(traces[f"v({node})"], dtype=float) for node in nodes)
+    return (vcp - zerop) + (zeron - vcn)
+
+
+def phase_per_volt(times, delays, volt_times, volts, begin, end, window, least_range):
+    """Slope of the phase against the resistor voltage, from the means of the windows between begin and end.
+
+    In the slow part of a step the pump current, and with it the resistor voltage, follows the phase
+    error, so the fit gives the phase that a resistor voltage leaves to go.
     """
-    if not (tolerance > 0 and window > 0 and stop - window > start):
-        raise SteeringError("segment, window and tolerance must be positive and the window inside the segment")
-    final, spread = window_phase(times, delays, stop, window, least)
-    if spread > tolerance:
-        raise SteeringError(f"lock phase moves by {spread:.3g} ps in the last {window / 1e3:g} ns, "
-                            f"more than {tolerance:g} ps")
+    count = int(np.floor((end - begin) / window + 1e-9))
+    if count < 3:
+        raise SteeringError(f"fewer than three {window / 1e3:g} ns windows to fit the phase against the resistor")
+    stops = end - window * np.arange(count)[::-1]
+    phases = np.array([window_phase(times, delays, stop, window)[0] for stop in stops])
+    levels = np.array([trace_mean(volt_times, volts, stop - window, stop) for stop in stops])
+    if np.ptp(levels) < least_range:
+        raise SteeringError(f"the resistor voltage moves by {np.ptp(levels) * 1e3:.3g} mV, "
+                            f"too little to fit the phase against it")
+    slope = np.polyfit(levels, phases, 1)[0]
+    if not np.isfinite(slope):
+        raise SteeringError("phase against resistor voltage gives no slope")
+    return float(slope)
+
+
+def settled_phase(times, delays, volt_times, volts, start, stop, slope, limits):
+    """Lock phase of one code held from start to stop, the time it took to settle, and the resistor voltage.
+
+    Times and delays are in ps. ``limits`` holds window (ps), agree (ps), volts (V) and tolerance (ps).
+    The phase is settled when the means of the last two windows agree within ``agree`` and the mean
+    voltage across the zero resistor over the last window is under ``volts``. The phase read is the last
+    window's mean less ``slope`` times that voltage, which is where the integrator tail ends. The settle
+    time runs from ``start`` to the first sample after which the phase stays within ``tolerance`` of it.
+    """
+    window, agree, most, tolerance = (limits[key] for key in ("window", "agree", "volts", "tolerance"))
+    if not (tolerance > 0 and agree > 0 and most > 0 and window > 0 and stop - 2 * window > start):
+        raise SteeringError("segment, windows and limits must be positive and two windows inside the segment")
+    if not np.isfinite(slope):
+        raise SteeringError("phase against resistor voltage has no slope")
+    last, _ = window_phase(times, delays, stop, window)
+    before, _ = window_phase(times, delays, stop - window, window)
+    across = trace_mean(volt_times, volts, stop - window, stop)
+    if abs(last - before) > agree:
+        raise SteeringError(f"lock phase moves by {last - before:+.3g} ps between the last two "
+                            f"{window / 1e3:g} ns means, more than {agree:g} ps")
+    if abs(across) > most:
+        raise SteeringError(f"{across * 1e3:+.3g} mV across the zero resistor over the last {window / 1e3:g} ns, "
+                            f"more than {most * 1e3:g} mV, so the integrator has not settled")
+    final = last - slope * across
     times = np.asarray(times, dtype=float)
     delays = np.asarray(delays, dtype=float)
     inside = (times >= start) & (times < stop)
     segment_times = times[inside]
     outside = np.nonzero(np.abs(delays[inside] - final) > tolerance)[0]
+    if outside.size and outside[-1] + 1 >= segment_times.size:
+        raise SteeringError(f"the last edge lies more than {tolerance:g} ps from the phase read")
     settled = segment_times[0] if outside.size == 0 else segment_times[outside[-1] + 1]
-    return final, float(settled - start)
+    return final, float(settled - start), across
+
+
+def integrator_settle(volt_times, volts, start, stop, window, most):
+    """Time from ``start`` to the end of the first window after which every window mean is under ``most``."""
+    count = int(np.floor((stop - start) / window + 1e-9))
+    if count < 1:
+        raise SteeringError("segment shorter than one window")
+    stops = stop - window * np.arange(count)[::-1]
+    levels = np.array([abs(trace_mean(volt_times, volts, end - window, end)) for end in stops])
+    over = np.nonzero(levels > most)[0]
+    if over.size and over[-1] == count - 1:
+        raise SteeringError("the resistor voltage is not under its limit at the end of the segment")
+    return float((stops[over[-1]] if over.size else stops[0] - window) - start)
 
 
 def code_advances(pairs, period, nominal):

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hawserclock.steering import (SteeringError, code_advances, lock_delays, segment_length, settled_phase,
-                                  start_offset, step_response, steering_figures)
+from hawserclock.steering import (SteeringError, code_advances, integrator_settle, lock_delays, phase_per_volt,
+                                  resistor_volts, segment_length, settled_phase, start_offset, step_response,
+                                  steering_figures, trace_mean)
+from hawserclock import codes
 from hawserclock.wave import Traces
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "steering.py"
@@ -27,6 +29,11 @@ def waveforms(delay_of, stop, step=2.0):
     return time, reference, clock
 
 
+# phase per volt across the zero resistor, 7.66 ps a mV as at tt
+SLOPE = 7.66e3
+LIMITS = {"window": 10e3, "agree": 0.5, "volts": 1e-4, "tolerance": 2.0}
+
+
 def settling(first, second, switch, tau):
     def delay(time):
         time = np.asarray(time)
@@ -43,12 +50,30 @@ def test_delay_of_a_steady_clock():
     assert np.allclose(delays, 700.0, atol=0.2)
 
 
+def resistor(delay_of, final, stop, slope=SLOPE, step=20.0):
+    """Resistor voltage that the phase still to go implies, sampled unevenly as ngspice does."""
+    time = np.unique(np.concatenate([np.arange(0.0, stop, step), np.arange(0.0, stop, 7.0), [stop]]))
+    return time, (delay_of(time) - final) / slope
+
+
+def read(delay_of, final, start, stop, slope=SLOPE, volts=None):
+    time, reference, clock = waveforms(delay_of, stop)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    resistor_time, resistor_volts = resistor(delay_of, final, stop, slope)
+    if volts is not None:
+        resistor_volts = volts(resistor_time)
+    return settled_phase(times, delays, resistor_time, resistor_volts, start, stop, slope, LIMITS)
+
+
 def test_step_reads_forward_when_the_clock_moves_earlier():
     switch = 60e3
-    time, reference, clock = waveforms(settling(1000.0, 1000.0 - 39.0, switch, 8e3), 140e3)
+    delay = settling(1000.0, 1000.0 - 39.0, switch, 8e3)
+    time, reference, clock = waveforms(delay, 140e3)
     times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
-    first, _ = settled_phase(times, delays, 0.0, switch, 2.0, 20e3)
-    second, _ = settled_phase(times, delays, switch, 140e3, 2.0, 20e3)
+    before = resistor(delay, 1000.0, 140e3)
+    after = resistor(delay, 961.0, 140e3)
+    first, _, _ = settled_phase(times, delays, *before, 0.0, switch, SLOPE, LIMITS)
+    second, _, _ = settled_phase(times, delays, *after, switch, 140e3, SLOPE, LIMITS)
     assert first - second == pytest.approx(39.0, abs=0.3)
 
 
@@ -62,46 +87,167 @@ def test_delay_is_unwrapped_through_a_period():
 
 def test_settle_time_of_an_exponential():
     switch, tau = 50e3, 10e3
-    time, reference, clock = waveforms(settling(1000.0, 961.0, switch, tau), 150e3)
-    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
-    final, settle = settled_phase(times, delays, switch, 150e3, 2.0, 20e3)
+    final, settle, across = read(settling(1000.0, 961.0, switch, tau), 961.0, switch, 150e3)
     assert final == pytest.approx(961.0, abs=0.2)
     assert settle == pytest.approx(tau * np.log(39.0 / 2.0), abs=PERIOD)
+    assert abs(across) < 1e-6
+
+
+def test_settled_trace_is_read():
+    final, settle, across = read(lambda t: 1200.0 + 0.3 * np.sin(2 * np.pi * t / 7e3), 1200.0, 0.0, 100e3,
+                                 volts=lambda t: 2e-5 * np.sin(2 * np.pi * t / PERIOD))
+    assert final == pytest.approx(1200.0, abs=0.2)
+    assert settle < 2 * PERIOD
+
+
+def test_short_tail_left_at_the_window_is_rejected():
+    # 12 ps still to go with 54 ns, as code 0 read at ss_cold over its last 40 ns
+    delay = lambda t: 1000.0 + 12.0 * np.exp(-(t - 110e3) / 54e3)
+    with pytest.raises(SteeringError, match="moves by"):
+        read(delay, 1000.0, 0.0, 150e3)
+
+
+def test_slow_integrator_tail_is_rejected():
+    # 30 ps with 650 ns: the last two means differ by under 0.5 ps
+    delay = lambda t: 1000.0 + 30.0 * np.exp(-t / 650e3)
+    with pytest.raises(SteeringError, match="zero resistor"):
+        read(delay, 1000.0, 0.0, 150e3)
+
+
+def test_integrator_started_half_a_millivolt_off_is_rejected():
+    delay = lambda t: 1000.0 + 0.5e-3 * SLOPE * np.exp(-t / 490e3)
+    with pytest.raises(SteeringError, match=r"\+0\.\d+ mV across the zero resistor"):
+        read(delay, 1000.0, 0.0, 100e3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_read_is_where_the_resistor_voltage_says_the_tail_ends(sign):
+    # 0.08 mV left: under the limit, and 0.6 ps still to go in either direction
+    delay = lambda t: 1000.0 + sign * 0.08e-3 * SLOPE + 0 * t
+    final, _, across = read(delay, 1000.0, 0.0, 100e3, volts=lambda t: sign * 0.08e-3 + 0 * t)
+    assert across == pytest.approx(sign * 0.08e-3, rel=1e-6)
+    assert final == pytest.approx(1000.0, abs=0.05)
 
 
 def test_drifting_phase_is_not_read():
-    time, reference, clock = waveforms(lambda t: 900.0 - 0.3e-3 * t, 100e3)
-    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
     with pytest.raises(SteeringError, match="moves"):
-        settled_phase(times, delays, 0.0, 100e3, 2.0, 20e3)
+        read(lambda t: 900.0 - 0.3e-3 * t, 870.0, 0.0, 100e3, volts=lambda t: 0 * t)
 
 
 def test_unsettled_message_names_the_movement_in_ps():
-    time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 9e3), 100e3)
-    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
-    with pytest.raises(SteeringError, match=r"moves by 3\.\d* ps in the last 20 ns, more than 2 ps"):
-        settled_phase(times, delays, 0.0, 100e3, 2.0, 20e3)
-
-
-def test_ringing_phase_is_not_read():
-    time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 9e3), 100e3)
-    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
-    with pytest.raises(SteeringError, match="moves"):
-        settled_phase(times, delays, 0.0, 100e3, 2.0, 20e3)
+    with pytest.raises(SteeringError, match=r"moves by [+-]\d\.\d* ps between the last two 10 ns means, more than 0\.5 ps"):
+        read(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 27e3), 900.0, 0.0, 100e3, volts=lambda t: 0 * t)
 
 
 def test_segment_still_settling_at_its_end_is_not_read():
     switch = 60e3
-    time, reference, clock = waveforms(settling(1000.0, 961.0, switch, 15e3), 100e3)
-    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
     with pytest.raises(SteeringError):
-        settled_phase(times, delays, switch, 100e3, 2.0, 20e3)
+        read(settling(1000.0, 961.0, switch, 15e3), 961.0, switch, 100e3)
 
 
 def test_window_without_edges_fails():
     times = np.arange(0.0, 30e3, PERIOD)
+    time = np.linspace(0.0, 60e3, 100)
     with pytest.raises(SteeringError, match="fewer"):
-        settled_phase(times, np.full(times.size, 800.0), 0.0, 60e3, 2.0, 20e3)
+        settled_phase(times, np.full(times.size, 800.0), time, 0 * time, 0.0, 60e3, SLOPE, LIMITS)
+
+
+@pytest.mark.parametrize("volts", [
+    np.full(100, np.nan),
+    np.zeros(99),
+])
+def test_garbled_resistor_trace_fails(volts):
+    times = np.arange(1250.0, 60e3, PERIOD)
+    time = np.linspace(0.0, 60e3, 100)
+    with pytest.raises(SteeringError):
+        settled_phase(times, np.full(times.size, 800.0), time, volts, 0.0, 60e3, SLOPE, LIMITS)
+
+
+def test_resistor_trace_that_ends_early_fails():
+    times = np.arange(1250.0, 60e3, PERIOD)
+    time = np.linspace(0.0, 45e3, 100)
+    with pytest.raises(SteeringError, match="not inside"):
+        settled_phase(times, np.full(times.size, 800.0), time, 0 * time, 0.0, 60e3, SLOPE, LIMITS)
+
+
+def test_missing_slope_fails():
+    with pytest.raises(SteeringError, match="slope"):
+        read(lambda t: 900.0 + 0 * t, 900.0, 0.0, 100e3, slope=float("nan"))
+
+
+# resistor voltage and the fit against it
+
+def test_trace_mean_weights_by_time():
+    # unevenly sampled ramp: a plain mean of the samples would read 0.75
+    time = np.concatenate([np.linspace(0.0, 1.0, 1001), [2.0]])
+    assert trace_mean(time, time, 0.0, 2.0) == pytest.approx(1.0, abs=1e-6)
+    assert trace_mean(time, time, 0.25, 0.75) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("time, values, begin, end", [
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.inf, 1.0]), 0.0, 2.0),
+    (np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.0, 1.0),
+    (np.array([0.0, 1.0, 2.0]), np.zeros(2), 0.0, 1.0),
+    (np.array([0.0, 1.0, 2.0]), np.zeros(3), 1.0, 1.0),
+    (np.array([0.0, 1.0, 2.0]), np.zeros(3), -1.0, 1.0),
+])
+def test_garbled_trace_mean_fails(time, values, begin, end):
+    with pytest.raises(SteeringError):
+        trace_mean(time, values, begin, end)
+
+
+def test_resistor_voltage_adds_both_halves():
+    traces = {"v(vcp)": np.array([0.75]), "v(vcn)": np.array([0.65]),
+              "v(zerop)": np.array([0.749]), "v(zeron)": np.array([0.6505])}
+    volts = resistor_volts(traces, ["vcp", "vcn", "zerop", "zeron"])
+    assert volts[0] == pytest.approx(1.5e-3)
+    # the other way round the current, and the voltage, change sign
+    swapped = resistor_volts(traces, ["vcn", "vcp", "zeron", "zerop"])
+    assert swapped[0] == pytest.approx(-1.5e-3)
+
+
+def test_missing_filter_node_fails():
+    with pytest.raises(KeyError):
+        resistor_volts({"v(vcp)": np.zeros(3)}, ["vcp", "vcn", "zerop", "zeron"])
+
+
+@pytest.mark.parametrize("slope", [SLOPE, -SLOPE, 2 * SLOPE])
+def test_phase_per_volt_of_a_step_tail(slope):
+    delay = settling(1000.0, 961.0, 0.0, 30e3)
+    time, reference, clock = waveforms(delay, 150e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    fitted = phase_per_volt(times, delays, *resistor(delay, 961.0, 150e3, slope), 10e3, 150e3, 10e3, 1e-3)
+    assert fitted == pytest.approx(slope, rel=0.02)
+
+
+def test_phase_per_volt_needs_a_swing():
+    delay = lambda t: 900.0 + 0 * t
+    time, reference, clock = waveforms(delay, 100e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    with pytest.raises(SteeringError, match="too little"):
+        phase_per_volt(times, delays, *resistor(delay, 900.0, 100e3), 10e3, 100e3, 10e3, 1e-3)
+
+
+def test_phase_per_volt_needs_three_windows():
+    delay = settling(1000.0, 961.0, 0.0, 30e3)
+    time, reference, clock = waveforms(delay, 40e3)
+    times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
+    with pytest.raises(SteeringError, match="three"):
+        phase_per_volt(times, delays, *resistor(delay, 961.0, 40e3), 20e3, 40e3, 10e3, 1e-3)
+
+
+def test_integrator_settle_time_of_a_tail():
+    # 0.4 mV falling with 100 ns is under 0.1 mV after 138.6 ns, so from the end of the window after that
+    time = np.linspace(0.0, 300e3, 30001)
+    volts = 0.4e-3 * np.exp(-time / 100e3)
+    assert integrator_settle(time, volts, 0.0, 300e3, 10e3, 1e-4) == pytest.approx(140e3)
+    assert integrator_settle(time, -volts, 0.0, 300e3, 10e3, 1e-4) == pytest.approx(140e3)
+
+
+def test_integrator_not_settled_at_the_end_fails():
+    time = np.linspace(0.0, 100e3, 1001)
+    with pytest.raises(SteeringError):
+        integrator_settle(time, 0.4e-3 * np.exp(-time / 100e3), 0.0, 100e3, 10e3, 1e-4)
 
 
 # start offset and segment length
@@ -345,13 +491,39 @@ def test_pll_port_without_a_net_fails():
 
 
 def test_unsettled_pair_names_the_code_and_its_movement():
-    time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 9e3), 100e3)
+    time, reference, clock = waveforms(lambda t: 900.0 + 3.0 * np.sin(2 * np.pi * t / 27e3), 100e3)
     times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
-    readings = {"slicer": [bench.Reading(times, delays, 0.0, 50e3), bench.Reading(times, delays, 50e3, 100e3)]}
+    resistor = (np.linspace(0.0, 100e3, 501), np.zeros(501))
+    readings = {"slicer": [bench.Reading(times, delays, resistor, 0.0, 50e3, SLOPE),
+                           bench.Reading(times, delays, resistor, 50e3, 100e3, SLOPE)]}
     missed = bench.failures(bench.Job(6, 7, 50.0, 50.0), readings)
     assert len(missed) == 2
     assert missed[0].startswith("code 6 of pair 6-7 (50 + 50 ns): lock phase moves by")
-    assert re.search(r"code 7 .* moves by \d\.\d+ ps in the last 20 ns", missed[1])
+    assert re.search(r"code 7 .* moves by [+-]\d\.\d+ ps between the last two 10 ns means", missed[1])
+
+
+def test_settled_levels_put_the_integrator_at_the_mean_control_voltage():
+    time = np.linspace(0.0, 10e3, 1001)
+    traces = Traces(time, {"v(vcp)": 0.70 + 0.01 * np.sin(2 * np.pi * time / PERIOD) + 0 * time,
+                           "v(vcn)": 0.62 + 0 * time})
+    levels = bench.settled_levels(traces, 0.0, 10e3)
+    assert levels["xpll.xfilter.zerop"] - levels["xpll.xfilter.zeron"] == pytest.approx(0.08, abs=1e-5)
+    assert levels["vcp"] == levels["xpll.xfilter.zerop"]
+    assert (levels["vcp"] + levels["vcn"]) / 2 == pytest.approx(0.66, abs=1e-5)
+
+
+def test_sweep_lines_step_through_every_code():
+    segment = 300e3
+    lines = "\n".join(bench.sweep_lines(segment)).replace("\n+ ", " ").splitlines()
+    assert len(lines) == 36
+    for line in lines:
+        name = line.split()[1]
+        words = re.search(r"pwl\((.*)\)", line).group(1).split()
+        times = np.array([float(word.rstrip("p")) for word in words[::2]])
+        levels = np.array([1 if word == "{vdd}" else 0 for word in words[1::2]])
+        for code in (0, 1, 7, 8, 31, 40, 63):
+            held = levels[np.searchsorted(times, (code + 0.5) * segment) - 1]
+            assert held == codes.steer_lines(code)[name], (name, code)
 
 
 def test_clamp_pulls_vcp_and_vcn_to_their_start_until_released():
@@ -364,7 +536,7 @@ def test_clamp_pulls_vcp_and_vcn_to_their_start_until_released():
 
 def test_cost_is_printed_when_the_bench_stops(monkeypatch, tmp_path, capsys):
     class Stopped:
-        runs, simulated, cpu = 3, 120.0, 95.5
+        runs, simulated, cpu, points = 3, 120.0, 95.5, 6000
 
         def __init__(self, folder, corner):
             pass
@@ -382,6 +554,9 @@ def test_cost_is_printed_when_the_bench_stops(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "runs = 3\n" in printed
     assert "cpu_s = 95.5\n" in printed
+    assert "time_points = 6000\n" in printed
+    assert "cpu_per_ns = 0.795833\n" in printed
+    assert "load_start = " in printed and "load_end = " in printed
 
 
 def test_deck_stop_keeps_fractional_picoseconds():
