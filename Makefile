@@ -33,6 +33,16 @@ offset: setup layout
 steering: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) steering --corner $$corner || exit 1; done
 
+# outside CI: five mismatch seeds at tt, and all 64 codes from one closed-loop sweep
+.PHONY: steering-mismatch steering-sweep
+STEERING_RUN ?= build/steering
+steering-mismatch: setup layout
+	$(SIGNOFF) sim $(CONFIG) steering --corner tt --samples 5 --out $(STEERING_RUN)/mismatch
+
+steering-sweep: setup layout
+	$(SIGNOFF) sim $(CONFIG) steering_sweep --corner tt --out $(STEERING_RUN)/sweep
+	$(PYTHON) scripts/plot_steering.py $(STEERING_RUN)/sweep/spec/steering_sweep/tt doc/plots/steering_dnl.png
+
 pll-detector: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) pll_detector --corner $$corner || exit 1; done
 

@@ -19,6 +19,7 @@ from hawserclock import spice  # noqa: E402
 from hawserclock.lane_netlist import (  # noqa: E402
     NetlistError, driving_devices, instances, sampling_clocks, subckt_body, subckt_ports)
 from hawserclock.spice import BenchError, failed, figure, level, pwl, wrap  # noqa: E402
+from hawserclock.steering import SteeringError, resistor_volts, trace_mean  # noqa: E402
 from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
 UI = 1250e-12
@@ -56,6 +57,10 @@ RECEIVED_DELAYS = ("clock_driver_delay_ps", "clock_line_delay_ps", "clock_receiv
 RING_CENTRE = 0.44
 # the settling run must end closer to lock than the lane's own 5 ps rule, so that the lane settles at once
 SETTLED = 3e-12
+# the integrator starts again from each settling run until the mean across the zero resistor over the
+# last four periods is under 0.1 mV, because its tail of some 490 ns would otherwise move the lane's lock
+RESISTOR_VOLTS = 1e-4
+RESISTOR_WINDOW = 4 * 2 * 1250e-12
 RING_HALF_SWING = 0.24
 ROWS = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "height_error_pct",
         "width_error_pct")
@@ -322,7 +327,8 @@ class Lane:
         """Clock path at the trained codes from the trained loop voltage, with the ring started at its predicted phase.
 
         A continuation starts instead from the node voltages that the run before it ended with. Returns
-        the lock settle time and phase, the start error and every node voltage at the end.
+        the lock settle time and phase, the start error, every node voltage at the end, and the means of
+        the voltage across the zero resistor and of vcp - vcn over the last window.
         """
         probes = [("ck", "v(ck)")] + [(f"ph{k}", f"v(ph{k})") for k in range(8)]
         probes += [(node, f"v({path})") for node, path in self.loop_filter_nodes().items()]
@@ -345,6 +351,15 @@ class Lane:
         if not path.is_file():
             raise BenchError(f"{name}: ngspice wrote no node voltages")
         voltages = analysis.node_voltages(path.read_text())
+        nodes = list(self.loop_filter_nodes())
+        if nodes != ["vcp", "vcn", "zerop", "zeron"]:
+            raise BenchError("the loop filter has no zerop and zeron to judge its integrator by")
+        try:
+            across = trace_mean(traces.time, resistor_volts({f"v({node})": traces[node] for node in nodes}, nodes),
+                                stop - RESISTOR_WINDOW, stop)
+            volts = trace_mean(traces.time, traces["vcp"] - traces["vcn"], stop - RESISTOR_WINDOW, stop)
+        except SteeringError as failure:
+            raise BenchError(f"{name}: {failure}") from None
         reference = crossings(traces.time, traces["ck"], self.vdd / 2, "rise")
         ring = crossings(traces.time, traces["ph0"] - traces["ph4"], 0.0, "rise")
         try:
@@ -355,23 +370,39 @@ class Lane:
             settled, phase = analysis.lock_settle(reference, ring, PERIOD, SETTLED)
         except WaveError:
             settled, phase = None, None
-        return settled, phase, offset, voltages
+        return settled, phase, offset, self.integrator_reset(voltages, volts), across
+
+    def integrator_reset(self, voltages, volts):
+        """End voltages with the integrating capacitor at the mean of vcp - vcn, as the next start."""
+        paths = [path.lower() for path in self.loop_filter_nodes().values()]
+        try:
+            return analysis.integrator_start(voltages, paths, volts)
+        except WaveError as failure:
+            raise BenchError(f"integrator start: {failure}") from None
 
     def settling(self, stop, more, extensions):
         """The settling run with its figures, and the lane's start state from its end.
 
-        A loop that has not settled within 5 ps by the end of the run, as at ss_hot, where the trained loop
-        voltage is furthest from the transistors', goes on for up to ``extensions`` runs of ``more``.
+        A loop that has not settled within 3 ps by the end of the run, as at ss_hot, where the trained loop
+        voltage is furthest from the transistors', or whose integrator is still 0.1 mV or more off across the
+        zero resistor, goes on for up to ``extensions`` runs of ``more``, each with its integrator started at
+        the mean of vcp - vcn over the last window of the run before. A run that still leaves the integrator
+        off stops the bench.
         """
-        settled, phase, offset, voltages = self.settle(stop)
+        settled, phase, offset, voltages, across = self.settle(stop)
+        figure("clock_resistor_1_mv", across * 1e3)
         elapsed, runs = 0.0, 1
         for extension in range(extensions):
-            if settled is not None:
+            if settled is not None and abs(across) < RESISTOR_VOLTS:
                 break
             elapsed += stop if extension == 0 else more
             runs += 1
-            settled, phase, _, voltages = self.settle(more, f"settle{extension + 1}", voltages)
+            settled, phase, _, voltages, across = self.settle(more, f"settle{extension + 1}", voltages)
+            figure(f"clock_resistor_{runs}_mv", across * 1e3)
         figure("clock_settle_runs", runs)
+        if abs(across) >= RESISTOR_VOLTS:
+            raise BenchError(f"the clock path's integrator is still {across * 1e3:.3g} mV off across the zero "
+                             f"resistor after {runs} settling runs, not under {RESISTOR_VOLTS * 1e3:g} mV")
         if settled is not None:
             settled += elapsed
         figure("clock_predicted_phase_ps", (self.predicted_crossing() - BENCH_CLOCK_DELAY) % PERIOD * 1e12)
@@ -616,7 +647,7 @@ def main():
                         help="clock-path settling run, rounded up to whole clock periods")
     parser.add_argument("--extend-run-ns", type=float, default=60.0,
                         help="each further settling run, while the loop has not settled")
-    parser.add_argument("--extensions", type=int, default=2, help="further settling runs at most")
+    parser.add_argument("--extensions", type=int, default=4, help="further settling runs at most")
     # The first bit reaches the pins about 9 ns into the lane. With 25 ns the lane at ss_cold compared
     # only 63 words in one CI run, because its lock settled late, so two words more are allowed.
     parser.add_argument("--allowance-ns", type=float, default=35.0,

@@ -49,13 +49,14 @@ QUADRATURE_SHIFT = 10.0
 RELEASE_NS = 70.0
 RELEASE_TRIES = 5
 CODE0_NS = 80.0
-# a step leaves the integrator a tail of about 0.2 mV, which takes some 260 ns to fall under 0.1 mV
-STEP0_NS = 340.0
+# a one-code step leaves the integrator a tail of about 0.2 mV that falls with some 480 ns, so the
+# second code needs about 500 ns to come under 0.1 mV across the zero resistor
+STEP0_NS = 620.0
 FIRST_NS = 80.0
 STEP_MARGIN = 1.15
 STEP_SHORTEST_NS = 100.0
-STEP_LONGEST_NS = 450.0
-SWEEP_NS = 300.0
+STEP_LONGEST_NS = 760.0
+SWEEP_NS = 600.0
 RETRY_FIRST_NS = 60.0
 RETRY_STEP = 1.3
 WORKERS = 2

@@ -241,3 +241,20 @@ def start_error(reference, ring, period):
     """Lock phase at the first ring edge less the final one, unwrapped, so a slipped cycle shows in full."""
     _, phase = phase_trace(reference, ring, period)
     return float(phase[0] - phase[-1])
+
+
+def integrator_start(voltages, nodes, volts):
+    """Node voltages with the integrating capacitor of the loop filter at ``volts``, about its own common mode.
+
+    ``nodes`` names the filter's vcp, vcn, zerop and zeron as the voltages key them.
+    """
+    missing = [node for node in nodes if node not in voltages]
+    if missing:
+        raise WaveError("no voltage for " + " ".join(missing))
+    if not np.isfinite(volts):
+        raise WaveError("integrator voltage is not finite")
+    common = (voltages[nodes[2]] + voltages[nodes[3]]) / 2
+    state = dict(voltages)
+    state[nodes[2]] = common + volts / 2
+    state[nodes[3]] = common - volts / 2
+    return state

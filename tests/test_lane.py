@@ -362,3 +362,25 @@ def test_start_error_counts_a_slipped_cycle():
     # the ring drifts a whole period and 200 ps late before it settles
     delay = 300e-12 + (period + 200e-12) * (1 - np.exp(-reference / 40e-9))
     assert lane.start_error(reference, reference + delay, period) == pytest.approx(-(period + 200e-12), rel=1e-3)
+
+
+def test_integrator_start_sets_the_capacitor_about_its_common_mode():
+    nodes = ["vcp", "vcn", "xpll.xfilter.zerop", "xpll.xfilter.zeron"]
+    voltages = {"vcp": 0.75, "vcn": 0.66, "xpll.xfilter.zerop": 0.74, "xpll.xfilter.zeron": 0.67, "ph0": 0.9}
+    state = lane.integrator_start(voltages, nodes, 0.0805)
+    assert state["xpll.xfilter.zerop"] - state["xpll.xfilter.zeron"] == pytest.approx(0.0805)
+    assert state["xpll.xfilter.zerop"] + state["xpll.xfilter.zeron"] == pytest.approx(1.41)
+    assert state["vcp"] == 0.75 and state["ph0"] == 0.9
+    assert voltages["xpll.xfilter.zerop"] == 0.74
+    # a negative voltage puts zeron above zerop
+    state = lane.integrator_start(voltages, nodes, -0.02)
+    assert state["xpll.xfilter.zeron"] - state["xpll.xfilter.zerop"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("voltages, volts", [
+    ({"vcp": 0.75, "vcn": 0.66, "xpll.xfilter.zerop": 0.74}, 0.08),
+    ({"vcp": 0.75, "vcn": 0.66, "xpll.xfilter.zerop": 0.74, "xpll.xfilter.zeron": 0.67}, float("nan")),
+])
+def test_garbled_integrator_start_fails(voltages, volts):
+    with pytest.raises(WaveError):
+        lane.integrator_start(voltages, ["vcp", "vcn", "xpll.xfilter.zerop", "xpll.xfilter.zeron"], volts)

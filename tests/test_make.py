@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # targets whose benches hold the drawn ring
-RING_TARGETS = ["lane", "lane-corners", "driver", "offset", "steering", "model", "model-corners", "blocks",
-                "block-corners", "budget", "signoff"]
+RING_TARGETS = ["lane", "lane-corners", "driver", "offset", "steering", "steering-mismatch", "steering-sweep", "model",
+                "model-corners", "blocks", "block-corners", "budget", "signoff"]
 
 
 def tool(name):
