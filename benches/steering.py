@@ -56,7 +56,8 @@ FIRST_NS = 80.0
 STEP_MARGIN = 1.15
 STEP_SHORTEST_NS = 100.0
 STEP_LONGEST_NS = 760.0
-SWEEP_NS = 600.0
+# every step of the sweep adds a tail of the same sign, and 700 ns leave the sum near 0.06 mV at each reading
+SWEEP_NS = 700.0
 RETRY_FIRST_NS = 60.0
 RETRY_STEP = 1.3
 WORKERS = 2
@@ -293,14 +294,28 @@ class Bench:
                   "ring": lock_delays(traces.time, reference, traces["v(ph0)"] - traces["v(ph4)"], PERIOD, 0.0)}
         return traces, clocks, (traces.time, resistor_volts(traces, FILTER_NODES))
 
-    def release(self, start, name):
-        """Code 0 released from a start state, and the start that its last window gives the integrator."""
+    def release(self, start, name, code=0):
+        """One code released from a start state, and the start that its last window gives the integrator."""
         stop = RELEASE_NS * 1e3
-        traces, clocks, resistor = self.closed(name, steer_lines(0, 0, 0.0), start, stop)
+        traces, clocks, resistor = self.closed(name, steer_lines(code, code, 0.0), start, stop)
         across = trace_mean(*resistor, stop - WINDOW, stop)
         phase, _ = window_phase(*clocks["ring"], stop, WINDOW)
+        offset = start_offset(*clocks["ring"], 0.0, phase, EARLY_SKIP, EARLY_SPAN)
         edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
-        return across, traces, edges, phase, settled_levels(traces, stop - WINDOW, stop)
+        return across, traces, edges, phase, settled_levels(traces, stop - WINDOW, stop), offset
+
+    def released_pair(self, job, start, pads, slope):
+        """A pair whose first code is released once on its own, and which starts from that run's end.
+
+        A start a few ps from lock leaves the integrator about 0.1 mV off once the loop has pulled the phase
+        in, and that tail outlasts the first code's segment, so the pair starts from the released run's
+        phase with its integrator at the mean of vcp - vcn.
+        """
+        across, traces, edges, phase, levels, offset = self.release(start, f"{job.name}_release", job.first)
+        readings = self.pair(job.first, job.second, self.start_state((traces, edges, pads), levels, phase),
+                             job.hold, job.step_hold, job.name, slope)
+        readings.update(release_offset=offset, release_resistor=across, release_phase=phase)
+        return readings
 
     def pair(self, first, second, start, hold, step_hold, name=None, slope=None):
         """One pair run from a start state: the first code for ``hold`` ns, then the second code.
@@ -425,7 +440,7 @@ def locked_start(bench):
     predicted = receiver + QUADRATURE + QUADRATURE_SHIFT
     start = bench.start_state((traces, edges, pads), filter_levels(volts, common), predicted)
     for attempt in range(1, RELEASE_TRIES + 1):
-        across, traces, edges, phase, levels = bench.release(start, f"release{attempt}")
+        across, traces, edges, phase, levels, _ = bench.release(start, f"release{attempt}")
         figure(f"release{attempt}_resistor_mv", across * 1e3)
         figure(f"release{attempt}_vdiff_mv", (levels["vcp"] - levels["vcn"]) * 1e3)
         start = bench.start_state((traces, edges, pads), levels, phase)
@@ -496,12 +511,13 @@ def measure(bench):
                 predicted = base - NOMINAL * job.first + correction
                 start = bench.start_state(orbit, levels, predicted)
                 launched.append((job, predicted, correction,
-                                 pool.submit(bench.pair, job.first, job.second, start, job.hold, job.step_hold,
-                                             job.name, slope)))
+                                 pool.submit(bench.released_pair, job, start, pads, slope)))
             for job, predicted, used, future in launched:
                 readings = attach_offset(future.result())
-                if not readings["ring"][0].failure:
-                    corrections.append(used - readings["start_offset"])
+                if job.attempt == 0:
+                    corrections.append(used - readings["release_offset"])
+                    figure(f"release_error_{job.first}_ps", readings["release_offset"])
+                    figure(f"release_resistor_{job.first}_mv", readings["release_resistor"] * 1e3)
                 missed = failures(job, readings)
                 if missed and job.attempt == 0:
                     # one more run of the pair, with the unsettled segment longer

@@ -30,7 +30,24 @@ def lock_delays(time, reference, clock, period, clock_level=0.0):
     gaps = np.diff(edges)
     if np.any(np.abs(gaps - period) > 0.1 * period):
         raise SteeringError("reference edges are not one period apart")
-    return phase_trace(edges, crossings(time, clock, clock_level, "rise"), period)
+    return phase_trace(periodic_edges(edges, period), crossings(time, clock, clock_level, "rise"), period)
+
+
+def periodic_edges(edges, period, most=2.0):
+    """Reference edges exactly one period apart, at their mean offset.
+
+    The forwarded clock comes from an ideal source, so its pad crossings are periodic, while linear
+    interpolation between 20 ps time steps moves each one by some 0.25 ps rms. An edge further than
+    ``most`` from the fit means the reference is not the periodic clock, and fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    counts = np.round((edges - edges[0]) / period)
+    offset = float(np.mean(edges - counts * period))
+    fitted = offset + counts * period
+    if np.max(np.abs(edges - fitted)) > most:
+        raise SteeringError(f"reference edges lie up to {np.max(np.abs(edges - fitted)):.3g} ps from a fixed "
+                            f"period of {period:g} ps")
+    return fitted
 
 
 def window_phase(times, delays, stop, window, least=4):

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hawserclock.steering import (SteeringError, code_advances, integrator_settle, lock_delays, phase_per_volt,
-                                  resistor_volts, segment_length, settled_phase, start_offset, step_response,
-                                  steering_figures, trace_mean)
+from hawserclock.steering import (SteeringError, code_advances, integrator_settle, lock_delays, periodic_edges,
+                                  phase_per_volt, resistor_volts, segment_length, settled_phase, start_offset,
+                                  step_response, steering_figures, trace_mean)
 from hawserclock import codes
 from hawserclock.wave import Traces
 
@@ -75,6 +75,20 @@ def test_step_reads_forward_when_the_clock_moves_earlier():
     first, _, _ = settled_phase(times, delays, *before, 0.0, switch, SLOPE, LIMITS)
     second, _, _ = settled_phase(times, delays, *after, switch, 140e3, SLOPE, LIMITS)
     assert first - second == pytest.approx(39.0, abs=0.3)
+
+
+def test_reference_edges_are_taken_one_period_apart():
+    edges = np.arange(0.0, 50e3, PERIOD) + 300.0
+    moved = edges + np.where(np.arange(edges.size) % 3 == 0, 0.4, -0.2)
+    fitted = periodic_edges(moved, PERIOD)
+    assert np.allclose(np.diff(fitted), PERIOD)
+    assert fitted[0] == pytest.approx(300.0 + np.mean(moved - edges), abs=1e-9)
+
+
+def test_reference_at_another_period_fails():
+    edges = np.arange(0.0, 100e3, 2510.0)
+    with pytest.raises(SteeringError, match="fixed period"):
+        periodic_edges(edges, PERIOD)
 
 
 def test_delay_is_unwrapped_through_a_period():

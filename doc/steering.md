@@ -12,12 +12,13 @@ Pair 0-1 runs first, alone, because code 0's lock is the start of every other pa
 
 | Segment | Length (ns) |
 |---|---|
-| code 0 | 150 |
-| code 1 | 200 |
-| first code of every other pair | 100 |
-| second code of every other pair | 1.15 times the settle time of code 1, plus 20, within 100 to 260 |
+| each released run of code 0 | 70 |
+| code 0 | 80 |
+| code 1 | 620 |
+| first code of every other pair | 80 |
+| second code of every other pair | 1.15 times the later of code 1's settle time and integrator settle time, plus 20, within 100 to 760 |
 
-The second code sets the cost, because the loop overshoots a one-code step by 59% to 72% and needs 125 ns at tt and 163 ns at ss_hot to settle within 2 ps. Code 1 is given 200 ns so that its settle time can be read at every corner, and the other pairs take their second segment from it with 15% margin for the spread between pairs. The first code of a pair starts within a few ps of its lock, but still moves by 2 to 3 ps for some 60 ns after the loop is let go (see Start state), so it is given 100 ns.
+The second code sets the cost. With the loop filter at 1.8 kohm and 272 pF a one-code step settles within 2 ps in about 65 ns at tt, but it leaves the integrating capacitor with a tail of about 0.2 mV across the zero resistor, which falls with a time constant near 480 ns and comes under 0.1 mV only some 460 ns after the step. Code 1 is given 620 ns so that this can be read at every corner, and the other pairs take their second segment from it with 15% margin. The first code of a pair starts within a few ps of its lock with its integrator already at the lock level, so 80 ns hold the clamp, the loop's answer to the start error and the two reading windows.
 
 A pair in which either code does not settle is run once more, with its first segment 60 ns longer or its second segment 1.3 times longer, and only the second run is reported. The figure `retries` counts these runs.
 
@@ -28,16 +29,25 @@ Each pair starts from its own predicted state, computed in the same bench run. B
 1. Band. The ring with its loads runs alone for 16 ns at vcp = vcn = vdd/2, first in bands 0 and 15, then in the band that a linear period model predicts and its neighbours, until the band nearest 400 MHz is found.
 2. Held loop. The whole deck runs 24 ns at that band and code 0 with hold high. Its second half gives the pump's common mode, the phase of the pad crossings, the receiver delay and the ring frequency with the detectors on its phases.
 3. Control voltage. The ring alone runs 20 ns with vcp and vcn held by bench sources at the pump's common mode, first at vcp = vcn and then in secant steps on vcp - vcn. The detectors slow the ring, so the target is 400 MHz scaled by the ratio of the ring-alone frequency to the held frequency at vcp = vcn. The search stops within 0.2% of that target.
-4. Pair 0-1. Code 0 is placed 10 ps after the point where ph0 is a quarter period before the receiver output (the quadrature point of detector 0). Code 0 locks about 110 ps after that point, but a ring state taken from the ring-alone run starts about 100 ps later than placed, because the detectors change the shape of the loaded ring's waveforms. The ring phases are taken from the last control-voltage run and the filter is set to the tuned voltage. When code 0 does not settle, the pair is run once more with 60 ns more of code 0, and the bench stops if code 0 still does not settle.
-5. Other pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps, plus a correction. The ring phases are set by `.ic` from the locked ring of code 0 in pair 0-1 at the point whose next ph0 crossing falls at that delay after the pads, and vcp, vcn and the filter's zero nodes to their means over the last 20 ns of code 0.
+4. Released code 0. The whole loop runs 70 ns at code 0 from the ring phases of the last control-voltage run, placed 10 ps after the point where ph0 is a quarter period before the receiver output, with the filter at the tuned voltage. Code 0 locks about 110 ps after that point, but a ring state taken from the ring-alone run starts about 100 ps later than placed, because the detectors change the shape of the loaded ring's waveforms. Each further released run starts from the one before it: its ring phases come from that run's orbit, placed at its lock phase over the last 10 ns, and its filter from the mean of vcp - vcn and of the common mode over the same 10 ns. The integrating capacitor thereby starts at its own mean plus the mean voltage across the zero resistor, and no current flows in the resistor at the start. The runs stop once the mean across the zero resistor over the last 10 ns of a run is under 0.1 mV, and pair 0-1 starts from the state that run gives. After five released runs without that, the bench stops with a message, and no row is met.
+5. Other pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps, plus a correction. The ring phases are set by `.ic` from the locked ring of code 0 in pair 0-1 at the point whose next ph0 crossing falls at that delay after the pads. The filter takes the settled code 0's levels in the same way as a released run, from the means of vcp - vcn and of the common mode over the last 10 ns of code 0, with the capacitor at the mean of vcp - vcn.
 
-Every pair run holds vcp and vcn at their start levels through 0.1 S for its first 10 ns, then lets the loop go within 0.5 ns. The detector outputs start from the operating point of one instant of the cycle, and without the clamp they pumped about 7 mV into the filter before reaching their cycle mean, which the loop took most of a 90 ns segment to ring out (see the failure notes).
+Every run of the whole loop holds vcp and vcn at their start levels through 0.1 S for its first 10 ns, then lets the loop go within 0.5 ns. The detector outputs start from the operating point of one instant of the cycle, and without the clamp they pumped about 7 mV into the filter before reaching their cycle mean (see the failure notes).
 
 The start error of a pair is the mean ring phase of the edges 2 to 8 ns into the run, while the filter is still clamped, less the phase at which its first code settled. The first wave starts with no correction. Every later wave adds the mean of (correction used less start error) over the first codes already settled, which is the placement that would have started them at their settled phase.
 
 ## Settling rule
 
-A phase is read only when it has settled within 2 ps over 20 ns. Every clock edge in the last 20 ns of a segment must lie within 2 ps of the mean of those edges, and that mean is the lock phase of the code. A segment that does not meet this gives no figure. When it still does not after its pair has been run once more, the bench names the code, the segment lengths and the movement in ps, and exits non-zero. The settle time of a code is the time from the start of its segment to the first edge after which the phase stays within 2 ps of its final value. The overshoot of a step is the furthest the phase passes its final value after the step, as a fraction of the step.
+A code's phase is read only when both its phase and its integrator have settled:
+
+- the means of the lock phase over the last two 10 ns windows of the segment agree within 0.5 ps, and
+- the mean voltage across the zero resistor over the last 10 ns is under 0.1 mV.
+
+The voltage across the zero resistor is (vcp - zerop) + (zeron - vcn), with zerop and zeron the capacitor plates inside the filter instance. Its mean is taken over the samples weighted by time, because ngspice steps unevenly. At lock no mean current flows into the capacitor, so this mean is zero. During the slow tail of the loop it is proportional to the phase still to go, about 7.7 ps a mV at tt by the detector gain of the PLL document, and the two-means rule alone would pass a tail of 30 ps falling with 650 ns or a start 0.5 mV off.
+
+The phase read is the mean over the last 10 ns less the slope times the mean across the resistor, which is the phase that the measured resistor voltage predicts once the tail has gone. The slope of phase against resistor voltage is fitted on the second code of pair 0-1, over its 10 ns means from 10 ns after the step to its end, and used for every pair of the run (figure `phase_per_mv_ps`). The fit is refused when the resistor means move by less than 1 mV. Under 0.1 mV the correction is below 0.8 ps.
+
+A segment that does not meet the rule gives no figure. When it still does not after its pair has been run once more, the bench names the code, the segment lengths and the phase movement or the resistor voltage, and exits non-zero. The settle time of a code is the time from the start of its segment to the first edge after which the phase stays within 2 ps of the phase read. The integrator settle time is the time to the end of the first 10 ns window after which every window's mean across the resistor is under 0.1 mV. The overshoot of a step is the furthest the phase passes the phase read after the step, as a fraction of the step.
 
 Between pairs the lock phases come from separate runs. They are unwrapped to the turn nearest the nominal travel, while the step inside a pair is taken from one continuous trace.
 
@@ -48,21 +58,31 @@ Between pairs the lock phases come from separate runs. They are unwrapped to the
 | span_ps | forward lock phase travelled from code 0 to code 63, unwrapped |
 | largest_step_ps | largest forward step of the eight pairs |
 | least_step_ps | smallest forward step of the eight pairs, negative for a backward step |
+| overshoot_pct | largest overshoot of the eight steps (row steering_overshoot, at most 10%) |
+| settle_ns | latest settle time of a second code, within 2 ps of the phase read |
 | step_A_B_ps | forward step of each pair |
 | lock_phase_C_ps, settle_C_ns | lock phase of each code modulo 2500 ps, and its settle time |
-| spread_C_ps | largest distance of an edge from the mean in the last 20 ns of each code |
-| overshoot_B_pct, largest_overshoot_pct | overshoot of each step, and the largest of them |
-| latest_settle_ns | longest settle time of a second code |
+| resistor_C_mv | mean voltage across the zero resistor over the last 10 ns of each code |
+| spread_C_ps | largest distance of an edge from the mean in the last 10 ns of each code |
+| overshoot_B_pct | overshoot of each step |
+| phase_per_mv_ps | fitted slope of lock phase against the resistor voltage |
+| releaseN_resistor_mv, releaseN_vdiff_mv, release_runs | mean across the zero resistor and mean vcp - vcn over the last 10 ns of each released run of code 0, and their number |
+| integrator_settle_1_ns | integrator settle time of code 1 |
 | start_error_A_ps | ring phase 2 to 8 ns into the run less the settled phase of the first code A |
-| prediction_error_A_ps | settled ring phase of the first code A less its predicted phase (correction included) |
+| prediction_error_A_ps | ring phase over the last 10 ns of the first code A less its predicted phase (correction included) |
 | correction_A_ps | correction added to the predicted phase of the first code A |
 | segments_A_B_ns, step_segment_ns | both segment lengths of a pair added up, and the second segment of the pairs after 0-1 |
 | retries | pairs run a second time because a code did not settle |
 | band, common_mv, receiver_delay_ps, held_mhz, vdiff_400_mv | start-state search |
 | lock_vdiff_mv, lock_common_mv | vcp - vcn and the common mode at the lock of code 0 |
-| runs, simulated_ns, cpu_s | ngspice runs, simulated time and CPU time summed |
+| runs, simulated_ns, time_points, cpu_s, cpu_per_ns | ngspice runs, simulated time, time points written and CPU time summed, and CPU seconds a simulated ns |
+| load_start, load_end | one-minute load average of the machine when the bench started and ended |
 
-The measurement is in hawserclock/steering.py, tested in tests/test_steering.py with synthetic traces of known steps and overshoot.
+The measurement is in hawserclock/steering.py, tested in tests/test_steering.py with synthetic traces of known steps, tails and overshoot.
+
+## Mismatch and sweep
+
+Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5`, five fixed seeds. That switches on the kit's mismatch on every device of the deck, which includes every weighted unit of the four detectors and the pump's inputs, not only the units of one code. `make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 700 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, and the tails add up. With 700 ns a code and a time constant of 480 ns the sum is about 0.26 mV after each step and 0.06 mV when each code is read. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 44.8 us in one ngspice run.
 
 ## Results
 
