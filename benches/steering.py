@@ -60,7 +60,8 @@ STEP_LONGEST_NS = 760.0
 SWEEP_NS = 700.0
 RETRY_FIRST_NS = 60.0
 RETRY_STEP = 1.3
-WORKERS = 2
+# pairs run side by side; one a corner lets two corners share two cores
+WORKERS = int(os.environ.get("STEERING_WORKERS", "2"))
 
 # without a clamp the filter took a kick of some 7 mV in the first 5 ns, most likely from the detector
 # outputs, which start at the operating point of one instant of the cycle, and the loop was still
@@ -417,6 +418,7 @@ def main():
         figure("cpu_s", bench.cpu)
         if bench.simulated > 0:
             figure("cpu_per_ns", bench.cpu / bench.simulated)
+        figure("workers", WORKERS)
         figure("load_start", load)
         figure("load_end", os.getloadavg()[0])
 
