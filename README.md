@@ -140,7 +140,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (ngspic
 | `make lane` | installs the Python packages, draws the ring into `build/layout/` and runs the transistor lane at the typical corner |
 | `make test` | installs the Python packages and runs every test: measurement code, logic unit benches and lint, training code unit tests, model self-check (pytest) |
 
-Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make flow` (the logic through the stock OpenROAD flow), `make layout` (the ring's GDS from layout/pll_ring.tcl, which every target that simulates the ring builds first), `make budget CORNER=ss_cold` (the link budget on a model run), `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run of the lane's configuration) and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), checks for ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the flow, builds the training code, runs `make test`, draws the ring (`make layout`) and then runs `signoff run` on each configuration in `signoff/`.
+Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make steering-mismatch` (five mismatch seeds at tt), `make steering-sweep` (all 64 codes in one closed-loop run at tt, with the plot doc/plots/steering_dnl.png), `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make flow` (the logic through the stock OpenROAD flow), `make layout` (the ring's GDS from layout/pll_ring.tcl, which every target that simulates the ring builds first), `make budget CORNER=ss_cold` (the link budget on a model run), `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run of the lane's configuration) and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), checks for ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the flow, builds the training code, runs `make test`, draws the ring (`make layout`) and then runs `signoff run` on each configuration in `signoff/`.
 
 The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 
@@ -158,7 +158,7 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | logic and channel | 10 in all |
 | flow | 60, measured at 51.9 in the CI run named under Results (16,796 synthesised cells, 91 unique instances, 7 detailed-route iterations, 15.7 minutes of wall time on 4 cores, load average 9.7 at its start and 2.7 at its end) |
 
-In the run named under Results the whole of CI took 32 minutes of wall time and the benches 180.8 CPU minutes, and only the steering bench was over its share (608 to 747 CPU s a corner for 1930 to 2122 simulated ns), which is listed in `signoff/pending` with the attempts made. The CPU time of the same benches was two to five times higher in the CI run on commit 59d9f49 on a more heavily loaded machine, so a bench's cost is judged by its counts as well. The flow bench is listed first in the sign-off configuration, but `signoff` started it 12 minutes into the run, and it was the last bench to end. Detailed route takes 87% of its CPU time (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`) are not run by CI, and their figures are recorded in the document of each block.
+In the run named under Results the whole of CI took 32 minutes of wall time and the benches 180.8 CPU minutes, and only the steering bench was over its share (608 to 747 CPU s a corner for 1930 to 2122 simulated ns), which is listed in `signoff/pending` with the attempts made. The CPU time of the same benches was two to five times higher in the CI run on commit 59d9f49 on a more heavily loaded machine, so a bench's cost is judged by its counts as well. The flow bench is listed first in the sign-off configuration, but `signoff` started it 12 minutes into the run, and it was the last bench to end. Detailed route takes 87% of its CPU time (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`, `make steering-mismatch`, `make steering-sweep`) are not run by CI, and their figures are recorded in the document of each block.
 
 ## Documents
 

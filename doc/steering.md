@@ -15,10 +15,11 @@ Pair 0-1 runs first, alone, because code 0's lock is the start of every other pa
 | each released run of code 0 | 70 |
 | code 0 | 80 |
 | code 1 | 620 |
+| released run of the first code of every other pair | 70 |
 | first code of every other pair | 80 |
 | second code of every other pair | 1.15 times the later of code 1's settle time and integrator settle time, plus 20, within 100 to 760 |
 
-The second code sets the cost. With the loop filter at 1.8 kohm and 272 pF a one-code step settles within 2 ps in about 65 ns at tt, but it leaves the integrating capacitor with a tail of about 0.2 mV across the zero resistor, which falls with a time constant near 480 ns and comes under 0.1 mV only some 460 ns after the step. Code 1 is given 620 ns so that this can be read at every corner, and the other pairs take their second segment from it with 15% margin. The first code of a pair starts within a few ps of its lock with its integrator already at the lock level, so 80 ns hold the clamp, the loop's answer to the start error and the two reading windows.
+The second code sets the cost. With the loop filter at 1.8 kohm and 272 pF a one-code step settles within 2 ps in about 65 ns at tt, but it leaves the integrating capacitor with a tail of about 0.2 mV across the zero resistor, which falls with a time constant near 480 ns and comes under 0.1 mV only some 460 ns after the step. Code 1 is given 620 ns so that this can be read at every corner, and the other pairs take their second segment from it with 15% margin. The first code of a pair starts from its own released run, within about a ps of its lock and with its integrator at the lock level, so 80 ns hold the clamp, the loop's answer to the start error and the two reading windows.
 
 A pair in which either code does not settle is run once more, with its first segment 60 ns longer or its second segment 1.3 times longer, and only the second run is reported. The figure `retries` counts these runs.
 
@@ -30,11 +31,11 @@ Each pair starts from its own predicted state, computed in the same bench run. B
 2. Held loop. The whole deck runs 24 ns at that band and code 0 with hold high. Its second half gives the pump's common mode, the phase of the pad crossings, the receiver delay and the ring frequency with the detectors on its phases.
 3. Control voltage. The ring alone runs 20 ns with vcp and vcn held by bench sources at the pump's common mode, first at vcp = vcn and then in secant steps on vcp - vcn. The detectors slow the ring, so the target is 400 MHz scaled by the ratio of the ring-alone frequency to the held frequency at vcp = vcn. The search stops within 0.2% of that target.
 4. Released code 0. The whole loop runs 70 ns at code 0 from the ring phases of the last control-voltage run, placed 10 ps after the point where ph0 is a quarter period before the receiver output, with the filter at the tuned voltage. Code 0 locks about 110 ps after that point, but a ring state taken from the ring-alone run starts about 100 ps later than placed, because the detectors change the shape of the loaded ring's waveforms. Each further released run starts from the one before it: its ring phases come from that run's orbit, placed at its lock phase over the last 10 ns, and its filter from the mean of vcp - vcn and of the common mode over the same 10 ns. The integrating capacitor thereby starts at its own mean plus the mean voltage across the zero resistor, and no current flows in the resistor at the start. The runs stop once the mean across the zero resistor over the last 10 ns of a run is under 0.1 mV, and pair 0-1 starts from the state that run gives. After five released runs without that, the bench stops with a message, and no row is met.
-5. Other pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps, plus a correction. The ring phases are set by `.ic` from the locked ring of code 0 in pair 0-1 at the point whose next ph0 crossing falls at that delay after the pads. The filter takes the settled code 0's levels in the same way as a released run, from the means of vcp - vcn and of the common mode over the last 10 ns of code 0, with the capacitor at the mean of vcp - vcn.
+5. Other pairs. The first code c of a pair is predicted at the lock phase of code 0 less c times 39.06 ps, plus a correction. The ring phases are set by `.ic` from the locked ring of code 0 in pair 0-1 at the point whose next ph0 crossing falls at that delay after the pads. The filter takes the settled code 0's levels in the same way as a released run, from the means of vcp - vcn and of the common mode over the last 10 ns of code 0, with the capacitor at the mean of vcp - vcn. Code c is released once from this state for 70 ns, and the pair starts from that run's end in the same way as pair 0-1. The steps between codes differ from 39.06 ps by up to about 5 ps, and in a development run at tt a first code started 5 ps off still had 0.104 mV across the zero resistor after 80 ns, because the charge that the loop moves to pull the phase in leaves its own tail.
 
 Every run of the whole loop holds vcp and vcn at their start levels through 0.1 S for its first 10 ns, then lets the loop go within 0.5 ns. The detector outputs start from the operating point of one instant of the cycle, and without the clamp they pumped about 7 mV into the filter before reaching their cycle mean (see the failure notes).
 
-The start error of a pair is the mean ring phase of the edges 2 to 8 ns into the run, while the filter is still clamped, less the phase at which its first code settled. The first wave starts with no correction. Every later wave adds the mean of (correction used less start error) over the first codes already settled, which is the placement that would have started them at their settled phase.
+The error of a released run is the mean ring phase of the edges 2 to 8 ns into the run, while the filter is still clamped, less its phase over the last 10 ns. The first wave starts with no correction. Every later wave adds the mean of (correction used less release error) over the pairs already run, which is the placement that would have started them at their lock.
 
 ## Settling rule
 
@@ -42,6 +43,8 @@ A code's phase is read only when both its phase and its integrator have settled:
 
 - the means of the lock phase over the last two 10 ns windows of the segment agree within 0.5 ps, and
 - the mean voltage across the zero resistor over the last 10 ns is under 0.1 mV.
+
+The forwarded clock comes from an ideal source, so its pad crossings are exactly one period apart. The bench takes them as the least-squares fit of a fixed 2500 ps period to the crossings found, and fails when any crossing lies more than 2 ps from that fit. Linear interpolation between the 20 ps time steps moves each crossing by about 0.25 ps rms, and on the pads' own crossings the difference of two 10 ns means of a settled code read 0.26 ps rms, against 0.09 ps with the fitted edges, in the development run above.
 
 The voltage across the zero resistor is (vcp - zerop) + (zeron - vcn), with zerop and zeron the capacitor plates inside the filter instance. Its mean is taken over the samples weighted by time, because ngspice steps unevenly. At lock no mean current flows into the capacitor, so this mean is zero. During the slow tail of the loop it is proportional to the phase still to go, about 7.7 ps a mV at tt by the detector gain of the PLL document, and the two-means rule alone would pass a tail of 30 ps falling with 650 ns or a start 0.5 mV off.
 
@@ -68,9 +71,11 @@ Between pairs the lock phases come from separate runs. They are unwrapped to the
 | phase_per_mv_ps | fitted slope of lock phase against the resistor voltage |
 | releaseN_resistor_mv, releaseN_vdiff_mv, release_runs | mean across the zero resistor and mean vcp - vcn over the last 10 ns of each released run of code 0, and their number |
 | integrator_settle_1_ns | integrator settle time of code 1 |
-| start_error_A_ps | ring phase 2 to 8 ns into the run less the settled phase of the first code A |
+| start_error_A_ps | ring phase 2 to 8 ns into the pair run less the settled phase of the first code A |
+| release_error_A_ps, release_resistor_A_mv | ring phase 2 to 8 ns into the released run of code A less its phase over the last 10 ns, and its mean across the zero resistor |
 | prediction_error_A_ps | ring phase over the last 10 ns of the first code A less its predicted phase (correction included) |
 | correction_A_ps | correction added to the predicted phase of the first code A |
+| workers | pair runs side by side (2, or `STEERING_WORKERS` where set) |
 | segments_A_B_ns, step_segment_ns | both segment lengths of a pair added up, and the second segment of the pairs after 0-1 |
 | retries | pairs run a second time because a code did not settle |
 | band, common_mv, receiver_delay_ps, held_mhz, vdiff_400_mv | start-state search |
