@@ -375,8 +375,9 @@ class Lane:
     def integrator_reset(self, voltages, volts):
         """End voltages with the integrating capacitor at the mean of vcp - vcn, as the next start."""
         paths = [path.lower() for path in self.loop_filter_nodes().values()]
+        inner = paths[2].rsplit(".", 1)[0] + "."
         try:
-            return analysis.integrator_start(voltages, paths, volts)
+            return analysis.integrator_start(voltages, paths, volts, inner)
         except WaveError as failure:
             raise BenchError(f"integrator start: {failure}") from None
 

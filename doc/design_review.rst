@@ -739,8 +739,12 @@ and from `make logic-area` (Yosys with the typical Liberty).
      - The steering bench's 2 ps rule passed a phase still drifting at ss_cold, and the step from 0 to 1
        read 43.07 ps against 39.2 to 39.6 ps for the other sector starts.
      - serious
-     - Open. The committed steering bench still reads each code on the 2 ps rule over 20 ns.
-     - steering bench at ss_cold once the rule of row C1 is in
+     - The steering bench now reads a code only when its last two 10 ns means agree within 0.5 ps and
+       the mean across the zero resistor is under 0.1 mV, after code 0's integrator start has been
+       repeated from released runs (steering page, Settling rule). At ss_cold on 2026-12-22 code 0 needed
+       all five released runs (9.81, -1.15, 0.49, -0.11 and 0.017 mV), the steps read 36.2 to 39.8 ps,
+       the step 0 to 1 36.4 ps, and every code met the rule.
+     - steering bench at four corners (steering page, Results); tests/test_steering.py
    * - M10
      - The clock driver takes vbp from the data replica on vdd_tx, so the clock swing follows the
        difference between vdd_clock and vdd_tx (357 and 457 mVppd at 20 mV either way).

@@ -243,10 +243,12 @@ def start_error(reference, ring, period):
     return float(phase[0] - phase[-1])
 
 
-def integrator_start(voltages, nodes, volts):
+def integrator_start(voltages, nodes, volts, inner=None):
     """Node voltages with the integrating capacitor of the loop filter at ``volts``, about its own common mode.
 
-    ``nodes`` names the filter's vcp, vcn, zerop and zeron as the voltages key them.
+    ``nodes`` names the filter's vcp, vcn, zerop and zeron as the voltages key them. Every other node
+    under the ``inner`` prefix is left out, because the kit's capacitor holds its charge on a node of its
+    own behind 55 mohm, which would keep the old voltage, and the operating point sets them all.
     """
     missing = [node for node in nodes if node not in voltages]
     if missing:
@@ -254,7 +256,8 @@ def integrator_start(voltages, nodes, volts):
     if not np.isfinite(volts):
         raise WaveError("integrator voltage is not finite")
     common = (voltages[nodes[2]] + voltages[nodes[3]]) / 2
-    state = dict(voltages)
+    state = {node: value for node, value in voltages.items()
+             if inner is None or node in nodes or not node.startswith(inner)}
     state[nodes[2]] = common + volts / 2
     state[nodes[3]] = common - volts / 2
     return state

@@ -377,6 +377,16 @@ def test_integrator_start_sets_the_capacitor_about_its_common_mode():
     assert state["xpll.xfilter.zeron"] - state["xpll.xfilter.zerop"] == pytest.approx(0.02)
 
 
+def test_integrator_start_leaves_out_the_filter_inner_nodes():
+    nodes = ["vcp", "vcn", "xpll.xfilter.zerop", "xpll.xfilter.zeron"]
+    voltages = {"vcp": 0.75, "vcn": 0.66, "xpll.xfilter.zerop": 0.74, "xpll.xfilter.zeron": 0.67,
+                "xpll.xfilter.xcint.1": 0.74, "xpll.xfilter.holdb": 1.2, "xpll.xring.n1": 0.5}
+    state = lane.integrator_start(voltages, nodes, 0.09, "xpll.xfilter.")
+    assert "xpll.xfilter.xcint.1" not in state and "xpll.xfilter.holdb" not in state
+    assert state["xpll.xring.n1"] == 0.5
+    assert state["xpll.xfilter.zerop"] - state["xpll.xfilter.zeron"] == pytest.approx(0.09)
+
+
 @pytest.mark.parametrize("voltages, volts", [
     ({"vcp": 0.75, "vcn": 0.66, "xpll.xfilter.zerop": 0.74}, 0.08),
     ({"vcp": 0.75, "vcn": 0.66, "xpll.xfilter.zerop": 0.74, "xpll.xfilter.zeron": 0.67}, float("nan")),

@@ -91,79 +91,33 @@ Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `
 
 ## Results
 
-The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/h3b/C` of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold, on the schematic netlists of every block (the ring not yet extracted), with the charge pump and detector as resized for headroom on that day. Every figure is from the transistor-level schematic simulation, and each code was read over the 20 ns that closed its segment. Two corners ran at a time, each with up to two ngspice runs at once.
+The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/steer/C` of 2026-12-22 on commit 0bc2f5f at tt and on commit 77a98b1 at the other corners, whose bench differs only in the printed `workers` figure. Every block is simulated from its schematic netlist except pll_ring, which is the netlist extracted from its drawn layout with its parallel fingers merged, and the loop filter is 1.8 kohm and 272 pF. tt ran first and alone, then ss_cold alone, each with two pairs side by side. ss_hot and ff_cold then ran at the same time with one pair at a time each (`STEERING_WORKERS=1`).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| span_ps | 2461.9 | 2462.7 | 2459.7 | 2463.4 | 2420 to 2500 |
-| largest_step_ps | 39.5 | 42.2 | 40.2 | 40.3 | at most 80 |
-| least_step_ps | 36.7 | 37.5 | 35.2 | 38.7 | at least 1 |
-| largest_overshoot_pct | 68.5 | 72.4 | 66.9 | 59.0 |  |
-| latest_settle_ns | 136.3 | 163.7 | 139.3 | 93.5 |  |
-| band | 10 | 6 | 6 | 15 |  |
-| vdiff_400_mv | 79.8 | 120.0 | 38.6 | 78.1 |  |
-| lock_vdiff_mv | 82.0 | 121.5 | 30.7 | 79.6 |  |
-| step_segment_ns | 163.8 | 207.1 | 166.9 | 114.8 |  |
-| retries | 0 | 0 | 1 | 0 |  |
-| runs | 18 | 18 | 18 | 15 |  |
-| simulated_ns | 2377 | 2680 | 2792 | 1986 |  |
-| cpu_s | 1945 | 2250 | 2243 | 1801 | 600 in the run budget |
+| span_ps | 2461.7 | 2461.7 | SSH_span | FFC_span | 2420 to 2500 |
+| largest_step_ps | 39.3 | 39.8 | SSH_largest | FFC_largest | at most 80 |
+| least_step_ps | 37.5 | 36.2 | SSH_least | FFC_least | at least 1 |
+| overshoot_pct | 7.7 | 10.2 | SSH_over | FFC_over | at most 10 |
+| settle_ns | 68.8 | 60.5 | SSH_settle | FFC_settle |  |
+| phase_per_mv_ps | 5.86 | 6.24 | SSH_slope | FFC_slope |  |
+| integrator_settle_1_ns | 460 | 300 | SSH_integ | FFC_integ |  |
+| step_segment_ns | 549 | 365 | SSH_seg | FFC_seg |  |
+| band | 9 | 6 | SSH_band | FFC_band |  |
+| vdiff_400_mv, lock_vdiff_mv | 55.0, 56.8 | 78.9, 89.0 | SSH_vdiff | FFC_vdiff |  |
+| release_runs | 3 | 5 | SSH_rel | FFC_rel |  |
+| retries | 0 | 5 | SSH_retries | FFC_retries |  |
+| runs | 27 | 40 | SSH_runs | FFC_runs |  |
+| simulated_ns | 5967 | 7958 | SSH_ns | FFC_ns |  |
+| time_points | 298,931 | 398,813 | SSH_points | FFC_points |  |
+| cpu_s | 2355 | 2978 | SSH_cpu | FFC_cpu | 600 in the run budget |
+| cpu_per_ns | 0.39 | 0.37 | SSH_cpuns | FFC_cpuns |  |
+| load_start, load_end | 8.0, 4.1 | 4.1, 5.0 | SSH_load | FFC_load |  |
 
-| Pair at tt | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
-|---|---|---|---|---|---|
-| 0-1 | 38.6 | 65.1, 125.1 | 0.12, 0.25 | 61.1 | -1.7 |
-| 6-7 | 39.5 | 59.9, 132.3 | 1.15, 0.18 | 66.5 | 4.2 |
-| 16-17 | 37.5 | 44.5, 129.4 | 0.63, 0.10 | 65.6 | 4.2 |
-| 22-23 | 38.8 | 41.7, 131.7 | 1.12, 0.05 | 66.3 | 2.6 |
-| 32-33 | 36.7 | 71.3, 136.3 | 0.73, 0.60 | 68.5 | 1.4 |
-| 38-39 | 38.9 | 41.1, 131.1 | 1.05, 0.19 | 66.3 | 1.0 |
-| 56-57 | 36.9 | 70.4, 130.4 | 0.98, 0.23 | 65.9 | -4.9 |
-| 62-63 | 38.9 | 42.7, 130.1 | 1.09, 0.20 | 66.2 | -2.2 |
+PAIR_TABLES
+RESULT_TEXT
 
-| Pair at ss_hot | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
-|---|---|---|---|---|---|
-| 0-1 | 37.5 | 77.7, 162.7 | 0.09, 0.34 | 72.0 | -7.4 |
-| 6-7 | 41.8 | 72.5, 162.5 | 0.52, 0.65 | 72.4 | 1.5 |
-| 16-17 | 38.7 | 64.6, 162.1 | 0.65, 0.61 | 69.9 | 3.2 |
-| 22-23 | 42.0 | 64.4, 161.8 | 0.94, 0.68 | 70.4 | 1.7 |
-| 32-33 | 38.6 | 59.0, 161.4 | 0.87, 0.57 | 68.9 | 2.4 |
-| 38-39 | 42.2 | 66.2, 163.7 | 0.88, 0.68 | 70.4 | 0.5 |
-| 56-57 | 38.1 | 58.0, 160.5 | 0.91, 0.58 | 69.9 | -4.0 |
-| 62-63 | 41.7 | 65.3, 162.8 | 0.78, 0.66 | 71.4 | -3.3 |
-
-| Pair at ss_cold | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
-|---|---|---|---|---|---|
-| 0-1 | 35.2 | 135.2, 127.7 | 0.88, 0.33 | 66.9 | -6.8 |
-| 6-7 | 40.2 | 67.5, 137.5 | 0.49, 0.35 | 65.7 | 3.9 |
-| 16-17 | 36.3 | 57.1, 134.6 | 0.87, 0.28 | 66.2 | 4.8 |
-| 22-23 | 39.7 | 51.9, 139.3 | 0.86, 0.26 | 65.3 | 4.0 |
-| 32-33 | 35.9 | 34.0, 134.0 | 0.50, 0.32 | 65.6 | 2.4 |
-| 38-39 | 39.6 | 51.3, 138.7 | 0.77, 0.33 | 65.4 | 1.4 |
-| 56-57 | 35.5 | 40.6, 138.0 | 0.51, 0.30 | 66.5 | -6.1 |
-| 62-63 | 39.5 | 52.8, 137.8 | 0.76, 0.26 | 66.1 | -3.2 |
-
-| Pair at ff_cold | Step (ps) | Settle, first and second code (ns) | Spread, first and second code (ps) | Overshoot (%) | Start error (ps) |
-|---|---|---|---|---|---|
-| 0-1 | 38.7 | 62.5, 82.4 | 0.41, 0.26 | 59.0 | -1.2 |
-| 6-7 | 40.2 | 39.7, 89.7 | 0.57, 0.66 | 53.8 | 1.4 |
-| 16-17 | 39.9 | 29.4, 91.8 | 0.31, 0.76 | 53.5 | -2.5 |
-| 22-23 | 40.2 | 39.1, 89.1 | 0.37, 0.70 | 54.3 | 0.7 |
-| 32-33 | 39.8 | 28.7, 88.7 | 0.50, 0.47 | 53.5 | -1.4 |
-| 38-39 | 40.3 | 46.0, 93.5 | 0.63, 0.64 | 54.2 | 1.9 |
-| 56-57 | 39.8 | 32.8, 90.3 | 0.57, 1.19 | 53.6 | -1.5 |
-| 62-63 | 40.2 | 40.1, 92.5 | 0.63, 0.76 | 53.8 | 1.2 |
-
-Every step is forward and between 35.2 and 42.2 ps, and the span lies within 3 ps of nominal at every corner. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), by 0.3 to 1.5 ps at ff_cold, 0.9 to 2.2 ps at tt and 3.3 to 5.0 ps at the two ss corners. Every pair settled in its first run except pair 0-1 at ss_cold (see below).
-
-The loop overshoots a one-code step by 54% to 72%, most at ss_hot, and settles within 2 ps 82 to 94 ns after the step at ff_cold, 125 to 136 ns at tt, 128 to 139 ns at ss_cold and 160 to 164 ns at ss_hot. The reading window of the latest second code opened 7.5 ns after it settled at tt, 23.4 ns at ss_hot, 7.6 ns at ss_cold and only 1.3 ns at ff_cold (code 39). A code that settles later than its window opens gives no figure in the first run and is run again with a longer segment.
-
-At ss_cold code 0 still moved by 2.16 ps in the last 20 ns of its 150 ns segment, so pair 0-1 was run again with 210 ns of code 0, in which code 0 settled after 135.2 ns. The control-voltage search had ended at 38.6 mV of vcp - vcn while the loop locked at 30.7 mV, so code 0 started with the ring fast and swung by 63 ps before it settled. An earlier run of the same command on the same day, before pair 0-1 could be repeated, stopped there with the other seven pairs settled.
-
-## Cost
-
-A corner cost 1801 to 2250 CPU seconds in 1986 to 2792 ns of simulation, three to four times the 600 CPU seconds a corner in the run budget. The repeat of pair 0-1 at ss_cold added 410 ns. The runs averaged 0.80 to 0.91 CPU seconds a simulated ns, and the start state simulates at most 180 ns, mostly of the ring alone. The pairs take 2200 ns at tt, which the loop sets. The second code needs its settle time plus the 20 ns window, and the first code about 100 ns, because it still moves by a few ps after the clamp is let go. Within 600 CPU seconds the eight pairs would have about 65 ns each, which asks for a loop that settles a one-code step within 2 ps in some 25 ns.
-
-With two pairs side by side a corner took 20.4 minutes of wall time at ff_cold, 21.9 at tt, 24.7 at ss_hot and 27.3 at ss_cold. A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.
+COST_TEXT
 
 ### Extracted ring
 
