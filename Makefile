@@ -64,7 +64,7 @@ training:
 ring-mirror: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ring_mirror --corner $$corner || exit 1; done
 
-# ring band nearest 400 MHz at each corner, for the start-up bench
+# ring band nearest 400 MHz at each corner, for the start-up and lock benches
 BAND_tt := 8
 BAND_ss_hot := 4
 BAND_ss_cold := 5
@@ -72,7 +72,7 @@ BAND_ff_cold := 13
 
 blocks: setup layout
 	for bench in $(BLOCK_BENCHES); do \
-	  case $$bench in ring_start) at="--at bsel=$(BAND_$(CORNER))" ;; *) at="" ;; esac; \
+	  case $$bench in ring_start) at="--at bsel=$(BAND_$(CORNER))" ;; pll_lock) at="--at band=$(BAND_$(CORNER))" ;; *) at="" ;; esac; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) $$at || exit 1; \
 	done
 

@@ -188,6 +188,59 @@ The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at v
 
 The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 663 wiring capacitors, and its 692 MOS lines reach ngspice as 103 after the fingers are merged. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine. Against the run of 2026-12-21 with 8:1 tuning mirrors, every frequency moved by 0.13 % or less and every spacing error by 0.06 ps or less. The ring current is 0.31 to 0.47 mA higher, because the references now carry four times ibias, and at tt the extra 0.38 mA is 0.46 mW. The energy row counts an eighth of the PLL for each bit of 0.8 Gb/s, so it grows by 0.07 pJ/bit.
 
+### Block benches with 2:1 tuning mirrors
+
+The block benches of the hawserclock configuration were run on the extracted ring of commit aa6d33a on 2026-12-22, one corner a run (`signoff sim signoff/hawserclock.toml BENCH --corner C --out /tmp/hc/ring/BENCH_C`). The start-up bench took its band from the Makefile's BAND_* with `--at bsel=N`, and the tuning and phase decks ran at their default band 8 at every corner, as `make blocks` runs them. Every run ended without a failure. Corners marked as not run were left out for time.
+
+| Band | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| 0 | 601.3 | 507.8 | 533.1 |
+| 1 | 567.8 | 479.2 | 501.3 |
+| 2 | 540.8 | 454.8 | 474.8 |
+| 3 | 512.8 | 431.1 | 448.4 |
+| 4 | 485.9 | 407.3 | 423.2 |
+| 5 | 463.0 | 388.0 | 402.0 |
+| 6 | 444.6 | 371.8 | 384.4 |
+| 7 | 425.1 | 355.4 | 366.5 |
+| 8 | 407.4 | 339.5 | 350.6 |
+| 9 | 390.6 | 325.5 | 335.3 |
+| 10 | 376.9 | 313.6 | 322.5 |
+| 11 | 362.4 | 301.5 | 309.3 |
+| 12 | 349.1 | 290.0 | 297.4 |
+| 13 | 336.8 | 279.7 | 286.3 |
+| 14 | 326.5 | 270.9 | 276.8 |
+| 15 | 315.6 | 261.9 | 267.0 |
+
+At tt every band runs 0.10 to 0.19 % faster than in the extracted band table with 8:1 mirrors above, and band 8 stays the nearest to 400 MHz. At ss_cold band 5 stays the nearest, so BAND_* is unchanged.
+
+| Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band nearest 400 MHz | 8 | 4 | 5 | not run |
+| its offset from 400 MHz (%) | 1.85 | 1.83 | 0.50 | not run |
+| band steps (%) | 3.2 to 5.9 | 3.3 to 6.0 | 3.4 to 6.4 | not run |
+| swing at that band (V) | 0.476 | 0.440 | 0.424 | not run |
+| ring current at that band (mA) | 4.93 | 4.11 | 3.96 | not run |
+| Kvco at band 8 (MHz/V) | 166.4 | 125.6 | 158.9 | not run |
+| tuning range at band 8, -0.6 and +0.6 V (%) | -15.4, +25.3 | -14.1, +21.8 | -20.3, +27.8 | not run |
+| least swing on the tuning curve (V) | 0.381 | 0.358 | 0.326 | not run |
+| start-up band | 8 | 4 | 5 | 13 |
+| latest settling of five cases (ns) | 6.6 | 9.3 | 8.6 | 6.1 |
+| slowest case (MHz) | 406.8 | 406.1 | 400.9 | 405.5 |
+| phase spacing error at band 8 (ps) | 1.01 | 2.04 | 1.42 | not run |
+| cml2cmos duty at band 8, worst of three (%) | 50.83 | 50.54 | 49.57 | not run |
+| ring_band CPU (s), per simulated ns | 623, 1.85 | 655, 1.95 | 626, 1.86 | not run |
+| ring_tune CPU (s), per simulated ns | 273, 1.86 | 313, 2.13 | 311, 2.12 | not run |
+| ring_start CPU (s), per simulated ns | 288, 1.92 | 273, 1.82 | 319, 2.13 | 289, 1.93 |
+| ring_phase CPU (s), per simulated ns | 69, 1.73 | 78, 1.96 | 69, 1.73 | not run |
+| ring_band load average, start and end | 2.9, 5.7 | 4.1, 4.0 | 5.6, 4.8 | not run |
+| ring_tune load average, start and end | 3.3, 5.6 | 4.4, 4.2 | 5.6, 6.0 | not run |
+| ring_start load average, start and end | 6.7, 4.5 | 4.5, 4.4 | 4.8, 5.6 | 4.0, 4.0 |
+| ring_phase load average, start and end | 2.4, 2.9 | 4.2, 4.1 | 6.0, 6.7 | not run |
+
+The CPU figures are the user time of the sign-off command, ngspice included, on a shared machine, and the simulated time is 336 ns for the band table, 147 ns for the tuning curve, 150 ns for the start-up cases and 40 ns for the phase deck. Kvco at tt is 166.4 MHz/V against 166.35 MHz/V for the 8:1 mirrors in the same deck (commit 52b2578, run the same day, 295 CPU s, load average 6.9 at its start and 7.0 at its end). With 14 um degeneration resistors and the 2:1 mirrors it read 163.7 MHz/V, which is why the resistors were shortened to 13.7 um.
+
+The lock bench (`signoff sim signoff/hawserclock.toml pll_lock --corner ss_cold --at band=5`, commit aa6d33a, 400 ns) locked with a lock phase of 2243.4 ps, settled within 5 ps at 302.3 ns, and read a drift of 65.1 ps/us over the last 100 ns, a static error of 86.2 ps and vcp - vcn of -4.3 mV. It took 2441 CPU s (6.1 CPU s a simulated ns) with the load average at 5.6 when it started and 4.1 when it ended. Run at the deck's default band 8, where the ring runs at 350.6 MHz at ss_cold, the loop never pulled in, so `make blocks` now passes the corner's band to this bench. The lock bench was not run at tt, ss_hot or ff_cold.
+
 ### Simulating the extracted ring
 
 Magic extracts every finger as a device of its own, so the drawn ring reaches ngspice as 692 MOS lines against about 100 in the schematic, where the fingers are one line with `m` or `ng`. The command benches (lane, steering, model and ring) therefore give ngspice a copy of the corner's netlist in their run folder in which fingers that share model, gate, bulk, both channel nets, W and L are one device with their summed `m`. The merged device carries the m-weighted mean junction area and perimeter of each side, taken with every finger's drain on the same net, so its current, charge and junction capacitance are those of the fingers together. The wiring capacitors are kept as extracted. `hawserclock/fingers.py` does this and is tested in `tests/test_fingers.py`. Each bench prints the number of MOS lines before and after.
