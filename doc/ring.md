@@ -211,7 +211,7 @@ The block benches of the hawserclock configuration were run on the extracted rin
 | 14 | 326.5 | 270.9 | 276.8 |
 | 15 | 315.6 | 261.9 | 267.0 |
 
-At tt every band runs 0.10 to 0.19 % faster than in the extracted band table with 8:1 mirrors above, and band 8 stays the nearest to 400 MHz. At ss_cold band 5 stays the nearest, so BAND_* is unchanged.
+At tt every band runs 0.10 to 0.19 % faster than in the extracted band table with 8:1 mirrors above, and band 8 stays the nearest to 400 MHz. At ss_hot and ss_cold bands 4 and 5 stay the nearest, and at ff_cold the drawn ring bench puts band 13 1.37 % from 400 MHz, so BAND_* is unchanged.
 
 | Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -220,24 +220,24 @@ At tt every band runs 0.10 to 0.19 % faster than in the extracted band table wit
 | band steps (%) | 3.2 to 5.9 | 3.3 to 6.0 | 3.4 to 6.4 | not run |
 | swing at that band (V) | 0.476 | 0.440 | 0.424 | not run |
 | ring current at that band (mA) | 4.93 | 4.11 | 3.96 | not run |
-| Kvco at band 8 (MHz/V) | 166.4 | 125.6 | 158.9 | not run |
-| tuning range at band 8, -0.6 and +0.6 V (%) | -15.4, +25.3 | -14.1, +21.8 | -20.3, +27.8 | not run |
-| least swing on the tuning curve (V) | 0.381 | 0.358 | 0.326 | not run |
+| Kvco at band 8 (MHz/V) | 166.4 | 125.6 | 158.9 | 189.5 |
+| tuning range at band 8, -0.6 and +0.6 V (%) | -15.4, +25.3 | -14.1, +21.8 | -20.3, +27.8 | -14.1, +25.7 |
+| least swing on the tuning curve (V) | 0.381 | 0.358 | 0.326 | 0.421 |
 | start-up band | 8 | 4 | 5 | 13 |
 | latest settling of five cases (ns) | 6.6 | 9.3 | 8.6 | 6.1 |
 | slowest case (MHz) | 406.8 | 406.1 | 400.9 | 405.5 |
 | phase spacing error at band 8 (ps) | 1.01 | 2.04 | 1.42 | not run |
 | cml2cmos duty at band 8, worst of three (%) | 50.83 | 50.54 | 49.57 | not run |
 | ring_band CPU (s), per simulated ns | 623, 1.85 | 655, 1.95 | 626, 1.86 | not run |
-| ring_tune CPU (s), per simulated ns | 273, 1.86 | 313, 2.13 | 311, 2.12 | not run |
+| ring_tune CPU (s), per simulated ns | 273, 1.86 | 313, 2.13 | 311, 2.12 | 381, 2.59 |
 | ring_start CPU (s), per simulated ns | 288, 1.92 | 273, 1.82 | 319, 2.13 | 289, 1.93 |
 | ring_phase CPU (s), per simulated ns | 69, 1.73 | 78, 1.96 | 69, 1.73 | not run |
 | ring_band load average, start and end | 2.9, 5.7 | 4.1, 4.0 | 5.6, 4.8 | not run |
-| ring_tune load average, start and end | 3.3, 5.6 | 4.4, 4.2 | 5.6, 6.0 | not run |
+| ring_tune load average, start and end | 3.3, 5.6 | 4.4, 4.2 | 5.6, 6.0 | 4.0, 6.7 |
 | ring_start load average, start and end | 6.7, 4.5 | 4.5, 4.4 | 4.8, 5.6 | 4.0, 4.0 |
 | ring_phase load average, start and end | 2.4, 2.9 | 4.2, 4.1 | 6.0, 6.7 | not run |
 
-The CPU figures are the user time of the sign-off command, ngspice included, on a shared machine, and the simulated time is 336 ns for the band table, 147 ns for the tuning curve, 150 ns for the start-up cases and 40 ns for the phase deck. Kvco at tt is 166.4 MHz/V against 166.35 MHz/V for the 8:1 mirrors in the same deck (commit 52b2578, run the same day, 295 CPU s, load average 6.9 at its start and 7.0 at its end). With 14 um degeneration resistors and the 2:1 mirrors it read 163.7 MHz/V, which is why the resistors were shortened to 13.7 um.
+The CPU figures are the user time of the sign-off command, ngspice included, on a shared machine, and the simulated time is 336 ns for the band table, 147 ns for the tuning curve, 150 ns for the start-up cases and 40 ns for the phase deck. Kvco at tt is 166.4 MHz/V against 166.35 MHz/V for the 8:1 mirrors in the same deck (commit 52b2578, run the same day, 295 CPU s, load average 6.4 at its start and 6.9 at its end). With 14 um degeneration resistors and the 2:1 mirrors it read 163.7 MHz/V, which is why the resistors were shortened to 13.7 um.
 
 The lock bench (`signoff sim signoff/hawserclock.toml pll_lock --corner ss_cold --at band=5`, commit aa6d33a, 400 ns) locked with a lock phase of 2243.4 ps, settled within 5 ps at 302.3 ns, and read a drift of 65.1 ps/us over the last 100 ns, a static error of 86.2 ps and vcp - vcn of -4.3 mV. It took 2441 CPU s (6.1 CPU s a simulated ns) with the load average at 5.6 when it started and 4.1 when it ended. Run at the deck's default band 8, where the ring runs at 350.6 MHz at ss_cold, the loop never pulled in, so `make blocks` now passes the corner's band to this bench. The lock bench was not run at tt, ss_hot or ff_cold.
 
