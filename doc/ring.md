@@ -12,7 +12,7 @@
 | ph0 to ph7 | out | CML | eight phases, ph(k) and ph(k+4) are one differential pair |
 | vdd, vss | supply | 1.2 V | |
 
-The stage tails are copies of two reference currents. Of ibias, 3/16 goes to the fast reference and 13/16 to the slow one when vcp equals vcn. The control voltages are not applied to a tailed pair, because a tail under a pair at vdd/2 has no headroom at ss_cold. Each of vcp and vcn drives its own source-degenerated NMOS, and a quarter of that current is added to one reference while a quarter-size replica of the opposite side subtracts from it. The two references therefore always sum to ibias. The product of stage current and load resistance does not depend on the corner, because ibias scales as 1/R. Each stage tail is eight times its reference, so a stage draws 800 uA at tt. When vcn is well above vcp the fast reference falls to zero, and the ring is then a plain four-stage ring at its lowest frequency.
+The stage tails are copies of two reference currents, which together carry four times ibias. At vcp = vcn the fast reference takes 3/16 of that (75 uA at tt) and the slow one 13/16 (325 uA). The control voltages are not applied to a tailed pair, because a tail under a pair at vdd/2 has no headroom at ss_cold. Each of vcp and vcn drives its own source-degenerated NMOS, whose full current is copied into one reference while an equal replica of the opposite side subtracts from it. The two references therefore always sum to four times ibias. The product of stage current and load resistance does not depend on the corner, because ibias scales as 1/R. Each reference is a diode of half the size of one stage tail, so every tail carries twice its reference and a stage draws 800 uA at tt. The 2:1 ratio puts the pole of the tuning mirrors near 200 MHz (see Benches), where a ratio of 8:1 left it at 52 MHz, the largest lag in the loop that could be removed. The diodes are drawn in 2.5 um fingers, because diodes in the 5 um fingers of the tails set 11 % less tail current (schematic, tt). When vcn is well above vcp the fast reference falls to zero, and the ring is then a plain four-stage ring at its lowest frequency.
 
 ## Band bank
 
@@ -86,21 +86,25 @@ The frequency is that of the slowest of the five cases, and the CPU time is the 
 
 ## Headroom
 
-The operating point of the loaded ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS.
+The operating point of the ring at ss_cold (1.14 V, -10 C, band 7, vcp = vcn) is the balanced point that every phase crosses, and it is where the tails have the least VDS. The table holds the schematic with 2:1 tuning mirrors and both control inputs at 0.56 vdd, the pump's common mode (development run of 2026-12-22, one operating point in ngspice, commit aa6d33a). The phase loads carry no DC current, so the operating point is that of the loaded ring.
 
 | Device | VDS (V) | VDSAT (V) | Margin (V) |
 |---|---|---|---|
-| slow tail (xmts0) | 0.232 | 0.124 | 0.108 |
-| fast tail (xmtf0) | 0.251 | 0.124 | 0.127 |
-| slow pair (xms0a) | 0.538 | 0.129 | 0.409 |
+| slow tail (xmts0) | 0.233 | 0.124 | 0.109 |
+| fast tail (xmtf0) | 0.252 | 0.124 | 0.128 |
+| slow pair (xms0a) | 0.538 | 0.128 | 0.410 |
 | fast pair (xmf0a) | 0.520 | 0.120 | 0.400 |
-| control device (xmvp) | 0.416 | 0.150 | 0.266 |
-| replica (xmsubf) | 0.305 | 0.151 | 0.154 |
-| pmos copies (xmaddf, xmfixf) | 0.728 | 0.219 | 0.509 |
+| diodes (xmfast, xmslow) | 0.412 | 0.119 | 0.293 |
+| control device (xmvp) | 0.347 | 0.165 | 0.182 |
+| replica (xmsubf) | 0.267 | 0.166 | 0.101 |
+| reference copy (xmfixf) | 0.728 | 0.225 | 0.503 |
+| control copy (xmaddf) | 0.728 | 0.207 | 0.521 |
+
+The replica has the least margin outside the tails. Its VDS and VDSAT are those of the 8:1 design within 1 mV in the same run, because the replica keeps its current density and its drain sits on the same diode voltage.
 
 ## Layout
 
-`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-21 with the fixed capacitor of 152 fF (`make layout`, then `signoff run signoff/ring.toml -j 1`, verdict pass) DRC found no violation, LVS matched 163 devices and 17 ports, the phase spacing row was met at four corners (worst 2.81 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 792 s of user time.
+`layout/pll_ring.tcl` draws the ring in Magic from the kit's own device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and routes it with wires and vias placed by the script itself. `make layout` runs it in batch mode and writes `build/layout/pll_ring.gds`, after `layout/extblock.py` has added the EXTBlock layer that Magic leaves out of every rppd. `signoff/ring.toml` checks this GDS with the kit's KLayout DRC deck and with Magic and netgen for LVS, and simulates the extracted netlist (capacitance only). In the run of 2026-12-22 on the circuit and layout of commit aa6d33a, with the 2:1 tuning mirrors (`make layout`, then `signoff run signoff/ring.toml -j 1 --out /tmp/hc/ring/signoff2`, verdict pass), DRC found no violation, LVS matched 180 devices and 17 ports, the phase spacing row was met at four corners (worst 2.85 ps at ss_hot, 10 ps allowed), and the planted missing via (`tests/faults/ring_via_missing.patch`) failed LVS. The whole run took 125 s of user time and 127 s of wall time, with the load average at 3.0 when it started and 3.1 when it ended.
 
 ![pll_ring layout](plots/ring_layout.png)
 
@@ -120,7 +124,7 @@ The block is 217.9 um wide and 119.0 um high (25,924 um2). The bias block fills 
 | keepers | 61.4 | one n-well across the block, tied to vdd at 63.4 |
 | capacitors | 65.8 to 119.2 | a 17.5 um column a phase holding b3, b2, b1 beside the upper b0 capacitor, the lower b0 capacitor and the fixed one |
 
-Each phase reaches its load, its capacitor column and the pair gates of the two following stages on Metal4 drops from its track. The capacitor tops of a phase share one TopMetal1 strip, and every bottom plate goes down to its switch on Metal4. In the bias block the NMOS row lies under twelve Metal3 lines that carry its nets, the PMOS row above them sits in its own n-well, and the four degeneration resistors stand upright above the bank rails.
+Each phase reaches its load, its capacitor column and the pair gates of the two following stages on Metal4 drops from its track. The capacitor tops of a phase share one TopMetal1 strip, and every bottom plate goes down to its switch on Metal4. In the bias block the NMOS row lies under twelve Metal3 lines that carry its nets, the PMOS row above them sits in its own n-well, and the four degeneration resistors stand upright above the bank rails. The slow diode (52 fingers of 2.5 um) has a row of its own above the n-well, and its source goes up to the bank's vss rail on Metal4.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -137,7 +141,7 @@ The extraction of 2026-12-21 (`signoff extract signoff/ring.toml pll_ring`) give
 |---|---|---|---|---|---|---|---|---|
 | wiring (fF) | 86.9 | 87.8 | 88.2 | 88.5 | 89.0 | 89.1 | 89.3 | 89.1 |
 
-Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1850.6 fF of wiring (pll_ring.wiring_fF).
+Of the 87.8 fF of ph1, 53.2 fF goes to vss (its shielded track, the drops, the bank wiring and the capacitor strip), 16.3 fF to the two tail nodes of its stage, where the drain and source straps of the pair run side by side, and 3.4 fF to ph4, whose gate line crosses the drain drop of the same pair. Every phase sees the same pattern within 2.4 fF. The whole block carries 1905.8 fF of wiring (pll_ring.wiring_fF, sign-off run of 2026-12-22). The phase figures above come from the extraction of 2026-12-21, before the tuning mirrors were redrawn. The stages were not changed, and the extra wiring lies in the bias block.
 
 `ring_wire` adds 100 fF a phase for the route from the ring to the slicer clock converters. The phase ports sit on the right edge of the ring, and the tracks inside it, about 140 um a phase, are part of the extracted figures above. No part of `ring_wire` lies inside the ring, so it stays as it is in every deck.
 
@@ -168,24 +172,78 @@ The band table of the drawn ring comes from the band bench on the extracted netl
 
 In the extracted ring band 8 is the nearest to 400 MHz, 1.7 % above it, and the extracted ring runs 9.3 % (band 15) to 21.2 % (band 0) slower than the schematic in the same band. The steps are monotonic and run from 5.9 % to 3.1 %. At band 8 the swing is 0.478 V and the ring current 4.51 mA. The run cost 1618 s of user time, so the table was run at tt only.
 
-The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at vcp = vcn, and fails when its band is more than 5 % from 400 MHz unless the band is given with `--at bsel=N`. Each run simulates 40 ns and measures the last 12 ns, after the band keepers have settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above.
+The `ring` bench of `signoff/ring.toml` runs each corner at the band below, at vcp = vcn, and fails when its band is more than 5 % from 400 MHz unless the band is given with `--at bsel=N`. Each run simulates 40 ns and measures the last 12 ns, after the band keepers have settled. The bands at ss_hot, ss_cold and ff_cold were chosen from their offsets to tt in the runs with 236 fF (about -4, -3.3 and +5 bands). Each frequency below is nearer to 400 MHz than half the step between the same bands in the tt table, so each band is taken as the nearest at its corner, although its neighbours were not run there. The figures come from the sign-off run above (extracted, 40 ns a corner).
 
 | Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | band | 8 | 4 | 5 | 13 |
-| frequency (MHz) | 407.1 | 407.2 | 401.8 | 405.0 |
-| offset from 400 MHz (%) | 1.77 | 1.79 | 0.46 | 1.26 |
-| spacing error (ps) | 1.00 | 2.81 | 2.54 | 0.35 |
-| swing (V) | 0.477 | 0.441 | 0.425 | 0.525 |
-| ring current (mA) | 4.55 | 3.79 | 3.65 | 5.56 |
-| cml2cmos duty, worst of three (%) | 50.83 | 50.68 | 49.50 | 51.31 |
-| ngspice CPU (s) | 192.8 | 159.4 | 177.2 | 204.0 |
+| frequency (MHz) | 407.4 | 407.3 | 402.0 | 405.5 |
+| offset from 400 MHz (%) | 1.84 | 1.82 | 0.50 | 1.37 |
+| spacing error (ps) | 1.01 | 2.85 | 2.59 | 0.34 |
+| swing (V) | 0.475 | 0.440 | 0.423 | 0.523 |
+| ring current (mA) | 4.93 | 4.11 | 3.96 | 6.03 |
+| cml2cmos duty, worst of three (%) | 50.83 | 50.68 | 49.49 | 51.31 |
+| ngspice CPU (s) | 24.0 | 24.8 | 25.1 | 26.5 |
+| CPU per simulated ns (s) | 0.60 | 0.62 | 0.63 | 0.66 |
 
-The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 661 wiring capacitors. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine.
+The spacing error is the largest absolute error of the eight spacings from a period/8, and the row allows 10 ps. At ss_hot band 4 leaves four faster bands, and at ff_cold band 13 leaves two slower ones. The extracted deck carries 663 wiring capacitors, and its 692 MOS lines reach ngspice as 103 after the fingers are merged. The CPU figures are the ngspice time printed by the bench (cpu_s) on a shared machine. Against the run of 2026-12-21 with 8:1 tuning mirrors, every frequency moved by 0.13 % or less and every spacing error by 0.06 ps or less. The ring current is 0.31 to 0.47 mA higher, because the references now carry four times ibias, and at tt the extra 0.38 mA is 0.46 mW. The energy row counts an eighth of the PLL for each bit of 0.8 Gb/s, so it grows by 0.07 pJ/bit.
+
+### Block benches with 2:1 tuning mirrors
+
+The block benches of the hawserclock configuration were run on the extracted ring of commit aa6d33a on 2026-12-22, one corner a run (`signoff sim signoff/hawserclock.toml BENCH --corner C --out /tmp/hc/ring/BENCH_C`). The start-up bench took its band from the Makefile's BAND_* with `--at bsel=N`, and the tuning and phase decks ran at their default band 8 at every corner, as `make blocks` runs them. Every run ended without a failure. Corners marked as not run were left out for time.
+
+| Band | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| 0 | 601.3 | 507.8 | 533.1 |
+| 1 | 567.8 | 479.2 | 501.3 |
+| 2 | 540.8 | 454.8 | 474.8 |
+| 3 | 512.8 | 431.1 | 448.4 |
+| 4 | 485.9 | 407.3 | 423.2 |
+| 5 | 463.0 | 388.0 | 402.0 |
+| 6 | 444.6 | 371.8 | 384.4 |
+| 7 | 425.1 | 355.4 | 366.5 |
+| 8 | 407.4 | 339.5 | 350.6 |
+| 9 | 390.6 | 325.5 | 335.3 |
+| 10 | 376.9 | 313.6 | 322.5 |
+| 11 | 362.4 | 301.5 | 309.3 |
+| 12 | 349.1 | 290.0 | 297.4 |
+| 13 | 336.8 | 279.7 | 286.3 |
+| 14 | 326.5 | 270.9 | 276.8 |
+| 15 | 315.6 | 261.9 | 267.0 |
+
+At tt every band runs 0.10 to 0.19 % faster than in the extracted band table with 8:1 mirrors above, and band 8 stays the nearest to 400 MHz. At ss_hot and ss_cold bands 4 and 5 stay the nearest, and at ff_cold the drawn ring bench puts band 13 1.37 % from 400 MHz, so BAND_* is unchanged.
+
+| Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| band nearest 400 MHz | 8 | 4 | 5 | not run |
+| its offset from 400 MHz (%) | 1.85 | 1.83 | 0.50 | not run |
+| band steps (%) | 3.2 to 5.9 | 3.3 to 6.0 | 3.4 to 6.4 | not run |
+| swing at that band (V) | 0.476 | 0.440 | 0.424 | not run |
+| ring current at that band (mA) | 4.93 | 4.11 | 3.96 | not run |
+| Kvco at band 8 (MHz/V) | 166.4 | 125.6 | 158.9 | 189.5 |
+| tuning range at band 8, -0.6 and +0.6 V (%) | -15.4, +25.3 | -14.1, +21.8 | -20.3, +27.8 | -14.1, +25.7 |
+| least swing on the tuning curve (V) | 0.381 | 0.358 | 0.326 | 0.421 |
+| start-up band | 8 | 4 | 5 | 13 |
+| latest settling of five cases (ns) | 6.6 | 9.3 | 8.6 | 6.1 |
+| slowest case (MHz) | 406.8 | 406.1 | 400.9 | 405.5 |
+| phase spacing error at band 8 (ps) | 1.01 | 2.04 | 1.42 | not run |
+| cml2cmos duty at band 8, worst of three (%) | 50.83 | 50.54 | 49.57 | not run |
+| ring_band CPU (s), per simulated ns | 623, 1.85 | 655, 1.95 | 626, 1.86 | not run |
+| ring_tune CPU (s), per simulated ns | 273, 1.86 | 313, 2.13 | 311, 2.12 | 381, 2.59 |
+| ring_start CPU (s), per simulated ns | 288, 1.92 | 273, 1.82 | 319, 2.13 | 289, 1.93 |
+| ring_phase CPU (s), per simulated ns | 69, 1.73 | 78, 1.96 | 69, 1.73 | not run |
+| ring_band load average, start and end | 2.9, 5.7 | 4.1, 4.0 | 5.6, 4.8 | not run |
+| ring_tune load average, start and end | 3.3, 5.6 | 4.4, 4.2 | 5.6, 6.0 | 4.0, 6.7 |
+| ring_start load average, start and end | 6.7, 4.5 | 4.5, 4.4 | 4.8, 5.6 | 4.0, 4.0 |
+| ring_phase load average, start and end | 2.4, 2.9 | 4.2, 4.1 | 6.0, 6.7 | not run |
+
+The CPU figures are the user time of the sign-off command, ngspice included, on a shared machine, and the simulated time is 336 ns for the band table, 147 ns for the tuning curve, 150 ns for the start-up cases and 40 ns for the phase deck. Kvco at tt is 166.4 MHz/V against 166.35 MHz/V for the 8:1 mirrors in the same deck (commit 52b2578, run the same day, 295 CPU s, load average 6.4 at its start and 6.9 at its end). With 14 um degeneration resistors and the 2:1 mirrors it read 163.7 MHz/V, which is why the resistors were shortened to 13.7 um.
+
+The lock bench (`signoff sim signoff/hawserclock.toml pll_lock --corner ss_cold --at band=5`, commit aa6d33a, 400 ns) locked with a lock phase of 2243.4 ps, settled within 5 ps at 302.3 ns, and read a drift of 65.1 ps/us over the last 100 ns, a static error of 86.2 ps and vcp - vcn of -4.3 mV. It took 2441 CPU s (6.1 CPU s a simulated ns) with the load average at 5.6 when it started and 4.1 when it ended. Run at the deck's default band 8, where the ring runs at 350.6 MHz at ss_cold, the loop never pulled in, so `make blocks` now passes the corner's band to this bench. The lock bench was not run at tt, ss_hot or ff_cold.
 
 ### Simulating the extracted ring
 
-Magic extracts every finger as a device of its own, so the drawn ring reaches ngspice as 680 MOS lines against about 100 in the schematic, where the fingers are one line with `m` or `ng`. The command benches (lane, steering, model and ring) therefore give ngspice a copy of the corner's netlist in their run folder in which fingers that share model, gate, bulk, both channel nets, W and L are one device with their summed `m`. The merged device carries the m-weighted mean junction area and perimeter of each side, taken with every finger's drain on the same net, so its current, charge and junction capacitance are those of the fingers together. The wiring capacitors are kept as extracted. `hawserclock/fingers.py` does this and is tested in `tests/test_fingers.py`. Each bench prints the number of MOS lines before and after.
+Magic extracts every finger as a device of its own, so the drawn ring reaches ngspice as 692 MOS lines against about 100 in the schematic, where the fingers are one line with `m` or `ng`. The command benches (lane, steering, model and ring) therefore give ngspice a copy of the corner's netlist in their run folder in which fingers that share model, gate, bulk, both channel nets, W and L are one device with their summed `m`. The merged device carries the m-weighted mean junction area and perimeter of each side, taken with every finger's drain on the same net, so its current, charge and junction capacitance are those of the fingers together. The wiring capacitors are kept as extracted. `hawserclock/fingers.py` does this and is tested in `tests/test_fingers.py`. Each bench prints the number of MOS lines before and after.
 
 In the band deck at tt, band 8, 21 ns, on 2026-12-21, the merged netlist gave 406.968 MHz against 406.968 MHz from the netlist as extracted, with the last ph0 crossing 0.0005 ps apart, for 28.0 s of ngspice CPU against 93.9 s.
 
@@ -212,7 +270,22 @@ Every bench places the ring with the lane's load on every phase: 16 cml2cmos inp
 | start-up | benches/ring_start.spice | start | start_worst_ns, start_cases, start_freq_mhz |
 | tuning mirror | benches/ring_mirror.spice | none (the deck prints) | mirror_pole_mhz (least of the fast and slow -3 dB frequencies), and at vcp - vcn of -100, 0 and 100 mV the tail currents, the low-frequency gains in uA/V and the poles of each mirror |
 
-The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. On the extracted ring at tt the six poles (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV) lie between 51.6 MHz (fast mirror at -100 mV) and 58.2 MHz, and the tail current gain is 264 to 302 uA/V a stage (`signoff sim signoff/hawserclock.toml ring_mirror --corner tt`, commit ec44236, 2026-12-22, three operating points and 201 frequency points each, 9.0 CPU s with the load average 0.00 at its start and 0.15 at its end, timed by /usr/bin/time because the deck prints no CPU figure). This pole is the largest lag of the tuning path that can be removed. The other corners were not run with this deck.
+The tuning mirror deck holds vcp and vcn at 0.56 vdd, the pump's common mode, plus and minus half of the difference, and drives them with an opposite AC signal. One extra tail finger on each of the fast and slow mirror nodes, with its drain held at the stage-0 tail voltage, reads the tail current, so the pole reads about 2% low. Unlike the other decks it leaves the phases unloaded and the band at 0, and the AC analysis linearises the ring at its balanced DC point, not while it runs. The pole is set by the diode's gm against the gate capacitance of the tails on its node, which the phase load and band do not touch, but the tails' drain coupling while the ring swings is not in the figure. The table gives the extracted ring with its 2:1 tuning mirrors at four corners (`signoff sim signoff/hawserclock.toml ring_mirror --corner C --out /tmp/hc/ring/ring_mirror_C`, commit aa6d33a, 2026-12-22, three operating points and 201 frequency points each). The 8:1 rows come from the same deck on the extracted ring of commit 52b2578, run the same day in an export of that commit. The pole is the least of the six (fast and slow mirror at vcp - vcn of -100, 0 and 100 mV), and the gain is the range of the six tail current gains a stage. The CPU time is the user time of the sign-off command, ngspice included, from /usr/bin/time, because the deck prints no CPU figure and runs no transient.
+
+| Figure, extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| least pole, 2:1 (MHz) | 190.8 | 144.9 | 166.1 | 237.4 |
+| where | slow, -100 mV | fast, -100 mV | fast, -100 mV | slow, -100 mV |
+| highest pole, 2:1 (MHz) | 210.2 | 159.7 | 205.2 | 280.5 |
+| least pole, 8:1 (MHz) | 51.6 | 39.7 | 46.9 | 61.2 |
+| tail current gain, 2:1 (uA/V) | 266.0 to 304.4 | 209.1 to 233.4 | 274.6 to 283.5 | 274.7 to 343.9 |
+| tail current gain, 8:1 (uA/V) | 263.5 to 301.9 | 207.2 to 231.4 | 272.3 to 281.2 | 271.8 to 340.8 |
+| fast and slow tail at 0 mV, 2:1 (uA) | 196.2, 815.1 | 164.2, 684.2 | 154.7, 653.2 | 245.3, 995.1 |
+| fast and slow tail at 0 mV, 8:1 (uA) | 195.5, 817.2 | 163.9, 686.1 | 154.3, 655.0 | 244.1, 997.5 |
+| CPU, 2:1 (s) | 8.7 | 7.8 | 8.0 | 7.5 |
+| load average, start and end | 2.64, 2.63 | 2.63, 2.66 | 2.66, 2.71 | 2.71, 2.75 |
+
+The 2:1 mirrors raise the least pole by 3.5 to 3.9 times at every corner, and the least pole over the corners is 144.9 MHz at ss_hot. The gain is 0.8 to 1.1 % above that of the 8:1 mirrors and every tail current at 0 mV within 0.5 %. The degeneration resistors are 13.7 um long rather than 14 um, because with full-size replicas and 14 um the gain was 0.7 to 0.9 % below and Kvco at tt 1.6 % below (see Block benches). The pole rises by less than the fourfold diode current, because the diode adds half a stage tail of gate capacitance to its node and the copies into it are four times as wide.
 
 The band deck runs 16 transients of 21 ns, and at vcp = vcn it needs no parameter. The tuning, phase and start-up decks take the band from the parameter `bsel` (8 by default, the band nearest 400 MHz of the drawn ring at tt), which can be set per corner with `--at bsel=N`. A bench entry looks like this:
 
