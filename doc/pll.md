@@ -136,7 +136,7 @@ The script fails on a missing or garbled printed value, a detector curve without
 
 ### Results
 
-Runs of `signoff sim signoff/hawserclock.toml loop_gain --corner C` on 2026-12-22, one corner at a time, with the extracted ring of the 2:1 tuning mirrors and the filter of 1.94 kohm and 272 pF. They were made in a copy of the project equal to commit f01d743 with the ring schematic and layout script of commit aa6d33a, so that the ring is the drawn and extracted ring of the 2:1 mirrors. Each corner ran 9 decks and 618 simulated ns (the detector decks 420 ns, the ring decks 198 ns, and two AC runs).
+Runs of `signoff sim signoff/hawserclock.toml loop_gain --corner C` on 2026-12-22, one corner at a time, with the extracted ring of the 2:1 tuning mirrors and the filter of 1.94 kohm and 272 pF. They were made in a copy of the project equal to commit f01d743 with the ring schematic and layout script of commit aa6d33a, so that the ring is the drawn and extracted ring of the 2:1 mirrors. Commit 9a010b0 holds exactly these files. Each corner ran 9 decks and 618 simulated ns (the detector decks 420 ns, the ring decks 198 ns, and two AC runs).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
