@@ -95,29 +95,41 @@ The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --o
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| span_ps | 2461.7 | 2461.7 | SSH_span | FFC_span | 2420 to 2500 |
-| largest_step_ps | 39.3 | 39.8 | SSH_largest | FFC_largest | at most 80 |
-| least_step_ps | 37.5 | 36.2 | SSH_least | FFC_least | at least 1 |
-| overshoot_pct | 7.7 | 10.2 | SSH_over | FFC_over | at most 10 |
-| settle_ns | 68.8 | 60.5 | SSH_settle | FFC_settle |  |
-| phase_per_mv_ps | 5.86 | 6.24 | SSH_slope | FFC_slope |  |
-| integrator_settle_1_ns | 460 | 300 | SSH_integ | FFC_integ |  |
-| step_segment_ns | 549 | 365 | SSH_seg | FFC_seg |  |
-| band | 9 | 6 | SSH_band | FFC_band |  |
-| vdiff_400_mv, lock_vdiff_mv | 55.0, 56.8 | 78.9, 89.0 | SSH_vdiff | FFC_vdiff |  |
-| release_runs | 3 | 5 | SSH_rel | FFC_rel |  |
-| retries | 0 | 5 | SSH_retries | FFC_retries |  |
-| runs | 27 | 40 | SSH_runs | FFC_runs |  |
-| simulated_ns | 5967 | 7958 | SSH_ns | FFC_ns |  |
-| time_points | 298,931 | 398,813 | SSH_points | FFC_points |  |
-| cpu_s | 2355 | 2978 | SSH_cpu | FFC_cpu | 600 in the run budget |
-| cpu_per_ns | 0.39 | 0.37 | SSH_cpuns | FFC_cpuns |  |
-| load_start, load_end | 8.0, 4.1 | 4.1, 5.0 | SSH_load | FFC_load |  |
+| span_ps | 2461.7 | 2461.7 | 2461.4 | FFC_span | 2420 to 2500 |
+| largest_step_ps | 39.3 | 39.8 | 40.0 | FFC_largest | at most 80 |
+| least_step_ps | 37.5 | 36.2 | 36.6 | FFC_least | at least 1 |
+| overshoot_pct | 7.7 | 10.2 | 9.2 | FFC_over | at most 10 |
+| settle_ns | 68.8 | 60.5 | 75.3 | FFC_settle |  |
+| phase_per_mv_ps | 5.86 | 6.24 | 6.17 | FFC_slope |  |
+| integrator_settle_1_ns | 460 | 300 | 380 | FFC_integ |  |
+| step_segment_ns | 549 | 365 | 457 | FFC_seg |  |
+| band | 9 | 6 | 5 | FFC_band |  |
+| vdiff_400_mv, lock_vdiff_mv | 55.0, 56.8 | 78.9, 89.0 | 83.4, 84.6 | FFC_vdiff |  |
+| release_runs | 3 | 5 | 3 | FFC_rel |  |
+| retries | 0 | 5 | 1 | FFC_retries |  |
+| runs | 27 | 40 | 29 | FFC_runs |  |
+| simulated_ns | 5967 | 7958 | 6067 | FFC_ns |  |
+| time_points | 298,931 | 398,813 | 303,853 | FFC_points |  |
+| cpu_s | 2355 | 2978 | 2336 | FFC_cpu | 600 in the run budget |
+| cpu_per_ns | 0.39 | 0.37 | 0.39 | FFC_cpuns |  |
+| load_start, load_end | 8.0, 4.1 | 4.1, 5.0 | 4.5, 7.2 | FFC_load |  |
 
 PAIR_TABLES
-RESULT_TEXT
+Every code that gave a figure met the rule: the last two 10 ns means agreed within 0.5 ps and the mean across the zero resistor was under 0.1 mV, at most 0.037 mV for a first code and 0.072 to 0.091 mV for a second code at tt. At tt every pair met it in its first run. At ss_cold code 1's integrator came under 0.1 mV after 300 ns, so the other second codes had 365 ns, and five of the seven pairs ended at -0.102 to -0.106 mV and were run again with 475 ns. RETRY_OTHERS
 
-COST_TEXT
+Every step is forward. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), 37.5 to 37.9 ps against 39.0 to 39.3 ps at tt and 36.2 to 36.9 ps against 39.3 to 39.8 ps at ss_cold. STEP_OTHERS The span lies within 1 ps of nominal (2460.9 ps) at tt and ss_cold.
+
+Measured against the phase that the rule reads, the loop overshoots a one-code step by 6.6% to 7.7% at tt and by 9.2% to 10.2% at ss_cold, so row steering_overshoot is met at tt and missed at ss_cold, where the steps 56-57 and 62-63 overshoot by 10.2%. OVERSHOOT_OTHERS The phase of the second code stays within 2 ps of the phase read from 57 to 69 ns after the step, while its integrator needs 300 ns (ss_cold) to 460 ns (tt) to come under 0.1 mV. The fitted slope of phase against resistor voltage is 5.86 ps a mV at tt and 6.24 at ss_cold, against 7.7 ps a mV from the detector gain and the resistor at tt, so under 0.1 mV the phase read differs from the last 10 ns mean by at most 0.6 ps. Attempt 2 of pll_loop_damping, with the same filter and each code read on the 2 ps rule over 20 ns while the tail still moved, had read 0.9% at tt and 14.5% at ss_cold.
+
+Code 0 needed three released runs at tt (1.67, -0.22 and 0.043 mV across the zero resistor over their last 10 ns) and all five at ss_cold (9.81, -1.15, 0.49, -0.11 and 0.017 mV), because the control-voltage search ended at 78.9 mV at ss_cold against 89.0 mV at lock. RELEASE_OTHERS The released runs of the other first codes started 0.2 to 6.6 ps from their lock and ended at -0.034 to 0.106 mV. The pairs that started from them read at most 0.037 mV at the end of their first code.
+
+The five-seed mismatch run (`make steering-mismatch`) and the 64-code sweep (`make steering-sweep`) were built but not run. The mismatch run costs about five times a tt corner, and the sweep simulates 44.8 us in one ngspice run, about 17,000 CPU s at the rate of these runs. doc/plots/steering_dnl.png is therefore not drawn, and no largest step error over the 64 codes is given.
+
+## Cost
+
+A corner simulated 5967 ns at tt and 7958 ns at ss_cold COST_NS_OTHERS, for 2355 CPU s at tt and 2978 CPU s at ss_cold COST_CPU_OTHERS, four to five times the 600 CPU s a corner of the run budget. The runs took 0.39 and 0.37 CPU s a simulated ns at one-minute load averages of 4.1 to 8.0 on eight cores COST_RATE_OTHERS. The second code of each pair sets the cost: the step settles within 2 ps in about 65 ns, but the integrator's tail keeps the mean across the zero resistor above 0.1 mV for 300 to 460 ns after it. The released runs add 70 ns for each first code and three to five runs of 70 ns for code 0, and each pair run again at ss_cold added 555 ns. With two pairs side by side tt took 27 minutes of wall time and ss_cold 33 minutes, which leaves little room under the bench's 60 minute time-out on a loaded machine.
+
+A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.
 
 ### Extracted ring
 
