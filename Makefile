@@ -70,9 +70,21 @@ rtl: setup
 training:
 	$(MAKE) -C training all BUILD=$(CURDIR)/build/training
 
+.PHONY: clock-replica
+clock-replica: setup
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) clock_replica_ac --corner $$corner || exit 1; done
+
 .PHONY: ring-mirror
 ring-mirror: setup layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ring_mirror --corner $$corner || exit 1; done
+
+.PHONY: pll-supply
+pll-supply: setup layout
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) pll_supply --corner $$corner || exit 1; done
+
+.PHONY: loop-gain
+loop-gain: setup layout
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loop_gain --corner $$corner || exit 1; done
 
 # ring band nearest 400 MHz at each corner, for the start-up bench
 BAND_tt := 8

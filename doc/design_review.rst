@@ -157,9 +157,10 @@ path and PLL, lane bench). Figures in the failing cases are schematic.
        110 C, wcs resistors: loop gain 9 dB and 451.5 mVppd.
      - serious
      - The OTA drives a wide NMOS into a quarter-size PMOS diode on vbp, with 4.7 pF on the OTA output as
-       the dominant pole. Loop gain 37 to 43 dB at the four corners and the crossings, 413.2 mVppd at the
-       failing crossing.
-     - driver bench (loop gain, swing) at four corners; driver deck at the crossings, doc/corners.md
+       the dominant pole. Loop gain 38.2 to 42.3 dB at the four corners and 35.2 to 42.8 dB at the
+       crossings X1 to X5, the least at X3, 413.2 mVppd at the failing crossing.
+     - driver bench (loop gain, swing) at four corners (doc/driver.md); driver deck at the crossings
+       (doc/corners.md), X3 run again on commit 7d7f580 (35.19 dB)
    * - L5
      - gp and gn crossed at 0.23 to 0.36 V, where neither switch carried half the tail, so the tail went
        into triode on every edge and the pads kicked about 10% the wrong way.
@@ -749,14 +750,22 @@ and from `make logic-area` (Yosys with the typical Liberty).
      - The clock driver takes vbp from the data replica on vdd_tx, so the clock swing follows the
        difference between vdd_clock and vdd_tx (357 and 457 mVppd at 20 mV either way).
      - serious
-     - Open. The fix is the replica of row C5, which is not built.
-     - driver deck with a vdd_clock of its own, once built
+     - Done. clk_driver takes vbp from a second tx_replica on vdd_clock, fed by the bias block's
+       clock_replica output. The driver testbench holds three clock paths at vdd_clock equal to vdd_tx and
+       20 mV either side: 393.6 to 412.7 mVppd at four corners, moving under 0.04% per 10 mV
+       (`signoff sim signoff/hawserclock.toml driver`, 2026-12-22, schematic, 192.5 ns a corner).
+     - rows clock_swing_low and clock_swing_high (360 to 440 mVppd, four corners); clock_replica_ac
    * - M14
      - The ring bench runs the ring free, the finger merge would accept a group of fingers with no
        source area, and the replica loop-gain figures in this record do not match the runs at X3.
      - minor
-     - The finger merge now refuses such a group. The ring bench and the replica record are open.
-     - tests/test_fingers.py
+     - The finger merge now refuses such a group. The ring bench locks the ring to the forwarded clock
+       at code 0 and judges the spacing over the last 20 ns of the locked run (0.663 ps at tt and
+       0.574 ps at ss_cold, against 0.997 and 2.543 ps free). The loop gain of row L4 is restated from
+       the runs.
+     - ring_phase bench at tt and ss_cold and the drawn ring's ring bench at four corners (doc/ring.md,
+       Phase spacing in lock); tests/test_fingers.py; driver deck at X3 on commit 7d7f580
+       (doc/corners.md)
 
 Review of the clock path changes
 --------------------------------
