@@ -91,7 +91,7 @@ Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `
 
 ## Results
 
-The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/steer/C` of 2026-12-22 on commit 0bc2f5f at tt and on commit 77a98b1 at the other corners, whose bench differs only in the printed `workers` figure. Every block is simulated from its schematic netlist except pll_ring, which is the netlist extracted from its drawn layout with its parallel fingers merged, and the loop filter is 1.8 kohm and 272 pF. tt ran first and alone, then ss_cold alone, each with two pairs side by side. ss_hot and ff_cold then ran at the same time with one pair at a time each (`STEERING_WORKERS=1`).
+The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/steer/C` of 2026-12-22 on commit 0bc2f5f at tt and on commit 77a98b1 at the other corners, whose bench differs only in the printed `workers` figure. Every block is simulated from its schematic netlist except pll_ring, which is the netlist extracted from its drawn layout with its parallel fingers merged, and the loop filter is 1.8 kohm and 272 pF. tt ran first and alone, then ss_cold alone, each with two pairs side by side. ss_hot and ff_cold then ran at the same time with one pair at a time each (`STEERING_WORKERS=1`). After these runs the zero resistor went to 1.94 kohm and the ring's control mirrors were changed, and the bench has not been run on those circuits.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
