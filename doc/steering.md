@@ -95,39 +95,82 @@ The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --o
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| span_ps | 2461.7 | 2461.7 | 2461.4 | FFC_span | 2420 to 2500 |
-| largest_step_ps | 39.3 | 39.8 | 40.0 | FFC_largest | at most 80 |
-| least_step_ps | 37.5 | 36.2 | 36.6 | FFC_least | at least 1 |
-| overshoot_pct | 7.7 | 10.2 | 9.2 | FFC_over | at most 10 |
-| settle_ns | 68.8 | 60.5 | 75.3 | FFC_settle |  |
-| phase_per_mv_ps | 5.86 | 6.24 | 6.17 | FFC_slope |  |
-| integrator_settle_1_ns | 460 | 300 | 380 | FFC_integ |  |
-| step_segment_ns | 549 | 365 | 457 | FFC_seg |  |
-| band | 9 | 6 | 5 | FFC_band |  |
-| vdiff_400_mv, lock_vdiff_mv | 55.0, 56.8 | 78.9, 89.0 | 83.4, 84.6 | FFC_vdiff |  |
-| release_runs | 3 | 5 | 3 | FFC_rel |  |
-| retries | 0 | 5 | 1 | FFC_retries |  |
-| runs | 27 | 40 | 29 | FFC_runs |  |
-| simulated_ns | 5967 | 7958 | 6067 | FFC_ns |  |
-| time_points | 298,931 | 398,813 | 303,853 | FFC_points |  |
-| cpu_s | 2355 | 2978 | 2336 | FFC_cpu | 600 in the run budget |
-| cpu_per_ns | 0.39 | 0.37 | 0.39 | FFC_cpuns |  |
-| load_start, load_end | 8.0, 4.1 | 4.1, 5.0 | 4.5, 7.2 | FFC_load |  |
+| span_ps | 2461.7 | 2461.7 | 2461.4 | 2462.1 | 2420 to 2500 |
+| largest_step_ps | 39.3 | 39.8 | 40.0 | 38.8 | at most 80 |
+| least_step_ps | 37.5 | 36.2 | 36.6 | 38.7 | at least 1 |
+| overshoot_pct | 7.7 | 10.2 | 9.2 | 7.0 | at most 10 |
+| settle_ns | 68.8 | 60.5 | 75.3 | 181.0 |  |
+| phase_per_mv_ps | 5.86 | 6.24 | 6.17 | 4.99 |  |
+| integrator_settle_1_ns | 460 | 300 | 380 | 510 |  |
+| step_segment_ns | 549 | 365 | 457 | 606 |  |
+| band | 9 | 6 | 5 | 14 |  |
+| vdiff_400_mv, lock_vdiff_mv | 55.0, 56.8 | 78.9, 89.0 | 83.4, 84.6 | 19.0, 16.3 |  |
+| release_runs | 3 | 5 | 3 | 3 |  |
+| retries | 0 | 5 | 1 | 2 |  |
+| runs | 27 | 40 | 29 | 30 |  |
+| simulated_ns | 5967 | 7958 | 6067 | 8230 |  |
+| time_points | 298,931 | 398,813 | 303,853 | 419,631 |  |
+| cpu_s | 2355 | 2978 | 2336 | 3489 | 600 in the run budget |
+| cpu_per_ns | 0.39 | 0.37 | 0.39 | 0.42 |  |
+| load_start, load_end | 8.0, 4.1 | 4.1, 5.0 | 4.5, 7.2 | 4.5, 1.0 |  |
 
-PAIR_TABLES
-Every code that gave a figure met the rule: the last two 10 ns means agreed within 0.5 ps and the mean across the zero resistor was under 0.1 mV, at most 0.037 mV for a first code and 0.072 to 0.091 mV for a second code at tt. At tt every pair met it in its first run. At ss_cold code 1's integrator came under 0.1 mV after 300 ns, so the other second codes had 365 ns, and five of the seven pairs ended at -0.102 to -0.106 mV and were run again with 475 ns. RETRY_OTHERS
+| Pair at tt | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
+|---|---|---|---|---|---|
+| 0-1 | 37.5 | 22.6, 65.1 | -0.019, -0.072 | 7.4 | 1 |
+| 6-7 | 39.2 | 27.4, 67.3 | -0.013, -0.084 | 7.1 | 1 |
+| 16-17 | 37.9 | 24.5, 64.4 | -0.008, -0.081 | 6.6 | 1 |
+| 22-23 | 39.0 | 29.2, 64.2 | -0.037, -0.091 | 7.6 | 1 |
+| 32-33 | 37.8 | 23.8, 68.8 | -0.028, -0.087 | 6.9 | 1 |
+| 38-39 | 39.3 | 28.6, 63.6 | -0.035, -0.091 | 7.3 | 1 |
+| 56-57 | 37.7 | 2.9, 62.9 | -0.031, -0.088 | 7.1 | 1 |
+| 62-63 | 39.0 | 25.2, 65.1 | -0.035, -0.091 | 7.7 | 1 |
 
-Every step is forward. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), 37.5 to 37.9 ps against 39.0 to 39.3 ps at tt and 36.2 to 36.9 ps against 39.3 to 39.8 ps at ss_cold. STEP_OTHERS The span lies within 1 ps of nominal (2460.9 ps) at tt and ss_cold.
+| Pair at ss_cold | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
+|---|---|---|---|---|---|
+| 0-1 | 36.4 | 2.7, 60.2 | 0.001, -0.057 | 9.9 | 1 |
+| 6-7 | 39.5 | 25.0, 60.0 | 0.008, -0.086 | 9.7 | 1 |
+| 16-17 | 36.9 | 24.6, 57.1 | 0.011, -0.085 | 9.2 | 1 |
+| 22-23 | 39.8 | 29.4, 59.3 | -0.031, -0.088 | 10.0 | 2 |
+| 32-33 | 36.8 | 26.5, 59.0 | -0.030, -0.087 | 9.9 | 2 |
+| 38-39 | 39.7 | 28.8, 58.7 | -0.025, -0.084 | 9.9 | 2 |
+| 56-57 | 36.2 | 3.1, 60.5 | -0.026, -0.086 | 10.2 | 2 |
+| 62-63 | 39.3 | 22.8, 60.3 | -0.026, -0.085 | 10.2 | 2 |
 
-Measured against the phase that the rule reads, the loop overshoots a one-code step by 6.6% to 7.7% at tt and by 9.2% to 10.2% at ss_cold, so row steering_overshoot is met at tt and missed at ss_cold, where the steps 56-57 and 62-63 overshoot by 10.2%. OVERSHOOT_OTHERS The phase of the second code stays within 2 ps of the phase read from 57 to 69 ns after the step, while its integrator needs 300 ns (ss_cold) to 460 ns (tt) to come under 0.1 mV. The fitted slope of phase against resistor voltage is 5.86 ps a mV at tt and 6.24 at ss_cold, against 7.7 ps a mV from the detector gain and the resistor at tt, so under 0.1 mV the phase read differs from the last 10 ns mean by at most 0.6 ps. Attempt 2 of pll_loop_damping, with the same filter and each code read on the 2 ps rule over 20 ns while the tail still moved, had read 0.9% at tt and 14.5% at ss_cold.
+| Pair at ss_hot | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
+|---|---|---|---|---|---|
+| 0-1 | 36.6 | 2.7, 72.7 | -0.017, -0.066 | 8.9 | 1 |
+| 6-7 | 39.4 | 17.5, 72.4 | 0.000, -0.088 | 8.6 | 1 |
+| 16-17 | 37.3 | 24.6, 69.6 | -0.014, -0.088 | 8.3 | 1 |
+| 22-23 | 39.9 | 29.4, 71.8 | -0.023, -0.098 | 8.7 | 1 |
+| 32-33 | 37.3 | 26.5, 71.4 | -0.026, -0.092 | 8.2 | 1 |
+| 38-39 | 40.0 | 26.2, 73.7 | -0.029, -0.099 | 8.5 | 1 |
+| 56-57 | 36.6 | 3.0, 70.5 | -0.029, -0.093 | 8.8 | 1 |
+| 62-63 | 39.2 | 2.8, 75.3 | -0.025, -0.078 | 9.2 | 2 |
 
-Code 0 needed three released runs at tt (1.67, -0.22 and 0.043 mV across the zero resistor over their last 10 ns) and all five at ss_cold (9.81, -1.15, 0.49, -0.11 and 0.017 mV), because the control-voltage search ended at 78.9 mV at ss_cold against 89.0 mV at lock. RELEASE_OTHERS The released runs of the other first codes started 0.2 to 6.6 ps from their lock and ended at -0.034 to 0.106 mV. The pairs that started from them read at most 0.037 mV at the end of their first code.
+| Pair at ff_cold | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
+|---|---|---|---|---|---|
+| 0-1 | 38.7 | 5.0, 134.9 | -0.002, -0.084 | 5.8 | 1 |
+| 6-7 | 38.7 | 4.7, 179.7 | -0.022, -0.061 | 6.7 | 2 |
+| 16-17 | 38.8 | 4.4, 121.8 | 0.022, -0.080 | 5.6 | 1 |
+| 22-23 | 38.8 | 9.1, 171.6 | -0.023, -0.097 | 6.4 | 1 |
+| 32-33 | 38.8 | 3.7, 111.2 | 0.016, -0.070 | 5.5 | 1 |
+| 38-39 | 38.7 | 3.5, 181.0 | -0.024, -0.058 | 7.0 | 2 |
+| 56-57 | 38.7 | 2.8, 130.3 | 0.019, -0.043 | 5.7 | 1 |
+| 62-63 | 38.7 | 2.6, 177.5 | -0.027, -0.093 | 6.7 | 1 |
+
+Every code that gave a figure met the rule: the last two 10 ns means agreed within 0.5 ps and the mean across the zero resistor was under 0.1 mV, at most 0.037 mV for a first code and 0.072 to 0.091 mV for a second code at tt. At tt every pair met it in its first run. At ss_cold code 1's integrator came under 0.1 mV after 300 ns, so the other second codes had 365 ns, and five of the seven pairs ended at -0.102 to -0.106 mV and were run again with 475 ns. At ss_hot one pair (62-63) and at ff_cold two (6-7 and 38-39) ended at -0.101 or -0.102 mV and were run again.
+
+Every step is forward. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), 37.5 to 37.9 ps against 39.0 to 39.3 ps at tt and 36.2 to 36.9 ps against 39.3 to 39.8 ps at ss_cold. At ss_hot the two read 36.6 to 37.3 ps against 39.2 to 40.0 ps, while at ff_cold every step lies between 38.7 and 38.8 ps. The span lies within 1.3 ps of nominal (2460.9 ps) at every corner, and every existing steering row is met at all four.
+
+Measured against the phase that the rule reads, the loop overshoots a one-code step by 6.6% to 7.7% at tt and by 9.2% to 10.2% at ss_cold, so row steering_overshoot is met at tt and missed at ss_cold, where the steps 56-57 and 62-63 overshoot by 10.2%. ss_hot reads 8.2% to 9.2% and ff_cold 5.5% to 7.0%, so the row is met there. The phase of the second code stays within 2 ps of the phase read from 57 to 69 ns after the step at tt and ss_cold and 70 to 75 ns at ss_hot, but only from 111 to 181 ns at ff_cold, where the tail itself holds more than 2 ps. The integrator of code 1 needs 300 ns (ss_cold) to 510 ns (ff_cold) to come under 0.1 mV. The fitted slope of phase against resistor voltage is 5.86 ps a mV at tt, 6.24 at ss_cold, 6.17 at ss_hot and 4.99 at ff_cold, against 7.7 ps a mV from the detector gain and the resistor at tt, so under 0.1 mV the phase read differs from the last 10 ns mean by at most 0.6 ps. Attempt 2 of pll_loop_damping, with the same filter and each code read on the 2 ps rule over 20 ns while the tail still moved, had read 0.9% at tt and 14.5% at ss_cold.
+
+Code 0 needed three released runs at tt (1.67, -0.22 and 0.043 mV across the zero resistor over their last 10 ns) and all five at ss_cold (9.81, -1.15, 0.49, -0.11 and 0.017 mV), because the control-voltage search ended at 78.9 mV at ss_cold against 89.0 mV at lock. ss_hot and ff_cold needed three runs each (1.26, -0.25, 0.083 mV and -2.62, 0.23, 0.063 mV). The released runs of the other first codes started 0.2 to 6.6 ps from their lock and ended at -0.034 to 0.204 mV. The pairs that started from them read at most 0.037 mV at the end of their first code.
 
 The five-seed mismatch run (`make steering-mismatch`) and the 64-code sweep (`make steering-sweep`) were built but not run. The mismatch run costs about five times a tt corner, and the sweep simulates 44.8 us in one ngspice run, about 17,000 CPU s at the rate of these runs. doc/plots/steering_dnl.png is therefore not drawn, and no largest step error over the 64 codes is given.
 
 ## Cost
 
-A corner simulated 5967 ns at tt and 7958 ns at ss_cold COST_NS_OTHERS, for 2355 CPU s at tt and 2978 CPU s at ss_cold COST_CPU_OTHERS, four to five times the 600 CPU s a corner of the run budget. The runs took 0.39 and 0.37 CPU s a simulated ns at one-minute load averages of 4.1 to 8.0 on eight cores COST_RATE_OTHERS. The second code of each pair sets the cost: the step settles within 2 ps in about 65 ns, but the integrator's tail keeps the mean across the zero resistor above 0.1 mV for 300 to 460 ns after it. The released runs add 70 ns for each first code and three to five runs of 70 ns for code 0, and each pair run again at ss_cold added 555 ns. With two pairs side by side tt took 27 minutes of wall time and ss_cold 33 minutes, which leaves little room under the bench's 60 minute time-out on a loaded machine.
+A corner simulated 5967 ns at tt and 7958 ns at ss_cold , 6067 ns at ss_hot and 8230 ns at ff_cold, for 2355 CPU s at tt and 2978 CPU s at ss_cold , 2336 CPU s at ss_hot and 3489 CPU s at ff_cold, four to six times the 600 CPU s a corner of the run budget. The runs took 0.39 and 0.37 CPU s a simulated ns at one-minute load averages of 4.1 to 8.0 on eight cores , and 0.39 and 0.42 CPU s a simulated ns at ss_hot and ff_cold with one pair at a time while the two ran side by side (load 1.0 to 7.2). The second code of each pair sets the cost: the step settles within 2 ps in about 65 ns, but the integrator's tail keeps the mean across the zero resistor above 0.1 mV for 300 to 510 ns after it. The released runs add 70 ns for each first code and three to five runs of 70 ns for code 0, and each pair run again at ss_cold added 555 ns. With two pairs side by side tt took 27 minutes of wall time and ss_cold 33 minutes, and with one pair at a time ss_hot took 42 and ff_cold 60, which leaves little room under the bench's 60 minute time-out on a loaded machine.
 
 A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.
 
