@@ -133,15 +133,26 @@ def settled_phase(times, delays, volt_times, volts, start, stop, slope, limits):
         raise SteeringError(f"{across * 1e3:+.3g} mV across the zero resistor over the last {window / 1e3:g} ns, "
                             f"more than {most * 1e3:g} mV, so the integrator has not settled")
     final = last - slope * across
+    return final, settle_time(times, delays, start, stop, final, tolerance), across
+
+
+def settle_time(times, delays, start, stop, final, tolerance):
+    """Time from ``start`` to the first sample after which the phase stays within ``tolerance`` of ``final``."""
     times = np.asarray(times, dtype=float)
     delays = np.asarray(delays, dtype=float)
+    if times.ndim != 1 or times.shape != delays.shape:
+        raise SteeringError("times and delays must be equal 1-d arrays")
+    if not (np.isfinite(final) and tolerance > 0 and stop > start):
+        raise SteeringError("settled phase, tolerance and segment must be finite and positive")
     inside = (times >= start) & (times < stop)
     segment_times = times[inside]
+    if segment_times.size == 0:
+        raise SteeringError("no clock edge inside the segment")
     outside = np.nonzero(np.abs(delays[inside] - final) > tolerance)[0]
     if outside.size and outside[-1] + 1 >= segment_times.size:
         raise SteeringError(f"the last edge lies more than {tolerance:g} ps from the phase read")
     settled = segment_times[0] if outside.size == 0 else segment_times[outside[-1] + 1]
-    return final, float(settled - start), across
+    return float(settled - start)
 
 
 def integrator_settle(volt_times, volts, start, stop, window, most):
