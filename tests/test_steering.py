@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hawserclock.steering import (SteeringError, code_advances, integrator_settle, lock_delays, periodic_edges,
+from hawserclock.steering import (SteeringError, code_advances, integrator_settle, settle_time, lock_delays, periodic_edges,
                                   phase_per_volt, resistor_volts, segment_length, settled_phase, start_offset,
                                   step_response, steering_figures, trace_mean)
 from hawserclock import codes
@@ -580,3 +580,24 @@ def test_deck_stop_keeps_fractional_picoseconds():
         written = float(re.match(r"tran 20p ([0-9.]+)p$", line).group(1))
         assert written >= stop * (1 - 1e-6)
         assert written == pytest.approx(stop, abs=1e-3)
+
+
+def test_settle_time_counts_from_the_start_to_the_last_excursion():
+    times = np.arange(0.0, 100e3, 2500.0)
+    delays = np.where(times < 40e3, 30.0, 0.5)
+    assert settle_time(times, delays, 10e3, 100e3, 0.0, 2.0) == pytest.approx(30e3)
+    # a settled phase from the other side, and a start after the excursion
+    assert settle_time(times, -delays, 10e3, 100e3, 0.0, 2.0) == pytest.approx(30e3)
+    assert settle_time(times, delays, 50e3, 100e3, 0.0, 2.0) == 0.0
+
+
+def test_settle_time_refuses_a_phase_that_never_arrives_and_garbled_input():
+    times = np.arange(0.0, 100e3, 2500.0)
+    with pytest.raises(SteeringError):
+        settle_time(times, np.full(times.size, 5.0), 0.0, 100e3, 0.0, 2.0)
+    with pytest.raises(SteeringError):
+        settle_time(times, np.zeros(times.size - 1), 0.0, 100e3, 0.0, 2.0)
+    with pytest.raises(SteeringError):
+        settle_time(times, np.zeros(times.size), 0.0, 100e3, float("nan"), 2.0)
+    with pytest.raises(SteeringError):
+        settle_time(times, np.zeros(times.size), 200e3, 300e3, 0.0, 2.0)
