@@ -34,6 +34,7 @@ LIMITS = {"window": WINDOW, "agree": AGREE, "volts": RESISTOR_VOLTS, "tolerance"
 FIT_SKIP = 10e3
 FIT_RANGE = 1e-3
 EDGE = 50.0
+END_MARGIN = 50.0
 FILTER_NODES = ["vcp", "vcn", "xpll.xfilter.zerop", "xpll.xfilter.zeron"]
 LEAVES = ["term50", "pad_esd", "bias", "cml2cmos", "clk_receiver", "pll_xorpd", "pll_chargepump",
           "pll_loopfilter", "pll_ring"]
@@ -142,6 +143,12 @@ def pll_instance(ports):
     return wrap("xpll " + " ".join(nets.get(port, port) for port in ports) + " pll")
 
 
+def stopped_at_end(notes, stop, within=1.0):
+    """True when ngspice's notes say its time step collapsed within ``within`` ps of the stop time (ps)."""
+    found = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", Path(notes).read_text(errors="replace"))
+    return bool(found) and abs(float(found.group(1)) * 1e12 - stop) <= within
+
+
 def control(stop, vectors, output):
     return [".option klu",
             ".control",
@@ -193,6 +200,7 @@ class Bench:
         self.lock = threading.Lock()
         self.cpu = 0.0
         self.runs = 0
+        self.reruns = 0
         self.simulated = 0.0
         self.points = 0
         self.pll = ROOT / "circuits" / "pll.spice"
@@ -203,12 +211,23 @@ class Bench:
 
     def run(self, name, deck, vectors, stop):
         deck = [f"hawserclock steering {name} at {self.corner.name}"] + self.includes() + deck
-        deck += control(stop, vectors, f"{name}.txt")
-        _, spent = run(self.folder, name, "\n".join(deck) + "\n")
+        try:
+            _, spent = run(self.folder, name, "\n".join(deck + control(stop, vectors, f"{name}.txt")) + "\n")
+            ran = stop
+        except BenchError as failure:
+            # ngspice can give up on its last step, a few zs short of the stop time; one rerun runs a
+            # little longer, and only the failed run's name is kept for the log
+            if not stopped_at_end(self.folder / f"{name}.err", stop):
+                raise
+            print(f"{name}: timestep too small at the stop time, run again {END_MARGIN:g} ps longer", flush=True)
+            ran = stop + END_MARGIN
+            _, spent = run(self.folder, name, "\n".join(deck + control(ran, vectors, f"{name}.txt")) + "\n")
+            with self.lock:
+                self.reruns += 1
         with self.lock:
             self.cpu += spent
             self.runs += 1
-            self.simulated += stop / 1e3
+            self.simulated += ran / 1e3
         raw = read_wrdata(self.folder / f"{name}.txt")
         if len(raw) != len(vectors):
             raise BenchError(f"{name}: {len(raw)} vectors written, {len(vectors)} asked for")
@@ -358,11 +377,16 @@ class Bench:
 
     def held_second(self, traces, clocks, stop, code, name, length, slope):
         """Readings of ``code`` held from the end of a pair run, its ring where the run left it and its
-        integrator at the mean of vcp - vcn over the last window, so that the step's slow tail is skipped."""
+        integrator at the mean of vcp - vcn over the last window, so that the step's slow tail is skipped.
+
+        The ring starts at the phase that the resistor voltage predicts, because with the integrator moved
+        to its end a start at the present phase would leave that error for the loop to pull in again."""
         edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
         pads = crossings(traces.time, traces["v(crxp)"] - traces["v(crxn)"], 0.0, "rise")
         phase, _ = window_phase(*clocks["ring"], stop, WINDOW)
-        start = self.start_state((traces, edges, pads[-1]), settled_levels(traces, stop - WINDOW, stop), phase)
+        across = trace_mean(traces.time, resistor_volts(traces, FILTER_NODES), stop - WINDOW, stop)
+        start = self.start_state((traces, edges, pads[-1]), settled_levels(traces, stop - WINDOW, stop),
+                                 phase - slope * across)
         _, held, resistor = self.closed(name, steer_lines(code, code, 0.0), start, length)
         return {label: Reading(*trace, resistor, 0.0, length, slope) for label, trace in held.items()}
 
@@ -449,6 +473,7 @@ def main():
     finally:
         # the cost is printed on a failed run too
         figure("runs", bench.runs)
+        figure("reruns", bench.reruns)
         figure("simulated_ns", bench.simulated)
         figure("time_points", bench.points)
         figure("cpu_s", bench.cpu)

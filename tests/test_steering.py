@@ -601,3 +601,14 @@ def test_settle_time_refuses_a_phase_that_never_arrives_and_garbled_input():
         settle_time(times, np.zeros(times.size), 0.0, 100e3, float("nan"), 2.0)
     with pytest.raises(SteeringError):
         settle_time(times, np.zeros(times.size), 200e3, 300e3, 0.0, 2.0)
+
+
+def test_a_collapsed_step_only_at_the_stop_time_is_run_again(tmp_path):
+    notes = tmp_path / "run.err"
+    notes.write_text('doAnalyses: TRAN:  Timestep too small; time = 1.8e-07, timestep = 2.5e-23: trouble with node "vb3#branch"\n')
+    assert bench.stopped_at_end(notes, 180000.0)
+    assert not bench.stopped_at_end(notes, 200000.0)
+    notes.write_text('doAnalyses: TRAN:  Timestep too small; time = 9e-08, timestep = 1e-20\n')
+    assert not bench.stopped_at_end(notes, 180000.0)
+    notes.write_text("tran simulation(s) aborted\n")
+    assert not bench.stopped_at_end(notes, 180000.0)
