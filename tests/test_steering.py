@@ -550,7 +550,7 @@ def test_clamp_pulls_vcp_and_vcn_to_their_start_until_released():
 
 def test_cost_is_printed_when_the_bench_stops(monkeypatch, tmp_path, capsys):
     class Stopped:
-        runs, simulated, cpu, points = 3, 120.0, 95.5, 6000
+        runs, reruns, simulated, cpu, points = 3, 1, 120.0, 95.5, 6000
 
         def __init__(self, folder, corner):
             pass
@@ -566,7 +566,7 @@ def test_cost_is_printed_when_the_bench_stops(monkeypatch, tmp_path, capsys):
     with pytest.raises(bench.BenchError):
         bench.main()
     printed = capsys.readouterr().out
-    assert "runs = 3\n" in printed
+    assert "runs = 3\n" in printed and "reruns = 1\n" in printed
     assert "cpu_s = 95.5\n" in printed
     assert "time_points = 6000\n" in printed
     assert "cpu_per_ns = 0.795833\n" in printed
