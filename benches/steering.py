@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from hawserclock import codes  # noqa: E402
 from hawserclock.lane_netlist import NetlistError, subckt_ports  # noqa: E402
 from hawserclock.spice import BenchError, Corner, figure, level, run, wrap  # noqa: E402
-from hawserclock.steering import (SteeringError, lock_delays, phase_per_volt,  # noqa: E402
-                                  resistor_volts, segment_length, settle_time, settled_phase, start_offset, step_response,
+from hawserclock.steering import (SteeringError, integrator_settle, lock_delays, phase_per_volt,  # noqa: E402
+                                  resistor_volts, segment_length, settled_phase, start_offset, step_response,
                                   steering_figures, trace_mean, window_phase)
 from hawserclock.wave import Traces, WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -51,14 +51,12 @@ RELEASE_NS = 70.0
 RELEASE_TRIES = 5
 CODE0_NS = 80.0
 # a one-code step leaves the integrator a tail of about 0.2 mV that falls with some 480 ns, so the
-# second code is read from a held run of its own, which starts from the step's end with its integrator
-# at the mean of vcp - vcn, and the step segment only has to outlast the settling of the phase
-STEP0_NS = 200.0
-HELD_NS = 80.0
+# second code needs about 500 ns to come under 0.1 mV across the zero resistor
+STEP0_NS = 620.0
 FIRST_NS = 80.0
 STEP_MARGIN = 1.15
 STEP_SHORTEST_NS = 100.0
-STEP_LONGEST_NS = 300.0
+STEP_LONGEST_NS = 760.0
 # every step of the sweep adds a tail of the same sign, and 700 ns leave the sum near 0.06 mV at each reading
 SWEEP_NS = 700.0
 RETRY_FIRST_NS = 60.0
@@ -169,26 +167,10 @@ class Reading:
         self.across = trace_mean(*resistor, end - WINDOW, end)
         try:
             self.phase, self.settle, _ = settled_phase(times, delays, *resistor, begin, end, slope, LIMITS)
+            self.integrator = integrator_settle(*resistor, begin, end, WINDOW, RESISTOR_VOLTS)
             self.failure = None
         except SteeringError as failure:
-            self.phase = self.settle = None
-            self.failure = str(failure)
-
-
-class StepReading:
-    """The second code's segment of a pair run, whose phase comes from the held run of the same code."""
-
-    def __init__(self, times, delays, begin, end, held):
-        self.last, self.spread = window_phase(times, delays, end, WINDOW)
-        self.across = held.across
-        self.phase = self.settle = None
-        self.failure = held.failure and f"held run: {held.failure}"
-        if self.failure:
-            return
-        try:
-            self.settle = settle_time(times, delays, begin, end, held.phase, TOLERANCE)
-            self.phase = held.phase
-        except SteeringError as failure:
+            self.phase = self.settle = self.integrator = None
             self.failure = str(failure)
 
 
@@ -351,13 +333,12 @@ class Bench:
         """
         across, traces, edges, phase, levels, offset = self.release(start, f"{job.name}_release", job.first)
         readings = self.pair(job.first, job.second, self.start_state((traces, edges, pads), levels, phase),
-                             job.hold, job.step_hold, job.name, slope, held_length(job))
+                             job.hold, job.step_hold, job.name, slope)
         readings.update(release_offset=offset, release_resistor=across, release_phase=phase)
         return readings
 
-    def pair(self, first, second, start, hold, step_hold, name=None, slope=None, held_ns=HELD_NS):
-        """One pair run from a start state: the first code for ``hold`` ns, then the second code, which is
-        then held on its own for ``held_ns``.
+    def pair(self, first, second, start, hold, step_hold, name=None, slope=None):
+        """One pair run from a start state: the first code for ``hold`` ns, then the second code.
 
         Without a slope, the phase against resistor voltage is fitted on the second code.
         """
@@ -367,28 +348,11 @@ class Bench:
         traces, clocks, resistor = self.closed(name, steer_lines(first, second, switch), start, stop)
         if slope is None:
             slope = phase_per_volt(*clocks["slicer"], *resistor, switch + FIT_SKIP, stop, WINDOW, FIT_RANGE)
-        held = self.held_second(traces, clocks, stop, second, f"{name}_held", held_ns * 1e3, slope)
         readings = {"traces": traces, "switch": switch, "hold": hold, "step_hold": step_hold, "slope": slope}
         for label, trace in clocks.items():
-            readings[label] = [Reading(*trace, resistor, 0.0, switch, slope),
-                               StepReading(*trace, switch, stop, held[label])]
+            readings[label] = [Reading(*trace, resistor, begin, end, slope) for begin, end in ((0.0, switch), (switch, stop))]
             readings[label + "_trace"] = trace
         return readings
-
-    def held_second(self, traces, clocks, stop, code, name, length, slope):
-        """Readings of ``code`` held from the end of a pair run, its ring where the run left it and its
-        integrator at the mean of vcp - vcn over the last window, so that the step's slow tail is skipped.
-
-        The ring starts at the phase that the resistor voltage predicts, because with the integrator moved
-        to its end a start at the present phase would leave that error for the loop to pull in again."""
-        edges = crossings(traces.time, traces["v(ph0)"] - traces["v(ph4)"], 0.0, "rise")
-        pads = crossings(traces.time, traces["v(crxp)"] - traces["v(crxn)"], 0.0, "rise")
-        phase, _ = window_phase(*clocks["ring"], stop, WINDOW)
-        across = trace_mean(traces.time, resistor_volts(traces, FILTER_NODES), stop - WINDOW, stop)
-        start = self.start_state((traces, edges, pads[-1]), settled_levels(traces, stop - WINDOW, stop),
-                                 phase - slope * across)
-        _, held, resistor = self.closed(name, steer_lines(code, code, 0.0), start, length)
-        return {label: Reading(*trace, resistor, 0.0, length, slope) for label, trace in held.items()}
 
     @staticmethod
     def start_state(orbit, levels, delay):
@@ -434,11 +398,6 @@ class Job:
         self.hold, self.step_hold = hold, step_hold
         self.attempt = attempt
         self.name = f"pair{first}_{second}" + (f"_retry{attempt}" if attempt else "")
-
-
-def held_length(job):
-    """Held run of a pair's second code, longer on a retry."""
-    return HELD_NS + (RETRY_FIRST_NS if job.attempt else 0.0)
 
 
 def failures(job, readings):
@@ -533,8 +492,7 @@ def measure(bench):
         first_failed = readings["slicer"][0].failure or readings["ring"][0].failure
         first_pair = Job(0, 1, first_pair.hold + (RETRY_FIRST_NS if first_failed else 0.0),
                          first_pair.step_hold * (RETRY_STEP if readings["slicer"][1].failure else 1.0), attempt=1)
-        readings = attach_offset(bench.pair(0, 1, start, first_pair.hold, first_pair.step_hold, first_pair.name,
-                                            held_ns=held_length(first_pair)))
+        readings = attach_offset(bench.pair(0, 1, start, first_pair.hold, first_pair.step_hold, first_pair.name))
         retries += 1
     slope = readings["slope"]
     figure("phase_per_mv_ps", slope / 1e3)
@@ -558,7 +516,8 @@ def measure(bench):
     if slicer[1].failure:
         settle = STEP0_NS * 1e3
     else:
-        settle = slicer[1].settle
+        settle = max(slicer[1].settle, slicer[1].integrator)
+        figure("integrator_settle_1_ns", slicer[1].integrator / 1e3)
     step_ns = segment_length(settle, 2 * WINDOW, STEP_MARGIN, STEP_SHORTEST_NS * 1e3, STEP_LONGEST_NS * 1e3) / 1e3
     figure("step_segment_ns", step_ns)
 

@@ -80,6 +80,7 @@ Between pairs the lock phases come from separate runs. They are unwrapped to the
 | retries | pairs run a second time because a code did not settle |
 | band, common_mv, receiver_delay_ps, held_mhz, vdiff_400_mv | start-state search |
 | lock_vdiff_mv, lock_common_mv | vcp - vcn and the common mode at the lock of code 0 |
+| reruns | runs repeated 50 ps longer because ngspice's time step collapsed at the stop time |
 | runs, simulated_ns, time_points, cpu_s, cpu_per_ns | ngspice runs, simulated time, time points written and CPU time summed, and CPU seconds a simulated ns |
 | load_start, load_end | one-minute load average of the machine when the bench started and ended |
 
