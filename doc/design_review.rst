@@ -730,12 +730,14 @@ and from `make logic-area` (Yosys with the typical Liberty).
        +3.1 dB of jitter peaking at 9.5 MHz. The ring's tuning mirror pole (51.6 MHz at tt on the
        extracted ring) is the largest removable lag, and 2.4 kohm leaves ss_cold the least damped.
      - serious
-     - Open. The plan is 2:1 tuning mirrors, the zero resistor sized at ss_cold and a single 272 pF
-       integrating capacitor (the dual path fails its error budget, row C2), with the integrator start
-       of row C1. None of it is on the committed netlists, and pll_loop_damping stays in
-       signoff/pending.
-     - ring tuning mirror bench at tt (the figure above); steering bench overshoot and settle at four
-       corners once built
+     - Built, not yet met in closed loop. The ring's tuning mirrors are 2:1, with the least pole 144.9 MHz
+       (ss_hot) to 237.4 MHz (ff_cold) on the extracted ring. The filter is a single path, 1.94 kohm and
+       272 pF, sized on the loop gain bench's measured Kpd and Kvco, whose small-signal loop gives 3.7% to
+       6.1% overshoot, 37 to 48 ns to settle within 2 ps and 0.21 to 0.40 dB of peaking at four corners
+       (PLL document, Loop parameters). The lane and steering benches restart the integrator until under
+       0.1 mV across the zero resistor (row C1). The steering bench has not yet run at four corners on
+       this filter, so pll_loop_damping and steering_overshoot stay in signoff/pending.
+     - ring_mirror at four corners; loop_gain (row peaking_db); steering (row steering_overshoot)
    * - M7
      - The steering bench's 2 ps rule passed a phase still drifting at ss_cold, and the step from 0 to 1
        read 43.07 ps against 39.2 to 39.6 ps for the other sector starts.
@@ -820,7 +822,8 @@ The rows give what must hold when they are.
      - minor
      - none needed, the spread is harmless to the loop in the linear model (4.2% overshoot at 155 MHz and
        133 MHz/V)
-     - ring tuning mirror AC bench at four corners (today 51.6 MHz at tt on the extracted ring)
+     - ring tuning mirror AC bench at four corners: 144.9 to 237.4 MHz on the extracted ring, below the
+       reviewer's 181 MHz at ss_hot and ss_cold (Ring oscillator document, Benches)
    * - C5
      - A PMOS diode on vdd_clock fed from the bias block cannot set vbp, because the bias block only
        sources current, so the clock tail turns off (0.0001 mVppd at tt). With an NMOS sink added and no
