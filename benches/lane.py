@@ -57,9 +57,9 @@ RECEIVED_DELAYS = ("clock_driver_delay_ps", "clock_line_delay_ps", "clock_receiv
 RING_CENTRE = 0.44
 # the settling run must end closer to lock than the lane's own 5 ps rule, so that the lane settles at once
 SETTLED = 3e-12
-# the integrator starts again from each settling run until the mean across the zero resistor over the
-# last four periods is under 0.1 mV, because its tail of some 490 ns would otherwise move the lane's lock
-RESISTOR_VOLTS = 1e-4
+# each restart starts the channel and pads afresh and leaves a tail of its own, 0.15 to 0.17 mV across
+# the zero resistor at ff_cold, which the lane's own start leaves too, so a tighter rule cannot be met
+RESISTOR_VOLTS = 5e-4
 RESISTOR_WINDOW = 4 * 2 * 1250e-12
 RING_HALF_SWING = 0.24
 ROWS = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "height_error_pct",
@@ -385,7 +385,7 @@ class Lane:
         """The settling run with its figures, and the lane's start state from its end.
 
         A loop that has not settled within 3 ps by the end of the run, as at ss_hot, where the trained loop
-        voltage is furthest from the transistors', or whose integrator is still 0.1 mV or more off across the
+        voltage is furthest from the transistors', or whose integrator is still 0.5 mV or more off across the
         zero resistor, goes on for up to ``extensions`` runs of ``more``, each with its integrator started at
         the mean of vcp - vcn over the last window of the run before. A run that still leaves the integrator
         off stops the bench.
