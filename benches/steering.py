@@ -28,8 +28,11 @@ PAIRS = [(0, 1), (6, 7), (16, 17), (22, 23), (32, 33), (38, 39), (56, 57), (62, 
 TOLERANCE = 2.0
 WINDOW = 10e3
 AGREE = 0.5
-RESISTOR_VOLTS = 1e-4
-LIMITS = {"window": WINDOW, "agree": AGREE, "volts": RESISTOR_VOLTS, "tolerance": TOLERANCE}
+# code 0 starts within 0.1 mV across the zero resistor, and a code is read within 0.5 mV at the phase that
+# the resistor voltage predicts, 0.2 to 0.75 ps from a read within 0.1 mV at every pair and corner
+START_VOLTS = 1e-4
+READ_VOLTS = 5e-4
+LIMITS = {"window": WINDOW, "agree": AGREE, "volts": READ_VOLTS, "tolerance": TOLERANCE}
 # the fit of phase against resistor voltage starts after the ring's first jump and needs a real swing
 FIT_SKIP = 10e3
 FIT_RANGE = 1e-3
@@ -50,15 +53,16 @@ QUADRATURE_SHIFT = 10.0
 RELEASE_NS = 70.0
 RELEASE_TRIES = 5
 CODE0_NS = 80.0
-# a one-code step leaves the integrator a tail of about 0.2 mV that falls with some 480 ns, so the
-# second code needs about 500 ns to come under 0.1 mV across the zero resistor
-STEP0_NS = 620.0
+STEP0_NS = 300.0
 FIRST_NS = 80.0
 STEP_MARGIN = 1.15
-STEP_SHORTEST_NS = 100.0
+# at ff_cold a pair whose first code starts 0.2 mV off stays more than 2 ps from its read until 117 to
+# 187 ns after the step
+STEP_SHORTEST_NS = 250.0
 STEP_LONGEST_NS = 760.0
-# every step of the sweep adds a tail of the same sign, and 700 ns leave the sum near 0.06 mV at each reading
-SWEEP_NS = 700.0
+# every step of the sweep adds a tail of about 0.25 mV and the same sign, falling with some 500 ns, and
+# 450 ns leave the sum near 0.42 mV at each reading
+SWEEP_NS = 450.0
 RETRY_FIRST_NS = 60.0
 RETRY_STEP = 1.3
 # pairs run side by side; one a corner lets two corners share two cores
@@ -167,7 +171,7 @@ class Reading:
         self.across = trace_mean(*resistor, end - WINDOW, end)
         try:
             self.phase, self.settle, _ = settled_phase(times, delays, *resistor, begin, end, slope, LIMITS)
-            self.integrator = integrator_settle(*resistor, begin, end, WINDOW, RESISTOR_VOLTS)
+            self.integrator = integrator_settle(*resistor, begin, end, WINDOW, READ_VOLTS)
             self.failure = None
         except SteeringError as failure:
             self.phase = self.settle = self.integrator = None
@@ -466,11 +470,11 @@ def locked_start(bench):
         figure(f"release{attempt}_resistor_mv", across * 1e3)
         figure(f"release{attempt}_vdiff_mv", (levels["vcp"] - levels["vcn"]) * 1e3)
         start = bench.start_state((traces, edges, pads), levels, phase)
-        if abs(across) < RESISTOR_VOLTS:
+        if abs(across) < START_VOLTS:
             figure("release_runs", attempt)
             return pads, phase, start
     raise BenchError(f"the integrator of code 0 is still {across * 1e3:.3g} mV off across the zero resistor "
-                     f"after {RELEASE_TRIES} released runs, more than {RESISTOR_VOLTS * 1e3:g} mV")
+                     f"after {RELEASE_TRIES} released runs, more than {START_VOLTS * 1e3:g} mV")
 
 
 def measure(bench):
@@ -572,7 +576,7 @@ def measure(bench):
         settles.append(slicer[1].settle)
     figure("retries", retries)
     if unsettled:
-        raise BenchError("lock phase not settled (two 10 ns means within 0.5 ps, under 0.1 mV across the zero "
+        raise BenchError("lock phase not settled (two 10 ns means within 0.5 ps, under 0.5 mV across the zero "
                          "resistor): " + "; ".join(unsettled))
 
     figure("overshoot_pct", 100 * max(overshoots))

@@ -56,13 +56,13 @@ def resistor(delay_of, final, stop, slope=SLOPE, step=20.0):
     return time, (delay_of(time) - final) / slope
 
 
-def read(delay_of, final, start, stop, slope=SLOPE, volts=None):
+def read(delay_of, final, start, stop, slope=SLOPE, volts=None, limits=LIMITS):
     time, reference, clock = waveforms(delay_of, stop)
     times, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
     resistor_time, resistor_volts = resistor(delay_of, final, stop, slope)
     if volts is not None:
         resistor_volts = volts(resistor_time)
-    return settled_phase(times, delays, resistor_time, resistor_volts, start, stop, slope, LIMITS)
+    return settled_phase(times, delays, resistor_time, resistor_volts, start, stop, slope, limits)
 
 
 def test_step_reads_forward_when_the_clock_moves_earlier():
@@ -141,6 +141,26 @@ def test_phase_read_is_where_the_resistor_voltage_says_the_tail_ends(sign):
     final, _, across = read(delay, 1000.0, 0.0, 100e3, volts=lambda t: sign * 0.08e-3 + 0 * t)
     assert across == pytest.approx(sign * 0.08e-3, rel=1e-6)
     assert final == pytest.approx(1000.0, abs=0.05)
+
+
+def test_bench_limits_reject_the_slow_tail():
+    delay = lambda t: 1000.0 + 30.0 * np.exp(-t / 650e3)
+    with pytest.raises(SteeringError, match="zero resistor"):
+        read(delay, 1000.0, 0.0, 150e3, limits=bench.LIMITS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bench_reads_a_tail_under_half_a_millivolt_at_its_end(sign):
+    # 0.3 mV left, 2.3 ps still to go and falling with 490 ns
+    delay = lambda t: 1000.0 + sign * 0.3e-3 * SLOPE * np.exp(-t / 490e3)
+    final, _, across = read(delay, 1000.0, 0.0, 100e3, limits=bench.LIMITS)
+    assert abs(across) < 0.3e-3 and np.sign(across) == sign
+    assert final == pytest.approx(1000.0, abs=0.1)
+
+
+def test_bench_starts_code_0_tighter_than_it_reads():
+    assert bench.START_VOLTS == pytest.approx(1e-4)
+    assert bench.LIMITS["volts"] == pytest.approx(5e-4)
 
 
 def test_drifting_phase_is_not_read():
