@@ -60,9 +60,9 @@ STEP_MARGIN = 1.15
 # 187 ns after the step
 STEP_SHORTEST_NS = 250.0
 STEP_LONGEST_NS = 760.0
-# every step of the sweep adds a tail of about 0.25 mV and the same sign, falling with some 500 ns, and
-# 450 ns leave the sum near 0.42 mV at each reading
-SWEEP_NS = 450.0
+# every step of the sweep adds a tail of the same sign, about 0.28 mV at the step and falling with some
+# 500 ns, and steps 300 ns apart leave the sum of the earlier tails near 0.35 mV at each reading at tt
+SWEEP_NS = 300.0
 RETRY_FIRST_NS = 60.0
 RETRY_STEP = 1.3
 # pairs run side by side; one a corner lets two corners share two cores

@@ -14,12 +14,12 @@ Pair 0-1 runs first, alone, because code 0's lock is the start of every other pa
 |---|---|
 | each released run of code 0 | 70 |
 | code 0 | 80 |
-| code 1 | 620 |
+| code 1 | 300 |
 | released run of the first code of every other pair | 70 |
 | first code of every other pair | 80 |
-| second code of every other pair | 1.15 times the later of code 1's settle time and integrator settle time, plus 20, within 100 to 760 |
+| second code of every other pair | 1.15 times the later of code 1's settle time and integrator settle time, plus 20, within 250 to 760 |
 
-The second code sets the cost. With the loop filter at 1.8 kohm and 272 pF a one-code step settles within 2 ps in about 65 ns at tt, but it leaves the integrating capacitor with a tail of about 0.2 mV across the zero resistor, which falls with a time constant near 480 ns and comes under 0.1 mV only some 460 ns after the step. Code 1 is given 620 ns so that this can be read at every corner, and the other pairs take their second segment from it with 15% margin. The first code of a pair starts from its own released run, within about a ps of its lock and with its integrator at the lock level, so 80 ns hold the clamp, the loop's answer to the start error and the two reading windows.
+The second code sets the cost. With the loop filter at 1.94 kohm and 272 pF a one-code step settles within 2 ps in 30 to 46 ns at tt, ss_hot and ss_cold, and leaves the integrating capacitor with a tail of 0.2 to 0.33 mV across the zero resistor, which falls with a time constant near 500 ns. The tail is under the 0.5 mV of the reading rule 50 to 75 ns after the step. At ff_cold a pair whose first code starts from a released run that left 0.2 mV across the resistor stays more than 2 ps from its read until 117 to 187 ns after the step, so every second segment is at least 250 ns long. Code 1 is given 300 ns, which also holds the fit of phase against resistor voltage, and the other pairs take their second segment from it with 15% margin. The first code of a pair starts from its own released run, within about a ps of its lock and with its integrator at the lock level, so 80 ns hold the clamp, the loop's answer to the start error and the two reading windows.
 
 A pair in which either code does not settle is run once more, with its first segment 60 ns longer or its second segment 1.3 times longer, and only the second run is reported. The figure `retries` counts these runs.
 
@@ -42,15 +42,17 @@ The error of a released run is the mean ring phase of the edges 2 to 8 ns into t
 A code's phase is read only when both its phase and its integrator have settled:
 
 - the means of the lock phase over the last two 10 ns windows of the segment agree within 0.5 ps, and
-- the mean voltage across the zero resistor over the last 10 ns is under 0.1 mV.
+- the mean voltage across the zero resistor over the last 10 ns is under 0.5 mV.
 
 The forwarded clock comes from an ideal source, so its pad crossings are exactly one period apart. The bench takes them as the least-squares fit of a fixed 2500 ps period to the crossings found, and fails when any crossing lies more than 2 ps from that fit. Linear interpolation between the 20 ps time steps moves each crossing by about 0.25 ps rms, and on the pads' own crossings the difference of two 10 ns means of a settled code read 0.26 ps rms, against 0.09 ps with the fitted edges, in the development run above.
 
 The voltage across the zero resistor is (vcp - zerop) + (zeron - vcn), with zerop and zeron the capacitor plates inside the filter instance. Its mean is taken over the samples weighted by time, because ngspice steps unevenly. At lock no mean current flows into the capacitor, so this mean is zero. During the slow tail of the loop it is proportional to the phase still to go, about 7.7 ps a mV at tt by the detector gain of the PLL document, and the two-means rule alone would pass a tail of 30 ps falling with 650 ns or a start 0.5 mV off.
 
-The phase read is the mean over the last 10 ns less the slope times the mean across the resistor, which is the phase that the measured resistor voltage predicts once the tail has gone. The slope of phase against resistor voltage is fitted on the second code of pair 0-1, over its 10 ns means from 10 ns after the step to its end, and used for every pair of the run (figure `phase_per_mv_ps`). The fit is refused when the resistor means move by less than 1 mV. Under 0.1 mV the correction is below 0.8 ps.
+The phase read is the mean over the last 10 ns less the slope times the mean across the resistor, which is the phase that the measured resistor voltage predicts once the tail has gone. The slope of phase against resistor voltage is fitted on the second code of pair 0-1, over its 10 ns means from 10 ns after the step to its end, and used for every pair of the run (figure `phase_per_mv_ps`). The fit is refused when the resistor means move by less than 1 mV. Under 0.5 mV the correction is below 2.7 ps.
 
-A segment that does not meet the rule gives no figure. When it still does not after its pair has been run once more, the bench names the code, the segment lengths and the phase movement or the resistor voltage, and exits non-zero. The settle time of a code is the time from the start of its segment to the first edge after which the phase stays within 2 ps of the phase read. The integrator settle time is the time to the end of the first 10 ns window after which every window's mean across the resistor is under 0.1 mV. The overshoot of a step is the furthest the phase passes the phase read after the step, as a fraction of the step.
+Code 0's start is held to 0.1 mV, because a start error leaves a tail that every later pair inherits and that the settle time of a step would include. A reading is allowed 0.5 mV, because the prediction takes the rest of the tail out. On the traces of the clean-clone CI run of 2026-12-22 on commit c07459a (extracted ring, each second code run 411 to 733 ns at the earlier 0.1 mV rule), the phase read at the first 5 ns step at which the 0.5 mV rule held, 50 to 75 ns after the step, lay 0.19 to 0.75 ps before the phase read at the end of the segment under 0.1 mV, at every pair of the four corners. The fitted slope of 4.4 to 5.4 ps a mV is below the tail's own 6.4 to 6.8 ps a mV, which is the sign of this difference, and it did not change by more than 0.1 ps a mV when the fit was cut to the first 150 ns after the step.
+
+A segment that does not meet the rule gives no figure. When it still does not after its pair has been run once more, the bench names the code, the segment lengths and the phase movement or the resistor voltage, and exits non-zero. The settle time of a code is the time from the start of its segment to the first edge after which the phase stays within 2 ps of the phase read. The integrator settle time is the time to the end of the first 10 ns window after which every window's mean across the resistor is under 0.5 mV. The overshoot of a step is the furthest the phase passes the phase read after the step, as a fraction of the step.
 
 Between pairs the lock phases come from separate runs. They are unwrapped to the turn nearest the nominal travel, while the step inside a pair is taken from one continuous trace.
 
