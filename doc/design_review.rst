@@ -730,21 +730,28 @@ and from `make logic-area` (Yosys with the typical Liberty).
        +3.1 dB of jitter peaking at 9.5 MHz. The ring's tuning mirror pole (51.6 MHz at tt on the
        extracted ring) is the largest removable lag, and 2.4 kohm leaves ss_cold the least damped.
      - serious
-     - Built, not yet met in closed loop. The ring's tuning mirrors are 2:1, with the least pole 144.9 MHz
-       (ss_hot) to 237.4 MHz (ff_cold) on the extracted ring. The filter is a single path, 1.94 kohm and
-       272 pF, sized on the loop gain bench's measured Kpd and Kvco, whose small-signal loop gives 3.7% to
-       6.1% overshoot, 37 to 48 ns to settle within 2 ps and 0.21 to 0.40 dB of peaking at four corners
-       (PLL document, Loop parameters). The lane and steering benches restart the integrator until under
-       0.1 mV across the zero resistor (row C1). The steering bench has not yet run at four corners on
-       this filter, so pll_loop_damping and steering_overshoot stay in signoff/pending.
+     - Built. The ring's tuning mirrors are 2:1, with the least pole 144.9 MHz (ss_hot) to 237.4 MHz
+       (ff_cold) on the extracted ring. The filter is a single path, 1.94 kohm and 272 pF, sized on the
+       loop gain bench's measured Kpd and Kvco, whose small-signal loop gives 3.7% to 6.1% overshoot, 37
+       to 48 ns to settle within 2 ps and 0.21 to 0.40 dB of peaking at four corners (PLL document, Loop
+       parameters). No dual-path pump is built, so the split, the proportional return and the integral
+       error current of N3 do not arise (row C2 below). The lane restarts its integrator until under
+       0.5 mV across the zero resistor, as N1 asks, and the steering bench starts code 0 under 0.1 mV and
+       reads each code under 0.5 mV at the phase the resistor voltage predicts (row C1 below). In the
+       clean-clone CI run on commit c07459a the steering bench overshot a one-code step by 4.5% to 6.5%
+       and settled within 2 ps in 30.4 to 46.2 ns at tt, ss_hot and ss_cold. At ff_cold the zero's tail
+       holds the phase 1.5 to 2.5 ps from its final value for over 100 ns, so the settle time there,
+       186.6 ns against the read under 0.1 mV and 89.1 ns against the read under 0.5 mV, misses the
+       50 ns aim, and pll_loop_damping stays in signoff/pending.
      - ring_mirror at four corners; loop_gain (row peaking_db); steering (row steering_overshoot)
    * - M7
      - The steering bench's 2 ps rule passed a phase still drifting at ss_cold, and the step from 0 to 1
        read 43.07 ps against 39.2 to 39.6 ps for the other sector starts.
      - serious
      - The steering bench now reads a code only when its last two 10 ns means agree within 0.5 ps and
-       the mean across the zero resistor is under 0.1 mV, after code 0's integrator start has been
-       repeated from released runs (steering page, Settling rule). At ss_cold on 2026-12-22 code 0 needed
+       the mean across the zero resistor is under 0.5 mV, at the phase that the resistor voltage
+       predicts, after code 0's integrator start has been repeated from released runs until under
+       0.1 mV (steering page, Settling rule). At ss_cold on 2026-12-22 code 0 needed
        all five released runs (9.81, -1.15, 0.49, -0.11 and 0.017 mV), the steps read 36.2 to 39.8 ps,
        the step 0 to 1 36.4 ps, and every code met the rule.
      - steering bench at four corners (steering page, Results); tests/test_steering.py
@@ -796,9 +803,14 @@ The rows give what must hold when they are.
        settle rule on 0.5 mV and on two means within 0.5 ps would pass it, and a one-code step from that
        start reads 300 ns of settling instead of about 45 ns.
      - serious
-     - The integrator start is repeated until the mean across the zero resistor is under 0.1 mV (0.77 ps
-       at tt), with a count limit, and each step is judged against the phase that the measured resistor
-       voltage predicts.
+     - The steering bench repeats code 0's integrator start until the mean across the zero resistor is
+       under 0.1 mV (0.77 ps at tt), with a count limit, and judges each step against the phase that the
+       measured resistor voltage predicts. A code itself is read under 0.5 mV, because the prediction
+       takes the rest of the tail out. On the traces of the CI run on commit c07459a the read under
+       0.5 mV, 50 to 75 ns after a step, lay 0.19 to 0.75 ps from the read under 0.1 mV at every pair of
+       four corners. The lane's clock settling stops under 0.5 mV, because each of its restarts starts
+       the channel and pads afresh and leaves a tail of its own, -0.14 to -0.17 mV at ff_cold (failure
+       note on the lane's integrator restart at ff_cold).
      - synthetic trace started 0.5 mV off, which the settle rule must reject; steering bench at four
        corners
    * - C2
