@@ -348,7 +348,7 @@ The lock bench has not been run with the constant-tail detectors. A lock run cos
 
 ## Supply sensitivity
 
-The command bench pll_supply (benches/supply.py, measurement functions in hawserclock.supply) gives the figures of what a change of vdd_pll does to the ring and to the locked sampling clock. Its deck is that of the steering bench, with the clock path PLL, the bias block, the clock pads and the lane's ring load (sixteen cml2cmos inputs a phase on vdd_other and the estimated clock wire). As in the lane, vdd_pll feeds the PLL, the bias block and the clock pads. vdd_other, the steer code lines (code 0) and the band lines stay at the nominal supply. All converters of the ring load sit on vdd_other here, where the lane puts its three dummy groups on vdd_pll. The loop filter is the one of 1.8 kohm and 272 pF. The bench first finds the band, the held pump's common mode and the vcp - vcn for 400 MHz exactly as the steering bench does.
+The command bench pll_supply (benches/supply.py, measurement functions in hawserclock.supply) gives the figures of what a change of vdd_pll does to the ring and to the locked sampling clock. Its deck is that of the steering bench, with the clock path PLL, the bias block, the clock pads and the lane's ring load (sixteen cml2cmos inputs a phase on vdd_other and the estimated clock wire). As in the lane, vdd_pll feeds the PLL, the bias block and the clock pads. vdd_other, the steer code lines (code 0) and the band lines stay at the nominal supply. All converters of the ring load sit on vdd_other here, where the lane puts its three dummy groups on vdd_pll. The loop filter is the one of 1.94 kohm and 272 pF, and the ring has the 2:1 tuning mirrors. The bench first finds the band, the held pump's common mode and the vcp - vcn for 400 MHz exactly as the steering bench does.
 
 The ring's supply gain Kvdd comes from two 40 ns runs of the ring and its load alone, with vcp and vcn held by sources at the tuned levels, one at the nominal supply and one with vdd_pll 10 mV higher. The frequency is counted from the rising zero crossings of ph0 - ph4 after 10 ns.
 
@@ -361,9 +361,9 @@ The lock phase is the delay of the rising zero crossing of ph0 - ph4 after that 
 | nominal | nominal | step run over 60 to 120 ns | 140 ns | settled phase over 80 to 140 ns |
 | raised | +10 mV | step run over 200 to 280 ns | 140 ns | settled phase over 80 to 140 ns |
 
-A later run starts with the ring at the state its source run had, placed at the phase read there (the window mean, or for the raised run the fitted settled phase of the step run's late window), and with both sides of the integrating capacitor at the mean vcp and vcn of the window, so no current flows in the zero resistors at the start. The filter's integrator tail has a time constant near 490 ns, which no run here waits for. Note that the tuned state of the steering bench misses the integrator voltage by up to a few tenths of a percent of the frequency (9.4 mV across the zero resistors in the seat run at ss_cold), and at about 7.5 ps a millivolt that is a phase offset of tens of ps that still looks flat over a 20 ns window. The seat and step runs carry the integrator to the voltage that each supply needs, so the nominal and raised runs hold at most 0.34 mV across the zero resistors.
+A later run starts with the ring at the state its source run had, placed at the phase read there (the window mean, or for the raised run the fitted settled phase of the step run's late window), and with both sides of the integrating capacitor at the mean vcp and vcn of the window, so no current flows in the zero resistors at the start. The integrator tail has the filter's time constant R C, 528 ns for 1.94 kohm and 272 pF, and no run here waits for it. With the resistance and capacitance that the loop gain bench fits at each corner, R C is 530 ns at tt, 648 ns at ss_hot, 636 ns at ss_cold and 429 ns at ff_cold. Note that the tuned state of the steering bench misses the integrator voltage by up to a few tenths of a percent of the frequency (9.0 mV across the zero resistors in the seat run at ss_cold), and at 6 to 7 ps a millivolt that is a phase offset of tens of ps that still looks flat over a 20 ns window. The seat and step runs carry the integrator to the voltage that each supply needs, so the nominal and raised runs hold at most 0.30 mV across the zero resistors.
 
-The settled phase is read where the integrator current would be zero. In the slow tail the phase stands off its settled value in proportion to the current that still charges the capacitor, and the voltage across the two zero resistors (mean over each reference period) stands for that current. One straight line of lock delay against that voltage is fitted over the late window of the step run and the windows of the nominal and raised runs, with a slope shared by all three and an offset of its own in each, and each offset is that window's settled phase. The slope (tail_ps_per_mv) came out at 6.6 to 7.6 ps/mV, close to 1/(R Kpd) = 7.7 ps/mV of the 1.8 kohm and the detector gain of 0.0725 uA/ps at tt. Because the nominal and raised runs hold so little across the resistors, a slope error of 1 ps/mV would move the lock phase figure by at most 0.04 ps/mV. The offset of the step run's late window extrapolates over 3.4 to 5.4 mV and gives step_phase_ps_per_mv, a check that agrees with the main figure within about 0.1 ps/mV. An earlier version of the bench read the nominal phase in the step run before the step, where at ss_cold the start had not settled, and in its development run (commit 0b64095, 2026-12-22) it gave +0.08 ps/mV against -0.56 ps/mV from the check.
+The settled phase is read where the integrator current would be zero. In the slow tail the phase stands off its settled value in proportion to the current that still charges the capacitor, and the voltage across the two zero resistors (mean over each reference period) stands for that current. One straight line of lock delay against that voltage is fitted over the late window of the step run and the windows of the nominal and raised runs, with a slope shared by all three and an offset of its own in each, and each offset is that window's settled phase. The slope (tail_ps_per_mv) should equal 1/(R Kpd), which is 6.7 to 7.0 ps/mV at tt for the fitted 1944 ohm and the detector gain of 29.2 to 30.6 uA/rad (0.073 to 0.077 uA/ps). The same reading gives 7.0 to 7.2 ps/mV at ss_hot, 7.4 to 7.6 ps/mV at ss_cold and 6.5 to 6.9 ps/mV at ff_cold, and the fitted slope lies at most 10% below it at every corner. Because the nominal and raised runs hold so little across the resistors, a slope error of 1 ps/mV would move the lock phase figure by at most 0.03 ps/mV. The offset of the step run's late window extrapolates over 3.4 to 5.5 mV and gives step_phase_ps_per_mv, a check that agrees with the main figure within 0.08 ps/mV. An earlier version of the bench read the nominal phase in the step run before the step, where at ss_cold the start had not settled, and in its development run (commit 0b64095, 2026-12-22) it gave +0.08 ps/mV against -0.56 ps/mV from the check.
 
 The kick is the largest excursion of the lock delay, within 80 ns after the step, from its mean over the 10 ns before it.
 
@@ -383,27 +383,28 @@ The bench fails when a run ends early, a ring does not oscillate or does not run
 
 ### Results
 
-Schematic blocks with the drawn ring extracted (capacitance only), `signoff sim signoff/hawserclock.toml pll_supply --corner C` (make pll-supply), run on 2026-12-22 on commit a236e54. A corner simulates 888 to 920 ns in all, of which 660 ns are closed-loop. Supply steps are +10 mV, and the lock phase figures are a mV of vdd_pll. CPU is the sum over the corner's ngspice runs, and the load is the one-minute load average of the shared machine at the start and the end of the corner.
+Schematic blocks with the drawn ring extracted (capacitance only), `signoff sim signoff/hawserclock.toml pll_supply --corner C` (make pll-supply), run on 2026-12-22 on commit c352e7b, one corner at a time in the order of the table. The extracted ring was built by the layout target of the Makefile from the same commit. A corner simulates 888 to 920 ns in all, of which 660 ns are closed-loop. Supply steps are +10 mV, and the lock phase figures are a mV of vdd_pll. CPU is the sum over the corner's ngspice runs, and the load is the one-minute load average of the shared machine at the start and the end of the corner.
 
 | Corner | Band | Kvdd (%/V) | Lock phase, ring (ps/mV) | Lock phase, slicer (ps/mV) | Kick, ring (ps) | Kick, slicer (ps) | Run | CPU (s) | Simulated (ns), time points | CPU a ns (s) | Load, start and end |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 15.8 | -0.037 | -0.327 | -32.8 | -35.7 | a236e54, 2026-12-22 | 288 | 904, 45,384 | 0.32 | 6.2, 6.9 |
-| ss_cold | 6 | 16.7 | -0.026 | -0.539 | -29.5 | -34.8 | a236e54, 2026-12-22 | 314 | 920, 46,205 | 0.34 | 6.9, 6.2 |
-| ss_hot | 5 | 19.0 | -0.032 | -0.414 | -42.0 | -45.9 | a236e54, 2026-12-22 | 322 | 904, 45,371 | 0.36 | 6.2, 7.1 |
-| ff_cold | 14 | 12.3 | -0.053 | -0.252 | -44.0 | -46.2 | a236e54, 2026-12-22 | 356 | 888, 45,357 | 0.40 | 7.1, 4.8 |
+| tt | 9 | 15.8 | -0.037 | -0.323 | -30.2 | -32.9 | c352e7b, 2026-12-22 | 350 | 904, 90,770 | 0.39 | 2.4, 7.5 |
+| ss_hot | 5 | 19.1 | -0.031 | -0.412 | -37.5 | -41.3 | c352e7b, 2026-12-22 | 350 | 904, 90,742 | 0.39 | 7.3, 7.8 |
+| ss_cold | 6 | 16.7 | -0.022 | -0.532 | -26.5 | -31.6 | c352e7b, 2026-12-22 | 303 | 920, 92,410 | 0.33 | 6.7, 6.5 |
+| ff_cold | 14 | 12.4 | -0.053 | -0.253 | -41.1 | -43.2 | c352e7b, 2026-12-22 | 361 | 888, 90,708 | 0.41 | 5.3, 6.4 |
 
 The figures behind the reading, from the same runs:
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| free ring, nominal and raised (MHz) | 408.83, 409.47 | 407.69, 408.37 | 409.45, 410.23 | 408.99, 409.49 |
-| lock_vdiff_nominal_mv, lock_vdiff_raised_mv | 56.75, 52.06 | 88.96, 85.44 | 84.59, 79.15 | 16.28, 9.10 |
-| step_phase_ps_per_mv (ring) | 0.008 | -0.054 | 0.069 | 0.004 |
-| late_offset_ps (ring) | -27.2 | -26.2 | -34.7 | -35.5 |
-| tail_ps_per_mv (ring) | 7.05 | 7.57 | 7.58 | 6.63 |
-| nominal_resistor_mv, raised_resistor_mv | 0.008, 0.137 | 0.090, 0.096 | 0.027, 0.134 | -0.003, 0.341 |
-| seat_resistor_mv | 1.60 | 9.41 | 1.19 | -2.51 |
+| free ring, nominal and raised (MHz) | 408.98, 409.63 | 409.46, 410.24 | 407.73, 408.41 | 409.16, 409.67 |
+| lock_vdiff_nominal_mv, lock_vdiff_raised_mv | 52.96, 48.17 | 81.78, 76.27 | 86.20, 82.58 | 10.67, 3.42 |
+| step_phase_ps_per_mv (ring) | -0.039 | 0.045 | -0.006 | 0.007 |
+| late_offset_ps (ring) | -25.8 | -32.8 | -24.6 | -33.8 |
+| tail_ps_per_mv (ring) | 6.44 | 6.98 | 7.15 | 6.17 |
+| fit_residual_ps (ring) | 0.10 | 0.09 | 0.10 | 0.13 |
+| nominal_resistor_mv, raised_resistor_mv | -0.005, 0.128 | 0.006, 0.121 | 0.038, 0.084 | 0.009, 0.302 |
+| seat_resistor_mv | 0.75 | 1.25 | 9.01 | -3.73 |
 
-Kvdd is 12 to 19 %/V, so 10 mV of vdd_pll moves the free ring by 0.12% to 0.19% (0.5 to 0.8 MHz). The loop answers with 3.5 to 7.2 mV less vcp - vcn (lock_vdiff_nominal_mv less lock_vdiff_raised_mv). The settled lock phase of the ring hardly moves (-0.03 to -0.05 ps/mV), as expected of a type-II loop whose detectors compare the ring phases themselves. The slicer clock moves by -0.25 to -0.54 ps/mV, because the ring's CML levels follow vdd_pll while the converter stays on vdd_other, which moves its switching point on the ring waveform.
+Kvdd is 12.4 to 19.1 %/V, so 10 mV of vdd_pll moves the free ring by 0.12% to 0.19% (0.5 to 0.8 MHz). The loop answers with 3.6 to 7.3 mV less vcp - vcn (lock_vdiff_nominal_mv less lock_vdiff_raised_mv). The settled lock phase of the ring hardly moves (-0.02 to -0.05 ps/mV), as expected of a type-II loop whose detectors compare the ring phases themselves. The slicer clock moves by -0.25 to -0.53 ps/mV, because the ring's CML levels follow vdd_pll while the converter stays on vdd_other, which moves its switching point on the ring waveform.
 
-The kick is far larger than the settled change. The integrating capacitor cannot follow a step within the loop's bandwidth, so the proportional path alone retunes the ring, and the detectors must hold the change of vcp - vcn across the zero resistors. At 6.6 to 7.6 ps/mV that is 27 to 48 ps for a 10 mV step, within about 10% of the kick of 30 to 44 ps. The clock moves earlier for a rising supply. The offset then decays with the filter's 490 ns tail and is still 26 to 36 ps 80 to 160 ns after the step (late_offset_ps). By this estimate, supply noise on vdd_pll between about 0.3 MHz and the loop bandwidth moves the sampling clock by 3 to 4.4 ps a mV. Sinusoidal supply noise was not simulated, and no supply of the lane other than vdd_pll was stepped.
+The kick is far larger than the settled change. The integrating capacitor cannot follow a step within the loop's bandwidth, so the proportional path alone retunes the ring, and the detectors must hold the change of vcp - vcn across the zero resistors. At the fitted 6.2 to 7.2 ps/mV that is 26 to 45 ps for a 10 mV step, within 3% of the kick at tt, ss_hot and ss_cold and 9% above it at ff_cold. The clock moves earlier for a rising supply. The offset then decays with the filter's R C as the integrating capacitor takes over the change of vcp - vcn, and it is still 25 to 34 ps 80 to 160 ns after the step (late_offset_ps). The ring's kick is 7% to 11% smaller than with the earlier filter of 1.8 kohm (runs of 2026-12-22 on commit a236e54, with the 8:1 tuning mirrors), where the larger resistor alone accounts for 7%. By this estimate, supply noise on vdd_pll between about 0.3 MHz and the loop bandwidth moves the sampling clock by 3.2 to 4.3 ps a mV (slicer kick over the step). Sinusoidal supply noise was not simulated, and no supply of the lane other than vdd_pll was stepped.
