@@ -45,7 +45,7 @@ benches/lane.py runs under signoff as a command bench with every leaf block as a
 The bench runs these steps at each corner.
 
 1. Model. The model bench's own functions (benches/model_bench.py, imported, see Lane model, Model bench) run the block simulations of the corner, write the parameter file and train the logic on the model from a wrong band. Their figures are printed with the prefix `model_`, so that none is read as one of the lane's.
-2. Clock settling. The clock deck (tx_clock, clk_driver, channel, pads, bias, replica, pll, clock wire and the ring's 64 converter loads) runs at the trained band and steer code with the hold low. It also holds the lane's transmit blocks on ck and ckb (tx_div2, tx_ser42 and both tx_mux21, data held low), because their load delays ck by about 9 ps at tt, and a forwarded clock that arrives that much later in the lane than in the settling run took the lane's loop some 60 ns to follow. Both figures come from a 120 ns settling run without those blocks and a 60 ns lane from its end, run by the bench's own functions at tt on 2026-12-21 (schematic, reltol 2e-3). The loop filter starts at the trained loop voltage, split about the pump's output common mode of 0.59 vdd (vcp = 0.59 vdd + V / 2, vcn = 0.59 vdd - V / 2, where pump_dc gives 0.58 to 0.60 vdd at the four corners), and each zero node of the filter starts at the voltage of its own side, because no current flows in the zero resistors at lock. The ring starts at its predicted lock phase (see below). The run lasts 120 ns (48 clock periods). Where the lock phase has not stayed within 3 ps over the last eight periods by then, or the mean voltage across the zero resistor over the last four periods is 0.5 mV or more, the run goes on from its own end state for up to four further runs of 60 ns. Each further run starts its integrating capacitor at the mean of vcp - vcn over the last four periods of the run before, which is the capacitor's mean plus the mean across the zero resistor, so that no current flows in the resistor at the start. The lane itself starts from the last run with its capacitor set in the same way. The integrator's tail falls with about 500 ns, and a start 0.5 mV off across the resistor leaves some 2.2 ps (ff_cold) to 3.8 ps (tt) of lock phase to go, which a 3 ps rule over eight periods cannot see. A tighter limit cannot be met, because every restart starts the channel and pads afresh and leaves a tail of its own. At ff_cold a restart from a run that ended at -0.138 mV held -0.14 to -0.17 mV over the last 60 ns of a 120 ns run, with the lock phase flat within 0.2 ps and the capacitor moving 0.35 mV a microsecond (development run of 2026-12-22 from the fourth settling run of the clean-clone CI run on commit c07459a, extracted ring). The lane's own start leaves the same tail. When the integrator is still 0.5 mV or more off after the last run, the bench stops with a message and every lane row fails. The bench prints the time after which the lock phase stays within 3 ps (clock_settle_ns) and the number of runs (clock_settle_runs). At the end of each run ngspice writes every node voltage (`wrnodev`). A further run carries the nodes of the pll and the ring loads, while the bench clock, channel and pads start afresh as they do in the lane.
+2. Clock settling. The clock deck (tx_clock, clk_driver, channel, pads, bias, replica, pll, clock wire and the ring's 64 converter loads) runs at the trained band and steer code with the hold low. It also holds the lane's transmit blocks on ck and ckb (tx_div2, tx_ser42 and both tx_mux21, data held low), because their load delays ck by about 9 ps at tt, and a forwarded clock that arrives that much later in the lane than in the settling run took the lane's loop some 60 ns to follow. Both figures come from a 120 ns settling run without those blocks and a 60 ns lane from its end, run by the bench's own functions at tt on 2026-12-21 (schematic, reltol 2e-3). The loop filter starts at the trained loop voltage, split about the pump's output common mode of 0.59 vdd (vcp = 0.59 vdd + V / 2, vcn = 0.59 vdd - V / 2, where pump_dc gives 0.58 to 0.60 vdd at the four corners), and each zero node of the filter starts at the voltage of its own side, because no current flows in the zero resistors at lock. The ring starts at its predicted lock phase (see below). The run lasts 120 ns (48 clock periods). Where the lock phase has not stayed within 3 ps over the last eight periods by then, or the mean voltage across the zero resistor over the last four periods is 0.5 mV or more, the run goes on from its own end state for up to four further runs of 60 ns. Each further run starts its integrating capacitor at the mean of vcp - vcn over the last four periods of the run before, which is the capacitor's mean plus the mean across the zero resistor, so that no current flows in the resistor at the start. The lane itself starts from the last run with its capacitor set in the same way. The integrator's tail falls with about 500 ns, and a start 0.5 mV off across the resistor leaves some 2.9 ps (ff_cold) to 4.2 ps (ss_cold) of lock phase to go, by 1/(R Kpd) with the detector gains of the PLL document,, which a 3 ps rule over eight periods cannot see. A tighter limit cannot be met, because every restart starts the channel and pads afresh and leaves a tail of its own. At ff_cold a restart from a run that ended at -0.138 mV held -0.14 to -0.17 mV over the last 60 ns of a 120 ns run, with the lock phase flat within 0.2 ps and the capacitor moving 0.35 mV a microsecond (development run of 2026-12-22 from the fourth settling run of the clean-clone CI run on commit c07459a, extracted ring). The lane's own start leaves the same tail. When the integrator is still 0.5 mV or more off after the last run, the bench stops with a message and every lane row fails. The bench prints the time after which the lock phase stays within 3 ps (clock_settle_ns) and the number of runs (clock_settle_runs). At the end of each run ngspice writes every node voltage (`wrnodev`). A further run carries the nodes of the pll and the ring loads, while the bench clock, channel and pads start afresh as they do in the lane.
 3. Lane. The whole lane runs at the trained band, steer code and de-emphasis, starting by `.ic` from the end of step 2. Every node of the pll instance (ring, loop filter, pump, detectors and clock receiver), the ring phases and the nodes of the ring-load converters are carried, each load group to the lane's converters on the same phase pair. The pads and the channel are not carried, because the history of a transmission line cannot be set and a forced pad node would fight the line at the operating point. The forwarded clock therefore reaches the pll after the line delay, as in step 2. The transient lasts the settling allowance (35 ns) plus 67 words: two words of alignment after settling, the 64 words (256 bits) that the specification's 254 need, and one word to read the last of them.
 
 The ring of step 2 starts on a sinusoidal orbit, phase k lagging ph0 by k / 8 of a period, each phase swinging 0.1 V about vdd - 0.44 V, the centre of the ring's levels at tt. The orbit grows to the ring's full swing (0.24 V a side) within a few ns. A full-swing start made every operating-point method of ngspice fail at ss_cold (dynamic and true gmin stepping and source stepping), after which its pseudo-transient start ran for more than 20 CPU minutes without ending. The rising ph0 - ph4 crossing is placed at the lock phase that the trained steer code predicts, which is ph0 a quarter period before the received clock at code 0, earlier by 39.06 ps a code, and 140 ps later than that, where the steering bench's code 0 locked at tt. The received clock is timed from the edge of ck (93 ps after the bench clock's source) by the clock driver, clock line and clock receiver delays of the model parameter file, the last of them simulated at the corner. The bench prints the prediction (clock_predicted_phase_ps) and the distance of the first ring edge's phase from the final lock phase of the run (clock_start_error_ps).

@@ -46,7 +46,7 @@ A code's phase is read only when both its phase and its integrator have settled:
 
 The forwarded clock comes from an ideal source, so its pad crossings are exactly one period apart. The bench takes them as the least-squares fit of a fixed 2500 ps period to the crossings found, and fails when any crossing lies more than 2 ps from that fit. Linear interpolation between the 20 ps time steps moves each crossing by about 0.25 ps rms, and on the pads' own crossings the difference of two 10 ns means of a settled code read 0.26 ps rms, against 0.09 ps with the fitted edges, in the development run above.
 
-The voltage across the zero resistor is (vcp - zerop) + (zeron - vcn), with zerop and zeron the capacitor plates inside the filter instance. Its mean is taken over the samples weighted by time, because ngspice steps unevenly. At lock no mean current flows into the capacitor, so this mean is zero. During the slow tail of the loop it is proportional to the phase still to go, about 7.7 ps a mV at tt by the detector gain of the PLL document, and the two-means rule alone would pass a tail of 30 ps falling with 650 ns or a start 0.5 mV off.
+The voltage across the zero resistor is (vcp - zerop) + (zeron - vcn), with zerop and zeron the capacitor plates inside the filter instance. Its mean is taken over the samples weighted by time, because ngspice steps unevenly. At lock no mean current flows into the capacitor, so this mean is zero. During the slow tail of the loop it is proportional to the phase still to go, 6.7 to 7.0 ps a mV (1/(R Kpd) with the 1.94 kohm resistor and the detector gain of the PLL document), and the two-means rule alone would pass a tail of 30 ps falling with 650 ns or a start 0.5 mV off.
 
 The phase read is the mean over the last 10 ns less the slope times the mean across the resistor, which is the phase that the measured resistor voltage predicts once the tail has gone. The slope of phase against resistor voltage is fitted on the second code of pair 0-1, over its 10 ns means from 10 ns after the step to its end, and used for every pair of the run (figure `phase_per_mv_ps`). The fit is refused when the resistor means move by less than 1 mV. Under 0.5 mV the correction is below 2.7 ps.
 
