@@ -738,11 +738,11 @@ and from `make logic-area` (Yosys with the typical Liberty).
        error current of N3 do not arise (row C2 below). The lane restarts its integrator until under
        0.5 mV across the zero resistor, as N1 asks, and the steering bench starts code 0 under 0.1 mV and
        reads each code under 0.5 mV at the phase the resistor voltage predicts (row C1 below). In the
-       clean-clone CI run on commit c07459a the steering bench overshot a one-code step by 4.5% to 6.5%
-       and settled within 2 ps in 30.4 to 46.2 ns at tt, ss_hot and ss_cold. At ff_cold the zero's tail
-       holds the phase 1.5 to 2.5 ps from its final value for over 100 ns, so the settle time there,
-       186.6 ns against the read under 0.1 mV and 89.1 ns against the read under 0.5 mV, misses the
-       50 ns aim, and pll_loop_damping stays in signoff/pending.
+       clean-clone CI run on commit 20d5662 the steering bench overshot a one-code step by 4.1% to 5.5%
+       and settled within 2 ps in 30.4, 34.3 and 45.3 ns at tt, ss_hot and ss_cold. At ff_cold the
+       zero's tail holds the phase near 2 ps from its final value for over 100 ns, so the settle time
+       there, 89.1 ns against the read under 0.5 mV and 186.6 ns against the read under 0.1 mV of the
+       CI run on commit c07459a, misses the 50 ns aim, and pll_loop_damping stays in signoff/pending.
      - ring_mirror at four corners; loop_gain (row peaking_db); steering (row steering_overshoot)
    * - M7
      - The steering bench's 2 ps rule passed a phase still drifting at ss_cold, and the step from 0 to 1

@@ -58,29 +58,29 @@ The table below and the full table of the datasheet (doc/datasheet.md, Results),
 
 <!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fingers merged for ngspice), 32 minutes of wall time with the load average between 3.1 and 11.7 on 8 cores, SIGNOFF PASS for hawserclock and for ring. Worst value over the corners of each row.
+Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fingers merged for ngspice), 74 minutes of wall time with the one-minute load average between 3.0 and 16.2 on 8 cores while other runs shared the machine, SIGNOFF PASS for hawserclock and for ring. Worst value over the corners of each row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | channel_loss | 5 to 5.5 dB | 5.252 | tt | met |
-| driver_swing | 360 to 440 mVppd | 413 | ff_cold | met |
-| deemphasis_zero | -0.2 to 0.2 dB | 0.007 | ss_hot | met |
-| deemphasis_range | at least 6 dB | 24.06 | ff_cold | met |
-| deemphasis_monotonic | at least 0.05 dB | 0.55 | ss_cold | met |
-| deemphasis_stretch | at least 9 dB | 24.06 | ff_cold | stretch, met |
+| driver_swing | 360 to 440 mVppd | 413.2 | ff_cold | met |
+| deemphasis_zero | -0.2 to 0.2 dB | 0.005 | ss_hot | met |
+| deemphasis_range | at least 6 dB | 24.04 | ff_cold | met |
+| deemphasis_monotonic | at least 0.05 dB | 0.552 | ss_cold | met |
+| deemphasis_stretch | at least 9 dB | 24.04 | ff_cold | stretch, met |
 | offset | at most 18 mV | 15.28 | ff_cold | met |
-| steering_span | 2420 to 2500 ps | 2470 | ss_cold | met |
-| steering_step | at most 80 ps | 43.07 | ss_cold | met |
-| steering_monotonic | at least 1 ps | 38.3 | ss_hot | met |
+| steering_span | 2420 to 2500 ps | 2462 | ff_cold | met |
+| steering_step | at most 80 ps | 40.04 | ss_hot | met |
+| steering_monotonic | at least 1 ps | 36.31 | ss_cold | met |
 | prbs_typical | at most 0 | 0 | tt | met |
 | prbs_bits_typical | at least 254 | 276 | tt | met |
 | prbs | at most 0 | 0 | tt | met |
-| prbs_bits | at least 254 | 260 | ss_cold | met |
-| eye_height | at least 80 mVppd | 220.3 | ss_hot | met |
-| eye_width | at least 0.55 UI | 0.9455 | ss_cold | met |
-| energy | at most 70 pJ/bit | 19.13 | tt | met |
-| model_eye_height | at most 20 % | 1.953 | ss_cold | met |
-| model_eye_width | at most 20 % | 1.625 | ss_cold | met |
+| prbs_bits | at least 254 | 276 | tt | met |
+| eye_height | at least 80 mVppd | 219.2 | ss_hot | met |
+| eye_width | at least 0.55 UI | 0.9317 | tt | met |
+| energy | at most 70 pJ/bit | 19.29 | tt | met |
+| model_eye_height | at most 20 % | 1.741 | ss_cold | met |
+| model_eye_width | at most 20 % | 1.576 | ss_cold | met |
 | training_time | at most 150 us | 109.3 | ss_cold | met |
 | wake_time | at most 1 us | 0.085 | tt | stretch, met |
 | logic_bench | at most 0 | 0 | tt | met |
@@ -90,24 +90,25 @@ Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fin
 | hold_slack | at least 0 ns | 0.0589 | tt | met |
 | route_violations | at most 0 | 0 | tt | met |
 | logic_area | printed | | | not measured |
-| ring_phase_spacing | at most 10 ps | 2.811 | ss_hot | met |
+| ring_phase_spacing | at most 10 ps | 0.6991 | ss_hot | met |
 
 CPU time of the same run, from the cpu_s line that every bench prints:
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 64 to 68 | 4.4 |
-| hawserclock: model, fault rerun | 4 | 71 to 75 | 4.9 |
-| hawserclock: logic, fault rerun | 1 | 53 | 0.9 |
-| hawserclock: driver | 4 | 62 to 66 | 4.2 |
-| hawserclock: flow | 1 | 3116 | 51.9 |
-| hawserclock: lane | 4 | 780 to 820 | 53.0 |
-| hawserclock: logic | 1 | 63 | 1.0 |
-| hawserclock: model | 4 | 77 to 81 | 5.3 |
-| hawserclock: offset | 80 | 7 to 8 | 10.0 |
-| hawserclock: steering | 4 | 608 to 747 | 43.6 |
-| ring: ring | 4 | 22 to 23 | 1.5 |
-| sum | | | 180.8 |
+| hawserclock: driver, fault rerun | 4 | 84 to 97 | 5.9 |
+| hawserclock: model, fault rerun | 4 | 81 to 87 | 5.6 |
+| hawserclock: logic, fault rerun | 1 | 57 | 1.0 |
+| hawserclock: driver | 4 | 157 to 194 | 12.0 |
+| hawserclock: flow | 1 | 4298 | 71.6 |
+| hawserclock: lane | 4 | 1317 to 1521 | 92.6 |
+| hawserclock: logic | 1 | 67 | 1.1 |
+| hawserclock: loop_gain | 4 | 573 to 590 | 38.6 |
+| hawserclock: model | 4 | 100 to 114 | 7.2 |
+| hawserclock: offset | 80 | 11 to 20 | 19.4 |
+| hawserclock: steering | 4 | 1861 to 2063 | 127.7 |
+| ring: ring | 4 | 132 to 140 | 9.0 |
+| sum | | | 391.8 |
 
 <!-- end of short results -->
 
@@ -115,15 +116,16 @@ The benches' own logs of the same run give these figures for every corner (trans
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lane errors, bits compared | 0 in 276 | 0 in 276 | 0 in 260 | 0 in 276 |
-| eye height (mVppd), width (UI) | 225.8, 0.969 | 220.3, 0.963 | 230.1, 0.946 | 243.1, 0.957 |
-| steering span (ps) | 2463.8 | 2464.0 | 2469.9 | 2462.1 |
-| steering steps, largest and least (ps) | 40.7, 38.3 | 41.9, 38.3 | 43.1, 39.2 | 39.0, 38.5 |
-| one-code step overshoot (%), settle within 2 ps (ns) | 39.2, 75.1 | 40.8, 80.2 | 33.8, 60.5 | 37.1, 97.4 |
-| trained band, steer, de-emphasis (model) | 8, 32, 4 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
-| lock after loop release, training from a wrong band (model, us) | 12.19, 105.34 | 12.19, 105.88 | 12.19, 109.30 | 11.23, 107.26 |
+| lane errors, bits compared | 0 in 276 | 0 in 276 | 0 in 276 | 0 in 280 |
+| eye height (mVppd), width (UI) | 229.5, 0.932 | 219.2, 0.963 | 230.6, 0.946 | 241.6, 0.957 |
+| steering span (ps) | 2461.9 | 2461.5 | 2461.8 | 2462.3 |
+| steering steps, largest and least (ps) | 39.4, 37.7 | 40.0, 36.6 | 39.9, 36.3 | 39.1, 38.9 |
+| one-code step overshoot (%), settle within 2 ps (ns) | 4.1, 30.4 | 4.4, 34.3 | 5.5, 45.3 | 5.1, 89.1 |
+| small-signal loop: jitter peaking (dB), step overshoot (%) | 0.29, 3.7 | 0.26, 4.9 | 0.21, 6.1 | 0.40, 4.7 |
+| trained band, steer, de-emphasis (model) | 8, 38, 0 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
+| lock after loop release, training from a wrong band (model, us) | 12.83, 106.52 | 12.83, 106.52 | 12.19, 109.30 | 11.23, 107.26 |
 
-The transistor figures are the same as in the CI run on commit 59d9f49 to the printed digit, because training found the same codes. In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The flow bench printed setup and hold slack of +0.595 and +0.059 ns, 0 route violations and a core of 524,289 um2 at tt. The stretch row logic_area shows no value, because the locked row names no corners, so `signoff` starts the flow bench, which has no corners of its own, at all four corners at once; the tt run measured the core, and the other three stopped at once on the flow's run lock. The one-minute load average, read every minute from 06:06 to 06:33 UTC, was 7.1 to 11.7 for the first 15 minutes, while the flow and the ngspice runs shared the cores, and 3.1 to 5.5 afterwards.
+In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The flow bench printed setup and hold slack of +0.595 and +0.059 ns, 0 route violations and a core of 524,289 um2 at tt. The stretch row logic_area shows no value, because the locked row names no corners, so `signoff` starts the flow bench, which has no corners of its own, at all four corners at once; the tt run measured the core, and the other three stopped at once on the flow's run lock. The one-minute load average, read every minute from 23:03 to 00:17 UTC, was 11 to 16 while the lane, steering and loop gain benches ran, because a five-seed steering run and a 64-code steering sweep shared the machine, which raised every CPU figure of this run (steering took 1744 CPU s at ff_cold in a run at load 0.3 to 6.9, against 2063 CPU s here).
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 

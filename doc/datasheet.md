@@ -95,30 +95,30 @@ Every row of the specification is judged by the `signoff` command at four corner
 
 <!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fingers merged for ngspice), 32 minutes of wall time with the load average between 3.1 and 11.7 on 8 cores, SIGNOFF PASS for hawserclock and for ring.
+Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fingers merged for ngspice), 74 minutes of wall time with the one-minute load average between 3.0 and 16.2 on 8 cores while other runs shared the machine, SIGNOFF PASS for hawserclock and for ring.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
 | channel_loss | 5 to 5.5 dB | 5.252 |  |  |  | schematic | AC sweep of the board model | met |
-| driver_swing | 360 to 440 mVppd | 404.5 | 394.5 | 396.7 | 413 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
-| deemphasis_zero | -0.2 to 0.2 dB | 0.003 | 0.007 | 0.007 | 0.002 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
-| deemphasis_range | at least 6 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
-| deemphasis_monotonic | at least 0.05 dB | 0.553 | 0.553 | 0.55 | 0.556 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
-| deemphasis_stretch | at least 9 dB | 24.06 | 24.06 | 24.06 | 24.06 | schematic | 154 UI a corner, 16 de-emphasis codes | stretch, met |
+| driver_swing | 360 to 440 mVppd | 404.8 | 394.9 | 397.3 | 413.2 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_zero | -0.2 to 0.2 dB | -0.003 | 0.005 | -0.005 | -0.003 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_range | at least 6 dB | 24.04 | 24.05 | 24.04 | 24.04 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_monotonic | at least 0.05 dB | 0.553 | 0.553 | 0.552 | 0.554 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
+| deemphasis_stretch | at least 9 dB | 24.04 | 24.05 | 24.04 | 24.04 | schematic | 154 UI a corner, 16 de-emphasis codes | stretch, met |
 | offset | at most 18 mV | 11.05 | 7.23 | 6.91 | 15.28 | schematic | 20 mismatch samples, one slow ramp each | met |
-| steering_span | 2420 to 2500 ps | 2464 | 2464 | 2470 | 2462 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
-| steering_step | at most 80 ps | 40.7 | 41.93 | 43.07 | 39.01 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
-| steering_monotonic | at least 1 ps | 38.34 | 38.3 | 39.2 | 38.52 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
-| prbs_typical | at most 0 | 0 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| prbs_bits_typical | at least 254 | 276 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| prbs | at most 0 | 0 | 0 | 0 | 0 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| prbs_bits | at least 254 | 276 | 276 | 260 | 276 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| eye_height | at least 80 mVppd | 225.8 | 220.3 | 230.1 | 243.1 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| eye_width | at least 0.55 UI | 0.9693 | 0.9627 | 0.9455 | 0.9572 | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| energy | at most 70 pJ/bit | 19.13 |  |  |  | schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| model_eye_height | at most 20 % | 0.1215 | 0.02986 | 1.953 | 0.05037 | model against schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| model_eye_width | at most 20 % | 0.7495 | 1.443 | 1.625 | 0.391 | model against schematic, pll_ring extracted | 260 to 276 bits compared a corner after settling | met |
-| training_time | at most 150 us | 105.3 | 105.9 | 109.3 | 107.3 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
+| steering_span | 2420 to 2500 ps | 2462 | 2462 | 2462 | 2462 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
+| steering_step | at most 80 ps | 39.4 | 40.04 | 39.92 | 39.06 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
+| steering_monotonic | at least 1 ps | 37.68 | 36.62 | 36.31 | 38.92 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
+| prbs_typical | at most 0 | 0 |  |  |  | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| prbs_bits_typical | at least 254 | 276 |  |  |  | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| prbs | at most 0 | 0 | 0 | 0 | 0 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| prbs_bits | at least 254 | 276 | 276 | 276 | 280 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| eye_height | at least 80 mVppd | 229.5 | 219.2 | 230.6 | 241.6 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| eye_width | at least 0.55 UI | 0.9317 | 0.9627 | 0.946 | 0.9574 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| energy | at most 70 pJ/bit | 19.29 |  |  |  | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| model_eye_height | at most 20 % | 1.071 | 0.4647 | 1.741 | 0.6846 | model against schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| model_eye_width | at most 20 % | 1.457 | 1.441 | 1.576 | 0.3693 | model against schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| training_time | at most 150 us | 106.5 | 106.5 | 109.3 | 107.3 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
 | wake_time | at most 1 us | 0.085 | 0.085 | 0.085 | 0.085 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
 | logic_cases | at least 3 | 19 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
@@ -127,7 +127,7 @@ Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fin
 | hold_slack | at least 0 ns | 0.0589 |  |  |  | routed logic | one run of the stock flow, slow and fast corners | met |
 | route_violations | at most 0 | 0 |  |  |  | routed logic | one run of the stock flow, slow and fast corners | met |
 | logic_area | printed |  |  |  |  |  | one run of the stock flow, slow and fast corners | not measured |
-| ring_phase_spacing | at most 10 ps | 0.9972 | 2.811 | 2.543 | 0.3545 | extracted ring | ring with its lane loads, 12 ns settled a corner | met |
+| ring_phase_spacing | at most 10 ps | 0.6821 | 0.6991 | 0.5814 | 0.5946 | extracted ring | ring locked to the forwarded clock with its lane loads, 20 ns judged after 166 ns a corner | met |
 
 ### Energy per bit at tt
 
@@ -135,28 +135,40 @@ Run: clean-clone CI run of 2026-12-22 on commit 754775d (extracted ring, its fin
 |---|---|---|---|
 | transmit bit and its pads | 10.969 | all | 13.71 |
 | receive bit | 1.465 | all | 1.83 |
-| clock driver and its pads | 10.415 | one eighth | 1.63 |
-| bias block, PLL, clock receiver (0.239 mW of bias legs counted whole) | 10.884 | one eighth | 1.96 |
-| sum | | | 19.13 (bench: 19.13) |
+| clock driver and its pads | 10.796 | one eighth | 1.69 |
+| bias block, PLL, clock receiver (0.239 mW of bias legs counted whole) | 11.503 | one eighth | 2.06 |
+| sum | | | 19.29 (bench: 19.29) |
 
 ### CPU time of the run
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 64 to 68 | 4.4 |
-| hawserclock: model, fault rerun | 4 | 71 to 75 | 4.9 |
-| hawserclock: logic, fault rerun | 1 | 53 | 0.9 |
-| hawserclock: driver | 4 | 62 to 66 | 4.2 |
-| hawserclock: flow | 1 | 3116 | 51.9 |
-| hawserclock: lane | 4 | 780 to 820 | 53.0 |
-| hawserclock: logic | 1 | 63 | 1.0 |
-| hawserclock: model | 4 | 77 to 81 | 5.3 |
-| hawserclock: offset | 80 | 7 to 8 | 10.0 |
-| hawserclock: steering | 4 | 608 to 747 | 43.6 |
-| ring: ring | 4 | 22 to 23 | 1.5 |
-| sum | | | 180.8 |
+| hawserclock: driver, fault rerun | 4 | 84 to 97 | 5.9 |
+| hawserclock: model, fault rerun | 4 | 81 to 87 | 5.6 |
+| hawserclock: logic, fault rerun | 1 | 57 | 1.0 |
+| hawserclock: driver | 4 | 157 to 194 | 12.0 |
+| hawserclock: flow | 1 | 4298 | 71.6 |
+| hawserclock: lane | 4 | 1317 to 1521 | 92.6 |
+| hawserclock: logic | 1 | 67 | 1.1 |
+| hawserclock: loop_gain | 4 | 573 to 590 | 38.6 |
+| hawserclock: model | 4 | 100 to 114 | 7.2 |
+| hawserclock: offset | 80 | 11 to 20 | 19.4 |
+| hawserclock: steering | 4 | 1861 to 2063 | 127.7 |
+| ring: ring | 4 | 132 to 140 | 9.0 |
+| sum | | | 391.8 |
 
 <!-- end of results -->
+
+### Rows of the project's own
+
+These rows stand in the sign-off configuration beside the specification's and were met in the same run (extracted ring, schematic blocks).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| steering_overshoot (%) | at most 10 | 4.1 | 4.4 | 5.5 | 5.1 |
+| peaking_db, small-signal loop from measured gains (dB) | at most 1 | 0.29 | 0.26 | 0.21 | 0.40 |
+| clock_swing_low, vdd_clock 20 mV under vdd_tx (mVppd) | 360 to 440 | 403.7 | 393.6 | 395.7 | 412.4 |
+| clock_swing_high, vdd_clock 20 mV over vdd_tx (mVppd) | 360 to 440 | 404.0 | 394.1 | 396.1 | 412.7 |
 
 ## Area
 

@@ -90,90 +90,51 @@ The measurement is in hawserclock/steering.py, tested in tests/test_steering.py 
 
 ## Mismatch and sweep
 
-Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5`, five fixed seeds. That switches on the kit's mismatch on every device of the deck, which includes every weighted unit of the four detectors and the pump's inputs, not only the units of one code. `make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 700 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, and the tails add up. With 700 ns a code and a time constant of 480 ns the sum is about 0.26 mV after each step and 0.06 mV when each code is read. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 44.8 us in one ngspice run.
+Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5`, five fixed seeds. That switches on the kit's mismatch on every device of the deck, which includes every weighted unit of the four detectors and the pump's inputs, not only the units of one code. `make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 300 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, about 0.28 mV at the step, and the tails add up. With 300 ns a code and a time constant near 500 ns the earlier tails sum to about 0.35 mV when each code is read, under the rule's 0.5 mV. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 19.2 us in one ngspice run.
 
 ## Results
 
-The runs below are `signoff sim signoff/hawserclock.toml steering --corner C --out /tmp/hc/steer/C` of 2026-12-22 on commit 0bc2f5f at tt and on commit 77a98b1 at the other corners, whose bench differs only in the printed `workers` figure. Every block is simulated from its schematic netlist except pll_ring, which is the netlist extracted from its drawn layout with its parallel fingers merged, and the loop filter is 1.8 kohm and 272 pF. tt ran first and alone, then ss_cold alone, each with two pairs side by side. ss_hot and ff_cold then ran at the same time with one pair at a time each (`STEERING_WORKERS=1`). After these runs the zero resistor went to 1.94 kohm and the ring's control mirrors were changed, and the bench has not been run on those circuits.
+The figures below come from the clean-clone CI run of 2026-12-22 on commit 20d5662 (`.ci/run`, extracted ring with its fingers merged, every other block from its schematic, loop filter 1.94 kohm and 272 pF, 2:1 ring tuning mirrors). The four corners ran side by side, each with two pairs at a time, alongside the lane, loop gain and flow benches, at a load average of 11 to 14 on eight cores.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| span_ps | 2461.7 | 2461.7 | 2461.4 | 2462.1 | 2420 to 2500 |
-| largest_step_ps | 39.3 | 39.8 | 40.0 | 38.8 | at most 80 |
-| least_step_ps | 37.5 | 36.2 | 36.6 | 38.7 | at least 1 |
-| overshoot_pct | 7.7 | 10.2 | 9.2 | 7.0 | at most 10 |
-| settle_ns | 68.8 | 60.5 | 75.3 | 181.0 |  |
-| phase_per_mv_ps | 5.86 | 6.24 | 6.17 | 4.99 |  |
-| integrator_settle_1_ns | 460 | 300 | 380 | 510 |  |
-| step_segment_ns | 549 | 365 | 457 | 606 |  |
-| band | 9 | 6 | 5 | 14 |  |
-| vdiff_400_mv, lock_vdiff_mv | 55.0, 56.8 | 78.9, 89.0 | 83.4, 84.6 | 19.0, 16.3 |  |
-| release_runs | 3 | 5 | 3 | 3 |  |
-| retries | 0 | 5 | 1 | 2 |  |
-| runs | 27 | 40 | 29 | 30 |  |
-| simulated_ns | 5967 | 7958 | 6067 | 8230 |  |
-| time_points | 298,931 | 398,813 | 303,853 | 419,631 |  |
-| cpu_s | 2355 | 2978 | 2336 | 3489 | 600 in the run budget |
-| cpu_per_ns | 0.39 | 0.37 | 0.39 | 0.42 |  |
-| load_start, load_end | 8.0, 4.1 | 4.1, 5.0 | 4.5, 7.2 | 4.5, 1.0 |  |
+| span_ps | 2461.9 | 2461.5 | 2461.8 | 2462.3 | 2420 to 2500 |
+| largest_step_ps | 39.4 | 40.0 | 39.9 | 39.1 | at most 80 |
+| least_step_ps | 37.7 | 36.6 | 36.3 | 38.9 | at least 1 |
+| overshoot_pct | 4.1 | 4.4 | 5.5 | 5.1 | at most 10 |
+| settle_ns | 30.4 | 34.3 | 45.3 | 89.1 |  |
+| phase_per_mv_ps | 5.11 | 5.34 | 5.33 | 4.44 |  |
+| integrator_settle_1_ns | 30 | 40 | 30 | 40 |  |
+| step_segment_ns | 250 | 250 | 250 | 250 |  |
+| band | 9 | 5 | 6 | 14 |  |
+| vdiff_400_mv, lock_vdiff_mv | 52.1, 53.0 | 80.4, 81.8 | 76.5, 86.2 | 14.7, 10.7 |  |
+| release_runs | 2 | 3 | 4 | 4 |  |
+| retries | 0 | 0 | 0 | 0 |  |
+| runs | 26 | 27 | 29 | 27 |  |
+| simulated_ns | 3484 | 3554 | 3640 | 3608 |  |
+| time_points | 174,681 | 178,155 | 182,560 | 184,131 |  |
+| cpu_s | 1864 | 1875 | 1861 | 2063 | 600 in the run budget |
+| cpu_per_ns | 0.54 | 0.53 | 0.51 | 0.57 |  |
+| load_start, load_end | 11.6, 11.4 | 11.6, 11.6 | 11.6, 12.3 | 11.7, 14.0 |  |
 
-| Pair at tt | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
-|---|---|---|---|---|---|
-| 0-1 | 37.5 | 22.6, 65.1 | -0.019, -0.072 | 7.4 | 1 |
-| 6-7 | 39.2 | 27.4, 67.3 | -0.013, -0.084 | 7.1 | 1 |
-| 16-17 | 37.9 | 24.5, 64.4 | -0.008, -0.081 | 6.6 | 1 |
-| 22-23 | 39.0 | 29.2, 64.2 | -0.037, -0.091 | 7.6 | 1 |
-| 32-33 | 37.8 | 23.8, 68.8 | -0.028, -0.087 | 6.9 | 1 |
-| 38-39 | 39.3 | 28.6, 63.6 | -0.035, -0.091 | 7.3 | 1 |
-| 56-57 | 37.7 | 2.9, 62.9 | -0.031, -0.088 | 7.1 | 1 |
-| 62-63 | 39.0 | 25.2, 65.1 | -0.035, -0.091 | 7.7 | 1 |
+Each cell gives the forward step, the overshoot, the settle time of the second code within 2 ps of its read, and the mean across the zero resistor over the last 10 ns of the second code.
 
-| Pair at ss_cold | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
-|---|---|---|---|---|---|
-| 0-1 | 36.4 | 2.7, 60.2 | 0.001, -0.057 | 9.9 | 1 |
-| 6-7 | 39.5 | 25.0, 60.0 | 0.008, -0.086 | 9.7 | 1 |
-| 16-17 | 36.9 | 24.6, 57.1 | 0.011, -0.085 | 9.2 | 1 |
-| 22-23 | 39.8 | 29.4, 59.3 | -0.031, -0.088 | 10.0 | 2 |
-| 32-33 | 36.8 | 26.5, 59.0 | -0.030, -0.087 | 9.9 | 2 |
-| 38-39 | 39.7 | 28.8, 58.7 | -0.025, -0.084 | 9.9 | 2 |
-| 56-57 | 36.2 | 3.1, 60.5 | -0.026, -0.086 | 10.2 | 2 |
-| 62-63 | 39.3 | 22.8, 60.3 | -0.026, -0.085 | 10.2 | 2 |
+| Pair | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0-1 | 37.7, 4.0, 30.1, -0.132 | 36.7, 4.1, 32.7, -0.107 | 36.5, 5.5, 40.2, -0.097 | 39.0, 4.4, 39.9, -0.184 |
+| 6-7 | 39.2, 3.9, 29.8, -0.161 | 39.5, 4.2, 32.5, -0.131 | 39.6, 5.5, 45.0, -0.113 | 39.0, 5.1, 37.2, -0.254 |
+| 16-17 | 37.9, 3.7, 29.4, -0.149 | 37.4, 3.7, 32.1, -0.113 | 36.9, 5.0, 27.1, -0.105 | 39.1, 4.3, 39.3, -0.214 |
+| 22-23 | 39.1, 4.1, 29.2, -0.164 | 40.0, 3.9, 34.3, -0.133 | 39.9, 5.2, 44.3, -0.118 | 38.9, 5.1, 89.1, -0.249 |
+| 32-33 | 37.8, 3.8, 28.8, -0.151 | 37.4, 3.6, 33.9, -0.117 | 36.9, 5.0, 26.5, -0.113 | 39.0, 4.0, 38.7, -0.205 |
+| 38-39 | 39.4, 3.9, 28.6, -0.163 | 40.0, 3.9, 33.7, -0.133 | 39.8, 5.2, 43.7, -0.119 | 39.0, 5.0, 38.5, -0.255 |
+| 56-57 | 37.7, 3.8, 30.4, -0.152 | 36.6, 4.1, 33.0, -0.118 | 36.3, 5.4, 25.5, -0.114 | 39.0, 4.1, 40.3, -0.207 |
+| 62-63 | 39.3, 3.9, 30.1, -0.164 | 39.4, 4.4, 32.8, -0.134 | 39.4, 5.5, 45.3, -0.119 | 38.9, 4.9, 37.5, -0.245 |
 
-| Pair at ss_hot | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
-|---|---|---|---|---|---|
-| 0-1 | 36.6 | 2.7, 72.7 | -0.017, -0.066 | 8.9 | 1 |
-| 6-7 | 39.4 | 17.5, 72.4 | 0.000, -0.088 | 8.6 | 1 |
-| 16-17 | 37.3 | 24.6, 69.6 | -0.014, -0.088 | 8.3 | 1 |
-| 22-23 | 39.9 | 29.4, 71.8 | -0.023, -0.098 | 8.7 | 1 |
-| 32-33 | 37.3 | 26.5, 71.4 | -0.026, -0.092 | 8.2 | 1 |
-| 38-39 | 40.0 | 26.2, 73.7 | -0.029, -0.099 | 8.5 | 1 |
-| 56-57 | 36.6 | 3.0, 70.5 | -0.029, -0.093 | 8.8 | 1 |
-| 62-63 | 39.2 | 2.8, 75.3 | -0.025, -0.078 | 9.2 | 2 |
-
-| Pair at ff_cold | Step (ps) | Settle, first and second code (ns) | Resistor, first and second code (mV) | Overshoot (%) | Runs |
-|---|---|---|---|---|---|
-| 0-1 | 38.7 | 5.0, 134.9 | -0.002, -0.084 | 5.8 | 1 |
-| 6-7 | 38.7 | 4.7, 179.7 | -0.022, -0.061 | 6.7 | 2 |
-| 16-17 | 38.8 | 4.4, 121.8 | 0.022, -0.080 | 5.6 | 1 |
-| 22-23 | 38.8 | 9.1, 171.6 | -0.023, -0.097 | 6.4 | 1 |
-| 32-33 | 38.8 | 3.7, 111.2 | 0.016, -0.070 | 5.5 | 1 |
-| 38-39 | 38.7 | 3.5, 181.0 | -0.024, -0.058 | 7.0 | 2 |
-| 56-57 | 38.7 | 2.8, 130.3 | 0.019, -0.043 | 5.7 | 1 |
-| 62-63 | 38.7 | 2.6, 177.5 | -0.027, -0.093 | 6.7 | 1 |
-
-Every code that gave a figure met the rule: the last two 10 ns means agreed within 0.5 ps and the mean across the zero resistor was under 0.1 mV, at most 0.037 mV for a first code and 0.072 to 0.091 mV for a second code at tt. At tt every pair met it in its first run. At ss_cold code 1's integrator came under 0.1 mV after 300 ns, so the other second codes had 365 ns, and five of the seven pairs ended at -0.102 to -0.106 mV and were run again with 475 ns. At ss_hot one pair (62-63) and at ff_cold two (6-7 and 38-39) ended at -0.101 or -0.102 mV and were run again.
-
-Every step is forward. The first step of a sector (8k to 8k+1) is shorter than its last (8k+6 to 8k+7), 37.5 to 37.9 ps against 39.0 to 39.3 ps at tt and 36.2 to 36.9 ps against 39.3 to 39.8 ps at ss_cold. At ss_hot the two read 36.6 to 37.3 ps against 39.2 to 40.0 ps, while at ff_cold every step lies between 38.7 and 38.8 ps. The span lies within 1.3 ps of nominal (2460.9 ps) at every corner, and every existing steering row is met at all four.
-
-Measured against the phase that the rule reads, the loop overshoots a one-code step by 6.6% to 7.7% at tt and by 9.2% to 10.2% at ss_cold, so row steering_overshoot is met at tt and missed at ss_cold, where the steps 56-57 and 62-63 overshoot by 10.2%. ss_hot reads 8.2% to 9.2% and ff_cold 5.5% to 7.0%, so the row is met there. The phase of the second code stays within 2 ps of the phase read from 57 to 69 ns after the step at tt and ss_cold and 70 to 75 ns at ss_hot, but only from 111 to 181 ns at ff_cold, where the tail itself holds more than 2 ps. The integrator of code 1 needs 300 ns (ss_cold) to 510 ns (ff_cold) to come under 0.1 mV. The fitted slope of phase against resistor voltage is 5.86 ps a mV at tt, 6.24 at ss_cold, 6.17 at ss_hot and 4.99 at ff_cold, against 7.7 ps a mV from the detector gain and the resistor at tt, so under 0.1 mV the phase read differs from the last 10 ns mean by at most 0.6 ps. Attempt 2 of pll_loop_damping, with the same filter and each code read on the 2 ps rule over 20 ns while the tail still moved, had read 0.9% at tt and 14.5% at ss_cold.
-
-Code 0 needed three released runs at tt (1.67, -0.22 and 0.043 mV across the zero resistor over their last 10 ns) and all five at ss_cold (9.81, -1.15, 0.49, -0.11 and 0.017 mV), because the control-voltage search ended at 78.9 mV at ss_cold against 89.0 mV at lock. ss_hot and ff_cold needed three runs each (1.26, -0.25, 0.083 mV and -2.62, 0.23, 0.063 mV). The released runs of the other first codes started 0.2 to 6.6 ps from their lock and ended at -0.034 to 0.204 mV. The pairs that started from them read at most 0.037 mV at the end of their first code.
-
-The five-seed mismatch run (`make steering-mismatch`) and the 64-code sweep (`make steering-sweep`) were built but not run. The mismatch run costs about five times a tt corner, and the sweep simulates 44.8 us in one ngspice run, about 17,000 CPU s at the rate of these runs. doc/plots/steering_dnl.png is therefore not drawn, and no largest step error over the 64 codes is given.
+Every code met the rule in its first run, with no retry. The first codes held -0.034 to +0.013 mV across the zero resistor and the second codes -0.097 to -0.255 mV. The tail that a step leaves is largest at ff_cold, where the bcs resistor gives the least proportional gain. At ff_cold pair 22-23 stays more than 2 ps from its read until 89.1 ns after the step, because its tail sits near 2 ps for a long time, and the other seven pairs settle within 37.2 to 40.3 ns. Measured against the read under 0.1 mV of the CI run on commit c07459a, the same pairs at ff_cold settled in 117 to 187 ns, so the settle time there depends on a fraction of a ps in the read and is not taken as met. The overshoot is 0.3 to 1.4 points below that run's, because the read under 0.5 mV lies 0.2 to 0.4 ps earlier (see Settling rule). First codes agree with that run within 0.05 ps.
 
 ## Cost
 
-A corner simulated 5967 ns at tt and 7958 ns at ss_cold , 6067 ns at ss_hot and 8230 ns at ff_cold, for 2355 CPU s at tt and 2978 CPU s at ss_cold , 2336 CPU s at ss_hot and 3489 CPU s at ff_cold, four to six times the 600 CPU s a corner of the run budget. The runs took 0.39 and 0.37 CPU s a simulated ns at one-minute load averages of 4.1 to 8.0 on eight cores , and 0.39 and 0.42 CPU s a simulated ns at ss_hot and ff_cold with one pair at a time while the two ran side by side (load 1.0 to 7.2). The second code of each pair sets the cost: the step settles within 2 ps in about 65 ns, but the integrator's tail keeps the mean across the zero resistor above 0.1 mV for 300 to 510 ns after it. The released runs add 70 ns for each first code and three to five runs of 70 ns for code 0, and each pair run again at ss_cold added 555 ns. With two pairs side by side tt took 27 minutes of wall time and ss_cold 33 minutes, and with one pair at a time ss_hot took 42 and ff_cold 60, which leaves little room under the bench's 60 minute time-out on a loaded machine.
+In the CI run above a corner simulated 3484 to 3640 ns in 26 to 29 ngspice runs, for 1861 to 2063 CPU s at 0.51 to 0.57 CPU s a simulated ns and a load average of 11 to 14, three to three and a half times the 600 CPU s a corner of the run budget. In a development run at ff_cold on the same files with the machine less loaded (load average 0.3 at the start and 6.9 at the end) the same 3608 ns took 1744 CPU s, 0.48 CPU s a ns. The second codes set the cost, seven segments of 250 ns, which the tail at ff_cold needs to come within 2 ps. Before the reading rule took 0.5 mV the second codes ran 411 to 733 ns and a corner 5736 to 7738 ns (CI run on commit c07459a). steering_run_cost stays in signoff/pending.
 
 A ceiling of 50 ps on the time step instead of 20 ps cut the cost by only a fifth in an earlier deck and moved the phase of a fast transient by up to 24 ps, so the step stays at 20 ps.
 
