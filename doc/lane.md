@@ -89,28 +89,29 @@ The bench also prints the trained band, steer, de-emphasis and loop voltage, clo
 
 ## Results
 
-The clean-clone CI run of 2026-12-21 on commit f754505 (`signoff run signoff/hawserclock.toml`, schematic, every block at transistor level, the ring not yet extracted) ran the bench at four corners. Each lane ran 375 ns at the codes that training found on the model at its corner.
+The clean-clone CI run of 2026-12-22 on commit 20d5662 (`.ci/run`, the drawn ring extracted with its fingers merged, every other block at transistor level from its schematic, loop filter 1.94 kohm and 272 pF) ran the bench at four corners. Each lane ran 375 ns at the codes that training found on the model at its corner. The machine was loaded (one-minute load average 11 to 16), which raises the CPU figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trained band, steer, deemph | 9, 38, 4 | 5, 36, 2 | 6, 40, 4 | 14, 38, 4 |
-| trained loop voltage (V) | -0.0342 | -0.041 | 0.0239 | -0.007 |
-| clock settling runs, settle (ns) | 1, 79.4 | 3, 214.6 | 2, 149.4 | 1, 86.8 |
-| errors, bits | 0, 280 | 0, 280 | 0, 280 | 0, 284 |
-| eye_height_mv, lane / model | 225.8 / 225.5 | 227.7 / 233.1 | 222.2 / 221.7 | 228.1 / 229.9 |
-| eye_width_ui, lane / model | 0.969 / 0.977 | 0.942 / 0.961 | 0.966 / 0.977 | 0.976 / 0.977 |
-| height_error_pct, width_error_pct | 0.14, 0.73 | 2.37, 1.97 | 0.23, 1.08 | 0.80, 0.11 |
-| settle_ns (the lane's own lock) | 1.9 | 4.6 | 4.4 | 1.8 |
-| sampling_error_ps | -30.4 | 4.5 | -87.7 | -33.4 |
-| open before / after the clock (ps) | 564.7 / 625.5 | 567.3 / 558.3 | 502.3 / 677.7 | 568.5 / 635.3 |
-| demux setup / hold (ps) | 507.8 / 596.4 | 591.1 / 452.2 | 492.4 / 542.6 | 477.1 / 671.9 |
-| edge demux setup / hold (ps) | 553.8 / 533.1 | 551.4 / 497.2 | 435.6 / 513.3 | 557.1 / 554.7 |
-| edge errors, samples judged | 0, 141 | 0, 141 | 0, 141 | 0, 142 |
-| energy_pj_per_bit | 19.24 | 16.15 | 16.29 | 22.88 |
-| cpu model part / settling / lane (s) | 245 / 240 / 1866 | 244 / 522 / 1743 | 256 / 341 / 1840 | 237 / 235 / 1962 |
-| cpu_s | 2350 | 2509 | 2437 | 2434 |
+| trained band, steer, deemph | 8, 38, 0 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
+| trained loop voltage (V) | -0.0433 | -0.049 | -0.0102 | -0.0334 |
+| clock settling runs, settle (ns) | 3, 194.4 | 2, 152.0 | 2, 149.4 | 4, 271.8 |
+| across the zero resistor at the end of each settling run (mV) | -11.92, 0.73, 0.17 | -1.47, 0.08 | 5.59, -0.41 | -45.00, 1.77, 3.28, -0.14 |
+| errors, bits | 0, 276 | 0, 276 | 0, 276 | 0, 280 |
+| eye_height_mv, lane / model | 229.5 / 231.9 | 219.2 / 220.3 | 230.6 / 234.6 | 241.6 / 243.2 |
+| eye_width_ui, lane / model | 0.932 / 0.945 | 0.963 / 0.977 | 0.946 / 0.961 | 0.957 / 0.961 |
+| height_error_pct, width_error_pct | 1.07, 1.46 | 0.46, 1.44 | 1.74, 1.58 | 0.68, 0.37 |
+| settle_ns (the lane's own lock) | 1.9 | 2.0 | 1.9 | 1.8 |
+| sampling_error_ps | -50.3 | -54.2 | -95.2 | -39.6 |
+| open before / after the clock (ps) | 505.6 / 606.2 | 532.6 / 641.1 | 475.1 / 665.6 | 544.9 / 624.2 |
+| demux setup / hold (ps) | 493.3 / 607.9 | 571.4 / 471.2 | 472.8 / 560.8 | 466.4 / 683.7 |
+| edge demux setup / hold (ps) | 328.0 / 545.3 | 490.7 / 515.0 | 281.0 / 528.2 | 512.6 / 563.1 |
+| edge errors, samples judged | 0, 139 | 0, 139 | 0, 139 | 0, 141 |
+| energy_pj_per_bit | 19.29 | 16.19 | 16.32 | 22.97 |
+| cpu model part / settling / lane (s) | 102 / 251 / 1017 | 98 / 177 / 1042 | 100 / 176 / 1071 | 113 / 320 / 1088 |
+| cpu_s | 1371 | 1317 | 1348 | 1521 |
 
-The energy row is judged at tt only. No error rate is claimed from 280 bits. The CPU times of this run are raised by the load of up to twelve ngspice runs on eight cores, and the settling runs at ss_hot and ss_cold went on for three and two runs because the loop still rang after 120 ns.
+The energy row is judged at tt only. No error rate is claimed from 280 bits. At ff_cold the model's trained loop voltage lies 52 mV from the transistors' lock, so the first settling run starts 45 mV off across the zero resistor and three more runs follow. In the CI run on commit c07459a the same corner stopped after five runs at -0.177 mV under the earlier 0.1 mV limit (failure note on the lane's integrator restart at ff_cold).
 
 ### Development runs
 
