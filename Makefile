@@ -36,8 +36,10 @@ steering: setup layout
 # outside CI: five mismatch seeds at tt, and all 64 codes from one closed-loop sweep
 .PHONY: steering-mismatch steering-sweep
 STEERING_RUN ?= build/steering
+# signoff runs the nominal corner and every sample side by side, six steering runs of two pairs each unless held
+# to two runs of one pair
 steering-mismatch: setup layout
-	$(SIGNOFF) sim $(CONFIG) steering --corner tt --samples 5 --out $(STEERING_RUN)/mismatch
+	STEERING_WORKERS=1 $(SIGNOFF) sim $(CONFIG) steering --corner tt --samples 5 -j 2 --out $(STEERING_RUN)/mismatch
 
 steering-sweep: setup layout
 	$(SIGNOFF) sim $(CONFIG) steering_sweep --corner tt --out $(STEERING_RUN)/sweep
