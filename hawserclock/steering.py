@@ -24,7 +24,10 @@ def lock_delays(time, reference, clock, period, clock_level=0.0):
         raise SteeringError("trace holds nan or inf")
     if np.any(np.diff(time) <= 0):
         raise SteeringError("time is not increasing")
+    # the source crosses at time 0, while the pads still sit at their operating point, and a pad offset of a
+    # few tenths of a mV under mismatch puts a crossing there some 6 ps ahead of the periodic ones
     edges = crossings(time, reference, 0.0, "rise")
+    edges = edges[edges >= time[0] + period / 2]
     if edges.size < 3:
         raise SteeringError("too few reference edges")
     gaps = np.diff(edges)

@@ -91,6 +91,23 @@ def test_reference_at_another_period_fails():
         periodic_edges(edges, PERIOD)
 
 
+def test_reference_crossing_at_the_start_is_dropped():
+    time, reference, clock = waveforms(lambda t: 700.0 + 0 * t, 50e3)
+    shifted = reference - 1e-3
+    shifted[:3] = [-1e-3, 5e-4, 1e-3]
+    times, delays = lock_delays(time, shifted, clock, PERIOD, 0.6)
+    assert times[0] > PERIOD
+    assert np.allclose(delays, 700.0, atol=0.5)
+
+
+def test_reference_edge_off_the_period_later_still_fails():
+    time, reference, clock = waveforms(lambda t: 700.0 + 0 * t, 50e3)
+    late = (time > 2 * PERIOD - 300) & (time < 2 * PERIOD + 10)
+    reference[late] = -1.0
+    with pytest.raises(SteeringError, match="fixed period"):
+        lock_delays(time, reference, clock, PERIOD, 0.6)
+
+
 def test_delay_is_unwrapped_through_a_period():
     time, reference, clock = waveforms(settling(2480.0, 2480.0 + 60.0, 30e3, 5e3), 80e3)
     _, delays = lock_delays(time, reference, clock, PERIOD, 0.6)
