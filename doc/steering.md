@@ -88,7 +88,9 @@ The measurement is in hawserclock/steering.py, tested in tests/test_steering.py 
 
 ## Mismatch and sweep
 
-Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5`, five fixed seeds. That switches on the kit's mismatch on every device of the deck, which includes every weighted unit of the four detectors and the pump's inputs, not only the units of one code. `make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 700 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, and the tails add up. With 700 ns a code and a time constant of 480 ns the sum is about 0.26 mV after each step and 0.06 mV when each code is read. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 44.8 us in one ngspice run.
+Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5 -j 2`, at the fixed seeds 1 to 5. Each sample reads the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`) with `.option seed` set to its number. The kit draws the mismatch for each device instance, so every weighted unit of the four detectors (xmus0 to xmus7 and xmud0 to xmud7 in each pll_xorpd) and the pump's inputs vary, not only the units of one code. The parallel fingers of the extracted ring are merged into one device with `m` before the run, so each merged ring device draws once, with the spread of its total area. The steering rows have no samples key, so the same call also runs the nominal corner, and signoff judges and tabulates the rows on that run alone. Each sample's figures are printed in its own command.log. Without `-j 2` and `STEERING_WORKERS=1` signoff would start the nominal run and all five samples at once, with two pairs each.
+
+`make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 700 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, and the tails add up. With 700 ns a code and a time constant of 480 ns the sum is about 0.26 mV after each step and 0.06 mV when each code is read. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 44.8 us in one ngspice run.
 
 ## Results
 
@@ -167,7 +169,7 @@ Measured against the phase that the rule reads, the loop overshoots a one-code s
 
 Code 0 needed three released runs at tt (1.67, -0.22 and 0.043 mV across the zero resistor over their last 10 ns) and all five at ss_cold (9.81, -1.15, 0.49, -0.11 and 0.017 mV), because the control-voltage search ended at 78.9 mV at ss_cold against 89.0 mV at lock. ss_hot and ff_cold needed three runs each (1.26, -0.25, 0.083 mV and -2.62, 0.23, 0.063 mV). The released runs of the other first codes started 0.2 to 6.6 ps from their lock and ended at -0.034 to 0.204 mV. The pairs that started from them read at most 0.037 mV at the end of their first code.
 
-The five-seed mismatch run (`make steering-mismatch`) and the 64-code sweep (`make steering-sweep`) were built but not run. The mismatch run costs about five times a tt corner, and the sweep simulates 44.8 us in one ngspice run, about 17,000 CPU s at the rate of these runs. doc/plots/steering_dnl.png is therefore not drawn, and no largest step error over the 64 codes is given.
+The 64-code sweep (`make steering-sweep`) was built but not run. It simulates 44.8 us in one ngspice run, about 17,000 CPU s at the rate of these runs. doc/plots/steering_dnl.png is therefore not drawn, and no largest step error over the 64 codes is given.
 
 ## Cost
 
