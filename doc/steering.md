@@ -171,6 +171,52 @@ Code 0 needed three released runs at tt (1.67, -0.22 and 0.043 mV across the zer
 
 The 64-code sweep (`make steering-sweep`) was built but not run. It simulates 44.8 us in one ngspice run, about 17,000 CPU s at the rate of these runs. doc/plots/steering_dnl.png is therefore not drawn, and no largest step error over the 64 codes is given.
 
+## Mismatch results
+
+The first mismatch run was `make steering-mismatch STEERING_RUN=/tmp/hc/mismatch/run` of 2026-12-22 on commit 61c7938. term50, pad_esd, bias, cml2cmos, clk_receiver, pll_xorpd, pll_chargepump and pll_loopfilter were simulated from their schematic netlists, and pll_ring from the netlist extracted from its drawn layout with its parallel fingers merged, as in the nominal runs above. The nominal run and seeds 1 and 2 ran to the end. Seeds 3, 4 and 5 stopped in their first released run of code 0, before any pair, with "reference edges lie up to 6.15 ps from a fixed period of 2500 ps" (5.94 and 5.93 ps for seeds 4 and 5). Their pads started 0.06 to 0.20 mV apart at time 0, where the source crosses zero, and the crossing found there lay 6 ps ahead of the periodic pad edges (see the failure notes). Each of the three had spent 10 runs, 234 ns and 63 to 80 CPU s.
+
+The lock delay now drops reference crossings in the first half period of a run. A nominal run has none there, so the fix cannot move a nominal figure. Seeds 3, 4 and 5 were then run again with the same seeds on commit 9617ef2, from 2026-12-22 into 2026-12-23, by `STEERING_WORKERS=1 signoff sim signoff/hawserclock.toml steering --corner tt --samples 5 -j 2 --out /tmp/hc/mismatch/rerun`, in which the nominal run and seeds 1 and 2 were stopped as they started, so that seeds 3 and 4 shared the two slots and seed 5 ran alone after them. The table gives seeds 1 and 2 from the first run and seeds 3 to 5 from the second. Both runs held every pair to one ngspice run at a time.
+
+| Figure | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Worst seed |
+|---|---|---|---|---|---|---|---|
+| span_ps | 2,461.9 | 2,461.3 | 2,460.7 | 2,463.3 | 2,465.0 | 2,463.2 | 2,465.0 |
+| largest_step_ps | 39.4 | 42.0 | 41.9 | 40.4 | 42.1 | 45.7 | 45.7 |
+| least_step_ps | 37.7 | 34.8 | 35.3 | 36.1 | 31.5 | 32.3 | 31.5 |
+| overshoot_pct | 4.1 | 4.2 | 4.4 | 4.2 | 4.1 | 4.3 | 4.4 |
+| settle_ns | 30.4 | 31.3 | 30.4 | 30.4 | 30.1 | 31.3 | 31.3 |
+| phase_per_mv_ps | 5.11 | 4.98 | 5.16 | 5.01 | 5.15 | 5.07 |  |
+| lock_vdiff_mv | 53.0 | 85.9 | 55.4 | 60.8 | 52.0 | 54.3 |  |
+| release_runs | 2 | 3 | 2 | 2 | 2 | 3 | 3 |
+| retries | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| runs | 26 | 27 | 26 | 26 | 26 | 27 |  |
+| simulated_ns | 3,484 | 3,554 | 3,484 | 3,484 | 3,484 | 3,554 |  |
+| time_points | 174,681 | 178,142 | 174,641 | 174,607 | 174,619 | 178,139 |  |
+| cpu_s | 1,497 | 1,550 | 1,515 | 1,596 | 1,630 | 1,474 |  |
+| cpu_per_ns | 0.43 | 0.44 | 0.43 | 0.46 | 0.47 | 0.41 |  |
+| load_start | 6.5 | 6.5 | 4.8 | 13.3 | 13.3 | 14.5 |  |
+| load_end | 4.8 | 6.4 | 14.0 | 14.5 | 15.0 | 2.1 |  |
+
+| Step (ps) | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Spread of the seeds |
+|---|---|---|---|---|---|---|---|
+| 0-1 | 37.7 | 34.8 | 37.6 | 38.5 | 38.4 | 42.4 | 34.8 to 42.4 |
+| 6-7 | 39.2 | 42.0 | 40.8 | 39.8 | 37.5 | 32.3 | 32.3 to 42.0 |
+| 16-17 | 37.9 | 38.0 | 40.5 | 36.1 | 31.5 | 40.5 | 31.5 to 40.5 |
+| 22-23 | 39.1 | 38.5 | 41.9 | 40.4 | 41.9 | 41.3 | 38.5 to 41.9 |
+| 32-33 | 37.8 | 38.2 | 36.5 | 36.9 | 37.7 | 36.4 | 36.4 to 38.2 |
+| 38-39 | 39.4 | 36.0 | 37.4 | 39.4 | 42.1 | 45.7 | 36.0 to 45.7 |
+| 56-57 | 37.7 | 37.1 | 35.3 | 39.7 | 32.5 | 38.4 | 32.5 to 39.7 |
+| 62-63 | 39.3 | 39.4 | 40.1 | 37.0 | 38.0 | 41.6 | 37.0 to 41.6 |
+
+Every seed met the settle rule in the first run of every pair, and code 0 needed two or three released runs. The band stayed at 9 in every seed, while the control voltage at lock ranged from 52.0 mV to 85.9 mV of vcp - vcn (53.0 mV at nominal).
+
+Mismatch moves each step by up to 6.9 ps from its nominal value, with a standard deviation of 2.7 ps over the 40 steps of the five seeds. The largest step of all seeds is 45.7 ps (seed 5, pair 38-39) and the least 31.5 ps (seed 4, pair 16-17), against 39.4 and 37.7 ps at nominal. Because 64 steps make up one period, the span is the period less the step from code 63 to code 0 of the next turn. It moves only by the error of that one step and stays within 3.1 ps of nominal (2460.7 to 2465.0 ps). The overshoot reads 4.1% to 4.4% and the settle time 30.1 to 31.3 ns, as at nominal.
+
+Every seed meets the specification's steering rows. The largest step is at most 45.7 ps against at most 80 ps (row steering_step), the least step at least 31.5 ps against at least 1 ps (row steering_monotonic), and the span lies between 2460.7 and 2465.0 ps against 2420 to 2500 ps (row steering_span). Every step of every seed is forward. These are not CI rows for mismatch, and five seeds give the spread of a step but not the tail of its distribution.
+
+The nominal run of the same call reads a span of 2461.9 ps, a largest step of 39.4 ps, a least step of 37.7 ps and an overshoot of 4.1%. The tt column of the results above, on commit 0bc2f5f with the 1.8 kohm filter and the earlier read rule, reads 2461.7, 39.3 and 37.5 ps and 7.7%. The steps and the span agree within 0.2 ps. The overshoot differs, and the zero resistor, the ring's control mirrors and the read rule have changed since those runs.
+
+A seed simulated 3484 or 3554 ns in 26 or 27 ngspice runs (174,607 to 178,142 time points) for 1474 to 1630 CPU s, which is 0.41 to 0.47 CPU s a simulated ns at one-minute load averages of 2.1 to 15.0 on eight cores. The nominal run took 1497 CPU s. With one pair at a time each run took 25 to 27 minutes of wall time, so the whole target takes three rounds of two runs, some 80 minutes.
+
 ## Cost
 
 A corner simulated 5967 ns at tt and 7958 ns at ss_cold , 6067 ns at ss_hot and 8230 ns at ff_cold, for 2355 CPU s at tt and 2978 CPU s at ss_cold , 2336 CPU s at ss_hot and 3489 CPU s at ff_cold, four to six times the 600 CPU s a corner of the run budget. The runs took 0.39 and 0.37 CPU s a simulated ns at one-minute load averages of 4.1 to 8.0 on eight cores , and 0.39 and 0.42 CPU s a simulated ns at ss_hot and ff_cold with one pair at a time while the two ran side by side (load 1.0 to 7.2). The second code of each pair sets the cost: the step settles within 2 ps in about 65 ns, but the integrator's tail keeps the mean across the zero resistor above 0.1 mV for 300 to 510 ns after it. The released runs add 70 ns for each first code and three to five runs of 70 ns for code 0, and each pair run again at ss_cold added 555 ns. With two pairs side by side tt took 27 minutes of wall time and ss_cold 33 minutes, and with one pair at a time ss_hot took 42 and ff_cold 60, which leaves little room under the bench's 60 minute time-out on a loaded machine.
