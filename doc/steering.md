@@ -90,7 +90,9 @@ The measurement is in hawserclock/steering.py, tested in tests/test_steering.py 
 
 ## Mismatch and sweep
 
-Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5`, five fixed seeds. That switches on the kit's mismatch on every device of the deck, which includes every weighted unit of the four detectors and the pump's inputs, not only the units of one code. `make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 300 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, about 0.28 mV at the step, and the tails add up. With 300 ns a code and a time constant near 500 ns the earlier tails sum to about 0.35 mV when each code is read, under the rule's 0.5 mV. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 19.2 us in one ngspice run.
+Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5 -j 2`, at the fixed seeds 1 to 5. Each sample reads the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`) with `.option seed` set to its number. The kit draws the mismatch for each device instance, so every weighted unit of the four detectors (xmus0 to xmus7 and xmud0 to xmud7 in each pll_xorpd) and the pump's inputs vary, not only the units of one code. The parallel fingers of the extracted ring are merged into one device with `m` before the run, so each merged ring device draws once, with the spread of its total area. The steering rows have no samples key, so the same call also runs the nominal corner, and signoff judges and tabulates the rows on that run alone. Each sample's figures are printed in its own command.log. Without `-j 2` and `STEERING_WORKERS=1` signoff would start the nominal run and all five samples at once, with two pairs each.
+
+`make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 300 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, about 0.28 mV at the step, and the tails add up. With 300 ns a code and a time constant near 500 ns the earlier tails sum to about 0.35 mV when each code is read, under the rule's 0.5 mV. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 19.2 us in one ngspice run.
 
 ## Results
 
@@ -131,6 +133,52 @@ Each cell gives the forward step, the overshoot, the settle time of the second c
 | 62-63 | 39.3, 3.9, 30.1, -0.164 | 39.4, 4.4, 32.8, -0.134 | 39.4, 5.5, 45.3, -0.119 | 38.9, 4.9, 37.5, -0.245 |
 
 Every code met the rule in its first run, with no retry. The first codes held -0.034 to +0.013 mV across the zero resistor and the second codes -0.097 to -0.255 mV. The tail that a step leaves is largest at ff_cold, where the bcs resistor gives the least proportional gain. At ff_cold pair 22-23 stays more than 2 ps from its read until 89.1 ns after the step, because its tail sits near 2 ps for a long time, and the other seven pairs settle within 37.2 to 40.3 ns. Measured against the read under 0.1 mV of the CI run on commit c07459a, the same pairs at ff_cold settled in 117 to 187 ns, so the settle time there depends on a fraction of a ps in the read and is not taken as met. The overshoot is 0.3 to 1.4 points below that run's, because the read under 0.5 mV lies 0.2 to 0.4 ps earlier (see Settling rule). First codes agree with that run within 0.05 ps.
+
+## Mismatch results
+
+The first mismatch run was `make steering-mismatch STEERING_RUN=/tmp/hc/mismatch/run` of 2026-12-22 on commit 61c7938. term50, pad_esd, bias, cml2cmos, clk_receiver, pll_xorpd, pll_chargepump and pll_loopfilter were simulated from their schematic netlists, and pll_ring from the netlist extracted from its drawn layout with its parallel fingers merged, as in the nominal runs above. The nominal run and seeds 1 and 2 ran to the end. Seeds 3, 4 and 5 stopped in their first released run of code 0, before any pair, with "reference edges lie up to 6.15 ps from a fixed period of 2500 ps" (5.94 and 5.93 ps for seeds 4 and 5). Their pads started 0.06 to 0.20 mV apart at time 0, where the source crosses zero, and the crossing found there lay 6 ps ahead of the periodic pad edges (see the failure notes). Each of the three had spent 10 runs, 234 ns and 63 to 80 CPU s.
+
+The lock delay now drops reference crossings in the first half period of a run. A nominal run has none there, so the fix cannot move a nominal figure. Seeds 3, 4 and 5 were then run again with the same seeds on commit 9617ef2, from 2026-12-22 into 2026-12-23, by `STEERING_WORKERS=1 signoff sim signoff/hawserclock.toml steering --corner tt --samples 5 -j 2 --out /tmp/hc/mismatch/rerun`, in which the nominal run and seeds 1 and 2 were stopped as they started, so that seeds 3 and 4 shared the two slots and seed 5 ran alone after them. The table gives seeds 1 and 2 from the first run and seeds 3 to 5 from the second. Both runs held every pair to one ngspice run at a time.
+
+| Figure | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Worst seed |
+|---|---|---|---|---|---|---|---|
+| span_ps | 2,461.9 | 2,461.3 | 2,460.7 | 2,463.3 | 2,465.0 | 2,463.2 | 2,465.0 |
+| largest_step_ps | 39.4 | 42.0 | 41.9 | 40.4 | 42.1 | 45.7 | 45.7 |
+| least_step_ps | 37.7 | 34.8 | 35.3 | 36.1 | 31.5 | 32.3 | 31.5 |
+| overshoot_pct | 4.1 | 4.2 | 4.4 | 4.2 | 4.1 | 4.3 | 4.4 |
+| settle_ns | 30.4 | 31.3 | 30.4 | 30.4 | 30.1 | 31.3 | 31.3 |
+| phase_per_mv_ps | 5.11 | 4.98 | 5.16 | 5.01 | 5.15 | 5.07 |  |
+| lock_vdiff_mv | 53.0 | 85.9 | 55.4 | 60.8 | 52.0 | 54.3 |  |
+| release_runs | 2 | 3 | 2 | 2 | 2 | 3 | 3 |
+| retries | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| runs | 26 | 27 | 26 | 26 | 26 | 27 |  |
+| simulated_ns | 3,484 | 3,554 | 3,484 | 3,484 | 3,484 | 3,554 |  |
+| time_points | 174,681 | 178,142 | 174,641 | 174,607 | 174,619 | 178,139 |  |
+| cpu_s | 1,497 | 1,550 | 1,515 | 1,596 | 1,630 | 1,474 |  |
+| cpu_per_ns | 0.43 | 0.44 | 0.43 | 0.46 | 0.47 | 0.41 |  |
+| load_start | 6.5 | 6.5 | 4.8 | 13.3 | 13.3 | 14.5 |  |
+| load_end | 4.8 | 6.4 | 14.0 | 14.5 | 15.0 | 2.1 |  |
+
+| Step (ps) | Nominal | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Spread of the seeds |
+|---|---|---|---|---|---|---|---|
+| 0-1 | 37.7 | 34.8 | 37.6 | 38.5 | 38.4 | 42.4 | 34.8 to 42.4 |
+| 6-7 | 39.2 | 42.0 | 40.8 | 39.8 | 37.5 | 32.3 | 32.3 to 42.0 |
+| 16-17 | 37.9 | 38.0 | 40.5 | 36.1 | 31.5 | 40.5 | 31.5 to 40.5 |
+| 22-23 | 39.1 | 38.5 | 41.9 | 40.4 | 41.9 | 41.3 | 38.5 to 41.9 |
+| 32-33 | 37.8 | 38.2 | 36.5 | 36.9 | 37.7 | 36.4 | 36.4 to 38.2 |
+| 38-39 | 39.4 | 36.0 | 37.4 | 39.4 | 42.1 | 45.7 | 36.0 to 45.7 |
+| 56-57 | 37.7 | 37.1 | 35.3 | 39.7 | 32.5 | 38.4 | 32.5 to 39.7 |
+| 62-63 | 39.3 | 39.4 | 40.1 | 37.0 | 38.0 | 41.6 | 37.0 to 41.6 |
+
+Every seed met the settle rule in the first run of every pair, and code 0 needed two or three released runs. The band stayed at 9 in every seed, while the control voltage at lock ranged from 52.0 mV to 85.9 mV of vcp - vcn (53.0 mV at nominal).
+
+Mismatch moves each step by up to 6.9 ps from its nominal value, with a standard deviation of 2.7 ps over the 40 steps of the five seeds. The largest step of all seeds is 45.7 ps (seed 5, pair 38-39) and the least 31.5 ps (seed 4, pair 16-17), against 39.4 and 37.7 ps at nominal. Because 64 steps make up one period, the span is the period less the step from code 63 to code 0 of the next turn. It moves only by the error of that one step and stays within 3.1 ps of nominal (2460.7 to 2465.0 ps). The overshoot reads 4.1% to 4.4% and the settle time 30.1 to 31.3 ns, as at nominal.
+
+Every seed meets the specification's steering rows. The largest step is at most 45.7 ps against at most 80 ps (row steering_step), the least step at least 31.5 ps against at least 1 ps (row steering_monotonic), and the span lies between 2460.7 and 2465.0 ps against 2420 to 2500 ps (row steering_span). Every step of every seed is forward. These are not CI rows for mismatch, and five seeds give the spread of a step but not the tail of its distribution.
+
+The nominal run of the same call reads a span of 2461.9 ps, a largest step of 39.4 ps, a least step of 37.7 ps and an overshoot of 4.1%. These equal the tt column of the CI run above, whose figures come from the same files.
+
+A seed simulated 3484 or 3554 ns in 26 or 27 ngspice runs (174,607 to 178,142 time points) for 1474 to 1630 CPU s, which is 0.41 to 0.47 CPU s a simulated ns at one-minute load averages of 2.1 to 15.0 on eight cores. The nominal run took 1497 CPU s. With one pair at a time each run took 25 to 27 minutes of wall time, so the whole target takes three rounds of two runs, some 80 minutes.
 
 ## Cost
 
