@@ -743,7 +743,9 @@ and from `make logic-area` (Yosys with the typical Liberty).
        zero's tail holds the phase near 2 ps from its final value for over 100 ns, so the settle time
        there, 89.1 ns against the read under 0.5 mV and 186.6 ns against the read under 0.1 mV of the
        CI run on commit c07459a, misses the 50 ns aim, and pll_loop_damping stays in signoff/pending.
-     - ring_mirror at four corners; loop_gain (row peaking_db); steering (row steering_overshoot)
+     - ring_mirror at four corners; loop_gain (row peaking_db); steering (row steering_overshoot);
+       steering-mismatch target at tt, five seeds: steps 31.5 to 45.7 ps, every step forward (steering
+       page, Mismatch results)
    * - M7
      - The steering bench's 2 ps rule passed a phase still drifting at ss_cold, and the step from 0 to 1
        read 43.07 ps against 39.2 to 39.6 ps for the other sector starts.
