@@ -134,6 +134,23 @@ Each cell gives the forward step, the overshoot, the settle time of the second c
 
 Every code met the rule in its first run, with no retry. The first codes held -0.034 to +0.013 mV across the zero resistor and the second codes -0.097 to -0.255 mV. The tail that a step leaves is largest at ff_cold, where the bcs resistor gives the least proportional gain. At ff_cold pair 22-23 stays more than 2 ps from its read until 89.1 ns after the step, because its tail sits near 2 ps for a long time, and the other seven pairs settle within 37.2 to 40.3 ns. Measured against the read under 0.1 mV of the CI run on commit c07459a, the same pairs at ff_cold settled in 117 to 187 ns, so the settle time there depends on a fraction of a ps in the read and is not taken as met. The overshoot is 0.3 to 1.4 points below that run's, because the read under 0.5 mV lies 0.2 to 0.4 ps earlier (see Settling rule). First codes agree with that run within 0.05 ps.
 
+## Sweep results
+
+The first sweep run stopped on a collapsed time step 12.6 us into its closed-loop run, at the change from code 41 to code 42 (failure note on the steering sweep's time step), so the bench printed no figure and doc/plots/steering_dnl.png is not drawn yet. The trace that ngspice wrote up to that point was read with the bench's own reading functions by a one-off script (`make steering-sweep STEERING_RUN=/tmp/hc/sweep`, 2026-12-22, commit 6294f6f, tt, extracted ring, schematic blocks, 300 ns a code, 5445 CPU s for the 12.6 us). Codes 0 to 41 all met the reading rule, with -0.13 to -0.30 mV across the zero resistor at their reads, and the fitted slope was 5.11 ps a mV, as in the pair run at tt.
+
+The 41 forward steps from code 0 to code 41 lie between 37.56 and 39.79 ps. The largest error against 39.06 ps is -1.50 ps (step 32-33). The steps follow the sectors of eight codes: the first step of a sector (8k to 8k+1) is the least, 37.56 to 37.78 ps, and steps 3 to 6 of a sector are the largest, 39.4 to 39.8 ps. The six pairs that the pair runs also measure agree with them within 0.35 ps. Codes 42 to 63 have not been read.
+
+Forward step (ps) from each code to the next, from code 0:
+
+| Codes | step 1 | step 2 | step 3 | step 4 | step 5 | step 6 | step 7 | step 8 |
+|---|---|---|---|---|---|---|---|---|
+| 0 to 8 | 37.78 | 39.00 | 39.59 | 39.78 | 39.73 | 39.57 | 39.19 | 38.38 |
+| 8 to 16 | 37.73 | 38.94 | 39.58 | 39.79 | 39.78 | 39.51 | 39.15 | 38.52 |
+| 16 to 24 | 37.74 | 38.98 | 39.60 | 39.73 | 39.67 | 39.40 | 39.06 | 38.26 |
+| 24 to 32 | 37.60 | 38.80 | 39.38 | 39.67 | 39.64 | 39.56 | 39.03 | 38.33 |
+| 32 to 40 | 37.56 | 39.03 | 39.53 | 39.74 | 39.71 | 39.44 | 39.05 | 38.44 |
+| 40 to 41 | 37.67 | | | | | | | |
+
 ## Mismatch results
 
 The first mismatch run was `make steering-mismatch STEERING_RUN=/tmp/hc/mismatch/run` of 2026-12-22 on commit 61c7938. term50, pad_esd, bias, cml2cmos, clk_receiver, pll_xorpd, pll_chargepump and pll_loopfilter were simulated from their schematic netlists, and pll_ring from the netlist extracted from its drawn layout with its parallel fingers merged, as in the nominal runs above. The nominal run and seeds 1 and 2 ran to the end. Seeds 3, 4 and 5 stopped in their first released run of code 0, before any pair, with "reference edges lie up to 6.15 ps from a fixed period of 2500 ps" (5.94 and 5.93 ps for seeds 4 and 5). Their pads started 0.06 to 0.20 mV apart at time 0, where the source crosses zero, and the crossing found there lay 6 ps ahead of the periodic pad edges (see the failure notes). Each of the three had spent 10 runs, 234 ns and 63 to 80 CPU s.
