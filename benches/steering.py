@@ -427,12 +427,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", action="store_true", help="lock phase of all 64 codes from one closed-loop run")
     parser.add_argument("--sweep-ns", type=float, default=SWEEP_NS, help="segment of each code in the sweep")
+    parser.add_argument("--first-code", type=int, default=int(os.environ.get("STEERING_FIRST_CODE", "0")),
+                        help="code the sweep starts from, released once there")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     load = os.getloadavg()[0]
     bench = Bench(folder, Corner(LEAVES))
     try:
-        return sweep(bench, arguments.sweep_ns) if arguments.sweep else measure(bench)
+        return sweep(bench, arguments.sweep_ns, arguments.first_code) if arguments.sweep else measure(bench)
     finally:
         # the cost is printed on a failed run too
         figure("runs", bench.runs)
@@ -472,13 +474,13 @@ def locked_start(bench):
         start = bench.start_state((traces, edges, pads), levels, phase)
         if abs(across) < START_VOLTS:
             figure("release_runs", attempt)
-            return pads, phase, start
+            return pads, phase, start, (traces, edges, levels)
     raise BenchError(f"the integrator of code 0 is still {across * 1e3:.3g} mV off across the zero resistor "
                      f"after {RELEASE_TRIES} released runs, more than {START_VOLTS * 1e3:g} mV")
 
 
 def measure(bench):
-    pads, predicted, start = locked_start(bench)
+    pads, predicted, start, _ = locked_start(bench)
 
     def attach_offset(readings):
         times, delays = readings["ring_trace"]
@@ -588,10 +590,10 @@ def measure(bench):
     return 0
 
 
-def sweep_lines(segment):
-    """Steer lines that step through codes 0 to 63, each held for ``segment`` ps."""
+def sweep_lines(segment, first=0):
+    """Steer lines that step through codes ``first`` to 63, each held for ``segment`` ps."""
     levels = {}
-    for code in range(codes.STEER_CODES):
+    for code in range(first, codes.STEER_CODES):
         for name, bit in codes.steer_lines(code).items():
             levels.setdefault(name, []).append(bit)
     lines = []
@@ -606,17 +608,28 @@ def sweep_lines(segment):
     return lines
 
 
-def sweep(bench, segment_ns):
-    """Lock phase of every code from one run that steps through them all, each read by the settle rule."""
-    _, _, start = locked_start(bench)
+def sweep(bench, segment_ns, first=0):
+    """Lock phase of every code from ``first`` on from one run that steps through them, each read by the settle rule.
+
+    A sweep from a later code starts from that code released once, placed by the nominal step from code 0.
+    """
+    if not 0 <= first < codes.STEER_CODES - 1:
+        raise BenchError(f"the sweep cannot start at code {first}")
+    pads, phase, start, (traces, edges, levels) = locked_start(bench)
+    if first:
+        start = bench.start_state((traces, edges, pads), levels, phase - NOMINAL * first)
+        across, traces, edges, phase, levels, _ = bench.release(start, "release_first", first)
+        figure("release_first_resistor_mv", across * 1e3)
+        start = bench.start_state((traces, edges, pads), levels, phase)
     segment = segment_ns * 1e3
-    stop = codes.STEER_CODES * segment
-    _, clocks, resistor = bench.closed("sweep", sweep_lines(segment), start, stop)
+    count = codes.STEER_CODES - first
+    stop = count * segment
+    _, clocks, resistor = bench.closed("sweep", sweep_lines(segment, first), start, stop)
     slope = phase_per_volt(*clocks["slicer"], *resistor, segment + FIT_SKIP, 2 * segment, WINDOW, FIT_RANGE)
     figure("phase_per_mv_ps", slope / 1e3)
     phases, unsettled = {}, []
-    for code in range(codes.STEER_CODES):
-        reading = Reading(*clocks["slicer"], resistor, code * segment, (code + 1) * segment, slope)
+    for index, code in enumerate(range(first, codes.STEER_CODES)):
+        reading = Reading(*clocks["slicer"], resistor, index * segment, (index + 1) * segment, slope)
         figure(f"resistor_{code}_mv", reading.across * 1e3)
         if reading.failure:
             unsettled.append(f"code {code}: {reading.failure}")

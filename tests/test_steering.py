@@ -577,6 +577,24 @@ def test_sweep_lines_step_through_every_code():
             assert held == codes.steer_lines(code)[name], (name, code)
 
 
+def test_sweep_lines_from_a_later_code_start_there():
+    segment = 300e3
+    lines = "\n".join(bench.sweep_lines(segment, 41)).replace("\n+ ", " ").splitlines()
+    for line in lines:
+        name = line.split()[1]
+        words = re.search(r"pwl\((.*)\)", line).group(1).split()
+        times = np.array([float(word.rstrip("p")) for word in words[::2]])
+        levels = np.array([1 if word == "{vdd}" else 0 for word in words[1::2]])
+        for index, code in ((0, 41), (1, 42), (22, 63)):
+            held = levels[np.searchsorted(times, (index + 0.5) * segment) - 1]
+            assert held == codes.steer_lines(code)[name], (name, code)
+
+
+def test_sweep_refuses_a_start_past_the_last_step():
+    with pytest.raises(bench.BenchError, match="code 63"):
+        bench.sweep(None, 300.0, 63)
+
+
 def test_clamp_pulls_vcp_and_vcn_to_their_start_until_released():
     lines = bench.clamp_lines({"vcp": 0.665, "vcn": 0.583})
     assert lines[0] == "vclamp clamp 0 pwl(0 1 10000p 1 10500p 0)"
