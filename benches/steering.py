@@ -429,7 +429,11 @@ def main():
     parser.add_argument("--sweep-ns", type=float, default=SWEEP_NS, help="segment of each code in the sweep")
     parser.add_argument("--first-code", type=int, default=int(os.environ.get("STEERING_FIRST_CODE", "0")),
                         help="code the sweep starts from, released once there")
+    parser.add_argument("--trace", type=Path, help="read the codes of a sweep trace written before, and run nothing")
+    parser.add_argument("--vdd", type=float, default=1.2, help="supply of the traced run, for the slicer clock level")
     arguments = parser.parse_args()
+    if arguments.trace:
+        return trace_sweep(arguments.trace, arguments.sweep_ns, arguments.first_code, arguments.vdd)
     folder = Path(os.environ["SIGNOFF_DIR"])
     load = os.getloadavg()[0]
     bench = Bench(folder, Corner(LEAVES))
@@ -622,14 +626,40 @@ def sweep(bench, segment_ns, first=0):
         figure("release_first_resistor_mv", across * 1e3)
         start = bench.start_state((traces, edges, pads), levels, phase)
     segment = segment_ns * 1e3
-    count = codes.STEER_CODES - first
-    stop = count * segment
+    stop = (codes.STEER_CODES - first) * segment
     _, clocks, resistor = bench.closed("sweep", sweep_lines(segment, first), start, stop)
-    slope = phase_per_volt(*clocks["slicer"], *resistor, segment + FIT_SKIP, 2 * segment, WINDOW, FIT_RANGE)
+    return read_sweep(clocks["slicer"], resistor, segment, first, codes.STEER_CODES)
+
+
+def trace_sweep(path, segment_ns, first, vdd):
+    """The codes of a sweep trace that ngspice wrote, as far as it goes, each read by the settle rule.
+
+    A sweep whose transient aborted leaves its trace up to the abort, and every code held to its end
+    within it is read as the bench would have read it.
+    """
+    raw = read_wrdata(path)
+    vectors = ["v(crxp)", "v(crxn)", "v(load0)"] + [f"v(ph{k})" for k in range(8)]
+    vectors += [f"v({node})" for node in FILTER_NODES]
+    if len(raw) != len(vectors):
+        raise BenchError(f"{path}: {len(raw)} vectors, not the {len(vectors)} of a sweep")
+    traces = Traces(raw.time * 1e12, dict(zip(vectors, raw.values())))
+    segment = segment_ns * 1e3
+    last = first + int(np.floor(traces.time[-1] / segment + 1e-9))
+    figure("trace_end_ns", traces.time[-1] / 1e3)
+    if last - first < 3:
+        raise BenchError(f"{path} holds fewer than three whole codes")
+    slicer = lock_delays(traces.time, traces["v(crxp)"] - traces["v(crxn)"], traces["v(load0)"], PERIOD, vdd / 2)
+    return read_sweep(slicer, (traces.time, resistor_volts(traces, FILTER_NODES)), segment, first,
+                      min(last, codes.STEER_CODES))
+
+
+def read_sweep(slicer, resistor, segment, first, last):
+    """Phase of codes ``first`` to ``last`` - 1, each held ``segment`` ps in turn, and the steps between them."""
+    slope = phase_per_volt(*slicer, *resistor, segment + FIT_SKIP, 2 * segment, WINDOW, FIT_RANGE)
     figure("phase_per_mv_ps", slope / 1e3)
     phases, unsettled = {}, []
-    for index, code in enumerate(range(first, codes.STEER_CODES)):
-        reading = Reading(*clocks["slicer"], resistor, index * segment, (index + 1) * segment, slope)
+    for index, code in enumerate(range(first, last)):
+        reading = Reading(*slicer, resistor, index * segment, (index + 1) * segment, slope)
         figure(f"resistor_{code}_mv", reading.across * 1e3)
         if reading.failure:
             unsettled.append(f"code {code}: {reading.failure}")

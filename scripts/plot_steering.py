@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Step error of a steering sweep run: python3 scripts/plot_steering.py RUN_FOLDER OUT.png"""
+"""Step error of a steering sweep: python3 scripts/plot_steering.py RUN_FOLDER [RUN_FOLDER ...] OUT.png
+
+A sweep read in parts gives one folder a part, and every step must come from exactly one of them.
+"""
 import re
 import sys
 from pathlib import Path
@@ -41,12 +44,15 @@ def sweep_steps(text):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise PlotError("usage: plot_steering.py RUN_FOLDER OUT.png")
-    log = Path(arguments[0]) / "command.log"
-    if not log.is_file():
-        raise PlotError(f"missing {log}")
-    errors = sweep_steps(log.read_text(errors="replace")) - NOMINAL
+    if len(arguments) < 2:
+        raise PlotError("usage: plot_steering.py RUN_FOLDER [RUN_FOLDER ...] OUT.png")
+    texts = []
+    for folder in arguments[:-1]:
+        log = Path(folder) / "command.log"
+        if not log.is_file():
+            raise PlotError(f"missing {log}")
+        texts.append(log.read_text(errors="replace"))
+    errors = sweep_steps("\n".join(texts)) - NOMINAL
 
     import matplotlib
     matplotlib.use("Agg")
@@ -60,7 +66,7 @@ def main(arguments):
     axes.set_xlim(-1, CODES - 1)
     axes.grid(axis="y", linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(arguments[1], dpi=100)
+    figure.savefig(arguments[-1], dpi=100)
     print(f"largest step error {errors[np.argmax(np.abs(errors))]:+.2f} ps")
 
 

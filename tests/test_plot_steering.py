@@ -48,3 +48,24 @@ def test_garbled_sweep_fails(text):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(plot.PlotError, match="missing"):
         plot.main([str(tmp_path), str(tmp_path / "dnl.png")])
+
+
+def test_sweep_in_two_parts_is_joined(tmp_path):
+    steps = 39.0625 + np.cos(np.arange(63))
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    (first / "command.log").write_text(sweep_log(steps[:41]))
+    (second / "command.log").write_text("\n".join(f"step_{code}_{code + 1}_ps = {steps[code]:.6g}"
+                                                 for code in range(41, 63)) + "\n")
+    plot.main([str(first), str(second), str(tmp_path / "dnl.png")])
+    assert (tmp_path / "dnl.png").stat().st_size > 1000
+
+
+def test_step_given_by_both_parts_fails(tmp_path):
+    steps = np.full(63, 39.0)
+    for name in ("first", "second"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(sweep_log(steps))
+    with pytest.raises(plot.PlotError, match="twice"):
+        plot.main([str(tmp_path / "first"), str(tmp_path / "second"), str(tmp_path / "dnl.png")])

@@ -667,3 +667,52 @@ def test_a_collapsed_step_only_at_the_stop_time_is_run_again(tmp_path):
     assert not bench.stopped_at_end(notes, 180000.0)
     notes.write_text("tran simulation(s) aborted\n")
     assert not bench.stopped_at_end(notes, 180000.0)
+
+
+def sweep_trace(path, stop, vectors=15):
+    names = ["time", "v(crxp)", "v(crxn)", "v(load0)"] + [f"v(ph{k})" for k in range(8)]
+    names += ["v(vcp)", "v(vcn)", "v(xpll.xfilter.zerop)", "v(xpll.xfilter.zeron)"]
+    names = names[:vectors + 1]
+    time = np.arange(0.0, stop, 20e-12)
+    rows = [" ".join(names)] + [" ".join(f"{t:.6e}" if k == 0 else "0.6" for k in range(len(names))) for t in time]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_sweep_trace_with_too_few_vectors_fails(tmp_path):
+    sweep_trace(tmp_path / "sweep.txt", 2e-9, vectors=12)
+    with pytest.raises(bench.BenchError, match="vectors"):
+        bench.trace_sweep(tmp_path / "sweep.txt", 300.0, 0, 1.2)
+
+
+def test_sweep_trace_shorter_than_three_codes_fails(tmp_path):
+    sweep_trace(tmp_path / "sweep.txt", 0.8e-6)
+    with pytest.raises(bench.BenchError, match="three whole codes"):
+        bench.trace_sweep(tmp_path / "sweep.txt", 300.0, 0, 1.2)
+
+
+def test_sweep_trace_reads_known_steps_in_both_directions(tmp_path, capsys):
+    segment, codes_held, first = 300e3, 4, 10
+    steps = [39.0, 41.5, 36.0]
+    finals = 1500.0 - np.concatenate([[0.0], np.cumsum(steps)])
+
+    def delay(time):
+        index = np.minimum((np.asarray(time) // segment).astype(int), codes_held - 1)
+        since = np.asarray(time) - index * segment
+        before = np.where(index > 0, finals[np.maximum(index - 1, 0)], finals[0])
+        return finals[index] + (before - finals[index]) * np.exp(-since / 15e3)
+
+    def final(time):
+        return finals[np.minimum((np.asarray(time) // segment).astype(int), codes_held - 1)]
+
+    time, reference, clock = waveforms(delay, codes_held * segment + 40.0, step=20.0)
+    across = (delay(time) - final(time)) / SLOPE
+    columns = [time * 1e-12, reference / 2, -reference / 2, clock] + [0.6 + 0 * time] * 8
+    columns += [0.6 + across / 2, 0.6 - across / 2, 0.6 + 0 * time, 0.6 + 0 * time]
+    names = ["time", "v(crxp)", "v(crxn)", "v(load0)"] + [f"v(ph{k})" for k in range(8)]
+    names += ["v(vcp)", "v(vcn)", "v(xpll.xfilter.zerop)", "v(xpll.xfilter.zeron)"]
+    np.savetxt(tmp_path / "sweep.txt", np.column_stack(columns), header=" ".join(names), comments="", fmt="%.9g")
+    bench.trace_sweep(tmp_path / "sweep.txt", segment / 1e3, first, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["step_10_11_ps"]) == pytest.approx(39.0, abs=0.3)
+    assert float(printed["step_11_12_ps"]) == pytest.approx(41.5, abs=0.3)
+    assert float(printed["step_12_13_ps"]) == pytest.approx(36.0, abs=0.3)
