@@ -191,3 +191,4 @@ These rows stand in the sign-off configuration beside the specification's and we
 | training trace at tt | doc/plots/training_tt.png | model bench of the CI run on commit 754775d |
 | ring layout | doc/plots/ring_layout.png | GDS of `make layout` |
 | jitter transfer at four corners | doc/plots/jitter_transfer.png | small-signal loop of the loop gain bench, extracted ring (doc/pll.md, Loop parameters) |
+| steering step error, all 64 codes at tt | doc/plots/steering_dnl.png | two closed-loop sweep runs of 2026-12-22 and 2026-12-23, extracted ring, 300 ns a code (doc/steering.md, Sweep results) |

@@ -92,7 +92,7 @@ The measurement is in hawserclock/steering.py, tested in tests/test_steering.py 
 
 Two targets run outside CI. `make steering-mismatch` runs the bench at tt with `signoff sim ... --samples 5 -j 2`, at the fixed seeds 1 to 5. Each sample reads the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`) with `.option seed` set to its number. The kit draws the mismatch for each device instance, so every weighted unit of the four detectors (xmus0 to xmus7 and xmud0 to xmud7 in each pll_xorpd) and the pump's inputs vary, not only the units of one code. The parallel fingers of the extracted ring are merged into one device with `m` before the run, so each merged ring device draws once, with the spread of its total area. The steering rows have no samples key, so the same call also runs the nominal corner, and signoff judges and tabulates the rows on that run alone. Each sample's figures are printed in its own command.log. Without `-j 2` and `STEERING_WORKERS=1` signoff would start the nominal run and all five samples at once, with two pairs each.
 
-`make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 300 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, about 0.28 mV at the step, and the tails add up. With 300 ns a code and a time constant near 500 ns the earlier tails sum to about 0.35 mV when each code is read, under the rule's 0.5 mV. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 19.2 us in one ngspice run.
+`make steering-sweep` runs the bench `steering_sweep` (the same script with `--sweep`), which releases code 0 as above and then steps through all 64 codes in one closed-loop run, each held for 300 ns and read by the same rule with the slope fitted on code 1. Every step leaves a tail of the same sign, about 0.28 mV at the step, and the tails add up. With 300 ns a code and a time constant near 500 ns the earlier tails sum to about 0.35 mV when each code is read, under the rule's 0.5 mV. The bench prints every code's phase and the step from each code to the next, and `scripts/plot_steering.py` draws each step less 39.06 ps into doc/plots/steering_dnl.png. The sweep simulates 19.2 us in one ngspice run. `--first-code` (or `STEERING_FIRST_CODE`) starts it from a later code, released once from code 0's lock, and `--trace` reads the codes of a sweep trace written before, as far as it goes, without running ngspice.
 
 ## Results
 
@@ -136,9 +136,9 @@ Every code met the rule in its first run, with no retry. The first codes held -0
 
 ## Sweep results
 
-The first sweep run stopped on a collapsed time step 12.6 us into its closed-loop run, at the change from code 41 to code 42 (failure note on the steering sweep's time step), so the bench printed no figure and doc/plots/steering_dnl.png is not drawn yet. The trace that ngspice wrote up to that point was read with the bench's own reading functions by a one-off script (`make steering-sweep STEERING_RUN=/tmp/hc/sweep`, 2026-12-22, commit 6294f6f, tt, extracted ring, schematic blocks, 300 ns a code, 5445 CPU s for the 12.6 us). Codes 0 to 41 all met the reading rule, with -0.13 to -0.30 mV across the zero resistor at their reads, and the fitted slope was 5.11 ps a mV, as in the pair run at tt.
+The sweep was read in two closed-loop runs at tt (extracted ring, schematic blocks, 300 ns a code). The first, `make steering-sweep STEERING_RUN=/tmp/hc/sweep` of 2026-12-22 on commit 6294f6f, stopped on a collapsed time step 12.6 us into its run, at the change from code 41 to code 42 (failure note on the steering sweep's time step). Its trace up to that point was read by the bench itself (`python3 benches/steering.py --sweep --sweep-ns 300 --trace sweep.txt`), which gave codes 0 to 41. The second, `STEERING_FIRST_CODE=41 signoff sim signoff/hawserclock.toml steering_sweep --corner tt --out /tmp/hc/sweep41` of 2026-12-23 on commit 1e874ac, started from code 41 released once from code 0's lock and stepped through codes 41 to 63 in one run. It simulated 7274 ns in 13 ngspice runs (364,186 time points) for 2991 CPU s, 0.41 CPU s a simulated ns, at a load average of 12.0 at the start and 1.0 at the end. The first run had spent about 5400 CPU s on its 12.6 us. Every code met the reading rule, with -0.13 to -0.30 mV across the zero resistor at its read, and the fitted slope was 5.11 and 4.75 ps a mV in the two runs. doc/plots/steering_dnl.png is drawn by `python3 scripts/plot_steering.py /tmp/hc/sweep_part1 /tmp/hc/sweep41/spec/steering_sweep/tt doc/plots/steering_dnl.png` from the figures of both runs.
 
-The 41 forward steps from code 0 to code 41 lie between 37.56 and 39.79 ps. The largest error against 39.06 ps is -1.50 ps (step 32-33). The steps follow the sectors of eight codes: the first step of a sector (8k to 8k+1) is the least, 37.56 to 37.78 ps, and steps 3 to 6 of a sector are the largest, 39.4 to 39.8 ps. The six pairs that the pair runs also measure agree with them within 0.35 ps. Codes 42 to 63 have not been read.
+The 63 forward steps lie between 37.54 and 39.86 ps, with an rms error of 0.68 ps against 39.06 ps. The largest error is -1.52 ps (step 56-57). The codes add up to 2462.5 ps from code 0 to code 63, and the accumulated error stays within -1.35 to +2.42 ps of the nominal phase. The steps follow the sectors of eight codes: the first step of a sector (8k to 8k+1) is the least, 37.54 to 37.79 ps, the last (8k+7 to 8k+8) about 0.7 ps short, and steps 3 to 6 of a sector the largest, 39.4 to 39.9 ps. The six pairs that the pair runs also measure agree with the sweep within 0.35 ps.
 
 Forward step (ps) from each code to the next, from code 0:
 
@@ -146,10 +146,12 @@ Forward step (ps) from each code to the next, from code 0:
 |---|---|---|---|---|---|---|---|---|
 | 0 to 8 | 37.78 | 39.00 | 39.59 | 39.78 | 39.73 | 39.57 | 39.19 | 38.38 |
 | 8 to 16 | 37.73 | 38.94 | 39.58 | 39.79 | 39.78 | 39.51 | 39.15 | 38.52 |
-| 16 to 24 | 37.74 | 38.98 | 39.60 | 39.73 | 39.67 | 39.40 | 39.06 | 38.26 |
+| 16 to 24 | 37.74 | 38.98 | 39.61 | 39.73 | 39.67 | 39.40 | 39.06 | 38.26 |
 | 24 to 32 | 37.60 | 38.80 | 39.38 | 39.67 | 39.64 | 39.56 | 39.03 | 38.33 |
 | 32 to 40 | 37.56 | 39.03 | 39.53 | 39.74 | 39.71 | 39.44 | 39.05 | 38.44 |
-| 40 to 41 | 37.67 | | | | | | | |
+| 40 to 48 | 37.68 | 39.14 | 39.69 | 39.86 | 39.82 | 39.63 | 39.25 | 38.48 |
+| 48 to 56 | 37.79 | 38.98 | 39.52 | 39.75 | 39.69 | 39.56 | 39.02 | 38.32 |
+| 56 to 63 | 37.54 | 38.79 | 39.44 | 39.65 | 39.63 | 39.32 | 39.04 |  |
 
 ## Mismatch results
 
