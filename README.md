@@ -161,7 +161,7 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | ring, locked phase spacing of the drawn ring | 3 a corner, measured at 2.2 to 2.4 for 186 simulated ns (0.71 to 0.77 CPU s a simulated ns) at tt and ss_cold on 2026-12-22 with the load average near 8 |
 | flow | 60, measured at 51.9 in the CI run named under Results (16,796 synthesised cells, 91 unique instances, 7 detailed-route iterations, 15.7 minutes of wall time on 4 cores, load average 9.7 at its start and 2.7 at its end) |
 
-In the run named under Results the whole of CI took 32 minutes of wall time and the benches 180.8 CPU minutes, and only the steering bench was over its share (608 to 747 CPU s a corner for 1930 to 2122 simulated ns), which is listed in `signoff/pending` with the attempts made. The CPU time of the same benches was two to five times higher in the CI run on commit 59d9f49 on a more heavily loaded machine, so a bench's cost is judged by its counts as well. The flow bench is listed first in the sign-off configuration, but `signoff` started it 12 minutes into the run, and it was the last bench to end. Detailed route takes 87% of its CPU time (doc/logic.md, Flow). The ring's own configuration adds its DRC, LVS and four ring runs. The block benches outside the rows (`make blocks`, `make block-corners`, `make pll-detector`, `make steering-mismatch`, `make steering-sweep`) are not run by CI, and their figures are recorded in the document of each block.
+In the run named under Results the whole of CI took 74 minutes of wall time and the benches 391.8 CPU minutes, at a load average of 3.0 to 16.2 while a five-seed steering run and a steering sweep shared the machine. The clean-clone CI run of 2026-12-23 on commit 3c31a22, with nothing else running (load average 0.1 to 12.5), took about 50 minutes and 309.6 CPU minutes: steering 89.7 (1293 to 1475 CPU s a corner for 3484 to 3640 simulated ns), lane 69.9, flow 68.8, loop gain 33.7 and the rest 47.5. Both are over the run budget of about 250 CPU minutes and the 30 minutes on 8 cores, which `signoff/pending` lists (ci_run_cost, steering_run_cost).
 
 ## Documents
 
