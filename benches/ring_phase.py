@@ -43,6 +43,10 @@ TUNE_LIMIT = 0.3
 SETTLE_SPREAD_PS = 20.0
 SPREAD_PS = 2.0
 
+# restarts of a closed-loop run from its own mean filter voltage and lock phase, where the integrator's tail
+# or a poor Kvco guess leaves the first run moving
+RUNS_EACH = 3
+
 # ph0 locks a quarter period before the received clock at code 0
 QUADRATURE = 3 * PERIOD / 4
 
@@ -238,6 +242,26 @@ def circular_mean(delays):
     return float(np.mod(angle * PERIOD / (2 * np.pi), PERIOD))
 
 
+def until_locked(attempt, volts, delay, limit, runs=RUNS_EACH):
+    """Closed-loop runs until ph0 moves at most ``limit`` against the pads over the judged window.
+
+    ``attempt(index, volts, delay)`` makes run ``index`` from a filter at ``volts`` and a ring whose next
+    ph0 rise lies ``delay`` after a pad rise, and returns its traces, judged delays and mean vcp - vcn.
+    Each further run starts where the last one ended. Returns the last run's traces, delays, voltage and
+    the count of runs, or fails with the movement of the last run after ``runs`` runs.
+    """
+    if runs < 1:
+        raise BenchError("at least one closed-loop run is needed")
+    for index in range(runs):
+        traces, delays, volts = attempt(index, volts, delay)
+        moved = spread(delays)
+        if moved <= limit:
+            return traces, delays, volts, index + 1
+        delay = circular_mean(delays)
+    raise BenchError(f"ph0 moved {1e12 * moved:.2f} ps against the pads over the last {WINDOW * 1e9:g} ns "
+                     f"of run {runs} of {runs}")
+
+
 def measure(bench, band, chosen=False):
     """Lock the ring at ``band`` and print its spacing over the last window; returns the offset of the band."""
     # band frequency and start levels
@@ -254,28 +278,36 @@ def measure(bench, band, chosen=False):
     start = start_volts(held_mhz)
     figure("start_mv", start * 1e3)
 
-    # settling run from the predicted lock phase
+    # settling runs from the predicted lock phase
     # The integrator's tail lasts some 490 ns, so the judged run starts the filter at the mean vcp - vcn of
-    # this run, which the frequency lock sets long before the tail has gone.
-    settle = bench.locked("settle", band, filter_levels(start, common),
-                          start_state(traces, receiver + QUADRATURE), SETTLE)
-    delays, volts = lock_state(settle, WINDOW)
+    # the settling run, which the frequency lock sets long before the tail has gone.
+    def settling(index, volts, delay):
+        name = "settle" if index == 0 else f"settle{index + 1}"
+        run = bench.locked(name, band, filter_levels(volts, common), start_state(traces, delay), SETTLE)
+        return (run, *lock_state(run, WINDOW))
+
+    try:
+        _, delays, volts, settled = until_locked(settling, start, receiver + QUADRATURE, SETTLE_SPREAD_PS * 1e-12)
+    except BenchError as failure:
+        raise BenchError(f"settling run not locked: {failure}") from None
+    figure("settle_runs", settled)
     figure("settle_spread_ps", 1e12 * spread(delays))
     figure("settle_vdiff_mv", volts * 1e3)
-    if spread(delays) > SETTLE_SPREAD_PS * 1e-12:
-        raise BenchError(f"settling run not locked: ph0 moved {1e12 * spread(delays):.1f} ps against the pads "
-                         f"over its last {WINDOW * 1e9:g} ns")
 
-    # judged run from the settled lock
-    locked = bench.locked("locked", band, filter_levels(volts, common),
-                          start_state(traces, circular_mean(delays)), LOCKED)
-    delays, volts = lock_state(locked, WINDOW)
+    # judged runs from the settled lock
+    def judged(index, volts, delay):
+        name = "locked" if index == 0 else f"locked{index + 1}"
+        run = bench.locked(name, band, filter_levels(volts, common), start_state(traces, delay), LOCKED)
+        return (run, *lock_state(run, WINDOW))
+
+    try:
+        locked, delays, volts, runs = until_locked(judged, volts, circular_mean(delays), SPREAD_PS * 1e-12)
+    except BenchError as failure:
+        raise BenchError(f"ring not locked: {failure}") from None
+    figure("locked_runs", runs)
     figure("lock_phase_ps", 1e12 * circular_mean(delays))
     figure("lock_spread_ps", 1e12 * spread(delays))
     figure("lock_vdiff_mv", volts * 1e3)
-    if spread(delays) > SPREAD_PS * 1e-12:
-        raise BenchError(f"ring not locked: ph0 moved {1e12 * spread(delays):.2f} ps against the pads "
-                         f"over the last {WINDOW * 1e9:g} ns")
 
     # spacing over the window
     time = locked["time"]

@@ -115,3 +115,44 @@ def test_pll_line_covers_the_committed_pll():
         ports = subckt_ports(handle.read(), "pll")
     words = [word for word in rp.pll_line(ports).split() if word != "+"]
     assert len(words) == len(ports) + 2
+
+
+def fake_runs(spreads, volts):
+    """A closed-loop run whose judged delays move by the next of ``spreads`` around 1 ns."""
+    calls = []
+
+    def attempt(index, start_volts, delay):
+        calls.append((index, start_volts, delay))
+        moved = spreads[index]
+        delays = np.array([1e-9, 1e-9 + moved, 1e-9 + moved / 2])
+        return f"run{index}", delays, volts[index]
+
+    return attempt, calls
+
+
+def test_until_locked_restarts_from_the_last_run():
+    attempt, calls = fake_runs([5e-12, 1e-12, 0.0], [-0.02, -0.04, -0.041])
+    traces, delays, volts, runs = rp.until_locked(attempt, -0.01, 0.3e-9, 2e-12)
+    assert runs == 2 and traces == "run1" and volts == pytest.approx(-0.04)
+    assert calls[0] == (0, -0.01, 0.3e-9)
+    assert calls[1][1] == pytest.approx(-0.02)
+    assert calls[1][2] == pytest.approx(1e-9 + 2.5e-12, abs=1e-15)
+
+
+def test_until_locked_takes_a_settled_first_run_alone():
+    attempt, calls = fake_runs([1e-12, 0.0], [-0.02, -0.03])
+    _, _, volts, runs = rp.until_locked(attempt, -0.01, 0.3e-9, 2e-12)
+    assert runs == 1 and len(calls) == 1 and volts == pytest.approx(-0.02)
+
+
+def test_until_locked_fails_after_its_runs_with_the_last_movement():
+    attempt, calls = fake_runs([5e-12, 4e-12, 3e-12], [0.0, 0.0, 0.0])
+    with pytest.raises(rp.BenchError, match="3.00 ps.*run 3 of 3"):
+        rp.until_locked(attempt, 0.0, 0.0, 2e-12)
+    assert len(calls) == 3
+
+
+def test_until_locked_needs_a_run():
+    attempt, _ = fake_runs([0.0], [0.0])
+    with pytest.raises(rp.BenchError):
+        rp.until_locked(attempt, 0.0, 0.0, 2e-12, runs=0)

@@ -259,7 +259,7 @@ Each corner runs three transients with a 10 ps step:
 | settle | 70 | closed, vcp and vcn held by the bench for the first 10 ns | mean vcp - vcn and lock phase over the last 20 ns |
 | locked | 90 | as settle | lock check, spacing, levels and converter figures over the last 20 ns |
 
-The settle run starts the filter at the vcp - vcn that a Kvco of 130 MHz/V gives from the held frequency, and the ring a quarter period before the received clock. The locked run starts the filter at the mean vcp - vcn of the settle run and the ring at its lock phase. The integrating capacitor's tail lasts about 490 ns, so a filter started from the estimate alone would leave the lock phase drifting through the judged window. Frequencies are read after the band keepers have settled (15 ns). The locked run fails as not locked when ph0 moves more than 2 ps against the pads over its last 20 ns (eight periods), and the settle run when it moves more than 20 ps. Each corner runs at the drawn ring's band nearest 400 MHz (8, 4, 5 and 13 at tt, ss_hot, ss_cold and ff_cold), and the held frequency must lie within 5 % of 400 MHz unless a band is given with `--at bsel=N`. The spacing figures come from the functions of benches/ring_measure.py, applied to the judged window. The bench prints runs, simulated_ns, cpu_s, cpu_s_per_ns and the one-minute load average at its start and end (load_start, load_end). The drawn ring's configuration runs the same bench through benches/ring_layout.py, which includes the other clock-path blocks from their schematics because that configuration holds pll_ring alone.
+The settle run starts the filter at the vcp - vcn that a Kvco of 130 MHz/V gives from the held frequency, and the ring a quarter period before the received clock. The locked run starts the filter at the mean vcp - vcn of the settle run and the ring at its lock phase. The integrating capacitor's tail lasts about 490 ns, so a filter started from the estimate alone would leave the lock phase drifting through the judged window. Frequencies are read after the band keepers have settled (15 ns). The locked run fails as not locked when ph0 moves more than 2 ps against the pads over its last 20 ns (eight periods), and the settle run when it moves more than 20 ps. A run that moves more is made again from its own mean vcp - vcn and lock phase, up to three runs each, and the bench prints the count of each (settle_runs, locked_runs). At the four locked corners the first run of each kind passes, so their figures and cost are those of a single run. At the fast, hot crossings one settle run leaves the integrator 15 to 20 mV off (see Crossed corners), which is why the restarts exist. Each corner runs at the drawn ring's band nearest 400 MHz (8, 4, 5 and 13 at tt, ss_hot, ss_cold and ff_cold), and the held frequency must lie within 5 % of 400 MHz unless a band is given with `--at bsel=N`. The spacing figures come from the functions of benches/ring_measure.py, applied to the judged window. The bench prints runs, simulated_ns, cpu_s, cpu_s_per_ns and the one-minute load average at its start and end (load_start, load_end). The drawn ring's configuration runs the same bench through benches/ring_layout.py, which includes the other clock-path blocks from their schematics because that configuration holds pll_ring alone.
 
 The table compares the locked ring with the free deck (`ring_free`, 40 ns at vcp = vcn, judged from 28 to 40 ns) at the same band. Both are extracted runs of `signoff sim signoff/hawserclock.toml ring_phase --corner C` and `signoff sim signoff/hawserclock.toml ring_free --corner C` (with `--at bsel=5` at ss_cold) on commit 7d7f580, 2026-12-22, on a machine shared with other runs.
 
