@@ -16,7 +16,7 @@ The bands of x3 and x6 were taken from the band deck, which holds vcp and vcn at
 
 ## Fix
 
-A settle or judged run that moves more than its limit is made again from its own mean vcp - vcn and lock phase, up to three runs of each kind (benches/ring_phase.py, with tests). The runs of 2026-12-23 after the change (uncommitted work tree on ad65f5a, the change only):
+A settle or judged run that moves more than its limit is made again from its own mean vcp - vcn and lock phase, up to three runs of each kind (benches/ring_phase.py, with tests). The runs of 2026-12-23 after the change (the change as committed in b95940f, run from its work tree before the commit):
 
 | Run | Band | Settle runs | Judged runs | Movement (ps) | Worst spacing error (ps) |
 |---|---|---|---|---|---|
