@@ -7,12 +7,12 @@ xm2 clkn clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4             $ drives the ta
 
 * strongarm, pmos input for the 0.2 v preamp common mode
 * The tail is kept narrow so the pair runs at a lower overdrive and gains more before the latch
-* devices turn on, which refers their mismatch less to the inputs, at the cost of 40 ps at ss_cold.
-xm3 tail clkn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* devices turn on, which refers their mismatch less to the inputs, at the cost of 60 ps at ss_cold.
+xm3 tail clkn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 * The kit's length mismatch is 2 nm at any width, so the pair is lengthened rather than widened,
-* with about 2 um2 of gate a device to hold the load on the preamp.
-xm4 xn inp tail vdd sg13_lv_pmos w=12u l=0.17u ng=6
-xm5 xp inn tail vdd sg13_lv_pmos w=12u l=0.17u ng=6               $ matched to xm4
+* with 2.4 um2 of gate a device to hold the load on the preamp.
+xm4 xn inp tail vdd sg13_lv_pmos w=12u l=0.2u ng=6
+xm5 xp inn tail vdd sg13_lv_pmos w=12u l=0.2u ng=6                $ matched to xm4
 xm6 outn outp xn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xm7 outp outn xp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xm8 outn outp vss vss sg13_lv_nmos w=4u l=0.13u ng=2             $ regeneration gm against the nor latch load
