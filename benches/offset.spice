@@ -1,17 +1,20 @@
 rx offset, preamp and four slicers, from one slow ramp at the pins
 .include benches/reference.spice
 
-* The pin differential rises from -span to +span over 16 clock periods and falls back, 2.5 mv a decision.
-* Both directions are kept because a decision depends slightly on the decisions before it.
-.param span=0.02 period=2.5n settle=5n
-.param top={settle+16*period}
-.param bottom={settle+32*period}
+* The pin differential rises from centre-span to centre+span over steps clock periods and falls back.
+* Both directions are kept because a decision depends slightly on the decisions before it. The post
+* script reruns this deck with a finer ramp around a slicer that reads near the limit, and rewrites
+* the parameter line and the tran line below, so keep both as they are.
+.param centre=0 span=0.03 steps=16
+.param period=2.5n settle=5n
+.param top={settle+steps*period}
+.param bottom={settle+2*steps*period}
 vdd vdd 0 {vdd}
 xref ib 0 bench_iref
 
 * pins, 50 ohm source into term50 and pad_esd, 100 mv common mode
-vsp srcp 0 pwl(0 {0.2-span} {settle} {0.2-span} {top} {0.2+span} {bottom} {0.2-span})
-vsn srcn 0 pwl(0 {0.2+span} {settle} {0.2+span} {top} {0.2-span} {bottom} {0.2+span})
+vsp srcp 0 pwl(0 {0.2+centre-span} {settle} {0.2+centre-span} {top} {0.2+centre+span} {bottom} {0.2+centre-span})
+vsn srcn 0 pwl(0 {0.2-centre+span} {settle} {0.2-centre+span} {top} {0.2-centre-span} {bottom} {0.2-centre+span})
 rsp srcp padp 50
 rsn srcn padn 50
 xtp padp vdd 0 term50
@@ -53,9 +56,12 @@ cq6 q6 0 10f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+shell cat /proc/loadavg
 save v(padp) v(padn) v(k0) v(k2) v(k4) v(k6) v(q0) v(q2) v(q4) v(q6)
-tran 100p 87.5n
+* The 50 ps step limit avoids a time step collapse in the pad diodes at ff and 110 c.
+tran 100p 87.5n 0 50p
 wrdata offset.txt v(padp) v(padn) v(k0) v(k2) v(k4) v(k6) v(q0) v(q2) v(q4) v(q6)
 rusage time
+shell cat /proc/loadavg
 .endc
 .end
