@@ -8,7 +8,7 @@ The receive data path of one bit takes the ground-referenced differential signal
 
 The preamp is a PMOS differential pair with rppd loads to ground and an NMOS current sink at each output. The pads sit at about 100 mV common mode, which only a PMOS pair accepts. The pair bulk is tied to the tail node so that the pair keeps its drain-source headroom at ss_cold. The tail is a 4:1 PMOS copy of ibias (400 uA at tt), made through an NMOS diode and a PMOS diode inside the block.
 
-The sinks set the output common mode. With loads alone the outputs would sit at half the tail current times the load at every corner, while the tail node, one source-gate voltage above the pins, falls by about 80 mV at ff and 110 C, which leaves the pair in triode there (see the failure note "rx_preamp input pair in triode at ff and 110 C"). A 50 uA copy of the bias feeds the source of a replica of one pair device, whose gate is held at the input common mode by two 10 kohm resistors from the pins, so the replica source follows the tail node. An rppd resistor from the replica source to ground takes part of the 50 uA, and the rest flows through the replica into an NMOS diode, which the sinks copy 4:1. When the pair threshold falls, the resistor current falls, the sinks take more of the pair current and the outputs move down with the tail node. Every current of the block scales as 1/R of the kit rppd, so the output common mode does not move with the resistor corner. It is 0.17 V at ff and 110 C and 0.23 V at ss_cold. The replica branch is a bias path without feedback, so it has no loop to stabilize.
+The sinks set the output common mode. With loads alone the outputs would sit at half the tail current times the load at every corner, while the tail node, one source-gate voltage above the pins, falls by about 80 mV at ff and 110 C, which leaves the pair in triode there (see the failure note "rx_preamp input pair in triode at ff and 110 C"). A 50 uA copy of the bias feeds the source of a replica of one pair device, whose gate is held at the input common mode by two 10 kohm resistors from the pins, so the replica source follows the tail node. An rppd resistor from the replica source to ground takes part of the 50 uA, and the rest flows through the replica into an NMOS diode, which the sinks copy 4:1. When the pair threshold falls, the resistor current falls, the sinks take more of the pair current and the outputs move down with the tail node. Every current of the block scales as 1/R of the kit rppd, so the output common mode does not move with the resistor corner. It is 0.18 V at ff and 110 C and 0.23 V at ss_cold. The replica branch is a bias path without feedback, so it has no loop to stabilize.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -19,13 +19,13 @@ The sinks set the output common mode. With loads alone the outputs would sit at 
 
 | Device | Size | Reason |
 |---|---|---|
-| input pair (xm5, xm6) | 48 um / 0.13 um, ng=16 | gain near weak inversion |
+| input pair (xm5, xm6) | 72 um / 0.2 um, ng=24 | gain near weak inversion, 1% length error |
 | tail (xm4) | 32 um / 0.5 um | 400 uA with 0.16 V above VDSAT at ss_cold |
 | loads (xr1, xr2) | rppd 2 um / 18.5 um, about 2.4 kohm | gain of at least 3.2 at ff and 110 C |
-| sinks (xm7, xm8) | 64 um / 1 um, ng=16, 4:1 of xm11 | 0.11 V above VDSAT at ss_cold with 0.23 V across them |
-| sink diode (xm11) | 16 um / 1 um, ng=4 | the same 4 um fingers as the sinks |
+| sinks (xm7, xm8) | 32 um / 0.5 um, ng=8, 4:1 of xm11 | 0.11 V above VDSAT at ss_cold, short for a small drain capacitance |
+| sink diode (xm11) | 8 um / 0.5 um, ng=2 | the same 4 um fingers as the sinks |
 | replica source (xm9) | 4 um / 0.5 um | 50 uA at tt, an eighth of the tail |
-| replica (xm10) | 6 um / 0.13 um, ng=2 | the pair device at the pair's length, bulk to its source |
+| replica (xm10) | 9 um / 0.2 um, ng=3 | the pair device at the pair's length, bulk to its source |
 | replica resistor (xr3) | rppd 1 um / 128 um | output common mode near a third of the replica source voltage |
 | common-mode resistors (xr4, xr5) | rppd 1 um / 40 um, about 10 kohm each | replica gate at the input common mode |
 
@@ -35,14 +35,16 @@ The replica branch adds 50 uA at tt to the 400 uA of the tail and 100 uA of the 
 
 The slicer is a StrongARM latch with a PMOS input pair, because the preamp output common mode of 0.17 to 0.23 V leaves no room for NMOS inputs. The clk pin drives a local inverter. While clk is low the tail is off and the internal and output nodes are reset to ground, and the latch evaluates on the rising edge of clk. A NOR set-reset latch holds the decision while both StrongARM outputs are reset, so q and qb are full swing and stable for a whole 400 MHz period. q is high when inp is above inn.
 
-The sizes are set by the offset at ff and 110 C. The kit's mismatch model gives every device a length error of 2 nm (one sigma) whatever its area, which is 1.5% at the minimum length. The first stage integrates on the drains of the input pair only until the cross-coupled PMOS devices turn on, so its gain is low and their mismatch reaches the inputs nearly undivided (see the failure note "rx_slicer offset at ff and 110 C"). The input pair is therefore 12 um / 0.17 um rather than minimum length, and the tail is 16 um wide, so the pair runs at a lower overdrive and gains more before the latch takes over. Both cost decision time, which is why the tail is not narrower.
+The sizes are set by the offset at ff and 110 C. The kit's mismatch model gives every device a length error of 2 nm (one sigma) whatever its area, which is 1.5% at the minimum length. The first stage integrates on the drains of the input pair only until the cross-coupled PMOS devices turn on, so its gain is low and their mismatch reaches the inputs nearly undivided (see the failure notes "rx_slicer offset at ff and 110 C" and "Receive offset at the hot fast crossings"). The input pair is therefore 12 um / 0.2 um rather than minimum length, and the tail is 6 um wide, so the pair runs at a lower overdrive and gains more before the latch takes over. Both cost decision time, which rises to 551 ps at 5 mV at the pins at ss_cold and still leaves the demux its setup time.
 
 | Device | Size | Reason |
 |---|---|---|
-| tail (xm3) | 16 um / 0.13 um | lower pair overdrive, 489 ps decision at ss_cold |
-| input pair (xm4, xm5) | 12 um / 0.17 um, ng=6 | less relative length error, about 2 um2 of gate for the preamp load |
+| tail (xm3) | 6 um / 0.13 um, ng=3 | low pair overdrive, 551 ps decision at ss_cold |
+| input pair (xm4, xm5) | 12 um / 0.2 um, ng=6 | 1% length error, 2.4 um2 of gate a device on the preamp |
 | cross-coupled PMOS (xm6, xm7) | 8 um / 0.13 um | regeneration speed, longer devices slow the decision |
 | cross-coupled NMOS (xm8, xm9) | 4 um / 0.13 um | regeneration gm against the NOR latch load |
+
+A double-tail latch (a clocked PMOS integrator whose drains drive the PMOS reset devices of a separate NMOS latch) was simulated in place of the StrongARM and rejected. Its integrator drains both reach vdd within about 60 ps of the clock edge at ff and 110 C, so the difference it builds is gone before the latch regenerates, and the offset is set by the latch devices and the NAND hold latch. Over the 20 samples at ff, wcs, 1.26 V, 110 C it gave standard deviations of 8.3 to 9.9 mV at the pins against 5.2 mV for the StrongARM (see the attempt "preamp_crossing, attempt 4").
 
 | Port | Direction | Description |
 |---|---|---|
@@ -100,36 +102,38 @@ The slicer clocks of the rx_path and offset benches are bench pulses with 40 ps 
 
 The PRBS7 pin source of rx_path (seed 0x7f, 144 bits) is the subcircuit benches/rx_prbs7_source.spice, written by benches/rx_prbs7_source.py from hawserclock.prbs. The post script reads both demuxes halfway between rising rclk edges after 12 ns, finds the lag of the data bits against the sent PRBS7 and counts the mismatches. At the same lag, every edge sample whose two neighbouring bits agree must equal that bit. At a transition the edge slicer samples the crossing itself and either value is accepted. Setup and hold are taken at vdd/2 between each slicer output and the rising edges of every flop clock that samples it, inside the demux (rise and fall of the first rank, word of the output rank). The script fails when a file or vector is missing, when an output sits between levels at the read time, when the demux clock period is off by more than 5%, or when an edge sample contradicts the sent bits.
 
-The offset bench is run once per mismatch sample of the kit's statistical models, with the 20 fixed seeds of the offset row at every corner. The ramp holds -20 mV at the pins for 5 ns, rises to +20 mV over 16 clock periods and falls back over 16, which gives every slicer 16 decisions each way, 2.5 mV apart. For each slicer and direction, the post script reads q 2 ns after each rising clock edge, takes the pin differential at that edge, and places the flip level midway between the levels of the two decisions that disagree least with a single threshold. The offset of a slicer is the flip level of larger magnitude of the two directions, so a decision that depends on the one before is counted at its worse side. The bench fails when a slicer does not flip inside the ramp, which means an offset beyond about 20 mV.
+The offset bench is run once per mismatch sample of the kit's statistical models, with the 20 fixed seeds of the offset row at every corner. The coarse ramp holds -30 mV at the pins for 5 ns, rises to +30 mV over 16 clock periods and falls back over 16, which gives every slicer 16 decisions each way, 3.75 mV apart. For each slicer and direction, the post script reads q 2 ns after each rising clock edge, takes the pin differential at that edge, and places the flip level midway between the levels of the two decisions that disagree least with a single threshold. The offset of a slicer is the flip level of larger magnitude of the two directions, so a decision that depends on the one before is counted at its worse side.
+
+Every slicer that reads 12 mV or more on the coarse ramp is read again on a fine ramp. The post script writes a copy of the sample's deck (same seed, so the same mismatch draws) whose ramp covers both coarse flips of that slicer with half a coarse step and 1 mV to spare on each side, in steps of at most 0.25 mV at the pins, and runs it in ngspice. Slicers whose windows overlap share one fine run. The step at the pins is scaled by the ratio of the pin differential to the nominal ramp measured on the coarse run, and the script fails when a fine step exceeds 0.25 mV, when a fine run does not flip inside its window, or when ngspice reports an error. A reading near the 18 mV limit is therefore resolved to 0.25 mV, and a slicer that reads below 12 mV on the coarse ramp lies about 4 mV or more inside the limit. The bench fails when a slicer does not flip inside the coarse ramp, which means an offset beyond about 28 mV. offset_mv is the magnitude of the worst slicer, and fine_sN tells whether slicer N was read on a fine ramp.
+
+Each sample also prints its simulated time (simulated_ns, 87.5 ns for the coarse run plus 5 ns and 2.5 ns a fine step each way for each fine run), the ngspice analysis time of all its runs (cpu_s), the CPU time per simulated ns, and the one-minute load average read by the deck before its analysis (load_start) and by the post script at its end (load_end). The transient is limited to 50 ps steps, because at ff and 110 C a few samples otherwise stopped on a time step collapse in the pad diodes.
 
 ## Results
 
-Every figure is from the schematic, with the kit's junction areas from w and ng and the estimated wire capacitors named in the benches. Only the offset runs use the kit's mismatch models. The rx_path and offset figures below come from `signoff sim signoff/hawserclock.toml BENCH --corner CORNER` runs of 2026-12-21.
+Every figure is from the schematic, with the kit's junction areas from w and ng and the estimated wire capacitors named in the benches. Only the offset runs use the kit's mismatch models. Each table names its runs. The receive path table is from runs of 2026-12-21 with earlier blocks.
 
 ### Preamp
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| differential gain | 4.07 | 3.76 | 4.44 | 4.11 |
-| bandwidth (MHz) | 758 | 649 | 702 | 863 |
-| output common mode (V) | 0.207 | 0.205 | 0.231 | 0.198 |
-| pair source-drain voltage (V) | 0.399 | 0.411 | 0.459 | 0.370 |
-| pair VDSAT (V) | 0.163 | 0.182 | 0.140 | 0.159 |
-| pair margin over VDSAT (V) | 0.236 | 0.229 | 0.319 | 0.211 |
-| tail margin over VDSAT (V) | 0.275 | 0.175 | 0.165 | 0.379 |
-| sink margin over VDSAT (V) | 0.063 | 0.032 | 0.110 | 0.065 |
-| input capacitance a pin at 400 MHz (fF) | 117 | 102 | 117 | 126 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x2 | x3 | x5 | x6 |
+|---|---|---|---|---|---|---|---|---|
+| differential gain | 4.35 | 3.89 | 4.78 | 4.46 | 3.43 | 3.47 | 3.61 | 3.71 |
+| bandwidth (MHz) | 708 | 623 | 645 | 801 | 802 | 814 | 742 | 679 |
+| output common mode (V) | 0.213 | 0.209 | 0.233 | 0.206 | 0.181 | 0.184 | 0.208 | 0.181 |
+| pair margin over VDSAT (V) | 0.221 | 0.199 | 0.284 | 0.206 | 0.117 | 0.116 | 0.198 | 0.120 |
+| tail margin over VDSAT (V) | 0.287 | 0.202 | 0.198 | 0.382 | 0.276 | 0.388 | 0.177 | 0.420 |
+| sink margin over VDSAT (V) | 0.067 | 0.035 | 0.110 | 0.069 | -0.007 | -0.006 | 0.031 | -0.003 |
+| input capacitance a pin at 400 MHz (fF) | 217 | 189 | 215 | 236 | 205 | 207 | 193 | 203 |
 
-The figures come from `signoff sim signoff/hawserclock.toml preamp_ac --corner CORNER` runs of 2026-12-21, schematic. VDSAT is the PSP value of the device in the operating point. The input capacitance is taken from the imaginary part of the pin admittance under differential drive, with the slicers in reset. The bandwidth is lower than with the earlier loads of 1.8 kohm (984 to 1311 MHz), because the loads are larger and the sinks add their drain capacitance, and it stays above 640 MHz against the 400 MHz Nyquist frequency. The four slicers are part of the load, and the figures are those of the slicer described below. The sinks keep more than 100 mV over VDSAT at ss_cold only, where the rule applies. At ff and 110 C the outputs sit 15 mV below the VDSAT of the sinks (see the page on the crossed corners). The sinks then load the outputs with more conductance, which the gain figures include.
+The figures come from `signoff sim signoff/hawserclock.toml preamp_ac --corner CORNER` (and `benches/crossings.toml` for the crossings) of 2026-12-23 at commit 42d34ba, schematic. At the other crossings the gain is 4.85 (x1), 4.76 (x4), 4.46 (x7) and 3.67 (x8), the sinks keep 0.105 V over VDSAT at x7 and 0.111 V at x1, and the tail 0.174 V at x7. VDSAT is the PSP value of the device in the operating point. The input capacitance is taken from the imaginary part of the pin admittance under differential drive, with the slicers in reset, and it is larger than with the earlier 48 um / 0.13 um pair (102 to 126 fF) because the pair has 2.3 times the gate area. The bench holds the four slicers in reset. With the slicers at phases 0 and 2 held in a decided state (clock high), the same deck at ss_hot gives 501 MHz, against 552 MHz for the earlier preamp and slicer (a copy of the bench's deck, run by hand on 2026-12-23). The sinks keep more than 100 mV over VDSAT at ss_cold and x1 and x7, where the rule applies. At ff and 110 C they sit up to 7 mV below VDSAT, against 15 mV with the earlier 1 um sinks, and the gain figures include their conductance.
 
 ### Slicer
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| decision time, clk to q, 5 mV at the pins (ps) | 328 | 460 | 489 | 233 |
-| clk pin capacitance (fF) | 31.3 | 29.7 | 29.8 | 32.9 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x5 | x7 |
+|---|---|---|---|---|---|---|---|
+| decision time, clk to q, 5 mV at the pins (ps) | 379 | 532 | 551 | 271 | 414 | 540 | 561 |
+| clk pin capacitance (fF) | 31.3 | 29.7 | 29.8 | 32.9 | 30.1 | 29.7 | 29.8 |
 
-The figures come from `signoff sim signoff/hawserclock.toml slicer_decision --corner CORNER` runs of 2026-12-21, schematic. The decision time is the slower of two consecutive decisions of opposite sign, from clk crossing vdd/2 to q crossing vdd/2. A falling q is the slower one, because it follows the second NOR of the set-reset latch. The clk pin capacitance is the charge that the clock driver delivers into the pin over one rising edge, divided by vdd.
+The figures come from `signoff sim signoff/hawserclock.toml slicer_decision --corner CORNER` (and `benches/crossings.toml`) of 2026-12-23 at commit 42d34ba, schematic. The fast crossings x2, x3, x4, x6 and x8 give 268 to 337 ps. The decision time is the slower of two consecutive decisions of opposite sign, from clk crossing vdd/2 to q crossing vdd/2. A falling q is the slower one, because it follows the second NOR of the set-reset latch. The clk pin capacitance is the charge that the clock driver delivers into the pin over one rising edge, divided by vdd.
 
 ### Bias
 
@@ -160,23 +164,36 @@ Each run simulates 182 ns, and each figure of setup and hold is the worst over b
 
 The same bench at tt, with the same netlist but for the demux, took 422.6 s of CPU time with the earlier dynamic flops (see the failure notes) and 1011.0 s with the earlier demux of kit reset flops on rclk and rclkb, run from the bench's deck by hand on the same day.
 
-The table above was run with the earlier preamp, whose loads fixed the output common mode at about 0.35 V, and the earlier slicer. With the present preamp and slicer the bench was run again at tt only (2026-12-21). It gives no bit or edge error at 100.5 and 20.1 mVppd, with 132 bits and 66 edge samples compared in each run, a data demux setup of 500.4 ps and hold of 626.1 ps, an edge demux setup of 462.9 ps and hold of 607.9 ps, and 760.9 s of CPU time for both runs.
+With the present preamp and slicer (commit 42d34ba, 2026-12-23, schematic) the bench gives no bit or edge error at tt and ss_cold, with 132 bits and 66 edge samples compared in each run. At tt the data demux setup is 451.1 ps and hold 670.8 ps, the edge demux setup 414.1 ps and hold 651.6 ps, with 283.0 s of CPU for both runs. At ss_cold they are 410.4, 642.6, 224.2 and 673.9 ps, with 281.7 s of CPU. ss_hot and ff_cold were not run with this netlist.
+
+The table above was run with the earlier preamp, whose loads fixed the output common mode at about 0.35 V, and the earlier slicer. With the replica-set preamp and the 16 um slicer tail the bench was run again at tt only (2026-12-21). It gives no bit or edge error at 100.5 and 20.1 mVppd, with 132 bits and 66 edge samples compared in each run, a data demux setup of 500.4 ps and hold of 626.1 ps, an edge demux setup of 462.9 ps and hold of 607.9 ps, and 760.9 s of CPU time for both runs.
 
 ### Offset
 
-These runs use the preamp with its replica-set sinks and the slicer with the 16 um tail and 12 um / 0.17 um pair, `signoff sim signoff/hawserclock.toml offset --corner CORNER --samples 20 -j 2` of 2026-12-21, schematic. X2 and X3 are the crossings of ff transistors at 110 C with 1.14 V and 1.26 V (`--corner ff_cold --at temp=110`, with `--at vdd=1.14` for X2).
+These runs use the preamp with its 72 um / 0.2 um pair and the slicer with the 6 um tail and 12 um / 0.2 um pair, `signoff sim signoff/hawserclock.toml offset --corner CORNER --samples 20 -j 1` (and `benches/crossings.toml` for x1 to x8) of 2026-12-23 at commit faa16fb, schematic, 20 samples at each corner.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | X2 | X3 |
-|---|---|---|---|---|---|---|
-| offset_mv, worst slicer of the worst sample (mV) | 11.05 | 7.23 | 6.91 | 15.28 | 18.34 | beyond 19.3 |
-| sample and slicer of the worst | 4, s6 | 4, s6 | 12, s4 | 4, s6 | 4, s6 | 4, s6 |
-| standard deviation over the slicer offsets (mV) | 3.25 | 2.97 | 2.88 | 4.12 | 4.90 | 5.05 |
-| mean of the slicer offsets (mV) | -0.74 | -0.06 | 0.34 | -1.47 | -1.72 | -1.32 |
-| ngspice analysis time of the 20 samples (s) | 397 | 338 | 281 | 325 | 372 | 303 |
+| Corner | offset_mv, worst of 20 samples (mV) | sample and slicer | standard deviation of the 80 slicer offsets (mV) | slicers read on a fine ramp | analysis CPU of 20 samples (s) | simulated (ns) | load at start and end |
+|---|---|---|---|---|---|---|---|
+| tt | 6.48 | 4, s6 | 2.85 | 0 | 162 | 1750 | 3.91, 3.52 |
+| ss_hot | 6.81 | 4, s6 | 2.71 | 0 | 148 | 1750 | 3.52, 2.89 |
+| ss_cold | 5.26 | 14, s6 | 2.40 | 0 | 146 | 1750 | 2.89, 2.95 |
+| ff_cold | 8.56 | 4, s6 | 3.14 | 0 | 173 | 1750 | 5.02, 4.49 |
+| x1 | 5.44 | 4, s6 | 2.55 | 0 | 151 | 1750 | 2.95, 3.14 |
+| x2 | 12.08 | 4, s6 | 3.81 | 1 | 160 | 1902 | 5.88, 5.02 |
+| x3 | 13.75 | 4, s6 | 4.22 | 1 | 178 | 1928 | 5.88, 6.08 |
+| x4 | 9.36 | 4, s6 | 3.12 | 0 | 168 | 1750 | 3.81, 4.50 |
+| x5 | 8.58 | 4, s6 | 2.87 | 0 | 132 | 1750 | 3.14, 4.93 |
+| x6 | 13.06 | 4, s6 | 4.05 | 1 | 168 | 1912 | 6.08, 5.88 |
+| x7 | 4.98 | 4, s6 | 2.49 | 0 | 142 | 1750 | 4.93, 4.03 |
+| x8 | 11.45 | 4, s6 | 3.75 | 1 | 169 | 1938 | 4.49, 3.81 |
 
-The offset row (at most 18 mV) is met at the four locked corners, at ff_cold with 2.72 mV to spare. At X3 the phase 6 slicer of sample 4 does not flip inside the ramp, so the row fails there, and the X3 figures of the other rows are over the 76 slicer offsets of the other 19 samples. The same deck run with a ramp of plus and minus 40 mV, 5 mV between decisions, puts that slicer at -20.9 mV on the rising and -22.5 mV on the falling ramp. In that sample the preamp alone has 6.2 mV of offset at the pins (a DC operating point of the sample's deck with both pins at 100 mV), and the cross-coupled PMOS devices of s6 differ by 5.05 nm in length. At X2 every sample flips, but the same slicer gives 18.34 mV, over the limit of the row. The slicer offsets of the same seeds correlate with those at tt (0.93 at ff_cold, 0.89 at X2, 0.86 at X3 and ss_hot, 0.62 at ss_cold), and a straight-line fit against tt has a slope of 1.18 at ff_cold, 1.34 at X2, 1.43 at X3, 0.78 at ss_hot and 0.55 at ss_cold, so the slicers are still most sensitive to mismatch at ff and 110 C. The difference between the two ramp directions is at most 3.0 mV (ss_hot and ss_cold), which includes the 2.5 mV spacing of the decisions on each side.
+The offset row (at most 18 mV) is met at every locked corner and every crossing, with 4.25 mV to spare at x3. The CPU is 0.076 to 0.099 s per simulated ns, and the load is the one-minute average at the start and end of each corner's run. The device count and order of both blocks are those of the earlier design, so every seed draws the same normalized mismatch, and sample 4, s6 is the same slicer that failed before (see the failure note "Receive offset at the hot fast crossings"). With the earlier design the worst readings were 11.05, 7.23, 6.91 and 15.28 mV at tt, ss_hot, ss_cold and ff_cold, 18.34 mV at x2, beyond the ramp at x3 and 20.09 mV at x6.
 
-Every sample simulates 87.5 ns, in which each slicer makes 16 decisions on each ramp direction. The slicer change kept the number and order of the devices, so the same 20 seeds give the same mismatch draws as with the earlier slicer (32 um tail, 16 um / 0.13 um pair). With that slicer the worst offsets were 13.55, 8.96, 6.26 and 17.66 mV at tt, ss_hot, ss_cold and ff_cold, and the standard deviation at X3 was 6.53 mV with the same failure of sample 4. At ss_cold the preamp dominates, and the slicer change moved the 80 offsets by 0.04 mV on average with a standard deviation of 0.74 mV. Its worst rose from 6.26 to 6.91 mV because one slicer (sample 12, s4) moved by one decision step, from 4.31 to 6.91 mV.
+For sample 4 at x3 on the earlier bench (2.5 mV steps), with the preamp of this page and an 8 um slicer tail, removing the mismatch of one device pair at a time moved s6 from -15.36 mV to -12.97 (preamp pair), -13.76 (sinks), -12.97 (slicer pair), -6.60 (cross-coupled PMOS) and -13.76 mV (cross-coupled NMOS). The cross-coupled PMOS remain the largest term, and a further cut would need a different first stage, since longer latch devices cost decision time.
+
+### Lane
+
+The lane at tt with this preamp and slicer (`signoff sim signoff/hawserclock.toml lane --corner tt`, 2026-12-23, commit 42d34ba, schematic with the extracted ring) gives no bit error in 276 bits, an eye of 236.69 mVppd and 0.95 UI at the pins, 19.24 pJ/bit, and model errors of 0.82% (eye height) and 1.98% (eye width). The run took 16 minutes of wall time at a load of 3.23 at the start and 4.75 at the end, and the bench reports 724.0 s of CPU for its lane transient. The lane was not run at the other corners.
 
 ## Not covered
 
