@@ -103,6 +103,36 @@ blocks: setup layout
 block-corners: setup layout
 	for corner in $(CORNERS); do $(MAKE) blocks CORNER=$$corner || exit 1; done
 
+# crossings of supply, temperature and passives outside CI (benches/crossings.toml), each block's shortest
+# bench once; ring_start and ring_phase at the band nearest 400 MHz with the loop at the pump's common mode
+CROSSING ?= x2
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_BENCHES := term50 pad_esd bias_dc serializer driver driver_skew clock_replica_ac preamp_ac slicer_decision \
+	pump_dc detector_op ring_band ring_free ring_start ring_phase
+CROSSING_RUN ?= build/crossings
+BAND_x1 := 6
+BAND_x2 := 13
+BAND_x3 := 14
+BAND_x4 := 6
+BAND_x5 := 11
+BAND_x6 := 7
+BAND_x7 := 12
+BAND_x8 := 6
+
+.PHONY: crossing crossing-offset crossing-lane
+
+crossing: setup layout
+	for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in ring_start|ring_phase) at="--at bsel=$(BAND_$(CROSSING))" ;; *) at="" ;; esac; \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING) $$at --out $(CROSSING_RUN)/$(CROSSING)/$$bench || exit 1; \
+	done
+
+crossing-offset: setup
+	$(SIGNOFF) sim $(CROSSING_CONFIG) offset --corner $(CROSSING) --samples 20 --out $(CROSSING_RUN)/$(CROSSING)/offset
+
+crossing-lane: setup layout
+	$(SIGNOFF) sim $(CROSSING_CONFIG) lane --corner $(CROSSING) --out $(CROSSING_RUN)/$(CROSSING)/lane
+
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
 	rm -rf build/plots/model_tt

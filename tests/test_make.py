@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # targets whose benches hold the drawn ring
 RING_TARGETS = ["lane", "lane-corners", "driver", "offset", "steering", "steering-mismatch", "steering-sweep", "model",
                 "model-corners", "blocks", "block-corners", "budget", "signoff",
-                "pll-supply", "loop-gain"]
+                "pll-supply", "loop-gain", "crossing", "crossing-lane"]
 
 
 def tool(name):
