@@ -854,3 +854,71 @@ The rows give what must hold when they are.
      - minor
      - The deck gets a vdd_clock and records the clock pads, and the bias block an eleventh output.
      - driver deck
+
+Review of the receive offset change
+-----------------------------------
+
+The change to the preamp and slicer for offset at the fast, hot crossings (a longer preamp pair widened
+to keep its gm/Id, the slicer's share covered by a longer slicer pair or an integrating first stage, and a
+fine second ramp in the offset bench) was worked through by a reviewer given only the specification and
+the change, before it was built. The reviewer ran preamp AC decks, slicer decision decks and the offset
+deck of sample 4 at ss_hot, ss_cold and x1 to x6 on commit ad65f5a (schematic, about 8.5 CPU minutes).
+The fix column says what the built change does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A longer preamp pair alone cuts its own term from 1.25 to 0.32 mV/nm at the pins, but a preamp
+       reworked to 74 um / 0.2 um with its gain near 3.0 left sample 4 at x3 at -17.89 mV, 0.11 mV inside
+       the limit, because the lower gain refers more of the slicer to the pins.
+     - serious
+     - The built preamp gains at the hot crossings (3.43 at x2, 3.47 at x3) because its bandwidth comes
+       from shorter sinks, not smaller loads, and the slicer pair is 0.2 um long on a 6 um tail. Sample 4
+       reads 13.75 mV at x3. The removal of each device pair's mismatch in that sample is on the receive
+       data path page.
+     - offset, 20 samples, at four corners and x1 to x8; offset_crossings at x2, x3, x6 and x8 in CI
+   * - P2
+     - A slicer pair at 12 um / 0.34 um takes the preamp from 615 to 563 MHz at ss_hot, below its 600 MHz
+       target, and decision time from 487 to 569 ps at ss_cold.
+     - serious
+     - The slicer pair is 12 um / 0.2 um (2.4 um2 of gate a device), and preamp_ac is measured with it:
+       623 MHz at ss_hot. Decision time is 551 ps at ss_cold.
+     - preamp_ac and slicer_decision at four corners and x1 to x8
+   * - P3
+     - The preamp bench holds all four slicers in reset, while two always evaluate in operation: 648
+       against 550 MHz at ss_hot with the earlier design.
+     - serious
+     - Not fixed in the bench. With two slicers held decided the built preamp gives 501 MHz at ss_hot
+       (552 MHz for the earlier design), above the 400 MHz Nyquist frequency. No limit is set on this
+       figure. rx_path at 20 mVppd and the lane at tt and x5 show no error.
+     - receive data path page; lane
+   * - P4
+     - The coarse ramp of 2.4 mV steps reads a true 18.15 to 18.75 mV as 18 mV or less, reaches only
+       about -19.2 to +18.8 mV, and gives no figure for a slicer that does not flip.
+     - serious
+     - The coarse ramp spans 30 mV in 3.75 mV steps, and every slicer reading 12 mV or more is read
+       again on a fine ramp of at most 0.25 mV at the pins from a copy of its deck with the same seed. A
+       fine ramp without a flip fails.
+     - tests/test_offset.py (flips at 18.1 and -17.9 mV on an interleaved grid, both orders, missing and
+       garbled fine output)
+   * - P5
+     - A slicer with more devices deals every seed new mismatch values, so sample 4 after such a change
+       is not the sample that failed.
+     - minor
+     - Neither block changed its device count or order, so every seed draws the same values and sample 4
+       is the same slicer.
+     - offset at x3
+   * - P6
+     - The preamp sinks already sit 15 mV below VDSAT at x2 and x3, and the reviewer's rework pushed them
+       to -28 mV at x2 and to 92 mV over VDSAT at ss_cold.
+     - minor
+     - The built sinks keep 0.110 V at ss_cold and at least 0.105 V at x1 and x7. At ff and 110 C they
+       sit up to 7 mV below VDSAT, and the gain there includes their conductance.
+     - preamp_ac at four corners and x1 to x8

@@ -112,6 +112,8 @@ CPU time of the same run, from the cpu_s line that every bench prints:
 
 <!-- end of short results -->
 
+The receive path was changed after the run named above, for offset at the fast, hot crossings (preamp pair 72 um / 0.2 um, slicer pair 0.2 um long on a 6 um tail, commit 42d34ba, see doc/corners.md). In development runs of 2026-12-23 on commit faa16fb (schematic, 20 mismatch samples a corner) the offset row reads 6.48, 6.81, 5.26 and 8.56 mV at tt, ss_hot, ss_cold and ff_cold, and at most 13.75 mV over the eight crossings, against 18 mV. The lane at tt on commit 42d34ba gave 0 errors in 276 bits, an eye of 236.7 mVppd and 0.950 UI, 19.24 pJ/bit and model errors of 0.82 and 1.98 %, and at ss, bcs passives, 1.14 V and 110 C on commit faa16fb 0 errors in 264 bits and an eye of 213.7 mVppd and 0.968 UI (schematic, extracted ring). The offset row of the project's own at the crossings (offset_crossings, `signoff/offset_crossings.toml`) read at most 13.75 mV at x3 in a sign-off run on commit bc1b796. The other rows' figures in the tables are from the named run.
+
 The benches' own logs of the same run give these figures for every corner (transistors, extracted ring):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
@@ -131,7 +133,7 @@ Rows not met stand in `signoff/pending` with their reasons, and CI prints that l
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. There are two configurations. `signoff/hawserclock.toml` (kind models) includes `signoff/hawserclock.limits.toml`, an equal copy of the locked limits, and judges the benches of the lane, its blocks, the model, the logic and the flow, with pll_ring simulated as its extracted netlist. `signoff/ring.toml` (kind analog) includes `signoff/ring.limits.toml` and judges the drawn ring alone: DRC with the kit's KLayout deck, LVS by Magic and Netgen, capacitance extraction, its phase-spacing row and the planted missing-via fault. Every row that is not met yet is listed with its reason in `signoff/pending`. While rows stand there, the verdict is `SIGNOFF OPEN`.
+The project's sign-off is the `signoff` command, which must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. There are three configurations. `signoff/hawserclock.toml` (kind models) includes `signoff/hawserclock.limits.toml`, an equal copy of the locked limits, and judges the benches of the lane, its blocks, the model, the logic and the flow, with pll_ring simulated as its extracted netlist. `signoff/ring.toml` (kind analog) includes `signoff/ring.limits.toml` and judges the drawn ring alone: DRC with the kit's KLayout deck, LVS by Magic and Netgen, capacitance extraction, its phase-spacing row and the planted missing-via fault. `signoff/offset_crossings.toml` (kind models) holds the offset row at the four fast, hot crossings of supply and passives (x2, x3, x6 and x8 of doc/corners.md) with the same 20 seeds, as a row of the project's own. `signoff/slicer.limits.toml` is the locked copy of the drawn slicer's limits, which no configuration includes yet because the slicer is not drawn. Every row that is not met yet is listed with its reason in `signoff/pending`. While rows stand there, the verdict is `SIGNOFF OPEN`.
 
 ## Use
 
@@ -142,7 +144,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (ngspic
 | `make lane` | installs the Python packages, draws the ring into `build/layout/` and runs the transistor lane at the typical corner |
 | `make test` | installs the Python packages and runs every test: measurement code, logic unit benches and lint, training code unit tests, model self-check (pytest) |
 
-Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make steering-mismatch` (five mismatch seeds at tt), `make steering-sweep` (all 64 codes in one closed-loop run at tt, with the plot doc/plots/steering_dnl.png), `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make flow` (the logic through the stock OpenROAD flow), `make layout` (the ring's GDS from layout/pll_ring.tcl, which every target that simulates the ring builds first), `make budget CORNER=ss_cold` (the link budget on a model run), `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run of the lane's configuration) and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), checks for ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the flow, builds the training code, runs `make test`, draws the ring (`make layout`) and then runs `signoff run` on each configuration in `signoff/`.
+Other targets: `make driver`, `make channel`, `make offset`, `make steering`, `make steering-mismatch` (five mismatch seeds at tt), `make steering-sweep` (all 64 codes in one closed-loop run at tt, with the plot doc/plots/steering_dnl.png), `make pll-detector`, `make model CORNER=tt`, `make model-corners`, `make logic`, `make flow` (the logic through the stock OpenROAD flow), `make layout` (the ring's GDS from layout/pll_ring.tcl, which every target that simulates the ring builds first), `make budget CORNER=ss_cold` (the link budget on a model run), `make rtl`, `make training`, `make blocks CORNER=tt` (every block bench at one corner), `make block-corners`, `make signoff` (the whole sign-off run of the lane's configuration), `make crossing CROSSING=x2` (each block's shortest bench at one crossing of doc/corners.md), `make crossing-offset CROSSING=x2`, `make crossing-lane CROSSING=x5` and `make plots`. `.ci/run` installs what it uses (Verilator and Icarus when missing), checks for ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the flow, builds the training code, runs `make test`, draws the ring (`make layout`) and then runs `signoff run` on each configuration in `signoff/`.
 
 The Python packages are numpy, scipy, matplotlib and pytest (requirements.txt).
 

@@ -1,244 +1,249 @@
 # Crossed corners
 
-The four locked corners tie each transistor corner to one supply, one temperature and one corner of the kit's resistors, capacitors and HBTs. The slow transistors run with wcs passives at 1.14 V, hot and cold, and the fast transistors with bcs passives at 1.26 V and -10 C. The specification allows any supply from 1.14 to 1.26 V and any temperature from -10 to 110 C, and the passives need not follow the transistors, so five crossings of these settings were simulated once with the shortest bench of each block. They are design checks outside CI and carry no row of the specification.
+The four locked corners tie each transistor corner to one supply, one temperature and one corner of the kit's resistors, capacitors and HBTs. The slow transistors run with wcs passives at 1.14 V, hot and cold, and the fast transistors with bcs passives at 1.26 V and -10 C. The specification allows any supply from 1.14 to 1.26 V and any temperature from -10 to 110 C, and the passives need not follow the transistors. Eight crossings of these settings are defined in `benches/crossings.toml`, and each block's shortest bench is run once at each of them, outside CI. The kit's diode section follows the transistor corner in every run.
 
-| Crossing | Transistors | Resistors, capacitors, HBT | Supply (V) | Temperature (C) | Nearest locked corner |
+| Crossing | Transistors | Resistors, capacitors, HBT | Supply (V) | Temperature (C) | What it stresses |
 |---|---|---|---|---|---|
-| X1 | ss | wcs | 1.26 | -10 | ss_cold |
-| X2 | ff | bcs | 1.14 | 110 | ff_cold |
-| X3 | ff | bcs | 1.26 | 110 | ff_cold |
-| X4 | ff | wcs | 1.26 | -10 | ff_cold |
-| X5 | ss | bcs | 1.14 | 110 | ss_hot |
+| x1 | ss | wcs | 1.26 | -10 | slow and cold at high supply |
+| x2 | ff | bcs | 1.14 | 110 | fast and hot at low supply |
+| x3 | ff | bcs | 1.26 | 110 | fast and hot at high supply |
+| x4 | ff | wcs | 1.26 | -10 | fast transistors, slow passives, cold |
+| x5 | ss | bcs | 1.14 | 110 | slow transistors, fast passives, hot |
+| x6 | ff | wcs | 1.26 | 110 | fast transistors, slow passives, hot |
+| x7 | ss | bcs | 1.14 | -10 | slow transistors, fast passives, cold |
+| x8 | ff | wcs | 1.14 | 110 | fast transistors, slow passives, hot, low supply |
 
-The kit's diode section follows the transistor corner in every run (dio_ss or dio_ff).
+The offset row is also held at x2, x3, x6 and x8 in CI, by the configuration `signoff/offset_crossings.toml` (row offset_crossings of the project's own, at most 18 mV over the same 20 fixed seeds).
 
 ## Running a crossing
 
-X1 to X3 differ from a locked corner only in supply or temperature, and are run by the sign-off command with `--at`:
+`benches/crossings.toml` includes the lane's sign-off configuration and adds the eight corners, so every bench runs at a crossing with the same cells, models and extracted ring as in CI.
 
-| Crossing | Command |
+| Target | Command |
 |---|---|
-| X1 | `signoff sim signoff/hawserclock.toml BENCH --corner ss_cold --at vdd=1.26` |
-| X2 | `signoff sim signoff/hawserclock.toml BENCH --corner ff_cold --at temp=110 --at vdd=1.14` |
-| X3 | `signoff sim signoff/hawserclock.toml BENCH --corner ff_cold --at temp=110` |
+| `make crossing CROSSING=x2` | every block bench of the tables below at one crossing, into build/crossings/ |
+| `make crossing-offset CROSSING=x2` | the offset bench with the 20 seeds of the offset row |
+| `make crossing-lane CROSSING=x5` | the whole lane, trained on the model of the crossing |
+| `signoff sim benches/crossings.toml BENCH --corner x2` | one bench |
 
-Each `--at` takes one name, because a comma separates the values of a sweep, so `--at temp=110,vdd=1.14` is refused. The passives of a run always come from its corner, so X4 and X5 cannot be set from the project's configuration. They were run from a copy of the deck that the sign-off command wrote for the nearest run (ff_cold or X3 for X4, ss_hot or X2 for X5), with the same cell netlist, in which the sections of cornerRES.lib, cornerCAP.lib and cornerHBT.lib (and, where needed, `.temp` or the transistor and diode sections) were changed. The copy was run with `ngspice -b` and the sign-off command's own `.spiceinit`, and the bench's post script was then run with SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set as the command sets them. For every run the library lines and `.temp` at the top of the deck and the temperature that ngspice reports in the log were checked against the crossing.
+ring_start and ring_phase run at the band nearest 400 MHz with the loop at the pump's common mode, which the Makefile lists for each crossing (BAND_x1 to BAND_x8). The band deck holds vcp and vcn at vdd/2, which runs the ring about 3.5% slower than the pump's common mode at x3 and x6, so its nearest band (13 and 6) is one band off there.
 
 ## Results
 
-Every figure is from the schematic with the kit models, from runs of 2026-12-21, and only the offset run includes mismatch. Each crossing stands beside its nearest locked corner, and the locked columns come from the same series of runs. The benches and their figures are described in the pages on the receive data path, the ring oscillator, the transmit driver and the PLL.
+Every figure is from the schematic with the kit models and the extracted ring (capacitance only), with no mismatch unless stated. Unless a table says otherwise, the runs are of 2026-12-23 on commit ad65f5a, `signoff sim signoff/hawserclock.toml BENCH --corner C` for the locked corners and `signoff sim benches/crossings.toml BENCH --corner xN` for the crossings, at most three at a time on the shared 8-core machine. The receive columns are from commit 42d34ba or faa16fb, which carry the receive path now committed. The pages on the transmit driver, the receive data path, the PLL and the ring oscillator describe the benches and their figures.
 
-### Termination (term50)
+### Termination and pad
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| resistance at DC and 400 MHz (ohm) | 54.4 | 54.4 | 45.4 | 45.8 | 45.8 | 54.4 | 55.1 | 45.8 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| resistance at DC (ohm) | 50.0 | 55.1 | 54.4 | 45.4 | 54.4 | 45.8 | 45.8 | 54.4 | 45.8 | 55.1 | 45.4 | 55.1 |
 
-### Pad and ESD (pad_esd)
+| pad capacitance (fF) | 200.3 | 214.0 | 209.5 | 188.0 | 209.0 | 193.0 | 192.4 | 209.0 | 193.0 | 213.5 | 188.4 | 214.0 |
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| pad capacitance (fF) | 209.5 | 209.0 | 188.0 | 193.0 | 192.4 | 209.0 | 214.0 | 193.0 |
 
-### Preamp (preamp_ac)
-
-These columns come from the preamp with its replica-set output sinks, run again on 2026-12-21 after the repair. X4 and X5 were not run again, because they need copied decks.
-
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| differential gain | 4.44 | 4.50 | 4.11 | 3.21 | 3.25 | | 3.76 | |
-| bandwidth (MHz) | 657 | 667 | 804 | 737 | 747 | | 608 | |
-| output common mode (V) | 0.231 | 0.234 | 0.198 | 0.172 | 0.175 | | 0.205 | |
-| pair source-drain voltage (V) | 0.459 | 0.459 | 0.370 | 0.313 | 0.314 | | 0.411 | |
-| pair margin over VDSAT (V) | 0.319 | 0.317 | 0.211 | 0.114 | 0.114 | | 0.229 | |
-| tail margin over VDSAT (V) | 0.165 | 0.278 | 0.379 | 0.283 | 0.395 | | 0.175 | |
-| sink margin over VDSAT (V) | 0.110 | 0.111 | 0.065 | -0.015 | -0.015 | | 0.032 | |
-| input capacitance (fF) | 115 | 117 | 125 | 105 | 106 | | 101 | |
-
-### Slicer (slicer_decision)
-
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| decision time, 5 mV at the pins (ps) | 465 | 342 | 220 | 277 | 231 | 218 | 436 | 441 |
-| clk pin capacitance (fF) | 29.8 | 30.2 | 33.0 | 32.6 | 32.9 | 33.0 | 29.7 | 29.7 |
+The termination follows the resistor corner and temperature only, and the pad capacitance the capacitor corner and temperature.
 
 ### Bias (bias_dc)
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| reference (uA) | 91.7 | 91.7 | 111.2 | 109.3 | 109.3 | 91.7 | 90.0 | 109.3 |
-| outputs at 0.2 V (uA) | 90.7 | 92.2 | 113.5 | 108.9 | 110.6 | 94.4 | 88.3 | 104.8 |
-| outputs at 0.7 V (uA) | 88.8 | 90.7 | 111.7 | 107.0 | 109.1 | 92.7 | 86.8 | 103.0 |
-| worst error (%) | 3.1 | 1.1 | 2.1 | 2.1 | 1.1 | 2.9 | 3.6 | 5.8 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reference (uA) | 100.1 | 90.0 | 91.7 | 111.2 | 91.7 | 109.3 | 109.3 | 91.7 | 109.3 | 90.0 | 111.2 | 90.0 |
+| outputs at 0.2 V (uA) | 100.4 | 88.3 | 90.7 | 113.5 | 92.2 | 108.9 | 110.6 | 94.4 | 104.8 | 91.8 | 109.3 | 90.7 |
+| outputs at 0.7 V (uA) | 98.7 | 86.8 | 88.8 | 111.7 | 90.7 | 107.0 | 109.1 | 92.7 | 103.0 | 90.6 | 107.0 | 89.1 |
+| worst error (%) | 1.4 | 3.6 | 3.1 | 2.1 | 1.1 | 2.1 | 1.1 | 2.9 | 5.8 | 2.0 | 3.8 | 1.0 |
+
+
+At x5 the outputs sit 5.8% below their reference, against at most 3.6% at the locked corners, because the slow mirror carries the larger reference current of the bcs resistor. No limit is set for this error, and the driver and receive benches include it.
 
 ### Serializer (serializer)
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| main errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| post errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| mux delay (ps) | 161.4 | 126.2 | 90.6 | 109.6 | 93.6 | 90.6 | 167.0 | 167.0 |
-| main to post skew (ps) | 10.4 | 9.4 | 13.6 | 23.0 | 19.3 | 13.6 | 19.2 | 19.2 |
-| least setup (ps) | 660 | 789 | 934 | 857 | 916 | 934 | 650 | 650 |
-| least hold (ps) | 156 | 122 | 88 | 114 | 97 | 88 | 166 | 166 |
-| divider start faults | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| main errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| post errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| mux delay (ps) | 120.4 | 167.0 | 161.4 | 90.6 | 126.2 | 109.6 | 93.6 | 90.6 | 167.0 | 93.6 | 161.4 | 109.6 |
+| main to post skew (ps) | 10.5 | 19.2 | 10.4 | 13.6 | 9.4 | 23.0 | 19.3 | 13.6 | 19.2 | 19.3 | 10.4 | 23.0 |
+| least setup (ps) | 819.4 | 650.0 | 659.9 | 934.2 | 788.9 | 857.3 | 915.9 | 934.2 | 650.0 | 915.9 | 659.9 | 857.3 |
+| least hold (ps) | 115.8 | 165.5 | 156.5 | 88.5 | 122.0 | 114.2 | 97.2 | 88.5 | 165.5 | 97.2 | 156.5 | 114.2 |
+| divider start faults | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-### Ring phases and converters (free ring, band 10)
 
-These runs used the free-ring deck, since renamed `ring_free`, at vcp = vcn.
+Each run compares 135 main and 134 post bits over 190 ns, at 88 to 121 CPU s. The main to post skew reaches 23.0 ps at x2 and x8, above the 19.2 ps of ss_hot, and has no limit of its own.
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| band 10 frequency (MHz) | 328.3 | 333.5 | 467.0 | 455.2 | 465.1 | 341.3 | 319.8 | 435.1 |
-| worst spacing error (ps) | 0.97 | 0.80 | 0.18 | 0.39 | 0.32 | -0.57 | -1.37 | 0.57 |
-| single-ended swing (V) | 0.434 | 0.485 | 0.521 | 0.475 | 0.515 | 0.540 | 0.448 | 0.431 |
-| common mode (V) | 0.752 | 0.823 | 0.775 | 0.681 | 0.756 | 0.753 | 0.731 | 0.748 |
-| converter duty, worst (%) | 49.60 | 50.35 | 51.40 | 51.84 | 52.22 | 51.47 | 50.51 | 50.29 |
-| converter delay, worst (ps) | 483 | 386 | 252 | 286 | 244 | 281 | 454 | 411 |
+### Driver (driver, driver_skew, clock_replica_ac)
 
-The termination and the pad capacitance follow the passives and the temperature, so X4 repeats X1 and X5 repeats X2. The serializer holds transistors only, so X4 repeats ff_cold and X5 repeats ss_hot. With the repaired preamp the pair keeps at least 0.11 V over VDSAT and a gain of at least 3.21 at X2 and X3, where it had fallen to about 2 (see Failures). The slicer decides at every crossing. At X5 the bias outputs are 4.1 to 5.8% below the reference, against at most 3.6% at the locked corners, because the ss mirror then carries the 109 uA that the bcs resistor gives the reference. No limit is set for this error. The main to post skew of the serializer reaches 23.0 ps at X2, above the 19.2 ps of the worst locked corner, and has no limit of its own either.
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| swing at the transmit pads (mVppd) | 404.8 | 394.9 | 397.3 | 413.2 | 404.6 | 404.8 | 412.2 | 415.0 | 388.0 | 413.3 | 395.7 | 407.1 |
+| swing at the receive pads (mVppd) | 396.8 | 387.8 | 390.1 | 404.2 | 397.3 | 396.2 | 403.4 | 407.5 | 379.7 | 405.9 | 387.1 | 399.8 |
+| clock swing, vdd_clock 20 mV low (mVppd) | 403.7 | 393.6 | 395.7 | 412.4 | 403.3 | 404.1 | 411.5 | 414.1 | 386.8 | 412.6 | 394.1 | 406.3 |
+| clock swing, vdd_clock 20 mV high (mVppd) | 404.0 | 394.1 | 396.1 | 412.7 | 403.6 | 404.6 | 412.1 | 414.4 | 387.3 | 413.0 | 394.6 | 406.7 |
+| de-emphasis, lowest code (dB) | -0.003 | 0.005 | -0.005 | -0.003 | -0.004 | -0.002 | -0.001 | -0.003 | 0.004 | -0.001 | -0.005 | -0.002 |
+| de-emphasis, highest code (dB) | 24.04 | 24.05 | 24.04 | 24.04 | 24.04 | 24.04 | 24.04 | 24.03 | 24.05 | 24.03 | 24.04 | 24.03 |
+| least de-emphasis step (dB) | 0.553 | 0.553 | 0.552 | 0.554 | 0.552 | 0.554 | 0.554 | 0.554 | 0.553 | 0.553 | 0.552 | 0.553 |
+| wrong-way pad kick (%) | 5.0 | 3.9 | 4.8 | 6.8 | 5.4 | 4.5 | 5.0 | 7.6 | 3.8 | 6.2 | 4.7 | 4.9 |
+| least tail margin during edges (mV) | 224 | 125 | 136 | 309 | 244 | 199 | 296 | 347 | 84 | 340 | 98 | 239 |
+| replica loop gain (dB) | 40.9 | 38.2 | 42.3 | 41.8 | 42.8 | 36.1 | 35.2 | 42.6 | 37.4 | 37.0 | 41.5 | 37.4 |
+| replica phase margin (deg) | 77 | 82 | 79 | 70 | 78 | 77 | 76 | 75 | 80 | 80 | 76 | 81 |
+| ngspice CPU for 192.5 ns (s) | 82 | 77 | 82 | 92 | 88 | 142 | 93 | 105 | 79 | 88 | 82 | 81 |
 
-### Ring band table (ring_band)
+| main to post pad skew, rising (ps) | 2.3 | -0.8 | 5.4 | -4.0 | 5.5 | -10.7 | -8.7 | -4.0 | -0.8 | -8.7 | 5.4 | -10.7 |
+| main to post pad skew, falling (ps) | -2.6 | 0.3 | -6.4 | 4.0 | -6.1 | 10.8 | 9.0 | 4.0 | 0.3 | 9.0 | -6.4 | 10.8 |
 
-The locked columns are those of the band table on the ring oscillator page (runs of 2026-12-21), which gives no band steps for a single corner.
+| clock replica loop gain (dB) | 40.9 | 38.2 | 42.3 | 41.8 | 42.8 | 36.1 | 35.2 | 42.6 | 37.4 | 37.0 | 41.5 | 37.4 |
+| clock replica phase margin (deg) | 77 | 82 | 79 | 70 | 78 | 77 | 76 | 75 | 80 | 80 | 76 | 81 |
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| band 0 (MHz) | 574.6 | 577.9 | 775.8 | 721.6 | 740.1 | 589.4 | 547.2 | 692.6 |
-| band 15 (MHz) | 270.4 | 271.5 | 391.2 | 381.1 | 389.0 | 278.2 | 265.3 | 363.5 |
-| band nearest 400 MHz | 6 | 6 | 14 | 14 | 14 | 7 | 5 | 12 |
-| its offset from 400 MHz (%) | 0.05 | 0.49 | 1.30 | -1.57 | 0.50 | -2.33 | 2.35 | 0.85 |
-| largest band step (%) | | 7.21 | | 5.90 | 5.92 | 7.21 | | 5.94 |
-| smallest band step (%) | | 3.88 | | 3.30 | 3.34 | 3.85 | | 3.35 |
-| single-ended swing at that band (V) | 0.430 | 0.481 | 0.530 | 0.482 | 0.522 | 0.537 | 0.439 | 0.431 |
-| ring current at that band (mA) | 3.60 | 4.06 | 5.53 | 5.14 | 5.64 | 4.75 | 3.74 | 4.36 |
 
-Every crossing has a band within 2.4% of 400 MHz, with bands on both sides of it. The fast transistors with wcs passives (X4) behave like a slow corner, because the ring delay follows the product of the rppd load and the capacitance. Band 15 is fastest at ff_cold (391.2 MHz), so no crossing comes closer to having no band below 400 MHz.
+Every data and clock swing lies inside the specification's 360 to 440 mVppd (388.0 mVppd at x5 to 415.0 at x4), with vdd_clock 20 mV either side of vdd_tx as well. De-emphasis rises by at least 0.552 dB a code and reaches 24.0 dB everywhere. The least tail margin during edges is 84 mV at x5 and 98 mV at x7, against 125 mV at ss_hot, and the replica loop gain is least at x3 (35.2 dB). The driver deck simulates 192.5 ns, at 0.40 to 0.74 CPU s a simulated ns with the load average between 2.2 and 6.3.
 
-### Ring start-up (ring_start)
+### Preamp, slicer and offset
 
-The first eight rows come from the earlier bench, which judged the last 8 ns of a 20 ns run. The last six come from the repaired bench, which runs 30 ns and judges the last 5.5 measured periods of each case (runs of 2026-12-21, `--at bsel=N` for the band).
+The preamp and slicer are those with the 72 um / 0.2 um preamp pair and the 6 um slicer tail. Their AC, decision and offset figures at every locked corner and crossing are on the receive data path page (Results), from runs of 2026-12-23 on commits 42d34ba and faa16fb. In brief:
 
-| Run | Band | Bench | Result |
-|---|---|---|---|
-| ss_cold | 10 | 8 ns window | fails, only 2 rising crossings in the window |
-| X1 | 10 | 8 ns window | fails, only 2 rising crossings in the window |
-| X1 | 6 | 8 ns window | fails, period not settled in the window |
-| X2 | 10 | 8 ns window | passes, latest settling 12.4 ns, 5 cases |
-| X3 | 10 | 8 ns window | passes, latest settling 11.0 ns, 5 cases |
-| X4 | 10 | 8 ns window | fails, only 2 rising crossings in the window |
-| X4 | 7 | 8 ns window | passes, latest settling 10.7 ns, 5 cases |
-| X5 | 10 | 8 ns window | fails, period not settled in the window |
-| ss_cold | 6 | 5.5 periods | passes, latest settling 17.4 ns, 394.4 MHz |
-| X1 | 6 | 5.5 periods | passes, latest settling 15.4 ns, 401.2 MHz |
-| ff_cold | 14 | 5.5 periods | passes, latest settling 11.6 ns, 400.7 MHz |
-| ss_hot | 5 | 5.5 periods | passes, latest settling 17.3 ns, 403.8 MHz |
-| tt | 10 | 5.5 periods | passes, latest settling 13.8 ns, 386.5 MHz |
-| ss_cold | 10 | 5.5 periods | fails, period not settled in the all-zero case |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| preamp gain | 4.35 | 3.89 | 4.78 | 4.46 | 4.85 | 3.43 | 3.47 | 4.76 | 3.61 | 3.71 | 4.46 | 3.67 |
+| offset, worst of 20 samples (mV) | 6.48 | 6.81 | 5.26 | 8.56 | 5.44 | 12.08 | 13.75 | 9.36 | 8.58 | 13.06 | 4.98 | 11.45 |
 
-The ring oscillates in every case of every run. With the band nearest 400 MHz every run passes, and the latest settling is always that of the all-zero start. At ss_cold in band 10 the all-zero start runs with periods of 1.6 to 1.9 ns, near the band 0 frequency, until about 17 ns, and reaches its band period of 3.05 ns only after 20 ns, so its 16.8 ns window still holds the fast periods. The bench therefore still fails when it is run at its default band 10 at ss_cold. X2, X3, X4 and X5 were not run with the repaired bench.
-
-### Offset at X3 (offset)
-
-Because of the preamp result the offset bench was also run at X3, with the 20 fixed mismatch seeds of the offset row. With the earlier preamp a slicer did not flip inside the ramp in 4 of the 20 samples, so its offset was beyond about 18 mV at the pins, and the other 16 samples gave 3.68 to 15.94 mV. With the repaired preamp (run of 2026-12-21) 19 samples give 4.77 to 14.50 mV, and in sample 4 the phase 6 slicer does not flip inside the ramp (-19.3 to 18.4 mV), so the row still fails at X3. The same sample and slicer is the worst at tt (13.55 mV) and ff_cold (17.66 mV) on the receive data path page.
-
-The slicer was then resized (tail 16 um, input pair 12 um / 0.17 um, see the receive data path page) and the offset bench was run again with the same 20 seeds at the four locked corners, X2 and X3 (`signoff sim signoff/hawserclock.toml offset --samples 20`, 2026-12-21, schematic). The device order did not change, so each sample draws the same mismatch values as before.
-
-| Worst of 20 samples (mV) | tt | ss_hot | ss_cold | ff_cold | X2 | X3 |
-|---|---|---|---|---|---|---|
-| slicer before | 13.55 | 8.96 | 6.26 | 17.66 | not run | sample 4 beyond -19.3 |
-| slicer after | 11.05 | 7.23 | 6.91 | 15.28 | 18.34 | sample 4 beyond -19.3 |
-
-At X3 the other 19 samples now give at most 13.70 mV, and sample 4's phase 6 slicer sits near -21 mV. At X2 every sample flips, and the same slicer is 0.34 mV over 18 mV. The row therefore still fails at both fast, hot crossings, while the four locked corners gain margin except ss_cold, where one slicer moved by one 2.5 mV step of the ramp.
-
-### Circuits in change
-
-The driver, receive path, pump and detector circuits were being changed in the work tree during this series, so their benches were run last, after 04:00 UTC on 2026-12-21. At that time the work tree held uncommitted changes to clk_driver, lane, pll_chargepump, pll_xorpd, rx_demux24, term50, tx_driver, tx_predriver and tx_replica. The figures below hold for that version only.
-
-### Driver (driver)
-
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| swing at the transmit pads (mVppd) | 396.7 | 404.3 | 413.0 | 404.7 | 412.1 | 414.8 | 394.5 | 387.6 |
-| swing at the receive pads (mVppd) | 389.6 | 397.0 | 404.1 | 396.1 | 403.3 | 407.3 | 387.4 | 379.3 |
-| de-emphasis, lowest code (dB) | 0.007 | 0.004 | 0.002 | 0.002 | 0.001 | 0.002 | 0.007 | 0.006 |
-| de-emphasis, highest code (dB) | 24.06 | 24.06 | 24.06 | 24.06 | 24.06 | 24.06 | 24.06 | 24.07 |
-| least de-emphasis step (dB) | 0.550 | 0.552 | 0.556 | 0.556 | 0.557 | 0.555 | 0.553 | 0.553 |
-| wrong-way pad kick (%) | 4.4 | 5.1 | 6.2 | 4.2 | 5.2 | 7.5 | 3.7 | 3.5 |
-| least tail margin during edges (mV) | 136 | 242 | 274 | 195 | 291 | 306 | 124 | 83 |
-| replica loop gain (dB) | 42.3 | 42.8 | 41.8 | 36.1 | 35.2 | 42.6 | 38.2 | 37.4 |
-| replica phase margin (deg) | 76 | 73 | 63 | 72 | 70 | 70 | 79 | 75 |
-| replica tail VSD (V) | 0.407 | 0.525 | 0.630 | 0.565 | 0.682 | 0.651 | 0.453 | 0.430 |
-| replica tail VDSAT (V) | 0.248 | 0.248 | 0.263 | 0.317 | 0.318 | 0.245 | 0.304 | 0.324 |
-| vbp (V) | 0.421 | 0.542 | 0.614 | 0.518 | 0.638 | 0.641 | 0.444 | 0.412 |
-| ngspice CPU time (s) | 166 | 114 | 126 | 167 | 145 | 162 | 127 | 144 |
-
-The X3 column was run again on 2026-12-22 on commit 7d7f580 (`signoff sim signoff/hawserclock.toml driver --corner ff_cold --at temp=110`, schematic, 192.5 ns, 81.5 CPU s, load average 7.5 at its start and 9.0 at its end). It read a loop gain of 35.19 dB, 70.2 deg of phase margin, 412.07 mVppd at the transmit pads, a tail VSD of 0.682 V and vbp of 0.638 V, as in the table, so the column holds for the committed driver. Every swing is inside 360 to 440 mVppd and the de-emphasis steps stay monotonic at every crossing. X5 gives the lowest swing (387.6 mVppd), in line with its bias outputs sitting 4 to 6% below their reference, and the least tail margin during edges (83 mV, against 124 mV at ss_hot).
+The offset row holds everywhere, with 4.25 mV to spare at x3, where the earlier design failed (see Failures). The same seeds run in CI at x2, x3, x6 and x8 through `signoff/offset_crossings.toml`, which on commit bc1b796 gave 12.08, 13.75, 13.06 and 11.45 mV (SIGNOFF PASS, 80 runs, 265 s of wall time at four runs at a time). The slicer decides in 268 to 561 ps at 5 mV at the pins, slowest at x7.
 
 ### Charge pump (pump_dc)
 
-The pump was resized for 110 C after this series. The figures below are from runs of that version on 2026-12-21 after 07:49 UTC, with the same commands and copied decks, and the loop filter as committed. The figures of the earlier pump are in the failure note on pll_chargepump headroom at 110 C.
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| differential error current (uA) | 0.009 | 0.074 | 0.046 | 0.154 | 0.030 | 0.070 | 0.032 | 0.193 | 0.128 | 0.073 | 0.095 | 0.101 |
+| lower output (V) | 0.610 | 0.569 | 0.561 | 0.653 | 0.640 | 0.583 | 0.663 | 0.653 | 0.570 | 0.662 | 0.561 | 0.582 |
+| upper output (V) | 0.810 | 0.769 | 0.761 | 0.853 | 0.840 | 0.783 | 0.863 | 0.853 | 0.770 | 0.862 | 0.761 | 0.782 |
+| unit margin over VDSAT (V) | 0.166 | 0.120 | 0.168 | 0.193 | 0.185 | 0.124 | 0.136 | 0.206 | 0.106 | 0.150 | 0.158 | 0.137 |
+| NMOS cascode margin (V) | 0.170 | 0.114 | 0.157 | 0.208 | 0.217 | 0.106 | 0.171 | 0.200 | 0.120 | 0.164 | 0.160 | 0.100 |
+| source margin (V) | 0.244 | 0.199 | 0.254 | 0.267 | 0.292 | 0.175 | 0.212 | 0.272 | 0.195 | 0.218 | 0.251 | 0.180 |
+| common-mode decay a cycle | 0.093 | 0.086 | 0.084 | 0.100 | 0.075 | 0.109 | 0.102 | 0.063 | 0.130 | 0.064 | 0.127 | 0.070 |
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | X4 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|---|
-| differential error current (uA) | 0.124 | 0.132 | 0.169 | 0.167 | 0.165 | 0.149 | 0.135 | 0.150 |
-| lower output (V) | 0.470 | 0.540 | 0.558 | 0.505 | 0.577 | 0.557 | 0.484 | 0.484 |
-| upper output (V) | 0.670 | 0.740 | 0.758 | 0.705 | 0.777 | 0.757 | 0.684 | 0.684 |
-| unit margin over VDSAT (V) | 0.120 | 0.133 | 0.139 | 0.074 | 0.083 | 0.151 | 0.071 | 0.059 |
-| NMOS cascode margin (V) | 0.115 | 0.170 | 0.168 | 0.080 | 0.140 | 0.162 | 0.079 | 0.083 |
-| source margin (V) | 0.108 | 0.115 | 0.116 | 0.066 | 0.071 | 0.122 | 0.067 | 0.061 |
-| PMOS cascode margin (V) | 0.151 | 0.191 | 0.157 | 0.060 | 0.101 | 0.155 | 0.093 | 0.097 |
-| source current (uA) | 50.9 | 58.9 | 84.2 | 80.5 | 88.9 | 73.2 | 57.5 | 65.2 |
-| common-mode step (mV) | 6.73 | 6.41 | 5.03 | 5.98 | 5.86 | 5.93 | 7.23 | 6.23 |
-| common-mode decay | 0.086 | 0.074 | 0.112 | 0.124 | 0.110 | 0.067 | 0.099 | 0.155 |
 
-The differential error current stays under 0.2 uA and the common-mode decay per cycle under 0.2 everywhere. Every stacked device keeps 0.1 V over VDSAT at the cold runs, but at 110 C the least margin is 0.059 V (X5) to 0.071 V (X3), against 0.023 V before the resizing. At 1.14 V and 110 C the four stacked devices cannot all keep 0.1 V, because the model's VDSAT does not fall below about 0.13 V there (see Failures).
+The differential error current stays under 0.2 uA everywhere, by the least margin at x4 (0.193 uA). At ss_cold every output device keeps at least 0.157 V over VDSAT. Elsewhere the least margin is the NMOS cascode at x8 (99.9 mV), where the headroom rule of the plan does not apply.
 
-The pump was then redesigned with one device fewer on each side of the outputs (no PMOS cascode, the common mode at 0.56 vdd, and a copy of each output's sense current that cancels the output conductance). pump_dc with the same commands on 2026-12-21 (schematic) gave these figures. X4 was not run.
+### Phase detector (detector_op)
 
-| Figure | ss_cold | X1 | ff_cold | X2 | X3 | ss_hot | X5 |
-|---|---|---|---|---|---|---|---|
-| differential error current (uA) | 0.040 | 0.028 | 0.139 | 0.044 | 0.007 | 0.085 | 0.138 |
-| outputs (V) | 0.560 to 0.760 | 0.638 to 0.838 | 0.653 to 0.853 | 0.583 to 0.783 | 0.663 to 0.863 | 0.568 to 0.768 | 0.568 to 0.768 |
-| least margin over VDSAT (V) | 0.156 | 0.184 | 0.193 | 0.106 | 0.136 | 0.113 | 0.104 |
-| common-mode decay | 0.082 | 0.074 | 0.099 | 0.109 | 0.102 | 0.085 | 0.129 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tail margin, balanced (V) | 0.111 | 0.053 | 0.106 | 0.146 | 0.121 | 0.084 | 0.098 | 0.154 | 0.041 | 0.106 | 0.099 | 0.092 |
+| reference pair margin, balanced (V) | 0.173 | 0.138 | 0.103 | 0.230 | 0.195 | 0.161 | 0.250 | 0.231 | 0.140 | 0.253 | 0.100 | 0.162 |
+| fold cascode margin (V) | 0.205 | 0.147 | 0.174 | 0.262 | 0.238 | 0.159 | 0.225 | 0.270 | 0.143 | 0.240 | 0.169 | 0.171 |
+| fold source margin (V) | 0.136 | 0.086 | 0.121 | 0.171 | 0.149 | 0.110 | 0.145 | 0.194 | 0.061 | 0.172 | 0.102 | 0.137 |
+| unit margin (V) | 0.162 | 0.114 | 0.164 | 0.188 | 0.184 | 0.114 | 0.127 | 0.204 | 0.098 | 0.144 | 0.152 | 0.130 |
+| tail current (uA) | 38.9 | 34.1 | 31.6 | 45.6 | 32.9 | 47.2 | 48.5 | 38.5 | 39.7 | 41.1 | 37.7 | 40.1 |
 
-Every output device now keeps 0.1 V over VDSAT at every run.
 
-### Detector curve at X3 (pll_detector)
+The reference pair's on device works in triode as a switch in the switched states, as the PLL page describes, and the balanced margins are those that the headroom rule reads. At x7 the tail keeps 98.6 mV in the balanced state, 1.4 mV short of 100 mV, at the crossing nearest ss_cold. At x5 the tail keeps 41 mV and the fold sources 61 mV, against 53 and 86 mV at ss_hot, where the rule does not apply either. The detector curve (pll_detector) at x2 and x7 gave steps of 37.8 to 41.4 ps over sector 0, its two boundaries and codes 14 to 16.
 
-| Run | 0 (from 63) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 15 (from 14) | 16 | least | largest | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| X3 | 47.5 | 39.7 | 39.0 | 38.4 | 38.2 | 38.3 | 38.8 | 39.6 | 40.5 | 39.7 | 46.9 | 40.5 | 38.2 | 47.5 | 748 |
+### Ring band table (ring_band)
 
-Steps are in ps. Every step of the codes run is between 38.2 and 47.5 ps, against 39.06 ps ideal and the 80 ps of the steering row. The step from 63 to 0 is 47.5 ps against 41.9 ps at ff_cold on the PLL page, and the step from 14 to 15 is 46.9 ps against 42.2 ps at tt, the only valid locked figure there.
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| band 0 (MHz) | 601.3 | 507.8 | 533.1 | 701.3 | 545.9 | 665.0 | 682.6 | 561.6 | 632.6 | 552.2 | 666.8 | 537.0 |
+| band 15 (MHz) | 315.6 | 261.9 | 267.0 | 381.1 | 270.8 | 374.4 | 382.5 | 279.0 | 355.2 | 284.8 | 365.2 | 278.3 |
+| band nearest 400 MHz at vdd/2 | 8 | 4 | 5 | 13 | 6 | 13 | 13 | 6 | 11 | 6 | 12 | 6 |
+| its offset from 400 MHz (%) | 1.85 | 1.83 | 0.50 | 1.38 | -2.14 | -0.83 | 1.36 | 0.66 | 0.69 | 0.93 | 0.42 | -1.56 |
+| largest band step (%) | 5.91 | 5.96 | 6.36 | 5.58 | 6.57 | 5.08 | 5.19 | 6.56 | 5.08 | 6.06 | 5.40 | 5.95 |
+| smallest band step (%) | 3.16 | 3.26 | 3.45 | 2.97 | 3.50 | 2.78 | 2.80 | 3.50 | 2.79 | 3.26 | 2.93 | 3.24 |
+| single-ended swing (V) | 0.476 | 0.440 | 0.424 | 0.523 | 0.479 | 0.477 | 0.517 | 0.532 | 0.430 | 0.527 | 0.420 | 0.487 |
 
-### Receive path at X3 (rx_path)
 
-| Figure | 100 mVppd | 20 mVppd |
-|---|---|---|
-| bit errors | 0 | 0 |
-| bits compared | 132 | 132 |
-| edge errors | 0 | 0 |
-| edge samples checked | 66 | 66 |
-| pin swing (mVppd) | 96.2 | 19.4 |
-| data demux setup (ps) | 562.3 | 536.4 |
-| data demux hold (ps) | 630.5 | 654.4 |
-| edge demux setup (ps) | 568.2 | 539.6 |
-| edge demux hold (ps) | 602.3 | 626.3 |
+Each run simulates 16 runs of 21 ns and costs 646 to 740 CPU s at the crossings. Every crossing has a band within 2.2% of 400 MHz at vdd/2, with bands on both sides of it.
 
-The two runs cost 534.7 s of ngspice CPU time. These runs were made on the preamp before its repair. With its gain at 2.05 the path still decides every bit and every edge at 20 mVppd, because the run has no mismatch and no noise. The offset run above is the one that fails at X3. For ff_cold the receive data path page gives 478.1 ps of data demux setup and 691.2 ps of hold.
+### Free ring and start-up (ring_free, ring_start)
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| band 8 frequency, vcp = vcn (MHz) | 407.4 | 339.4 | 350.5 | 486.4 | 356.9 | 470.6 | 481.6 | 367.5 | 446.9 | 369.1 | 464.5 | 360.0 |
+| worst spacing error (ps) | 1.01 | 2.04 | 1.42 | 0.55 | 1.24 | 0.75 | 0.65 | 1.05 | 0.92 | 1.30 | 0.73 | 1.51 |
+| single-ended swing (V) | 0.475 | 0.442 | 0.426 | 0.513 | 0.476 | 0.470 | 0.509 | 0.530 | 0.427 | 0.526 | 0.414 | 0.486 |
+| converter duty (%) | 50.83 | 50.54 | 49.57 | 51.45 | 50.38 | 51.88 | 52.27 | 51.55 | 50.30 | 52.35 | 49.37 | 52.00 |
+| converter delay (ps) | 337 | 450 | 478 | 250 | 381 | 285 | 242 | 278 | 410 | 266 | 430 | 314 |
+
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| band | 8 | 4 | 5 | 13 | 6 | 13 | 13 | 6 | 11 | 6 | 12 | 6 |
+| latest settling (ns) | 6.6 | 9.3 | 8.6 | 6.1 | 7.2 | 8.4 | 7.0 | 6.3 | 10.2 | 7.1 | 8.3 | 7.4 |
+| frequency (MHz) | 406.8 | 406.1 | 400.9 | 405.5 | 390.2 | 396.6 | 405.4 | 401.7 | 402.4 | 402.9 | 401.4 | 392.9 |
+
+
+The free ring runs at its deck's band 8 everywhere. The start-up bench ran its five start cases and passed at every corner and crossing, at 150 simulated ns and 227 to 266 CPU s a run.
+
+### Locked ring (ring_phase)
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| band | 8 | 4 | 5 | 13 | 6 | 13 | 13 | 6 | 11 | 6 | 12 | 6 |
+| held frequency (MHz) | 407.1 | 405.4 | 398.6 | 409.8 | 391.6 | 402.0 | 414.4 | 408.2 | 399.9 | 413.9 | 398.2 | 400.5 |
+| settled vcp - vcn (mV) | -57.8 | -51.7 | -4.0 | -87.5 | 46.5 | -30.4 | -176.2 | -77.1 | -9.3 | -179.6 | -1.1 | -14.4 |
+| lock phase movement, last 20 ns (ps) | 0.03 | 0.01 | 0.15 | 0.56 | 0.23 | 2.61 |  | 0.07 | 0.35 |  | 0.34 | 1.06 |
+| worst spacing error (ps) | 0.68 | 0.70 | 0.58 | 0.59 | 0.63 |  |  | 0.63 | 0.52 |  | 0.59 | 0.59 |
+| single-ended swing (V) | 0.486 | 0.441 | 0.418 | 0.545 | 0.465 |  |  | 0.552 | 0.418 |  | 0.413 | 0.492 |
+| converter delay (ps) | 337 | 432 | 462 | 261 | 373 |  |  | 277 | 417 |  | 440 | 312 |
+| ngspice CPU (s) | 123 | 132 | 130 | 151 | 134 | 122 | 62 | 121 | 129 | 68 | 136 | 121 |
+| result | ok | ok | ok | ok | ok | failed (exit 1) | failed (exit 1) | ok | ok | failed (exit 1) | ok | ok |
+
+
+The first series used the bench as it was on ad65f5a, with one settle run and one judged run. It failed at x2, x3 and x6, where the tuning gain is about half of the bench's Kvco guess and the filter's slow tail was still in the judged window (failure note "ring_phase does not lock at the fast, hot crossings"). With the restarts now in the bench (commit b95940f), the reruns of 2026-12-23 gave:
+
+| Crossing | Band | Held (MHz) | Settle runs | Judged runs | Movement (ps) | Worst spacing error (ps) |
+|---|---|---|---|---|---|---|
+| x2 | 13 | 402.0 | 1 | 2 | 1.30 | 0.47 |
+| x3 | 14 | 402.8 | 1 | 2 | 1.84 | 0.47 |
+| x6 | 7 | 395.4 | 1 | 1 | 1.31 | 0.58 |
+| x3 | 13 | 414.4 | 3 | 3, fails | 8.48 | |
+| x6 | 6 | 413.9 | 3 | 3, fails | 6.42 | |
+
+The x6 run at band 7 was made before the change, and passed on its first runs, so the change does not alter it. tt was rerun with the change and printed the same figures to the digit. The spacing row (at most 10 ps) holds wherever the ring locks, at 0.47 to 0.70 ps. In bands 13 at x3 and 6 at x6, 3.5% from 400 MHz at the pump's common mode, the loop settles near -183 mV, where the pump outputs reach the ends of their range, and the lock phase still wanders by 8 to 14 ps over 20 ns. The band search never picks those bands, but a band that far off at the fast, hot crossings leaves little tuning.
+
+### Loop (loop_gain)
+
+| Figure | x1 | x2 | x7 |
+|---|---|---|---|
+| band (chosen at the pump's common mode) | 6 | 14 | 13 |
+| Kvco (MHz/V) | 181 to 196 | 88 to 97 | 188 to 200 |
+| detector gain (uA/rad) | 26.1 to 27.2 | 32.7 to 34.3 | 27.1 to 28.1 |
+| crossover (MHz) | 9.8 to 11.0 | 5.1 to 5.9 | 8.8 to 9.7 |
+| phase margin (deg) | 60.8 | 71.6 | 66.5 |
+| jitter peaking (dB) | 0.21 | 0.50 | 0.32 |
+| one-code step overshoot (%) | 6.6 | 5.8 | 3.8 |
+| one-code step settling within 2 ps (ns) | 44 | 224 | 34 |
+| CPU (s), for 618 simulated ns | 450 | 411 | 429 |
+
+The peaking row of the project's own (at most 1.0 dB) holds at all three. At x2 the ring's tuning gain falls to about half of its tt value, so the loop crosses over at 5.1 MHz and a one-code step takes 224 ns to settle within 2 ps, against 30 to 89 ns at the locked corners (steering page). No row bounds the settle time, and the pending row pll_loop_damping carries the aim of about 50 ns.
+
+### Lane at x5
+
+x5 (ss transistors, bcs passives, 1.14 V, 110 C) gave the lowest driver swing, the least driver tail margin, the largest bias error and the least detector margins of the block runs, so the lane was run there once (`signoff sim benches/crossings.toml lane --corner x5`, 2026-12-23, commit faa16fb, which holds the receive path now committed, extracted ring).
+
+| Figure | x5 |
+|---|---|
+| trained band, steer, de-emphasis (model) | 11, 38, 2 |
+| errors, bits compared | 0 in 264 |
+| eye height (mVppd), width (UI) at the pins | 213.7, 0.968 |
+| energy (pJ/bit) | 18.67 |
+| model against transistors, eye height and width (%) | 1.11, 0.91 |
+| clock settling runs, simulated (ns) | 2, 162.0 |
+| data demux setup and hold (ps) | 510.9, 531.2 |
+| edge demux setup and hold (ps) | 161.5, 569.0 |
+| CPU: settling, lane, model, whole bench (s) | 146, 956, 94, 1197 |
+
+Every lane row of the specification holds at x5. The edge demux setup of 161.5 ps is the least margin of the lane there. The edge slicer decides later with the slicer resized for offset (551 ps at ss_cold, 489 ps before), and the edge demux samples 300 ps after it by design. The pending list carries it as edge_demux_margin.
 
 ## Failures
 
-| Failure | Where | Cause | Proposed fix | Failure note |
+| Failure | Where | Cause | Fix | Failure note |
 |---|---|---|---|---|
-| offset beyond 18 mV in 1 of 20 samples after the repair (4 of 20 before, with a preamp gain of 2.05 to 2.18), and 18.34 mV at X2 after the slicer resizing | X3, X2 | The input pair was in triode because the loads fixed the output common mode while the pair threshold falls by 80 mV at 110 C. The repaired pair has 0.11 V over VDSAT and a gain of 3.25, and the remaining failure is the phase 6 slicer of sample 4, more than 13 mV at the pins. | NMOS sinks set by a replica of the pair, with larger loads (done), and a slicer with a narrower tail and a longer pair (done). The offset still needs more first-stage gain or more preamp gain at ff and 110 C. | rx_preamp input pair in triode at ff and 110 C, slicer offset at ff and 110 C |
-| stacked pump devices less than 0.1 V over VDSAT, 59 to 71 mV after resizing (23 mV before) | ss_hot, X2, X3, X5 | VDSAT grows with temperature and does not fall below about 0.13 V at 110 C, while 1.14 V leaves four stacked devices 0.94 V over the tuning sweep | a pump with one device less on each side (done, at least 0.104 V at every run) | pll_chargepump headroom at 110 C |
-| start-up bench fails although the ring runs | ss_cold, X1, X4 and X5 at band 10, X1 at band 6 before the repair, ss_cold at band 10 after it | The 8 ns judging window held only two periods in slow bands, and the all-zero start settles late. At ss_cold in band 10 it settles only after 20 ns. | Runs of 30 ns judged over their last 5.5 periods, each corner at its band nearest 400 MHz (done). | ring_start fails on slow bands and late settling |
+| offset beyond 18 mV in sample 4 (20.09 mV at x6, beyond -19 mV at x3, 18.34 mV at x2) | x2, x3, x6 | the preamp pair's length mismatch at 0.13 um and the slicer's cross-coupled devices, referred to the pins through a gain of about 3.2 | preamp pair 72 um / 0.2 um with shorter sinks, slicer pair 0.2 um long on a 6 um tail; the offset row is now met at every corner and crossing and held at x2, x3, x6 and x8 in CI | Receive offset at the hot fast crossings |
+| ring_phase does not lock | x2, x3, x6 | one settle run from a Kvco guess of 130 MHz/V, where the tuning gain is about half of that, and a band from the vdd/2 deck | settle and judged runs restarted from their own end, up to three of each; bands at the pump's common mode | ring_phase does not lock at the fast, hot crossings |
+| edge demux setup 161.5 ps against 300 ps | x5 (224.2 ps at ss_cold) | the slower slicer | none yet; listed in signoff/pending (edge_demux_margin), with no error in any run | |
+| detector tail 98.6 mV over VDSAT against 100 mV | x7 | the larger bias current of the bcs resistor in the slow mirror | none; the rule is set at ss_cold, where the tail keeps 106 mV | |
+| one-code step settles in 224 ns | x2 | Kvco of 88 to 97 MHz/V at ff, 110 C and 1.14 V | none; carried by pll_loop_damping | |
 
-The preamp was a design failure at conditions inside the specification that the locked corners do not reach. Its pair is now saturated there, but the offset row still fails at X3 in one sample and at X2 by 0.34 mV after the slicer resizing. The pump, after its redesign with one device fewer on each side, meets its headroom rule at every run. The start-up result was a failure of the bench. `make blocks CORNER=ss_cold` still stops on it, because that target runs the bench at its default band 10.
+The preamp and slicer failure was a design failure at conditions inside the specification that the locked corners do not reach, and is mended. The ring_phase failure was one of the bench. The last three are margins below a design aim, and no row of the specification fails there.
 
 ## Not run
 
-The lane and the lock bench (pll_lock) were not run at any crossing, because one run of either costs more than the whole series. The tuning curve (ring_tune) was left out in favour of the band table. The start-up bench was run again at the four locked corners and X1 only, and the offset bench was run at X3 alone. Among the circuits that were being changed, rx_path and pll_detector were run at X3 only. The ring band table at the locked corners was taken from the ring page and not rerun. Only the driver, detector and receive path benches print their own CPU time. The other runs took from under 1 s (term50) to about 8 minutes (ring_band) of wall time each on a shared machine, which is not a CPU figure.
+The steering bench, the lock bench (pll_lock, about 40 CPU minutes a run) and rx_path were not run at any crossing. ring_phase, which locks the same clock path with the lane's loads in 186 simulated ns, stands in for the lock bench, and the lane at x5 covers the receive path and the demux timing there. loop_gain ran at x1, x2 and x7 only, and pll_detector at x2 and x7 only. The lane ran at x5 only. The ring_tune bench was left out in favour of the band table.

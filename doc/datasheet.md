@@ -159,6 +159,8 @@ Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fin
 
 <!-- end of results -->
 
+The receive path was changed after the run named above, for offset at the fast, hot crossings (preamp pair 72 um / 0.2 um, slicer pair 0.2 um long on a 6 um tail, commit 42d34ba, see doc/corners.md). In development runs of 2026-12-23 on commit faa16fb (schematic, 20 mismatch samples a corner) the offset row reads 6.48, 6.81, 5.26 and 8.56 mV at tt, ss_hot, ss_cold and ff_cold, and at most 13.75 mV over the eight crossings, against 18 mV. The lane at tt on commit 42d34ba gave 0 errors in 276 bits, an eye of 236.7 mVppd and 0.950 UI, 19.24 pJ/bit and model errors of 0.82 and 1.98 %, and at ss, bcs passives, 1.14 V and 110 C on commit faa16fb 0 errors in 264 bits and an eye of 213.7 mVppd and 0.968 UI (schematic, extracted ring). The offset row of the project's own at the crossings (offset_crossings, `signoff/offset_crossings.toml`) read at most 13.75 mV at x3 in a sign-off run on commit bc1b796. The other rows' figures in the tables are from the named run.
+
 ### Rows of the project's own
 
 These rows stand in the sign-off configuration beside the specification's and were met in the same run (extracted ring, schematic blocks).
