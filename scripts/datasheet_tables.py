@@ -29,7 +29,7 @@ def replace_between(path, begin, end, lines):
 SIMULATED = {
     "channel": "AC sweep of the board model",
     "driver": "154 UI a corner, 16 de-emphasis codes",
-    "offset": "20 mismatch samples, one slow ramp each",
+    "offset": "20 mismatch samples, a coarse ramp each and a fine ramp for readings of 12 mV or more",
     "steering": "eight code pairs of the clock path a corner",
     "lane": "{bits} bits compared a corner after settling",
     "model": "one training from a wrong band, eye over 1024 bits a lane",

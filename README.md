@@ -58,7 +58,7 @@ The table below and the full table of the datasheet (doc/datasheet.md, Results),
 
 <!-- short results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fingers merged for ngspice), 74 minutes of wall time with the one-minute load average between 3.0 and 16.2 on 8 cores while other runs shared the machine, SIGNOFF PASS for hawserclock and for ring. Worst value over the corners of each row.
+Run: clean-clone CI run of 2026-12-23 on commit 217970a (extracted ring, its fingers merged for ngspice), 72 minutes of wall time on 8 cores with nothing else running, the one-minute load average read at 3.6 to 12.1 during the run, SIGNOFF PASS for hawserclock, offset_crossings and ring. Worst value over the corners of each row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fin
 | deemphasis_range | at least 6 dB | 24.04 | ff_cold | met |
 | deemphasis_monotonic | at least 0.05 dB | 0.552 | ss_cold | met |
 | deemphasis_stretch | at least 9 dB | 24.04 | ff_cold | stretch, met |
-| offset | at most 18 mV | 15.28 | ff_cold | met |
+| offset | at most 18 mV | 8.56 | ff_cold | met |
 | steering_span | 2420 to 2500 ps | 2462 | ff_cold | met |
 | steering_step | at most 80 ps | 40.04 | ss_hot | met |
 | steering_monotonic | at least 1 ps | 36.31 | ss_cold | met |
@@ -76,11 +76,11 @@ Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fin
 | prbs_bits_typical | at least 254 | 276 | tt | met |
 | prbs | at most 0 | 0 | tt | met |
 | prbs_bits | at least 254 | 276 | tt | met |
-| eye_height | at least 80 mVppd | 219.2 | ss_hot | met |
-| eye_width | at least 0.55 UI | 0.9317 | tt | met |
-| energy | at most 70 pJ/bit | 19.29 | tt | met |
-| model_eye_height | at most 20 % | 1.741 | ss_cold | met |
-| model_eye_width | at most 20 % | 1.576 | ss_cold | met |
+| eye_height | at least 80 mVppd | 221.9 | ss_cold | met |
+| eye_width | at least 0.55 UI | 0.9424 | ss_hot | met |
+| energy | at most 70 pJ/bit | 19.24 | tt | met |
+| model_eye_height | at most 20 % | 1.725 | ss_hot | met |
+| model_eye_width | at most 20 % | 1.979 | tt | met |
 | training_time | at most 150 us | 109.3 | ss_cold | met |
 | wake_time | at most 1 us | 0.085 | tt | stretch, met |
 | logic_bench | at most 0 | 0 | tt | met |
@@ -96,38 +96,40 @@ CPU time of the same run, from the cpu_s line that every bench prints:
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 84 to 97 | 5.9 |
-| hawserclock: model, fault rerun | 4 | 81 to 87 | 5.6 |
-| hawserclock: logic, fault rerun | 1 | 57 | 1.0 |
-| hawserclock: driver | 4 | 157 to 194 | 12.0 |
-| hawserclock: flow | 1 | 4298 | 71.6 |
-| hawserclock: lane | 4 | 1317 to 1521 | 92.6 |
-| hawserclock: logic | 1 | 67 | 1.1 |
-| hawserclock: loop_gain | 4 | 573 to 590 | 38.6 |
-| hawserclock: model | 4 | 100 to 114 | 7.2 |
-| hawserclock: offset | 80 | 11 to 20 | 19.4 |
-| hawserclock: steering | 4 | 1861 to 2063 | 127.7 |
-| ring: ring | 4 | 132 to 140 | 9.0 |
-| sum | | | 391.8 |
+| hawserclock: driver, fault rerun | 4 | 95 to 119 | 7.1 |
+| hawserclock: model, fault rerun | 4 | 102 to 105 | 6.9 |
+| hawserclock: logic, fault rerun | 1 | 62 | 1.0 |
+| hawserclock: driver | 4 | 109 to 116 | 7.5 |
+| hawserclock: flow | 1 | 4363 | 72.7 |
+| hawserclock: lane | 4 | 1431 to 1625 | 100.2 |
+| hawserclock: logic | 1 | 72 | 1.2 |
+| hawserclock: loop_gain | 4 | 552 to 558 | 37.0 |
+| hawserclock: model | 4 | 97 to 110 | 6.8 |
+| hawserclock: offset | 80 | 7 to 15 | 13.1 |
+| hawserclock: steering | 4 | 1991 to 2169 | 136.0 |
+| offset_crossings: offset | 80 | 7 to 24 | 11.5 |
+| ring: ring | 4 | 142 to 149 | 9.7 |
+| sum | | | 410.7 |
 
 <!-- end of short results -->
 
-The receive path was changed after the run named above, for offset at the fast, hot crossings (preamp pair 72 um / 0.2 um, slicer pair 0.2 um long on a 6 um tail, commit 42d34ba, see doc/corners.md). In development runs of 2026-12-23 on commit faa16fb (schematic, 20 mismatch samples a corner) the offset row reads 6.48, 6.81, 5.26 and 8.56 mV at tt, ss_hot, ss_cold and ff_cold, and at most 13.75 mV over the eight crossings, against 18 mV. The lane at tt on commit 42d34ba gave 0 errors in 276 bits, an eye of 236.7 mVppd and 0.950 UI, 19.24 pJ/bit and model errors of 0.82 and 1.98 %, and at ss, bcs passives, 1.14 V and 110 C on commit faa16fb 0 errors in 264 bits and an eye of 213.7 mVppd and 0.968 UI (schematic, extracted ring). The offset row of the project's own at the crossings (offset_crossings, `signoff/offset_crossings.toml`) read at most 13.75 mV at x3 in a sign-off run on commit bc1b796. The other rows' figures in the tables are from the named run.
+In the same run the offset row of the project's own at the fast, hot crossings (offset_crossings, `signoff/offset_crossings.toml`, 20 samples at each of x2, x3, x6 and x8 of doc/corners.md, schematic) read at most 13.75 mV at x3 against 18 mV. The lane at ss transistors, bcs passives, 1.14 V and 110 C (x5), run once outside CI on commit faa16fb with the receive path of this run, gave 0 errors in 264 bits and an eye of 213.7 mVppd and 0.968 UI at the pins (schematic, extracted ring).
 
 The benches' own logs of the same run give these figures for every corner (transistors, extracted ring):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | lane errors, bits compared | 0 in 276 | 0 in 276 | 0 in 276 | 0 in 280 |
-| eye height (mVppd), width (UI) | 229.5, 0.932 | 219.2, 0.963 | 230.6, 0.946 | 241.6, 0.957 |
+| eye height (mVppd), width (UI) | 236.7, 0.950 | 229.1, 0.942 | 221.9, 0.966 | 228.6, 0.975 |
+| data and edge demux setup in the lane (ps) | 450.4, 437.2 | 510.9, 270.0 | 416.5, 269.8 | 433.7, 436.9 |
 | steering span (ps) | 2461.9 | 2461.5 | 2461.8 | 2462.3 |
 | steering steps, largest and least (ps) | 39.4, 37.7 | 40.0, 36.6 | 39.9, 36.3 | 39.1, 38.9 |
 | one-code step overshoot (%), settle within 2 ps (ns) | 4.1, 30.4 | 4.4, 34.3 | 5.5, 45.3 | 5.1, 89.1 |
 | small-signal loop: jitter peaking (dB), step overshoot (%) | 0.29, 3.7 | 0.26, 4.9 | 0.21, 6.1 | 0.40, 4.7 |
-| trained band, steer, de-emphasis (model) | 8, 38, 0 | 4, 38, 4 | 5, 40, 2 | 13, 38, 2 |
-| lock after loop release, training from a wrong band (model, us) | 12.83, 106.52 | 12.83, 106.52 | 12.19, 109.30 | 11.23, 107.26 |
+| trained band, steer, de-emphasis (model) | 8, 38, 2 | 4, 38, 2 | 5, 40, 4 | 13, 38, 4 |
+| lock after loop release, training from a wrong band (model, us) | 12.83, 106.52 | 12.83, 106.52 | 12.19, 109.30 | 11.23, 107.80 |
 
-In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The flow bench printed setup and hold slack of +0.595 and +0.059 ns, 0 route violations and a core of 524,289 um2 at tt. The stretch row logic_area shows no value, because the locked row names no corners, so `signoff` starts the flow bench, which has no corners of its own, at all four corners at once; the tt run measured the core, and the other three stopped at once on the flow's run lock. The one-minute load average, read every minute from 23:03 to 00:17 UTC, was 11 to 16 while the lane, steering and loop gain benches ran, because a five-seed steering run and a 64-code steering sweep shared the machine, which raised every CPU figure of this run (steering took 1744 CPU s at ff_cold in a run at load 0.3 to 6.9, against 2063 CPU s here).
+In the same run the drawn ring's own configuration ended in SIGNOFF PASS: DRC, LVS, capacitance extraction, its phase-spacing row at four corners and its planted missing-via fault. The three planted faults of the lane's configuration were all caught. The flow bench printed setup and hold slack of +0.595 and +0.059 ns and 0 route violations at tt. The stretch row logic_area shows no value, because the locked row names no corners, so `signoff` starts the flow bench, which has no corners of its own, at all four corners at once, and the three runs after the first stop at once on the flow's run lock. Nothing else ran on the machine, and the one-minute load average of 12 while the lane, steering and loop gain benches ran comes from the run's own parallel benches.
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. Each attempt at a figure still missed is in doc/attempts/.
 
@@ -163,7 +165,7 @@ Each bench prints its own CPU time as `cpu_s`, and the table under Results sums 
 | ring, locked phase spacing of the drawn ring | 3 a corner, measured at 2.2 to 2.4 for 186 simulated ns (0.71 to 0.77 CPU s a simulated ns) at tt and ss_cold on 2026-12-22 with the load average near 8 |
 | flow | 60, measured at 51.9 in the CI run named under Results (16,796 synthesised cells, 91 unique instances, 7 detailed-route iterations, 15.7 minutes of wall time on 4 cores, load average 9.7 at its start and 2.7 at its end) |
 
-In the run named under Results the whole of CI took 74 minutes of wall time and the benches 391.8 CPU minutes, at a load average of 3.0 to 16.2 while a five-seed steering run and a steering sweep shared the machine. The clean-clone CI run of 2026-12-23 on commit 3c31a22, with nothing else running (load average 0.1 to 12.5), took about 50 minutes and 309.6 CPU minutes: steering 89.7 (1293 to 1475 CPU s a corner for 3484 to 3640 simulated ns), lane 69.9, flow 68.8, loop gain 33.7 and the rest 47.5. Both are over the run budget of about 250 CPU minutes and the 30 minutes on 8 cores, which `signoff/pending` lists (ci_run_cost, steering_run_cost).
+In the run named under Results the whole of CI took 72 minutes of wall time and the benches 410.7 CPU minutes, with nothing else running: steering 136.0 (1991 to 2169 CPU s a corner for 3484 to 3640 simulated ns), lane 100.2 (375 simulated ns a corner), flow 72.7, loop gain 37.0, the offset rows 24.6 and the rest 40.2. The clean-clone CI run of 2026-12-23 on commit 3c31a22, with the same load pattern, took about 50 minutes and 309.6 CPU minutes for the same steering and lane counts, so the CPU a simulated ns differs by about a third between runs of equal counts on this machine. Both are over the run budget of about 250 CPU minutes and the 30 minutes on 8 cores, which `signoff/pending` lists (ci_run_cost, steering_run_cost).
 
 ## Documents
 

@@ -98,7 +98,7 @@ Every data and clock swing lies inside the specification's 360 to 440 mVppd (388
 
 ### Preamp, slicer and offset
 
-The preamp and slicer are those with the 72 um / 0.2 um preamp pair and the 6 um slicer tail. Their AC, decision and offset figures at every locked corner and crossing are on the receive data path page (Results), from runs of 2026-12-23 on commits 42d34ba and faa16fb. In brief:
+The preamp and slicer are those with the 72 um / 0.2 um preamp pair and the 6 um slicer tail. Their AC, decision and offset figures at every locked corner and crossing are on the receive data path page (Results), from runs of 2026-12-23 on commits 42d34ba and faa16fb. The main figures are these.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | x1 | x2 | x3 | x4 | x5 | x6 | x7 | x8 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -95,7 +95,7 @@ Every row of the specification is judged by the `signoff` command at four corner
 
 <!-- results: written by scripts/datasheet_tables.py from one sign-off run, do not edit by hand -->
 
-Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fingers merged for ngspice), 74 minutes of wall time with the one-minute load average between 3.0 and 16.2 on 8 cores while other runs shared the machine, SIGNOFF PASS for hawserclock and for ring.
+Run: clean-clone CI run of 2026-12-23 on commit 217970a (extracted ring, its fingers merged for ngspice), 72 minutes of wall time on 8 cores with nothing else running, the one-minute load average read at 3.6 to 12.1 during the run, SIGNOFF PASS for hawserclock, offset_crossings and ring.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fin
 | deemphasis_range | at least 6 dB | 24.04 | 24.05 | 24.04 | 24.04 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
 | deemphasis_monotonic | at least 0.05 dB | 0.553 | 0.553 | 0.552 | 0.554 | schematic | 154 UI a corner, 16 de-emphasis codes | met |
 | deemphasis_stretch | at least 9 dB | 24.04 | 24.05 | 24.04 | 24.04 | schematic | 154 UI a corner, 16 de-emphasis codes | stretch, met |
-| offset | at most 18 mV | 11.05 | 7.23 | 6.91 | 15.28 | schematic | 20 mismatch samples, one slow ramp each | met |
+| offset | at most 18 mV | 6.48 | 6.81 | 5.26 | 8.56 | schematic | 20 mismatch samples, a coarse ramp each and a fine ramp for readings of 12 mV or more | met |
 | steering_span | 2420 to 2500 ps | 2462 | 2462 | 2462 | 2462 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
 | steering_step | at most 80 ps | 39.4 | 40.04 | 39.92 | 39.06 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
 | steering_monotonic | at least 1 ps | 37.68 | 36.62 | 36.31 | 38.92 | schematic, pll_ring extracted | eight code pairs of the clock path a corner | met |
@@ -113,12 +113,12 @@ Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fin
 | prbs_bits_typical | at least 254 | 276 |  |  |  | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
 | prbs | at most 0 | 0 | 0 | 0 | 0 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
 | prbs_bits | at least 254 | 276 | 276 | 276 | 280 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
-| eye_height | at least 80 mVppd | 229.5 | 219.2 | 230.6 | 241.6 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
-| eye_width | at least 0.55 UI | 0.9317 | 0.9627 | 0.946 | 0.9574 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
-| energy | at most 70 pJ/bit | 19.29 |  |  |  | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
-| model_eye_height | at most 20 % | 1.071 | 0.4647 | 1.741 | 0.6846 | model against schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
-| model_eye_width | at most 20 % | 1.457 | 1.441 | 1.576 | 0.3693 | model against schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
-| training_time | at most 150 us | 106.5 | 106.5 | 109.3 | 107.3 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
+| eye_height | at least 80 mVppd | 236.7 | 229.1 | 221.9 | 228.6 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| eye_width | at least 0.55 UI | 0.95 | 0.9424 | 0.9663 | 0.9753 | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| energy | at most 70 pJ/bit | 19.24 |  |  |  | schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| model_eye_height | at most 20 % | 0.8229 | 1.725 | 0.08895 | 0.5465 | model against schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| model_eye_width | at most 20 % | 1.979 | 1.967 | 1.063 | 0.1364 | model against schematic, pll_ring extracted | 276 to 280 bits compared a corner after settling | met |
+| training_time | at most 150 us | 106.5 | 106.5 | 109.3 | 107.8 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | met |
 | wake_time | at most 1 us | 0.085 | 0.085 | 0.085 | 0.085 | model, parameters from block runs (schematic, pll_ring extracted) | one training from a wrong band, eye over 1024 bits a lane | stretch, met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
 | logic_cases | at least 3 | 19 |  |  |  | RTL | RTL cases on the model, reset test in Icarus | met |
@@ -134,32 +134,33 @@ Run: clean-clone CI run of 2026-12-22 on commit 20d5662 (extracted ring, its fin
 | Supply | Power (mW) | Counted share | pJ/bit |
 |---|---|---|---|
 | transmit bit and its pads | 10.969 | all | 13.71 |
-| receive bit | 1.465 | all | 1.83 |
+| receive bit | 1.430 | all | 1.79 |
 | clock driver and its pads | 10.796 | one eighth | 1.69 |
 | bias block, PLL, clock receiver (0.239 mW of bias legs counted whole) | 11.503 | one eighth | 2.06 |
-| sum | | | 19.29 (bench: 19.29) |
+| sum | | | 19.24 (bench: 19.24) |
 
 ### CPU time of the run
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| hawserclock: driver, fault rerun | 4 | 84 to 97 | 5.9 |
-| hawserclock: model, fault rerun | 4 | 81 to 87 | 5.6 |
-| hawserclock: logic, fault rerun | 1 | 57 | 1.0 |
-| hawserclock: driver | 4 | 157 to 194 | 12.0 |
-| hawserclock: flow | 1 | 4298 | 71.6 |
-| hawserclock: lane | 4 | 1317 to 1521 | 92.6 |
-| hawserclock: logic | 1 | 67 | 1.1 |
-| hawserclock: loop_gain | 4 | 573 to 590 | 38.6 |
-| hawserclock: model | 4 | 100 to 114 | 7.2 |
-| hawserclock: offset | 80 | 11 to 20 | 19.4 |
-| hawserclock: steering | 4 | 1861 to 2063 | 127.7 |
-| ring: ring | 4 | 132 to 140 | 9.0 |
-| sum | | | 391.8 |
+| hawserclock: driver, fault rerun | 4 | 95 to 119 | 7.1 |
+| hawserclock: model, fault rerun | 4 | 102 to 105 | 6.9 |
+| hawserclock: logic, fault rerun | 1 | 62 | 1.0 |
+| hawserclock: driver | 4 | 109 to 116 | 7.5 |
+| hawserclock: flow | 1 | 4363 | 72.7 |
+| hawserclock: lane | 4 | 1431 to 1625 | 100.2 |
+| hawserclock: logic | 1 | 72 | 1.2 |
+| hawserclock: loop_gain | 4 | 552 to 558 | 37.0 |
+| hawserclock: model | 4 | 97 to 110 | 6.8 |
+| hawserclock: offset | 80 | 7 to 15 | 13.1 |
+| hawserclock: steering | 4 | 1991 to 2169 | 136.0 |
+| offset_crossings: offset | 80 | 7 to 24 | 11.5 |
+| ring: ring | 4 | 142 to 149 | 9.7 |
+| sum | | | 410.7 |
 
 <!-- end of results -->
 
-The receive path was changed after the run named above, for offset at the fast, hot crossings (preamp pair 72 um / 0.2 um, slicer pair 0.2 um long on a 6 um tail, commit 42d34ba, see doc/corners.md). In development runs of 2026-12-23 on commit faa16fb (schematic, 20 mismatch samples a corner) the offset row reads 6.48, 6.81, 5.26 and 8.56 mV at tt, ss_hot, ss_cold and ff_cold, and at most 13.75 mV over the eight crossings, against 18 mV. The lane at tt on commit 42d34ba gave 0 errors in 276 bits, an eye of 236.7 mVppd and 0.950 UI, 19.24 pJ/bit and model errors of 0.82 and 1.98 %, and at ss, bcs passives, 1.14 V and 110 C on commit faa16fb 0 errors in 264 bits and an eye of 213.7 mVppd and 0.968 UI (schematic, extracted ring). The offset row of the project's own at the crossings (offset_crossings, `signoff/offset_crossings.toml`) read at most 13.75 mV at x3 in a sign-off run on commit bc1b796. The other rows' figures in the tables are from the named run.
+In the same run the offset row of the project's own at the fast, hot crossings (offset_crossings, `signoff/offset_crossings.toml`, 20 samples at each of x2, x3, x6 and x8 of doc/corners.md, schematic) read at most 13.75 mV at x3 against 18 mV. The lane at ss transistors, bcs passives, 1.14 V and 110 C (x5), run once outside CI on commit faa16fb with the receive path of this run, gave 0 errors in 264 bits and an eye of 213.7 mVppd and 0.968 UI at the pins (schematic, extracted ring).
 
 ### Rows of the project's own
 
