@@ -10,7 +10,7 @@ xm4 tail pgate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16          $ 4x, 400 ua, 0.
 * input pair
 * The bulk is tied to the tail to avoid body effect, so the pair still conducts with a 100 mv input common mode at ss_cold.
 * The kit draws a 2 nm length error at any area, so the pair is 0.2 um long and widened to keep its gm/id.
-xm5 outn inp tail tail sg13_lv_pmos w=72u l=0.2u ng=24          $ near weak inversion for gain 3, 1.5% length error
+xm5 outn inp tail tail sg13_lv_pmos w=72u l=0.2u ng=24          $ near weak inversion for gain 3, 1% length error
 xm6 outp inn tail tail sg13_lv_pmos w=72u l=0.2u ng=24          $ matched to xm5
 
 * loads to ground

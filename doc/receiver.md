@@ -35,7 +35,7 @@ The replica branch adds 50 uA at tt to the 400 uA of the tail and 100 uA of the 
 
 The slicer is a StrongARM latch with a PMOS input pair, because the preamp output common mode of 0.17 to 0.23 V leaves no room for NMOS inputs. The clk pin drives a local inverter. While clk is low the tail is off and the internal and output nodes are reset to ground, and the latch evaluates on the rising edge of clk. A NOR set-reset latch holds the decision while both StrongARM outputs are reset, so q and qb are full swing and stable for a whole 400 MHz period. q is high when inp is above inn.
 
-The sizes are set by the offset at ff and 110 C. The kit's mismatch model gives every device a length error of 2 nm (one sigma) whatever its area, which is 1.5% at the minimum length. The first stage integrates on the drains of the input pair only until the cross-coupled PMOS devices turn on, so its gain is low and their mismatch reaches the inputs nearly undivided (see the failure notes "rx_slicer offset at ff and 110 C" and "Receive offset at the hot fast crossings"). The input pair is therefore 12 um / 0.2 um rather than minimum length, and the tail is 6 um wide, so the pair runs at a lower overdrive and gains more before the latch takes over. Both cost decision time, which rises to 551 ps at 5 mV at the pins at ss_cold and still leaves the demux its setup time.
+The sizes are set by the offset at ff and 110 C. The kit's mismatch model gives every device a length error of 2 nm (one sigma) whatever its area, which is 1.5% at the minimum length. The first stage integrates on the drains of the input pair only until the cross-coupled PMOS devices turn on, so its gain is low and their mismatch reaches the inputs nearly undivided (see the failure notes "rx_slicer offset at ff and 110 C" and "Receive offset at the hot fast crossings"). The input pair is therefore 12 um / 0.2 um rather than minimum length, and the tail is 6 um wide, so the pair runs at a lower overdrive and gains more before the latch takes over. Both cost decision time, which rises to 551 ps at 5 mV at the pins at ss_cold. The demux still meets its setup time, but in the lane the edge demux then samples 270 ps after the edge slicer output at ss_hot and ss_cold, under the 300 ps that its timing is designed for, which the pending list carries as edge_demux_margin.
 
 | Device | Size | Reason |
 |---|---|---|
