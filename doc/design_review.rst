@@ -637,7 +637,7 @@ Review of the closed lane
 
 The closed lane was reviewed by readers of its netlists, benches, logic, model and documents, one area
 each, who ran short decks, synthesis and model runs of their own. The rows below are those of the logic,
-the lock wait and the flow. Logic figures are from the logic bench (Verilator, nominal model parameters)
+the lock wait, the flow, the clock path and the receive offset and crossings (M8, M9). Logic figures are from the logic bench (Verilator, nominal model parameters)
 and from `make logic-area` (Yosys with the typical Liberty).
 
 .. list-table::
@@ -777,6 +777,29 @@ and from `make logic-area` (Yosys with the typical Liberty).
      - ring_phase bench at tt and ss_cold and the drawn ring's ring bench at four corners (doc/ring.md,
        Phase spacing in lock); tests/test_fingers.py; driver deck at X3 on commit 7d7f580
        (doc/corners.md)
+   * - M8
+     - Offset failed at the hot, fast crossings: at ff, 110 C, 1.26 V sample 4's phase 6 slicer read about
+       -21 mV, and at ff with wcs passives, 110 C, 1.26 V -20.09 mV. The preamp pair at 0.13 um gave 6.4 mV
+       at the pins in that sample, and none of three attempts changed it.
+     - serious
+     - Preamp pair 72 um / 0.2 um with shorter sinks, so the gain rises to 3.43 to 3.71 at ff and 110 C
+       and the bandwidth is 623 MHz at ss_hot; slicer pair 12 um / 0.2 um on a 6 um tail. The offset bench
+       reads every slicer at 12 mV or more again on a fine ramp of 0.25 mV. The worst of 20 samples is
+       8.56 mV over the locked corners and 13.75 mV over eight crossings. The slower slicer leaves the edge
+       demux under its 300 ps design margin (pending edge_demux_margin).
+     - offset row at four corners and offset_crossings at x2, x3, x6 and x8 in the clean-clone CI run on
+       commit 217970a; offset at x1 to x8 on commit faa16fb (doc/corners.md); tests/test_offset.py
+   * - M9
+     - The crossed-corner page was incomplete and stale: ff with wcs passives at 110 C missing, offset
+       run at one crossing, preamp columns blank, slicer columns older than the slicer, and the lane,
+       lock and skew benches run at no crossing.
+     - minor
+     - Eight crossings are defined in benches/crossings.toml and run by make targets. Every block's
+       shortest bench ran at each of them and at the locked corners on the committed netlists, each
+       table naming its commit, the locked ring bench (ring_phase) standing in for the lock bench, and the
+       lane ran at x5. The ring_phase bench restarts its runs where the tuning gain is far from its
+       guess.
+     - doc/corners.md; tests/test_ring_phase.py
 
 Review of the clock path changes
 --------------------------------
